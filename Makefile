@@ -1,0 +1,48 @@
+# Quarail build and checks.
+#   make channel   build everything, simulate the whole channel at the typical corner, print its figures
+#   make test      what CI runs: unit tests, then `signoff run` on each configuration in signoff/, then the pending list
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := qr_bias qr_input qr_fold qr_opamp
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+VENV := build/venv
+PY := $(VENV)/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup netlist channel test pytest signoff pending clean
+all: netlist
+
+# Python for the product code and its tests: a venv over the system's NumPy, with pinned packages.
+setup: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(HOME)/.xschem
+	touch $@
+
+netlist: $(NETLISTS)
+
+# xschem writes each leaf as a .subckt with its pins in schematic order. The netlists are build output.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; rm -f $@; exit 1; }
+
+# The main job: the whole channel, transistors, typical corner.
+channel: setup netlist
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/quarail.toml channel --corner typical
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+signoff: setup netlist
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending (open items: rows not yet met, parts not yet built)"; cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,186 @@
+* gm_sweep: the channel's differential transconductance over the input common mode, 0.1 V to VDD - 0.1 V
+*
+* Gm(VICM) = d(VOUTP - VOUTN)/d(VINP - VINN) / Rf, at DC. Two DC sweeps of VICM, at VINP - VINN = +1 mV and
+* -1 mV (a central difference: the pair's even-order terms cancel, its third-order term is ~1e-3 of the slope),
+* each from 0.1 V to VDD - 0.1 V in equal steps of at most 25 mV, so both hand-overs are resolved. Rf is the
+* dc resistance of the TIA's own rhigh (r_dc of its r3_cmc element, read at the operating point at VICM = VDD/2;
+* qr_tia is hand-written SPICE, never extracted, so its element keeps its name in every run), the mean of the two
+* TIAs'. gm_dev_pct = largest |Gm - mean(Gm)| / mean(Gm) x 100 over the sweep, printed once. The curve itself is
+* printed as a table (VICM, Gm in uS) for the datasheet.
+*
+* Review extras (lines without " = ", so not figures), read from nets, which keep their names when qr_input is
+* drawn and extracted (its devices are renumbered then, so no device probe inside qr_input is used), and from two
+* devices of qr_bias:
+*   R3: at VICM = 0.1 V and VDD - 0.1 V, at zero differential input: the N input devices' Vds = V(FTx) - V(SN)
+*       and the P input devices' Vsd = V(SP) - V(FBx), both sides, against 4 UT at the run's temperature.
+*   R5: at VICM = 0.3 V and VDD - 0.3 V: each tail's Vds (N tail V(SN), P tail VDD - V(SP)) and its margin over
+*       the knee (vdss) of its unit device at its unit current, read from the NB and PB diodes in qr_bias (a
+*       leaf that stays a schematic, so those two probes keep their names); and the inactive pair's share of its
+*       tail current, read from the steering as dV(S)/dVICM of the pair's common source S (+-5 mV): the tail
+*       is a current source, pair and switch share S and are of one type in weak inversion, so S follows a
+*       common-mode step by g_pair / (g_pair + g_switch) = I_pair / I_tail. An estimate: in a schematic run at
+*       typical it read 0.11 % (N, 0.3 V) and 0.09 % (P, 0.9 V) where the device currents gave 0.10 % and
+*       0.08 % (the body effect of the N devices and the tails' output conductance account for the rest).
+*
+* Sources, each through a real source impedance: supply {vdd} through 10 Ohm; IBIAS = {ibias} from VDD into
+* the pin with 100 MOhm || 1 pF across the source; VREF = {vdd}/2 through 10 kOhm with 100 nF to VSS; each input
+* through a 51 kOhm || 47 nF electrode model; trim pins T3..T0 = 1000 (reset code 8) through 10 kOhm. Each
+* output is loaded by 5 pF of cap_cmim (the next stage).
+
+.include spice/qr_tia.spice
+.include spice/qr_channel.spice
+.include spice/quarail.spice
+
+vdds VDDS 0 {vdd}
+rvdd VDDS VDD 10
+vss  VSS 0 0
+
+iib  VDD IBIAS {ibias}
+rib  VDD IBIAS 100meg
+cib  VDD IBIAS 1p
+
+vrs  VREFS VSS {vdd/2}
+rvr  VREFS VREF 10k
+cvr  VREF VSS 100n
+
+* input common mode (vcm) and differential input (vdp, vdn: +vid/2 and -vid/2 around it)
+vcm  CMS VSS 0.6
+vdp  INPS CMS 0.0005
+vdn  CMS INNS 0.0005
+rep  INPS INP 51k
+cep  INPS INP 47n
+ren  INNS INN 51k
+cen  INNS INN 47n
+
+rt3  VDD T3 10k
+rt2  VSS T2 10k
+rt1  VSS T1 10k
+rt0  VSS T0 10k
+
+xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN T0 T1 T2 T3 quarail
+
+* next stage: 5 pF of cap_cmim on each output (57.7 um square)
+xclp VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
+xcln VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
+
+.control
+set num_threads=1
+* ---- the operating point at mid-rail: supply, Rf, knees ----
+op
+let vddv = v(VDDS)
+let vmid = vddv/2
+set vmid = "$&vmid"
+alter vcm dc = $vmid
+op
+let vddv = v(VDDS)
+let rfp = @n.xq.xch0.xtiap.xrf.nr1[r_dc]
+let rfn = @n.xq.xch0.xtian.xrf.nr1[r_dc]
+let rf = (rfp + rfn)/2
+let kneen = @n.xq.xbias.xmnb1.nsg13_lv_nmos[vdss]
+let kneep = @n.xq.xbias.xmpb.nsg13_lv_pmos[vdss]
+let rfk = rf/1e3
+echo "supply $&vddv V, Rf $&rfk kOhm (mean of the two TIAs at VICM = VDD/2)"
+if rf < 1e4
+  echo "ERROR: Rf not read"
+  quit 1
+end
+* scalars kept as variables: vectors stay behind in the plot that made them
+set vddv = "$&vddv"
+set rfv = "$&rf"
+set kneen = "$&kneen"
+set kneep = "$&kneep"
+* ---- the Gm sweep ----
+let span = $vddv - 0.2
+let npts = ceil(span/0.025)
+let stp = span/npts
+let stopv = $vddv - 0.1 + stp/4
+set stp = "$&stp"
+set npts = "$&npts"
+set stopv = "$&stopv"
+alter vdp dc = 0.0005
+alter vdn dc = 0.0005
+dc vcm 0.1 $stopv $stp
+let vodp = v(VOUTP) - v(VOUTN)
+set pp = $curplot
+alter vdp dc = -0.0005
+alter vdn dc = -0.0005
+dc vcm 0.1 $stopv $stp
+let vodn = v(VOUTP) - v(VOUTN)
+let np = length(vodn)
+let npp = length({$pp}.vodp)
+if np <> npp | np <> $npts + 1
+  echo "ERROR: the two sweeps differ in length or from the plan ($&np, $&npp points; planned $npts steps)"
+  quit 1
+end
+let gvv = ({$pp}.vodp - vodn)/0.002
+let gm = gvv/$rfv
+let gmu = gm*1e6
+let vicm = v(CMS)
+let gmean = mean(gm)
+if gmean <= 0
+  echo "ERROR: mean Gm is not positive ($&gmean S)"
+  quit 1
+end
+let gdev = 100*vecmax(abs(gm - gmean))/gmean
+let gmeanu = gmean*1e6
+let gmaxu = vecmax(gm)*1e6
+let gminu = vecmin(gm)*1e6
+echo "Gm over VICM 0.1 V to VDD - 0.1 V, $&np points of $stp V: mean $&gmeanu uS, max $&gmaxu uS, min $&gminu uS"
+print vicm gmu gvv
+echo "gm_dev_pct = $&gdev"
+* ---- review extras at zero differential input ----
+alter vdp dc = 0
+alter vdn dc = 0
+let fourut = 4*1.380649e-23*($temp + 273.15)/1.602177e-19
+let vlo = 0.1
+let vhi = $vddv - 0.1
+set vlo = "$&vlo"
+set vhi = "$&vhi"
+set fourut = "$&fourut"
+foreach vset $vlo $vhi
+  alter vcm dc = $vset
+  op
+  let vc = v(CMS)
+  let vdsnp = v(xq.xch0.ftp) - v(xq.xch0.xin.sn)
+  let vdsnn = v(xq.xch0.ftn) - v(xq.xch0.xin.sn)
+  let vsdpp = v(xq.xch0.xin.sp) - v(xq.xch0.fbp)
+  let vsdpn = v(xq.xch0.xin.sp) - v(xq.xch0.fbn)
+  echo "R3 at VICM $&vc V: N inputs Vds $&vdsnp (INP) $&vdsnn (INN) V; P inputs Vsd $&vsdpp (INP) $&vsdpn (INN) V; 4 UT $fourut V"
+end
+let vlo = 0.3
+let vhi = $vddv - 0.3
+set vlo = "$&vlo"
+set vhi = "$&vhi"
+foreach vset $vlo $vhi
+  let vc = $vset
+  let va = vc - 0.005
+  let vb = vc + 0.005
+  set va = "$&va"
+  set vb = "$&vb"
+  set vc = "$&vc"
+  alter vcm dc = $va
+  op
+  set sna = "$&v(xq.xch0.xin.sn)"
+  set spa = "$&v(xq.xch0.xin.sp)"
+  alter vcm dc = $vb
+  op
+  set snb = "$&v(xq.xch0.xin.sn)"
+  set spb = "$&v(xq.xch0.xin.sp)"
+  alter vcm dc = $vc
+  op
+  let vdsn = v(xq.xch0.xin.sn)
+  let vsdp = v(VDD) - v(xq.xch0.xin.sp)
+  let mn = vdsn - $kneen
+  let mp = vsdp - $kneep
+  let shn = 100*($snb - $sna)/0.01
+  let shp = 100*($spb - $spa)/0.01
+  echo "R5 at VICM $vc V: N tail Vds $&vdsn V, margin $&mn V over its knee $kneen V; P tail Vsd $&vsdp V, margin $&mp V over its knee $kneep V"
+  if $vset = $vlo
+    echo "R5 at VICM $vc V: the inactive N pair carries $&shn % of its tail current (from dV(SN)/dVICM)"
+  else
+    echo "R5 at VICM $vc V: the inactive P pair carries $&shp % of its tail current (from dV(SP)/dVICM)"
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,75 @@
+* supply: the macro's supply current at mid-rail, from a transient that starts with the supply ramp
+*
+* The supply, the bias current, VREF and the input common mode all rise from 0 over 10 us (a real edge; no
+* operating point is solved at full supply, so none can silently fail and turn into a transient one). The
+* slowest settling is VREF's 10 kOhm x 100 nF filter (1 ms) and the electrodes' 51 kOhm x 47 nF (2.4 ms); the
+* run lasts 20 ms and idd_ua is the mean current drawn from the supply source from 15 to 20 ms, in uA. It
+* counts IBIAS (the bias current is drawn from VDD). VREF and the input common mode come from their own sources.
+* The run also prints the current's drift over the window (the means of its two halves) to show it has settled.
+*
+* Sources, each through a real source impedance: supply {vdd} through 10 Ohm; IBIAS = {ibias} from VDD into
+* the pin with 100 MOhm || 1 pF across the source; VREF = {vdd}/2 through 10 kOhm with 100 nF to VSS; each input
+* through a 51 kOhm || 47 nF electrode model, at VICM = VDD/2; trim pins T3..T0 = 1000 (reset code 8) through
+* 10 kOhm. Each output is loaded by 5 pF of cap_cmim (the next stage).
+
+.include spice/qr_tia.spice
+.include spice/qr_channel.spice
+.include spice/quarail.spice
+
+vdds VDDS 0 PWL(0 0 10u {vdd})
+rvdd VDDS VDD 10
+vss  VSS 0 0
+
+iib  VDD IBIAS PWL(0 0 10u {ibias})
+rib  VDD IBIAS 100meg
+cib  VDD IBIAS 1p
+
+vrs  VREFS VSS PWL(0 0 10u {vdd/2})
+rvr  VREFS VREF 10k
+cvr  VREF VSS 100n
+
+* input common mode at mid-rail, zero differential input
+vcm  CMS VSS PWL(0 0 10u {vdd/2})
+vdp  INPS CMS 0
+vdn  CMS INNS 0
+rep  INPS INP 51k
+cep  INPS INP 47n
+ren  INNS INN 51k
+cen  INNS INN 47n
+
+rt3  VDD T3 10k
+rt2  VSS T2 10k
+rt1  VSS T1 10k
+rt0  VSS T0 10k
+
+xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN T0 T1 T2 T3 quarail
+
+* next stage: 5 pF of cap_cmim on each output (57.7 um square)
+xclp VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
+xcln VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
+
+.control
+set num_threads=1
+tran 10u 20m 0 50u
+* resample on a 10 us grid (no .meas: its result lines would read as figures), then mean over the windows
+linearize v(VDD) v(VOUTP) i(vdds)
+let idd = -i(vdds)*1e6
+let n = length(idd)
+if n <> 2001
+  echo "ERROR: the resampled run has $&n points, not 2001"
+  quit 1
+end
+let ia = mean(idd[1500,2000])
+let ib = mean(idd[1500,1750])
+let ic = mean(idd[1750,2000])
+let vdd_end = v(VDD)[2000]
+let vop = v(VOUTP)[2000]
+if ia > 0 & ib > 0 & ic > 0
+  echo "supply $&vdd_end V at 20 ms; mean current 15-17.5 ms $&ib uA, 17.5-20 ms $&ic uA; VOUTP $&vop V"
+  echo "idd_ua = $&ia"
+else
+  echo "ERROR: the supply current is not positive (ia $&ia, ib $&ib, ic $&ic)"
+end
+.endc
+
+.end

@@ -1,0 +1,388 @@
+#!/usr/bin/env python3
+"""Trim bench: the production trim on the transistors, then the corner's figures at the chosen code.
+
+One ngspice session a run (one corner, or one mismatch sample), so the mismatch draw is the same throughout:
+  1. at 27 C and 1.2 V, for each code 0..15, a DC sweep of VICM from 0.1 to 1.1 V in 25 mV steps, reading
+     VOUTP and VOUTN (the readings, written to trim_readings.txt);
+  2. at the corner's own supply and temperature, for each code, the same sweep from 0.1 to VDD - 0.1 V in steps
+     of at most 25 mV, and a 50 Hz AC run at VICM = 0.3 V and VDD - 0.3 V, once with a differential and once
+     with a common-mode excitation, for CMRR on VOUTP - VOUTN;
+  3. at the slow corner, also the 50 Hz AC runs at 70 C (same supply): the rows hold from 0 to 70 C and the
+     hand-overs widen when hot.
+Then quarail.trim picks the code from the 27 C / 1.2 V readings (linear search, checked against the exhaustive
+one), and the bench prints that code's corner figures: cm_shift_mv once, cmrr_db for VICM = 0.3 V and for
+VDD - 0.3 V (at the slow corner the worse of its own temperature and 70 C). The other lines say the chosen
+code, the untrimmed (code 8) shift, the readings taken, and the temperature and supply each phase ran at, with
+a kit rhigh resistor on its own source as a thermometer (its resistance must move with each change of
+temperature, or the run fails).
+
+Sources, each through a real source impedance: VDD through 10 Ohm; IBIAS = ibias from VDD into the pin, with
+100 MOhm || 1 pF across the source; VREF = VDD/2 through 10 kOhm with 100 nF; each input through 51 kOhm || 47 nF
+(electrode); trim pins through 10 kOhm from 0 V or VDD. Each output is loaded by 5 pF of cap_cmim.
+
+Run by signoff (command bench "trim") once per corner and per mismatch sample, from the project root, with
+SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP and
+SIGNOFF_IBIAS set, and SIGNOFF_SEED on a mismatch sample. Exits non-zero when the simulation fails, a reading is bad, the two
+searches disagree, or the trim fails the part.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from quarail import measure, trim  # noqa: E402
+
+TRIM_VDD = trim.TRIM_VDD
+TRIM_TEMP = trim.TRIM_TEMP_C
+HOT_TEMP = 70.0  # the top of the rows' temperature range, added at the slow corner
+AC_MARGIN = 0.3  # CMRR at VICM = 0.3 V and VDD - 0.3 V
+OUT_LOAD = "xcl{side} VOUT{side} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF: 1.5 fF/um2 x 3329 um2 + 40 aF/um of edge
+THERMO_V = 0.1  # across the thermometer resistor
+# Operating points: each DC sweep and each AC run starts from one. Source stepping alone ("ramp") takes ~0.14 s
+# an operating point here, ngspice's default order (direct, then gmin stepping, then source stepping) ~0.7 s.
+# A session whose source stepping fails is run again, whole, with the default order; an operating point that
+# only a transient found ("Transient op") fails the run, since it need not have settled.
+OP_METHODS = {"ramp": ["option noopiter gminsteps=0"], "default": []}
+OP_FAILED = ("source stepping failed", "transient op started")
+
+
+class BenchError(Exception):
+    """The simulation failed or left results that cannot be read."""
+
+
+def env(name: str) -> str:
+    value = os.environ.get(name)
+    if value is None or value == "":
+        raise BenchError(f"{name} is not set: the trim bench runs under signoff (command bench 'trim')")
+    return value
+
+
+def number(text: str, what: str) -> float:
+    try:
+        x = float(text)
+    except ValueError:
+        raise BenchError(f"{what}: {text!r} is not a number") from None
+    if not math.isfinite(x):
+        raise BenchError(f"{what}: {text!r} is not finite")
+    return x
+
+
+def sweep_spec(vdd: float) -> tuple[float, float, float, int]:
+    """DC sweep of VICM from 0.1 V to vdd - 0.1 V: (start, stop, step, points), step at most 25 mV.
+
+    The stop given to ngspice lies 1/1000 of a step past the last point, so that rounding of the step cannot
+    drop that point (the count of points read back is checked)."""
+    plan = trim.vicm_steps(vdd)
+    step = (plan[-1] - plan[0]) / (len(plan) - 1)
+    return plan[0], plan[-1] + step / 1000, step, len(plan)
+
+
+def bits(code: int, vdd: float) -> list[float]:
+    """Trim pin levels T0..T3 for a code."""
+    return [vdd if code >> b & 1 else 0.0 for b in range(4)]
+
+
+def deck(header: str, netlist: str, vdd: float, temp: float, ibias: float, hot: bool, op_method: str) -> str:
+    """The whole ngspice session."""
+    t_start, t_stop, t_step, _ = sweep_spec(TRIM_VDD)
+    c_start, c_stop, c_step, _ = sweep_spec(vdd)
+    spice = os.path.join(ROOT, "spice")
+    lines = [
+        "* Quarail trim bench: trim readings at 27 C / 1.2 V, then the corner's figures (benches/trim_bench.py)",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(spice, 'qr_tia.spice')}",
+        f".include {os.path.join(spice, 'qr_channel.spice')}",
+        f".include {os.path.join(spice, 'quarail.spice')}",
+        "",
+        "* supply through 10 Ohm; VSS is the bench ground",
+        f"vsup VDDS 0 dc {TRIM_VDD}",
+        "rsup VDDS VDD 10",
+        "vss VSS 0 0",
+        "* bias current from VDD into the pin, 100 MOhm || 1 pF across the source",
+        f"iib VDD IBIAS dc {ibias:.6g}",
+        "rib VDD IBIAS 100meg",
+        "cib VDD IBIAS 1p",
+        "* mid-rail reference through 10 kOhm with 100 nF",
+        f"vrefs VREFS VSS dc {TRIM_VDD / 2}",
+        "rref VREFS VREF 10k",
+        "cref VREF VSS 100n",
+        "* input common mode (vcm) and differential (vdp, vdn) sources, each input through 51 kOhm || 47 nF",
+        "vcm CMS VSS dc 0.6 ac 0",
+        "vdp INPS CMS dc 0 ac 0",
+        "vdn INNS CMS dc 0 ac 0 180",
+        "rep INPS INP 51k",
+        "cep INPS INP 47n",
+        "ren INNS INN 51k",
+        "cen INNS INN 47n",
+        "* trim pins through 10 kOhm; levels set per code in .control",
+    ]
+    for b, level in enumerate(bits(trim.RESET_CODE, TRIM_VDD)):
+        lines += [f"vt{b} T{b}S VSS dc {level}", f"rt{b} T{b}S T{b} 10k"]
+    lines += [
+        "* the macro",
+        "xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN T0 T1 T2 T3 quarail",
+        "* next-stage load on each output: 5 pF of cap_cmim (57.7 um square at 1.5 fF/um2)",
+        OUT_LOAD.format(side="P"),
+        OUT_LOAD.format(side="N"),
+        "* thermometer: a kit rhigh on its own source, apart from the macro; its resistance shows each phase's"
+        " temperature",
+        f"vthermo TH 0 dc {THERMO_V}",
+        "xthermo TH 0 0 rhigh w=0.5u l=62u m=1 b=0",
+        "",
+        ".control",
+        "set num_threads=1",
+        *OP_METHODS[op_method],
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "",
+        "* phase 1: the trim readings, at 27 C and 1.2 V",
+        f"option temp={TRIM_TEMP:g}",
+        *_supply(TRIM_VDD),
+        *_witness("trim", TRIM_VDD),
+        *_code_loop(TRIM_VDD, [f"dc vcm {t_start:.6f} {t_stop:.8f} {t_step:.8f}",
+                               "wrdata trim27_c{$code}.txt v(voutp) v(voutn)"]),
+        "",
+        f"* phase 2: the corner, {temp:g} C and {vdd:g} V",
+        f"option temp={temp:g}",
+        *_supply(vdd),
+        *_witness("corner", vdd),
+        *_code_loop(vdd, [f"dc vcm {c_start:.6f} {c_stop:.8f} {c_step:.8f}",
+                          "wrdata corner_c{$code}.txt v(voutp) v(voutn)",
+                          *_ac_runs(vdd, "corner")]),
+    ]
+    if hot:
+        lines += [
+            "",
+            f"* phase 3: the slow corner's supply at {HOT_TEMP:g} C, CMRR only",
+            f"option temp={HOT_TEMP:g}",
+            *_supply(vdd),
+            *_witness("hot", vdd),
+            *_code_loop(vdd, _ac_runs(vdd, "hot")),
+        ]
+    lines += ["", "echo trim_bench: session complete", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _supply(vdd: float) -> list[str]:
+    return [f"alter vsup dc = {vdd}", f"alter vrefs dc = {vdd / 2}"]
+
+
+def _witness(phase: str, vdd: float) -> list[str]:
+    """An operating point at the reset code and mid-rail that records the temperature (thermometer resistance),
+    the supply and the IBIAS pin's voltage."""
+    return [
+        *(f"alter vt{b} dc = {level}" for b, level in enumerate(bits(trim.RESET_CODE, vdd))),
+        f"alter vcm dc = {vdd / 2}",
+        "op",
+        f"let w_rthermo = {THERMO_V} / abs(i(vthermo))",
+        "let w_vdd = v(vdd)",
+        "let w_ibias = v(ibias)",
+        f"wrdata witness_{phase}.txt w_rthermo w_vdd w_ibias",
+    ]
+
+
+def _code_loop(vdd: float, body: list[str]) -> list[str]:
+    out = ["foreach code " + " ".join(str(c) for c in trim.CODES), "  let c = $code"]
+    for b in range(4):
+        out += [f"  let tl = {vdd} * (floor(c / {2 ** b}) - 2 * floor(c / {2 ** (b + 1)}))",
+                f"  alter vt{b} dc = $&tl"]
+    out += ["  " + line for line in body]
+    out += ["  destroy all", "end"]
+    return out
+
+
+def _ac_runs(vdd: float, phase: str) -> list[str]:
+    out = []
+    for tag, vicm in (("lo", AC_MARGIN), ("hi", vdd - AC_MARGIN)):
+        out += [
+            f"alter vcm dc = {vicm:.6f}",
+            "alter @vcm[acmag] = 0",
+            "alter @vdp[acmag] = 0.5",
+            "alter @vdn[acmag] = 0.5",
+            "ac lin 1 50 50",
+            "let a_dm = v(voutp) - v(voutn)",
+            f"wrdata ac_{phase}_{tag}_dm_c{{$code}}.txt a_dm",
+            "alter @vcm[acmag] = 1",
+            "alter @vdp[acmag] = 0",
+            "alter @vdn[acmag] = 0",
+            "ac lin 1 50 50",
+            "let a_cm = v(voutp) - v(voutn)",
+            f"wrdata ac_{phase}_{tag}_cm_c{{$code}}.txt a_cm",
+        ]
+    return out + ["alter @vcm[acmag] = 0"]
+
+
+def read_columns(path: str, columns: int) -> list[list[float]]:
+    """Rows of a wrdata file (header line skipped), each with exactly `columns` numbers."""
+    if not os.path.exists(path):
+        raise BenchError(f"{os.path.basename(path)} is missing: the simulation did not write it")
+    rows = []
+    with open(path, encoding="utf-8") as f:
+        for n, line in enumerate(f, 1):
+            cols = line.split()
+            if not cols:
+                continue
+            if n == 1 and not _numeric(cols[0]):
+                continue
+            if len(cols) != columns:
+                raise BenchError(f"{os.path.basename(path)}:{n}: {len(cols)} columns, expected {columns}")
+            rows.append([number(c, f"{os.path.basename(path)}:{n}") for c in cols])
+    if not rows:
+        raise BenchError(f"{os.path.basename(path)} holds no data")
+    return rows
+
+
+def _numeric(text: str) -> bool:
+    try:
+        float(text)
+        return True
+    except ValueError:
+        return False
+
+
+def read_sweep(path: str, points: int) -> list[tuple[float, float, float]]:
+    rows = read_columns(path, 3)
+    if len(rows) != points:
+        raise BenchError(f"{os.path.basename(path)}: {len(rows)} VICM steps, expected {points}")
+    return [tuple(r) for r in rows]
+
+
+def read_ac(path: str) -> complex:
+    rows = read_columns(path, 3)  # frequency, real, imaginary
+    if len(rows) != 1 or abs(rows[0][0] - 50.0) > 1e-6:
+        raise BenchError(f"{os.path.basename(path)}: expected one point at 50 Hz")
+    return complex(rows[0][1], rows[0][2])
+
+
+def read_witness(path: str) -> tuple[float, float, float]:
+    rows = read_columns(path, 4)  # scale, resistance, vdd, ibias pin
+    return rows[0][1], rows[0][2], rows[0][3]
+
+
+def check_log(log: str, rc: int) -> None:
+    bad = [line for line in log.splitlines()
+           if any(k in line.lower() for k in ("error", "timestep too small", "aborted", "no such vector",
+                                                 "iteration limit") + OP_FAILED)]
+    if rc != 0 or bad or "trim_bench: session complete" not in log:
+        detail = "; ".join(bad[:5]) or "no completion line"
+        raise BenchError(f"ngspice failed (exit {rc}): {detail}")
+
+
+def main() -> int:
+    t0 = time.monotonic()
+    run_dir = env("SIGNOFF_DIR")
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    corner = env("SIGNOFF_CORNER")
+    process = env("SIGNOFF_PROCESS")
+    vdd = number(env("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    temp = number(env("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
+    seed = os.environ.get("SIGNOFF_SEED") or "none (nominal run)"  # set only on mismatch samples
+    ibias = number(env("SIGNOFF_IBIAS"), "SIGNOFF_IBIAS")
+    hot = process == "ss"
+
+    for op_method in OP_METHODS:
+        path = os.path.join(run_dir, "trim.sp")
+        with open(path, "w", encoding="utf-8") as f:
+            f.write(deck(header, netlist, vdd, temp, ibias, hot, op_method))
+        proc = subprocess.run(["ngspice", "-b", path], cwd=run_dir, capture_output=True, text=True)
+        log = proc.stdout + proc.stderr
+        with open(os.path.join(run_dir, f"trim_{op_method}.log"), "w", encoding="utf-8") as f:
+            f.write(log)
+        if not any(k in log.lower() for k in OP_FAILED):
+            break
+        print(f"trim: an operating point failed with op method '{op_method}'"
+              f" (trim_{op_method}.log); the session runs again, whole, with the next")
+    check_log(log, proc.returncode)
+    t_sim = time.monotonic() - t0
+
+    # the readings at 27 C / 1.2 V, as one table, read back the way a tester's file is read
+    _, _, _, n_trim = sweep_spec(TRIM_VDD)
+    table = os.path.join(run_dir, "trim_readings.txt")
+    with open(table, "w", encoding="utf-8") as f:
+        f.write(f"# code vicm voutp voutn (V) at {TRIM_TEMP:g} C, {TRIM_VDD:g} V; corner {corner}, seed {seed}\n")
+        for code in trim.CODES:
+            for v, p, n in read_sweep(os.path.join(run_dir, f"trim27_c{code}.txt"), n_trim):
+                f.write(f"{code} {v:.6f} {p:.9f} {n:.9f}\n")
+    reader = trim.table_reader(trim.load_table(table))
+    vref = TRIM_VDD / 2
+    chosen = trim.trim_part(reader, search="linear", vref=vref)
+    every = trim.trim_part(reader, search="exhaustive", vref=vref)
+    if chosen.code != every.code:
+        raise BenchError(f"the linear search chose code {chosen.code}, the exhaustive one {every.code}")
+    code = chosen.code
+
+    # the corner's figures at that code
+    _, _, _, n_corner = sweep_spec(vdd)
+    corner_sweep = read_sweep(os.path.join(run_dir, f"corner_c{code}.txt"), n_corner)
+    shift_mv = measure.cm_shift([p for _, p, _ in corner_sweep], [n for _, _, n in corner_sweep]) * 1e3
+    phases = ["corner"] + (["hot"] if hot else [])
+    cmrr = {}
+    for tag in ("lo", "hi"):
+        found = []
+        for phase in phases:
+            dm = read_ac(os.path.join(run_dir, f"ac_{phase}_{tag}_dm_c{code}.txt"))
+            cm = read_ac(os.path.join(run_dir, f"ac_{phase}_{tag}_cm_c{code}.txt"))
+            found.append(measure.cmrr_db(dm, cm))
+        cmrr[tag] = (found, measure.worst(found, "min"))
+
+    # what each phase ran at
+    w_trim = read_witness(os.path.join(run_dir, "witness_trim.txt"))
+    w_corner = read_witness(os.path.join(run_dir, "witness_corner.txt"))
+    w_hot = read_witness(os.path.join(run_dir, "witness_hot.txt")) if hot else None
+    checks = [("trim", TRIM_TEMP, TRIM_VDD, w_trim), ("corner", temp, vdd, w_corner)]
+    if hot:
+        checks.append(("hot", HOT_TEMP, vdd, w_hot))
+    for name, _, v_set, w in checks:
+        if abs(w[1] - v_set) > 0.005:
+            raise BenchError(f"{name} phase: VDD reads {w[1]:.4f} V, set to {v_set:g} V")
+    for (n1, t1, _, w1), (n2, t2, _, w2) in zip(checks, checks[1:]):
+        if abs(t1 - t2) >= 10 and abs(w2[0] / w1[0] - 1) < 0.005:
+            raise BenchError(f"the thermometer reads the same in the {n1} ({t1:g} C) and {n2} ({t2:g} C) phases:"
+                             " the temperature change did not take effect")
+
+    t_all = time.monotonic() - t0
+    print(f"trim: corner {corner} (process {process}, seed {seed}), one ngspice session (op method"
+          f" '{op_method}'), {t_sim:.1f} s of simulation, {t_all:.1f} s in all")
+    for name, t_set, v_set, w in checks:
+        print(f"trim: {name} phase ran at {t_set:g} C, VDD {w[1]:.4f} V (set {v_set:g} V);"
+              f" thermometer rhigh {w[0] / 1e3:.2f} kOhm, IBIAS pin {w[2]:.4f} V")
+    print(f"trim: chosen code {code} ({code:04b}), linear search: {chosen.sweeps} sweeps, {chosen.readings}"
+          f" readings ({chosen.search}); the exhaustive search ({every.sweeps} sweeps, {every.readings}"
+          f" readings) agrees")
+    print(f"trim: at {TRIM_TEMP:g} C, {TRIM_VDD:g} V the shift is {every.untrimmed_shift_mv:.2f} mV untrimmed"
+          f" (code 8) and {chosen.shift_mv:.2f} mV at code {code}; residual {chosen.slope_mv_per_code:+.2f} mV"
+          " a code")
+    print("trim: shifts at 27 C, 1.2 V by code (mV): "
+          + " ".join(f"{c}:{s:.1f}" for c, s in every.shifts_mv.items()))
+    print(f"cm_shift_mv = {shift_mv:.4f}")
+    for tag, vicm in (("lo", AC_MARGIN), ("hi", vdd - AC_MARGIN)):
+        found, worst = cmrr[tag]
+        temps = [temp] + ([HOT_TEMP] if hot else [])
+        each = ", ".join(f"{c.db:.2f} dB at {t:g} C" for c, t in zip(found, temps))
+        print(f"trim: CMRR at VICM {vicm:.2f} V: {each}" + (" (the worse is printed)" if hot else ""))
+        if worst.capped:
+            print(f"note: VICM {vicm:.2f} V: {worst.note}")
+        print(f"cmrr_db = {worst.db:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except trim.PartFailed as e:
+        print(f"trim: the part fails trim ({type(e).__name__}): {e}", file=sys.stderr)
+        print(f"trim: the part fails trim ({type(e).__name__}): {e}")
+        sys.exit(3)
+    except (trim.ReadingError, measure.MeasureError, BenchError) as e:
+        print(f"trim bench: {type(e).__name__}: {e}", file=sys.stderr)
+        print(f"trim bench: {type(e).__name__}: {e}")
+        sys.exit(2)

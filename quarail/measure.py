@@ -1,0 +1,140 @@
+"""Measurements that the Quarail benches and the production trim make from simulated or tested values.
+
+Every function checks its input and raises MeasureError on a missing, non-finite or garbled value rather
+than returning a number made from it:
+
+- gm_spread_pct(gm): largest deviation of the transconductance from its mean over the VICM sweep, in %.
+- output_cm(voutp, voutn) and cm_shift(voutp, voutn): the output common mode (VOUTP + VOUTN) / 2 and its
+  shift, max - min over the sweep, in volts.
+- cmrr_db(a_dm, a_cm): differential gain over common-mode gain of VOUTP - VOUTN, in dB, from AC results;
+  capped at 200 dB where the common-mode gain is zero (a nominal run without mismatch), and saying so.
+- worst(values, limit): the worst of several values of one figure: the largest for a figure with a maximum,
+  the smallest for one with a minimum.
+"""
+
+from __future__ import annotations
+
+import math
+import numbers
+from dataclasses import dataclass
+from typing import Iterable, Sequence
+
+CMRR_CAP_DB = 200.0
+"""Ceiling of cmrr_db: a common-mode gain of zero (or below 1e-10 of the differential gain) prints this."""
+
+
+class MeasureError(ValueError):
+    """A measurement was given a missing, non-finite or garbled value."""
+
+
+def real(value, name: str = "value") -> float:
+    """One finite real number (a bool, a string or None is garbled)."""
+    if value is None:
+        raise MeasureError(f"{name} is missing")
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise MeasureError(f"{name} is not a number: {value!r}")
+    x = float(value)
+    if not math.isfinite(x):
+        raise MeasureError(f"{name} is not finite: {value!r}")
+    return x
+
+
+def gain(value, name: str = "gain") -> complex:
+    """One finite complex (or real) AC gain."""
+    if value is None:
+        raise MeasureError(f"{name} is missing")
+    if isinstance(value, bool) or not isinstance(value, numbers.Complex):
+        raise MeasureError(f"{name} is not a number: {value!r}")
+    z = complex(value)
+    if not (math.isfinite(z.real) and math.isfinite(z.imag)):
+        raise MeasureError(f"{name} is not finite: {value!r}")
+    return z
+
+
+def reals(values, name: str = "values", minimum: int = 1) -> list[float]:
+    """A sequence of finite real numbers, at least `minimum` long."""
+    if values is None:
+        raise MeasureError(f"{name} are missing")
+    if isinstance(values, (str, bytes)) or not isinstance(values, Iterable):
+        raise MeasureError(f"{name} are not a sequence: {values!r}")
+    out = [real(v, f"{name}[{i}]") for i, v in enumerate(values)]
+    if len(out) < minimum:
+        raise MeasureError(f"{name}: {len(out)} values, at least {minimum} needed")
+    return out
+
+
+def gm_spread_pct(gm: Sequence[float]) -> float:
+    """Largest deviation of gm from its mean over the sweep, in % of the mean: max |gm_i - mean| / mean x 100."""
+    g = reals(gm, "gm", minimum=2)
+    mean = sum(g) / len(g)
+    if not mean > 0.0:
+        raise MeasureError(f"gm has a mean of {mean!r}: no transconductance to compare against")
+    return max(abs(x - mean) for x in g) / mean * 100.0
+
+
+def output_cm(voutp: Sequence[float], voutn: Sequence[float]) -> list[float]:
+    """Output common mode (VOUTP + VOUTN) / 2 at each step, in the unit of the outputs."""
+    p = reals(voutp, "voutp")
+    n = reals(voutn, "voutn")
+    if len(p) != len(n):
+        raise MeasureError(f"voutp has {len(p)} values and voutn {len(n)}")
+    return [(a + b) / 2.0 for a, b in zip(p, n)]
+
+
+def cm_shift(voutp: Sequence[float], voutn: Sequence[float]) -> float:
+    """Output common-mode shift over the sweep, max - min of (VOUTP + VOUTN) / 2, in the unit of the outputs."""
+    cm = output_cm(voutp, voutn)
+    if len(cm) < 2:
+        raise MeasureError("a common-mode shift needs at least two steps")
+    return max(cm) - min(cm)
+
+
+@dataclass(frozen=True)
+class Cmrr:
+    """CMRR in dB; capped is True where the common-mode gain was zero (or too small to resolve)."""
+
+    db: float
+    capped: bool
+
+    @property
+    def note(self) -> str:
+        if self.capped:
+            return f"common-mode gain is zero: cmrr_db capped at {CMRR_CAP_DB:g} dB"
+        return ""
+
+
+def cmrr_db(a_dm, a_cm) -> Cmrr:
+    """CMRR = 20 log10(|A_dm| / |A_cm|), in dB.
+
+    a_dm: gain of VOUTP - VOUTN per volt of differential input (complex or real, from an AC run).
+    a_cm: gain of VOUTP - VOUTN per volt of common-mode input.
+    A common-mode gain of zero, or one below 1e-10 of the differential gain, gives CMRR_CAP_DB with capped=True.
+    A differential gain of zero is a dead channel and raises.
+    """
+    dm = abs(gain(a_dm, "differential gain"))
+    cm = abs(gain(a_cm, "common-mode gain"))
+    if dm == 0.0:
+        raise MeasureError("differential gain is zero: no CMRR to measure")
+    if cm == 0.0 or dm / cm >= 10.0 ** (CMRR_CAP_DB / 20.0):
+        return Cmrr(CMRR_CAP_DB, True)
+    return Cmrr(20.0 * math.log10(dm / cm), False)
+
+
+def worst(values, limit: str):
+    """The worst of several values of one figure.
+
+    limit="max": the figure has a maximum, so the worst is the largest value;
+    limit="min": the figure has a minimum, so the worst is the smallest.
+    Values may be numbers or Cmrr results (compared by db); the chosen item is returned as given.
+    """
+    if limit not in ("max", "min"):
+        raise MeasureError(f"limit must be 'max' or 'min', not {limit!r}")
+    if values is None:
+        raise MeasureError("values are missing")
+    items = list(values)
+    if not items:
+        raise MeasureError("no values to pick the worst of")
+    keys = [real(v.db if isinstance(v, Cmrr) else v, f"values[{i}]") for i, v in enumerate(items)]
+    pick = max if limit == "max" else min
+    best_key = pick(keys)
+    return items[keys.index(best_key)]

@@ -1,0 +1,371 @@
+"""Production trim of one Quarail channel: the 4-bit code with the least output common-mode shift.
+
+For one part, at 27 C and 1.2 V, the tester (or a simulator) sets a trim code, steps VICM through both
+hand-overs and reads both TIA outputs at each step. The procedure takes that as a reader:
+
+    reader(code) -> [(vicm, voutp, voutn), ...]     one VICM sweep a code, volts
+
+and picks the code, 0..15, whose sweep moves the output common mode (VOUTP + VOUTN) / 2 least
+(shift = max - min over the steps). Ties go to the code nearer the reset code 8.
+
+The signed residual of a sweep, r = CM(top quarter of the VICM span) - CM(bottom quarter), is linear in the
+code: the code scales the compensation ratio 0.5 x (1 + t), t = (code - 8) x 2 %, so one step moves the ratio
+by 0.01 against the 8 uA span of I_P - I_N, 80 nA, or -16 mV at the output with Rf = 200 kOhm (more code,
+more compensation, less of the uncompensated rise of the output CM from the P-only to the N-only end). The
+shift is then a convex function of the code. The "linear" search reads codes 4, 8 and 12, predicts the zero of
+the residual, and walks to the least shift from there: about 6 sweeps instead of 16, and the same code as the
+exhaustive search because the shift is convex in the code. Where the residuals it read bend away from a line
+by more than half a code (mismatched trim units), the shift need not be convex, and it reads every code. The
+sign-off bench runs both searches on every part it simulates and fails the run if they disagree.
+
+Readings that are missing, non-finite or garbled raise ReadingError: the measurement is invalid, and there is
+no verdict on the part. The part fails (PartFailed, never a code) when:
+- any output lies outside VREF +- 0.4 V (OutputOutOfRange: clipped or stuck at a rail);
+- the outputs do not respond (a sweep with the same outputs at every step, a run of repeated readings within
+  a sweep, or two codes giving the same sweep: DeadResponse, StaleReading);
+- the residual's slope against the code is flat, of the wrong sign, or far from the expected -16 mV a code
+  (DeadResponse);
+- the best code is 0 or 15 with its shift above the guard (OptimumOutOfRange: the optimum lies past the
+  -16 % ... +14 % of the trim);
+- the best shift exceeds the production guard, 45 mV at 27 C (ShiftAboveGuard), which leaves room for drift
+  over supply and temperature under the 60 mV of the specification.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from typing import Callable, Sequence
+
+from . import measure
+
+CODES = tuple(range(16))
+RESET_CODE = 8
+TRIM_VDD = 1.2
+TRIM_TEMP_C = 27.0
+
+VREF = TRIM_VDD / 2.0  # the output reference at the trim supply
+WINDOW_V = 0.4  # outputs must stay within VREF +- 0.4 V (+-2 uA x Rf)
+GUARD_MV = 45.0  # production guard on the best shift at 27 C, 1.2 V
+EXPECTED_SLOPE_MV = -16.0  # signed residual per code: 1 % of ratio x 8 uA x 200 kOhm, falling with code
+SLOPE_BAND = (0.5, 2.0)  # the fitted slope over the expected must lie in this band
+LINEARITY_LSB = 0.5  # the linear search trusts the line while every residual read lies within 0.5 code of it
+STALE_RUN = 5  # this many bit-identical readings in a row within one sweep are stale
+VICM_TOL_V = 0.002  # a reading's VICM may differ from the plan by this much
+
+Reading = tuple  # (vicm, voutp, voutn), volts
+Reader = Callable[[int], Sequence[Reading]]
+
+
+class TrimError(Exception):
+    """Base of everything the trim raises."""
+
+
+class ReadingError(TrimError, ValueError):
+    """A reading is missing, non-finite or garbled: the measurement is invalid, not the part."""
+
+
+class PartFailed(TrimError):
+    """The part fails trim; no code is returned."""
+
+
+class OutputOutOfRange(PartFailed):
+    """An output lies outside VREF +- 0.4 V (clipped, or stuck at a rail)."""
+
+
+class DeadResponse(PartFailed):
+    """The outputs do not respond to VICM or to the code as a live channel does."""
+
+
+class StaleReading(DeadResponse):
+    """Readings repeat where a live channel's would change (within a sweep or from one code to the next)."""
+
+
+class OptimumOutOfRange(PartFailed):
+    """The best code is at an end of the range (0 or 15) with its shift above the guard."""
+
+
+class ShiftAboveGuard(PartFailed):
+    """The least shift over the codes exceeds the production guard."""
+
+
+def vicm_steps(vdd: float = TRIM_VDD, margin: float = 0.1, step: float = 0.025) -> list[float]:
+    """VICM plan: margin to vdd - margin in equal steps of at most `step`, ends included."""
+    lo, hi = margin, vdd - margin
+    if not (hi > lo and step > 0):
+        raise ValueError(f"no VICM sweep from {lo} to {hi} V in steps of {step} V")
+    n = math.ceil((hi - lo) / step - 1e-9)
+    return [lo + (hi - lo) * i / n for i in range(n + 1)]
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """One code's VICM sweep, validated."""
+
+    code: int
+    vicm: tuple
+    voutp: tuple
+    voutn: tuple
+
+    @property
+    def cm(self) -> list[float]:
+        return measure.output_cm(self.voutp, self.voutn)
+
+    @property
+    def shift_mv(self) -> float:
+        return measure.cm_shift(self.voutp, self.voutn) * 1e3
+
+    @property
+    def residual_mv(self) -> float:
+        """Signed residual: mean CM over the top quarter of the VICM span minus that over the bottom quarter."""
+        lo, hi = self.vicm[0], self.vicm[-1]
+        quarter = (hi - lo) / 4.0
+        cm = self.cm
+        bottom = [c for v, c in zip(self.vicm, cm) if v <= lo + quarter]
+        top = [c for v, c in zip(self.vicm, cm) if v >= hi - quarter]
+        return (sum(top) / len(top) - sum(bottom) / len(bottom)) * 1e3
+
+
+@dataclass
+class TrimResult:
+    """The chosen code and what the procedure saw."""
+
+    code: int
+    shift_mv: float
+    untrimmed_shift_mv: float  # the reset code 8
+    slope_mv_per_code: float
+    shifts_mv: dict = field(default_factory=dict)  # code -> shift, the codes read
+    residuals_mv: dict = field(default_factory=dict)  # code -> signed residual
+    sweeps: int = 0  # codes read
+    readings: int = 0  # (vicm, voutp, voutn) readings taken: the test time
+    search: str = "linear"
+
+
+def _pick(shifts: dict, tie_mv: float) -> int:
+    """Least shift; codes within tie_mv of it tie, and the tie goes to the code nearer 8 (then the lower shift)."""
+    least = min(shifts.values())
+    tied = [c for c, s in shifts.items() if s <= least + tie_mv]
+    return min(tied, key=lambda c: (abs(c - RESET_CODE), shifts[c], c))
+
+
+def _slope(residuals: dict) -> tuple[float, float]:
+    """Least-squares line through (code, residual): (slope, intercept)."""
+    codes = list(residuals)
+    n = len(codes)
+    mc = sum(codes) / n
+    mr = sum(residuals.values()) / n
+    sxx = sum((c - mc) ** 2 for c in codes)
+    sxy = sum((c - mc) * (residuals[c] - mr) for c in codes)
+    s = sxy / sxx
+    return s, mr - s * mc
+
+
+class _Session:
+    """Reads sweeps for one part through the reader, validating and counting them."""
+
+    def __init__(self, reader, plan, vref, window, stale_run):
+        if not callable(reader):
+            raise TypeError("the reader must be a callable code -> [(vicm, voutp, voutn), ...]")
+        self.reader = reader
+        self.plan = plan
+        self.vref = vref
+        self.window = window
+        self.stale_run = stale_run
+        self.sweeps: dict[int, Sweep] = {}
+        self.readings = 0
+
+    def read(self, code: int) -> Sweep:
+        if code in self.sweeps:
+            return self.sweeps[code]
+        raw = self.reader(code)
+        sweep = self._validate(code, raw)
+        self.readings += len(sweep.vicm)
+        self._check_part(sweep)
+        self.sweeps[code] = sweep
+        return sweep
+
+    def _validate(self, code, raw) -> Sweep:
+        if raw is None:
+            raise ReadingError(f"code {code}: the sweep is missing")
+        if isinstance(raw, (str, bytes)) or not hasattr(raw, "__len__"):
+            raise ReadingError(f"code {code}: the sweep is not a sequence of readings: {raw!r}")
+        if len(raw) != len(self.plan):
+            raise ReadingError(f"code {code}: {len(raw)} readings for {len(self.plan)} VICM steps (missing readings)")
+        vicm, vp, vn = [], [], []
+        for i, r in enumerate(raw):
+            if r is None:
+                raise ReadingError(f"code {code}: reading {i} is missing")
+            if isinstance(r, (str, bytes)) or not hasattr(r, "__len__") or len(r) != 3:
+                raise ReadingError(f"code {code}: reading {i} is not (vicm, voutp, voutn): {r!r}")
+            try:
+                v, p, n = (measure.real(x, name) for x, name in zip(r, ("vicm", "voutp", "voutn")))
+            except measure.MeasureError as e:
+                raise ReadingError(f"code {code}: reading {i}: {e}") from None
+            if abs(v - self.plan[i]) > VICM_TOL_V:
+                raise ReadingError(f"code {code}: reading {i} at VICM {v!r} V, the plan's step is {self.plan[i]:.4f} V")
+            vicm.append(v)
+            vp.append(p)
+            vn.append(n)
+        return Sweep(code, tuple(vicm), tuple(vp), tuple(vn))
+
+    def _check_part(self, s: Sweep) -> None:
+        lo, hi = self.vref - self.window, self.vref + self.window
+        for v, p, n in zip(s.vicm, s.voutp, s.voutn):
+            for name, x in (("VOUTP", p), ("VOUTN", n)):
+                if not lo <= x <= hi:
+                    raise OutputOutOfRange(
+                        f"code {s.code}: {name} = {x:.4f} V at VICM {v:.3f} V, outside {lo:.3f} .. {hi:.3f} V")
+        pairs = list(zip(s.voutp, s.voutn))
+        if len(set(pairs)) == 1:
+            raise DeadResponse(f"code {s.code}: the outputs read the same at every VICM step (dead channel)")
+        run = 1
+        for a, b in zip(pairs, pairs[1:]):
+            run = run + 1 if a == b else 1
+            if run >= self.stale_run:
+                raise StaleReading(f"code {s.code}: {run} identical readings in a row (stale reading)")
+        for other in self.sweeps.values():
+            if other.voutp == s.voutp and other.voutn == s.voutn:
+                raise StaleReading(f"codes {other.code} and {s.code} read the same sweep (stale reading)")
+
+
+def table_reader(rows) -> Reader:
+    """A reader over readings already taken: rows of (code, vicm, voutp, voutn), in VICM order for each code.
+
+    A code with no rows reads as a missing sweep (ReadingError when the procedure asks for it).
+    """
+    table: dict[int, list] = {}
+    for i, row in enumerate(rows):
+        if row is None or isinstance(row, (str, bytes)) or not hasattr(row, "__len__") or len(row) != 4:
+            raise ReadingError(f"row {i} is not (code, vicm, voutp, voutn): {row!r}")
+        code = row[0]
+        if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
+            raise ReadingError(f"row {i}: {code!r} is not a trim code 0..15")
+        table.setdefault(code, []).append(tuple(row[1:]))
+    return lambda code: table.get(code)
+
+
+def load_table(path) -> list[tuple]:
+    """Rows (code, vicm, voutp, voutn) from a text file: four columns split by blanks or commas.
+
+    Blank lines and lines starting with '#' are skipped; any other line that is not one integer code and three
+    finite numbers raises ReadingError, naming the line.
+    """
+    rows = []
+    with open(path, encoding="utf-8") as f:
+        for n, line in enumerate(f, 1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            cols = text.replace(",", " ").split()
+            if len(cols) != 4:
+                raise ReadingError(f"{path}:{n}: {len(cols)} columns, expected code vicm voutp voutn")
+            try:
+                code = int(cols[0])
+                vals = [float(c) for c in cols[1:]]
+            except ValueError:
+                raise ReadingError(f"{path}:{n}: garbled reading {text!r}") from None
+            if not all(math.isfinite(v) for v in vals):
+                raise ReadingError(f"{path}:{n}: non-finite reading {text!r}")
+            rows.append((code, *vals))
+    return rows
+
+
+def trim_part(
+    reader: Reader,
+    *,
+    search: str = "linear",
+    vicm: Sequence[float] | None = None,
+    vref: float = VREF,
+    window: float = WINDOW_V,
+    guard_mv: float = GUARD_MV,
+    expected_slope_mv: float = EXPECTED_SLOPE_MV,
+    slope_band: tuple = SLOPE_BAND,
+    stale_run: int = STALE_RUN,
+    tie_mv: float = 0.0,
+    linearity_lsb: float = LINEARITY_LSB,
+) -> TrimResult:
+    """Trim one part and return its code, or raise PartFailed (the part fails) or ReadingError (bad readings).
+
+    search: "linear" reads codes 4, 8, 12, predicts the residual's zero and walks to the least shift
+            (about 6 sweeps); "exhaustive" reads all 16 codes.
+    vicm: the VICM steps the reader takes (default: 0.1 to 1.1 V in 25 mV steps, the plan at 1.2 V).
+    vref, window: outputs must stay within vref +- window.
+    guard_mv: the largest best shift a part may ship with (at 27 C, 1.2 V).
+    expected_slope_mv, slope_band: the residual must move by expected_slope_mv a code, within the band's factors.
+    stale_run: identical readings in a row, within one sweep, that count as stale.
+    tie_mv: shifts within this of the least tie (0: exact ties only).
+    linearity_lsb: the linear search reads every code when a residual it read lies further than this many codes
+            (times the fitted slope) from the fitted line: a residual that bends can hide the least shift.
+    """
+    if search not in ("linear", "exhaustive"):
+        raise ValueError(f"search must be 'linear' or 'exhaustive', not {search!r}")
+    plan = list(vicm_steps() if vicm is None else vicm)
+    if len(plan) < 5 or any(b <= a for a, b in zip(plan, plan[1:])):
+        raise ValueError("the VICM plan must rise strictly over at least 5 steps")
+    if not (expected_slope_mv != 0 and 0 < slope_band[0] < 1 < slope_band[1]):
+        raise ValueError("the expected slope must be non-zero and its band must hold 1")
+    session = _Session(reader, plan, vref, window, stale_run)
+
+    if search == "exhaustive":
+        for c in CODES:
+            session.read(c)
+        _check_slope(session, expected_slope_mv, slope_band)
+    else:
+        for c in (4, RESET_CODE, 12):
+            session.read(c)
+        s, a = _check_slope(session, expected_slope_mv, slope_band)
+        guess = min(max(round(-a / s), CODES[0]), CODES[-1])
+        for c in (guess - 1, guess, guess + 1):
+            if c in CODES:
+                session.read(c)
+        while True:  # walk downhill until the chosen code's neighbours are read: the shift is convex in code
+            shifts = {c: sw.shift_mv for c, sw in session.sweeps.items()}
+            best = _pick(shifts, tie_mv)
+            todo = [c for c in (best - 1, best + 1) if c in CODES and c not in session.sweeps]
+            if not todo:
+                break
+            for c in todo:
+                session.read(c)
+        s, a = _check_slope(session, expected_slope_mv, slope_band)
+        bend = max(abs(sw.residual_mv - (a + s * c)) for c, sw in session.sweeps.items())
+        if bend > linearity_lsb * abs(s):  # not linear in the code (mismatched units): read every code
+            search = "linear, then exhaustive"
+            for c in CODES:
+                session.read(c)
+            _check_slope(session, expected_slope_mv, slope_band)
+
+    shifts = {c: sw.shift_mv for c, sw in sorted(session.sweeps.items())}
+    residuals = {c: sw.residual_mv for c, sw in sorted(session.sweeps.items())}
+    best = _pick(shifts, tie_mv)
+    slope, _ = _slope(residuals)
+    if best in (CODES[0], CODES[-1]) and shifts[best] > guard_mv:
+        raise OptimumOutOfRange(
+            f"best code {best} at the end of the range with {shifts[best]:.1f} mV of shift "
+            f"(guard {guard_mv:g} mV): the optimum lies outside the trim range")
+    if shifts[best] > guard_mv:
+        raise ShiftAboveGuard(f"best code {best} leaves {shifts[best]:.1f} mV of shift, above the {guard_mv:g} mV guard")
+    return TrimResult(
+        code=best,
+        shift_mv=shifts[best],
+        untrimmed_shift_mv=shifts[RESET_CODE],
+        slope_mv_per_code=slope,
+        shifts_mv=shifts,
+        residuals_mv=residuals,
+        sweeps=len(session.sweeps),
+        readings=session.readings,
+        search=search,
+    )
+
+
+def _check_slope(session: _Session, expected: float, band: tuple) -> tuple[float, float]:
+    residuals = {c: sw.residual_mv for c, sw in session.sweeps.items()}
+    s, a = _slope(residuals)
+    ratio = s / expected
+    if abs(ratio) < band[0]:
+        raise DeadResponse(
+            f"the residual moves {s:+.2f} mV a code, expected {expected:+.1f}: flat response to the code")
+    if not band[0] <= ratio <= band[1]:
+        raise DeadResponse(
+            f"the residual moves {s:+.2f} mV a code, expected {expected:+.1f} "
+            f"(x{band[0]:g} .. x{band[1]:g}): far from the expected slope")
+    return s, a

@@ -1,0 +1,113 @@
+"""Tests of the benches' measurements (quarail.measure): known answers, worst-picking in both orders, bad input."""
+
+import math
+
+import pytest
+
+from quarail import measure
+
+
+# ---- gm spread ----
+
+def test_gm_spread_known_answer():
+    # mean 50 uS, largest deviation 5 uS: 10 %
+    assert measure.gm_spread_pct([50e-6, 55e-6, 45e-6, 50e-6]) == pytest.approx(10.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("gm", [[44.0, 52.0, 52.0, 52.0], [52.0, 52.0, 52.0, 44.0],
+                                [56.0, 48.0, 48.0, 48.0], [48.0, 48.0, 48.0, 56.0]])
+def test_gm_spread_picks_the_largest_deviation_either_sign_and_order(gm):
+    # mean 50; the odd one out is 6 off (12 %), the others 2 off (4 %)
+    assert measure.gm_spread_pct(gm) == pytest.approx(12.0, rel=1e-9)
+
+
+def test_gm_spread_is_relative_to_the_mean_not_the_first_value():
+    # mean 51.333: 56 is 4.667 off, 9.09 %; measured from the first value it would read 16.7 %
+    assert measure.gm_spread_pct([48.0, 50.0, 56.0]) == pytest.approx(100 * 4.6667 / 51.3333, rel=1e-4)
+    assert measure.gm_spread_pct([56.0, 50.0, 48.0]) == pytest.approx(100 * 4.6667 / 51.3333, rel=1e-4)
+
+
+@pytest.mark.parametrize("gm", [None, [], [50.0], [50.0, None], [50.0, "51"], [50.0, math.nan],
+                                [50.0, math.inf], "50 51", [0.0, 0.0], [-1.0, -2.0]])
+def test_gm_spread_bad_input_raises(gm):
+    with pytest.raises(measure.MeasureError):
+        measure.gm_spread_pct(gm)
+
+
+# ---- output common mode and its shift ----
+
+def test_cm_shift_known_answer():
+    # CM = (p + n) / 2 = 0.60, 0.60, 0.63: shift 30 mV (the sum would read 60, the difference 100)
+    assert measure.cm_shift([0.60, 0.65, 0.62], [0.60, 0.55, 0.64]) == pytest.approx(0.030, abs=1e-12)
+
+
+def test_cm_shift_ignores_the_differential_output():
+    assert measure.cm_shift([0.60, 0.70, 0.80], [0.60, 0.50, 0.40]) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("p, n", [([0.58, 0.60, 0.64], [0.58, 0.60, 0.64]), ([0.64, 0.60, 0.58], [0.64, 0.60, 0.58])])
+def test_cm_shift_either_order(p, n):
+    assert measure.cm_shift(p, n) == pytest.approx(0.06, abs=1e-12)
+
+
+def test_output_cm_values():
+    assert measure.output_cm([0.7, 0.5], [0.5, 0.5]) == pytest.approx([0.6, 0.5])
+
+
+@pytest.mark.parametrize("p, n", [([0.6, 0.6], [0.6]), ([0.6, None], [0.6, 0.6]), ([0.6, "x"], [0.6, 0.6]),
+                                  ([0.6, math.nan], [0.6, 0.6]), ([0.6], [0.6]), (None, [0.6, 0.6])])
+def test_cm_shift_bad_input_raises(p, n):
+    with pytest.raises(measure.MeasureError):
+        measure.cm_shift(p, n)
+
+
+# ---- CMRR ----
+
+def test_cmrr_known_answers():
+    assert measure.cmrr_db(10.0, 0.01).db == pytest.approx(60.0, abs=1e-9)
+    c = measure.cmrr_db(complex(0, 10.0), complex(-0.0006, 0.0008))  # |A_cm| = 1e-3: 80 dB
+    assert c.db == pytest.approx(80.0, abs=1e-9) and not c.capped and c.note == ""
+
+
+def test_cmrr_swapped_gains_read_negative():
+    assert measure.cmrr_db(0.01, 10.0).db == pytest.approx(-60.0, abs=1e-9)
+
+
+def test_cmrr_caps_at_200_db_where_the_cm_gain_is_zero_and_says_so():
+    c = measure.cmrr_db(9.8, 0.0)
+    assert c.db == 200.0 and c.capped and "capped at 200 dB" in c.note
+    assert measure.cmrr_db(9.8, 1e-12).capped  # below 1e-10 of A_dm
+    assert not measure.cmrr_db(9.8, 1e-8).capped
+
+
+@pytest.mark.parametrize("dm, cm", [(None, 0.01), (10.0, None), ("10", 0.01), (10.0, math.nan),
+                                    (complex(math.inf, 0), 0.01), (0.0, 0.01), (True, 0.01)])
+def test_cmrr_bad_input_raises(dm, cm):
+    with pytest.raises(measure.MeasureError):
+        measure.cmrr_db(dm, cm)
+
+
+# ---- the worst of several values ----
+
+@pytest.mark.parametrize("values", [[60.5, 72.1], [72.1, 60.5]])
+def test_worst_of_a_minimum_figure_is_the_smallest(values):
+    assert measure.worst(values, "min") == 60.5
+
+
+@pytest.mark.parametrize("values", [[12.0, 30.0, 18.0], [30.0, 18.0, 12.0]])
+def test_worst_of_a_maximum_figure_is_the_largest(values):
+    assert measure.worst(values, "max") == 30.0
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_cmrr_keeps_the_result(order):
+    a, b = measure.cmrr_db(10.0, 0.001), measure.cmrr_db(10.0, 0.01)  # 80 and 60 dB
+    pair = [a, b] if order == 0 else [b, a]
+    assert measure.worst(pair, "min") is b
+
+
+@pytest.mark.parametrize("values, limit", [([], "min"), (None, "max"), ([1.0, None], "max"), ([1.0, "2"], "min"),
+                                           ([1.0, math.nan], "max"), ([1.0, 2.0], "worst")])
+def test_worst_bad_input_raises(values, limit):
+    with pytest.raises(measure.MeasureError):
+        measure.worst(values, limit)

@@ -1,0 +1,72 @@
+# Quarail design notes
+
+Quarail is one DC-coupled, rail-to-rail biopotential input channel on IHP SG13G2, thin-oxide (sg13_lv) devices
+only, for 1.14 to 1.32 V and 0 to 70 C. This page holds the contracts between the blocks: ports, the bias nets and
+the unit devices that each bias net drives. Each leaf argues its own sizes beside its devices.
+
+## Hierarchy and port order
+
+| block | file | ports, in order |
+|---|---|---|
+| qr_bias (leaf) | xschem/qr_bias.sch | VDD VSS IBIAS NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA |
+| qr_input (leaf) | xschem/qr_input.sch | VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTP FTN FBP FBN |
+| qr_fold (leaf) | xschem/qr_fold.sch | VDD VSS FTP FTN FBP FBN PFOLD PCAS NCAS NFOLD OUTP OUTN |
+| qr_opamp (leaf) | xschem/qr_opamp.sch | VDD VSS INP INM OUT NOA |
+| qr_tia | spice/qr_tia.spice | VDD VSS INM OUT FB VREF NOA |
+| qr_channel | spice/qr_channel.spice | VDD VSS INP INN VOUTP VOUTN VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA T0 T1 T2 T3 |
+| quarail | spice/quarail.spice | VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 T0 T1 T2 T3 |
+
+The leaves are netlisted by `make netlist` into build/xschem/CELL.spice. The SPICE levels include nothing: a
+deck includes spice/qr_tia.spice, spice/qr_channel.spice and spice/quarail.spice, as far up as it needs.
+
+IBIAS is a current of 1 uA that the chip sinks into the IBIAS pin (the bench supplies it through a real source
+impedance); VREF is the chip's mid-rail reference, VDD/2, that drives only MOS gates (the op-amps' non-inverting
+inputs).
+
+## Signal convention
+
+- FTP, FTN: top fold nodes (sources of the PMOS cascodes); the N-pair drains land here.
+- FBP, FBN: bottom fold nodes (sources of the NMOS cascodes); the P-pair drains land here.
+- The N and P devices whose gate is INP both drain to the P side (FTP, FBP); those on INN to the N side.
+- OUTP, OUTN: fold current outputs into the TIA inputs (held at VREF by the op-amps). A rise of INP - INN lowers
+  the current into OUTP, so VOUTP - VOUTN = +Gm Rf (VINP - VINN) with Gm = d(Iout_n - Iout_p)/dVid ~ 50 uS.
+
+## Bias nets and their unit devices
+
+Each bias net is the gate of a diode-connected reference (or a voltage) made in qr_bias. A consumer copies the
+current with the same device, same L, and W scaled by the ratio, drawn as separate instances or fingers (never
+`m` where matching between copies matters: copies made with `m` share one mismatch draw).
+
+| net | what it is | unit device | unit current | consumers |
+|---|---|---|---|---|
+| NB | NMOS diode to VSS | sg13_lv_nmos w=0.5u l=20u | 0.2 uA | N tail 10 units (2 uA); replica copy 1 unit |
+| PB | PMOS diode to VDD | sg13_lv_pmos w=4u l=5u | 0.2 uA | P tail 10 units (2 uA); replica copy 1 unit |
+| NFOLD | NMOS diode to VSS | sg13_lv_nmos w=2u l=24u | 0.5 uA | bottom fold sinks, 6 units (3 uA) a side |
+| PFOLD | PMOS diode to VDD | sg13_lv_pmos w=16u l=16u ng=2 | 0.5 uA | top fold sources, 6 units (3 uA) a side |
+| NOA | NMOS diode to VSS | sg13_lv_nmos w=2u l=4u | 0.25 uA | op-amp tail 2 units (0.5 uA), second-stage sink 6 units (1.5 uA) |
+| PCAS | voltage | PMOS cascode sg13_lv_pmos w=10u l=1u at 1 uA | - | puts the top fold nodes at VDD - 0.15 V (typical) |
+| NCAS | voltage | NMOS cascode sg13_lv_nmos w=4u l=1u at 1 uA | - | puts the bottom fold nodes at 0.25 V (typical) |
+| VSWN | voltage | - | - | gate of the N-side current switch: 4/9 VDD |
+| VSWP | voltage | - | - | gate of the P-side current switch: 5/9 VDD |
+
+The NB unit is narrow and long (strong-ish inversion) because a wide NMOS in weak inversion has a large DIBL:
+its current rose 9 % from 0.45 to 0.9 V of Vds (w=1u l=10u at 0.2 uA, typical), and the N tail sees that swing
+as VICM crosses the top half of the rail, which the compensation replicas can't see. w=0.5u l=20u moves 4 %.
+The fold units are large for flicker noise (R4): the fold adds ~2.2 uVrms in 0.5-150 Hz at these sizes.
+
+VSWN and VSWP are fractions of the supply, not replicas of a Vgs, so that the hand-overs stay near mid-rail at
+every temperature: a replica's Vgs falls by some 100 mV from 0 to 70 C and would pull each hand-over towards its
+CMRR test point (0.3 V and VDD - 0.3 V). At 1.14 V they sit at 0.507 V and 0.633 V, 0.207 V inside each test
+point and 0.127 V apart.
+
+## Trim register (not built yet)
+
+quarail_trim_reg (rtl/quarail_trim_reg.sv: clk rst_n csb sdi sdo trim0[3:0] trim1[3:0]) holds both channels'
+codes, reset to 8. Its serial frame, fixed before it is written so that a read can never overwrite a code:
+- a frame is framed by csb low; bit 1 is read (1) or write (0), bit 2 the channel (0 or 1), bits 3 to 6 the code,
+  MSB first: exactly 6 bits;
+- sdi is sampled on the rising edge of clk; sdo changes on the falling edge and, in a read frame, returns the
+  selected channel's code in bits 3 to 6;
+- a code changes only when csb rises after a complete write frame of exactly 6 bits; a read frame, or any frame of
+  another length (an aborted one), changes nothing.
+Its bench must show trim0 and trim1 unchanged after a read and after an aborted frame.
