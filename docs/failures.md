@@ -95,3 +95,13 @@ currents (a scratch fixture used only while sizing, never in a bench).
   The NCAS replica does stack on the NFOLD reference and costs nothing.
 - Fix: not made; the excess is 0.12 uA (the divider's 60 nA and the PCAS replica's 0.1 uA). Meeting 2.5 uA
   needs a change of contract: a larger bias budget, or reference currents below the unit currents.
+
+## channel bench: "timestep too small" during start-up at the slow corner
+- Seen: `signoff run signoff/quarail.toml`, channel bench at slow_cold: ngspice stopped at t = 31 us ("trouble with
+  node vdd"), just after a 10 us supply ramp; typical and fast_hot ran.
+- Cause (likely; not isolated by a run of its own): at ss, 0 C, 1.14 V the divider of nine PMOS diodes that makes
+  VSWN and VSWP carries ~2 nA, so its taps and the switch gates lag far behind a supply that rises in 10 us, and
+  the solver's step collapsed while the channel started.
+- Fix: the supply, IBIAS, VREF and the input common mode ramp over 100 us (still a real edge, ~1000 times faster
+  than anything the channel measures). All three corners run (`signoff sim signoff/quarail.toml channel
+  --corner slow_cold`: gain_dev_pct 5.76 %).

@@ -1,0 +1,96 @@
+# Quarail
+
+Quarail is a hard macro for wearable ECG and EMG sensor chips on IHP SG13G2 (thin-oxide sg13_lv devices only,
+1.14 to 1.32 V, 0 to 70 C): a DC-coupled, rail-to-rail biopotential input channel. Parallel N and P input pairs
+run in weak inversion; when the input common mode nears a rail, two current switches steer the inactive pair's
+tail into the active one, so the transconductance stays constant from rail to rail. The channel's differential
+current output carries no common-mode current as the input crosses between the pairs: half of each pair's current
+is mirrored to the opposite side of the folded cascode, and a 4-bit code, set in production, trims that ratio so
+that the output common mode moves by at most 60 mV over the whole input common-mode range. Two transimpedance
+stages (two-stage Miller op-amps with rhigh feedback to mid-rail) turn the currents into voltages, G = 10 V/V.
+
+The technique follows "A compensation structure for the output common-mode current of a rail-to-rail constant-gm
+transconductance stage" (section II: constant gm by doubling the active tail; compensation that mirrors half of
+each tail at 2:1 to the opposite side of the folded cascode; sections III-IV: its CMRR is limited by the
+compensation mirrors' mismatch). CMRR of a differential pair and its limits follow "Laboratory 2: MOSFET
+differential pairs" (Eq. (4), Eq. (5) and Fig. 2.4).
+
+```
+             IBIAS (1 uA)                      VREF (VDD/2)
+                  |                                 |
+             +---------+  NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA
+             | qr_bias |----------------------------+------------------+
+             +---------+                            |                  |
+  INP --+------------------------+ FTP FTN +---------+ OUTP  +--------+ |
+        | qr_input               |-------->| qr_fold |------>| qr_tia |-+--> VOUTP  (5 pF)
+  INN --+ N pair + P pair (WI)   | FBP FBN | folded  | OUTN  +--------+ |
+        | switches MSN, MSP      |-------->| cascode |------>| qr_tia |-+--> VOUTN  (5 pF)
+        | 3 steering mirrors     |         +---------+       +--------+
+        | CM compensation + trim |
+        +------------------------+
+             ^ T3..T0 (trim code, reset 8)
+```
+
+| block | file | what it is |
+|---|---|---|
+| qr_bias | xschem/qr_bias.sch | references from IBIAS; switch gates at 4/9 and 5/9 of VDD; cascode bias |
+| qr_input | xschem/qr_input.sch | both pairs, the switches, the three mirrors, the compensation with its trim units |
+| qr_fold | xschem/qr_fold.sch | folded cascode, current outputs |
+| qr_opamp | xschem/qr_opamp.sch | two-stage Miller op-amp, cap_cmim and rppd compensation |
+| qr_tia | spice/qr_tia.spice | qr_opamp with Rf (rhigh) from INM to FB |
+| qr_channel | spice/qr_channel.spice | input stage, fold, two TIAs |
+| quarail | spice/quarail.spice | bias and one channel; trim pins T3..T0 |
+
+Ports, bias contracts and unit devices: docs/design.md. Design failures met on the way: docs/failures.md. The
+plan's review findings and the run that answers each: docs/review.md; the second review's cases:
+doc/design_review.rst.
+
+## Results
+
+Transistor level, every block a schematic (no layout yet), typical corner (tt, 1.2 V, 27 C), trim code from the
+production procedure where a row is after trim. Each figure names its run: `signoff sim signoff/quarail.toml
+BENCH --corner typical`, netlist: schematic.
+
+| row | limit | typical | bench |
+|---|---|---|---|
+| gm_flat: Gm from its mean, VICM 0.1 V to VDD - 0.1 V | <= 20 % | 5.66 % (mean 55.9 uS) | gm_sweep |
+| cm_shift: output CM shift after trim | <= 60 mV | 13.5 mV (code 9; 17.6 mV at code 8) | trim |
+| cmrr: CMRR at 50 Hz, 0.3 V and VDD - 0.3 V | >= 60 dB | 200 dB cap (nominal run: no mismatch) | trim |
+| noise: 0.5-150 Hz, input-referred, worst VICM | <= 6 uV | 3.56 uV (at 0.3 V; 2.83 at 0.6 V, 3.31 at 0.9 V) | noise |
+| tia_pm: phase margin of each TIA loop | >= 55 deg | 81.7 deg (unity gain at 146 kHz) | tia_loop |
+| idd: supply current, one channel and bias | <= 50 uA | 18.2 uA | supply |
+| main_gain: whole channel, 37 Hz, mid-rail | 9 to 11 V/V | 10.53 V/V | channel |
+| main_track: gain along a rail-to-rail CM ramp | <= 20 % | 5.57 % | channel |
+
+Over the three corners (`signoff run signoff/quarail.toml`, schematic; slow_cold = ss, 1.14 V, 0 C with
+worst-case passives; fast_hot = ff, 1.32 V, 70 C with best-case passives), worst values: gm_flat 8.57 %
+(fast_hot), cm_shift 20.4 mV (fast_hot), cm_shift in 30 mismatch samples at typical 12.5 to 18.0 mV, CMRR after
+trim in 30 samples at slow_cold 77.2 to 115.3 dB (worse of 0 C and 70 C), noise 3.96 uV (fast_hot), TIA phase
+margin 76.6 deg (fast_hot), main_track met at every corner. The channel gain follows rhigh over the corners
+(15.2 V/V at slow_cold, 6.1 V/V at fast_hot); main_gain is a typical-corner row. What is still open is in
+signoff/pending, which CI prints. Rows not built yet: the Verilog-A model (model_gm), the trim register with its bench and flow,
+the drawn input stage, the second channel and the datasheet.
+
+## Commands
+
+Two commands, each doing its own set-up on a fresh machine of this kind (IHP SG13G2 under $PDK_ROOT, xschem,
+ngspice and signoff on the PATH; the Python packages it imports are pinned in requirements.txt and installed
+into build/venv):
+
+    make channel   # netlist the leaves, simulate the whole channel at the typical corner, print its figures
+    make test      # what CI runs (.ci/run): unit tests, then `signoff run` on each configuration in signoff/,
+                   # then the pending list
+
+`signoff` is the project's sign-off tool and a tool the project needs: it judges every row of the
+specification on the transistors at the typical, slow and fast corners and on a fixed-seed mismatch run. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on signoff/pending; it is not a sign-off.
+
+## Layout of the repository
+
+- xschem/: the leaf schematics, with each device's sizing reason beside it; build/xschem/ has their netlists.
+- spice/: the hand-written SPICE levels above the leaves.
+- benches/: one ngspice deck per figure family; the trim bench is a command (benches/trim_bench.py).
+- quarail/: product code: the production trim procedure (trim.py) and the benches' measurements (measure.py).
+- tests/: unit tests; tests/cases/ holds their inputs, tests/faults/ the planted faults (patches).
+- signoff/: the sign-off configuration, the locked limits (a copy, never edited) and the pending list.
