@@ -52,7 +52,11 @@ current with the same device, same L, and W scaled by the ratio, drawn as separa
 The NB unit is narrow and long (strong-ish inversion) because a wide NMOS in weak inversion has a large DIBL:
 its current rose 9 % from 0.45 to 0.9 V of Vds (w=1u l=10u at 0.2 uA, typical), and the N tail sees that swing
 as VICM crosses the top half of the rail, which the compensation replicas can't see. w=0.5u l=20u moves 4 %.
-The fold units are large for flicker noise (R4): the fold adds ~2.2 uVrms in 0.5-150 Hz at these sizes.
+The fold units are large for flicker noise (R4): at VICM = 0.3 V the fold sources add 1.62 and the fold sinks
+1.67 uVrms input-referred in 0.5-150 Hz (noise bench, typical, schematic).
+
+Fingers are at most 10 um wide: the kit's MOS model scales with width only up to about that (20 um fingers of the
+P pair carried 14 % less than 10 um ones at the same total width). A consumer uses the finger width of its unit.
 
 VSWN and VSWP are fractions of the supply, not replicas of a Vgs, so that the hand-overs stay near mid-rail at
 every temperature: a replica's Vgs falls by some 100 mV from 0 to 70 C and would pull each hand-over towards its
