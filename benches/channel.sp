@@ -1,6 +1,7 @@
 * channel: the whole channel, transient from a supply ramp, along a rail-to-rail common-mode ramp
 *
-* Start-up: the supply, IBIAS, VREF and the input common mode rise from 0 over 100 us (a 10 us edge left ngspice with "timestep too small" at the slow corner); no block is self-biased
+* Start-up: the supply, IBIAS, VREF and the input common mode rise from 0 over tramp = 100 us (a 10 us edge left
+* ngspice with "timestep too small" at the slow corner); no block is self-biased
 * (every bias current is a copy of IBIAS, and the op-amps run from NOA), and the run shows the channel settled
 * at VICM = 0.1 V before the ramp (a line with the outputs and the bias nets at t0).
 * Signal: 2 mVpp at 37 Hz, differential, through the 51 kOhm || 47 nF electrode models, on a VICM ramp from 0.1 V
@@ -24,15 +25,16 @@
 .include spice/qr_channel.spice
 .include spice/quarail.spice
 
-vdds VDDS 0 PWL(0 0 100u {vdd})
+.param tramp=100u
+vdds VDDS 0 PWL(0 0 {tramp} {vdd})
 rvdd VDDS VDD 10
 vss  VSS 0 0
 
-iib  VDD IBIAS PWL(0 0 100u {ibias})
+iib  VDD IBIAS PWL(0 0 {tramp} {ibias})
 rib  VDD IBIAS 100meg
 cib  VDD IBIAS 1p
 
-vrs  VREFS VSS PWL(0 0 100u {vdd/2})
+vrs  VREFS VSS PWL(0 0 {tramp} {vdd/2})
 rvr  VREFS VREF 10k
 cvr  VREF VSS 100n
 
@@ -47,7 +49,7 @@ vpnw PNW 0 {nw}
 vpts PTS 0 {ts}
 vpvd PVD 0 {vdd}
 * input common mode: ramp (vcm) plus 20 mVpp of 50 Hz pickup (vpk)
-vcm  CMR VSS PWL(0 0 100u 0.1 {t0} 0.1 {t1} {vdd-0.1} {t1+10m} {vdd/2})
+vcm  CMR VSS PWL(0 0 {tramp} 0.1 {t0} 0.1 {t1} {vdd-0.1} {t1+10m} {vdd/2})
 vpk  CMS CMR SIN(0 10m 50)
 * differential input: 2 mVpp at 37 Hz plus the DC offset steps, split +-half on each side of the common mode
 vdp  INPX CMS SIN(0 0.5m 37)
