@@ -27,7 +27,7 @@ A serial register with clk, csb, sdi and sdo but no defined frame can be read in
 both codes (a read with sdi low for a whole frame, then csb rising, loads 0 and 0: 16 codes of 2 %, some 130 to
 180 mV of common-mode shift). A bench that writes, reads back and compares sdo would still pass.
 
-- Rule for the trim register (not built yet; written into its description in docs/design.md): a frame has a
+- Rule for the trim register (not built yet; written into its description in doc/design.md): a frame has a
   read/write bit first, then a channel bit, then the 4-bit code MSB first; 6 bits exactly. sdi is sampled on the
   rising edge of clk, sdo changes on the falling edge. The codes update only when csb rises after a complete write
   frame of exactly 6 bits; a read frame or a frame of any other length changes nothing.

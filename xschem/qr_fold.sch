@@ -7,7 +7,7 @@ E {}
 T {qr_fold} -400 -600 0 0 0.5 0.5 {}
 T {Quarail folded cascode: current output. The N-pair drains land on the top nodes FTP, FTN, the P-pair drains on the bottom nodes FBP, FBN;} -400 -540 0 0 0.25 0.25 {}
 T {OUTP and OUTN go to the transimpedance inputs, held at VREF. PMOS bodies on VDD, NMOS bodies on VSS.} -400 -518 0 0 0.25 0.25 {}
-T {Units and bias: docs/design.md (PFOLD 16u/16u at 0.5 uA, NFOLD 2u/24u at 0.5 uA).} -400 -496 0 0 0.25 0.25 {}
+T {Units and bias: doc/design.md (PFOLD 16u/16u at 0.5 uA, NFOLD 2u/24u at 0.5 uA).} -400 -496 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -60 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -600 -20 0 0 {name=p3 lab=FTP}

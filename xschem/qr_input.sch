@@ -10,7 +10,7 @@ T {(switches MSN, MSP and three simple long-channel mirrors: tail bias, MSN to P
 T {Output common-mode compensation: half of each pair current, mirrored to the opposite side of the folded cascode (top sinks carry I_P/2,} -400 -496 0 0 0.25 0.25 {}
 T {bottom sources I_N/2), from replicas built from copies of the actual currents. One 4-bit code scales all four outputs: 2 % units 1, 2, 4, 8.} -400 -474 0 0 0.25 0.25 {}
 T {Technique: "A compensation structure for the output common-mode current of a rail-to-rail constant-gm transconductance stage", section II.} -400 -452 0 0 0.25 0.25 {}
-T {Unit current of NB and PB: 0.2 uA (docs/design.md). Cells of the compensation: NMOS 0.4u/100u, PMOS 0.8u/50u, 4 % of an output each.} -400 -430 0 0 0.25 0.25 {}
+T {Unit current of NB and PB: 0.2 uA (doc/design.md). Cells of the compensation: NMOS 0.4u/100u, PMOS 0.8u/50u, 4 % of an output each.} -400 -430 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -60 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -20 0 0 {name=p3 lab=INP}

@@ -41,8 +41,8 @@ differential pairs" (Eq. (4), Eq. (5) and Fig. 2.4).
 | qr_channel | spice/qr_channel.spice | input stage, fold, two TIAs |
 | quarail | spice/quarail.spice | bias and one channel; trim pins T3..T0 |
 
-Ports, bias contracts and unit devices: docs/design.md. Design failures met on the way: docs/failures.md. The
-plan's review findings and the run that answers each: docs/review.md; the second review's cases:
+Ports, bias contracts and unit devices: doc/design.md. Design failures met on the way: doc/failures.md. The
+plan's review findings and the run that answers each: doc/review.md; the second review's cases:
 doc/design_review.rst.
 
 ## Results

@@ -52,7 +52,7 @@ currents (a scratch fixture used only while sizing, never in a bench).
   margin at a DC sink current of 1.0 uA is 62-65 deg, at 1.4 uA 21 deg (tt), 37 deg (ff) and unstable (ss).
 - Cause: a class-A output stage sinks at most its bias, here the NOA contract's 6 units (1.5 uA); NOA units at
   Vds 0.6 V carry ~0.30 uA each.
-- Fix: not made; the sink stays at the 6 units of the NOA contract in docs/design.md. At compensated operating
+- Fix: not made; the sink stays at the 6 units of the NOA contract in doc/design.md. At compensated operating
   points (trim code 8, and codes 0-15: a few hundred nA) the loop keeps 71-85 deg. Measured alternatives, same
   scratch deck: 9 units (op-amp 3.26 uA at tt) sink 2.1 / 1.8 / 2.4 uA but keep only 31 deg (tt) at 2 uA;
   12 units (op-amp 4.16 uA at tt) sink 2.5 / 1.9 / 3.0 uA (ss limited by the output range: Rf = 267 kOhm there) with
@@ -62,7 +62,7 @@ currents (a scratch fixture used only while sizing, never in a bench).
 - Seen: scratch deck, tt: 2.35 uA per op-amp (ss 2.25, ff 2.48), NOA diode at 0.25 uA.
 - Cause: the NOA unit (w=2u l=4u) has an Early voltage of ~2 V: the tail units at Vds 0.38 V carry 0.272 uA and the
   sink units at Vds 0.60 V carry 0.30 uA, against 0.25 uA in the diode at Vds 0.23 V.
-- Fix: not made; the unit device is the NOA contract of docs/design.md. A longer unit (same W/L) would cut it.
+- Fix: not made; the unit device is the NOA contract of doc/design.md. A longer unit (same W/L) would cut it.
   Four op-amps draw ~1.4 uA more than the plan's 8 uA.
 
 ## qr_bias: the VSWN/VSWP divider drew 80 pA instead of ~60 nA
@@ -89,7 +89,7 @@ currents (a scratch fixture used only while sizing, never in a bench).
 
 ## qr_bias: the bias budget of 2.5 uA cannot hold the references at their unit currents
 - Seen: qr_bias at typical draws 2.62 uA, IBIAS included (limit set for the block: 2 to 2.5 uA).
-- Cause: the unit currents of docs/design.md already add to 2.45 uA (NB 1.0 from IBIAS, PB 0.2, PFOLD 0.5,
+- Cause: the unit currents of doc/design.md already add to 2.45 uA (NB 1.0 from IBIAS, PB 0.2, PFOLD 0.5,
   NFOLD 0.5, NOA 0.25); the divider needs 50-100 nA and the PCAS replica its own branch (0.1 uA): the top fold
   node at VDD - 0.15 V lies 0.29 V above the PFOLD diode's drain, so no PCAS replica can stack on a reference.
   The NCAS replica does stack on the NFOLD reference and costs nothing.
