@@ -6,14 +6,9 @@
 * The bench's own resistors (supply, IBIAS shunt, VREF filter, electrode models, trim-pin resistors) are
 * noiseless: the figure is the channel's own noise, on its transistors and its kit resistors.
 *
-* Contribution table (R1, R4), input-referred, in uVrms over the same band, printed after each vn_uvrms as lines
-* without " = ": the input pairs, the fold sources, the fold sinks, the fold cascodes, the compensation outputs
-* (with their trim switches), the compensation replicas, the tails and steering mirrors, the op-amps, the
-* resistors (both Rf, both Rz), and the rest (qr_bias and the trim inverters), which closes the root sum of
-* squares to the total. ngspice stores each device's integrated input-referred noise as
-* "inoise_total_<device> " (with a trailing space); the groups name the devices of the schematics, and a name
-* that does not resolve is an ngspice error that voids the run. Once qr_input is drawn, its devices are
-* renumbered in extracted runs, and the groups inside qr_input must change with it.
+* Contribution table (R1, R4): each run writes its integrated noise to noise_vicm_<VICM>.raw, and the post
+* script (python3 -m quarail.noise) groups every device's share by its role, found from the device's nets in its
+* own cell, so the table closes on extracted devices too; a device whose role its nets do not show is listed.
 * rhigh check: the run fails (no vn_uvrms printed) unless both Rf (rhigh) make noise in .noise.
 *
 * Sources, each through a real source impedance: supply {vdd} through 10 Ohm; IBIAS = {ibias} from VDD into
@@ -60,6 +55,7 @@ xcln VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
 
 .control
 set num_threads=1
+set filetype=ascii
 op
 let vddv = v(VDDS)
 let vc1 = 0.3
@@ -77,77 +73,8 @@ foreach vset $vcl
     echo "ERROR: an Rf (rhigh) makes no noise in .noise at VICM $vset V (Rf p $&rfp, n $&rfn uVrms)"
     set anyfail = 1
   end
-  let acc = 0
-  let input_pairs = 0
-  foreach dv xch0.xin.xmn1.nsg13_lv_nmos xch0.xin.xmn2.nsg13_lv_nmos xch0.xin.xmp1.nsg13_lv_pmos xch0.xin.xmp2.nsg13_lv_pmos
-    let input_pairs = input_pairs + "inoise_total_n.xq.$dv "^2
-  end
-  let acc = acc + input_pairs
-  let input_pairs = sqrt(input_pairs)*1e6
-  let fold_sources = 0
-  foreach dv xch0.xfold.xmpfp.nsg13_lv_pmos xch0.xfold.xmpfn.nsg13_lv_pmos
-    let fold_sources = fold_sources + "inoise_total_n.xq.$dv "^2
-  end
-  let acc = acc + fold_sources
-  let fold_sources = sqrt(fold_sources)*1e6
-  let fold_sinks = 0
-  foreach dv xch0.xfold.xmnfp.nsg13_lv_nmos xch0.xfold.xmnfn.nsg13_lv_nmos
-    let fold_sinks = fold_sinks + "inoise_total_n.xq.$dv "^2
-  end
-  let acc = acc + fold_sinks
-  let fold_sinks = sqrt(fold_sinks)*1e6
-  let fold_cascodes = 0
-  foreach dv xch0.xfold.xmpcp.nsg13_lv_pmos xch0.xfold.xmpcn.nsg13_lv_pmos xch0.xfold.xmncp.nsg13_lv_nmos xch0.xfold.xmncn.nsg13_lv_nmos
-    let fold_cascodes = fold_cascodes + "inoise_total_n.xq.$dv "^2
-  end
-  let acc = acc + fold_cascodes
-  let fold_cascodes = sqrt(fold_cascodes)*1e6
-  let comp_outputs = 0
-  foreach dv xch0.xin.xmktp0.nsg13_lv_nmos xch0.xin.xmktp1.nsg13_lv_nmos xch0.xin.xmktp2.nsg13_lv_nmos xch0.xin.xmktp3.nsg13_lv_nmos xch0.xin.xmktp4.nsg13_lv_nmos xch0.xin.xmktn0.nsg13_lv_nmos xch0.xin.xmktn1.nsg13_lv_nmos xch0.xin.xmktn2.nsg13_lv_nmos xch0.xin.xmktn3.nsg13_lv_nmos xch0.xin.xmktn4.nsg13_lv_nmos xch0.xin.xmkbp0.nsg13_lv_pmos xch0.xin.xmkbp1.nsg13_lv_pmos xch0.xin.xmkbp2.nsg13_lv_pmos xch0.xin.xmkbp3.nsg13_lv_pmos xch0.xin.xmkbp4.nsg13_lv_pmos xch0.xin.xmkbn0.nsg13_lv_pmos xch0.xin.xmkbn1.nsg13_lv_pmos xch0.xin.xmkbn2.nsg13_lv_pmos xch0.xin.xmkbn3.nsg13_lv_pmos xch0.xin.xmkbn4.nsg13_lv_pmos xch0.xin.xmstp0.nsg13_lv_nmos xch0.xin.xmstp1.nsg13_lv_nmos xch0.xin.xmstp2.nsg13_lv_nmos xch0.xin.xmstp3.nsg13_lv_nmos xch0.xin.xmstp4.nsg13_lv_nmos xch0.xin.xmstn0.nsg13_lv_nmos xch0.xin.xmstn1.nsg13_lv_nmos xch0.xin.xmstn2.nsg13_lv_nmos xch0.xin.xmstn3.nsg13_lv_nmos xch0.xin.xmstn4.nsg13_lv_nmos xch0.xin.xmsbp0.nsg13_lv_pmos xch0.xin.xmsbp1.nsg13_lv_pmos xch0.xin.xmsbp2.nsg13_lv_pmos xch0.xin.xmsbp3.nsg13_lv_pmos xch0.xin.xmsbp4.nsg13_lv_pmos xch0.xin.xmsbn0.nsg13_lv_pmos xch0.xin.xmsbn1.nsg13_lv_pmos xch0.xin.xmsbn2.nsg13_lv_pmos xch0.xin.xmsbn3.nsg13_lv_pmos xch0.xin.xmsbn4.nsg13_lv_pmos
-    let comp_outputs = comp_outputs + "inoise_total_n.xq.$dv "^2
-  end
-  let acc = acc + comp_outputs
-  let comp_outputs = sqrt(comp_outputs)*1e6
-  let comp_replicas = 0
-  foreach dv xch0.xin.xmcnp.nsg13_lv_pmos xch0.xin.xmcnn.nsg13_lv_pmos xch0.xin.xmcpp.nsg13_lv_nmos xch0.xin.xmcpn.nsg13_lv_nmos xch0.xin.xmcbp.nsg13_lv_pmos xch0.xin.xmcbn.nsg13_lv_nmos xch0.xin.xmrp.nsg13_lv_nmos xch0.xin.xmrn.nsg13_lv_pmos
-    let comp_replicas = comp_replicas + "inoise_total_n.xq.$dv "^2
-  end
-  let acc = acc + comp_replicas
-  let comp_replicas = sqrt(comp_replicas)*1e6
-  let tails_steering = 0
-  foreach dv xch0.xin.xmtn.nsg13_lv_nmos xch0.xin.xmtp.nsg13_lv_pmos xch0.xin.xmsn.nsg13_lv_nmos xch0.xin.xmsp.nsg13_lv_pmos xch0.xin.xmdn.nsg13_lv_pmos xch0.xin.xmon.nsg13_lv_pmos xch0.xin.xmdp.nsg13_lv_nmos xch0.xin.xmop.nsg13_lv_nmos
-    let tails_steering = tails_steering + "inoise_total_n.xq.$dv "^2
-  end
-  let acc = acc + tails_steering
-  let tails_steering = sqrt(tails_steering)*1e6
-  let opamps = 0
-  foreach dv xch0.xtiap.xoa.xm1.nsg13_lv_nmos xch0.xtiap.xoa.xm2.nsg13_lv_nmos xch0.xtiap.xoa.xm3.nsg13_lv_pmos xch0.xtiap.xoa.xm4.nsg13_lv_pmos xch0.xtiap.xoa.xm6.nsg13_lv_pmos xch0.xtiap.xoa.xmt1.nsg13_lv_nmos xch0.xtiap.xoa.xmt2.nsg13_lv_nmos xch0.xtiap.xoa.xms1.nsg13_lv_nmos xch0.xtiap.xoa.xms2.nsg13_lv_nmos xch0.xtiap.xoa.xms3.nsg13_lv_nmos xch0.xtiap.xoa.xms4.nsg13_lv_nmos xch0.xtiap.xoa.xms5.nsg13_lv_nmos xch0.xtiap.xoa.xms6.nsg13_lv_nmos xch0.xtian.xoa.xm1.nsg13_lv_nmos xch0.xtian.xoa.xm2.nsg13_lv_nmos xch0.xtian.xoa.xm3.nsg13_lv_pmos xch0.xtian.xoa.xm4.nsg13_lv_pmos xch0.xtian.xoa.xm6.nsg13_lv_pmos xch0.xtian.xoa.xmt1.nsg13_lv_nmos xch0.xtian.xoa.xmt2.nsg13_lv_nmos xch0.xtian.xoa.xms1.nsg13_lv_nmos xch0.xtian.xoa.xms2.nsg13_lv_nmos xch0.xtian.xoa.xms3.nsg13_lv_nmos xch0.xtian.xoa.xms4.nsg13_lv_nmos xch0.xtian.xoa.xms5.nsg13_lv_nmos xch0.xtian.xoa.xms6.nsg13_lv_nmos
-    let opamps = opamps + "inoise_total_n.xq.$dv "^2
-  end
-  let acc = acc + opamps
-  let opamps = sqrt(opamps)*1e6
-  let resistors = 0
-  foreach dv xch0.xtiap.xrf.nr1 xch0.xtian.xrf.nr1 xch0.xtiap.xoa.xrz.nr1 xch0.xtian.xoa.xrz.nr1
-    let resistors = resistors + "inoise_total_n.xq.$dv "^2
-  end
-  let acc = acc + resistors
-  let resistors = sqrt(resistors)*1e6
-  let rest2 = inoise_total^2 - acc
-  if rest2 < 0
-    let rest2 = 0
-  end
-  let rest = sqrt(rest2)*1e6
-  echo "noise at VICM $vset V, 0.5-150 Hz, input-referred uVrms: total $&vn"
-  echo "  input pairs: $&input_pairs"
-  echo "  fold sources: $&fold_sources"
-  echo "  fold sinks: $&fold_sinks"
-  echo "  fold cascodes: $&fold_cascodes"
-  echo "  compensation outputs and trim switches: $&comp_outputs"
-  echo "  compensation replicas: $&comp_replicas"
-  echo "  tails, switches and steering mirrors: $&tails_steering"
-  echo "  op-amps (transistors): $&opamps"
-  echo "  resistors (Rf rhigh, Rz rppd): $&resistors"
-  echo "  rest (qr_bias, trim inverters): $&rest"
+  echo "noise at VICM $vset V, 0.5-150 Hz, input-referred: total $&vn uVrms"
+  write noise_vicm_{$vset}.raw
   echo "  rhigh check: Rf p $&rfp, Rf n $&rfn uVrms"
   if $anyfail = 0
     echo "vn_uvrms = $&vn"
