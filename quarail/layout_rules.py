@@ -128,7 +128,7 @@ class Latchup:
     violations: int
     areas_beyond: int
     worst_at: str
-    n_areas: int
+    nplus_areas: int
     ties: int
 
 
@@ -181,7 +181,7 @@ def latchup(layout: db.Layout, cell: db.Cell) -> Latchup:
     low, high = 0, limit
     if not outside.is_empty():
         reach = nplus.bbox() + ties.bbox()
-        ceiling = int(math.hypot(reach.width(), reach.height())) + 2
+        ceiling = int(math.hypot(reach.width(), reach.height()) / math.cos(math.pi / CIRCLE_POINTS)) + 2
         low, high = limit, min(2 * limit, ceiling)
         while not beyond(nplus, ties, high).is_empty():
             if high >= ceiling:
@@ -202,7 +202,7 @@ def latchup(layout: db.Layout, cell: db.Cell) -> Latchup:
                    violations=outside.count(),
                    areas_beyond=nplus.interacting(outside).count() if not outside.is_empty() else 0,
                    worst_at=place(layout, worst_region.bbox()),
-                   n_areas=nplus.count(),
+                   nplus_areas=nplus.count(),
                    ties=ties.count())
 
 
@@ -275,7 +275,7 @@ def report(layout: db.Layout, cell: db.Cell) -> list[str]:
 
     lines = [f"lub_worst_um = {lub.worst_um:.3f}",
              f"lub_violations = {lub.violations}",
-             f"LU.b: {lub.n_areas} N+ areas in PWell, {lub.ties} substrate ties; worst N+ point near {lub.worst_at}",
+             f"LU.b: {lub.nplus_areas} N+ areas in PWell, {lub.ties} substrate ties; worst N+ point near {lub.worst_at}",
              f"LU.b: {lub.violations} N+ pieces in {lub.areas_beyond} areas lie beyond {LUB_LIMIT_UM:g} um"]
 
     lines.append(f"wide_space_violations = {sum(c.violations for c in spaces)}")
