@@ -90,6 +90,14 @@ def test_clean_layout_from_the_command_line(tmp_path):
     assert "wide_space_worst_margin_um" not in figures
 
 
+def test_violations_from_the_command_line(tmp_path):
+    drawing = clean().nplus(20, 0, 31, 1).pair("Metal1", 10, 0, 0.5, 5, 0.20)
+    code, figures, _ = run(drawing.write(tmp_path))
+    assert code == 0
+    assert figures == {"lub_worst_um": pytest.approx(30.0, abs=0.01), "lub_violations": 1,
+                       "wide_space_violations": 1, "wide_space_worst_margin_um": pytest.approx(-0.02, abs=1e-6)}
+
+
 def test_nplus_beyond_the_limit_in_line():
     # far end of the N+ 30 um from the tie's edge
     result = lub(clean().nplus(20, 0, 31, 1))
