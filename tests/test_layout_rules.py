@@ -2,8 +2,10 @@
 # test_layout_rules.py: LU.b and wide-metal spacing on drawn shapes
 # =====================================================================================================
 
+import json
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -17,8 +19,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # ---- drawing ----
 
-LAYERS = {"activ": rules.ACTIV, "cont": rules.CONT, "psd": rules.PSD, "nwell": rules.NWELL, "ind": rules.IND,
-          **{name: layer for name, layer in rules.METALS.items()}}
+LAYERS = {"activ": (1, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "ind": (27, 0),
+          "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+          "TopMetal2": (134, 0)}
 
 
 class Drawing:
@@ -77,6 +80,31 @@ def run(*arguments):
             name, value = line.split(" = ")
             figures[name] = float(value)
     return done.returncode, figures, done.stderr
+
+
+# ---- the kit's own numbers ----
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "klayout", "tech")
+
+
+def test_layers_match_the_kit_layer_properties():
+    text = open(os.path.join(KIT, "sg13g2.lyp")).read()
+    kit = {name: tuple(int(n) for n in source.split("/"))
+           for name, source in re.findall(r"<name>(\S+)</name>\s*<source>(\d+/\d+)", text)}
+    ours = {"Activ.drawing": rules.ACTIV, "Cont.drawing": rules.CONT, "nSD.block": rules.NSD_BLOCK,
+            "pSD.drawing": rules.PSD, "IND.drawing": rules.IND, "NWell.drawing": rules.NWELL,
+            "PWell.block": rules.PWELL_BLOCK, "DigiSub.drawing": rules.DIGISUB,
+            **{f"{name}.drawing": layer for name, layer in rules.METALS.items()}}
+    assert {name: kit[name] for name in ours} == ours
+
+
+def test_rules_match_the_kit_rule_values():
+    values = json.load(open(os.path.join(KIT, "drc", "rule_decks", "sg13g2_tech_default.json")))["drc_rules"]
+    assert rules.LUB_LIMIT_UM == values["LU_b"]
+    for rule in rules.WIDE_RULES:
+        key = {"M1": "M1", "TM2": "TM2"}.get(rule.name.split(".")[0], "Mn") + "_" + rule.name.split(".")[1]
+        assert (rule.space_um, rule.width_um, rule.run_um) == (values[key], values[key + "_w"], values[key + "_cr"])
+    assert sorted({r.layer for r in rules.WIDE_RULES}) == sorted(rules.METALS)
 
 
 # ---- LU.b ----
