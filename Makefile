@@ -10,7 +10,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlist channel test pytest signoff pending clean
+.PHONY: all setup netlist layout layout-png channel test pytest signoff pending clean
 all: netlist
 
 # Python for the product code and its tests: a venv over the system's NumPy, with pinned packages.
@@ -28,6 +28,19 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; rm -f $@; exit 1; }
+
+# The drawn input stage: Magic in batch on the kit's technology. The .mag and GDS are build output.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/qr_input.gds
+build/layout/qr_input.gds: layout/qr_input.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qr_input.tcl build/layout >build/layout/magic.log 2>&1
+	@test -s $@ || { echo "Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
+
+# The layout picture in the datasheet, from the built GDS (committed).
+layout-png: doc/qr_input_layout.png
+doc/qr_input_layout.png: build/layout/qr_input.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py build/layout/qr_input.gds $@
 
 # The main job: the whole channel, transistors, typical corner.
 channel: setup netlist
