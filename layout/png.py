@@ -35,6 +35,11 @@ for (layer, datatype), colour, name in layers:
     properties.name = name
     view.insert_layer(view.end_layers(), properties)
 
+# image in the layout's own aspect ratio
+bbox = layout.top_cell().dbbox()
+width = 1200
+height = int(width * bbox.height() / bbox.width()) + 1
+
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1200, 840)
+view.save_image(png, width, height)

@@ -1,10 +1,10 @@
 # ------------------------------------------------------------------------------------------------------------
 # qr_input.tcl : Quarail input stage, drawn in Magic
 # ------------------------------------------------------------------------------------------------------------
-# Every device is drawn finger by finger from the kit's generators, one finger a cell, in rows. Each row has a
-# channel below it for drains and sources and a channel above it for gates and the well tie, Metal2 running
-# down or up from each terminal to a Metal3 track of its net. A net used in more than one channel gets a
-# Metal4 trunk west of the rows.
+# Every device is drawn finger by finger from the kit's generator, one finger a cell, in rows. Each row has a
+# channel below it for drains and sources and a channel above it for the gates and the well ties: Metal2 runs
+# from each terminal to a Metal3 track of its net. A net used in more than one channel gets a Metal4 trunk
+# west of the rows. A row holds segments, each on its own well (VSS for the substrate, else its n-well net).
 
 crashbackups stop
 drc off
@@ -19,8 +19,6 @@ box values 0 0 0 0
 # ============================================================================================================
 # Unit fingers
 # ============================================================================================================
-# Drain and source contacts sit at l/2 + 0.19 from the finger centre and the top gate contact at w/2 + 0.22
-# (kit ruleset, no dogbone for w >= 0.4 and l >= 0.5).
 
 array set unit {}
 proc make_unit {name device w l} {
@@ -43,24 +41,23 @@ proc make_unit {name device w l} {
     set unit($name) $record
 }
 
-make_unit npair nmos 10   5
-make_unit pp pmos 10   4
-make_unit nsw nmos 10   2
-make_unit psw pmos 10   2
-make_unit nb nmos 0.5  20
-make_unit pb pmos 4    5
-make_unit ncell nmos 0.4  100
+make_unit npair  nmos 10   5
+make_unit pp     pmos 10   4
+make_unit nsw    nmos 10   2
+make_unit psw    pmos 10   2
+make_unit nb     nmos 0.5  20
+make_unit pb     pmos 4    5
+make_unit ncell  nmos 0.4  100
 make_unit ncell2 nmos 0.4  200
-make_unit pcell pmos 0.8  50
+make_unit pcell  pmos 0.8  50
 make_unit pcell2 pmos 0.8  100
-make_unit nkey nmos 0.5  0.5
-make_unit pkey pmos 1    0.5
+make_unit nkey   nmos 0.5  0.5
+make_unit pkey   pmos 1    0.5
 
 # ============================================================================================================
 # Rows, bottom to top
 # ============================================================================================================
-# A finger is UNIT:DRAIN:GATE:SOURCE; gap:N leaves N um. The well of a row is VSS (substrate) or the net
-# of its n-well.
+# A finger is UNIT:DRAIN:GATE:SOURCE, and gap:N leaves N um. A row is a list of segments {WELL FINGERS}.
 
 proc copies {count token} {lrepeat $count $token}
 proc spell {text map} {
@@ -72,7 +69,8 @@ proc spell {text map} {
 set rows {}
 
 # top sinks, replica among them
-# A and B are the side P and side N bases; 1 to 4 the trim units (1 is one 200 um cell), R the replica.
+# A and B are the side P and side N bases, u to p and v to q the trim units, a and b the units of one
+# (one 200 um cell each), R the replica, d a dummy.
 set sinks [dict create \
     A ncell:KTP0:RP:VSS  B ncell:KTN0:RP:VSS  R ncell:RP:RP:VSS  d ncell:VSS:VSS:VSS \
     a ncell2:KTP1:RP:VSS b ncell2:KTN1:RP:VSS \
@@ -83,56 +81,51 @@ foreach text {
     dABAd  BABAB  AuBvA  BvAuB  AsRtB  aRb    BpRqA
     AtRsB  BuRvA  AvBuB  BABAB  ABABA  BABAB  dABAA
 } {
-    lappend rows [list VSS [spell $text $sinks]]
+    lappend rows [list [list VSS [spell $text $sinks]]]
 }
 
-# drain switches and trim inverters
-set switches {}
-foreach side {P N} drain {FTP FTN} {
-    lappend switches {*}[copies 22 nkey:$drain:VDD:KT${side}0]
-    foreach bit {0 1 2 3} count {1 1 2 4} {
-        lappend switches {*}[copies $count nkey:$drain:T$bit:KT$side[expr {$bit + 1}]]
-    }
-    lappend switches gap:2
-}
-foreach bit {0 1 2 3} {lappend switches nkey:T${bit}B:T$bit:VSS}
-lappend rows [list VSS $switches]
-
-# tail mirror NB, steering mirror MDP to MOP
+# steering mirror MDP to MOP, its replica copies in the middle
 set mirror [dict create T nb:SN:NB:VSS C nb:RN:NB:VSS I nb:DSP:DSP:VSS O nb:SN:DSP:VSS \
     P nb:RP:DSP:VSS N nb:RN:DSP:VSS d nb:VSS:VSS:VSS]
-lappend rows [list VSS [spell dTTTTTCTTTTTd $mirror]]
-lappend rows [list VSS [spell dIOIOIOIOIOPNOIOIOIOIOId $mirror]]
+lappend rows [list [list VSS [spell dIOIOIOIOIOPNOIOIOIOIOId $mirror]]]
 
-# N pair and N switch
-# Two rows, ABBA in one and BAAB in the other, so both halves share one centroid.
+# tail mirror NB, drain switches and trim inverters
+set nswitches {}
+foreach side {P N} drain {FTP FTN} {
+    lappend nswitches {*}[copies 22 nkey:$drain:VDD:KT${side}0]
+    foreach bit {0 1 2 3} count {1 1 2 4} {
+        lappend nswitches {*}[copies $count nkey:$drain:T$bit:KT$side[expr {$bit + 1}]]
+    }
+    lappend nswitches gap:2
+}
+foreach bit {0 1 2 3} {lappend nswitches nkey:T${bit}B:T$bit:VSS}
+set pswitches {}
+foreach side {P N} drain {FBP FBN} {
+    lappend pswitches {*}[copies 22 pkey:$drain:VSS:KB${side}0]
+    foreach bit {0 1 2 3} count {1 1 2 4} {
+        lappend pswitches {*}[copies $count pkey:$drain:T${bit}B:KB$side[expr {$bit + 1}]]
+    }
+    lappend pswitches gap:2
+}
+foreach bit {0 1 2 3} {lappend pswitches pkey:T${bit}B:T$bit:VDD}
+lappend rows [list \
+    [list VSS [concat [spell dTTTTTCTTTTTd $mirror] gap:3 $nswitches]] \
+    [list VDD $pswitches]]
+
+# pairs and current switches, tail mirror PB, steering mirror MDN to MON
+# Each pair is two rows, ABBA in one and BAAB in the other, so both halves share one centroid.
 set npair [dict create A npair:FTP:INP:SN B npair:FTN:INN:SN d npair:VSS:VSS:VSS S nsw:DSN:VSWN:SN]
-lappend rows [list VSS [concat [spell dABBAABBAABd $npair] gap:3 [spell SSSS $npair]]]
-lappend rows [list VSS [concat [spell dBAABBAABBAd $npair] gap:3 [spell SSSS $npair]]]
-
-# P pair and P switch, own well on SP
 set ppair [dict create A pp:FBP:INP:SP B pp:FBN:INN:SP d pp:SP:SP:SP S psw:DSP:VSWP:SP]
-lappend rows [list SP [concat [spell dABBAABBAABBAd $ppair] gap:3 [spell SSSSSSSSSSSS $ppair]]]
-lappend rows [list SP [concat [spell dBAABBAABBAABd $ppair] gap:3 [spell SSSSSSSSSSSS $ppair]]]
-lappend rows [list SP [spell dABBAABBAABBAd $ppair]]
-lappend rows [list SP [spell dBAABBAABBAABd $ppair]]
-
-# tail mirror PB, steering mirror MDN to MON
 set pmirror [dict create T pb:SP:PB:VDD C pb:RP:PB:VDD I pb:DSN:DSN:VDD O pb:SP:DSN:VDD \
     P pb:RP:DSN:VDD N pb:RN:DSN:VDD d pb:VDD:VDD:VDD]
-lappend rows [list VDD [concat [spell dTTTTTCTTTTTd $pmirror] gap:3 [spell dIOIOIOIOIOPNOIOIOIOIOId $pmirror]]]
-
-# drain switches and trim inverters, P side
-set switches {}
-foreach side {P N} drain {FBP FBN} {
-    lappend switches {*}[copies 22 pkey:$drain:VSS:KB${side}0]
-    foreach bit {0 1 2 3} count {1 1 2 4} {
-        lappend switches {*}[copies $count pkey:$drain:T${bit}B:KB$side[expr {$bit + 1}]]
-    }
-    lappend switches gap:2
-}
-foreach bit {0 1 2 3} {lappend switches pkey:T${bit}B:T$bit:VDD}
-lappend rows [list VDD $switches]
+lappend rows [list \
+    [list VSS [concat [spell dABBAABBAABd $npair] gap:3 [spell SSSS $npair]]] \
+    [list SP  [concat [spell dABBAABBAABBAABBAABBAABBAd $ppair] gap:3 [spell SSSSSSSSSSSS $ppair]]] \
+    [list VDD [spell dTTTTTCTTTTTd $pmirror]]]
+lappend rows [list \
+    [list VSS [concat [spell dBAABBAABBAd $npair] gap:3 [spell SSSS $npair]]] \
+    [list SP  [concat [spell dBAABBAABBAABBAABBAABBAABd $ppair] gap:3 [spell SSSSSSSSSSSS $ppair]]] \
+    [list VDD [spell dIOIOIOIOIOPNOIOIOIOIOId $pmirror]]]
 
 # bottom sources, replica among them
 set sources [dict create \
@@ -144,81 +137,71 @@ set sources [dict create \
 foreach text {
     dABABABABd  BAuBvAsBAB  ABvRaRuBA  BApRbRqAB  ABuRvBtAB  BAvBsAuBtA  ABABAABABA
 } {
-    lappend rows [list VDD [spell $text $sources]]
+    lappend rows [list [list VDD [spell $text $sources]]]
 }
 
 # ============================================================================================================
-# Geometry
+# Placement
 # ============================================================================================================
 
-set x0        40.0
-set cellgap   0.3
-set pitch     0.7
-set margin    0.6
-set tapheight 1.0
+set x0         40.0
+set cellgap    0.3
+set segmentgap 8.0
+set pitch      0.7
+set margin     0.6
+set tapheight  1.0
 
 proc paint_box {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
-# a via of 0.2 um with its metal ends 0.05 um past it
+# a 0.2 um via; lines and tracks run 0.05 um past it
 proc paint_via {layer x y} {
     paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# channels: list of {net x} stubs per channel
-set nextchannel 0
-proc new_channel {} {
-    global nextchannel
-    incr nextchannel
-    return [expr {$nextchannel - 1}]
-}
-
-# first pass: place fingers, collect the terminals of every channel
-set y 0.0
+# fingers, and the terminals that each channel collects as {net x}
 set placed {}
+set rowinfo {}
 array set stubs {}
-array set wellboxes {}
+set channel 0
 set rowindex 0
 foreach row $rows {
-    lassign $row well fingers
-    set below [new_channel]
-    set above [new_channel]
+    set below $channel
+    set above [expr {$channel + 1}]
+    set stubs($below) {}
+    set stubs($above) {}
+    incr channel 2
     set height 0.0
+    set segments {}
     set x $x0
-    foreach finger $fingers {
-        if {[string match gap:* $finger]} {
-            set x [expr {$x + [lindex [split $finger :] 1]}]
-            continue
+    foreach segment $row {
+        lassign $segment well fingers
+        if {$x > $x0} {set x [expr {$x + $segmentgap}]}
+        set start $x
+        lappend stubs($above) [list $well [expr {$start - 2.5}]]
+        foreach finger $fingers {
+            if {[string match gap:* $finger]} {
+                set x [expr {$x + [lindex [split $finger :] 1]}]
+                continue
+            }
+            lassign [split $finger :] name drain gate source
+            lassign $unit($name) def device w l fw fh dxd dyd dxs dys dxg dyg
+            if {$fh > $height} {set height $fh}
+            lappend placed [list $rowindex $def $x $w $l $drain $gate $source $dxd $dyd $dxs $dxg $dyg]
+            lappend stubs($below) [list $drain  [expr {$x + $dxd}]]
+            lappend stubs($below) [list $source [expr {$x + $dxs}]]
+            lappend stubs($above) [list $gate   [expr {$x + $dxg}]]
+            set x [expr {$x + $fw + $cellgap}]
         }
-        lassign [split $finger :] name drain gate source
-        lassign $unit($name) def device w l fw fh dxd dyd dxs dys dxg dyg
-        if {$fh > $height} {set height $fh}
-        lappend placed [list $rowindex $def $x $w $l $fw $fh $drain $gate $source $dxd $dyd $dxs $dxg $dyg]
-        set x [expr {$x + $fw + $cellgap}]
+        lappend segments [list $well $start $x]
     }
-    lappend rowinfo [list $well $below $above $height $x]
+    lappend rowinfo [list $below $above $height $segments]
     incr rowindex
 }
 
-# track count of each channel sets the row pitch
-array set nets {}
-foreach cell $placed {
-    lassign $cell rowindex def xll w l fw fh drain gate source dxd dyd dxs dxg dyg
-    lassign [lindex $rowinfo $rowindex] well below above
-    lappend stubs($below) [list $drain  [expr {$xll + $dxd}]]
-    lappend stubs($below) [list $source [expr {$xll + $dxs}]]
-    lappend stubs($above) [list $gate   [expr {$xll + $dxg}]]
-}
-set rowindex 0
-foreach info $rowinfo {
-    lassign $info well below above
-    lappend stubs($above) [list $well [expr {$x0 - 2.5}]]
-    incr rowindex
-}
-
-# tracks of each channel, nets in order of first use
+# nets of a channel, one track each, in order of first use
 proc channel_nets {channel} {
     global stubs
     set list {}
@@ -229,17 +212,17 @@ proc channel_nets {channel} {
     return $list
 }
 set channels {}
-for {set c 0} {$c < $nextchannel} {incr c} {
+for {set c 0} {$c < $channel} {incr c} {
     foreach net [channel_nets $c] {dict lappend channels $net $c}
 }
 
-# trunks: every net in more than one channel, ports and probed nets too
-set ports {VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTP FTN FBP FBN}
+# trunks: ports, probed nets, and every net in more than one channel
+set ports  {VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTP FTN FBP FBN}
 set probes {SN SP DSN DSP RP RN}
 set trunks {}
 foreach net [concat $ports $probes [dict keys $channels]] {
-    if {[lsearch -exact $trunks $net] >= 0} continue
-    if {[lsearch -exact [concat $ports $probes] $net] >= 0 || [llength [lsort -unique [dict get $channels $net]]] > 1} {
+    if {$net in $trunks} continue
+    if {$net in [concat $ports $probes] || [llength [dict get $channels $net]] > 1} {
         lappend trunks $net
     }
 }
@@ -254,11 +237,10 @@ foreach net $trunks {
 # Drawing
 # ============================================================================================================
 
-proc draw_channel {channel ybottom direction yterminal} {
-    # direction -1: tracks below the terminals, +1: above
+# lines from the terminals {x y} to the tracks from ybottom up, tracks west to the trunks
+proc draw_channel {channel ybottom terminals} {
     global stubs pitch trunkx trackspan
     set nets [channel_nets $channel]
-    set n [llength $nets]
     array set tracky {}
     set i 0
     foreach net $nets {
@@ -269,12 +251,10 @@ proc draw_channel {channel ybottom direction yterminal} {
     foreach stub $stubs($channel) {
         lassign $stub net x
         set yt $tracky($net)
-        set yterm [dict get $yterminal $x]
-        if {$yt < $yterm} {
-            paint_box metal2 [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$yterm + 0.15}]
-        } else {
-            paint_box metal2 [expr {$x - 0.1}] [expr {$yterm - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
-        }
+        set yterm [dict get $terminals $x]
+        set y1 [expr {min($yt, $yterm) - 0.15}]
+        set y2 [expr {max($yt, $yterm) + 0.15}]
+        paint_box metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
         paint_via via2 $x $yt
         if {[info exists span($net)]} {
             lassign $span($net) a b
@@ -293,31 +273,29 @@ proc draw_channel {channel ybottom direction yterminal} {
         }
         paint_box metal3 [expr {$a - 0.15}] [expr {$yt - 0.15}] [expr {$b + 0.15}] [expr {$yt + 0.15}]
     }
-    return [expr {$ybottom + 0.4 + $n * $pitch + 0.2}]
+    return [expr {$ybottom + 0.4 + [llength $nets] * $pitch + 0.2}]
 }
 
 array set trackspan {}
 set y 0.0
 set rowindex 0
-set xmax 0.0
 foreach info $rowinfo {
-    lassign $info well below above height xend
-    if {$xend > $xmax} {set xmax $xend}
-    set ntracks [llength [channel_nets $below]]
-    set ybottom [expr {$y + 0.4 + $ntracks * $pitch + 0.2 + $margin}]
+    lassign $info below above height segments
+    set ybottom [expr {$y + 0.4 + [llength [channel_nets $below]] * $pitch + 0.2 + $margin}]
 
     # fingers
     set terminals {}
     set gates {}
     foreach cell $placed {
-        lassign $cell r def xll w l fw fh drain gate source dxd dyd dxs dxg dyg
+        lassign $cell r def xll w l drain gate source dxd dyd dxs dxg dyg
         if {$r != $rowindex} continue
         box values ${xll}um ${ybottom}um ${xll}um ${ybottom}um
         getcell $def
         set yd [expr {$ybottom + $dyd}]
         foreach xt [list [expr {$xll + $dxd}] [expr {$xll + $dxs}]] {
             dict set terminals $xt $yd
-            # narrow fingers: contact metal below the M1.d area, grown downwards, away from the gate contact
+            # Narrow fingers: the contact metal is under the M1.d area, so it is grown downwards, away
+            # from the gate contact.
             if {$w < 1} {
                 paint_box metal1 [expr {$xt - 0.13}] [expr {$yd - 0.25}] [expr {$xt + 0.13}] [expr {$yd + 0.05}]
             }
@@ -328,45 +306,29 @@ foreach info $rowinfo {
         paint_via via1 $xg $yg
         paint_box metal1 [expr {$xg - 0.13}] [expr {$yg - 0.15}] [expr {$xg + 0.13}] [expr {$yg + 0.15}]
     }
-    draw_channel $below $y -1 $terminals
+    draw_channel $below $y $terminals
 
-    # well tie along the row, under the gate lines
+    # well ties, one strip a segment under the gate lines; n-well over the segment
     set ytap [expr {$ybottom + $height + 0.6}]
-    set tx1 [expr {$x0 - 3.0}]
-    set tx2 [expr {$xend + 0.3}]
-    if {$well eq "VSS"} {
-        set diff psd
-        set cont psc
-    } else {
-        set diff nsd
-        set cont nsc
+    foreach segment $segments {
+        lassign $segment well start end
+        set tx1 [expr {$start - 3.0}]
+        set tx2 [expr {$end + 0.3}]
+        if {$well eq "VSS"} {
+            lassign {psd psc} diff cont
+        } else {
+            lassign {nsd nsc} diff cont
+            paint_box nwell [expr {$start - 3.4}] [expr {$ybottom - 0.4}] [expr {$end + 0.7}] \
+                [expr {$ytap + $tapheight + 0.4}]
+        }
+        paint_box $diff $tx1 $ytap $tx2 [expr {$ytap + $tapheight}]
+        paint_box $cont [expr {$tx1 + 0.2}] [expr {$ytap + 0.42}] [expr {$tx2 - 0.2}] [expr {$ytap + 0.58}]
+        paint_box metal1 $tx1 [expr {$ytap + 0.25}] $tx2 [expr {$ytap + 0.75}]
+        paint_via via1 [expr {$start - 2.5}] [expr {$ytap + 0.5}]
+        dict set gates [expr {$start - 2.5}] [expr {$ytap + 0.5}]
     }
-    paint_box $diff $tx1 $ytap $tx2 [expr {$ytap + $tapheight}]
-    paint_box $cont [expr {$tx1 + 0.2}] [expr {$ytap + 0.42}] [expr {$tx2 - 0.2}] [expr {$ytap + 0.58}]
-    paint_box metal1 $tx1 [expr {$ytap + 0.25}] $tx2 [expr {$ytap + 0.75}]
-    paint_via via1 [expr {$x0 - 2.5}] [expr {$ytap + 0.5}]
-    dict set gates [expr {$x0 - 2.5}] [expr {$ytap + 0.5}]
-    set ytop [draw_channel $above [expr {$ytap + $tapheight}] 1 $gates]
-
-    if {$well ne "VSS"} {
-        lappend wellboxes($well) [list [expr {$ybottom - 0.4}] [expr {$ytap + $tapheight + 0.4}] $xend]
-    }
-    set y $ytop
+    set y [draw_channel $above [expr {$ytap + $tapheight}] $gates]
     incr rowindex
-}
-
-# n-wells, one box over each run of rows on the same net
-foreach net [array names wellboxes] {
-    set ylow 1e9
-    set yhigh -1e9
-    set xend 0
-    foreach wb $wellboxes($net) {
-        lassign $wb a b c
-        set ylow [expr {min($ylow, $a)}]
-        set yhigh [expr {max($yhigh, $b)}]
-        set xend [expr {max($xend, $c)}]
-    }
-    paint_box nwell [expr {$x0 - 3.4}] $ylow [expr {$xend + 0.7}] $yhigh
 }
 
 # trunks, each labelled on Metal4
@@ -377,7 +339,7 @@ foreach net $trunks {
     paint_box metal4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.5}]
     box values [expr {$x - 0.15}]um [lindex $ys 0]um [expr {$x + 0.15}]um [expr {[lindex $ys 0] + 0.3}]um
     label $net c metal4
-    if {[lsearch -exact $ports $net] >= 0} {
+    if {$net in $ports} {
         port make [expr {[lsearch -exact $ports $net] + 1}]
     }
 }
