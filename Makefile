@@ -31,11 +31,13 @@ build/xschem/%.spice: xschem/%.sch
 
 # The drawn input stage: Magic in batch on the kit's technology. The .mag and GDS are build output.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/qr_input.gds
-build/layout/qr_input.gds: layout/qr_input.tcl
+# Always redrawn (about a second), so a patched script is never hidden by an older GDS.
+layout:
 	@rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qr_input.tcl build/layout >build/layout/magic.log 2>&1
-	@test -s $@ || { echo "Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
+	@test -s build/layout/qr_input.gds || { echo "Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
+build/layout/qr_input.gds: layout/qr_input.tcl
+	$(MAKE) layout
 
 # The layout picture in the datasheet, from the built GDS (committed).
 layout-png: doc/qr_input_layout.png

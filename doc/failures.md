@@ -105,3 +105,28 @@ currents (a scratch fixture used only while sizing, never in a bench).
 - Fix: the supply, IBIAS, VREF and the input common mode ramp over 100 us (still a real edge, ~1000 times faster
   than anything the channel measures). All three corners run (`signoff sim signoff/quarail.toml channel
   --corner slow_cold`: gain_dev_pct 5.76 %).
+
+## qr_input layout: the steering mirrors drawn two fingers short
+- Seen: first LVS of the drawn input stage (`signoff run signoff/qr_input.toml --only drc,lvs`): MON W=32 u and
+  MOP W=4 u in the layout against 40 u and 5 u in the schematic; after a first correction, MDN and MDP one finger
+  short instead.
+- Cause: the interleaved mirror rows were spelt by hand (I for the input, O for the output), and the two halves
+  of the string around the replica copies were not mirror images, so one side lost an O and then an I.
+- Fix: each row is the mirror image of itself around the copies (IOIOIOIOIO PN OIOIOIOIOI), ten of each.
+
+## qr_input layout: Metal1 under its minimum area and Via1 enclosure at the gate contacts
+- Seen: first DRC of the drawn input stage (kit KLayout deck): M1.d (392), V1.c (2670) and V1.c1 (445).
+- Cause: the generator's unused bottom gate contact of the 0.5 um switches left a 0.46 x 0.16 um Metal1 pad
+  (0.074 um2); the Via1 added on each top gate contact had only 0.005 um of Metal1 around it where the contact's
+  metal is 0.16 um tall.
+- Fix: fingers are drawn without the bottom gate contact, and each gate Via1 gets a Metal1 pad of 0.26 x 0.3 um.
+
+## qr_input layout: narrow fingers under the Metal1 area, and terminals placed off their contacts
+- Seen: DRC after the fix above: M1.d (136) at the drain and source contacts of the 0.4 and 0.5 um fingers;
+  after growing those contacts, M1.b (272) against the gate contact above them.
+- Cause: a 0.4 or 0.5 um finger has a 0.3 x 0.26 um contact pad (0.078 um2). The pads were first grown up and
+  down around the assumed finger centre, but with no bottom gate contact the generator centres the cell's
+  bounding box, not the finger, so the finger sat 0.095 um below the assumed centre and the growth reached the
+  gate contact.
+- Fix: the terminals are read from the generator's own port labels (D, S, G) of each unit cell, and the pads
+  of fingers under 1 um are grown downwards only.
