@@ -308,22 +308,33 @@ foreach info $rowinfo {
     }
     draw_channel $below $y $terminals
 
-    # well ties, one strip a segment under the gate lines; n-well over the segment
+    # guard ring round each segment, its top side under the gate lines; n-well over the segment
     set ytap [expr {$ybottom + $height + 0.6}]
     foreach segment $segments {
         lassign $segment well start end
-        set tx1 [expr {$start - 3.0}]
-        set tx2 [expr {$end + 0.3}]
+        set x1 [expr {$start - 3.0}]
+        set x2 [expr {$end + 1.3}]
+        set y1 [expr {$ybottom - 1.6}]
+        set y2 [expr {$ytap + $tapheight}]
         if {$well eq "VSS"} {
             lassign {psd psc} diff cont
         } else {
             lassign {nsd nsc} diff cont
-            paint_box nwell [expr {$start - 3.4}] [expr {$ybottom - 0.4}] [expr {$end + 0.7}] \
-                [expr {$ytap + $tapheight + 0.4}]
+            paint_box nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
         }
-        paint_box $diff $tx1 $ytap $tx2 [expr {$ytap + $tapheight}]
-        paint_box $cont [expr {$tx1 + 0.2}] [expr {$ytap + 0.42}] [expr {$tx2 - 0.2}] [expr {$ytap + 0.58}]
-        paint_box metal1 $tx1 [expr {$ytap + 0.25}] $tx2 [expr {$ytap + 0.75}]
+        foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 1}] $x1 [expr {$y2 - 1}] $x2 $y2 \
+                                $x1 $y1 [expr {$x1 + 1}] $y2 [expr {$x2 - 1}] $y1 $x2 $y2] {
+            paint_box $diff $a $b $c $d
+            set xm [expr {($a + $c) / 2.0}]
+            set ym [expr {($b + $d) / 2.0}]
+            if {$c - $a > $d - $b} {
+                paint_box $cont [expr {$a + 0.2}] [expr {$ym - 0.08}] [expr {$c - 0.2}] [expr {$ym + 0.08}]
+                paint_box metal1 $a [expr {$ym - 0.25}] $c [expr {$ym + 0.25}]
+            } else {
+                paint_box $cont [expr {$xm - 0.08}] [expr {$b + 0.2}] [expr {$xm + 0.08}] [expr {$d - 0.2}]
+                paint_box metal1 [expr {$xm - 0.25}] $b [expr {$xm + 0.25}] $d
+            }
+        }
         paint_via via1 [expr {$start - 2.5}] [expr {$ytap + 0.5}]
         dict set gates [expr {$start - 2.5}] [expr {$ytap + 0.5}]
     }
