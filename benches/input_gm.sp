@@ -1,5 +1,7 @@
 * input_gm: qr_input transconductance over the input common mode, 0.1 V to VDD - 0.1 V
-*
+* ------------------------------------------------------------------------------------------------------------
+* input_gm.sp : input stage Gm over the input common mode
+* ------------------------------------------------------------------------------------------------------------
 * Gm(VICM) = d(I_FTP - I_FTN + I_FBP - I_FBN)/d(VINP - VINN), each I the current into the input stage at that
 * fold node, read by a 0 V ammeter between the stage and the fold. The difference cancels the compensation
 * currents, which are common to both sides. Two DC sweeps of VICM at VINP - VINN = +1 mV and -1 mV (central
