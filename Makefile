@@ -45,13 +45,13 @@ doc/qr_input_layout.png: build/layout/qr_input.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py build/layout/qr_input.gds $@
 
 # The main job: the whole channel, transistors, typical corner.
-channel: setup netlist
+channel: setup netlist layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/quarail.toml channel --corner typical
 
 pytest: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup netlist
+signoff: setup netlist layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$c; done
 
 pending:
