@@ -2,9 +2,10 @@
 # qr_input.tcl : Quarail input stage, drawn in Magic
 # ------------------------------------------------------------------------------------------------------------
 # Every device is drawn finger by finger from the kit's generator, one finger a cell, in rows. Each row has a
-# channel below it for drains and sources and a channel above it for the gates and the well ties: Metal2 runs
-# from each terminal to a Metal3 track of its net. A net used in more than one channel gets a Metal4 trunk
-# west of the rows. A row holds segments, each on its own well (VSS for the substrate, else its n-well net).
+# channel below it for drains and sources and a channel above it for the gates and the guard-ring tie: Metal2
+# runs from each terminal to a Metal3 track of its net. A net used in more than one channel gets a Metal4
+# trunk west of the rows. A row holds segments, each on its own well (VSS for the substrate, else its n-well
+# net).
 
 crashbackups stop
 drc off
