@@ -70,8 +70,9 @@ proc spell {text map} {
 set rows {}
 
 # top sinks, replica among them
-# A and B are the side P and side N bases, u to p and v to q the trim units, a and b the units of one
-# (one 200 um cell each), R the replica, d a dummy.
+# A and B are the side P and side N bases, p s u and q t v the trim units of 2, 4 and 8, a and b the units of
+# one (one 200 um cell each), R the replica, d a dummy. The replica's cells are spread through the middle rows
+# so that it sees the same gradients as the cells that copy it.
 set sinks [dict create \
     A ncell:KTP0:RP:VSS  B ncell:KTN0:RP:VSS  R ncell:RP:RP:VSS  d ncell:VSS:VSS:VSS \
     a ncell2:KTP1:RP:VSS b ncell2:KTN1:RP:VSS \
@@ -114,7 +115,8 @@ lappend rows [list \
     [list VDD $pswitches]]
 
 # pairs and current switches, tail mirror PB, steering mirror MDN to MON
-# Each pair is two rows, ABBA in one and BAAB in the other, so both halves share one centroid.
+# Each pair is two rows, ABBA in one and BAAB in the other, so both halves share one centroid; a dummy ends
+# every row. The P pair and its switch share an n-well of their own on SP.
 set npair [dict create A npair:FTP:INP:SN B npair:FTN:INN:SN d npair:VSS:VSS:VSS S nsw:DSN:VSWN:SN]
 set ppair [dict create A pp:FBP:INP:SP B pp:FBN:INN:SP d pp:SP:SP:SP S psw:DSP:VSWP:SP]
 set pmirror [dict create T pb:SP:PB:VDD C pb:RP:PB:VDD I pb:DSN:DSN:VDD O pb:SP:DSN:VDD \
