@@ -110,9 +110,10 @@ foreach side {P N} drain {FBP FBN} {
     lappend pswitches gap:2
 }
 foreach bit {0 1 2 3} {lappend pswitches pkey:T${bit}B:T$bit:VDD}
+# Switches west, next to the trunks, to keep the fold nodes short.
 lappend rows [list \
-    [list VSS [concat [spell dTTTTTCTTTTTd $mirror] gap:3 $nswitches]] \
-    [list VDD $pswitches]]
+    [list VDD $pswitches] \
+    [list VSS [concat $nswitches gap:3 [spell dTTTTTCTTTTTd $mirror]]]]
 
 # pairs and current switches, tail mirror PB, steering mirror MDN to MON
 # Each pair is two rows, ABBA in one and BAAB in the other, so both halves share one centroid; a dummy ends
