@@ -130,3 +130,13 @@ currents (a scratch fixture used only while sizing, never in a bench).
   gate contact.
 - Fix: the terminals are read from the generator's own port labels (D, S, G) of each unit cell, and the pads
   of fingers under 1 um are grown downwards only.
+
+## noise bench: no figure once the input stage is simulated from its layout
+- Seen: `signoff sim signoff/quarail.toml noise --corner typical` with qr_input extracted: ngspice stops at
+  'RHS "input_pairs + "inoise_total_n.xq.xch0.xin.xmn1.nsg13_lv_nmos "^2" invalid' and 358 more, so noise and
+  noise_4 give no value.
+- Cause: the bench's breakdown of the input-referred noise names qr_input's schematic devices (xmn1, xmktp0 and so
+  on); the extracted netlist draws every finger as its own device, numbered by Magic, so those vectors do not
+  exist.
+- Fix: not made in the layout. The breakdown by device can only run on the schematic (--schematic); the total
+  (vn_uvrms) needs no device name and can stand alone in the run that judges the row.
