@@ -39,7 +39,8 @@ layout:
 build/layout/qr_input.gds: layout/qr_input.tcl
 	$(MAKE) layout
 
-# The layout picture in the datasheet, from the built GDS (committed).
+# The layout picture in the datasheet, from the built GDS (committed); needs the klayout module.
+PYTHON_EXE ?= python3
 layout-png: doc/qr_input_layout.png
 doc/qr_input_layout.png: build/layout/qr_input.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py build/layout/qr_input.gds $@
