@@ -1,0 +1,372 @@
+# ------------------------------------------------------------------------------------------------------------
+# qr_input.tcl : Quarail input stage, drawn in Magic
+# ------------------------------------------------------------------------------------------------------------
+# Every device is drawn finger by finger from the kit's generator, one finger a cell, in rows. Each row has a
+# channel below it for drains and sources and a channel above it for the gates and the guard-ring tie: Metal2
+# runs from each terminal to a Metal3 track of its net. A net used in more than one channel gets a Metal4
+# trunk west of the rows. A row holds segments, each on its own well (VSS for the substrate, else its n-well
+# net).
+
+crashbackups stop
+drc off
+units microns
+set out [lindex $argv end]
+if {$out eq "" || ![file isdirectory $out]} {set out build/layout}
+
+cellname rename (UNNAMED) qr_input
+load qr_input
+box values 0 0 0 0
+
+# ============================================================================================================
+# Unit fingers
+# ============================================================================================================
+
+array set unit {}
+proc make_unit {name device w l} {
+    global unit
+    magic::gencell sg13g2::sg13_lv_$device scratch w $w l $l nf 1 m 1 guard 0 botc 0 viagate 0 doports 1
+    set def [instance list celldef scratch]
+    select cell scratch
+    delete
+    load $def
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    # terminals from the generator's own port labels, from the lower left corner
+    set record [list $def $device $w $l [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    foreach port {D S G} {
+        findlabel $port
+        lassign [box values] lx ly
+        lappend record [expr {$lx - $x1}] [expr {$ly - $y1}]
+    }
+    load qr_input
+    set unit($name) $record
+}
+
+make_unit npair  nmos 10   5
+make_unit pp     pmos 10   4
+make_unit nsw    nmos 10   2
+make_unit psw    pmos 10   2
+make_unit nb     nmos 0.5  20
+make_unit pb     pmos 4    5
+make_unit ncell  nmos 0.4  100
+make_unit ncell2 nmos 0.4  200
+make_unit pcell  pmos 0.8  50
+make_unit pcell2 pmos 0.8  100
+make_unit nkey   nmos 0.5  0.5
+make_unit pkey   pmos 1    0.5
+
+# ============================================================================================================
+# Rows, bottom to top
+# ============================================================================================================
+# A finger is UNIT:DRAIN:GATE:SOURCE, and gap:N leaves N um. A row is a list of segments {WELL FINGERS}.
+
+proc copies {count token} {lrepeat $count $token}
+proc spell {text map} {
+    set list {}
+    foreach letter [split $text ""] {lappend list [dict get $map $letter]}
+    return $list
+}
+
+set rows {}
+
+# top sinks, replica among them
+# A and B are the side P and side N bases, p s u and q t v the trim units of 2, 4 and 8, a and b the units of
+# one (one 200 um cell each), R the replica, d a dummy. The replica's cells are spread through the middle rows
+# so that it sees the same gradients as the cells that copy it.
+set sinks [dict create \
+    A ncell:KTP0:RP:VSS  B ncell:KTN0:RP:VSS  R ncell:RP:RP:VSS  d ncell:VSS:VSS:VSS \
+    a ncell2:KTP1:RP:VSS b ncell2:KTN1:RP:VSS \
+    p ncell:KTP2:RP:VSS  q ncell:KTN2:RP:VSS \
+    s ncell:KTP3:RP:VSS  t ncell:KTN3:RP:VSS \
+    u ncell:KTP4:RP:VSS  v ncell:KTN4:RP:VSS]
+foreach text {
+    dABAd  BABAB  AuBvA  BvAuB  AsRtB  aRb    BpRqA
+    AtRsB  BuRvA  AvBuB  BABAB  ABABA  BABAB  dABAA
+} {
+    lappend rows [list [list VSS [spell $text $sinks]]]
+}
+
+# steering mirror MDP to MOP, its replica copies in the middle
+set mirror [dict create T nb:SN:NB:VSS C nb:RN:NB:VSS I nb:DSP:DSP:VSS O nb:SN:DSP:VSS \
+    P nb:RP:DSP:VSS N nb:RN:DSP:VSS d nb:VSS:VSS:VSS]
+lappend rows [list [list VSS [spell dIOIOIOIOIOPNOIOIOIOIOId $mirror]]]
+
+# tail mirror NB, drain switches and trim inverters
+set nswitches {}
+foreach side {P N} drain {FTP FTN} {
+    lappend nswitches {*}[copies 22 nkey:$drain:VDD:KT${side}0]
+    foreach bit {0 1 2 3} count {1 1 2 4} {
+        lappend nswitches {*}[copies $count nkey:$drain:T$bit:KT$side[expr {$bit + 1}]]
+    }
+    lappend nswitches gap:2
+}
+foreach bit {0 1 2 3} {lappend nswitches nkey:T${bit}B:T$bit:VSS}
+set pswitches {}
+foreach side {P N} drain {FBP FBN} {
+    lappend pswitches {*}[copies 22 pkey:$drain:VSS:KB${side}0]
+    foreach bit {0 1 2 3} count {1 1 2 4} {
+        lappend pswitches {*}[copies $count pkey:$drain:T${bit}B:KB$side[expr {$bit + 1}]]
+    }
+    lappend pswitches gap:2
+}
+foreach bit {0 1 2 3} {lappend pswitches pkey:T${bit}B:T$bit:VDD}
+# Switches west, next to the trunks, to keep the fold nodes short.
+lappend rows [list \
+    [list VDD $pswitches] \
+    [list VSS [concat $nswitches gap:3 [spell dTTTTTCTTTTTd $mirror]]]]
+
+# pairs and current switches, tail mirror PB, steering mirror MDN to MON
+# Each pair is two rows, ABBA in one and BAAB in the other, so both halves share one centroid; a dummy ends
+# every row. The P pair and its switch share an n-well of their own on SP.
+set npair [dict create A npair:FTP:INP:SN B npair:FTN:INN:SN d npair:VSS:VSS:VSS S nsw:DSN:VSWN:SN]
+set ppair [dict create A pp:FBP:INP:SP B pp:FBN:INN:SP d pp:SP:SP:SP S psw:DSP:VSWP:SP]
+set pmirror [dict create T pb:SP:PB:VDD C pb:RP:PB:VDD I pb:DSN:DSN:VDD O pb:SP:DSN:VDD \
+    P pb:RP:DSN:VDD N pb:RN:DSN:VDD d pb:VDD:VDD:VDD]
+lappend rows [list \
+    [list VSS [concat [spell dABBAABBAABd $npair] gap:3 [spell SSSS $npair]]] \
+    [list SP  [concat [spell dABBAABBAABBAABBAABBAABBAd $ppair] gap:3 [spell SSSSSSSSSSSS $ppair]]] \
+    [list VDD [spell dTTTTTCTTTTTd $pmirror]]]
+lappend rows [list \
+    [list VSS [concat [spell dBAABBAABBAd $npair] gap:3 [spell SSSS $npair]]] \
+    [list SP  [concat [spell dBAABBAABBAABBAABBAABBAABd $ppair] gap:3 [spell SSSSSSSSSSSS $ppair]]] \
+    [list VDD [spell dIOIOIOIOIOPNOIOIOIOIOId $pmirror]]]
+
+# bottom sources, replica among them
+set sources [dict create \
+    A pcell:KBP0:RN:VDD  B pcell:KBN0:RN:VDD  R pcell:RN:RN:VDD  d pcell:VDD:VDD:VDD \
+    a pcell2:KBP1:RN:VDD b pcell2:KBN1:RN:VDD \
+    p pcell:KBP2:RN:VDD  q pcell:KBN2:RN:VDD \
+    s pcell:KBP3:RN:VDD  t pcell:KBN3:RN:VDD \
+    u pcell:KBP4:RN:VDD  v pcell:KBN4:RN:VDD]
+foreach text {
+    dABABABABd  BAuBvAsBAB  ABvRaRuBA  BApRbRqAB  ABuRvBtAB  BAvBsAuBtA  ABABAABABA
+} {
+    lappend rows [list [list VDD [spell $text $sources]]]
+}
+
+# ============================================================================================================
+# Placement
+# ============================================================================================================
+
+set x0         40.0
+set cellgap    0.3
+set segmentgap 8.0
+set pitch      0.7
+set margin     0.6
+set tapheight  1.0
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# a 0.2 um via; lines and tracks run 0.05 um past it
+proc paint_via {layer x y} {
+    paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# fingers, and the terminals that each channel collects as {net x}
+set placed {}
+set rowinfo {}
+array set stubs {}
+set channel 0
+set rowindex 0
+foreach row $rows {
+    set below $channel
+    set above [expr {$channel + 1}]
+    set stubs($below) {}
+    set stubs($above) {}
+    incr channel 2
+    set height 0.0
+    set segments {}
+    set x $x0
+    foreach segment $row {
+        lassign $segment well fingers
+        if {$x > $x0} {set x [expr {$x + $segmentgap}]}
+        set start $x
+        lappend stubs($above) [list $well [expr {$start - 2.5}]]
+        foreach finger $fingers {
+            if {[string match gap:* $finger]} {
+                set x [expr {$x + [lindex [split $finger :] 1]}]
+                continue
+            }
+            lassign [split $finger :] name drain gate source
+            lassign $unit($name) def device w l fw fh dxd dyd dxs dys dxg dyg
+            if {$fh > $height} {set height $fh}
+            lappend placed [list $rowindex $def $x $w $l $drain $gate $source $dxd $dyd $dxs $dxg $dyg]
+            lappend stubs($below) [list $drain  [expr {$x + $dxd}]]
+            lappend stubs($below) [list $source [expr {$x + $dxs}]]
+            lappend stubs($above) [list $gate   [expr {$x + $dxg}]]
+            set x [expr {$x + $fw + $cellgap}]
+        }
+        lappend segments [list $well $start $x]
+    }
+    lappend rowinfo [list $below $above $height $segments]
+    incr rowindex
+}
+
+# nets of a channel, one track each, in order of first use
+proc channel_nets {channel} {
+    global stubs
+    set list {}
+    foreach stub $stubs($channel) {
+        set net [lindex $stub 0]
+        if {[lsearch -exact $list $net] < 0} {lappend list $net}
+    }
+    return $list
+}
+set channels {}
+for {set c 0} {$c < $channel} {incr c} {
+    foreach net [channel_nets $c] {dict lappend channels $net $c}
+}
+
+# trunks: ports, probed nets, and every net in more than one channel
+set ports  {VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTP FTN FBP FBN}
+set probes {SN SP DSN DSP RP RN}
+set trunks {}
+foreach net [concat $ports $probes [dict keys $channels]] {
+    if {$net in $trunks} continue
+    if {$net in [concat $ports $probes] || [llength [dict get $channels $net]] > 1} {
+        lappend trunks $net
+    }
+}
+array set trunkx {}
+set k 0
+foreach net $trunks {
+    set trunkx($net) [expr {$x0 - 5.0 - $k * 0.8}]
+    incr k
+}
+
+# ============================================================================================================
+# Drawing
+# ============================================================================================================
+
+# lines from the terminals {x y} to the tracks from ybottom up, tracks west to the trunks
+proc draw_channel {channel ybottom terminals} {
+    global stubs pitch trunkx trackspan
+    set nets [channel_nets $channel]
+    array set tracky {}
+    set i 0
+    foreach net $nets {
+        set tracky($net) [expr {$ybottom + 0.4 + $i * $pitch}]
+        incr i
+    }
+    array set span {}
+    foreach stub $stubs($channel) {
+        lassign $stub net x
+        set yt $tracky($net)
+        set yterm [dict get $terminals $x]
+        set y1 [expr {min($yt, $yterm) - 0.15}]
+        set y2 [expr {max($yt, $yterm) + 0.15}]
+        paint_box metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+        paint_via via2 $x $yt
+        if {[info exists span($net)]} {
+            lassign $span($net) a b
+            set span($net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else {
+            set span($net) [list $x $x]
+        }
+    }
+    foreach net $nets {
+        lassign $span($net) a b
+        set yt $tracky($net)
+        if {[info exists trunkx($net)]} {
+            set a $trunkx($net)
+            paint_via via3 $a $yt
+            lappend trackspan($net) $yt
+        }
+        paint_box metal3 [expr {$a - 0.15}] [expr {$yt - 0.15}] [expr {$b + 0.15}] [expr {$yt + 0.15}]
+    }
+    return [expr {$ybottom + 0.4 + [llength $nets] * $pitch + 0.2}]
+}
+
+array set trackspan {}
+set y 0.0
+set rowindex 0
+foreach info $rowinfo {
+    lassign $info below above height segments
+    set ybottom [expr {$y + 0.4 + [llength [channel_nets $below]] * $pitch + 0.2 + $margin}]
+
+    # fingers
+    set terminals {}
+    set gates {}
+    foreach cell $placed {
+        lassign $cell r def xll w l drain gate source dxd dyd dxs dxg dyg
+        if {$r != $rowindex} continue
+        box values ${xll}um ${ybottom}um ${xll}um ${ybottom}um
+        getcell $def
+        set yd [expr {$ybottom + $dyd}]
+        foreach xt [list [expr {$xll + $dxd}] [expr {$xll + $dxs}]] {
+            dict set terminals $xt $yd
+            # Narrow fingers: the contact metal is under the M1.d area, so it is grown downwards, away
+            # from the gate contact.
+            if {$w < 1} {
+                paint_box metal1 [expr {$xt - 0.13}] [expr {$yd - 0.25}] [expr {$xt + 0.13}] [expr {$yd + 0.05}]
+            }
+        }
+        set xg [expr {$xll + $dxg}]
+        set yg [expr {$ybottom + $dyg}]
+        dict set gates $xg $yg
+        paint_via via1 $xg $yg
+        paint_box metal1 [expr {$xg - 0.13}] [expr {$yg - 0.15}] [expr {$xg + 0.13}] [expr {$yg + 0.15}]
+    }
+    draw_channel $below $y $terminals
+
+    # guard ring round each segment, its top side under the gate lines; n-well over the segment
+    set ytap [expr {$ybottom + $height + 0.6}]
+    foreach segment $segments {
+        lassign $segment well start end
+        set x1 [expr {$start - 3.0}]
+        set x2 [expr {$end + 1.3}]
+        set y1 [expr {$ybottom - 1.6}]
+        set y2 [expr {$ytap + $tapheight}]
+        if {$well eq "VSS"} {
+            lassign {psd psc} diff cont
+        } else {
+            lassign {nsd nsc} diff cont
+            paint_box nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+        }
+        foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 1}] $x1 [expr {$y2 - 1}] $x2 $y2 \
+                                $x1 $y1 [expr {$x1 + 1}] $y2 [expr {$x2 - 1}] $y1 $x2 $y2] {
+            paint_box $diff $a $b $c $d
+            set xm [expr {($a + $c) / 2.0}]
+            set ym [expr {($b + $d) / 2.0}]
+            if {$c - $a > $d - $b} {
+                paint_box $cont [expr {$a + 0.2}] [expr {$ym - 0.08}] [expr {$c - 0.2}] [expr {$ym + 0.08}]
+                paint_box metal1 $a [expr {$ym - 0.25}] $c [expr {$ym + 0.25}]
+            } else {
+                paint_box $cont [expr {$xm - 0.08}] [expr {$b + 0.2}] [expr {$xm + 0.08}] [expr {$d - 0.2}]
+                paint_box metal1 [expr {$xm - 0.25}] $b [expr {$xm + 0.25}] $d
+            }
+        }
+        paint_via via1 [expr {$start - 2.5}] [expr {$ytap + 0.5}]
+        dict set gates [expr {$start - 2.5}] [expr {$ytap + 0.5}]
+    }
+    set y [draw_channel $above [expr {$ytap + $tapheight}] $gates]
+    incr rowindex
+}
+
+# trunks, each labelled on Metal4
+foreach net $trunks {
+    if {![info exists trackspan($net)]} continue
+    set ys [lsort -real $trackspan($net)]
+    set x $trunkx($net)
+    paint_box metal4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.5}]
+    box values [expr {$x - 0.15}]um [lindex $ys 0]um [expr {$x + 0.15}]um [expr {[lindex $ys 0] + 0.3}]um
+    label $net c metal4
+    if {$net in $ports} {
+        port make [expr {[lsearch -exact $ports $net] + 1}]
+    }
+}
+
+# ============================================================================================================
+# Output
+# ============================================================================================================
+
+select top cell
+puts "qr_input: [box values] um"
+file mkdir $out
+cd $out
+writeall force
+gds write qr_input.gds
+quit -noprompt
