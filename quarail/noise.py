@@ -213,13 +213,15 @@ def role(leaf: Leaf) -> str:
                 "ncas": FOLD_CASCODES}.get(gate, OTHER)
     if leaf.cell != "qr_input":
         return OTHER
+    # An extractor cannot tell drain from source, so either end counts.
+    ends = {drain, source}
     if drain == source and (gate in RAILS or gate == drain):
         return DUMMIES
     if gate in ("inp", "inn"):
         return INPUT_PAIRS
-    if drain in FOLD_NODES:
+    if ends & FOLD_NODES:
         return COMP_OUTPUTS
-    if drain in REPLICA_NODES:
+    if ends & REPLICA_NODES:
         return COMP_REPLICAS
     if gate in REPLICA_NODES:
         return COMP_OUTPUTS

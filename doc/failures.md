@@ -138,5 +138,7 @@ currents (a scratch fixture used only while sizing, never in a bench).
 - Cause: the bench's breakdown of the input-referred noise names qr_input's schematic devices (xmn1, xmktp0 and so
   on); the extracted netlist draws every finger as its own device, numbered by Magic, so those vectors do not
   exist.
-- Fix: not made in the layout. The breakdown by device can only run on the schematic (--schematic); the total
-  (vn_uvrms) needs no device name and can stand alone in the run that judges the row.
+- Fix: the deck writes its integrated noise to a raw file, and quarail.noise groups each device by its role, found
+  from the nets it touches in its own cell (an extractor does not tell drain from source, so either end counts).
+  `signoff sim signoff/quarail.toml noise --corner typical`, qr_input extracted: 3.56 uVrms at VICM 0.3 V, input
+  pairs 2.52, compensation outputs and trim switches 0.39, every device resolved.
