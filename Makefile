@@ -1,6 +1,7 @@
 # Quarail build and checks.
 #   make channel   build everything, simulate the whole channel at the typical corner, print its figures
-#   make test      what CI runs: unit tests, then `signoff run` on each configuration in signoff/, then the pending list
+#   make test      what CI runs: unit tests, the layout rule script, `signoff run` on each configuration in signoff/,
+#                  then the pending list
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := qr_bias qr_input qr_fold qr_opamp
@@ -10,7 +11,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlist layout layout-png channel test pytest signoff pending clean
+.PHONY: all setup netlist layout layout-png rules channel test pytest signoff pending clean
 all: netlist
 
 # Python for the product code and its tests: a venv over the system's NumPy, with pinned packages.
@@ -45,12 +46,19 @@ layout-png: doc/qr_input_layout.png
 doc/qr_input_layout.png: build/layout/qr_input.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py build/layout/qr_input.gds $@
 
+# LU.b and the wide-metal spacing rules on the drawn input stage, by the project's own script: both counts 0.
+# It stands in for a signoff command bench, which must read $$SIGNOFF_NETLIST (see signoff/pending).
+rules: setup layout
+	set -o pipefail; $(PY) -m quarail.layout_rules build/layout/qr_input.gds qr_input | tee build/layout/qr_input.rules
+	@grep -qx 'lub_violations = 0' build/layout/qr_input.rules || { echo "rules: LU.b violated"; exit 1; }
+	@grep -qx 'wide_space_violations = 0' build/layout/qr_input.rules || { echo "rules: wide-metal spacing violated"; exit 1; }
+
 # The main job: the whole channel, transistors, typical corner.
 channel: setup netlist layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/quarail.toml channel --corner typical
 
 pytest: setup
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest tests
 
 signoff: setup netlist layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$c; done
@@ -58,7 +66,7 @@ signoff: setup netlist layout
 pending:
 	@echo "== signoff/pending (open items: rows not yet met, parts not yet built)"; cat signoff/pending
 
-test: pytest signoff pending
+test: pytest rules signoff pending
 
 clean:
 	rm -rf build
