@@ -23,6 +23,7 @@
 
 .include spice/qr_tia.spice
 .include spice/qr_channel.spice
+.include spice/quarail_open.spice
 .include spice/quarail.spice
 
 .param tramp=100u
@@ -85,7 +86,7 @@ let tend = $t0 + $nw*$tw + 2*($ts + $tw) + 1m
 set tend = "$&tend"
 tran 0.25m $tend 0 0.25m
 * start-up: the settled channel at t0, before the ramp
-linearize v(VOUTP) v(VOUTN) v(VREF) v(CMR) v(xq.nb) v(xq.pb) v(xq.pfold) v(xq.nfold) v(xq.noa) v(xq.pcas) v(xq.ncas)
+linearize v(VOUTP) v(VOUTN) v(VREF) v(CMR) v(xq.xo.nb) v(xq.xo.pb) v(xq.xo.pfold) v(xq.xo.nfold) v(xq.xo.noa) v(xq.xo.pcas) v(xq.xo.ncas)
 let dt = time[1] - time[0]
 if abs(dt - 0.25m) > 1u
   echo "ERROR: resampling step $&dt s, not 0.25 ms"
@@ -95,12 +96,12 @@ let it0 = floor($t0/dt + 0.5) - 4
 let vpo = v(VOUTP)[it0]
 let vno = v(VOUTN)[it0]
 let vro = v(VREF)[it0]
-let vnb = v(xq.nb)[it0]
-let vpb = v(xq.pb)[it0]
-let vpf = v(xq.pfold)[it0]
-let vnf = v(xq.nfold)[it0]
-let vpc = v(xq.pcas)[it0]
-let vnc = v(xq.ncas)[it0]
+let vnb = v(xq.xo.nb)[it0]
+let vpb = v(xq.xo.pb)[it0]
+let vpf = v(xq.xo.pfold)[it0]
+let vnf = v(xq.xo.nfold)[it0]
+let vpc = v(xq.xo.pcas)[it0]
+let vnc = v(xq.xo.ncas)[it0]
 let tt0 = time[it0]
 echo "start-up: at $&tt0 s (VICM 0.1 V) VOUTP $&vpo V, VOUTN $&vno V, VREF $&vro V; NB $&vnb, PB $&vpb, PFOLD $&vpf, NFOLD $&vnf, PCAS $&vpc, NCAS $&vnc V"
 let vod = v(VOUTP) - v(VOUTN)

@@ -29,6 +29,7 @@
 
 .include spice/qr_tia.spice
 .include spice/qr_channel.spice
+.include spice/quarail_open.spice
 .include spice/quarail.spice
 
 vdds VDDS 0 {vdd}
@@ -73,11 +74,11 @@ set vmid = "$&vmid"
 alter vcm dc = $vmid
 op
 let vddv = v(VDDS)
-let rfp = @n.xq.xch0.xtiap.xrf.nr1[r_dc]
-let rfn = @n.xq.xch0.xtian.xrf.nr1[r_dc]
+let rfp = @n.xq.xo.xch0.xtiap.xrf.nr1[r_dc]
+let rfn = @n.xq.xo.xch0.xtian.xrf.nr1[r_dc]
 let rf = (rfp + rfn)/2
-let kneen = @n.xq.xbias.xmnb1.nsg13_lv_nmos[vdss]
-let kneep = @n.xq.xbias.xmpb.nsg13_lv_pmos[vdss]
+let kneen = @n.xq.xo.xbias.xmnb1.nsg13_lv_nmos[vdss]
+let kneep = @n.xq.xo.xbias.xmpb.nsg13_lv_pmos[vdss]
 let rfk = rf/1e3
 echo "supply $&vddv V, Rf $&rfk kOhm (mean of the two TIAs at VICM = VDD/2)"
 if rf < 1e4
@@ -141,10 +142,10 @@ foreach vset $vlo $vhi
   alter vcm dc = $vset
   op
   let vc = v(CMS)
-  let vdsnp = v(xq.xch0.ftp) - v(xq.xch0.xin.sn)
-  let vdsnn = v(xq.xch0.ftn) - v(xq.xch0.xin.sn)
-  let vsdpp = v(xq.xch0.xin.sp) - v(xq.xch0.fbp)
-  let vsdpn = v(xq.xch0.xin.sp) - v(xq.xch0.fbn)
+  let vdsnp = v(xq.xo.xch0.ftp) - v(xq.xo.xch0.xin.sn)
+  let vdsnn = v(xq.xo.xch0.ftn) - v(xq.xo.xch0.xin.sn)
+  let vsdpp = v(xq.xo.xch0.xin.sp) - v(xq.xo.xch0.fbp)
+  let vsdpn = v(xq.xo.xch0.xin.sp) - v(xq.xo.xch0.fbn)
   echo "R3 at VICM $&vc V: N inputs Vds $&vdsnp (INP) $&vdsnn (INN) V; P inputs Vsd $&vsdpp (INP) $&vsdpn (INN) V; 4 UT $fourut V"
 end
 let vlo = 0.3
@@ -160,16 +161,16 @@ foreach vset $vlo $vhi
   set vc = "$&vc"
   alter vcm dc = $va
   op
-  set sna = "$&v(xq.xch0.xin.sn)"
-  set spa = "$&v(xq.xch0.xin.sp)"
+  set sna = "$&v(xq.xo.xch0.xin.sn)"
+  set spa = "$&v(xq.xo.xch0.xin.sp)"
   alter vcm dc = $vb
   op
-  set snb = "$&v(xq.xch0.xin.sn)"
-  set spb = "$&v(xq.xch0.xin.sp)"
+  set snb = "$&v(xq.xo.xch0.xin.sn)"
+  set spb = "$&v(xq.xo.xch0.xin.sp)"
   alter vcm dc = $vc
   op
-  let vdsn = v(xq.xch0.xin.sn)
-  let vsdp = v(VDD) - v(xq.xch0.xin.sp)
+  let vdsn = v(xq.xo.xch0.xin.sn)
+  let vsdp = v(VDD) - v(xq.xo.xch0.xin.sp)
   let mn = vdsn - $kneen
   let mp = vsdp - $kneep
   let shn = 100*($snb - $sna)/0.01

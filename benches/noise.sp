@@ -23,6 +23,7 @@
 
 .include spice/qr_tia.spice
 .include spice/qr_channel.spice
+.include spice/quarail_open.spice
 .include spice/quarail.spice
 
 vdds VDDS 0 {vdd}
@@ -71,8 +72,8 @@ foreach vset $vcl
   alter vcm dc = $vset
   noise v(VOUTP,VOUTN) vdp dec 20 0.5 150 1000
   let vn = inoise_total*1e6
-  let rfp = "inoise_total_n.xq.xch0.xtiap.xrf.nr1 "*1e6
-  let rfn = "inoise_total_n.xq.xch0.xtian.xrf.nr1 "*1e6
+  let rfp = "inoise_total_n.xq.xo.xch0.xtiap.xrf.nr1 "*1e6
+  let rfn = "inoise_total_n.xq.xo.xch0.xtian.xrf.nr1 "*1e6
   if rfp <= 0 | rfn <= 0
     echo "ERROR: an Rf (rhigh) makes no noise in .noise at VICM $vset V (Rf p $&rfp, n $&rfn uVrms)"
     set anyfail = 1
@@ -80,55 +81,55 @@ foreach vset $vcl
   let acc = 0
   let input_pairs = 0
   foreach dv xch0.xin.xmn1.nsg13_lv_nmos xch0.xin.xmn2.nsg13_lv_nmos xch0.xin.xmp1.nsg13_lv_pmos xch0.xin.xmp2.nsg13_lv_pmos
-    let input_pairs = input_pairs + "inoise_total_n.xq.$dv "^2
+    let input_pairs = input_pairs + "inoise_total_n.xq.xo.$dv "^2
   end
   let acc = acc + input_pairs
   let input_pairs = sqrt(input_pairs)*1e6
   let fold_sources = 0
   foreach dv xch0.xfold.xmpfp.nsg13_lv_pmos xch0.xfold.xmpfn.nsg13_lv_pmos
-    let fold_sources = fold_sources + "inoise_total_n.xq.$dv "^2
+    let fold_sources = fold_sources + "inoise_total_n.xq.xo.$dv "^2
   end
   let acc = acc + fold_sources
   let fold_sources = sqrt(fold_sources)*1e6
   let fold_sinks = 0
   foreach dv xch0.xfold.xmnfp.nsg13_lv_nmos xch0.xfold.xmnfn.nsg13_lv_nmos
-    let fold_sinks = fold_sinks + "inoise_total_n.xq.$dv "^2
+    let fold_sinks = fold_sinks + "inoise_total_n.xq.xo.$dv "^2
   end
   let acc = acc + fold_sinks
   let fold_sinks = sqrt(fold_sinks)*1e6
   let fold_cascodes = 0
   foreach dv xch0.xfold.xmpcp.nsg13_lv_pmos xch0.xfold.xmpcn.nsg13_lv_pmos xch0.xfold.xmncp.nsg13_lv_nmos xch0.xfold.xmncn.nsg13_lv_nmos
-    let fold_cascodes = fold_cascodes + "inoise_total_n.xq.$dv "^2
+    let fold_cascodes = fold_cascodes + "inoise_total_n.xq.xo.$dv "^2
   end
   let acc = acc + fold_cascodes
   let fold_cascodes = sqrt(fold_cascodes)*1e6
   let comp_outputs = 0
   foreach dv xch0.xin.xmktp0.nsg13_lv_nmos xch0.xin.xmktp1.nsg13_lv_nmos xch0.xin.xmktp2.nsg13_lv_nmos xch0.xin.xmktp3.nsg13_lv_nmos xch0.xin.xmktp4.nsg13_lv_nmos xch0.xin.xmktn0.nsg13_lv_nmos xch0.xin.xmktn1.nsg13_lv_nmos xch0.xin.xmktn2.nsg13_lv_nmos xch0.xin.xmktn3.nsg13_lv_nmos xch0.xin.xmktn4.nsg13_lv_nmos xch0.xin.xmkbp0.nsg13_lv_pmos xch0.xin.xmkbp1.nsg13_lv_pmos xch0.xin.xmkbp2.nsg13_lv_pmos xch0.xin.xmkbp3.nsg13_lv_pmos xch0.xin.xmkbp4.nsg13_lv_pmos xch0.xin.xmkbn0.nsg13_lv_pmos xch0.xin.xmkbn1.nsg13_lv_pmos xch0.xin.xmkbn2.nsg13_lv_pmos xch0.xin.xmkbn3.nsg13_lv_pmos xch0.xin.xmkbn4.nsg13_lv_pmos xch0.xin.xmstp0.nsg13_lv_nmos xch0.xin.xmstp1.nsg13_lv_nmos xch0.xin.xmstp2.nsg13_lv_nmos xch0.xin.xmstp3.nsg13_lv_nmos xch0.xin.xmstp4.nsg13_lv_nmos xch0.xin.xmstn0.nsg13_lv_nmos xch0.xin.xmstn1.nsg13_lv_nmos xch0.xin.xmstn2.nsg13_lv_nmos xch0.xin.xmstn3.nsg13_lv_nmos xch0.xin.xmstn4.nsg13_lv_nmos xch0.xin.xmsbp0.nsg13_lv_pmos xch0.xin.xmsbp1.nsg13_lv_pmos xch0.xin.xmsbp2.nsg13_lv_pmos xch0.xin.xmsbp3.nsg13_lv_pmos xch0.xin.xmsbp4.nsg13_lv_pmos xch0.xin.xmsbn0.nsg13_lv_pmos xch0.xin.xmsbn1.nsg13_lv_pmos xch0.xin.xmsbn2.nsg13_lv_pmos xch0.xin.xmsbn3.nsg13_lv_pmos xch0.xin.xmsbn4.nsg13_lv_pmos
-    let comp_outputs = comp_outputs + "inoise_total_n.xq.$dv "^2
+    let comp_outputs = comp_outputs + "inoise_total_n.xq.xo.$dv "^2
   end
   let acc = acc + comp_outputs
   let comp_outputs = sqrt(comp_outputs)*1e6
   let comp_replicas = 0
   foreach dv xch0.xin.xmcnp.nsg13_lv_pmos xch0.xin.xmcnn.nsg13_lv_pmos xch0.xin.xmcpp.nsg13_lv_nmos xch0.xin.xmcpn.nsg13_lv_nmos xch0.xin.xmcbp.nsg13_lv_pmos xch0.xin.xmcbn.nsg13_lv_nmos xch0.xin.xmrp.nsg13_lv_nmos xch0.xin.xmrn.nsg13_lv_pmos
-    let comp_replicas = comp_replicas + "inoise_total_n.xq.$dv "^2
+    let comp_replicas = comp_replicas + "inoise_total_n.xq.xo.$dv "^2
   end
   let acc = acc + comp_replicas
   let comp_replicas = sqrt(comp_replicas)*1e6
   let tails_steering = 0
   foreach dv xch0.xin.xmtn.nsg13_lv_nmos xch0.xin.xmtp.nsg13_lv_pmos xch0.xin.xmsn.nsg13_lv_nmos xch0.xin.xmsp.nsg13_lv_pmos xch0.xin.xmdn.nsg13_lv_pmos xch0.xin.xmon.nsg13_lv_pmos xch0.xin.xmdp.nsg13_lv_nmos xch0.xin.xmop.nsg13_lv_nmos
-    let tails_steering = tails_steering + "inoise_total_n.xq.$dv "^2
+    let tails_steering = tails_steering + "inoise_total_n.xq.xo.$dv "^2
   end
   let acc = acc + tails_steering
   let tails_steering = sqrt(tails_steering)*1e6
   let opamps = 0
-  foreach dv xch0.xtiap.xoa.xm1.nsg13_lv_nmos xch0.xtiap.xoa.xm2.nsg13_lv_nmos xch0.xtiap.xoa.xm3.nsg13_lv_pmos xch0.xtiap.xoa.xm4.nsg13_lv_pmos xch0.xtiap.xoa.xm6.nsg13_lv_pmos xch0.xtiap.xoa.xmt1.nsg13_lv_nmos xch0.xtiap.xoa.xmt2.nsg13_lv_nmos xch0.xtiap.xoa.xms1.nsg13_lv_nmos xch0.xtiap.xoa.xms2.nsg13_lv_nmos xch0.xtiap.xoa.xms3.nsg13_lv_nmos xch0.xtiap.xoa.xms4.nsg13_lv_nmos xch0.xtiap.xoa.xms5.nsg13_lv_nmos xch0.xtiap.xoa.xms6.nsg13_lv_nmos xch0.xtian.xoa.xm1.nsg13_lv_nmos xch0.xtian.xoa.xm2.nsg13_lv_nmos xch0.xtian.xoa.xm3.nsg13_lv_pmos xch0.xtian.xoa.xm4.nsg13_lv_pmos xch0.xtian.xoa.xm6.nsg13_lv_pmos xch0.xtian.xoa.xmt1.nsg13_lv_nmos xch0.xtian.xoa.xmt2.nsg13_lv_nmos xch0.xtian.xoa.xms1.nsg13_lv_nmos xch0.xtian.xoa.xms2.nsg13_lv_nmos xch0.xtian.xoa.xms3.nsg13_lv_nmos xch0.xtian.xoa.xms4.nsg13_lv_nmos xch0.xtian.xoa.xms5.nsg13_lv_nmos xch0.xtian.xoa.xms6.nsg13_lv_nmos
-    let opamps = opamps + "inoise_total_n.xq.$dv "^2
+  foreach dv xch0.xtiap.xoa.xm1.nsg13_lv_nmos xch0.xtiap.xoa.xm2.nsg13_lv_nmos xch0.xtiap.xoa.xm3.nsg13_lv_pmos xch0.xtiap.xoa.xm4.nsg13_lv_pmos xch0.xtiap.xoa.xmt1.nsg13_lv_nmos xch0.xtiap.xoa.xmt2.nsg13_lv_nmos xch0.xtiap.xoa.xmqt.nsg13_lv_nmos xch0.xtiap.xoa.xmqp.nsg13_lv_pmos xch0.xtiap.xoa.xmqc.nsg13_lv_pmos xch0.xtiap.xoa.xmqn.nsg13_lv_nmos xch0.xtiap.xoa.xmpx.nsg13_lv_pmos xch0.xtiap.xoa.xmfp.nsg13_lv_pmos xch0.xtiap.xoa.xmfn.nsg13_lv_nmos xch0.xtiap.xoa.xmny.nsg13_lv_nmos xch0.xtiap.xoa.xmrp.nsg13_lv_pmos xch0.xtiap.xoa.xmrfp1.nsg13_lv_pmos xch0.xtiap.xoa.xmrfp2.nsg13_lv_pmos xch0.xtiap.xoa.xmrt.nsg13_lv_nmos xch0.xtiap.xoa.xmrs.nsg13_lv_pmos xch0.xtiap.xoa.xmrfn1.nsg13_lv_nmos xch0.xtiap.xoa.xmrfn2.nsg13_lv_nmos xch0.xtiap.xoa.xmrn.nsg13_lv_nmos xch0.xtiap.xoa.xm6a.nsg13_lv_pmos xch0.xtiap.xoa.xm6b.nsg13_lv_pmos xch0.xtiap.xoa.xmn1.nsg13_lv_nmos xch0.xtiap.xoa.xmn2.nsg13_lv_nmos xch0.xtian.xoa.xm1.nsg13_lv_nmos xch0.xtian.xoa.xm2.nsg13_lv_nmos xch0.xtian.xoa.xm3.nsg13_lv_pmos xch0.xtian.xoa.xm4.nsg13_lv_pmos xch0.xtian.xoa.xmt1.nsg13_lv_nmos xch0.xtian.xoa.xmt2.nsg13_lv_nmos xch0.xtian.xoa.xmqt.nsg13_lv_nmos xch0.xtian.xoa.xmqp.nsg13_lv_pmos xch0.xtian.xoa.xmqc.nsg13_lv_pmos xch0.xtian.xoa.xmqn.nsg13_lv_nmos xch0.xtian.xoa.xmpx.nsg13_lv_pmos xch0.xtian.xoa.xmfp.nsg13_lv_pmos xch0.xtian.xoa.xmfn.nsg13_lv_nmos xch0.xtian.xoa.xmny.nsg13_lv_nmos xch0.xtian.xoa.xmrp.nsg13_lv_pmos xch0.xtian.xoa.xmrfp1.nsg13_lv_pmos xch0.xtian.xoa.xmrfp2.nsg13_lv_pmos xch0.xtian.xoa.xmrt.nsg13_lv_nmos xch0.xtian.xoa.xmrs.nsg13_lv_pmos xch0.xtian.xoa.xmrfn1.nsg13_lv_nmos xch0.xtian.xoa.xmrfn2.nsg13_lv_nmos xch0.xtian.xoa.xmrn.nsg13_lv_nmos xch0.xtian.xoa.xm6a.nsg13_lv_pmos xch0.xtian.xoa.xm6b.nsg13_lv_pmos xch0.xtian.xoa.xmn1.nsg13_lv_nmos xch0.xtian.xoa.xmn2.nsg13_lv_nmos
+    let opamps = opamps + "inoise_total_n.xq.xo.$dv "^2
   end
   let acc = acc + opamps
   let opamps = sqrt(opamps)*1e6
   let resistors = 0
   foreach dv xch0.xtiap.xrf.nr1 xch0.xtian.xrf.nr1 xch0.xtiap.xoa.xrz.nr1 xch0.xtian.xoa.xrz.nr1
-    let resistors = resistors + "inoise_total_n.xq.$dv "^2
+    let resistors = resistors + "inoise_total_n.xq.xo.$dv "^2
   end
   let acc = acc + resistors
   let resistors = sqrt(resistors)*1e6

@@ -14,6 +14,7 @@
 
 .include spice/qr_tia.spice
 .include spice/qr_channel.spice
+.include spice/quarail_open.spice
 .include spice/quarail.spice
 
 vdds VDDS 0 PWL(0 0 10u {vdd})

@@ -1,9 +1,9 @@
 * tia_loop: phase margin of each transimpedance loop, in the product's own channel, at three input common modes
 *
-* The channel is built here block by block, wired as spice/qr_channel.spice wires it (same instances, same
-* estimated wire loads), except that each qr_tia's FB is not joined to its OUT: a Tian loop-gain probe sits in
-* that break. The probe is a 0 V source in series (vz*) and a current source into the FB side (iz*), both 0 at
-* DC, so the operating point is the closed-loop one. Two AC runs per loop:
+* The macro is quarail_open, the level that quarail closes: a Tian loop-gain probe sits between each TIA output
+* (VOUTP0, VOUTN0) and the far end of its feedback resistor (VFBP0, VFBN0). The probe is a 0 V source in series
+* (vz*) and a current source into the FB side (iz*), both 0 at DC, so the operating point is the closed-loop one.
+* Two AC runs per loop:
 *   run V (vz = 1, iz = 0): Tv = -v(OUT)/v(FB)
 *   run I (vz = 0, iz = 1): Ti = i(vz)/(1 - i(vz)), the ratio of the injected current that flows into the
 *                           op-amp output to the one that flows into Rf
@@ -11,6 +11,8 @@
 * pm_deg = 180 + phase(T) at the first |T| = 1 crossing. Printed for VOUTP then VOUTN at VICM = 0.3 V, VDD/2
 * and VDD - 0.3 V: six lines. A measure that fails prints pm_deg = 0 with an ERROR line (a failed .meas keeps
 * its old value, so every one is checked).
+* The differential input is a DC source vid in series with the INP electrode model (.param vid, 0 by default);
+* a large vid drives each op-amp output to the whole current that the fold delivers to one side.
 *
 * Sources, all through real source impedances: supply {vdd}; IBIAS = {ibias} into the pin from a source of
 * 1 GOhm || 1 pF; VREF = {vdd}/2 through 10 kOhm with 100 nF to VSS; each channel input from the common-mode
@@ -18,6 +20,10 @@
 * Each OUT is loaded with 5 pF of cap_cmim (the next stage).
 
 .include spice/qr_tia.spice
+.include spice/qr_channel.spice
+.include spice/quarail_open.spice
+
+.param vid = 0
 
 vdd  VDD 0 {vdd}
 vss  VSS 0 0
@@ -30,10 +36,11 @@ vrs  VREFS VSS {vdd/2}
 rvr  VREFS VREF 10k
 cvr  VREF VSS 100n
 
-* input common mode through the electrode model on each input
+* input common mode through the electrode model on each input, vid in series on the INP side
 vcm  CMS VSS 0.6
-rep  CMS INP 51k
-cep  CMS INP 47n
+vid  INPS CMS {vid}
+rep  INPS INP 51k
+cep  INPS INP 47n
 ren  CMS INN 51k
 cen  CMS INN 47n
 
@@ -48,32 +55,7 @@ vcl  CML VSS 0.3
 vcc  CMC VSS {vdd/2}
 vch  CMH VSS {vdd-0.3}
 
-* bias block and its nets' estimated wire loads (as in spice/quarail.spice)
-xbias VDD VSS IBIAS NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA qr_bias
-cwnb    NB    VSS 20f
-cwpb    PB    VSS 20f
-cwvswn  VSWN  VSS 20f
-cwvswp  VSWP  VSS 20f
-cwpfold PFOLD VSS 20f
-cwpcas  PCAS  VSS 20f
-cwncas  NCAS  VSS 20f
-cwnfold NFOLD VSS 20f
-cwnoa   NOA   VSS 20f
-cwvref  VREF  VSS 20f
-
-* the channel, as spice/qr_channel.spice, with FB apart from OUT on each TIA
-xin   VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTP FTN FBP FBN qr_input
-xfold VDD VSS FTP FTN FBP FBN PFOLD PCAS NCAS NFOLD OUTP OUTN qr_fold
-xtiap VDD VSS OUTP VOUTP FBTP VREF NOA qr_tia
-xtian VDD VSS OUTN VOUTN FBTN VREF NOA qr_tia
-cwftp FTP VSS 15f
-cwftn FTN VSS 15f
-cwfbp FBP VSS 15f
-cwfbn FBN VSS 15f
-cwop  OUTP VSS 10f
-cwon  OUTN VSS 10f
-cwinp INP VSS 10f
-cwinn INN VSS 10f
+xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN FBTP FBTN T0 T1 T2 T3 quarail_open
 
 * Tian probes: FB side (x) minus OUT side (y) = vz; iz injects into the FB side
 vzp  FBTP VOUTP dc 0 ac 0
@@ -107,7 +89,8 @@ foreach icm 0 1 2
   op
   let vtmp = v(CMS)
   set vicm = "$&vtmp"
-  echo "op: vicm $vicm V  voutp $&v(VOUTP) V  voutn $&v(VOUTN) V  vref $&v(VREF) V"
+  let vidv = v(INPS) - v(CMS)
+  echo "op: vicm $vicm V  vid $&vidv V  voutp $&v(VOUTP) V  voutn $&v(VOUTN) V  vref $&v(VREF) V"
   foreach iside 0 1
     if $iside = 0
       set side = p

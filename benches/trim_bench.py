@@ -100,6 +100,7 @@ def deck(header: str, netlist: str, vdd: float, temp: float, ibias: float, hot: 
         f".include {netlist}",
         f".include {os.path.join(spice, 'qr_tia.spice')}",
         f".include {os.path.join(spice, 'qr_channel.spice')}",
+        f".include {os.path.join(spice, 'quarail_open.spice')}",
         f".include {os.path.join(spice, 'quarail.spice')}",
         "",
         "* supply through 10 Ohm; VSS is the bench ground",

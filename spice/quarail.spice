@@ -1,19 +1,7 @@
-* quarail: the macro's top level. One bias block (qr_bias) and one channel (qr_channel); the trim code sits on
-* the pins T3..T0 (reset code 8 = 1000). IBIAS is a 1 uA current that the chip sinks into the pin; VREF is the
-* chip's mid-rail reference (VDD/2), which drives only the op-amps' non-inverting inputs.
-* The bias nets run across the macro: estimated wire loads of ~200 um of Metal2 each (plain capacitors standing
-* for routing parasitics, not devices).
+* quarail: the macro's top level. quarail_open (bias block and one channel) with each TIA's feedback resistor
+* closed on its own output. The trim code sits on the pins T3..T0 (reset code 8 = 1000). IBIAS is a 1 uA
+* current that the chip sinks into the pin; VREF is the chip's mid-rail reference (VDD/2), which drives only
+* the op-amps' non-inverting inputs.
 .subckt quarail VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 T0 T1 T2 T3
-xbias VDD VSS IBIAS NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA qr_bias
-xch0  VDD VSS INP0 INN0 VOUTP0 VOUTN0 VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA T0 T1 T2 T3 qr_channel
-cwnb    NB    VSS 20f
-cwpb    PB    VSS 20f
-cwvswn  VSWN  VSS 20f
-cwvswp  VSWP  VSS 20f
-cwpfold PFOLD VSS 20f
-cwpcas  PCAS  VSS 20f
-cwncas  NCAS  VSS 20f
-cwnfold NFOLD VSS 20f
-cwnoa   NOA   VSS 20f
-cwvref  VREF  VSS 20f
+xo VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 VOUTP0 VOUTN0 T0 T1 T2 T3 quarail_open
 .ends quarail

@@ -10,15 +10,15 @@ C {ipin.sym} -600 -320 0 0 {name=p3 lab=INP}
 C {ipin.sym} -600 -280 0 0 {name=p4 lab=INM}
 C {opin.sym} -600 -240 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -600 -200 0 0 {name=p6 lab=NOA}
-T {qr_opamp: two-stage Miller op-amp for the transimpedance stages. First stage 0.5 uA, second 1.5 uA, all from NOA.} -600 -700 0 0 0.35 0.35 {}
-T {Ports VDD VSS INP INM OUT NOA. INP = VREF (VDD/2); INM is the TIA summing node; OUT swings VREF +- 0.4 V.} -600 -660 0 0 0.35 0.35 {}
+T {qr_opamp: two-stage Miller op-amp with a class-AB output for the transimpedance stages, all biased from NOA.} -600 -700 0 0 0.35 0.35 {}
+T {Ports VDD VSS INP INM OUT NOA. INP = VREF (VDD/2); INM is the TIA summing node; OUT sinks and sources 2.5 uA.} -600 -660 0 0 0.35 0.35 {}
 T {NOA unit: sg13_lv_nmos w=2u l=4u at 0.25 uA (qr_bias diode). Each unit is its own instance, never m.} -600 -620 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=20u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -270 0 0 {name=l2 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {M3 diode load, 200 um2: PMOS flicker scales with 1/(W L); strong-ish inversion (gm 3.8 uS < gm1) keeps its share low; Vsg ~0.44 V leaves M1 Vds ~0.38 V} 60 -320 0 0 0.25 0.25 {}
+T {M3 diode load, 200 um2: PMOS flicker scales with 1/(W L); strong-ish inversion (gm 3.8 uS < gm1) keeps its share low} 60 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M4 l=20u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -120 0 0 {name=l6 sig_type=std_logic lab=X}
@@ -49,57 +49,135 @@ C {lab_pin.sym} 20 480 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 450 0 0 {name=l23 sig_type=std_logic lab=NOA}
 C {lab_pin.sym} 20 450 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {MT2 tail unit 2 of 2: first stage 0.5 uA} 60 430 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M6 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -330 0 0 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2020 -270 0 0 {name=l26 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1980 -300 0 0 {name=l27 sig_type=std_logic lab=X}
-C {lab_pin.sym} 2020 -300 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {M6 output driver, W/L 4: ~28 uS at its 1.5-1.8 uA puts the second pole near 1 MHz past the 5 pF load; Vsg ~0.43 V matches M4's Vsd; sources 3.5 uA with Vsd < 0.2 V} 2060 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -150 0 0 {name=MS1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -180 0 0 {name=l29 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2020 -120 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1980 -150 0 0 {name=l31 sig_type=std_logic lab=NOA}
-C {lab_pin.sym} 2020 -150 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {MS1 second-stage sink unit 1 of 6 (0.25 uA each, 1.5 uA): the most the output can sink} 2060 -170 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MS2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l33 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2020 30 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1980 0 0 0 {name=l35 sig_type=std_logic lab=NOA}
-C {lab_pin.sym} 2020 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {MS2 second-stage sink unit 2 of 6 (0.25 uA each, 1.5 uA): the most the output can sink} 2060 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=MS3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 120 0 0 {name=l37 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2020 180 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1980 150 0 0 {name=l39 sig_type=std_logic lab=NOA}
-C {lab_pin.sym} 2020 150 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {MS3 second-stage sink unit 3 of 6 (0.25 uA each, 1.5 uA): the most the output can sink} 2060 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MS4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 0 {name=l41 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2020 330 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1980 300 0 0 {name=l43 sig_type=std_logic lab=NOA}
-C {lab_pin.sym} 2020 300 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {MS4 second-stage sink unit 4 of 6 (0.25 uA each, 1.5 uA): the most the output can sink} 2060 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 450 0 0 {name=MS5 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 420 0 0 {name=l45 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2020 480 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1980 450 0 0 {name=l47 sig_type=std_logic lab=NOA}
-C {lab_pin.sym} 2020 450 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {MS5 second-stage sink unit 5 of 6 (0.25 uA each, 1.5 uA): the most the output can sink} 2060 430 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MS6 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 570 0 0 {name=l49 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2020 630 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1980 600 0 0 {name=l51 sig_type=std_logic lab=NOA}
-C {lab_pin.sym} 2020 600 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {MS6 second-stage sink unit 6 of 6 (0.25 uA each, 1.5 uA): the most the output can sink} 2060 580 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 4200 -300 0 0 {name=RZ w=0.5u l=250u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4200 -330 0 0 {name=l53 sig_type=std_logic lab=X}
-C {lab_pin.sym} 4200 -270 0 0 {name=l54 sig_type=std_logic lab=Z}
-T {RZ nulling resistor, rppd ~127 kOhm (500 squares): > 1/gm6 (36 kOhm) moves the Miller zero into the left half plane near 300 kHz, where it cancels the Rf x C(INM) pole} 4260 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 -100 0 0 {name=CC1 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
-C {lab_pin.sym} 4200 -130 0 0 {name=l55 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 4200 -70 0 0 {name=l56 sig_type=std_logic lab=OUT}
-T {CC1 Miller cap, cap_cmim 45x45 um, 3.0 pF; bottom plate (c1) on the low-impedance OUT} 4260 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 100 0 0 {name=CC2 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
-C {lab_pin.sym} 4200 70 0 0 {name=l57 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 4200 130 0 0 {name=l58 sig_type=std_logic lab=OUT}
-T {CC2 second half: Cc = 6.1 pF sets the unity-gain frequency gm1/(2 pi Cc) ~ 140 kHz} 4260 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=MQT l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 0 {name=l25 sig_type=std_logic lab=PQ}
+C {lab_pin.sym} 1020 -270 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 -300 0 0 {name=l27 sig_type=std_logic lab=NOA}
+C {lab_pin.sym} 1020 -300 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {MQT NOA unit: 0.25 uA into the PQ diode} 1060 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -150 0 0 {name=MQP l=40u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -180 0 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 -120 0 0 {name=l30 sig_type=std_logic lab=PQ}
+C {lab_pin.sym} 980 -150 0 0 {name=l31 sig_type=std_logic lab=PQ}
+C {lab_pin.sym} 1020 -150 0 0 {name=l32 sig_type=std_logic lab=VDD}
+T {MQP quiet PMOS reference, W/L 0.2: strong inversion and 320 um2, because its copy MPX feeds X, where its noise current counts as noise/gm1} 1060 -170 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MQC l=40u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 30 0 0 {name=l34 sig_type=std_logic lab=NQ}
+C {lab_pin.sym} 980 0 0 0 {name=l35 sig_type=std_logic lab=PQ}
+C {lab_pin.sym} 1020 0 0 0 {name=l36 sig_type=std_logic lab=VDD}
+T {MQC copy of MQP (0.25 uA) into the NQ diode; its noise reaches Y through MNY} 1060 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=MQN l=40u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 120 0 0 {name=l37 sig_type=std_logic lab=NQ}
+C {lab_pin.sym} 1020 180 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 150 0 0 {name=l39 sig_type=std_logic lab=NQ}
+C {lab_pin.sym} 1020 150 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {MQN quiet NMOS reference, W/L 0.1, 160 um2; Vds,sat ~0.15 V fits under Y (0.14-0.28 V)} 1060 130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MPX l=40u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -330 0 0 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 -270 0 0 {name=l42 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1980 -300 0 0 {name=l43 sig_type=std_logic lab=PQ}
+C {lab_pin.sym} 2020 -300 0 0 {name=l44 sig_type=std_logic lab=VDD}
+T {MPX floating-pair source into X, MQP unit (0.25 uA): the NOA and MQP noise it copies leaves Y again through MNY and cancels} 2060 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -150 0 0 {name=MFP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -180 0 0 {name=l45 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2020 -120 0 0 {name=l46 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1980 -150 0 0 {name=l47 sig_type=std_logic lab=ABP}
+C {lab_pin.sym} 2020 -150 0 0 {name=l48 sig_type=std_logic lab=VDD}
+T {MFP floating PMOS from X to Y: with MFN it holds VDD - X and Y at the output devices' quiescent Vgs, and lets either gate swing to a rail} 2060 -170 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MFN l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l49 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2020 30 0 0 {name=l50 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1980 0 0 0 {name=l51 sig_type=std_logic lab=ABN}
+C {lab_pin.sym} 2020 0 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {MFN floating NMOS from X to Y, the other half of the pair} 2060 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=MNY l=40u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 120 0 0 {name=l53 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 2020 180 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1980 150 0 0 {name=l55 sig_type=std_logic lab=NQ}
+C {lab_pin.sym} 2020 150 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {MNY floating-pair sink from Y, MQN unit (0.25 uA)} 2060 130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MRP l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 0 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 330 0 0 {name=l58 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 1980 300 0 0 {name=l59 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 2020 300 0 0 {name=l60 sig_type=std_logic lab=VDD}
+T {MRP diode, M6 unit: VDD - ABP = Vsg(M6 unit) + Vsg(MFP) at 0.25 uA each} 2060 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 450 0 0 {name=MRFP1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 420 0 0 {name=l61 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 2020 480 0 0 {name=l62 sig_type=std_logic lab=ABP}
+C {lab_pin.sym} 1980 450 0 0 {name=l63 sig_type=std_logic lab=ABP}
+C {lab_pin.sym} 2020 450 0 0 {name=l64 sig_type=std_logic lab=VDD}
+T {MRFP1 MFP replica 1 of 2: two units at 0.25 uA match MFP at its ~0.125 uA} 2060 430 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MRFP2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 0 {name=l65 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 2020 630 0 0 {name=l66 sig_type=std_logic lab=ABP}
+C {lab_pin.sym} 1980 600 0 0 {name=l67 sig_type=std_logic lab=ABP}
+C {lab_pin.sym} 2020 600 0 0 {name=l68 sig_type=std_logic lab=VDD}
+T {MRFP2 MFP replica 2 of 2} 2060 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 750 0 0 {name=MRT l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 720 0 0 {name=l69 sig_type=std_logic lab=ABP}
+C {lab_pin.sym} 2020 780 0 0 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1980 750 0 0 {name=l71 sig_type=std_logic lab=NOA}
+C {lab_pin.sym} 2020 750 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {MRT NOA unit: 0.25 uA down the P stack} 2060 730 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=MRS l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -330 0 0 {name=l73 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020 -270 0 0 {name=l74 sig_type=std_logic lab=ABN}
+C {lab_pin.sym} 2980 -300 0 0 {name=l75 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 3020 -300 0 0 {name=l76 sig_type=std_logic lab=VDD}
+T {MRS copy of MRP (0.25 uA) down the N stack} 3060 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -150 0 0 {name=MRFN1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -180 0 0 {name=l77 sig_type=std_logic lab=ABN}
+C {lab_pin.sym} 3020 -120 0 0 {name=l78 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 2980 -150 0 0 {name=l79 sig_type=std_logic lab=ABN}
+C {lab_pin.sym} 3020 -150 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {MRFN1 MFN replica 1 of 2: ABN = Vgs(MN unit) + Vgs(MFN)} 3060 -170 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MRFN2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 0 {name=l81 sig_type=std_logic lab=ABN}
+C {lab_pin.sym} 3020 30 0 0 {name=l82 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 2980 0 0 0 {name=l83 sig_type=std_logic lab=ABN}
+C {lab_pin.sym} 3020 0 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {MRFN2 MFN replica 2 of 2} 3060 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 150 0 0 {name=MRN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 120 0 0 {name=l85 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 3020 180 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2980 150 0 0 {name=l87 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 3020 150 0 0 {name=l88 sig_type=std_logic lab=VSS}
+T {MRN diode, MN unit} 3060 130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -300 0 0 {name=M6A l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -330 0 0 {name=l89 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4020 -270 0 0 {name=l90 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 3980 -300 0 0 {name=l91 sig_type=std_logic lab=X}
+C {lab_pin.sym} 4020 -300 0 0 {name=l92 sig_type=std_logic lab=VDD}
+T {M6A output source unit 1 of 2 (quiescent 0.26-0.56 uA each over the corners); W/L 5: 2.5 uA at Vsd 0.1 V with X pulled to ~0.3 V} 4060 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -150 0 0 {name=M6B l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -180 0 0 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4020 -120 0 0 {name=l94 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 3980 -150 0 0 {name=l95 sig_type=std_logic lab=X}
+C {lab_pin.sym} 4020 -150 0 0 {name=l96 sig_type=std_logic lab=VDD}
+T {M6B output source unit 2 of 2} 4060 -170 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MN1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -30 0 0 {name=l97 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 4020 30 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3980 0 0 0 {name=l99 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 4020 0 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {MN1 output sink unit 1 of 2, weak inversion at rest; W/L 2: 2.5 uA at Vds 0.1 V once Y rises past 0.5 V} 4060 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 150 0 0 {name=MN2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 120 0 0 {name=l101 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 4020 180 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3980 150 0 0 {name=l103 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 4020 150 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {MN2 output sink unit 2 of 2: sinks the whole fold current (2 uA and more) at every corner} 4060 130 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 5200 -300 0 0 {name=RZ w=0.5u l=250u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5200 -330 0 0 {name=l105 sig_type=std_logic lab=X}
+C {lab_pin.sym} 5200 -270 0 0 {name=l106 sig_type=std_logic lab=Z}
+T {RZ nulling resistor, rppd ~127 kOhm (500 squares): > 1/gm(M6 + MN) moves the Miller zero into the left half plane near 300 kHz, where it cancels the Rf x C(INM) pole} 5260 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 5200 -100 0 0 {name=CC1 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {lab_pin.sym} 5200 -130 0 0 {name=l107 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 5200 -70 0 0 {name=l108 sig_type=std_logic lab=OUT}
+T {CC1 Miller cap, cap_cmim 45x45 um, 3.0 pF; bottom plate (c1) on the low-impedance OUT} 5260 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 5200 100 0 0 {name=CC2 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {lab_pin.sym} 5200 70 0 0 {name=l109 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 5200 130 0 0 {name=l110 sig_type=std_logic lab=OUT}
+T {CC2 second half: Cc = 6.1 pF sets the unity-gain frequency gm1/(2 pi Cc) ~ 140 kHz} 5260 80 0 0 0.25 0.25 {}
