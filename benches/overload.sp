@@ -1,0 +1,131 @@
+* overload: fold-back of the whole channel under a large differential input, and its linear input range
+*
+* A DC sweep of the differential input VID from -VDD/2 to +VDD/2 in 2 mV steps, split +-VID/2 about the common
+* mode on the two electrode models, at VICM = 0.3 V, VDD/2 and VDD - 0.3 V, on quarail (both TIA loops closed).
+* foldback_mv: the largest fall of VOUTP - VOUTN met while VID rises (the deepest drop below the running
+* maximum), in mV; 0 when the transfer is monotonic. Printed once for each VICM.
+* Datasheet line (no figure): the input range around VID = 0 over which the incremental gain
+* d(VOUTP - VOUTN)/dVID stays within 10 % of its value at VID = 0, and that value.
+* The sweep is checked point by point: a wrong length or a non-finite output prints an ERROR and quits 1.
+*
+* Sources, each through a real source impedance: supply {vdd} through 10 Ohm; IBIAS = {ibias} from VDD into
+* the pin with 100 MOhm || 1 pF across the source; VREF = {vdd}/2 through 10 kOhm with 100 nF to VSS; each input
+* through a 51 kOhm || 47 nF electrode model; trim pins T3..T0 = 1000 (reset code 8) through 10 kOhm. Each
+* output is loaded by 5 pF of cap_cmim (the next stage). The generator's INN half (edn) repeats the INP half
+* (vdp) with the opposite sign, so that one swept source sets VID.
+
+.include spice/qr_tia.spice
+.include spice/qr_channel.spice
+.include spice/quarail_open.spice
+.include spice/quarail.spice
+
+vdds VDDS 0 {vdd}
+rvdd VDDS VDD 10
+vss  VSS 0 0
+
+iib  VDD IBIAS {ibias}
+rib  VDD IBIAS 100meg
+cib  VDD IBIAS 1p
+
+vrs  VREFS VSS {vdd/2}
+rvr  VREFS VREF 10k
+cvr  VREF VSS 100n
+
+* differential generator: INPS = VICM + VID/2, INNS = VICM - VID/2
+vcm  CMS VSS 0.6
+vdp  INPS CMS 0
+edn  CMS INNS INPS CMS 1
+rep  INPS INP 51k
+cep  INPS INP 47n
+ren  INNS INN 51k
+cen  INNS INN 47n
+
+rt3  VDD T3 10k
+rt2  VSS T2 10k
+rt1  VSS T1 10k
+rt0  VSS T0 10k
+
+xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN T0 T1 T2 T3 quarail
+
+* next stage: 5 pF of cap_cmim on each output (57.7 um square)
+xclp VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
+xcln VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
+
+.control
+set num_threads=1
+op
+let vddv = v(VDDS)
+let half = vddv/4
+let vc1 = 0.3
+let vc2 = vddv/2
+let vc3 = vddv - 0.3
+set vcl = ( "$&vc1" "$&vc2" "$&vc3" )
+set hs = "$&half"
+let npts = floor(2*half/1m + 0.5) + 1
+set npts = "$&npts"
+set vddv = "$&vddv"
+foreach vset $vcl
+  alter vcm dc = $vset
+  dc vdp -$hs $hs 1m
+  let vid = 2*v(INPS, CMS)
+  let vod = v(VOUTP) - v(VOUTN)
+  let n = length(vod)
+  if n <> $npts
+    echo "ERROR: VICM $vset V: the sweep has $&n points, not $npts"
+    quit 1
+  end
+  if vecmax(abs(vod)) > 2*$vddv
+    echo "ERROR: VICM $vset V: the output is not finite"
+    quit 1
+  end
+
+  * fold-back: deepest drop below the running maximum
+  let runmax = vod[0]
+  let fall = 0
+  let k = 1
+  while k < n
+    if vod[k] > runmax
+      let runmax = vod[k]
+    end
+    if runmax - vod[k] > fall
+      let fall = runmax - vod[k]
+    end
+    let k = k + 1
+  end
+  let fallmv = fall*1e3
+
+  * incremental gain and the range where it stays within 10 % of its value at VID = 0
+  let imid = floor(n/2)
+  let g0 = (vod[imid + 1] - vod[imid - 1])/(vid[imid + 1] - vid[imid - 1])
+  if g0 <= 0
+    echo "ERROR: VICM $vset V: small-signal gain $&g0 V/V is not positive"
+    quit 1
+  end
+  let ka = imid
+  while ka > 1
+    let g = (vod[ka] - vod[ka - 2])/(vid[ka] - vid[ka - 2])
+    if g < 0.9*g0 | g > 1.1*g0
+      break
+    end
+    let ka = ka - 1
+  end
+  let kb = imid
+  while kb < n - 2
+    let g = (vod[kb + 2] - vod[kb])/(vid[kb + 2] - vid[kb])
+    if g < 0.9*g0 | g > 1.1*g0
+      break
+    end
+    let kb = kb + 1
+  end
+  let lo = vid[ka]*1e3
+  let hi = vid[kb]*1e3
+  let vodmin = vecmin(vod)
+  let vodmax = vecmax(vod)
+  echo "VICM $vset V: VOUTP - VOUTN from $&vodmin V to $&vodmax V over VID = -VDD/2 to +VDD/2; small-signal gain $&g0 V/V"
+  echo "VICM $vset V: linear input range (gain within 10 %) $&lo mV to $&hi mV"
+  echo "foldback_mv = $&fallmv"
+  destroy
+end
+.endc
+
+.end
