@@ -13,11 +13,20 @@ the unit devices that each bias net drives. Each leaf argues its own sizes besid
 | qr_fold (leaf) | xschem/qr_fold.sch | VDD VSS FTP FTN FBP FBN PFOLD PCAS NCAS NFOLD OUTP OUTN |
 | qr_opamp (leaf) | xschem/qr_opamp.sch | VDD VSS INP INM OUT NOA |
 | qr_tia | spice/qr_tia.spice | VDD VSS INM OUT FB VREF NOA |
-| qr_channel | spice/qr_channel.spice | VDD VSS INP INN VOUTP VOUTN VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA T0 T1 T2 T3 |
+| qr_channel | spice/qr_channel.spice | VDD VSS INP INN VOUTP VOUTN VFBP VFBN VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA T0 T1 T2 T3 |
+| quarail_open | spice/quarail_open.spice | VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 VFBP0 VFBN0 T0 T1 T2 T3 |
 | quarail | spice/quarail.spice | VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 T0 T1 T2 T3 |
 
 The leaves are netlisted by `make netlist` into build/xschem/CELL.spice. The SPICE levels include nothing: a
-deck includes spice/qr_tia.spice, spice/qr_channel.spice and spice/quarail.spice, as far up as it needs.
+deck includes spice/qr_tia.spice, spice/qr_channel.spice, spice/quarail_open.spice and spice/quarail.spice, as
+far up as it needs.
+
+VFBP and VFBN are the far ends of the two feedback resistors (the TIA port FB). quarail_open holds the bias block,
+the channel and every estimated wire load, with both loops open at these ports; quarail instantiates it once and
+joins VFBP0 to VOUTP0 and VFBN0 to VOUTN0. The stability bench (benches/tia_loop.sp) instantiates quarail_open
+and places its loop-gain probe between each output and its FB port, so that it simulates exactly the wiring of
+the closed macro. Every other bench instantiates quarail; a node inside the channel is reached as
+xq.xo.xch0.NODE.
 
 IBIAS is a current of 1 uA that the chip sinks into the IBIAS pin (the bench supplies it through a real source
 impedance); VREF is the chip's mid-rail reference, VDD/2, that drives only MOS gates (the op-amps' non-inverting
@@ -43,7 +52,7 @@ current with the same device, same L, and W scaled by the ratio, drawn as separa
 | PB | PMOS diode to VDD | sg13_lv_pmos w=4u l=5u | 0.2 uA | P tail 10 units (2 uA); replica copy 1 unit |
 | NFOLD | NMOS diode to VSS | sg13_lv_nmos w=2u l=24u | 0.5 uA | bottom fold sinks, 6 units (3 uA) a side |
 | PFOLD | PMOS diode to VDD | sg13_lv_pmos w=16u l=16u ng=2 | 0.5 uA | top fold sources, 6 units (3 uA) a side |
-| NOA | NMOS diode to VSS | sg13_lv_nmos w=2u l=4u | 0.25 uA | op-amp tail 2 units (0.5 uA), second-stage sink 6 units (1.5 uA) |
+| NOA | NMOS diode to VSS | sg13_lv_nmos w=2u l=4u | 0.25 uA | op-amp tail 2 units (0.5 uA); op-amp internal references 2 units (MQT, MRT) |
 | PCAS | voltage | PMOS cascode sg13_lv_pmos w=10u l=1u at 1 uA | - | puts the top fold nodes at VDD - 0.15 V (typical) |
 | NCAS | voltage | NMOS cascode sg13_lv_nmos w=4u l=1u at 1 uA | - | puts the bottom fold nodes at 0.25 V (typical) |
 | VSWN | voltage | - | - | gate of the N-side current switch: 4/9 VDD |
@@ -62,6 +71,47 @@ VSWN and VSWP are fractions of the supply, not replicas of a Vgs, so that the ha
 every temperature: a replica's Vgs falls by some 100 mV from 0 to 70 C and would pull each hand-over towards its
 CMRR test point (0.3 V and VDD - 0.3 V). At 1.14 V they sit at 0.507 V and 0.633 V, 0.207 V inside each test
 point and 0.127 V apart.
+
+## Op-amp and TIA
+
+Each TIA is qr_opamp with Rf (rhigh) from INM to FB. The fold output current enters INM, so each op-amp output
+must sink and source the whole current that the fold can deliver to one side: about 1.95 uA at every corner
+(outputs held at VREF, the input swept over the whole range) plus margin. qr_opamp is a two-stage Miller
+op-amp with a class-AB output stage:
+
+- First stage: NMOS pair M1, M2 (w=10u l=20u) on two NOA units (0.5 uA), PMOS mirror M3, M4. X is the mirror
+  output and the gate of the PMOS output device M6 (two units).
+- Floating pair: MFP and MFN run from X to Y, the gate of the NMOS output device MN (two units). Their gates sit
+  on two stacked diode references: VDD - ABP = Vsg(M6 unit) + Vsg(MFP) and ABN = Vgs(MN unit) + Vgs(MFN), each at
+  0.25 uA, so the output devices idle at about 0.25 uA a unit and either gate can swing to its rail. A fold
+  current that pulls OUT down lifts X and Y together: M6 turns off and MN sinks whatever is needed.
+- The floating pair's own current (0.25 uA) enters X through MPX and leaves Y through MNY, copies of two long
+  strong-inversion references (MQP, MQN) inside qr_opamp. Their noise current lands on the first stage's output
+  and counts as noise/gm1, so they are 40 um long; the noise that they copy from NOA and MQP enters X and
+  leaves Y alike and cancels.
+- Compensation: Cc = 6.1 pF (two cap_cmim 45 x 45 um) in series with Rz = rppd w=0.5u l=250u from X to OUT.
+
+The op-amp has no bias of its own beyond NOA: the PMOS references (PR, PQ) and the NMOS references (NR, NQ) are
+diodes inside qr_opamp fed by NOA units. It draws about 2.8 uA at typical (supply bench: 19.10 uA for the
+macro against 18.2 uA with the class-A output).
+
+The table gives the op-amp's figures on the schematic. Current is the op-amp alone, from a scratch TIA deck
+(qr_opamp, Rf, 0.5 pF at INM, 5 pF load, NOA diode fed by 0.25 uA); the rest are bench runs.
+
+| figure | typical | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| quiescent current | 2.80 uA | 2.40 uA | 3.35 uA | scratch TIA deck |
+| output stage idle current (M6 = MN) | 0.77 uA | 0.53 uA | 1.13 uA | scratch TIA deck |
+| INM - VREF, idle | 1.0 mV | 1.4 mV | -0.9 mV | scratch TIA deck |
+| INM - VREF sinking 2 uA (OUT) | 2.3 mV (0.25 V) | 2.6 mV (0.10 V) | 2.3 mV (0.42 V) | scratch TIA deck |
+| INM - VREF sourcing 2 uA (OUT) | -0.2 mV (0.96 V) | 0.0 mV (1.04 V) | -3.2 mV (0.90 V) | scratch TIA deck |
+| INM - VREF sinking / sourcing 2.5 uA | 2.5 / -0.4 mV | out of output range | 2.6 / -3.5 mV | scratch TIA deck |
+| phase margin, VID = 0, three VICM | 83.3 deg | 83.6 deg | 81.1 deg | tia_loop |
+| phase margin, VID = +-20 and +-40 mV, three VICM | 84.5 deg | 86.1 deg | 81.3 deg | tia_loop |
+| op-amps' noise, input-referred, 0.5-150 Hz, worst VICM | 0.94 uV | | | noise |
+
+At slow_cold the output range, not the output stage, bounds the current: Rf is 236 kOhm there, so 2 uA moves
+OUT by 0.47 V, and the fold's 1.92 uA leaves it 0.12 V from a rail.
 
 ## Trim register (not built yet)
 

@@ -45,25 +45,69 @@ currents (a scratch fixture used only while sizing, never in a bench).
   tia_loop (`signoff sim signoff/quarail.toml tia_loop`, whole channel on the schematics): 81.0-81.4 deg typical,
   84.7-85.0 slow_cold, 76.1-78.0 fast_hot, unity-gain 143-146 kHz, both TIAs at all three common modes.
 
-## qr_opamp: the 6-unit sink cannot carry the feedback current of the uncompensated extremes (open)
-- Seen: scratch TIA deck, DC sweep of the current into INM: V(OUT) follows VREF - I Rf within 5 mV only for
-  I <= 1.5 uA (tt, out 0.30 V), 1.4 uA (ss 0 C 1.14 V, 0.20 V), 1.7 uA (ff 70 C 1.32 V, 0.43 V); the uncompensated
-  extremes need 2 uA. Sourcing is fine (2.8 / 2.0 / 3.0 uA). The loop also loses its margin as M6 starves: phase
-  margin at a DC sink current of 1.0 uA is 62-65 deg, at 1.4 uA 21 deg (tt), 37 deg (ff) and unstable (ss).
-- Cause: a class-A output stage sinks at most its bias, here the NOA contract's 6 units (1.5 uA); NOA units at
-  Vds 0.6 V carry ~0.30 uA each.
-- Fix: not made; the sink stays at the 6 units of the NOA contract in doc/design.md. At compensated operating
-  points (trim code 8, and codes 0-15: a few hundred nA) the loop keeps 71-85 deg. Measured alternatives, same
-  scratch deck: 9 units (op-amp 3.26 uA at tt) sink 2.1 / 1.8 / 2.4 uA but keep only 31 deg (tt) at 2 uA;
-  12 units (op-amp 4.16 uA at tt) sink 2.5 / 1.9 / 3.0 uA (ss limited by the output range: Rf = 267 kOhm there) with
-  72-76 deg at 2 uA. A class-AB output is the other way.
+## qr_opamp: the class-A sink let the loop open and the output fold back under a large input
+- Seen: tia_loop with a DC differential input in series with the INP electrode model, slow_cold, schematic, with
+  the class-A output (six NOA units): 85.6 deg on both loops at VID = 0. At VID = 50 mV and VICM = VDD/2 the VOUTN
+  loop kept 21.4 deg (unity gain at 95 kHz); at 100 mV its gain was below 0 dB at 10 Hz, VOUTN returned to
+  0.48 V near VREF, and VOUTP - VOUTN fell from 0.63 V (at 50 mV) to 0.48 V; at 300 mV and VICM = 0.3 V it read
+  0.45 V. A large input read as a small one. The overload bench on that op-amp (`signoff sim
+  signoff/quarail.toml overload --corner slow_cold`, former qr_opamp netlist) gives foldback_mv 281.9, 255.3
+  and 244.2 at VICM 0.3 V, VDD/2 and VDD - 0.3 V.
+- Cause: a class-A output sinks at most its bias, here about 1.5 uA, while the fold delivers up to 1.95 uA to
+  one side (full steering of both pairs plus the common-mode residual). With the fold outputs held at VREF and
+  the input swept over the whole range (scratch run), the largest output current per side was 1.95, 1.92 and
+  1.85 uA at typical, slow_cold and fast_hot. Once the sink starves, the second stage stops following X, the
+  loop opens, and INM is pulled away from VREF until the fold itself gives way.
+- Fix: a class-AB output (doc/design.md, Op-amp and TIA). A floating pair (MFP, MFN) on a translinear bias
+  drives both output devices, so the sink is limited only by the output range. Runs on the schematic:
+  foldback_mv at most 0.0011, 0.0016 and 0.0022 mV (overload at typical, slow_cold and fast_hot, where
+  VOUTP - VOUTN reaches +-0.66, +-0.89 and +-0.43 V). At slow_cold, VID = 100 mV and VICM = VDD/2 give
+  VOUTP - VOUTN = 0.791 V with 65.4 and 68.2 dB of loop gain at 10 Hz; 300 mV at VICM = 0.3 V gives 0.885 V
+  (tia_loop, `--at vid=0.1` and `--at vid=0.3`). Phase margin with VID = -40 to +40 mV stays at 81.1 deg or
+  more at every corner and VICM (rows tia_pm and tia_pm_overdrive).
 
-## qr_opamp: quiescent current 2.35 uA, not 2 uA
-- Seen: scratch deck, tt: 2.35 uA per op-amp (ss 2.25, ff 2.48), NOA diode at 0.25 uA.
-- Cause: the NOA unit (w=2u l=4u) has an Early voltage of ~2 V: the tail units at Vds 0.38 V carry 0.272 uA and the
-  sink units at Vds 0.60 V carry 0.30 uA, against 0.25 uA in the diode at Vds 0.23 V.
-- Fix: not made; the unit device is the NOA contract of doc/design.md. A longer unit (same W/L) would cut it.
-  Four op-amps draw ~1.4 uA more than the plan's 8 uA.
+## qr_opamp: first class-AB cuts, with the floating pair on the first stage's own current or on noisy sources
+- Seen: scratch TIA deck (qr_opamp, Rf = rhigh l=55u, 0.5 pF at INM, 5 pF load, NOA diode fed by 0.25 uA),
+  typical. (1) Floating pair between M4's drain (X) and M2's drain (Y): with no input current, OUT sat at
+  0.425 V instead of VREF (0.6 V), with M2 at 7 mV of Vds. (2) Floating current fed by a second M4 unit and sunk
+  by a NOA unit at Y: the op-amp's output noise rose from 5.3 to 10.7 uVrms (0.5-150 Hz). (3) Floating-pair
+  source and sink copied from short units: 58 uVrms (l=1u) and 15.6 uVrms (l=10u). (4) A sink made of six
+  copies of M1's current: at 2 uA of sink the loop kept 10 deg, and the op-amp drew 3.3 uA.
+- Cause: (1) Y must stay above the tail node plus a Vds,sat (0.38 V at typical, 0.48 V at fast_hot), but the
+  NMOS output device idles at a Vgs of only 0.22 V. (2) With a 2:1 mirror the tail noise no longer cancels at X
+  (3.5 uVrms for each tail unit) and the NOA-unit sink adds 7.6 uVrms. (3) Any bias current that enters X or Y
+  counts as noise current over gm1 (6 uS). (4) The sink can never exceed six times the tail current, and the
+  first stage saturates on the way there.
+- Fix: the floating pair is fed by its own source MPX and sink MNY, copies of 40 um long strong-inversion
+  references (MQP 8u/40u, MQN 4u/40u). The noise that they copy from NOA and MQP enters X and leaves Y alike.
+  Output noise 6.5 uVrms on the same deck; noise bench at typical: op-amps 0.94 uVrms input-referred (worst
+  VICM), whole channel 3.60 uVrms (was 3.56).
+
+## qr_opamp: quiescent current above the plan's 2 uA
+- Seen: scratch TIA deck, class-AB op-amp: 2.80 uA at typical (2.40 at slow_cold, 3.35 at fast_hot), NOA diode at
+  0.25 uA. Supply bench at typical (`signoff sim signoff/quarail.toml supply --corner typical`): 19.10 uA for one
+  channel and the bias, against 18.2 uA with the class-A op-amp.
+- Cause: the class-AB output needs four 0.25 uA references (the two translinear stacks and the two quiet
+  references for the floating pair), the floating pair carries 0.25 uA, and the output idles at 0.77 uA. The
+  NOA unit (w=2u l=4u) also has an Early voltage of ~2 V, so its copies carry 0.27-0.30 uA instead of 0.25 uA.
+- Fix: not made. One channel and the bias draw 19.1 uA; with qr_bias at 2.62 uA, two channels and the bias come
+  to about 35.6 uA, under the planned 40 uA. Halving the output idle current (one unit each of M6 and MN) would
+  save about 0.4 uA per op-amp at the cost of output-stage gm.
+
+## qr_opamp: "singular matrix at node z" and rhigh/rppd vmax warnings at each operating point
+- Seen: in some tia_loop and overload runs (for instance tia_loop at slow_cold with vid = +-0.02, overload at
+  fast_hot), ngspice prints "singular matrix: check node xq.xo.xch0.xtiap.xoa.z" (or an internal node of RZ,
+  xrz.nr1#i2) and starts dynamic gmin stepping; every operating point of these benches needs gmin stepping, and
+  on the way the rhigh and rppd resistors print "V(i1,c) voltage is greater than specified by vmax".
+- Cause: the first Newton iteration starts from all nodes at 0 V. The 1 uA IBIAS source then drives a node whose
+  diodes are all off, and V(IBIAS) becomes NaN on that first step (`set ngdebug`: "non-convergence, node ibias is
+  nan"). Z has no DC path but RZ, so once the resistor models are evaluated at such voltages it can be left
+  without one, hence the singular matrix (inferred from the order of the messages, not isolated). The vmax
+  warnings come from the intermediate gmin steps, where node voltages are still far from the solution.
+- Verdict: harmless. The operating point of tia_loop (typical, schematic) was solved twice from the same deck,
+  once by the default dynamic gmin stepping and once with gmin stepping off (`option gminsteps=0`, so source
+  stepping): the 638 node voltages agree within 2.6 uV and the supply current within 17 pA. The benches read
+  their figures only from the converged point.
 
 ## qr_bias: the VSWN/VSWP divider drew 80 pA instead of ~60 nA
 - Seen: scratch deck, typical: nine diode-connected sg13_lv_pmos w=150u l=0.13u in series drew 80 pA, where one
