@@ -1,8 +1,8 @@
 * qr_tia: transimpedance stage. The fold output current enters INM; qr_opamp holds INM at VREF and returns the
 * current through Rf, so V(OUT) = VREF - I(into INM) x Rf. Beta = 1 at DC (the input is a current source); the
 * loop sees the Rf x C(INM) pole, C(INM) ~ 0.9 pF (op-amp input M1 ~0.84 pF, fold cascode drains, wire).
-* Ports: VDD VSS INM OUT FB VREF NOA. Rf runs from INM to the port FB; qr_channel joins FB to OUT, and the
-* stability bench (benches/tia_loop.sp) opens the loop between OUT and FB.
+* Rf runs from INM to the port FB. qr_channel brings FB out as VFBP or VFBN, quarail joins it to OUT, and the
+* stability bench (benches/tia_loop.sp) opens the loop between OUT and FB on quarail_open.
 .subckt qr_tia VDD VSS INM OUT FB VREF NOA
 xoa VDD VSS VREF INM OUT NOA qr_opamp
 * Rf, rhigh w=0.5u l=55u: G = Gm x Rf = 10 V/V with the simulated typical Gm of 55.8 uS (gm_sweep, typical,

@@ -13,13 +13,13 @@ C {ipin.sym} -600 -200 0 0 {name=p6 lab=NOA}
 T {qr_opamp: two-stage Miller op-amp with a class-AB output for the transimpedance stages, all biased from NOA.} -600 -700 0 0 0.35 0.35 {}
 T {Ports VDD VSS INP INM OUT NOA. INP = VREF (VDD/2); INM is the TIA summing node; OUT sinks and sources 2.5 uA.} -600 -660 0 0 0.35 0.35 {}
 T {NOA unit: sg13_lv_nmos w=2u l=4u at 0.25 uA (qr_bias diode). Each unit is its own instance, never m.} -600 -620 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=20u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=40u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -270 0 0 {name=l2 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {M3 diode load, 200 um2: PMOS flicker scales with 1/(W L); strong-ish inversion (gm 3.8 uS < gm1) keeps its share low} 60 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M4 l=20u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M3 diode load, 400 um2: PMOS flicker scales with 1/(W L); strong inversion (gm ~2.7 uS < gm1) keeps its share low; the mirror pole stays near 3x the unity-gain frequency} 60 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M4 l=40u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -120 0 0 {name=l6 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 -150 0 0 {name=l7 sig_type=std_logic lab=D1}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 1020 -180 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 -120 0 0 {name=l30 sig_type=std_logic lab=PQ}
 C {lab_pin.sym} 980 -150 0 0 {name=l31 sig_type=std_logic lab=PQ}
 C {lab_pin.sym} 1020 -150 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {MQP quiet PMOS reference, W/L 0.2: strong inversion and 320 um2, because its copy MPX feeds X, where its noise current counts as noise/gm1} 1060 -170 0 0 0.25 0.25 {}
+T {MQP quiet PMOS reference, W/L 0.2: strong inversion and 320 um2, because its copy MPX feeds X, where its noise current counts as noise/gm1; a longer one (l=80u) stalled the start-up transient} 1060 -170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MQC l=40u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 30 0 0 {name=l34 sig_type=std_logic lab=NQ}
@@ -97,12 +97,12 @@ C {lab_pin.sym} 2020 180 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 150 0 0 {name=l55 sig_type=std_logic lab=NQ}
 C {lab_pin.sym} 2020 150 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {MNY floating-pair sink from Y, MQN unit (0.25 uA)} 2060 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MRP l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MRP l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 330 0 0 {name=l58 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 1980 300 0 0 {name=l59 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 2020 300 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {MRP diode, M6 unit: VDD - ABP = Vsg(M6 unit) + Vsg(MFP) at 0.25 uA each} 2060 280 0 0 0.25 0.25 {}
+T {MRP diode, M6 unit: VDD - ABP = Vsg(M6 unit) + Vsg(MFP) at 0.25 uA each; 40 um2, because its flicker noise moves both output gates} 2060 280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 450 0 0 {name=MRFP1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 420 0 0 {name=l61 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 2020 480 0 0 {name=l62 sig_type=std_logic lab=ABP}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 2020 780 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 750 0 0 {name=l71 sig_type=std_logic lab=NOA}
 C {lab_pin.sym} 2020 750 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {MRT NOA unit: 0.25 uA down the P stack} 2060 730 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=MRS l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=MRS l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -330 0 0 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3020 -270 0 0 {name=l74 sig_type=std_logic lab=ABN}
 C {lab_pin.sym} 2980 -300 0 0 {name=l75 sig_type=std_logic lab=PR}
@@ -145,13 +145,13 @@ C {lab_pin.sym} 3020 180 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2980 150 0 0 {name=l87 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 3020 150 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {MRN diode, MN unit} 3060 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -300 0 0 {name=M6A l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -300 0 0 {name=M6A l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -330 0 0 {name=l89 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4020 -270 0 0 {name=l90 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 3980 -300 0 0 {name=l91 sig_type=std_logic lab=X}
 C {lab_pin.sym} 4020 -300 0 0 {name=l92 sig_type=std_logic lab=VDD}
-T {M6A output source unit 1 of 2 (quiescent 0.26-0.56 uA each over the corners); W/L 5: 2.5 uA at Vsd 0.1 V with X pulled to ~0.3 V} 4060 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -150 0 0 {name=M6B l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M6A output source unit 1 of 2 (idle 0.25-0.55 uA each over the corners); W/L 5 for the pair: 2.5 uA at Vsd 0.1 V with X pulled to ~0.3 V} 4060 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -150 0 0 {name=M6B l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -180 0 0 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4020 -120 0 0 {name=l94 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 3980 -150 0 0 {name=l95 sig_type=std_logic lab=X}

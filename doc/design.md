@@ -79,36 +79,38 @@ must sink and source the whole current that the fold can deliver to one side: ab
 (outputs held at VREF, the input swept over the whole range) plus margin. qr_opamp is a two-stage Miller
 op-amp with a class-AB output stage:
 
-- First stage: NMOS pair M1, M2 (w=10u l=20u) on two NOA units (0.5 uA), PMOS mirror M3, M4. X is the mirror
-  output and the gate of the PMOS output device M6 (two units).
+- First stage: NMOS pair M1, M2 (w=10u l=20u) on two NOA units (0.5 uA), PMOS mirror M3, M4 (w=10u l=40u, long
+  for flicker noise). X is the mirror output and the gate of the PMOS output device M6 (two units).
 - Floating pair: MFP and MFN run from X to Y, the gate of the NMOS output device MN (two units). Their gates sit
   on two stacked diode references: VDD - ABP = Vsg(M6 unit) + Vsg(MFP) and ABN = Vgs(MN unit) + Vgs(MFN), each at
-  0.25 uA, so the output devices idle at about 0.25 uA a unit and either gate can swing to its rail. A fold
-  current that pulls OUT down lifts X and Y together: M6 turns off and MN sinks whatever is needed.
+  0.25 uA, so each output unit idles at 0.25 to 0.53 uA over the corners and either gate can swing to its rail.
+  A fold current that pulls OUT down lifts X and Y together: M6 turns off and MN sinks whatever is needed.
 - The floating pair's own current (0.25 uA) enters X through MPX and leaves Y through MNY, copies of two long
-  strong-inversion references (MQP, MQN) inside qr_opamp. Their noise current lands on the first stage's output
-  and counts as noise/gm1, so they are 40 um long; the noise that they copy from NOA and MQP enters X and
+  strong-inversion references (MQP 8u/40u, MQN 4u/40u) inside qr_opamp. Their own noise current lands on the
+  first stage's output and counts as noise over gm1. The noise that they copy from NOA and MQP enters X and
   leaves Y alike and cancels.
 - Compensation: Cc = 6.1 pF (two cap_cmim 45 x 45 um) in series with Rz = rppd w=0.5u l=250u from X to OUT.
 
 The op-amp has no bias of its own beyond NOA: the PMOS references (PR, PQ) and the NMOS references (NR, NQ) are
-diodes inside qr_opamp fed by NOA units. It draws about 2.8 uA at typical (supply bench: 19.10 uA for the
+diodes inside qr_opamp fed by NOA units. It draws about 2.75 uA at typical (supply bench: 18.99 uA for the
 macro against 18.2 uA with the class-A output).
 
 The table gives the op-amp's figures on the schematic. Current is the op-amp alone, from a scratch TIA deck
-(qr_opamp, Rf, 0.5 pF at INM, 5 pF load, NOA diode fed by 0.25 uA); the rest are bench runs.
+(qr_opamp, Rf, 0.5 pF at INM, 5 pF load, NOA diode fed by 0.25 uA); noise at its output is the op-amp's own
+input noise, since the TIA's noise gain is 1. The rest are bench runs.
 
 | figure | typical | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| quiescent current | 2.80 uA | 2.40 uA | 3.35 uA | scratch TIA deck |
-| output stage idle current (M6 = MN) | 0.77 uA | 0.53 uA | 1.13 uA | scratch TIA deck |
-| INM - VREF, idle | 1.0 mV | 1.4 mV | -0.9 mV | scratch TIA deck |
-| INM - VREF sinking 2 uA (OUT) | 2.3 mV (0.25 V) | 2.6 mV (0.10 V) | 2.3 mV (0.42 V) | scratch TIA deck |
-| INM - VREF sourcing 2 uA (OUT) | -0.2 mV (0.96 V) | 0.0 mV (1.04 V) | -3.2 mV (0.90 V) | scratch TIA deck |
-| INM - VREF sinking / sourcing 2.5 uA | 2.5 / -0.4 mV | out of output range | 2.6 / -3.5 mV | scratch TIA deck |
-| phase margin, VID = 0, three VICM | 83.3 deg | 83.6 deg | 81.1 deg | tia_loop |
-| phase margin, VID = +-20 and +-40 mV, three VICM | 84.5 deg | 86.1 deg | 81.3 deg | tia_loop |
-| op-amps' noise, input-referred, 0.5-150 Hz, worst VICM | 0.94 uV | | | noise |
+| quiescent current | 2.75 uA | 2.36 uA | 3.26 uA | scratch TIA deck |
+| output stage idle current (M6 = MN) | 0.72 uA | 0.51 uA | 1.05 uA | scratch TIA deck |
+| INM - VREF, idle | 1.7 mV | 2.0 mV | -0.4 mV | scratch TIA deck |
+| INM - VREF sinking 2 uA (OUT) | 3.1 mV (0.25 V) | 3.3 mV (0.10 V) | 3.0 mV (0.42 V) | scratch TIA deck |
+| INM - VREF sourcing 2 uA (OUT) | 0.3 mV (0.96 V) | 0.4 mV (1.04 V) | -3.1 mV (0.90 V) | scratch TIA deck |
+| INM - VREF sinking / sourcing 2.5 uA | 3.3 / 0.0 mV | out of output range | 3.3 / -3.4 mV | scratch TIA deck |
+| TIA output noise, 0.5-150 Hz (class-A op-amp) | 5.78 (5.31) uV | 5.65 uV | 6.53 (5.62) uV | scratch TIA deck |
+| phase margin, VID = 0, three VICM | 69.7 deg | 70.2 deg | 68.1 deg | tia_loop |
+| phase margin, VID = +-20 and +-40 mV, three VICM | 69.9 deg | 70.9 deg | 68.2 deg | tia_loop |
+| op-amps' noise, input-referred, 0.5-150 Hz, worst VICM | 0.83 uV | | 1.68 uV (G = 6.0) | noise |
 
 At slow_cold the output range, not the output stage, bounds the current: Rf is 236 kOhm there, so 2 uA moves
 OUT by 0.47 V, and the fold's 1.92 uA leaves it 0.12 V from a rail.

@@ -60,38 +60,47 @@ currents (a scratch fixture used only while sizing, never in a bench).
   loop opens, and INM is pulled away from VREF until the fold itself gives way.
 - Fix: a class-AB output (doc/design.md, Op-amp and TIA). A floating pair (MFP, MFN) on a translinear bias
   drives both output devices, so the sink is limited only by the output range. Runs on the schematic:
-  foldback_mv at most 0.0011, 0.0016 and 0.0022 mV (overload at typical, slow_cold and fast_hot, where
-  VOUTP - VOUTN reaches +-0.66, +-0.89 and +-0.43 V). At slow_cold, VID = 100 mV and VICM = VDD/2 give
-  VOUTP - VOUTN = 0.791 V with 65.4 and 68.2 dB of loop gain at 10 Hz; 300 mV at VICM = 0.3 V gives 0.885 V
-  (tia_loop, `--at vid=0.1` and `--at vid=0.3`). Phase margin with VID = -40 to +40 mV stays at 81.1 deg or
-  more at every corner and VICM (rows tia_pm and tia_pm_overdrive).
+  foldback_mv at most 0.0021, 0.0011 and 0.0025 mV (overload at typical, slow_cold and fast_hot, where
+  VOUTP - VOUTN reaches +-0.66, +-0.89 and +-0.43 V). At slow_cold and VICM = VDD/2 (tia_loop, `--at vid=0.05`,
+  `0.1`, `0.3`), VOUTP - VOUTN is 0.626 V at VID = 50 mV and 0.791 V at 100 mV, where the two loops keep 69.7
+  and 65.5 dB of gain at 10 Hz; 300 mV at VICM = 0.3 V gives 0.885 V. Phase margin with VID from -40 to +40 mV
+  is at least 68.1 deg at every corner and VICM (rows tia_pm and tia_pm_overdrive).
 
 ## qr_opamp: first class-AB cuts, with the floating pair on the first stage's own current or on noisy sources
 - Seen: scratch TIA deck (qr_opamp, Rf = rhigh l=55u, 0.5 pF at INM, 5 pF load, NOA diode fed by 0.25 uA),
   typical. (1) Floating pair between M4's drain (X) and M2's drain (Y): with no input current, OUT sat at
   0.425 V instead of VREF (0.6 V), with M2 at 7 mV of Vds. (2) Floating current fed by a second M4 unit and sunk
-  by a NOA unit at Y: the op-amp's output noise rose from 5.3 to 10.7 uVrms (0.5-150 Hz). (3) Floating-pair
-  source and sink copied from short units: 58 uVrms (l=1u) and 15.6 uVrms (l=10u). (4) A sink made of six
-  copies of M1's current: at 2 uA of sink the loop kept 10 deg, and the op-amp drew 3.3 uA.
+  by a NOA unit at Y: the op-amp's output noise (0.5-150 Hz) rose from 5.3 to 10.7 uVrms. (3) Floating-pair
+  source and sink copied from short units: 58 uVrms (l=1u) and 15.6 uVrms (l=10u); with l=40u, 6.5 uVrms at
+  typical and 7.8 uVrms at fast_hot, which put the whole channel at 4.16 uVrms at fast_hot (noise bench). (4) A
+  sink made of six copies of M1's current: at 2 uA of sink the loop kept 10 deg, and the op-amp drew 3.3 uA.
+  (5) References at l=80u: the supply and channel benches stopped at about 0.2 ms with "timestep too small"
+  (`signoff sim signoff/quarail.toml supply --corner typical`).
 - Cause: (1) Y must stay above the tail node plus a Vds,sat (0.38 V at typical, 0.48 V at fast_hot), but the
   NMOS output device idles at a Vgs of only 0.22 V. (2) With a 2:1 mirror the tail noise no longer cancels at X
   (3.5 uVrms for each tail unit) and the NOA-unit sink adds 7.6 uVrms. (3) Any bias current that enters X or Y
-  counts as noise current over gm1 (6 uS). (4) The sink can never exceed six times the tail current, and the
-  first stage saturates on the way there.
+  counts as noise current over gm1 (6 uS); at fast_hot the short PR diode (w=5u l=1u) of the translinear stack
+  added 2.1 uVrms more, because its noise moves both output gates. (4) The sink can never exceed six times the
+  tail current, and the first stage saturates on the way there. (5) While VREF is still low the first stage is
+  off and MPX lifts X and Y to the rail; the wake-up as VREF passes 0.1 V is a sharp step (Y falls by 0.4 V in
+  7 us), which the solver no longer resolved with the larger reference node.
 - Fix: the floating pair is fed by its own source MPX and sink MNY, copies of 40 um long strong-inversion
-  references (MQP 8u/40u, MQN 4u/40u). The noise that they copy from NOA and MQP enters X and leaves Y alike.
-  Output noise 6.5 uVrms on the same deck; noise bench at typical: op-amps 0.94 uVrms input-referred (worst
-  VICM), whole channel 3.60 uVrms (was 3.56).
+  references (MQP 8u/40u, MQN 4u/40u); the noise that they copy from NOA and MQP enters X and leaves Y alike.
+  The mirror M3, M4 went from l=20u to l=40u and the M6 unit (with its diode MRP) from w=5u l=1u to w=10u l=4u.
+  TIA output noise on the scratch deck: 5.78 uVrms at typical and 6.53 at fast_hot (class-A op-amp: 5.31 and
+  5.62). Noise bench: whole channel 3.58 uVrms at typical (3.56 with the class-A op-amp) and 4.04 uVrms at
+  fast_hot (3.96), op-amps 0.83 and 1.68 uVrms input-referred. The stretch row noise_4 (4 uV) is missed at
+  fast_hot by 0.04 uV.
 
 ## qr_opamp: quiescent current above the plan's 2 uA
-- Seen: scratch TIA deck, class-AB op-amp: 2.80 uA at typical (2.40 at slow_cold, 3.35 at fast_hot), NOA diode at
-  0.25 uA. Supply bench at typical (`signoff sim signoff/quarail.toml supply --corner typical`): 19.10 uA for one
+- Seen: scratch TIA deck, class-AB op-amp: 2.75 uA at typical (2.36 at slow_cold, 3.26 at fast_hot), NOA diode at
+  0.25 uA. Supply bench at typical (`signoff sim signoff/quarail.toml supply --corner typical`): 18.99 uA for one
   channel and the bias, against 18.2 uA with the class-A op-amp.
 - Cause: the class-AB output needs four 0.25 uA references (the two translinear stacks and the two quiet
-  references for the floating pair), the floating pair carries 0.25 uA, and the output idles at 0.77 uA. The
+  references for the floating pair), the floating pair carries 0.25 uA, and the output idles at 0.72 uA. The
   NOA unit (w=2u l=4u) also has an Early voltage of ~2 V, so its copies carry 0.27-0.30 uA instead of 0.25 uA.
-- Fix: not made. One channel and the bias draw 19.1 uA; with qr_bias at 2.62 uA, two channels and the bias come
-  to about 35.6 uA, under the planned 40 uA. Halving the output idle current (one unit each of M6 and MN) would
+- Fix: not made. One channel and the bias draw 19.0 uA; with qr_bias at 2.62 uA, two channels and the bias come
+  to about 35.4 uA, under the planned 40 uA. Halving the output idle current (one unit each of M6 and MN) would
   save about 0.4 uA per op-amp at the cost of output-stage gm.
 
 ## qr_opamp: "singular matrix at node z" and rhigh/rppd vmax warnings at each operating point
