@@ -104,10 +104,11 @@ currents (a scratch fixture used only while sizing, never in a bench).
   save about 0.4 uA per op-amp at the cost of output-stage gm.
 
 ## qr_opamp: "singular matrix at node z" and rhigh/rppd vmax warnings at each operating point
-- Seen: in some tia_loop and overload runs (for instance tia_loop at slow_cold with vid = +-0.02, overload at
+- Seen: in some runs (tia_loop at slow_cold with vid = +-0.02, overload at slow_cold and fast_hot, noise at
   fast_hot), ngspice prints "singular matrix: check node xq.xo.xch0.xtiap.xoa.z" (or an internal node of RZ,
-  xrz.nr1#i2) and starts dynamic gmin stepping; every operating point of these benches needs gmin stepping, and
-  on the way the rhigh and rppd resistors print "V(i1,c) voltage is greater than specified by vmax".
+  xrz.nr1#i2) before its first operating point. Every operating point of tia_loop, overload, noise and gm_sweep
+  needs dynamic gmin stepping, and on the way the rhigh and rppd resistors print "V(i1,c) voltage is greater
+  than specified by vmax".
 - Cause: the first Newton iteration starts from all nodes at 0 V. The 1 uA IBIAS source then drives a node whose
   diodes are all off, and V(IBIAS) becomes NaN on that first step (`set ngdebug`: "non-convergence, node ibias is
   nan"). Z has no DC path but RZ, so once the resistor models are evaluated at such voltages it can be left
@@ -115,7 +116,7 @@ currents (a scratch fixture used only while sizing, never in a bench).
   warnings come from the intermediate gmin steps, where node voltages are still far from the solution.
 - Verdict: harmless. The operating point of tia_loop (typical, schematic) was solved twice from the same deck,
   once by the default dynamic gmin stepping and once with gmin stepping off (`option gminsteps=0`, so source
-  stepping): the 638 node voltages agree within 2.6 uV and the supply current within 17 pA. The benches read
+  stepping): the 638 node voltages agree within 0.3 uV and the supply current within 7 pA. The benches read
   their figures only from the converged point.
 
 ## qr_bias: the VSWN/VSWP divider drew 80 pA instead of ~60 nA
