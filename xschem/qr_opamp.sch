@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -270 0 0 {name=l2 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {M3 diode load, 400 um2: PMOS flicker scales with 1/(W L); strong inversion (gm ~2.7 uS < gm1) keeps its share low; the mirror pole stays near 3x the unity-gain frequency} 60 -320 0 0 0.25 0.25 {}
+T {M3 diode load, 400 um2: PMOS flicker scales with 1/(W L); strong inversion (gm ~2.7 uS < gm1) keeps its share low} 60 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M4 l=40u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -120 0 0 {name=l6 sig_type=std_logic lab=X}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 4020 -330 0 0 {name=l89 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4020 -270 0 0 {name=l90 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 3980 -300 0 0 {name=l91 sig_type=std_logic lab=X}
 C {lab_pin.sym} 4020 -300 0 0 {name=l92 sig_type=std_logic lab=VDD}
-T {M6A output source unit 1 of 2 (idle 0.25-0.55 uA each over the corners); W/L 5 for the pair: 2.5 uA at Vsd 0.1 V with X pulled to ~0.3 V} 4060 -320 0 0 0.25 0.25 {}
+T {M6A output source unit 1 of 2 (idle 0.25-0.53 uA each over the corners); W/L 5 for the pair: 2.5 uA at Vsd 0.1 V with X pulled to ~0.3 V} 4060 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -150 0 0 {name=M6B l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -180 0 0 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4020 -120 0 0 {name=l94 sig_type=std_logic lab=OUT}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 4020 -30 0 0 {name=l97 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 4020 30 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3980 0 0 0 {name=l99 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 4020 0 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {MN1 output sink unit 1 of 2, weak inversion at rest; W/L 2: 2.5 uA at Vds 0.1 V once Y rises past 0.5 V} 4060 -20 0 0 0.25 0.25 {}
+T {MN1 output sink unit 1 of 2, weak inversion at rest; W/L 2: the pair sinks 2 uA at Vds 0.1 V with Y at 0.35 V (slow_cold)} 4060 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 150 0 0 {name=MN2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 120 0 0 {name=l101 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 4020 180 0 0 {name=l102 sig_type=std_logic lab=VSS}
@@ -180,4 +180,4 @@ T {CC1 Miller cap, cap_cmim 45x45 um, 3.0 pF; bottom plate (c1) on the low-imped
 C {sg13g2_pr/cap_cmim.sym} 5200 100 0 0 {name=CC2 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_pin.sym} 5200 70 0 0 {name=l109 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 5200 130 0 0 {name=l110 sig_type=std_logic lab=OUT}
-T {CC2 second half: Cc = 6.1 pF sets the unity-gain frequency gm1/(2 pi Cc) ~ 140 kHz} 5260 80 0 0 0.25 0.25 {}
+T {CC2 second half: Cc = 6.1 pF sets the loop's unity-gain frequency, 105-120 kHz} 5260 80 0 0 0.25 0.25 {}
