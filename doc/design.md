@@ -95,9 +95,10 @@ The op-amp has no bias of its own beyond NOA: the PMOS references (PR, PQ) and t
 diodes inside qr_opamp fed by NOA units. It draws about 2.75 uA at typical (supply bench: 18.99 uA for the
 macro against 18.2 uA with the class-A output).
 
-The table gives the op-amp's figures on the schematic. Current is the op-amp alone, from a scratch TIA deck
-(qr_opamp, Rf, 0.5 pF at INM, 5 pF load, NOA diode fed by 0.25 uA); noise at its output is the op-amp's own
-input noise, since the TIA's noise gain is 1. The rest are bench runs.
+The table gives the op-amp's figures on the schematic. Currents, input errors and output noise come from a
+scratch TIA deck (qr_opamp, Rf, 0.5 pF at INM, 5 pF load, NOA diode fed by 0.25 uA); the noise at its output
+is the op-amp's own input noise, since the TIA's noise gain is 1. Phase margins and the op-amps' share of the
+channel noise come from the benches.
 
 | figure | typical | slow_cold | fast_hot | run |
 |---|---|---|---|---|
