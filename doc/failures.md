@@ -119,6 +119,20 @@ currents (a scratch fixture used only while sizing, never in a bench).
   stepping): the 638 node voltages agree within 0.3 uV and the supply current within 7 pA. The benches read
   their figures only from the converged point.
 
+## trim bench: operating points fail in 5 of 30 mismatch samples at slow_cold with the class-AB op-amp (open)
+- Seen: `signoff sim signoff/quarail.toml trim --corner slow_cold` (30 fixed-seed samples, schematic): samples 10,
+  13, 18, 27 and 28 stop with "source stepping failed" after both op methods of the bench, so cm_shift_mismatch,
+  cmrr and cmrr_72 get no value there. The source-stepping-only method ("ramp") fails in every sample and in the
+  nominal run; the bench then reruns with gmin stepping, which carries the other 25 samples (CMRR 75.9 to
+  110.4 dB, shift 15.6 to 21.0 mV) and the nominal run (shift 18.0 mV). With the class-A op-amp all 30 samples
+  ran (doc/review.md, R1).
+- Cause (likely; not isolated by a run of its own): the class-AB stage adds two translinear loops and a floating
+  pair between two high-impedance nodes (X, Y). During source stepping the first stage is off while VREF is low,
+  MPX lifts X and Y to the rail, and the solution jumps as the first stage wakes up (the same step stalled the
+  supply bench with l=80u references, entry above).
+- Fix: not made. To try next: a start-up path that holds X and Y near their idle levels while the first stage
+  is off (for instance MPX's current taken from the first stage's tail), then the 30 samples at slow_cold again.
+
 ## qr_bias: the VSWN/VSWP divider drew 80 pA instead of ~60 nA
 - Seen: scratch deck, typical: nine diode-connected sg13_lv_pmos w=150u l=0.13u in series drew 80 pA, where one
   w=10u l=0.13u diode at VDD/9 carries 3.9 nA (so 150u should carry ~59 nA). The taps were still at 4/9 and 5/9.
