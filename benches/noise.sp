@@ -18,6 +18,7 @@
 
 .include spice/qr_tia.spice
 .include spice/qr_channel.spice
+.include spice/quarail_open.spice
 .include spice/quarail.spice
 
 vdds VDDS 0 {vdd}
@@ -67,8 +68,8 @@ foreach vset $vcl
   alter vcm dc = $vset
   noise v(VOUTP,VOUTN) vdp dec 20 0.5 150 1000
   let vn = inoise_total*1e6
-  let rfp = "inoise_total_n.xq.xch0.xtiap.xrf.nr1 "*1e6
-  let rfn = "inoise_total_n.xq.xch0.xtian.xrf.nr1 "*1e6
+  let rfp = "inoise_total_n.xq.xo.xch0.xtiap.xrf.nr1 "*1e6
+  let rfn = "inoise_total_n.xq.xo.xch0.xtian.xrf.nr1 "*1e6
   if rfp <= 0 | rfn <= 0
     echo "ERROR: an Rf (rhigh) makes no noise in .noise at VICM $vset V (Rf p $&rfp, n $&rfn uVrms)"
     set anyfail = 1

@@ -45,25 +45,93 @@ currents (a scratch fixture used only while sizing, never in a bench).
   tia_loop (`signoff sim signoff/quarail.toml tia_loop`, whole channel on the schematics): 81.0-81.4 deg typical,
   84.7-85.0 slow_cold, 76.1-78.0 fast_hot, unity-gain 143-146 kHz, both TIAs at all three common modes.
 
-## qr_opamp: the 6-unit sink cannot carry the feedback current of the uncompensated extremes (open)
-- Seen: scratch TIA deck, DC sweep of the current into INM: V(OUT) follows VREF - I Rf within 5 mV only for
-  I <= 1.5 uA (tt, out 0.30 V), 1.4 uA (ss 0 C 1.14 V, 0.20 V), 1.7 uA (ff 70 C 1.32 V, 0.43 V); the uncompensated
-  extremes need 2 uA. Sourcing is fine (2.8 / 2.0 / 3.0 uA). The loop also loses its margin as M6 starves: phase
-  margin at a DC sink current of 1.0 uA is 62-65 deg, at 1.4 uA 21 deg (tt), 37 deg (ff) and unstable (ss).
-- Cause: a class-A output stage sinks at most its bias, here the NOA contract's 6 units (1.5 uA); NOA units at
-  Vds 0.6 V carry ~0.30 uA each.
-- Fix: not made; the sink stays at the 6 units of the NOA contract in doc/design.md. At compensated operating
-  points (trim code 8, and codes 0-15: a few hundred nA) the loop keeps 71-85 deg. Measured alternatives, same
-  scratch deck: 9 units (op-amp 3.26 uA at tt) sink 2.1 / 1.8 / 2.4 uA but keep only 31 deg (tt) at 2 uA;
-  12 units (op-amp 4.16 uA at tt) sink 2.5 / 1.9 / 3.0 uA (ss limited by the output range: Rf = 267 kOhm there) with
-  72-76 deg at 2 uA. A class-AB output is the other way.
+## qr_opamp: the class-A sink let the loop open and the output fold back under a large input
+- Seen: tia_loop with a DC differential input in series with the INP electrode model, slow_cold, schematic, with
+  the class-A output (six NOA units): 85.6 deg on both loops at VID = 0. At VID = 50 mV and VICM = VDD/2 the VOUTN
+  loop kept 21.4 deg (unity gain at 95 kHz); at 100 mV its gain was below 0 dB at 10 Hz, VOUTN returned to
+  0.48 V near VREF, and VOUTP - VOUTN fell from 0.63 V (at 50 mV) to 0.48 V; at 300 mV and VICM = 0.3 V it read
+  0.45 V. A large input read as a small one. The overload bench on that op-amp (`signoff sim
+  signoff/quarail.toml overload --corner slow_cold`, former qr_opamp netlist) gives foldback_mv 281.9, 255.3
+  and 244.2 at VICM 0.3 V, VDD/2 and VDD - 0.3 V.
+- Cause: a class-A output sinks at most its bias, here about 1.5 uA, while the fold delivers up to 1.95 uA to
+  one side (full steering of both pairs plus the common-mode residual). With the fold outputs held at VREF and
+  the input swept over the whole range (scratch run), the largest output current per side was 1.95, 1.92 and
+  1.85 uA at typical, slow_cold and fast_hot. Once the sink starves, the second stage stops following X, the
+  loop opens, and INM is pulled away from VREF until the fold itself gives way.
+- Fix: a class-AB output (doc/design.md, Op-amp and TIA). A floating pair (MFP, MFN) on a translinear bias
+  drives both output devices, so the sink is limited only by the output range. Runs on the schematic:
+  foldback_mv at most 0.0021, 0.0011 and 0.0025 mV (overload at typical, slow_cold and fast_hot, where
+  VOUTP - VOUTN reaches +-0.66, +-0.89 and +-0.43 V). At slow_cold and VICM = VDD/2 (tia_loop, `--at vid=0.05`,
+  `0.1`, `0.3`), VOUTP - VOUTN is 0.626 V at VID = 50 mV and 0.791 V at 100 mV, where the two loops keep 69.7
+  and 65.5 dB of gain at 10 Hz; 300 mV at VICM = 0.3 V gives 0.885 V. Phase margin with VID from -40 to +40 mV
+  is at least 68.1 deg at every corner and VICM (rows tia_pm and tia_pm_overdrive).
 
-## qr_opamp: quiescent current 2.35 uA, not 2 uA
-- Seen: scratch deck, tt: 2.35 uA per op-amp (ss 2.25, ff 2.48), NOA diode at 0.25 uA.
-- Cause: the NOA unit (w=2u l=4u) has an Early voltage of ~2 V: the tail units at Vds 0.38 V carry 0.272 uA and the
-  sink units at Vds 0.60 V carry 0.30 uA, against 0.25 uA in the diode at Vds 0.23 V.
-- Fix: not made; the unit device is the NOA contract of doc/design.md. A longer unit (same W/L) would cut it.
-  Four op-amps draw ~1.4 uA more than the plan's 8 uA.
+## qr_opamp: first class-AB cuts, with the floating pair on the first stage's own current or on noisy sources
+- Seen: scratch TIA deck (qr_opamp, Rf = rhigh l=55u, 0.5 pF at INM, 5 pF load, NOA diode fed by 0.25 uA),
+  typical. (1) Floating pair between M4's drain (X) and M2's drain (Y): with no input current, OUT sat at
+  0.425 V instead of VREF (0.6 V), with M2 at 7 mV of Vds. (2) Floating current fed by a second M4 unit and sunk
+  by a NOA unit at Y: the op-amp's output noise (0.5-150 Hz) rose from 5.3 to 10.7 uVrms. (3) Floating-pair
+  source and sink copied from short units: 58 uVrms (l=1u) and 15.6 uVrms (l=10u); with l=40u, 6.5 uVrms at
+  typical and 7.8 uVrms at fast_hot, which put the whole channel at 4.16 uVrms at fast_hot (noise bench). (4) A
+  sink made of six copies of M1's current: at 2 uA of sink the loop kept 10 deg, and the op-amp drew 3.3 uA.
+  (5) References at l=80u: the supply and channel benches stopped at about 0.2 ms with "timestep too small"
+  (`signoff sim signoff/quarail.toml supply --corner typical`).
+- Cause: (1) Y must stay above the tail node plus a Vds,sat (0.38 V at typical, 0.48 V at fast_hot), but the
+  NMOS output device idles at a Vgs of only 0.22 V. (2) With a 2:1 mirror the tail noise no longer cancels at X
+  (3.5 uVrms for each tail unit) and the NOA-unit sink adds 7.6 uVrms. (3) Any bias current that enters X or Y
+  counts as noise current over gm1 (6 uS); at fast_hot the short PR diode (w=5u l=1u) of the translinear stack
+  added 2.1 uVrms more, because its noise moves both output gates. (4) The sink can never exceed six times the
+  tail current, and the first stage saturates on the way there. (5) While VREF is still low the first stage is
+  off and MPX lifts X and Y to the rail; the wake-up as VREF passes 0.1 V is a sharp step (Y falls by 0.4 V in
+  7 us), which the solver no longer resolved with the larger reference node.
+- Fix: the floating pair is fed by its own source MPX and sink MNY, copies of 40 um long strong-inversion
+  references (MQP 8u/40u, MQN 4u/40u); the noise that they copy from NOA and MQP enters X and leaves Y alike.
+  The mirror M3, M4 went from l=20u to l=40u and the M6 unit (with its diode MRP) from w=5u l=1u to w=10u l=4u.
+  TIA output noise on the scratch deck: 5.78 uVrms at typical and 6.53 at fast_hot (class-A op-amp: 5.31 and
+  5.62). Noise bench: whole channel 3.58 uVrms at typical (3.56 with the class-A op-amp) and 4.04 uVrms at
+  fast_hot (3.96), op-amps 0.83 and 1.68 uVrms input-referred. The stretch row noise_4 (4 uV) is missed at
+  fast_hot by 0.04 uV.
+
+## qr_opamp: quiescent current above the plan's 2 uA
+- Seen: scratch TIA deck, class-AB op-amp: 2.75 uA at typical (2.36 at slow_cold, 3.26 at fast_hot), NOA diode at
+  0.25 uA. Supply bench at typical (`signoff sim signoff/quarail.toml supply --corner typical`): 18.99 uA for one
+  channel and the bias, against 18.2 uA with the class-A op-amp.
+- Cause: the class-AB output needs four 0.25 uA references (the two translinear stacks and the two quiet
+  references for the floating pair), the floating pair carries 0.25 uA, and the output idles at 0.72 uA. The
+  NOA unit (w=2u l=4u) also has an Early voltage of ~2 V, so its copies carry 0.27-0.30 uA instead of 0.25 uA.
+- Fix: not made. One channel and the bias draw 19.0 uA; with qr_bias at 2.62 uA, two channels and the bias come
+  to about 35.4 uA, under the planned 40 uA. Halving the output idle current (one unit each of M6 and MN) would
+  save about 0.4 uA per op-amp at the cost of output-stage gm.
+
+## qr_opamp: "singular matrix at node z" and rhigh/rppd vmax warnings at each operating point
+- Seen: in some runs (tia_loop at slow_cold with vid = +-0.02, overload at slow_cold and fast_hot, noise at
+  fast_hot), ngspice prints "singular matrix: check node xq.xo.xch0.xtiap.xoa.z" (or an internal node of RZ,
+  xrz.nr1#i2) before its first operating point. Every operating point of tia_loop, overload, noise and gm_sweep
+  needs dynamic gmin stepping, and on the way the rhigh and rppd resistors print "V(i1,c) voltage is greater
+  than specified by vmax".
+- Cause: the first Newton iteration starts from all nodes at 0 V. The 1 uA IBIAS source then drives a node whose
+  diodes are all off, and V(IBIAS) becomes NaN on that first step (`set ngdebug`: "non-convergence, node ibias is
+  nan"). Z has no DC path but RZ, so once the resistor models are evaluated at such voltages it can be left
+  without one, hence the singular matrix (inferred from the order of the messages, not isolated). The vmax
+  warnings come from the intermediate gmin steps, where node voltages are still far from the solution.
+- Verdict: harmless. The operating point of tia_loop (typical, schematic) was solved twice from the same deck,
+  once by the default dynamic gmin stepping and once with gmin stepping off (`option gminsteps=0`, so source
+  stepping): the 638 node voltages agree within 0.3 uV and the supply current within 7 pA. The benches read
+  their figures only from the converged point.
+
+## trim bench: operating points fail in 5 of 30 mismatch samples at slow_cold with the class-AB op-amp (open)
+- Seen: `signoff sim signoff/quarail.toml trim --corner slow_cold` (30 fixed-seed samples, schematic): samples 10,
+  13, 18, 27 and 28 stop with "source stepping failed" after both op methods of the bench, so cm_shift_mismatch,
+  cmrr and cmrr_72 get no value there. The source-stepping-only method ("ramp") fails in every sample and in the
+  nominal run; the bench then reruns with gmin stepping, which carries the other 25 samples (CMRR 75.9 to
+  110.4 dB, shift 15.6 to 21.0 mV) and the nominal run (shift 18.0 mV). With the class-A op-amp all 30 samples
+  ran (doc/review.md, R1).
+- Cause (likely; not isolated by a run of its own): the class-AB stage adds two translinear loops and a floating
+  pair between two high-impedance nodes (X, Y). During source stepping the first stage is off while VREF is low,
+  MPX lifts X and Y to the rail, and the solution jumps as the first stage wakes up (the same step stalled the
+  supply bench with l=80u references, entry above).
+- Fix: not made. To try next: a start-up path that holds X and Y near their idle levels while the first stage
+  is off (for instance MPX's current taken from the first stage's tail), then the 30 samples at slow_cold again.
 
 ## qr_bias: the VSWN/VSWP divider drew 80 pA instead of ~60 nA
 - Seen: scratch deck, typical: nine diode-connected sg13_lv_pmos w=150u l=0.13u in series drew 80 pA, where one
