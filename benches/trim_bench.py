@@ -2,19 +2,23 @@
 """Trim bench: the production trim on the transistors, then the corner's figures at the chosen code.
 
 One ngspice session a run (one corner, or one mismatch sample), so the mismatch draw is the same throughout:
-  1. at 27 C and 1.2 V, for each code 0..15, a DC sweep of VICM from 0.1 to 1.1 V in 25 mV steps, reading
-     VOUTP and VOUTN (the readings, written to trim_readings.txt);
-  2. at the corner's own supply and temperature, for each code, the same sweep from 0.1 to VDD - 0.1 V in steps
-     of at most 25 mV, and a 50 Hz AC run at VICM = 0.3 V and VDD - 0.3 V, once with a differential and once
-     with a common-mode excitation, for CMRR on VOUTP - VOUTN;
-  3. at the slow corner, also the 50 Hz AC runs at 70 C (same supply): the rows hold from 0 to 70 C and the
+  1. at 27 C and 1.2 V, the production procedure (quarail.trim, linear search) runs inside the session: it
+     asks for one code at a time (this script run with --next from ngspice's shell command), and the session
+     sweeps VICM from 0.1 to 1.1 V in 25 mV steps at that code, reading VOUTP and VOUTN, until the procedure
+     has picked its code; on a nominal run it then reads every code, and the exhaustive search must agree;
+  2. the session loads the code picked (the readings are kept in trim_readings.txt);
+  3. at the corner's own supply and temperature, for the chosen code (and on a nominal run the reset code 8,
+     for the untrimmed figures), the same sweep from
+     0.1 to VDD - 0.1 V in steps of at most 25 mV, and a 50 Hz AC run at VICM = 0.3 V and VDD - 0.3 V, once with
+     a differential and once with a common-mode excitation, for CMRR on VOUTP - VOUTN;
+  4. at the slow corner, also the chosen code's 50 Hz AC runs at 70 C (same supply): the rows hold from 0 to 70 C and the
      hand-overs widen when hot.
-Then quarail.trim picks the code from the 27 C / 1.2 V readings (linear search, checked against the exhaustive
-one), and the bench prints that code's corner figures: cm_shift_mv once, cmrr_db for VICM = 0.3 V and for
+The bench prints the chosen code's corner figures: cm_shift_mv once, cmrr_db for VICM = 0.3 V and for
 VDD - 0.3 V (at the slow corner the worse of its own temperature and 70 C). The other lines say the chosen
-code, the untrimmed (code 8) shift, the readings taken, and the temperature and supply each phase ran at, with
-a kit rhigh resistor on its own source as a thermometer (its resistance must move with each change of
-temperature, or the run fails).
+code, the untrimmed (code 8) shift at 27 C / 1.2 V (and at the corner, with its CMRR, on a nominal run), the
+readings taken, and the
+temperature and supply each phase ran at, with a kit rhigh resistor on its own source as a thermometer (its
+resistance must move with each change of temperature, or the run fails).
 
 Sources, each through a real source impedance: VDD through 10 Ohm; IBIAS = ibias from VDD into the pin, with
 100 MOhm || 1 pF across the source; VREF = VDD/2 through 10 kOhm with 100 nF; each input through 51 kOhm || 47 nF
@@ -23,7 +27,7 @@ Sources, each through a real source impedance: VDD through 10 Ohm; IBIAS = ibias
 Run by signoff (command bench "trim") once per corner and per mismatch sample, from the project root, with
 SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP and
 SIGNOFF_IBIAS set, and SIGNOFF_SEED on a mismatch sample. Exits non-zero when the simulation fails, a reading is bad, the two
-searches disagree, or the trim fails the part.
+searches disagree, or the trim fails the part. `trim_bench.py --next RUN_DIR` is the in-session step of the search.
 """
 
 from __future__ import annotations
@@ -49,8 +53,10 @@ THERMO_V = 0.1  # across the thermometer resistor
 # an operating point here, ngspice's default order (direct, then gmin stepping, then source stepping) ~0.7 s.
 # A session whose source stepping fails is run again, whole, with the default order; an operating point that
 # only a transient found ("Transient op") fails the run, since it need not have settled.
-OP_METHODS = {"ramp": ["option noopiter gminsteps=0"], "default": []}
+OP_METHODS = {"default": [], "ramp": ["option noopiter gminsteps=0"]}
 OP_FAILED = ("source stepping failed", "transient op started")
+PICK_FILE = "trim_pick.raw"  # the chosen code, as an ngspice raw file that the session loads
+NEXT_FILE = "trim_next.raw"  # the next code whose sweep the procedure asks for, or -1 when it is done
 
 
 class BenchError(Exception):
@@ -89,7 +95,8 @@ def bits(code: int, vdd: float) -> list[float]:
     return [vdd if code >> b & 1 else 0.0 for b in range(4)]
 
 
-def deck(header: str, netlist: str, vdd: float, temp: float, ibias: float, hot: bool, op_method: str) -> str:
+def deck(header: str, netlist: str, vdd: float, temp: float, ibias: float, hot: bool, op_method: str,
+         nominal: bool) -> str:
     """The whole ngspice session."""
     t_start, t_stop, t_step, _ = sweep_spec(TRIM_VDD)
     c_start, c_stop, c_step, _ = sweep_spec(vdd)
@@ -148,25 +155,50 @@ def deck(header: str, netlist: str, vdd: float, temp: float, ibias: float, hot: 
         f"option temp={TRIM_TEMP:g}",
         *_supply(TRIM_VDD),
         *_witness("trim", TRIM_VDD),
-        *_code_loop(TRIM_VDD, [f"dc vcm {t_start:.6f} {t_stop:.8f} {t_step:.8f}",
-                               "wrdata trim27_c{$code}.txt v(voutp) v(voutn)"]),
+        "* the product procedure asks for each sweep it reads, then picks the code",
+        "set code = 0",
+        "while $code >= 0",
+        f"  shell {sys.executable} {os.path.abspath(__file__)} --next .",
+        f"  load {NEXT_FILE}",
+        "  let c = trim_code",
+        '  set code = "$&c"',
+        "  if c >= 0",
+        *("  " + line for line in _pins(TRIM_VDD)),
+        f"    dc vcm {t_start:.6f} {t_stop:.8f} {t_step:.8f}",
+        "    wrdata trim27_c{$code}.txt v(voutp) v(voutn)",
+        "  end",
+        "  destroy all",
+        "end",
         "",
-        f"* phase 2: the corner, {temp:g} C and {vdd:g} V",
+        "* phase 2: the code picked",
+        f"load {PICK_FILE}",
+        "let chosen = trim_code",
+        'set chosen = "$&chosen"',
+        "echo trim_bench: code $chosen picked in session",
+        *(["set corner_codes = ( $chosen )"] if not nominal else [
+            f"if $chosen = {trim.RESET_CODE}",
+            "  set corner_codes = ( $chosen )",
+            "else",
+            f"  set corner_codes = ( $chosen {trim.RESET_CODE} )",
+            "end"]),
+        "",
+        f"* phase 3: the corner, {temp:g} C and {vdd:g} V, the chosen code (and the reset code on a nominal run)",
         f"option temp={temp:g}",
         *_supply(vdd),
         *_witness("corner", vdd),
-        *_code_loop(vdd, [f"dc vcm {c_start:.6f} {c_stop:.8f} {c_step:.8f}",
-                          "wrdata corner_c{$code}.txt v(voutp) v(voutn)",
-                          *_ac_runs(vdd, "corner")]),
+        *_code_loop(vdd, ["$corner_codes"],
+                    [f"dc vcm {c_start:.6f} {c_stop:.8f} {c_step:.8f}",
+                     "wrdata corner_c{$code}.txt v(voutp) v(voutn)",
+                     *_ac_runs(vdd, "corner")]),
     ]
     if hot:
         lines += [
             "",
-            f"* phase 3: the slow corner's supply at {HOT_TEMP:g} C, CMRR only",
+            f"* phase 4: the slow corner's supply at {HOT_TEMP:g} C, CMRR only",
             f"option temp={HOT_TEMP:g}",
             *_supply(vdd),
             *_witness("hot", vdd),
-            *_code_loop(vdd, _ac_runs(vdd, "hot")),
+            *_code_loop(vdd, ["$chosen"], _ac_runs(vdd, "hot")),
         ]
     lines += ["", "echo trim_bench: session complete", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -190,11 +222,17 @@ def _witness(phase: str, vdd: float) -> list[str]:
     ]
 
 
-def _code_loop(vdd: float, body: list[str]) -> list[str]:
-    out = ["foreach code " + " ".join(str(c) for c in trim.CODES), "  let c = $code"]
+def _pins(vdd: float) -> list[str]:
+    """Trim pins T0..T3 from the vector c."""
+    out = []
     for b in range(4):
         out += [f"  let tl = {vdd} * (floor(c / {2 ** b}) - 2 * floor(c / {2 ** (b + 1)}))",
                 f"  alter vt{b} dc = $&tl"]
+    return out
+
+
+def _code_loop(vdd: float, codes, body: list[str]) -> list[str]:
+    out = ["foreach code " + " ".join(str(c) for c in codes), "  let c = $code", *_pins(vdd)]
     out += ["  " + line for line in body]
     out += ["  destroy all", "end"]
     return out
@@ -277,6 +315,95 @@ def check_log(log: str, rc: int) -> None:
         raise BenchError(f"ngspice failed (exit {rc}): {detail}")
 
 
+def corner_figures(run_dir: str, code: int, vdd: float, phases: list[str]):
+    """Output common-mode shift (mV) over the corner's sweep, and CMRR at both test points for each phase."""
+    _, _, _, n_corner = sweep_spec(vdd)
+    sweep = read_sweep(os.path.join(run_dir, f"corner_c{code}.txt"), n_corner)
+    shift_mv = measure.cm_shift([p for _, p, _ in sweep], [n for _, _, n in sweep]) * 1e3
+    cmrr = {}
+    for tag in ("lo", "hi"):
+        found = []
+        for phase in phases:
+            dm = read_ac(os.path.join(run_dir, f"ac_{phase}_{tag}_dm_c{code}.txt"))
+            cm = read_ac(os.path.join(run_dir, f"ac_{phase}_{tag}_cm_c{code}.txt"))
+            found.append(measure.cmrr_db(dm, cm))
+        cmrr[tag] = (found, measure.worst(found, "min"))
+    return shift_mv, cmrr
+
+
+def clear_outputs(run_dir: str) -> None:
+    """Remove what an earlier session of this run wrote, so that nothing stale is read."""
+    for name in os.listdir(run_dir):
+        if name in (PICK_FILE, NEXT_FILE) or (name.endswith(".txt") and name.startswith(("trim27_", "corner_", "ac_", "witness_"))):
+            os.remove(os.path.join(run_dir, name))
+
+
+class NeedSweep(Exception):
+    """The procedure asked for a code whose sweep the session has not run yet."""
+
+    def __init__(self, code: int):
+        super().__init__(f"code {code} not swept yet")
+        self.code = code
+
+
+def sweeps_reader(run_dir: str):
+    """The ngspice adapter of the trim procedure's reader: the sweeps the session wrote so far."""
+    _, _, _, n_trim = sweep_spec(TRIM_VDD)
+
+    def reader(code: int):
+        path = os.path.join(run_dir, f"trim27_c{code}.txt")
+        if not os.path.exists(path):
+            raise NeedSweep(code)
+        return read_sweep(path, n_trim)
+    return reader
+
+
+def choose(run_dir: str, exhaustive: bool):
+    """The product procedure on the 27 C / 1.2 V readings: the linear search, and on a nominal run the
+    exhaustive one as well, which must agree (a mismatch sample runs the production search alone)."""
+    reader = sweeps_reader(run_dir)
+    vref = TRIM_VDD / 2
+    chosen = trim.trim_part(reader, search="linear", vref=vref)
+    every = trim.trim_part(reader, search="exhaustive", vref=vref) if exhaustive else None
+    if every is not None and chosen.code != every.code:
+        raise BenchError(f"the linear search chose code {chosen.code}, the exhaustive one {every.code}")
+    return chosen, every
+
+
+def write_table(run_dir: str, corner: str, seed: str) -> None:
+    """Every sweep taken, as one table in the form a tester's file has."""
+    _, _, _, n_trim = sweep_spec(TRIM_VDD)
+    with open(os.path.join(run_dir, "trim_readings.txt"), "w", encoding="utf-8") as f:
+        f.write(f"# code vicm voutp voutn (V) at {TRIM_TEMP:g} C, {TRIM_VDD:g} V; corner {corner}, seed {seed}\n")
+        for code in trim.CODES:
+            path = os.path.join(run_dir, f"trim27_c{code}.txt")
+            if os.path.exists(path):
+                for v, p, n in read_sweep(path, n_trim):
+                    f.write(f"{code} {v:.6f} {p:.9f} {n:.9f}\n")
+
+
+def _raw_code(path: str, code: int) -> None:
+    with open(path, "w", encoding="utf-8") as f:
+        f.write("Title: trim code\nDate: -\nPlotname: trim code\nFlags: real\nNo. Variables: 1\n"
+                f"No. Points: 1\nVariables:\n\t0\ttrim_code\tnotype\nValues:\n 0\t{code}\n")
+
+
+def next_step(run_dir: str) -> int:
+    """In-session step: name the next code to sweep, or, when the procedure is done, the code it picked. A part
+    that fails writes neither, so the session stops at its next load."""
+    for name in (NEXT_FILE, PICK_FILE):
+        if os.path.exists(os.path.join(run_dir, name)):
+            os.remove(os.path.join(run_dir, name))
+    try:
+        chosen, _ = choose(run_dir, exhaustive=not os.environ.get("SIGNOFF_SEED"))
+    except NeedSweep as need:
+        _raw_code(os.path.join(run_dir, NEXT_FILE), need.code)
+        return 0
+    _raw_code(os.path.join(run_dir, PICK_FILE), chosen.code)
+    _raw_code(os.path.join(run_dir, NEXT_FILE), -1)
+    return 0
+
+
 def main() -> int:
     t0 = time.monotonic()
     run_dir = env("SIGNOFF_DIR")
@@ -289,11 +416,13 @@ def main() -> int:
     seed = os.environ.get("SIGNOFF_SEED") or "none (nominal run)"  # set only on mismatch samples
     ibias = number(env("SIGNOFF_IBIAS"), "SIGNOFF_IBIAS")
     hot = process == "ss"
+    nominal = not os.environ.get("SIGNOFF_SEED")
 
     for op_method in OP_METHODS:
+        clear_outputs(run_dir)
         path = os.path.join(run_dir, "trim.sp")
         with open(path, "w", encoding="utf-8") as f:
-            f.write(deck(header, netlist, vdd, temp, ibias, hot, op_method))
+            f.write(deck(header, netlist, vdd, temp, ibias, hot, op_method, nominal))
         proc = subprocess.run(["ngspice", "-b", path], cwd=run_dir, capture_output=True, text=True)
         log = proc.stdout + proc.stderr
         with open(os.path.join(run_dir, f"trim_{op_method}.log"), "w", encoding="utf-8") as f:
@@ -302,38 +431,19 @@ def main() -> int:
             break
         print(f"trim: an operating point failed with op method '{op_method}'"
               f" (trim_{op_method}.log); the session runs again, whole, with the next")
+    write_table(run_dir, corner, seed)
+    if not os.path.exists(os.path.join(run_dir, PICK_FILE)):
+        choose(run_dir, nominal)  # raises the reason the in-session search wrote no code
+        raise BenchError(f"{PICK_FILE} is missing: the in-session search did not finish")
     check_log(log, proc.returncode)
     t_sim = time.monotonic() - t0
 
-    # the readings at 27 C / 1.2 V, as one table, read back the way a tester's file is read
-    _, _, _, n_trim = sweep_spec(TRIM_VDD)
-    table = os.path.join(run_dir, "trim_readings.txt")
-    with open(table, "w", encoding="utf-8") as f:
-        f.write(f"# code vicm voutp voutn (V) at {TRIM_TEMP:g} C, {TRIM_VDD:g} V; corner {corner}, seed {seed}\n")
-        for code in trim.CODES:
-            for v, p, n in read_sweep(os.path.join(run_dir, f"trim27_c{code}.txt"), n_trim):
-                f.write(f"{code} {v:.6f} {p:.9f} {n:.9f}\n")
-    reader = trim.table_reader(trim.load_table(table))
-    vref = TRIM_VDD / 2
-    chosen = trim.trim_part(reader, search="linear", vref=vref)
-    every = trim.trim_part(reader, search="exhaustive", vref=vref)
-    if chosen.code != every.code:
-        raise BenchError(f"the linear search chose code {chosen.code}, the exhaustive one {every.code}")
+    chosen, every = choose(run_dir, nominal)
     code = chosen.code
 
-    # the corner's figures at that code
-    _, _, _, n_corner = sweep_spec(vdd)
-    corner_sweep = read_sweep(os.path.join(run_dir, f"corner_c{code}.txt"), n_corner)
-    shift_mv = measure.cm_shift([p for _, p, _ in corner_sweep], [n for _, _, n in corner_sweep]) * 1e3
     phases = ["corner"] + (["hot"] if hot else [])
-    cmrr = {}
-    for tag in ("lo", "hi"):
-        found = []
-        for phase in phases:
-            dm = read_ac(os.path.join(run_dir, f"ac_{phase}_{tag}_dm_c{code}.txt"))
-            cm = read_ac(os.path.join(run_dir, f"ac_{phase}_{tag}_cm_c{code}.txt"))
-            found.append(measure.cmrr_db(dm, cm))
-        cmrr[tag] = (found, measure.worst(found, "min"))
+    shift_mv, cmrr = corner_figures(run_dir, code, vdd, phases)
+    reset = corner_figures(run_dir, trim.RESET_CODE, vdd, ["corner"]) if nominal else None
 
     # what each phase ran at
     w_trim = read_witness(os.path.join(run_dir, "witness_trim.txt"))
@@ -357,13 +467,18 @@ def main() -> int:
         print(f"trim: {name} phase ran at {t_set:g} C, VDD {w[1]:.4f} V (set {v_set:g} V);"
               f" thermometer rhigh {w[0] / 1e3:.2f} kOhm, IBIAS pin {w[2]:.4f} V")
     print(f"trim: chosen code {code} ({code:04b}), linear search: {chosen.sweeps} sweeps, {chosen.readings}"
-          f" readings ({chosen.search}); the exhaustive search ({every.sweeps} sweeps, {every.readings}"
-          f" readings) agrees")
-    print(f"trim: at {TRIM_TEMP:g} C, {TRIM_VDD:g} V the shift is {every.untrimmed_shift_mv:.2f} mV untrimmed"
+          f" readings ({chosen.search})"
+          + (f"; the exhaustive search ({every.sweeps} sweeps, {every.readings} readings) agrees" if every
+             else "; a mismatch sample runs the production search alone"))
+    print(f"trim: at {TRIM_TEMP:g} C, {TRIM_VDD:g} V the shift is {chosen.untrimmed_shift_mv:.2f} mV untrimmed"
           f" (code 8) and {chosen.shift_mv:.2f} mV at code {code}; residual {chosen.slope_mv_per_code:+.2f} mV"
           " a code")
     print("trim: shifts at 27 C, 1.2 V by code (mV): "
-          + " ".join(f"{c}:{s:.1f}" for c, s in every.shifts_mv.items()))
+          + " ".join(f"{c}:{s:.1f}" for c, s in (every or chosen).shifts_mv.items()))
+    if reset:
+        print(f"trim: untrimmed (code 8) at the corner, {temp:g} C: shift {reset[0]:.2f} mV; CMRR "
+              + ", ".join(f"{reset[1][tag][1].db:.2f} dB at VICM {vicm:.2f} V"
+                          for tag, vicm in (("lo", AC_MARGIN), ("hi", vdd - AC_MARGIN))))
     print(f"cm_shift_mv = {shift_mv:.4f}")
     for tag, vicm in (("lo", AC_MARGIN), ("hi", vdd - AC_MARGIN)):
         found, worst = cmrr[tag]
@@ -378,6 +493,8 @@ def main() -> int:
 
 if __name__ == "__main__":
     try:
+        if len(sys.argv) == 3 and sys.argv[1] == "--next":
+            sys.exit(next_step(sys.argv[2]))
         sys.exit(main())
     except trim.PartFailed as e:
         print(f"trim: the part fails trim ({type(e).__name__}): {e}", file=sys.stderr)
