@@ -51,10 +51,10 @@ OUT_LOAD = "xcl{side} VOUT{side} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF: 1.
 THERMO_V = 0.1  # across the thermometer resistor
 # Operating points: each DC sweep and each AC run starts from one. ngspice's default order (direct, then gmin
 # stepping, then source stepping) finds them at every corner on the extracted input stage; a session in which
-# one still fails runs again, whole, with more iterations and gmin steps, then with source stepping alone. An
+# one still fails runs again, whole, with more Newton iterations, then with source stepping alone. An
 # operating point that only a transient found ("Transient op") fails the run, since it need not have settled.
 # Sample 7 at slow_cold (seed 7) needed the second order.
-OP_METHODS = {"default": [], "patient": ["option itl1=500 itl6=500 gminsteps=100"],
+OP_METHODS = {"default": [], "patient": ["option itl1=500 itl6=500"],
               "ramp": ["option noopiter gminsteps=0"]}
 OP_FAILED = ("source stepping failed", "transient op started")
 PICK_FILE = "trim_pick.raw"  # the chosen code, as an ngspice raw file that the session loads
