@@ -11,7 +11,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlist layout layout-png rules channel test pytest signoff pending clean
+.PHONY: all setup netlist layout layout-png rules channel crossings test pytest signoff pending clean
 all: netlist
 
 # Python for the product code and its tests: a venv over the system's NumPy, with pinned packages.
@@ -56,6 +56,11 @@ rules: setup layout
 # The main job: the whole channel, transistors, typical corner.
 channel: setup netlist layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/quarail.toml channel --corner typical
+
+# Each block's shortest bench at the corner crossings, outside CI (results in doc/crossings.md).
+crossings: setup netlist layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/crossings.toml gm_sweep tia_loop overload noise trim --out build/crossings/all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/crossings.toml tia_loop --at vid=-0.04,0.04 --out build/crossings/tia_vid
 
 pytest: setup
 	$(PY) -m pytest tests

@@ -1,6 +1,6 @@
 * supply: the macro's supply current at mid-rail, from a transient that starts with the supply ramp
 *
-* The supply, the bias current, VREF and the input common mode all rise from 0 over 10 us (a real edge; no
+* The supply, the bias current, VREF and the input common mode all rise from 0 over tramp = 100 us (a real edge; no
 * operating point is solved at full supply, so none can silently fail and turn into a transient one). The
 * slowest settling is VREF's 10 kOhm x 100 nF filter (1 ms) and the electrodes' 51 kOhm x 47 nF (2.4 ms); the
 * run lasts 20 ms and idd_ua is the mean current drawn from the supply source from 15 to 20 ms, in uA. It
@@ -17,20 +17,21 @@
 .include spice/quarail_open.spice
 .include spice/quarail.spice
 
-vdds VDDS 0 PWL(0 0 10u {vdd})
+.param tramp=100u
+vdds VDDS 0 PWL(0 0 {tramp} {vdd})
 rvdd VDDS VDD 10
 vss  VSS 0 0
 
-iib  VDD IBIAS PWL(0 0 10u {ibias})
+iib  VDD IBIAS PWL(0 0 {tramp} {ibias})
 rib  VDD IBIAS 100meg
 cib  VDD IBIAS 1p
 
-vrs  VREFS VSS PWL(0 0 10u {vdd/2})
+vrs  VREFS VSS PWL(0 0 {tramp} {vdd/2})
 rvr  VREFS VREF 10k
 cvr  VREF VSS 100n
 
 * input common mode at mid-rail, zero differential input
-vcm  CMS VSS PWL(0 0 10u {vdd/2})
+vcm  CMS VSS PWL(0 0 {tramp} {vdd/2})
 vdp  INPS CMS 0
 vdn  CMS INNS 0
 rep  INPS INP 51k

@@ -49,13 +49,15 @@ HOT_TEMP = 70.0  # the top of the rows' temperature range, added at the slow cor
 AC_MARGIN = 0.3  # CMRR at VICM = 0.3 V and VDD - 0.3 V
 OUT_LOAD = "xcl{side} VOUT{side} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF: 1.5 fF/um2 x 3329 um2 + 40 aF/um of edge
 THERMO_V = 0.1  # across the thermometer resistor
-# Operating points: each DC sweep and each AC run starts from one. ngspice's default order (direct, then gmin
-# stepping, then source stepping) finds them at every corner on the extracted input stage; a session in which
-# one still fails runs again, whole, with more Newton iterations, then with source stepping alone. An
-# operating point that only a transient found ("Transient op") fails the run, since it need not have settled.
-# Sample 7 at slow_cold (seed 7) needed the second order.
+# Operating points: each DC sweep and each AC run starts from one. Source stepping alone ("ramp") takes about a
+# third of the time of ngspice's default order (direct, then gmin stepping, then source stepping), but fails on
+# slow devices, so slow corners start with the default order. A session in which one still fails runs again,
+# whole, with the next order. An operating point that only a transient found ("Transient op") fails the run,
+# since it need not have settled. Sample 7 at slow_cold (seed 7) needed more Newton iterations ("patient").
 OP_METHODS = {"default": [], "patient": ["option itl1=500 itl6=500"],
               "ramp": ["option noopiter gminsteps=0"]}
+OP_ORDER = {"ss": ("default", "patient", "ramp")}
+OP_ORDER_OTHER = ("ramp", "default", "patient")
 OP_FAILED = ("source stepping failed", "transient op started")
 PICK_FILE = "trim_pick.raw"  # the chosen code, as an ngspice raw file that the session loads
 NEXT_FILE = "trim_next.raw"  # the next code whose sweep the procedure asks for, or -1 when it is done
@@ -420,7 +422,7 @@ def main() -> int:
     hot = process == "ss"
     nominal = not os.environ.get("SIGNOFF_SEED")
 
-    for op_method in OP_METHODS:
+    for op_method in OP_ORDER.get(process, OP_ORDER_OTHER):
         clear_outputs(run_dir)
         path = os.path.join(run_dir, "trim.sp")
         with open(path, "w", encoding="utf-8") as f:

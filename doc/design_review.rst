@@ -1,35 +1,112 @@
-Second review of the plan: cases
-================================
+Quarail design review table
+===========================
 
-Cases found by reading the plan and the specification after the first review. Each is stated briefly, with
-the run that answers it and its state. Runs name their command, corner and netlist.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked concrete cases
+through it (R1 to R8, and the second review's cases S1 and S2). The first landing was reviewed on its
+schematics (R9), and the class-AB op-amp that answers R9 was reviewed again, given only the specification and
+the new op-amp with its bench results (R10 to R12). The table below keeps each serious finding, its failing
+case, its severity, the fix or the reason for none, and the test or run that covers it.
 
-Case 1: CMRR at 0.3 V and VDD - 0.3 V when hot
-----------------------------------------------
+Runs are `signoff run signoff/quarail.toml` (CI: three corners, 30 fixed-seed mismatch samples where a row asks
+for them) or `signoff sim signoff/quarail.toml BENCH --corner C`, with qr_input extracted from its layout and
+the other blocks as schematics, unless a row says otherwise. Crossings are in doc/crossings.md.
 
-If the switch gates VSWN and VSWP followed a replica's Vgs, they would fall by some 50 mV from 0 to 70 C, and with
-nUT rising from ~31 to ~38 mV the inactive pair's share at the CMRR test points would grow from ~0.2 % to several
-per cent, so CMRR would fall well below 60 dB at 70 C while the slow corner, judged at 0 C only, would pass.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
 
-- Design: VSWN and VSWP are fixed fractions of the supply (4/9 and 5/9 VDD, from a stack of nine identical PMOS
-  diodes in qr_bias), so the hand-overs do not move with temperature; only their width (nUT) grows.
-- Run (sizing fixture, schematic qr_input and qr_fold, ss models, 1.14 V, VSWN/VSWP at 4/9 and 5/9 VDD):
-  inactive pair's share at VICM = 0.3 V: 0.09 % at 0 C, 0.33 % at 70 C; at VDD - 0.3 V: 0.05 % at 0 C,
-  0.21 % at 70 C (against ~2.6 % for a Vgs-following switch gate as the case estimates).
-- Check kept: at the slow corner the trim bench measures CMRR at 0 C and at 70 C (same supply and mismatch draw)
-  and prints the worse as cmrr_db, so the locked cmrr row holds over the whole temperature range.
-- State: fixed in the circuit; the CMRR figure itself is measured by the trim bench at the slow corner.
-
-Case 2: reading back the trim codes must not overwrite them
------------------------------------------------------------
-
-A serial register with clk, csb, sdi and sdo but no defined frame can be read in a way that shifts zeros into
-both codes (a read with sdi low for a whole frame, then csb rising, loads 0 and 0: 16 codes of 2 %, some 130 to
-180 mV of common-mode shift). A bench that writes, reads back and compares sdo would still pass.
-
-- Rule for the trim register (not built yet; written into its description in doc/design.md): a frame has a
-  read/write bit first, then a channel bit, then the 4-bit code MSB first; 6 bits exactly. sdi is sampled on the
-  rising edge of clk, sdo changes on the falling edge. The codes update only when csb rises after a complete write
-  frame of exactly 6 bits; a read frame or a frame of any other length changes nothing.
-- Check owed: the logic bench checks that trim0 and trim1 are unchanged after a read and after an aborted frame.
-- State: not built yet; on signoff/pending as quarail_trim_reg.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and state
+   * - R1
+     - Compensation outputs and trim units in weak inversion: at VICM 0.3 V a 2 uA top sink has the gm of an
+       input device, adds its flicker noise 1:1 (about 6-7 uVrms in all) and doubles the N-P offset step
+     - high
+     - Outputs, replicas and units in strong inversion (cells of 0.4u/100u NMOS and 0.8u/50u PMOS, Vov about
+       0.25 V), drain-side switches
+     - noise bench table: compensation outputs and trim switches 0.39 uVrms at VICM 0.3 V (typical), 0.43 uVrms
+       (fast_hot); trim bench, 30 samples at slow_cold: cmrr row. Met
+   * - R2
+     - Gain sized on the weak-inversion ceiling: Rf = 180 kOhm gives 8.6-9.3 V/V against main_gain's 9 V/V
+     - medium
+     - Rf = rhigh l=55u (about 178 kOhm) from the simulated typical Gm (55.9 uS)
+     - channel bench, main_gain at typical: 10.5 V/V. Met
+   * - R3
+     - N pair starved of Vds at VDD - 0.1 V (and P pair at 0.1 V) at ff, 1.32 V, 70 C: gain lost at the ends
+     - medium
+     - Top fold node at VDD - 0.15 V from the PCAS replica; fold sources at Vsd,sat 0.12-0.15 V. At fast_hot and
+       the fast hot crossings the end devices still have 0.107-0.120 V against 4 UT = 0.118 V; no further change,
+       because the row it protects holds with margin
+     - gm_sweep R3 lines at every corner and crossing; Gm falls 6-8 % at the two end points; gm_flat 9.2 % worst
+       (ff_hot_low) against 20 %. Closed by measurement; the model (next landing) must follow the end points
+   * - R4
+     - Fold sources' noise and current backwards: 1.5-3 times the pairs' flicker, two channels at 44-46 uA
+     - high
+     - Fold 3 uA a side with 1 uA cascodes; fold sources 1536 um2, sinks 288 um2
+     - noise bench table (fold sources 1.63, sinks 1.67 uVrms at 0.3 V, typical); supply bench, one channel and
+       bias: 19.0 uA. Two channels wait for the second channel (signoff/pending)
+   * - R5
+     - P hand-over starves the P tail at slow_cold (tail 0.13 V); inactive pair's share too loose for 60 dB
+     - high
+     - VSWN, VSWP at 4/9 and 5/9 of VDD; inactive share at most 0.6 % (ss_hot) at the CMRR points. The P tail
+       keeps 36 mV over its knee at slow_cold and ss_res_bcs, against the plan's 50 mV; no change to the drawn
+       input stage, because the rows it protects hold with margin
+     - gm_sweep R5 lines; cm_shift after trim 18.1 mV (slow_cold), 10.8 mV (ss_res_bcs); cmrr in 30 samples at
+       slow_cold (README). Closed by measurement
+   * - R6
+     - Production trim accepts a dead channel, a stale reading or an out-of-range code
+     - high
+     - quarail.trim fails the part on flat, stale, clipped, off-slope and out-of-range responses
+     - tests/test_trim.py. Met
+   * - R7
+     - Trim bench too long for sign-off, or measuring another part than the one trimmed
+     - high
+     - One ngspice session a run; the production search runs inside it and asks for each sweep; the corner's
+       own supply and temperature after the pick, with a thermometer resistor; cmrr_db capped at 200 dB
+     - the trim bench itself: 28-31 s a sample at typical, about 40 s at slow_cold, extracted. Met
+   * - R8
+     - A weak-inversion pair compresses at tens of mV of differential input, with nothing to show it
+     - medium
+     - No row; the datasheet states the range
+     - overload bench: gain within 10 % for +-18 to +-24 mV over the corners. Figure for the datasheet
+   * - S1
+     - Switch gates that follow a Vgs lose CMRR at 0.3 V and VDD - 0.3 V when hot, unseen at a cold slow corner
+     - high
+     - Switch gates at fixed fractions of VDD; the slow corner's trim bench also measures CMRR at 70 C
+     - trim bench at slow_cold, 30 samples, worse of 0 C and 70 C. Met
+   * - S2
+     - A read frame of the trim register that shifts zeros into both codes
+     - high
+     - Frame rule in doc/design.md: codes change only when csb rises after a complete 6-bit write frame
+     - the logic bench (next landing; signoff/pending)
+   * - R9
+     - slow_cold, VID = 100 mV: the TIA loop opens, VOUTN returns to 0.48 V and VOUTP - VOUTN folds back from
+       0.63 V to 0.48 V; the class-A sink (1.5 uA) is below the fold's 1.95 uA to one side
+     - high
+     - qr_opamp with a class-AB output (floating pair on translinear bias); the sink is limited by the output range
+     - rows tia_pm_overdrive (pm_deg >= 55 at vid +-20, +-40 mV, every corner) and foldback (overload bench,
+       at most 1 mV, every corner); 0.79 V at 100 mV, 0.89 V at 300 mV (slow_cold). Met
+   * - R10
+     - Op-amp current over the 2 uA plan: 2.38 / 2.77 / 3.28 uA at slow_cold / typical / fast_hot, 3.53 uA in
+       20 samples at fast_hot; the output idles at 0.73 uA instead of 0.5 uA because the output devices sit at
+       VDD/2 while their replicas sit at their Vgs
+     - low
+     - None in this landing: the channel stays within its 24 uA (19.0 uA with the bias at typical, 21.9 uA at
+       fast_hot), and two channels are estimated at 36 uA against 50 uA
+     - supply bench (idd row); two-channel supply run with the second channel
+   * - R11
+     - Op-amp noise share over its 1.5 uVrms budget when hot with best-case rhigh: 1.61-1.74 uVrms, because the
+       channel gain falls to 5.7-6.1 V/V
+     - low
+     - None: the noise row (6 uVrms) holds at 4.16 uVrms worst; the stretch row noise_4 is missed at fast_hot
+       (4.04 uVrms) and stands on signoff/pending
+     - noise bench at every corner and crossing
+   * - R12
+     - MNY out of saturation when fast and hot: Vds 0.150 V against Vdsat 0.187 V (fast_hot); 17 nA of imbalance
+       at X, about 2.6 mV of systematic input offset (computed)
+     - low
+     - None in this landing: phase margin and loop gain hold there (68.0-68.5 deg); a wider MNY and MQN is the
+       fix for the next change of the op-amp
+     - tia_loop at fast_hot; offset before and after trim in the datasheet (next landing)

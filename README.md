@@ -34,16 +34,25 @@ differential pairs" (Eq. (4), Eq. (5) and Fig. 2.4).
 | block | file | what it is |
 |---|---|---|
 | qr_bias | xschem/qr_bias.sch | references from IBIAS; switch gates at 4/9 and 5/9 of VDD; cascode bias |
-| qr_input | xschem/qr_input.sch | both pairs, the switches, the three mirrors, the compensation with its trim units |
+| qr_input | xschem/qr_input.sch, layout/qr_input.tcl | both pairs, the switches, the three mirrors, the compensation with its trim units; drawn in Magic |
 | qr_fold | xschem/qr_fold.sch | folded cascode, current outputs |
-| qr_opamp | xschem/qr_opamp.sch | two-stage Miller op-amp, cap_cmim and rppd compensation |
+| qr_opamp | xschem/qr_opamp.sch | two-stage Miller op-amp with a class-AB output, cap_cmim and rppd compensation |
 | qr_tia | spice/qr_tia.spice | qr_opamp with Rf (rhigh) from INM to FB |
-| qr_channel | spice/qr_channel.spice | input stage, fold, two TIAs |
-| quarail | spice/quarail.spice | bias and one channel; trim pins T3..T0 |
+| qr_channel | spice/qr_channel.spice | input stage, fold, two TIAs, with the feedback ends as ports |
+| quarail_open | spice/quarail_open.spice | bias and one channel with both TIA loops open (the stability bench breaks them here) |
+| quarail | spice/quarail.spice | quarail_open with each loop closed; trim pins T3..T0 |
 
-Ports, bias contracts and unit devices: doc/design.md. Design failures met on the way: doc/failures.md. The
-plan's review findings and the run that answers each: doc/review.md; the second review's cases:
-doc/design_review.rst.
+Ports, bias contracts and unit devices are in doc/design.md, the design failures met on the way in
+doc/failures.md, the review findings with the run that answers each in doc/design_review.rst, and the corner
+crossings in doc/crossings.md.
+
+The input stage is drawn by one Magic Tcl script on the kit's device generators (`make layout`, build output in
+build/layout/): each pair a two-dimensional common centroid with dummies, each mirror interleaved, the replicas
+among the compensation cells that copy them, guard rings round every segment. It measures 563 x 295 um
+(166,100 um2), passes the kit's DRC deck with no error and matches its schematic in LVS (`signoff run
+signoff/qr_input.toml`). Every figure below marked "extracted" simulates its extracted netlist (capacitance).
+
+![qr_input layout](doc/qr_input_layout.png)
 
 ## Results
 
@@ -73,24 +82,33 @@ the drawn input stage, the second channel and the datasheet.
 
 ## Commands
 
-Two commands, each doing its own set-up on a fresh machine of this kind (IHP SG13G2 under $PDK_ROOT, xschem,
+Each command does its own set-up on a fresh machine of this kind (IHP SG13G2 under $PDK_ROOT; xschem, Magic,
 ngspice and signoff on the PATH; the Python packages it imports are pinned in requirements.txt and installed
 into build/venv):
 
-    make channel   # netlist the leaves, simulate the whole channel at the typical corner, print its figures
-    make test      # what CI runs (.ci/run): unit tests, then `signoff run` on each configuration in signoff/,
-                   # then the pending list
+    make channel     # netlist the leaves, draw the input stage, simulate the whole channel at the typical corner
+    make test        # what CI runs (.ci/run): unit tests, the layout rule script, `signoff run` on each
+                     # configuration in signoff/, then the pending list
+    make layout      # draw qr_input (build/layout/qr_input.gds)
+    make rules       # LU.b and the wide-metal spacing rules on the drawn input stage
+    make crossings   # each block's shortest bench at the corner crossings (doc/crossings.md), outside CI
+    make layout-png  # doc/qr_input_layout.png from the built GDS
 
 `signoff` is the project's sign-off tool and a tool the project needs: it judges every row of the
-specification on the transistors at the typical, slow and fast corners and on a fixed-seed mismatch run. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on signoff/pending; it is not a sign-off.
+specification on the transistors at the typical, slow and fast corners and on a fixed-seed mismatch run, and
+the drawn input stage's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on signoff/pending; it is not a sign-off.
 
 ## Layout of the repository
 
 - xschem/: the leaf schematics, with each device's sizing reason beside it; build/xschem/ has their netlists.
+- layout/: the input stage's Magic Tcl script and the script that draws its picture.
 - spice/: the hand-written SPICE levels above the leaves.
 - benches/: one ngspice deck per figure family; the trim bench is a command (benches/trim_bench.py).
-- quarail/: product code: the production trim procedure (trim.py) and the benches' measurements (measure.py).
+- quarail/: product code: the production trim procedure (trim.py), the benches' measurements (measure.py), the
+  noise table grouped by role (noise.py) and the layout rule script (layout_rules.py).
 - tests/: unit tests; tests/cases/ holds their inputs, tests/faults/ the planted faults (patches).
-- signoff/: the sign-off configuration, the locked limits (a copy, never edited) and the pending list.
+- signoff/: the sign-off configurations (quarail.toml, kind models; qr_input.toml, kind analog), the locked
+  limits (a copy, never edited) and the pending list.
+- closing/: the corner-crossing configuration, run outside CI.
+- doc/: design notes, failures, review table, crossings, and the layout picture.

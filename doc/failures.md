@@ -119,19 +119,50 @@ currents (a scratch fixture used only while sizing, never in a bench).
   stepping): the 638 node voltages agree within 0.3 uV and the supply current within 7 pA. The benches read
   their figures only from the converged point.
 
-## trim bench: operating points fail in 5 of 30 mismatch samples at slow_cold with the class-AB op-amp (open)
+## trim bench: operating points fail in mismatch samples at slow_cold with the class-AB op-amp
 - Seen: `signoff sim signoff/quarail.toml trim --corner slow_cold` (30 fixed-seed samples, schematic): samples 10,
-  13, 18, 27 and 28 stop with "source stepping failed" after both op methods of the bench, so cm_shift_mismatch,
-  cmrr and cmrr_72 get no value there. The source-stepping-only method ("ramp") fails in every sample and in the
-  nominal run; the bench then reruns with gmin stepping, which carries the other 25 samples (CMRR 75.9 to
-  110.4 dB, shift 15.6 to 21.0 mV) and the nominal run (shift 18.0 mV). With the class-A op-amp all 30 samples
-  ran (doc/review.md, R1).
-- Cause (likely; not isolated by a run of its own): the class-AB stage adds two translinear loops and a floating
-  pair between two high-impedance nodes (X, Y). During source stepping the first stage is off while VREF is low,
-  MPX lifts X and Y to the rail, and the solution jumps as the first stage wakes up (the same step stalled the
-  supply bench with l=80u references, entry above).
-- Fix: not made. To try next: a start-up path that holds X and Y near their idle levels while the first stage
-  is off (for instance MPX's current taken from the first stage's tail), then the 30 samples at slow_cold again.
+  13, 18, 27 and 28 stopped with "source stepping failed" after both operating-point orders of the bench, so
+  cm_shift_mismatch, cmrr and cmrr_72 got no value there. Source stepping alone ("ramp") failed in every sample and
+  in the nominal run; gmin stepping carried the other 25. With the class-A op-amp all 30 samples ran.
+- Cause: each session solved some 150 operating points (every DC sweep and every AC run starts from one), and
+  the class-AB stage, with its floating pair between the two high-impedance nodes X and Y, makes a few of them
+  hard to find from 0 V. The odds of a failure grow with the count.
+- Fix: the session now solves about 20 (entry below), gmin stepping comes first, and a session in which one
+  still fails runs again with higher iteration limits (`option itl1=500 itl6=500`). On the extracted input stage,
+  30 samples at slow_cold: 29 ran with the first order; sample 7 failed with it and ran with the second (scratch
+  runs of that sample with the higher limits, with KLU or with `gminsteps=100`: no transient operating point).
+
+## trim bench: 150 s a mismatch sample once the input stage is extracted
+- Seen: `signoff run signoff/quarail.toml` with qr_input extracted: one slow_cold sample took 2.5 min (00:09:00 to
+  00:11:23 in its run folder), against about 50 s on the schematic; 60 samples would take some two CPU-hours.
+- Cause: the extracted input stage holds every finger as its own device (about 440 MOS against 70), and the
+  bench swept all 16 codes twice (at 27 C / 1.2 V and at the corner) with four 50 Hz AC runs a code, each AC run
+  and each sweep starting from an operating point of some 2 s (timed with `shell date` stamps in a copy of a
+  sample's deck: 15 AC runs 28.9 s, 7 sweeps 21.1 s, 3 operating points 6.1 s of 56.6 s).
+- Fix: the production search runs inside the session (trim_bench.py --next, called by ngspice's shell
+  command): the session sweeps only the codes that the linear search asks for (5 or 6), and measures the corner
+  at the chosen code alone. A nominal run also sweeps the remaining codes, so the exhaustive search still checks
+  the linear one at every corner, and measures the reset code at the corner for the untrimmed figures. A
+  mismatch sample now takes 28-31 s at typical and about 40 s at slow_cold (extracted, six runs at once).
+
+## gm_sweep: an operating point found only by a transient voids the bench's R5 share estimate
+- Seen: crossing ss_res_bcs (ss, 1.14 V, 0 C, res and cap bcs), qr_input extracted: the R5 line reads "the
+  inactive P pair carries 1460.58 % of its tail current" at VICM 0.84 V, against 0.09 % on the schematic.
+- Cause: one of the three operating points of that estimate was found only by ngspice's transient operating
+  point (gmin and source stepping both failed), so S moved by 146 mV for 10 mV of VICM.
+- Fix: none in the bench; the R5 lines are plain lines, not figures, and this one is reported as void in
+  doc/crossings.md. The P tail's margin on the same line (36 mV) comes from one operating point that converged.
+
+## supply bench: "timestep too small" at 175 us with the class-AB op-amp and the extracted input stage
+- Seen: CI run of `signoff run signoff/quarail.toml`, supply bench at typical: ngspice stopped at t = 174.9 us
+  ("Timestep too small ... trouble with node vdd"), 165 us after its 10 us supply ramp; the channel bench, whose
+  sources ramp over 100 us, ran at every corner.
+- Cause (likely; not isolated by a run of its own): VREF rises through its 10 kOhm x 100 nF filter and passes
+  about 0.1 V near 175 us, where the op-amps' first stages wake up and their floating pairs leave the rail in a
+  few microseconds (doc/failures.md, first class-AB cuts, item 5); the solver lost that step.
+- Fix: the supply bench ramps its sources over 100 us, as the channel bench does (still a real edge, far faster
+  than the 1 ms filter). `signoff sim signoff/quarail.toml supply --corner typical,slow_cold,fast_hot -j 3`,
+  extracted: 18.99, 18.01 and 21.93 uA, the two halves of the window equal to 0.1 nA.
 
 ## qr_bias: the VSWN/VSWP divider drew 80 pA instead of ~60 nA
 - Seen: scratch deck, typical: nine diode-connected sg13_lv_pmos w=150u l=0.13u in series drew 80 pA, where one
