@@ -56,29 +56,41 @@ signoff/qr_input.toml`). Every figure below marked "extracted" simulates its ext
 
 ## Results
 
-Transistor level, every block a schematic (no layout yet), typical corner (tt, 1.2 V, 27 C), trim code from the
-production procedure where a row is after trim. Each figure names its run: `signoff sim signoff/quarail.toml
-BENCH --corner typical`, netlist: schematic.
+Every figure below comes from one CI run of `signoff run signoff/quarail.toml` (`make test` on a clean clone),
+with qr_input simulated from its extracted layout (capacitance) and qr_bias, qr_fold and qr_opamp from their
+schematics. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, worst-case passives) and
+fast_hot (ff, 1.32 V, 70 C, best-case passives); rows after trim use the code that the production procedure
+picked in the same run. The rows of the specification, with their worst corner or sample and the margin to the
+limit, are given in the following table.
 
-| row | limit | typical | bench |
-|---|---|---|---|
-| gm_flat: Gm from its mean, VICM 0.1 V to VDD - 0.1 V | <= 20 % | 5.66 % (mean 55.9 uS) | gm_sweep |
-| cm_shift: output CM shift after trim | <= 60 mV | 13.5 mV (code 9; 17.6 mV at code 8) | trim |
-| cmrr: CMRR at 50 Hz, 0.3 V and VDD - 0.3 V | >= 60 dB | 200 dB cap (nominal run: no mismatch) | trim |
-| noise: 0.5-150 Hz, input-referred, worst VICM | <= 6 uV | 3.56 uV (at 0.3 V; 2.83 at 0.6 V, 3.31 at 0.9 V) | noise |
-| tia_pm: phase margin of each TIA loop | >= 55 deg | 81.7 deg (unity gain at 146 kHz) | tia_loop |
-| idd: supply current, one channel and bias | <= 50 uA | 18.2 uA | supply |
-| main_gain: whole channel, 37 Hz, mid-rail | 9 to 11 V/V | 10.53 V/V | channel |
-| main_track: gain along a rail-to-rail CM ramp | <= 20 % | 5.57 % | channel |
+| row | limit | worst | where | margin | typical |
+|---|---|---|---|---|---|
+| gm_flat: Gm from its mean, VICM 0.1 V to VDD - 0.1 V | <= 20 % | 8.63 % | fast_hot | 11.4 points | 5.66 % (mean 55.8 uS) |
+| cm_shift: output CM shift after trim | <= 60 mV | 20.0 mV | fast_hot (code 10) | 40.0 mV | 13.5 mV (code 9; 17.6 mV at code 8) |
+| cm_shift_mismatch: the same, 30 samples at typical | <= 60 mV | 18.1 mV | sample 1 | 41.9 mV | 12.5 to 18.1 mV |
+| cmrr: CMRR at 50 Hz, 0.3 V and VDD - 0.3 V, 30 samples at slow_cold (worse of 0 C and 70 C) | >= 60 dB | 74.8 dB | sample 23 | 14.8 dB | nominal runs 150.7 to 155.5 dB |
+| cmrr_72 (stretch) | >= 72 dB | 74.8 dB | sample 23 | 2.8 dB | |
+| noise: 0.5-150 Hz, input-referred, worst of three VICM | <= 6 uV | 4.04 uV | fast_hot, VICM 0.3 V | 1.96 uV | 3.58 uV |
+| noise_4 (stretch) | <= 4 uV | 4.04 uV | fast_hot | missed by 0.04 uV | 3.58 uV |
+| tia_pm: phase margin of each TIA loop, three VICM | >= 55 deg | 68.1 deg | fast_hot | 13.1 deg | 69.6 deg (unity gain 111 kHz) |
+| idd: supply current, one channel and the bias | <= 50 uA | 19.0 uA | typical | 31.0 uA | 19.0 uA |
+| main_gain: whole channel, 37 Hz, mid-rail | 9 to 11 V/V | 10.52 V/V | typical | 0.48 V/V | 10.52 V/V |
+| main_track: gain along a rail-to-rail CM ramp, from its mean | <= 20 % | 5.77 % | slow_cold | 14.2 points | 5.58 % |
 
-Over the three corners (`signoff run signoff/quarail.toml`, schematic; slow_cold = ss, 1.14 V, 0 C with
-worst-case passives; fast_hot = ff, 1.32 V, 70 C with best-case passives), worst values: gm_flat 8.57 %
-(fast_hot), cm_shift 20.4 mV (fast_hot), cm_shift in 30 mismatch samples at typical 12.5 to 18.0 mV, CMRR after
-trim in 30 samples at slow_cold 77.2 to 115.3 dB (worse of 0 C and 70 C), noise 3.96 uV (fast_hot), TIA phase
-margin 76.6 deg (fast_hot), main_track met at every corner. The channel gain follows rhigh over the corners
-(15.2 V/V at slow_cold, 6.1 V/V at fast_hot); main_gain is a typical-corner row. What is still open is in
-signoff/pending, which CI prints. Rows not built yet: the Verilog-A model (model_gm), the trim register with its bench and flow,
-the drawn input stage, the second channel and the datasheet.
+The project's own rows, from the same run, are given in the following table.
+
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| tia_pm_overdrive: phase margin with a DC input of -40, -20, +20 and +40 mV | >= 55 deg | 68.2 deg | fast_hot, -20 mV | 13.2 deg |
+| foldback: largest fall of VOUTP - VOUTN as VID rises over +-VDD/2 | <= 1 mV | 0.0023 mV | fast_hot | 1.0 mV |
+| input_gm_flat (qr_input.toml): the input stage's Gm spread, extracted | <= 20 % | 8.62 % | fast_hot | 11.4 points |
+
+The channel's gain follows rhigh over the corners (15.2 V/V at slow_cold, 6.0 V/V at fast_hot); main_gain is
+a typical-corner row. The gain stays within 10 % of its small-signal value for a differential input of +-18 to
++-24 mV (overload bench, every corner). The layout rule script finds no LU.b or wide-metal spacing violation
+(worst N+ point 5.94 um from a substrate tie). The model (model_gm), the trim register with its bench and flow,
+the second channel and the datasheet are not built yet; they, and every figure still missed, stand on
+signoff/pending, which CI prints. The corner crossings are in doc/crossings.md.
 
 ## Commands
 
