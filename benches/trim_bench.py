@@ -7,18 +7,17 @@ One ngspice session a run (one corner, or one mismatch sample), so the mismatch 
      sweeps VICM from 0.1 to 1.1 V in 25 mV steps at that code, reading VOUTP and VOUTN, until the procedure
      has picked its code; on a nominal run it then reads every code, and the exhaustive search must agree;
   2. the session loads the code picked (the readings are kept in trim_readings.txt);
-  3. at the corner's own supply and temperature, for the chosen code (and on a nominal run the reset code 8,
-     for the untrimmed figures), the same sweep from
-     0.1 to VDD - 0.1 V in steps of at most 25 mV, and a 50 Hz AC run at VICM = 0.3 V and VDD - 0.3 V, once with
-     a differential and once with a common-mode excitation, for CMRR on VOUTP - VOUTN;
-  4. at the slow corner, also the chosen code's 50 Hz AC runs at 70 C (same supply): the rows hold from 0 to 70 C and the
-     hand-overs widen when hot.
+  3. at the corner's own supply and temperature, for the chosen code (and on a nominal run the reset code 8, for
+     the untrimmed figures), the same sweep from 0.1 to VDD - 0.1 V in steps of at most 25 mV, and a 50 Hz AC run
+     at VICM = 0.3 V and VDD - 0.3 V, once with a differential and once with a common-mode excitation, for CMRR
+     on VOUTP - VOUTN;
+  4. at the slow corner, also the chosen code's 50 Hz AC runs at 70 C (same supply): the rows hold from 0 to
+     70 C and the hand-overs widen when hot.
 The bench prints the chosen code's corner figures: cm_shift_mv once, cmrr_db for VICM = 0.3 V and for
 VDD - 0.3 V (at the slow corner the worse of its own temperature and 70 C). The other lines say the chosen
 code, the untrimmed (code 8) shift at 27 C / 1.2 V (and at the corner, with its CMRR, on a nominal run), the
-readings taken, and the
-temperature and supply each phase ran at, with a kit rhigh resistor on its own source as a thermometer (its
-resistance must move with each change of temperature, or the run fails).
+readings taken, and the temperature and supply each phase ran at, with a kit rhigh resistor on its own source
+as a thermometer (its resistance must move with each change of temperature, or the run fails).
 
 Sources, each through a real source impedance: VDD through 10 Ohm; IBIAS = ibias from VDD into the pin, with
 100 MOhm || 1 pF across the source; VREF = VDD/2 through 10 kOhm with 100 nF; each input through 51 kOhm || 47 nF

@@ -203,7 +203,7 @@ def role(leaf: Leaf) -> str:
         return RESISTORS
     if leaf.model not in MOS_MODELS:
         return OTHER
-    drain, gate, source, bulk = (leaf.nets + ("", "", "", ""))[:4]
+    drain, gate, source = (leaf.nets + ("", "", ""))[:3]
     if leaf.cell == "qr_opamp":
         return OPAMPS
     if leaf.cell == "qr_bias":
