@@ -35,20 +35,30 @@ vcm  CMS VSS PWL(0 0 {tramp} {vdd/2})
 vdp  INPS CMS 0
 vdn  CMS INNS 0
 rep  INPS INP 51k
+rep1 INPS INP1 51k
 cep  INPS INP 47n
+cep1 INPS INP1 47n
 ren  INNS INN 51k
+ren1 INNS INN1 51k
 cen  INNS INN 47n
+cen1 INNS INN1 47n
 
-rt3  VDD T3 10k
-rt2  VSS T2 10k
-rt1  VSS T1 10k
-rt0  VSS T0 10k
+rt03 VDD T03 10k
+rt13 VDD T13 10k
+rt02 VSS T02 10k
+rt12 VSS T12 10k
+rt01 VSS T01 10k
+rt11 VSS T11 10k
+rt00 VSS T00 10k
+rt10 VSS T10 10k
 
-xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN T0 T1 T2 T3 quarail
+xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 quarail
 
 * next stage: 5 pF of cap_cmim on each output (57.7 um square)
 xclp VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
+xclp1 VOUTP1 VSS cap_cmim w=57.7u l=57.7u m=1
 xcln VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
+xcln1 VOUTN1 VSS cap_cmim w=57.7u l=57.7u m=1
 
 .control
 set num_threads=1

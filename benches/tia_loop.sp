@@ -40,22 +40,30 @@ cvr  VREF VSS 100n
 vcm  CMS VSS 0.6
 vid  INPS CMS {vid}
 rep  INPS INP 51k
+rep1 INPS INP1 51k
 cep  INPS INP 47n
+cep1 INPS INP1 47n
 ren  CMS INN 51k
+ren1 CMS INN1 51k
 cen  CMS INN 47n
+cen1 CMS INN1 47n
 
 * trim code 1000 through resistors
-rt3  VDD T3 10k
-rt2  VSS T2 10k
-rt1  VSS T1 10k
-rt0  VSS T0 10k
+rt03 VDD T03 10k
+rt13 VDD T13 10k
+rt02 VSS T02 10k
+rt12 VSS T12 10k
+rt01 VSS T01 10k
+rt11 VSS T11 10k
+rt00 VSS T00 10k
+rt10 VSS T10 10k
 
 * the three common modes, read back in .control
 vcl  CML VSS 0.3
 vcc  CMC VSS {vdd/2}
 vch  CMH VSS {vdd-0.3}
 
-xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN FBTP FBTN T0 T1 T2 T3 quarail_open
+xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN FBTP FBTN INP1 INN1 VOUTP1 VOUTN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 quarail_open
 
 * Tian probes: FB side (x) minus OUT side (y) = vz; iz injects into the FB side
 vzp  FBTP VOUTP dc 0 ac 0
@@ -65,7 +73,9 @@ izn  VSS FBTN dc 0 ac 0
 
 * next-stage load on each output: 5 pF of cap_cmim (57.7 um square at 1.5 fF/um2)
 xclp VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
+xclp1 VOUTP1 VSS cap_cmim w=57.7u l=57.7u m=1
 xcln VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
+xcln1 VOUTN1 VSS cap_cmim w=57.7u l=57.7u m=1
 
 .control
 set num_threads=1

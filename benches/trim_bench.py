@@ -133,16 +133,22 @@ def deck(header: str, netlist: str, vdd: float, temp: float, ibias: float, hot: 
         "cep INPS INP 47n",
         "ren INNS INN 51k",
         "cen INNS INN 47n",
+        "rep1 INPS INP1 51k",
+        "cep1 INPS INP1 47n",
+        "ren1 INNS INN1 51k",
+        "cen1 INNS INN1 47n",
         "* trim pins through 10 kOhm; levels set per code in .control",
     ]
     for b, level in enumerate(bits(trim.RESET_CODE, TRIM_VDD)):
-        lines += [f"vt{b} T{b}S VSS dc {level}", f"rt{b} T{b}S T{b} 10k"]
+        lines += [f"vt{b} T{b}S VSS dc {level}", f"rt{b} T{b}S T0{b} 10k", f"rt1{b} T{b}S T1{b} 10k"]
     lines += [
         "* the macro",
-        "xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN T0 T1 T2 T3 quarail",
+        "xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 quarail",
         "* next-stage load on each output: 5 pF of cap_cmim (57.7 um square at 1.5 fF/um2)",
         OUT_LOAD.format(side="P"),
         OUT_LOAD.format(side="N"),
+        OUT_LOAD.format(side="P1"),
+        OUT_LOAD.format(side="N1"),
         "* thermometer: a kit rhigh on its own source, apart from the macro; its resistance shows each phase's"
         " temperature",
         f"vthermo TH 0 dc {THERMO_V}",

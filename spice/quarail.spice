@@ -1,7 +1,10 @@
-* quarail: the macro's top level. quarail_open (bias block and one channel) with each TIA's feedback resistor
-* closed on its own output. The trim code sits on the pins T3..T0 (reset code 8 = 1000). IBIAS is a 1 uA
-* current that the chip sinks into the pin; VREF is the chip's mid-rail reference (VDD/2), which drives only
-* the op-amps' non-inverting inputs.
-.subckt quarail VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 T0 T1 T2 T3
-xo VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 VOUTP0 VOUTN0 T0 T1 T2 T3 quarail_open
+* ----------------------------------------------------------------------------------------------------------------
+* quarail.spice  Quarail macro, two channels, loops closed
+* ----------------------------------------------------------------------------------------------------------------
+* IBIAS is a 1 uA current sunk into the pin; VREF is the chip's mid-rail reference (VDD/2) and drives only the
+* op-amps' non-inverting inputs. Trim pins Tcb: channel c, bit b (Tc0 the LSB; reset code 8 = Tc3 high).
+.subckt quarail VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 INP1 INN1 VOUTP1 VOUTN1
++ T00 T01 T02 T03 T10 T11 T12 T13
+xo VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 VOUTP0 VOUTN0 INP1 INN1 VOUTP1 VOUTN1 VOUTP1 VOUTN1
++ T00 T01 T02 T03 T10 T11 T12 T13 quarail_open
 .ends quarail

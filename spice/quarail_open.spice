@@ -1,19 +1,31 @@
-* quarail_open: the macro with both TIA loops open. One bias block (qr_bias) and one channel (qr_channel); the
-* far end of each feedback resistor is a port (VFBP0, VFBN0), which quarail joins to its output and the
-* stability bench drives through its loop-gain probe. Nothing else differs from the closed macro.
-* The bias nets run across the macro: estimated wire loads of ~200 um of Metal2 each (plain capacitors standing
-* for routing parasitics, not devices).
-.subckt quarail_open VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 VFBP0 VFBN0 T0 T1 T2 T3
+* ----------------------------------------------------------------------------------------------------------------
+* quarail_open.spice  Quarail macro with the TIA loops open
+* ----------------------------------------------------------------------------------------------------------------
+* The far end of each feedback resistor is a port (VFBPc, VFBNc); quarail joins it to its output, and the
+* stability bench drives it through its loop-gain probe.
+
+.subckt quarail_open VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 VFBP0 VFBN0 INP1 INN1 VOUTP1 VOUTN1 VFBP1 VFBN1
++ T00 T01 T02 T03 T10 T11 T12 T13
+
+* shared bias
 xbias VDD VSS IBIAS NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA qr_bias
-xch0  VDD VSS INP0 INN0 VOUTP0 VOUTN0 VFBP0 VFBN0 VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA T0 T1 T2 T3 qr_channel
-cwnb    NB    VSS 20f
-cwpb    PB    VSS 20f
-cwvswn  VSWN  VSS 20f
-cwvswp  VSWP  VSS 20f
-cwpfold PFOLD VSS 20f
-cwpcas  PCAS  VSS 20f
-cwncas  NCAS  VSS 20f
-cwnfold NFOLD VSS 20f
-cwnoa   NOA   VSS 20f
-cwvref  VREF  VSS 20f
+
+* channels
+xch0  VDD VSS INP0 INN0 VOUTP0 VOUTN0 VFBP0 VFBN0 VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA
++ T00 T01 T02 T03 qr_channel
+xch1  VDD VSS INP1 INN1 VOUTP1 VOUTN1 VFBP1 VFBN1 VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA
++ T10 T11 T12 T13 qr_channel
+
+* Bias nets run across the macro to both channels: estimated wire loads of ~400 um of Metal2 each (plain
+* capacitors standing for routing parasitics, not devices).
+cwnb    NB    VSS 40f
+cwpb    PB    VSS 40f
+cwvswn  VSWN  VSS 40f
+cwvswp  VSWP  VSS 40f
+cwpfold PFOLD VSS 40f
+cwpcas  PCAS  VSS 40f
+cwncas  NCAS  VSS 40f
+cwnfold NFOLD VSS 40f
+cwnoa   NOA   VSS 40f
+cwvref  VREF  VSS 40f
 .ends quarail_open
