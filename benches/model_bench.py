@@ -1,0 +1,397 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------------------------------------------
+# model_bench.py  Verilog-A channel model fitted and checked against transistors
+# ----------------------------------------------------------------------------------------------------------------
+"""Model bench: fits model/quarail.va to the transistors of the run's corner and compares the two on Gm(VICM).
+
+Run by signoff (command bench "model") once a corner, from the project root, with SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_IBIAS set.
+
+One ngspice session on the transistors (both channels of the macro, driven alike) takes the Gm sweep of
+benches/gm_sweep.sp (VICM 0.1 V to VDD - 0.1 V in steps of at most 25 mV, VINP - VINN = +1 and -1 mV) and a
+VICM sweep of the output common mode at codes 0, 8 and 15. quarail.model_fit fits each channel's Gm curve and
+residual. The model is compiled with OpenVAF into the run folder, and a second session runs the same Gm sweep
+on it, one model instance a channel with that channel's parameters, through the same sources and loads.
+gm_err_pct is the larger of the two channels' largest |Gm_model - Gm_transistor| over the sweep, in % of the
+transistors' mean Gm.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+import numpy as np  # noqa: E402
+
+from quarail import model_fit, trim  # noqa: E402
+
+CHANNELS = (0, 1)
+CM_CODES = (0, 8, 15)
+VID_HALF = 0.0005  # each input moves +-0.5 mV: VID = +-1 mV, a central difference
+OPENVAF = os.environ.get("OPENVAF", "openvaf")
+MODEL_SOURCE = os.path.join(ROOT, "model", "quarail.va")
+OUT_LOAD = "xcl{name} {node} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF, the next stage
+
+# Operating points: source stepping alone ("ramp") is the quickest, but fails on slow devices, so those start
+# with ngspice's default order. A session in which one fails runs again, whole, with the next order.
+OP_METHODS = {"default": [], "patient": ["option itl1=500 itl6=500"],
+              "ramp": ["option noopiter gminsteps=0"]}
+OP_ORDER = {"ss": ("default", "patient", "ramp")}
+OP_ORDER_OTHER = ("ramp", "default", "patient")
+OP_FAILED = ("source stepping failed", "transient op started")
+LOG_FAILED = ("error", "timestep too small", "aborted", "no such vector", "iteration limit", "singular matrix")
+
+
+class BenchError(Exception):
+    """A simulation failed or left results that cannot be read."""
+
+
+def env(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: the model bench runs under signoff (command bench 'model')")
+    return value
+
+
+def number(text: str, what: str) -> float:
+    try:
+        x = float(text)
+    except ValueError:
+        raise BenchError(f"{what}: {text!r} is not a number") from None
+    if not math.isfinite(x):
+        raise BenchError(f"{what}: {text!r} is not finite")
+    return x
+
+
+def sweep_spec(vdd: float) -> tuple[float, float, float, int]:
+    """VICM 0.1 V to vdd - 0.1 V in equal steps of at most 25 mV; the stop lies 1/1000 step past the end."""
+    plan = trim.vicm_steps(vdd)
+    step = (plan[-1] - plan[0]) / (len(plan) - 1)
+    return plan[0], plan[-1] + step / 1000, step, len(plan)
+
+
+# ---- sources, macro and loads shared by both sessions ----
+
+def sources(vdd: float, ibias: float) -> list[str]:
+    lines = [
+        "* supply through 10 Ohm",
+        f"vsup VDDS 0 dc {vdd}",
+        "rsup VDDS VDD 10",
+        "vss VSS 0 0",
+        "* bias current into the pin, 100 MOhm || 1 pF across the source",
+        f"iib VDD IBIAS dc {ibias:.6g}",
+        "rib VDD IBIAS 100meg",
+        "cib VDD IBIAS 1p",
+        "* mid-rail reference through 10 kOhm with 100 nF",
+        f"vrefs VREFS VSS dc {vdd / 2}",
+        "rref VREFS VREF 10k",
+        "cref VREF VSS 100n",
+        "* input common mode and differential sources; each input through 51 kOhm || 47 nF",
+        f"vcm CMS VSS dc {vdd / 2}",
+        f"vdp INPS CMS dc {VID_HALF}",
+        f"vdn CMS INNS dc {VID_HALF}",
+    ]
+    for ch in CHANNELS:
+        lines += [f"rep{ch} INPS INP{ch} 51k", f"cep{ch} INPS INP{ch} 47n",
+                  f"ren{ch} INNS INN{ch} 51k", f"cen{ch} INNS INN{ch} 47n"]
+    lines.append("* trim pins through 10 kOhm from one source a bit; both channels get the same code")
+    for b in range(4):
+        level = vdd if trim.RESET_CODE >> b & 1 else 0.0
+        lines += [f"vt{b} T{b}S VSS dc {level}"] + [f"rt{ch}{b} T{b}S T{ch}{b} 10k" for ch in CHANNELS]
+    lines.append("* next stage on each output: 5 pF of cap_cmim")
+    for ch in CHANNELS:
+        for side in ("P", "N"):
+            lines.append(OUT_LOAD.format(name=f"{side}{ch}", node=f"VOUT{side}{ch}"))
+    return lines
+
+
+def pins(vdd: float) -> list[str]:
+    """Trim pin sources from the vector c (the code)."""
+    out = []
+    for b in range(4):
+        out += [f"let tl = {vdd} * (floor(c / {2 ** b}) - 2 * floor(c / {2 ** (b + 1)}))",
+                f"alter vt{b} dc = $&tl"]
+    return out
+
+
+OUTPUTS = " ".join(f"v(voutp{ch}) v(voutn{ch})" for ch in CHANNELS)
+
+
+def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_method: str) -> str:
+    start, stop, step, _ = sweep_spec(vdd)
+    spice = os.path.join(ROOT, "spice")
+    rf_reads = []
+    for ch in CHANNELS:
+        for side in ("p", "n"):
+            rf_reads.append(f"let rf{side}{ch} = @n.xq.xo.xch{ch}.xtia{side}.xrf.nr1[r_dc]")
+    lines = [
+        "* Quarail model bench: the transistors' Gm and output common mode over VICM (benches/model_bench.py)",
+        f".include {header}",
+        f".include {netlist}",
+        *(f".include {os.path.join(spice, name)}" for name in
+          ("qr_tia.spice", "qr_channel.spice", "quarail_open.spice", "quarail.spice")),
+        "",
+        *sources(vdd, ibias),
+        "* the macro, both channels",
+        "xq VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13"
+        " quarail",
+        "",
+        ".control",
+        "set num_threads=1",
+        *OP_METHODS[op_method],
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "",
+        "* operating point at mid-rail: each TIA's Rf, the supply current",
+        "op",
+        *rf_reads,
+        "let isup = -i(vsup)",
+        "let vddv = v(vdd)",
+        "wrdata op.txt " + " ".join(f"rfp{ch} rfn{ch}" for ch in CHANNELS) + " isup vddv",
+        "destroy all",
+        "",
+        "* Gm sweeps at VID = +1 mV and -1 mV, reset code",
+        f"dc vcm {start:.6f} {stop:.8f} {step:.8f}",
+        f"wrdata gm_pos.txt {OUTPUTS} v(vref)",
+        "destroy all",
+        f"alter vdp dc = {-VID_HALF}",
+        f"alter vdn dc = {-VID_HALF}",
+        f"dc vcm {start:.6f} {stop:.8f} {step:.8f}",
+        f"wrdata gm_neg.txt {OUTPUTS} v(vref)",
+        "destroy all",
+        "",
+        "* output common mode at VID = 0, three codes",
+        "alter vdp dc = 0",
+        "alter vdn dc = 0",
+        f"foreach code {' '.join(str(c) for c in CM_CODES)}",
+        "  let c = $code",
+        *("  " + line for line in pins(vdd)),
+        f"  dc vcm {start:.6f} {stop:.8f} {step:.8f}",
+        f"  wrdata cm_c{{$code}}.txt {OUTPUTS} v(vref)",
+        "  destroy all",
+        "end",
+        "echo model_bench: session complete",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def model_deck(header: str, osdi: str, vdd: float, ibias: float, fits: dict) -> str:
+    start, stop, step, _ = sweep_spec(vdd)
+    models = []
+    for ch in CHANNELS:
+        params = " ".join(f"{k}={v:.9g}" for k, v in model_fit.va_params(fits[ch]).items())
+        models += [f".model qrm{ch} quarail_channel {params}",
+                   f"nch{ch} VDD VSS INP{ch} INN{ch} VOUTP{ch} VOUTN{ch} VREF T{ch}0 T{ch}1 T{ch}2 T{ch}3 qrm{ch}"]
+    lines = [
+        "* Quarail model bench: the Verilog-A model's Gm over VICM, same sources and loads (benches/model_bench.py)",
+        f".include {header}",
+        "",
+        *sources(vdd, ibias),
+        "* the model, one instance a channel with that channel's fit",
+        *models,
+        "",
+        ".control",
+        f"pre_osdi {osdi}",
+        "set num_threads=1",
+        "* tight tolerances: the outputs move by 10 mV for each 1 mV of VID, and Gm is read from their difference",
+        "option reltol=1e-7 vntol=1e-10",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vcm {start:.6f} {stop:.8f} {step:.8f}",
+        f"wrdata model_gm_pos.txt {OUTPUTS} v(vref)",
+        "destroy all",
+        f"alter vdp dc = {-VID_HALF}",
+        f"alter vdn dc = {-VID_HALF}",
+        f"dc vcm {start:.6f} {stop:.8f} {step:.8f}",
+        f"wrdata model_gm_neg.txt {OUTPUTS} v(vref)",
+        "destroy all",
+        "echo model_bench: session complete",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# ---- running and reading ----
+
+def run_ngspice(run_dir: str, name: str, text: str) -> str:
+    path = os.path.join(run_dir, name + ".sp")
+    with open(path, "w", encoding="utf-8") as f:
+        f.write(text)
+    proc = subprocess.run(["ngspice", "-b", path], cwd=run_dir, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(run_dir, name + ".log"), "w", encoding="utf-8") as f:
+        f.write(log)
+    return log if proc.returncode == 0 else log + f"\nmodel_bench: ngspice exit {proc.returncode}\n"
+
+
+def check_log(log: str, name: str) -> None:
+    bad = [line for line in log.splitlines() if any(k in line.lower() for k in LOG_FAILED + OP_FAILED)
+           and "vmax" not in line]
+    if bad or "model_bench: session complete" not in log or "ngspice exit" in log:
+        detail = "; ".join(bad[:5]) or "no completion line"
+        raise BenchError(f"{name}: ngspice failed: {detail}")
+
+
+def read_columns(path: str, columns: int, rows: int | None = None) -> np.ndarray:
+    """A wrdata file (header line skipped) as an array; every row exactly `columns` finite numbers."""
+    if not os.path.exists(path):
+        raise BenchError(f"{os.path.basename(path)} is missing: the simulation did not write it")
+    data = []
+    with open(path, encoding="utf-8") as f:
+        for n, line in enumerate(f, 1):
+            cols = line.split()
+            if not cols or (n == 1 and not cols[0][0].isdigit() and cols[0][0] not in "+-."):
+                continue
+            if len(cols) != columns:
+                raise BenchError(f"{os.path.basename(path)}:{n}: {len(cols)} columns, expected {columns}")
+            data.append([number(c, f"{os.path.basename(path)}:{n}") for c in cols])
+    if not data or (rows is not None and len(data) != rows):
+        raise BenchError(f"{os.path.basename(path)}: {len(data)} rows, expected {rows}")
+    return np.array(data)
+
+
+def read_sweep(path: str, points: int) -> tuple[np.ndarray, dict, np.ndarray]:
+    """(vicm, {channel: (voutp, voutn)}, vref) of one sweep file."""
+    d = read_columns(path, 2 + 2 * len(CHANNELS), points)
+    out = {ch: (d[:, 1 + 2 * i], d[:, 2 + 2 * i]) for i, ch in enumerate(CHANNELS)}
+    return d[:, 0], out, d[:, -1]
+
+
+def gm_curves(run_dir: str, prefix: str, points: int, rf: dict) -> tuple[np.ndarray, dict]:
+    """Gm(VICM) of each channel from the +-1 mV sweeps: the difference of VOUTP - VOUTN over 2 mV, over Rf."""
+    vicm, pos, _ = read_sweep(os.path.join(run_dir, prefix + "gm_pos.txt"), points)
+    vicm_n, neg, _ = read_sweep(os.path.join(run_dir, prefix + "gm_neg.txt"), points)
+    if np.max(np.abs(vicm - vicm_n)) > 1e-9:
+        raise BenchError(f"{prefix}gm sweeps: the two VICM scales differ")
+    gm = {}
+    for ch in CHANNELS:
+        vod_p = pos[ch][0] - pos[ch][1]
+        vod_n = neg[ch][0] - neg[ch][1]
+        gm[ch] = (vod_p - vod_n) / (4 * VID_HALF) / rf[ch]
+    return vicm, gm
+
+
+def compile_model(run_dir: str) -> str:
+    if shutil.which(OPENVAF) is None:
+        raise BenchError(f"{OPENVAF} is not on the PATH: the model cannot be compiled")
+    out = os.path.join(run_dir, "quarail.osdi")
+    if os.path.exists(out):
+        os.remove(out)
+    proc = subprocess.run([OPENVAF, MODEL_SOURCE, "-o", out], capture_output=True, text=True)
+    with open(os.path.join(run_dir, "openvaf.log"), "w", encoding="utf-8") as f:
+        f.write(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or not os.path.exists(out):
+        raise BenchError(f"openvaf failed (exit {proc.returncode}): {(proc.stdout + proc.stderr).strip()[:400]}")
+    return out
+
+
+def main() -> int:
+    t0 = time.monotonic()
+    cpu0 = os.times()
+    run_dir = env("SIGNOFF_DIR")
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    corner = env("SIGNOFF_CORNER")
+    process = env("SIGNOFF_PROCESS")
+    vdd = number(env("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    temp = number(env("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
+    ibias = number(env("SIGNOFF_IBIAS"), "SIGNOFF_IBIAS")
+    _, _, _, points = sweep_spec(vdd)
+
+    # transistors
+    for op_method in OP_ORDER.get(process, OP_ORDER_OTHER):
+        for name in os.listdir(run_dir):
+            if name.endswith(".txt") and name.startswith(("op", "gm_", "cm_", "model_gm_")):
+                os.remove(os.path.join(run_dir, name))
+        log = run_ngspice(run_dir, "transistors", transistor_deck(header, netlist, vdd, ibias, op_method))
+        if not any(k in log.lower() for k in OP_FAILED):
+            break
+        print(f"model: an operating point failed with op method '{op_method}'; the session runs again with the next")
+    check_log(log, "transistors")
+    t_tr = time.monotonic() - t0
+
+    op = read_columns(os.path.join(run_dir, "op.txt"), 1 + 2 * len(CHANNELS) + 2, 1)[0]
+    rf = {ch: (op[1 + 2 * i] + op[2 + 2 * i]) / 2 for i, ch in enumerate(CHANNELS)}
+    for ch, r in rf.items():
+        if not 1e4 < r < 1e7:
+            raise BenchError(f"channel {ch}: Rf reads {r:.4g} Ohm")
+    isup = op[-2]
+    vdd_pin = op[-1]  # the macro's own supply pin, behind the 10 Ohm: the model reads the same
+    if abs(vdd_pin - vdd) > 0.01:
+        raise BenchError(f"VDD pin reads {vdd_pin:.4f} V, set to {vdd:g} V")
+    vicm, gm_tr = gm_curves(run_dir, "", points, rf)
+    cm = {}
+    for code in CM_CODES:
+        v, outs, vref = read_sweep(os.path.join(run_dir, f"cm_c{code}.txt"), points)
+        for ch in CHANNELS:
+            p, n = outs[ch]
+            cm.setdefault(ch, {})[code] = (p + n) / 2 - vref
+
+    # fits
+    fits = {}
+    for ch in CHANNELS:
+        gm_fit = model_fit.fit_gm(vicm, gm_tr[ch], vdd_pin)
+        res_fit = model_fit.fit_residual(vicm, cm[ch], rf[ch], vdd_pin, gm_fit)
+        fits[ch] = model_fit.ChannelFit(vdd=vdd_pin, rf=rf[ch], idd=isup / len(CHANNELS), gm=gm_fit, residual=res_fit)
+    with open(os.path.join(run_dir, "model_fit.json"), "w", encoding="utf-8") as f:
+        json.dump({"corner": corner, "process": process, "vdd": vdd, "temp": temp,
+                   "channels": {str(ch): fits[ch].as_dict() for ch in CHANNELS}}, f, indent=1)
+
+    # the model, same sweep
+    osdi = compile_model(run_dir)
+    log = run_ngspice(run_dir, "model", model_deck(header, osdi, vdd, ibias, fits))
+    check_log(log, "model")
+    vicm_m, gm_model = gm_curves(run_dir, "model_", points, rf)
+    if np.max(np.abs(vicm_m - vicm)) > 1e-9:
+        raise BenchError("the model's VICM steps differ from the transistors'")
+
+    errors = {ch: model_fit.gm_error_pct(gm_model[ch], gm_tr[ch]) for ch in CHANNELS}
+    worst_ch, worst = model_fit.worst(errors)
+    cpu1 = os.times()
+    cpu = (cpu1.children_user + cpu1.children_system + cpu1.user + cpu1.system
+           - cpu0.children_user - cpu0.children_system - cpu0.user - cpu0.system)
+
+    print(f"model: corner {corner} (process {process}, {vdd:g} V, {temp:g} C), two-channel macro, both channels"
+          f" swept in each run; transistors {t_tr:.1f} s, all {time.monotonic() - t0:.1f} s, {cpu:.1f} s of CPU")
+    for ch in CHANNELS:
+        f = fits[ch]
+        g = f.gm
+        mean_us = float(np.mean(gm_tr[ch])) * 1e6
+        spread = model_fit.gm_spread_pct(gm_tr[ch])
+        at = float(vicm[int(np.argmax(np.abs(gm_model[ch] - gm_tr[ch])))])
+        print(f"model: channel {ch}: Rf {f.rf / 1e3:.2f} kOhm; transistors' Gm mean {mean_us:.2f} uS, spread"
+              f" {spread:.2f} %; fit {g.describe()}")
+        print(f"model: channel {ch}: Gm error {errors[ch]:.3f} % of the mean at worst (VICM {at:.3f} V);"
+              f" fit alone {model_fit.gm_error_pct(model_fit.gm_curve(g, vicm, vdd_pin), gm_tr[ch]):.3f} %")
+        r = f.residual
+        print(f"model: channel {ch}: residual fit, codes {' '.join(map(str, CM_CODES))}: rms {r.rms_mv:.3f} mV,"
+              f" worst {r.worst_mv:.3f} mV; output CM slope {r.code_slope_mv():+.2f} mV a code (top quarter"
+              f" minus bottom quarter of the sweep)")
+    print(f"model: supply current {isup * 1e6:.2f} uA for the macro at mid-rail, {isup / 2 * 1e6:.2f} uA a"
+          f" channel in the model; the worse Gm error is channel {worst_ch}'s")
+    print(f"gm_err_pct = {worst:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, model_fit.FitError) as e:
+        print(f"model bench: {type(e).__name__}: {e}", file=sys.stderr)
+        print(f"model bench: {type(e).__name__}: {e}")
+        sys.exit(2)

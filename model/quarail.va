@@ -1,0 +1,104 @@
+// ----------------------------------------------------------------------------------------------------------------
+// quarail.va  Quarail channel: Gm(VICM), residual output CM, TIAs
+// ----------------------------------------------------------------------------------------------------------------
+// Default parameters are the fit at the typical corner (tt, 1.2 V, 27 C, qr_input extracted), channel 0, from
+// benches/model_bench.py. Every bench run fits its own corner and passes its parameters on the .model line.
+
+`include "disciplines.vams"
+
+module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
+    inout vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3;
+    electrical vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3;
+
+    // hand-overs of the pair currents
+    parameter real vcn  = 0.519   from (-1.0:3.0);  // N pair half on, V above VSS
+    parameter real wn   = 0.0335  from (0:inf);     // N hand-over width, V
+    parameter real vcp  = 0.670   from (-1.0:3.0);  // P pair half on
+    parameter real wp   = 0.0311  from (0:inf);
+
+    // transconductance
+    parameter real gn   = 30.01e-6;                 // N pair alone at the base tail, S
+    parameter real gp   = 29.72e-6;                 // P pair alone at the base tail, S
+    parameter real comp = 0.085   from (-0.45:inf); // fall of gm/Id with pair current
+    parameter real flo  = 0.41e-6;                  // Gm fall at VICM = VSS + 0.1 V, S
+    parameter real wlo  = 0.058   from (0:inf);
+    parameter real fhi  = 0.97e-6;                  // Gm fall at VICM = VDD - 0.1 V, S
+    parameter real whi  = 0.5     from (0:inf);
+
+    // residual output CM current: offset at the reset code and change a code, A
+    parameter real rcn  = 0.538   from (-1.0:3.0);
+    parameter real rwn  = 0.0305  from (0:inf);
+    parameter real rcp  = 0.695   from (-1.0:3.0);
+    parameter real rwp  = 0.0583  from (0:inf);
+    parameter real icm0      = 0;
+    parameter real icm0_code = 0;
+    parameter real icmv      = 0;                   // A/V of VICM - VDD/2
+    parameter real icmv_code = 0;
+    parameter real icmn      = 0;                   // N hand-over step
+    parameter real icmn_code = 0;
+    parameter real icmp      = 0;                   // P hand-over step
+    parameter real icmp_code = 0;
+    parameter real icmbn     = 0;                   // bell at the N hand-over
+    parameter real icmbn_code = 0;
+    parameter real icmbp     = 0;                   // bell at the P hand-over
+    parameter real icmbp_code = 0;
+
+    // TIAs, output stage, supply
+    parameter real rf    = 178.4e3 from (0:inf);    // feedback rhigh, Ohm
+    parameter real vhead = 0.1     from [0:inf);    // output swing ends this far from each rail
+    parameter real vsoft = 0.01    from (0:inf);    // width of the swing clamp's knee
+    parameter real vbit  = 0.02    from (0:inf);    // trim pin threshold width
+    parameter real idd   = 17.6e-6 from [0:inf);    // supply current of the channel, A
+
+    real vsup, vicm, vid, an, ap, in, ip, gpn, gpp, gm, rn, rp, code, icm, vp, vn, lo, hi;
+
+    analog function real logistic;
+        input x;
+        real x;
+        logistic = 0.5 * (1.0 + tanh(0.5 * x));
+    endfunction
+
+    analog function real soft;
+        input x, w;
+        real x, w;
+        soft = (x > 0) ? x + w * ln(1.0 + exp(-x / w)) : w * ln(1.0 + exp(x / w));
+    endfunction
+
+    analog begin
+        vsup = V(vdd, vss);
+        vicm = (V(inp, vss) + V(inn, vss)) / 2;
+        vid  = V(inp, inn);
+
+        // pair currents, in units of the base tail
+        an = logistic((vicm - vcn) / wn);
+        ap = logistic((vcp - vicm) / wp);
+        in = an * (2.0 - ap);
+        ip = ap * (2.0 - an);
+
+        // Gm
+        gpn = in * (1.0 + comp) / (1.0 + comp * in);
+        gpp = ip * (1.0 + comp) / (1.0 + comp * ip);
+        gm  = gn * gpn + gp * gpp - flo * exp((0.1 - vicm) / wlo) - fhi * exp((vicm - vsup + 0.1) / whi);
+
+        // trim code from the pins, T0 the LSB
+        code = logistic((V(t0, vss) - vsup / 2) / vbit) + 2 * logistic((V(t1, vss) - vsup / 2) / vbit)
+             + 4 * logistic((V(t2, vss) - vsup / 2) / vbit) + 8 * logistic((V(t3, vss) - vsup / 2) / vbit);
+
+        // residual output CM current, linear in the code
+        rn  = logistic((vicm - rcn) / rwn);
+        rp  = logistic((rcp - vicm) / rwp);
+        icm = (icm0 + icm0_code * (code - 8)) + (icmv + icmv_code * (code - 8)) * (vicm - vsup / 2)
+            + (icmn + icmn_code * (code - 8)) * rn + (icmp + icmp_code * (code - 8)) * rp
+            + (icmbn + icmbn_code * (code - 8)) * rn * (1 - rn) + (icmbp + icmbp_code * (code - 8)) * rp * (1 - rp);
+
+        // TIA outputs, clamped smoothly to the output swing
+        vp = V(vref, vss) + rf * (gm * vid / 2 + icm);
+        vn = V(vref, vss) + rf * (-gm * vid / 2 + icm);
+        lo = vhead;
+        hi = vsup - vhead;
+        V(voutp, vss) <+ vp - soft(vp - hi, vsoft) + soft(lo - vp, vsoft);
+        V(voutn, vss) <+ vn - soft(vn - hi, vsoft) + soft(lo - vn, vsoft);
+
+        I(vdd, vss) <+ idd;
+    end
+endmodule
