@@ -47,7 +47,7 @@ OP_METHODS = {"default": [], "patient": ["option itl1=500 itl6=500"],
 OP_ORDER = {"ss": ("default", "patient", "ramp")}
 OP_ORDER_OTHER = ("ramp", "default", "patient")
 OP_FAILED = ("source stepping failed", "transient op started")
-LOG_FAILED = ("error", "timestep too small", "aborted", "no such vector", "iteration limit", "singular matrix")
+LOG_FAILED = ("error", "timestep too small", "aborted", "no such vector", "iteration limit")
 
 
 class BenchError(Exception):

@@ -40,6 +40,7 @@ VBIT = 0.02  # trim pin threshold width
 COMP_RANGE = (-0.3, 3.0)
 WIDTH_RANGE = (0.003, 0.3)
 FALL_RANGE = (0.003, 0.5)
+GRID_STARTS = 6
 
 
 class FitError(ValueError):
@@ -168,9 +169,10 @@ def _residual_basis(v, vdd, rcn, rwn, rcp, rwp) -> np.ndarray:
     return np.column_stack([np.ones_like(v), v - vdd / 2, r_n, r_p, r_n * (1 - r_n), r_p * (1 - r_p)])
 
 
-def icm_curve(fit: ResidualFit, vicm, code: float) -> np.ndarray:
+def icm_curve(fit: ResidualFit, vicm, code: float, vdd: float | None = None) -> np.ndarray:
+    """I_cm (A) at each VICM for a code, at supply vdd (default: the supply of the fit)."""
     v = curve(vicm, "vicm", minimum=1)
-    x = _residual_basis(v, fit.vdd, fit.rcn, fit.rwn, fit.rcp, fit.rwp)
+    x = _residual_basis(v, fit.vdd if vdd is None else vdd, fit.rcn, fit.rwn, fit.rcp, fit.rwp)
     return x @ (np.array(fit.offset) + np.array(fit.per_code) * (code - RESET_CODE))
 
 
@@ -207,7 +209,7 @@ def clamp(v, lo, hi):
 def outputs(fit: ChannelFit, vicm, vid: float, code: float, vdd: float, vref: float):
     """VOUTP and VOUTN of the model at each VICM (V), as model/quarail.va computes them."""
     gm = gm_curve(fit.gm, vicm, vdd)
-    icm = icm_curve(fit.residual, vicm, code)
+    icm = icm_curve(fit.residual, vicm, code, vdd)
     p = vref + fit.rf * (gm * vid / 2 + icm)
     n = vref + fit.rf * (-gm * vid / 2 + icm)
     lo, hi = fit.vhead, vdd - fit.vhead
@@ -287,22 +289,27 @@ def fit_gm(vicm, gm, vdd: float) -> GmFit:
         x = basis(p)
         return x @ _solve(x, y) - y
 
-    # grid: both centres and the compression, widths and falls at typical values
+    # grid: both centres and the compression, widths and falls at typical values; then Levenberg-Marquardt from
+    # the best few grid points, since a start in the wrong basin can settle on hand-overs that nearly coincide
     centres = np.linspace(v[0] + 0.1 * (v[-1] - v[0]), v[-1] - 0.1 * (v[-1] - v[0]), 17)
-    best = None
+    grid = []
     for comp in (0.0, 0.1, 0.3):
         for vcn in centres:
             for vcp in centres:
                 p = np.array([vcn, 0.03, vcp, 0.03, comp, 0.05, 0.05])
                 r = res(p)
-                c = float(r @ r)
-                if best is None or c < best[0]:
-                    best = (c, p)
+                grid.append((float(r @ r), tuple(p)))
+    grid.sort()
     lower = np.array([v[0] - 0.2, WIDTH_RANGE[0], v[0] - 0.2, WIDTH_RANGE[0], COMP_RANGE[0], FALL_RANGE[0],
                       FALL_RANGE[0]])
     upper = np.array([v[-1] + 0.2, WIDTH_RANGE[1], v[-1] + 0.2, WIDTH_RANGE[1], COMP_RANGE[1], FALL_RANGE[1],
                       FALL_RANGE[1]])
-    p, cost = levenberg_marquardt(res, best[1], lower, upper)
+    best = None
+    for _, start in grid[:GRID_STARTS]:
+        p, cost = levenberg_marquardt(res, start, lower, upper)
+        if best is None or cost < best[1]:
+            best = (p, cost)
+    p, cost = best
     beta = _solve(basis(p), y) * mean
     fit = GmFit(vcn=p[0], wn=p[1], vcp=p[2], wp=p[3], gn=beta[0], gp=beta[1], comp=p[4], flo=beta[2], wlo=p[5],
                 fhi=beta[3], whi=p[6], rms_pct=100 * math.sqrt(cost / len(v)))
