@@ -1,5 +1,7 @@
 # Quarail build and checks.
 #   make channel   build everything, simulate the whole channel at the typical corner, print its figures
+#   make model     compile the channel's Verilog-A model (build/model/quarail.osdi)
+#   make trim-yield  the long trim-yield run on the model, outside CI (runs/trim_yield.md)
 #   make test      what CI runs: unit tests, the layout rule script, `signoff run` on each configuration in signoff/,
 #                  then the pending list
 SHELL := /bin/bash
@@ -11,7 +13,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlist layout layout-png rules channel crossings test pytest signoff pending clean
+.PHONY: all setup netlist layout layout-png rules channel crossings model trim-yield test pytest signoff pending clean
 all: netlist
 
 # Python for the product code and its tests: a venv over the system's NumPy, with pinned packages.
@@ -61,6 +63,23 @@ channel: setup netlist layout
 crossings: setup netlist layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/crossings.toml gm_sweep tia_loop overload noise trim --out build/crossings/all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/crossings.toml tia_loop --at vid=-0.04,0.04 --out build/crossings/tia_vid
+
+# The channel model, compiled for ngspice's OSDI. The model bench compiles its own copy into each run folder.
+OPENVAF ?= openvaf
+model: build/model/quarail.osdi
+build/model/quarail.osdi: model/quarail.va
+	@mkdir -p build/model
+	$(OPENVAF) $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# Trim yield on the model, outside CI: the model bench at each point of model/trim_yield.toml (fits in
+# build/trim_yield), then a seeded Monte Carlo of the production trim; the result, pass or fail, goes to
+# runs/trim_yield.md. About 15 model bench runs (a few minutes a core) and a minute of Python.
+TRIM_YIELD_PARTS ?= 1000
+TRIM_YIELD_SEED ?= 2026
+trim-yield: setup netlist layout model
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim model/trim_yield.toml model --out build/trim_yield
+	$(PY) model/trim_yield.py build/trim_yield/spec/model --parts $(TRIM_YIELD_PARTS) --seed $(TRIM_YIELD_SEED) \
+	  --command "make trim-yield TRIM_YIELD_PARTS=$(TRIM_YIELD_PARTS) TRIM_YIELD_SEED=$(TRIM_YIELD_SEED)"
 
 pytest: setup
 	$(PY) -m pytest tests

@@ -41,9 +41,12 @@ MODEL_SOURCE = os.path.join(ROOT, "model", "quarail.va")
 OUT_LOAD = "xcl{name} {node} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF, the next stage
 
 # Operating points: source stepping alone ("ramp") is the quickest, but fails on slow devices, so those start
-# with ngspice's default order. A session in which one fails runs again, whole, with the next order.
-OP_METHODS = {"default": [], "patient": ["option itl1=500 itl6=500"],
-              "ramp": ["option noopiter gminsteps=0"]}
+# with ngspice's default order. A session in which one fails runs again, whole, with the next order. Every DC
+# sweep finds its first point from scratch, with the DC iteration limit (itl2, 50 by default): at slow_cold
+# with two channels the gmin stepping of the first point then runs out and ends in a transient operating
+# point (minutes), so itl2 is raised to the operating point's own limit (itl1, 100).
+OP_METHODS = {"default": ["option itl2=100"], "patient": ["option itl1=500 itl2=500 itl6=500"],
+              "ramp": ["option noopiter gminsteps=0 itl2=100"]}
 OP_ORDER = {"ss": ("default", "patient", "ramp")}
 OP_ORDER_OTHER = ("ramp", "default", "patient")
 OP_FAILED = ("source stepping failed", "transient op started")
@@ -125,8 +128,12 @@ def pins(vdd: float) -> list[str]:
 OUTPUTS = " ".join(f"v(voutp{ch}) v(voutn{ch})" for ch in CHANNELS)
 
 
-def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_method: str) -> str:
+def sweep(vdd: float, name: str) -> list[str]:
     start, stop, step, _ = sweep_spec(vdd)
+    return [f"dc vcm {start:.6f} {stop:.8f} {step:.8f}", f"wrdata {name}.txt {OUTPUTS} v(vref)", "destroy all"]
+
+
+def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_method: str) -> str:
     spice = os.path.join(ROOT, "spice")
     rf_reads = []
     for ch in CHANNELS:
@@ -159,25 +166,18 @@ def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_meth
         "destroy all",
         "",
         "* Gm sweeps at VID = +1 mV and -1 mV, reset code",
-        f"dc vcm {start:.6f} {stop:.8f} {step:.8f}",
-        f"wrdata gm_pos.txt {OUTPUTS} v(vref)",
-        "destroy all",
+        *sweep(vdd, "gm_pos"),
         f"alter vdp dc = {-VID_HALF}",
         f"alter vdn dc = {-VID_HALF}",
-        f"dc vcm {start:.6f} {stop:.8f} {step:.8f}",
-        f"wrdata gm_neg.txt {OUTPUTS} v(vref)",
-        "destroy all",
+        *sweep(vdd, "gm_neg"),
         "",
         "* output common mode at VID = 0, three codes",
         "alter vdp dc = 0",
         "alter vdn dc = 0",
-        f"foreach code {' '.join(str(c) for c in CM_CODES)}",
-        "  let c = $code",
-        *("  " + line for line in pins(vdd)),
-        f"  dc vcm {start:.6f} {stop:.8f} {step:.8f}",
-        f"  wrdata cm_c{{$code}}.txt {OUTPUTS} v(vref)",
-        "  destroy all",
-        "end",
+    ]
+    for code in CM_CODES:
+        lines += [f"let c = {code}", *pins(vdd), *sweep(vdd, f"cm_c{code}")]
+    lines += [
         "echo model_bench: session complete",
         "quit",
         ".endc",
@@ -188,7 +188,6 @@ def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_meth
 
 
 def model_deck(header: str, osdi: str, vdd: float, ibias: float, fits: dict) -> str:
-    start, stop, step, _ = sweep_spec(vdd)
     models = []
     for ch in CHANNELS:
         params = " ".join(f"{k}={v:.9g}" for k, v in model_fit.va_params(fits[ch]).items())
@@ -209,14 +208,10 @@ def model_deck(header: str, osdi: str, vdd: float, ibias: float, fits: dict) -> 
         "option reltol=1e-7 vntol=1e-10",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"dc vcm {start:.6f} {stop:.8f} {step:.8f}",
-        f"wrdata model_gm_pos.txt {OUTPUTS} v(vref)",
-        "destroy all",
+        *sweep(vdd, "model_gm_pos"),
         f"alter vdp dc = {-VID_HALF}",
         f"alter vdn dc = {-VID_HALF}",
-        f"dc vcm {start:.6f} {stop:.8f} {step:.8f}",
-        f"wrdata model_gm_neg.txt {OUTPUTS} v(vref)",
-        "destroy all",
+        *sweep(vdd, "model_gm_neg"),
         "echo model_bench: session complete",
         "quit",
         ".endc",
@@ -265,17 +260,17 @@ def read_columns(path: str, columns: int, rows: int | None = None) -> np.ndarray
     return np.array(data)
 
 
-def read_sweep(path: str, points: int) -> tuple[np.ndarray, dict, np.ndarray]:
+def read_sweep(run_dir: str, name: str, points: int) -> tuple[np.ndarray, dict, np.ndarray]:
     """(vicm, {channel: (voutp, voutn)}, vref) of one sweep file."""
-    d = read_columns(path, 2 + 2 * len(CHANNELS), points)
+    d = read_columns(os.path.join(run_dir, f"{name}.txt"), 2 + 2 * len(CHANNELS), points)
     out = {ch: (d[:, 1 + 2 * i], d[:, 2 + 2 * i]) for i, ch in enumerate(CHANNELS)}
     return d[:, 0], out, d[:, -1]
 
 
 def gm_curves(run_dir: str, prefix: str, points: int, rf: dict) -> tuple[np.ndarray, dict]:
     """Gm(VICM) of each channel from the +-1 mV sweeps: the difference of VOUTP - VOUTN over 2 mV, over Rf."""
-    vicm, pos, _ = read_sweep(os.path.join(run_dir, prefix + "gm_pos.txt"), points)
-    vicm_n, neg, _ = read_sweep(os.path.join(run_dir, prefix + "gm_neg.txt"), points)
+    vicm, pos, _ = read_sweep(run_dir, prefix + "gm_pos", points)
+    vicm_n, neg, _ = read_sweep(run_dir, prefix + "gm_neg", points)
     if np.max(np.abs(vicm - vicm_n)) > 1e-9:
         raise BenchError(f"{prefix}gm sweeps: the two VICM scales differ")
     gm = {}
@@ -337,7 +332,7 @@ def main() -> int:
     vicm, gm_tr = gm_curves(run_dir, "", points, rf)
     cm = {}
     for code in CM_CODES:
-        v, outs, vref = read_sweep(os.path.join(run_dir, f"cm_c{code}.txt"), points)
+        v, outs, vref = read_sweep(run_dir, f"cm_c{code}", points)
         for ch in CHANNELS:
             p, n = outs[ch]
             cm.setdefault(ch, {})[code] = (p + n) / 2 - vref

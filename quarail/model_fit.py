@@ -37,7 +37,8 @@ RESET_CODE = 8
 VHEAD = 0.1  # output swing: within 0.1 V of either rail
 VSOFT = 0.01  # width of the clamp's knee
 VBIT = 0.02  # trim pin threshold width
-COMP_RANGE = (-0.3, 3.0)
+# gm/Id of a pair falls with its current between not at all (weak inversion, 0) and the square law (0.71)
+COMP_RANGE = (0.0, 0.71)
 WIDTH_RANGE = (0.003, 0.3)
 FALL_RANGE = (0.003, 0.5)
 GRID_STARTS = 6
@@ -269,6 +270,23 @@ def _solve(x, y):
     return beta
 
 
+def _solve_falls(x, y):
+    """Least squares of gn, gp and the two end falls, with neither fall negative: Gm only falls towards a rail,
+    as the input devices lose headroom there. The best of the four sets of falls left free is taken."""
+    best = None
+    for free in ((2, 3), (2,), (3,), ()):
+        cols = [0, 1, *free]
+        beta = np.zeros(x.shape[1])
+        beta[cols] = _solve(x[:, cols], y)
+        if any(beta[k] < 0 for k in free):
+            continue
+        r = x @ beta - y
+        cost = float(r @ r)
+        if best is None or cost < best[0]:
+            best = (cost, beta)
+    return best[1]
+
+
 def fit_gm(vicm, gm, vdd: float) -> GmFit:
     """Fit Gm(VICM) (S) over a VICM sweep (V) at supply vdd."""
     v = _sweep(vicm)
@@ -287,13 +305,13 @@ def fit_gm(vicm, gm, vdd: float) -> GmFit:
 
     def res(p):
         x = basis(p)
-        return x @ _solve(x, y) - y
+        return x @ _solve_falls(x, y) - y
 
     # grid: both centres and the compression, widths and falls at typical values; then Levenberg-Marquardt from
     # the best few grid points, since a start in the wrong basin can settle on hand-overs that nearly coincide
     centres = np.linspace(v[0] + 0.1 * (v[-1] - v[0]), v[-1] - 0.1 * (v[-1] - v[0]), 17)
     grid = []
-    for comp in (0.0, 0.1, 0.3):
+    for comp in (0.0, 0.1, 0.4):
         for vcn in centres:
             for vcp in centres:
                 p = np.array([vcn, 0.03, vcp, 0.03, comp, 0.05, 0.05])
@@ -310,7 +328,7 @@ def fit_gm(vicm, gm, vdd: float) -> GmFit:
         if best is None or cost < best[1]:
             best = (p, cost)
     p, cost = best
-    beta = _solve(basis(p), y) * mean
+    beta = _solve_falls(basis(p), y) * mean
     fit = GmFit(vcn=p[0], wn=p[1], vcp=p[2], wp=p[3], gn=beta[0], gp=beta[1], comp=p[4], flo=beta[2], wlo=p[5],
                 fhi=beta[3], whi=p[6], rms_pct=100 * math.sqrt(cost / len(v)))
     if not all(math.isfinite(x) for x in asdict(fit).values()):
