@@ -47,7 +47,7 @@ OUT_LOAD = "xcl{name} {node} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF, the ne
 # point (minutes), so itl2 is raised to the operating point's own limit (itl1, 100).
 OP_METHODS = {"default": ["option itl2=100"], "patient": ["option itl1=500 itl2=500 itl6=500"],
               "ramp": ["option noopiter gminsteps=0 itl2=100"]}
-OP_ORDER = {"ss": ("default", "patient", "ramp")}
+OP_ORDER = {"ss": ("patient", "default", "ramp")}
 OP_ORDER_OTHER = ("ramp", "default", "patient")
 OP_FAILED = ("source stepping failed", "transient op started")
 LOG_FAILED = ("error", "timestep too small", "aborted", "no such vector", "iteration limit")

@@ -1,0 +1,49 @@
+# Failures met on the channel model and its bench
+
+## Model Gm read within the simulator's tolerance
+- Seen: the first model bench run at typical gave gm_err_pct = 0.30 % where the fit alone gave 0.11 %, with
+  point errors of up to 47 uV on outputs that move 10 mV for each mV of VID.
+- Cause: the model session took the configuration's reltol = 1e-4, so ngspice stopped each point within about
+  60 uV of the 0.6 V outputs, and Gm is read from a 20 mV difference of them.
+- Fix: the model session sets reltol = 1e-7 and vntol = 1e-10 (a few hundred model evaluations, no cost). The
+  model's outputs then equal its Python equations to 2e-11 V, and gm_err_pct equals the fit's own error.
+
+## Model supply read from the nominal supply
+- Seen: the Python equations and the compiled model differed by a constant 2.4 uV on both outputs.
+- Cause: the model reads V(vdd, vss) at its own pins, which sit 0.35 mV below the source behind the bench's
+  10 Ohm; the fit used the nominal supply.
+- Fix: the bench fits at the VDD pin's voltage from its operating point, and quarail.model_fit takes the supply
+  that the model sees.
+
+## Gm fit settled in a wrong basin
+- Seen: a synthetic curve (hand-overs at 0.48 and 0.72 V, unequal pairs) was fitted with hand-overs at 0.82 and
+  0.84 V and 0.47 % rms error.
+- Cause: Levenberg-Marquardt from the single best grid point walked into a basin where the two hand-overs
+  nearly coincide.
+- Fix: the fit runs from the six best grid points and keeps the best result.
+
+## Unbounded fit followed a broken channel
+- Seen: with the bottom fold sink of side P drawn with 4 units instead of 6, Gm fell to 4 uS near VSS (spread
+  88 %), and the model still followed it within 1.8 %, with a compression of 3 and a negative end fall.
+- Cause: the compression and the end falls were free to take values that no working channel has, so the model
+  could bend round any plateau.
+- Fix: the compression of gm/Id with pair current is held between weak inversion (0) and the square law (0.71),
+  and the end falls may not be negative (Gm only falls towards a rail). The fits at the three corners are
+  unchanged (0.10, 0.32 and the slow_cold figure in model/quarail_model.md), and the broken channel now misses
+  by 13.4 % at typical.
+
+## "singular matrix" warnings read as failures
+- Seen: the bench failed at fast_hot on "Warning: singular matrix: check node xq.xo.xch0.xtiap.xoa.z".
+- Cause: the warning comes from gmin stepping on the way to an operating point that then converges.
+- Fix: it is not counted as a failure. A failed operating point still fails the run (source stepping failed,
+  transient operating point), as does a missing completion line.
+
+## Operating points at slow_cold with two channels
+- Seen: at slow_cold (ss, 1.14 V, 0 C) the two-channel macro finds every operating point by gmin stepping (8 to
+  10 s each), and a DC sweep from VICM = 0.1 V fails every stepping method at its low end and ends in transient
+  operating points: more than 4 min of CPU for the first sweep. An operating point found first at 27 C and
+  1.2 V, one walked down to 0.1 V in 0.1 V steps, a raised DC iteration limit (itl2 = 100 and 200) and sweeps
+  started from mid-rail did not help. One channel at the same corner (the sign-off run before the second
+  channel) swept in a few seconds.
+- Cause: not found.
+- Fix: see the entry below and model/quarail_model.md for what the bench does at slow_cold and what it costs.
