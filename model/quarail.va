@@ -11,44 +11,44 @@ module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
     electrical vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3;
 
     // hand-overs of the pair currents
-    parameter real vcn  = 0.519   from (-1.0:3.0);  // N pair half on, V above VSS
-    parameter real wn   = 0.0335  from (0:inf);     // N hand-over width, V
-    parameter real vcp  = 0.670   from (-1.0:3.0);  // P pair half on
-    parameter real wp   = 0.0311  from (0:inf);
+    parameter real vcn        = 0.5194 from (-1.0:3.0);         // N pair half on, V above VSS
+    parameter real wn         = 0.03344 from (0:inf);           // N hand-over width, V
+    parameter real vcp        = 0.6703 from (-1.0:3.0);         // P pair half on
+    parameter real wp         = 0.03117 from (0:inf);
 
     // transconductance
-    parameter real gn   = 30.01e-6;                 // N pair alone at the base tail, S
-    parameter real gp   = 29.72e-6;                 // P pair alone at the base tail, S
-    parameter real comp = 0.085   from (-0.45:inf); // fall of gm/Id with pair current
-    parameter real flo  = 0.41e-6;                  // Gm fall at VICM = VSS + 0.1 V, S
-    parameter real wlo  = 0.058   from (0:inf);
-    parameter real fhi  = 0.97e-6;                  // Gm fall at VICM = VDD - 0.1 V, S
-    parameter real whi  = 0.5     from (0:inf);
+    parameter real gn         = 3e-05;                          // N pair alone at the base tail, S
+    parameter real gp         = 2.972e-05;                      // P pair alone at the base tail, S
+    parameter real comp       = 0.08496 from [0:0.71];          // fall of gm/Id with pair current
+    parameter real flo        = 4.116e-07;                      // Gm fall at VICM = VSS + 0.1 V, S
+    parameter real wlo        = 0.05624 from (0:inf);
+    parameter real fhi        = 9.536e-07;                      // Gm fall at VICM = VDD - 0.1 V, S
+    parameter real whi        = 0.5 from (0:inf);
 
     // residual output CM current: offset at the reset code and change a code, A
-    parameter real rcn  = 0.538   from (-1.0:3.0);
-    parameter real rwn  = 0.0305  from (0:inf);
-    parameter real rcp  = 0.695   from (-1.0:3.0);
-    parameter real rwp  = 0.0583  from (0:inf);
-    parameter real icm0      = 0;
-    parameter real icm0_code = 0;
-    parameter real icmv      = 0;                   // A/V of VICM - VDD/2
-    parameter real icmv_code = 0;
-    parameter real icmn      = 0;                   // N hand-over step
-    parameter real icmn_code = 0;
-    parameter real icmp      = 0;                   // P hand-over step
-    parameter real icmp_code = 0;
-    parameter real icmbn     = 0;                   // bell at the N hand-over
-    parameter real icmbn_code = 0;
-    parameter real icmbp     = 0;                   // bell at the P hand-over
-    parameter real icmbp_code = 0;
+    parameter real rcn        = 0.5381 from (-1.0:3.0);
+    parameter real rwn        = 0.03054 from (0:inf);
+    parameter real rcp        = 0.6946 from (-1.0:3.0);
+    parameter real rwp        = 0.05827 from (0:inf);
+    parameter real icm0       = 7.311e-08;
+    parameter real icm0_code  = -1.748e-08;
+    parameter real icmv       = 7.696e-08;                      // A/V of VICM - VDD/2
+    parameter real icmv_code  = 1.658e-10;
+    parameter real icmn       = -1.595e-08;                     // N hand-over step
+    parameter real icmn_code  = -2.035e-08;
+    parameter real icmp       = -3.366e-08;                     // P hand-over step
+    parameter real icmp_code  = 5.632e-08;
+    parameter real icmbn      = 4.904e-09;                      // bell at the N hand-over
+    parameter real icmbn_code = -4.055e-08;
+    parameter real icmbp      = -1.411e-07;                     // bell at the P hand-over
+    parameter real icmbp_code = -6.576e-08;
 
     // TIAs, output stage, supply
-    parameter real rf    = 178.4e3 from (0:inf);    // feedback rhigh, Ohm
-    parameter real vhead = 0.1     from [0:inf);    // output swing ends this far from each rail
-    parameter real vsoft = 0.01    from (0:inf);    // width of the swing clamp's knee
-    parameter real vbit  = 0.02    from (0:inf);    // trim pin threshold width
-    parameter real idd   = 17.6e-6 from [0:inf);    // supply current of the channel, A
+    parameter real rf         = 1.784e+05 from (0:inf);         // feedback rhigh, Ohm
+    parameter real vhead      = 0.1 from [0:inf);               // output swing ends this far from each rail
+    parameter real vsoft      = 0.01 from (0:inf);              // width of the swing clamp's knee
+    parameter real vbit       = 0.02 from (0:inf);              // trim pin threshold width
+    parameter real idd        = 1.765e-05 from [0:inf);         // supply current of the channel, A
 
     real vsup, vicm, vid, an, ap, in, ip, gpn, gpp, gm, rn, rp, code, icm, vp, vn, lo, hi;
 

@@ -50,10 +50,10 @@ TRANSISTOR_TRIM = {"tt": "code 9, 13.5 mV at typical", "ss": "code 8, 18.1 mV at
                    "ff": "code 10, 20.0 mV at fast_hot"}
 
 
-def load_fits(fits_dir: str) -> dict:
+def load_fits(fits_dir: str, processes) -> dict:
     """{(process, point): {channel: ChannelFit}} from each corner's model_fit.json."""
     fits = {}
-    for process in PROCESSES:
+    for process in processes:
         for point, (vdd, temp) in POINTS.items():
             path = os.path.join(fits_dir, f"{process}_{point}", "model_fit.json")
             if not os.path.exists(path):
@@ -111,12 +111,15 @@ def main() -> int:
     parser.add_argument("--parts", type=int, default=1000, help="parts a process (two channels each)")
     parser.add_argument("--seed", type=int, default=2026)
     parser.add_argument("--out", default=os.path.join(ROOT, "runs", "trim_yield.md"))
+    parser.add_argument("--processes", nargs="+", choices=PROCESSES, default=list(PROCESSES))
     parser.add_argument("--command", default="make trim-yield", help="the command to record in the result")
     args = parser.parse_args()
-    fits = load_fits(args.fits)
+    processes = [p for p in PROCESSES if p in args.processes]
+    fits = load_fits(args.fits, processes)
 
     rows, nominal, spread, lost_all = [], [], [], 0
-    for k, process in enumerate(PROCESSES):
+    for process in processes:
+        k = PROCESSES.index(process)
         code, worst, shifts = trim_channel(fits, process, "0", 0.0, 0.0)
         nominal.append((process, code, worst, shifts))
         rng = np.random.default_rng([args.seed, k])
@@ -147,11 +150,14 @@ def main() -> int:
     total = sum(r[1] for r in rows)
     held = sum(r[2] for r in rows)
     verdict = "PASS" if held == total else "FAIL"
+    missing = [p for p in PROCESSES if p not in processes]
     lines = [
         "# Trim yield on the channel model",
         "",
         f"Result: **{verdict}**: {held} of {total} parts ({100 * held / total:.2f} %) keep the output common-mode"
-        f" shift within {LIMIT_MV:g} mV over 1.14 to 1.32 V and 0 to 70 C after the production trim.",
+        f" shift within {LIMIT_MV:g} mV over 1.14 to 1.32 V and 0 to 70 C after the production trim"
+        + (f", for the {' and '.join(processes)} processes. The {' and '.join(missing)} process was not run:"
+           " its model fits were not made (section 3)." if missing else ", at every process."),
         "",
         f"Made by `{args.command}` (model/trim_yield.py {args.fits} --parts {args.parts} --seed {args.seed}).",
         "The model's equations were evaluated in Python (quarail.model_fit.outputs, equal to the compiled",
@@ -189,6 +195,12 @@ def main() -> int:
               "| process | least | median | largest |", "|---|---|---|---|"]
     for process, (lo, med, hi) in spread:
         lines.append(f"| {process} | {lo:.1f} mV | {med:.1f} mV | {hi:.1f} mV |")
+    if missing:
+        lines += ["", "## 3. Not run", "",
+                  f"The {' and '.join(missing)} process was not run. Its fits come from the model bench at its five"
+                  " points of model/trim_yield.toml, and at ss the two-channel macro's DC sweeps fall back to gmin"
+                  " stepping at almost every point below mid-rail: one sweep takes about 6 min of CPU, a point"
+                  " about 30 min (doc/failures_model.md)."]
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
     with open(args.out, "w", encoding="utf-8") as f:
         f.write("\n".join(lines) + "\n")
