@@ -40,11 +40,11 @@ OPENVAF = os.environ.get("OPENVAF", "openvaf")
 MODEL_SOURCE = os.path.join(ROOT, "model", "quarail.va")
 OUT_LOAD = "xcl{name} {node} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF, the next stage
 
-# Operating points: source stepping alone ("ramp") is the quickest, but fails on slow devices, so those start
-# with ngspice's default order. A session in which one fails runs again, whole, with the next order. Every DC
-# sweep finds its first point from scratch, with the DC iteration limit (itl2, 50 by default): at slow_cold
-# with two channels the gmin stepping of the first point then runs out and ends in a transient operating
-# point (minutes), so itl2 is raised to the operating point's own limit (itl1, 100).
+# Operating points: source stepping alone ("ramp") is the quickest, but fails on slow devices. At slow corners
+# the two-channel macro's Newton iterations run out across a 25 mV step of VICM at the DC limit (itl2, 50 by
+# default), and the point falls back to gmin stepping, source stepping and a transient operating point, so slow
+# devices start with high limits ("patient"). A session in which an operating point fails runs again, whole,
+# with the next order.
 OP_METHODS = {"default": ["option itl2=100"], "patient": ["option itl1=500 itl2=500 itl6=500"],
               "ramp": ["option noopiter gminsteps=0 itl2=100"]}
 OP_ORDER = {"ss": ("patient", "default", "ramp")}
@@ -128,12 +128,19 @@ def pins(vdd: float) -> list[str]:
 OUTPUTS = " ".join(f"v(voutp{ch}) v(voutn{ch})" for ch in CHANNELS)
 
 
-def sweep(vdd: float, name: str) -> list[str]:
-    start, stop, step, _ = sweep_spec(vdd)
-    return [f"dc vcm {start:.6f} {stop:.8f} {step:.8f}", f"wrdata {name}.txt {OUTPUTS} v(vref)", "destroy all"]
+def sweep(vdd: float, name: str, up: bool) -> list[str]:
+    """One DC sweep of VICM over the plan, upwards or downwards."""
+    start, _, step, points = sweep_spec(vdd)
+    top = start + step * (points - 1)
+    if up:
+        line = f"dc vcm {start:.8f} {top + step / 1000:.8f} {step:.8f}"
+    else:
+        line = f"dc vcm {top:.8f} {start - step / 1000:.8f} {-step:.8f}"
+    return [line, f"wrdata {name}.txt {OUTPUTS} v(vref)", "destroy all"]
 
 
 def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_method: str) -> str:
+    start, _, step, _ = sweep_spec(vdd)
     spice = os.path.join(ROOT, "spice")
     rf_reads = []
     for ch in CHANNELS:
@@ -165,18 +172,24 @@ def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_meth
         "wrdata op.txt " + " ".join(f"rfp{ch} rfn{ch}" for ch in CHANNELS) + " isup vddv",
         "destroy all",
         "",
+        "* Each sweep starts where the last one ended, upwards and downwards in turn, after a walk from mid-rail",
+        "* down to the first point: a DC sweep starts from the last solution, and at slow corners a jump from",
+        "* mid-rail to 0.1 V falls back to a transient operating point.",
+        f"dc vcm {vdd / 2:.8f} {start - step / 1000:.8f} {-step:.8f}",
+        "destroy all",
+        "",
         "* Gm sweeps at VID = +1 mV and -1 mV, reset code",
-        *sweep(vdd, "gm_pos"),
+        *sweep(vdd, "gm_pos", True),
         f"alter vdp dc = {-VID_HALF}",
         f"alter vdn dc = {-VID_HALF}",
-        *sweep(vdd, "gm_neg"),
+        *sweep(vdd, "gm_neg", False),
         "",
         "* output common mode at VID = 0, three codes",
         "alter vdp dc = 0",
         "alter vdn dc = 0",
     ]
-    for code in CM_CODES:
-        lines += [f"let c = {code}", *pins(vdd), *sweep(vdd, f"cm_c{code}")]
+    for k, code in enumerate(CM_CODES):
+        lines += [f"let c = {code}", *pins(vdd), *sweep(vdd, f"cm_c{code}", k % 2 == 0)]
     lines += [
         "echo model_bench: session complete",
         "quit",
@@ -208,10 +221,10 @@ def model_deck(header: str, osdi: str, vdd: float, ibias: float, fits: dict) -> 
         "option reltol=1e-7 vntol=1e-10",
         "set wr_singlescale",
         "set wr_vecnames",
-        *sweep(vdd, "model_gm_pos"),
+        *sweep(vdd, "model_gm_pos", True),
         f"alter vdp dc = {-VID_HALF}",
         f"alter vdn dc = {-VID_HALF}",
-        *sweep(vdd, "model_gm_neg"),
+        *sweep(vdd, "model_gm_neg", False),
         "echo model_bench: session complete",
         "quit",
         ".endc",
@@ -260,18 +273,23 @@ def read_columns(path: str, columns: int, rows: int | None = None) -> np.ndarray
     return np.array(data)
 
 
-def read_sweep(run_dir: str, name: str, points: int) -> tuple[np.ndarray, dict, np.ndarray]:
-    """(vicm, {channel: (voutp, voutn)}, vref) of one sweep file."""
-    d = read_columns(os.path.join(run_dir, f"{name}.txt"), 2 + 2 * len(CHANNELS), points)
+def read_sweep(run_dir: str, name: str, vdd: float) -> tuple[np.ndarray, dict, np.ndarray]:
+    """(vicm, {channel: (voutp, voutn)}, vref) of one sweep file at the plan's steps, in rising VICM."""
+    plan = trim.vicm_steps(vdd)
+    d = read_columns(os.path.join(run_dir, f"{name}.txt"), 2 + 2 * len(CHANNELS), len(plan))
+    if d[0, 0] > d[-1, 0]:  # a sweep taken downwards
+        d = d[::-1]
+    if np.max(np.abs(d[:, 0] - np.array(plan))) > 1e-6:
+        raise BenchError(f"{name}: the VICM steps differ from the plan's")
     out = {ch: (d[:, 1 + 2 * i], d[:, 2 + 2 * i]) for i, ch in enumerate(CHANNELS)}
     return d[:, 0], out, d[:, -1]
 
 
-def gm_curves(run_dir: str, prefix: str, points: int, rf: dict) -> tuple[np.ndarray, dict]:
+def gm_curves(run_dir: str, prefix: str, vdd: float, rf: dict) -> tuple[np.ndarray, dict]:
     """Gm(VICM) of each channel from the +-1 mV sweeps: the difference of VOUTP - VOUTN over 2 mV, over Rf."""
-    vicm, pos, _ = read_sweep(run_dir, prefix + "gm_pos", points)
-    vicm_n, neg, _ = read_sweep(run_dir, prefix + "gm_neg", points)
-    if np.max(np.abs(vicm - vicm_n)) > 1e-9:
+    vicm, pos, _ = read_sweep(run_dir, prefix + "gm_pos", vdd)
+    vicm_n, neg, _ = read_sweep(run_dir, prefix + "gm_neg", vdd)
+    if np.max(np.abs(vicm - vicm_n)) > 1e-6:
         raise BenchError(f"{prefix}gm sweeps: the two VICM scales differ")
     gm = {}
     for ch in CHANNELS:
@@ -306,7 +324,6 @@ def main() -> int:
     vdd = number(env("SIGNOFF_VDD"), "SIGNOFF_VDD")
     temp = number(env("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
     ibias = number(env("SIGNOFF_IBIAS"), "SIGNOFF_IBIAS")
-    _, _, _, points = sweep_spec(vdd)
 
     # transistors
     for op_method in OP_ORDER.get(process, OP_ORDER_OTHER):
@@ -329,10 +346,10 @@ def main() -> int:
     vdd_pin = op[-1]  # the macro's own supply pin, behind the 10 Ohm: the model reads the same
     if abs(vdd_pin - vdd) > 0.01:
         raise BenchError(f"VDD pin reads {vdd_pin:.4f} V, set to {vdd:g} V")
-    vicm, gm_tr = gm_curves(run_dir, "", points, rf)
+    vicm, gm_tr = gm_curves(run_dir, "", vdd, rf)
     cm = {}
     for code in CM_CODES:
-        v, outs, vref = read_sweep(run_dir, f"cm_c{code}", points)
+        v, outs, vref = read_sweep(run_dir, f"cm_c{code}", vdd)
         for ch in CHANNELS:
             p, n = outs[ch]
             cm.setdefault(ch, {})[code] = (p + n) / 2 - vref
@@ -351,8 +368,8 @@ def main() -> int:
     osdi = compile_model(run_dir)
     log = run_ngspice(run_dir, "model", model_deck(header, osdi, vdd, ibias, fits))
     check_log(log, "model")
-    vicm_m, gm_model = gm_curves(run_dir, "model_", points, rf)
-    if np.max(np.abs(vicm_m - vicm)) > 1e-9:
+    vicm_m, gm_model = gm_curves(run_dir, "model_", vdd, rf)
+    if np.max(np.abs(vicm_m - vicm)) > 1e-6:
         raise BenchError("the model's VICM steps differ from the transistors'")
 
     errors = {ch: model_fit.gm_error_pct(gm_model[ch], gm_tr[ch]) for ch in CHANNELS}
