@@ -159,7 +159,7 @@ def main() -> int:
         + (f", for the {' and '.join(processes)} processes. The {' and '.join(missing)} process was not run:"
            " its model fits were not made (section 3)." if missing else ", at every process."),
         "",
-        f"Made by `{args.command}` (model/trim_yield.py {args.fits} --parts {args.parts} --seed {args.seed}).",
+        f"Made by `{args.command}`; {args.parts} parts a process, seed {args.seed}.",
         "The model's equations were evaluated in Python (quarail.model_fit.outputs, equal to the compiled",
         "model/quarail.va in tests/test_model_fit.py) with the fits that the model bench made at each corner of",
         "model/trim_yield.toml (qr_input extracted, the other leaves schematic). Each part has two channels with",
@@ -197,10 +197,13 @@ def main() -> int:
         lines.append(f"| {process} | {lo:.1f} mV | {med:.1f} mV | {hi:.1f} mV |")
     if missing:
         lines += ["", "## 3. Not run", "",
-                  f"The {' and '.join(missing)} process was not run. Its fits come from the model bench at its five"
-                  " points of model/trim_yield.toml, and at ss the two-channel macro's DC sweeps fall back to gmin"
-                  " stepping at almost every point below mid-rail: one sweep takes about 6 min of CPU, a point"
-                  " about 30 min (doc/failures_model.md)."]
+                  f"The {' and '.join(missing)} process was not run: its five fits were not made. At slow devices the"
+                  " model bench takes about 30 min of CPU a point, because the two-channel macro's DC sweeps need"
+                  " high iteration limits there (doc/failures_model.md)."]
+    lines += ["", "## 4. Limits", "",
+              "The draws move the residual's offset and its slope a code; the residual's shape, which sets the"
+              " shift left at the best code, is the nominal fit's in every part. The model's spread of the"
+              " trimmed shift is therefore narrower than the transistors' (section 2)."]
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
     with open(args.out, "w", encoding="utf-8") as f:
         f.write("\n".join(lines) + "\n")
