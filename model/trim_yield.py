@@ -151,6 +151,8 @@ def main() -> int:
     held = sum(r[2] for r in rows)
     verdict = "PASS" if held == total else "FAIL"
     missing = [p for p in PROCESSES if p not in processes]
+    if missing:
+        verdict += f" on {', '.join(processes)} only, {', '.join(missing)} not run"
     lines = [
         "# Trim yield on the channel model",
         "",

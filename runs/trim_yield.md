@@ -1,6 +1,6 @@
 # Trim yield on the channel model
 
-Result: **PASS**: 2000 of 2000 parts (100.00 %) keep the output common-mode shift within 60 mV over 1.14 to 1.32 V and 0 to 70 C after the production trim, for the tt and ff processes. The ss process was not run: its model fits were not made (section 3).
+Result: **PASS on tt, ff only, ss not run**: 2000 of 2000 parts (100.00 %) keep the output common-mode shift within 60 mV over 1.14 to 1.32 V and 0 to 70 C after the production trim, for the tt and ff processes. The ss process was not run: its model fits were not made (section 3).
 
 Made by `signoff sim model/trim_yield.toml model --corner tt_trim,tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot,ff_trim,ff_low_cold,ff_low_hot,ff_high_cold,ff_high_hot --out build/trim_yield_tf, then build/venv/bin/python model/trim_yield.py build/trim_yield_tf/spec/model --processes tt ff --parts 1000 --seed 2026`; 1000 parts a process, seed 2026.
 The model's equations were evaluated in Python (quarail.model_fit.outputs, equal to the compiled
