@@ -39,11 +39,15 @@
   transient operating point), as does a missing completion line.
 
 ## Operating points at slow_cold with two channels
-- Seen: at slow_cold (ss, 1.14 V, 0 C) the two-channel macro finds every operating point by gmin stepping (8 to
-  10 s each), and a DC sweep from VICM = 0.1 V fails every stepping method at its low end and ends in transient
-  operating points: more than 4 min of CPU for the first sweep. An operating point found first at 27 C and
-  1.2 V, one walked down to 0.1 V in 0.1 V steps, a raised DC iteration limit (itl2 = 100 and 200) and sweeps
-  started from mid-rail did not help. One channel at the same corner (the sign-off run before the second
-  channel) swept in a few seconds.
-- Cause: not found.
-- Fix: see the entry below and model/quarail_model.md for what the bench does at slow_cold and what it costs.
+- Seen: at slow_cold (ss, 1.14 V, 0 C) every operating point of the two-channel macro from scratch needs gmin
+  stepping (about 10 s). Along a DC sweep at 25 mV steps, Newton runs out of its DC limit (itl2 = 50) from the
+  last point at both ends of VICM, and each such point falls back to gmin stepping, source stepping and a
+  transient operating point: more than 4 min of CPU for one sweep. None of these helped: an operating point found
+  at 27 C and 1.2 V first, an operating point walked down to 0.1 V in 0.1 V steps, sweeps started from
+  mid-rail, itl2 = 100 and 200, rshunt = 1e12, 5 mV steps (they failed in the hand-overs), and source stepping
+  alone. One channel at the same corner (the sign-off run before the second channel) swept in a few seconds.
+- Cause: not found. The warnings point at the op-amps' node Z (behind the nulling resistor) during stepping.
+- Fix, partial: slow devices run with itl1 = itl2 = itl6 = 500, so that each point converges by Newton alone,
+  and every sweep starts where the last one ended (up and down in turn, after a walk from mid-rail to 0.1 V).
+  No point then falls back to a transient operating point, but one sweep takes about 6 min, and the bench about
+  30 min of CPU at slow_cold, far over the 60 s that a corner may cost in CI. It stays open.

@@ -65,8 +65,8 @@ gm_err_pct. The results of `signoff sim signoff/quarail.toml model` are given in
 
 | corner | gm_err_pct | worst at VICM | Gm spread of the transistors | residual fit, rms / worst | CM a code | CPU |
 |---|---|---|---|---|---|---|
-| typical | 0.104 % | 0.550 V | 5.68 % | 0.52 / 1.23 mV | -13.66 mV | 25.5 s |
-| fast_hot | 0.317 % | 1.120 V | 8.89 % | 0.54 / 1.18 mV | -8.81 mV | 21.7 s |
+| typical | 0.104 % | 0.550 V | 5.68 % | 0.52 / 1.23 mV | -13.66 mV | 30 s |
+| fast_hot | 0.314 % | 1.120 V | 8.89 % | 0.54 / 1.18 mV | -8.81 mV | 24 s |
 | slow_cold | see section 4 | | | | | |
 
 The two channels are nominally identical and gave the same figures to the third digit. The model's outputs equal
