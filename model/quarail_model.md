@@ -70,7 +70,8 @@ gm_err_pct. The results of `signoff sim signoff/quarail.toml model` are given in
 | slow_cold | see section 4 | | | | | |
 
 The two channels are nominally identical and gave the same figures to the third digit. The model's outputs equal
-its Python equations (quarail.model_fit.outputs) to 1e-10 V (tests/test_model_fit.py).
+its Python equations (quarail.model_fit.outputs): within 0.1 uV at five points in tests/test_model_fit.py, and
+2e-11 V over the typical bench's sweeps.
 
 A planted fault (tests/faults/fold_sink_units.patch: the bottom fold sink of side P drawn with 4 units instead of
 6) bends Gm down to a few uS below the P hand-over. The fitted model then misses by 13.4 % at typical and 21.8 %
