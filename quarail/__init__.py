@@ -1,3 +1,6 @@
-"""Quarail product code: the production trim (quarail.trim) and the measurements the benches use (quarail.measure)."""
+# ------------------------------------------------------------------------------------------------------------
+# __init__.py  Quarail product code
+# ------------------------------------------------------------------------------------------------------------
+"""Production trim, bench measurements, noise table and layout rules."""
 
 __version__ = "0.1.0"

@@ -1,16 +1,6 @@
-"""Measurements that the Quarail benches and the production trim make from simulated or tested values.
-
-Every function checks its input and raises MeasureError on a missing, non-finite or garbled value rather
-than returning a number made from it:
-
-- gm_spread_pct(gm): largest deviation of the transconductance from its mean over the VICM sweep, in %.
-- output_cm(voutp, voutn) and cm_shift(voutp, voutn): the output common mode (VOUTP + VOUTN) / 2 and its
-  shift, max - min over the sweep, in volts.
-- cmrr_db(a_dm, a_cm): differential gain over common-mode gain of VOUTP - VOUTN, in dB, from AC results;
-  capped at 200 dB where the common-mode gain is zero (a nominal run without mismatch), and saying so.
-- worst(values, limit): the worst of several values of one figure: the largest for a figure with a maximum,
-  the smallest for one with a minimum.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# measure.py  Figures computed from simulated or tested values
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -19,9 +9,14 @@ import numbers
 from dataclasses import dataclass
 from typing import Iterable, Sequence
 
+# A common-mode gain of zero, or one below 1e-10 of the differential gain, reads as this ceiling rather
+# than raising, because a nominal run without mismatch has no common-mode gain.
 CMRR_CAP_DB = 200.0
-"""Ceiling of cmrr_db: a common-mode gain of zero (or below 1e-10 of the differential gain) prints this."""
 
+
+# ============================================================================================================
+# Checked input
+# ============================================================================================================
 
 class MeasureError(ValueError):
     """A measurement was given a missing, non-finite or garbled value."""
@@ -63,6 +58,10 @@ def reals(values, name: str = "values", minimum: int = 1) -> list[float]:
     return out
 
 
+# ============================================================================================================
+# Figures
+# ============================================================================================================
+
 def gm_spread_pct(gm: Sequence[float]) -> float:
     """Largest deviation of gm from its mean over the sweep, in % of the mean: max |gm_i - mean| / mean x 100."""
     g = reals(gm, "gm", minimum=2)
@@ -89,6 +88,10 @@ def cm_shift(voutp: Sequence[float], voutn: Sequence[float]) -> float:
     return max(cm) - min(cm)
 
 
+# ============================================================================================================
+# CMRR and the worst value
+# ============================================================================================================
+
 @dataclass(frozen=True)
 class Cmrr:
     """CMRR in dB; capped is True where the common-mode gain was zero (or too small to resolve)."""
@@ -104,13 +107,8 @@ class Cmrr:
 
 
 def cmrr_db(a_dm, a_cm) -> Cmrr:
-    """CMRR = 20 log10(|A_dm| / |A_cm|), in dB.
-
-    a_dm: gain of VOUTP - VOUTN per volt of differential input (complex or real, from an AC run).
-    a_cm: gain of VOUTP - VOUTN per volt of common-mode input.
-    A common-mode gain of zero, or one below 1e-10 of the differential gain, gives CMRR_CAP_DB with capped=True.
-    A differential gain of zero is a dead channel and raises.
-    """
+    """CMRR = 20 log10(|A_dm| / |A_cm|) in dB, from the AC gains of VOUTP - VOUTN per volt of differential and
+    of common-mode input. A zero differential gain is a dead channel and raises."""
     dm = abs(gain(a_dm, "differential gain"))
     cm = abs(gain(a_cm, "common-mode gain"))
     if dm == 0.0:
@@ -121,12 +119,8 @@ def cmrr_db(a_dm, a_cm) -> Cmrr:
 
 
 def worst(values, limit: str):
-    """The worst of several values of one figure.
-
-    limit="max": the figure has a maximum, so the worst is the largest value;
-    limit="min": the figure has a minimum, so the worst is the smallest.
-    Values may be numbers or Cmrr results (compared by db); the chosen item is returned as given.
-    """
+    """The worst of several values of one figure: the largest under a maximum (limit="max"), the smallest
+    under a minimum (limit="min"). Cmrr results compare by db; the chosen item is returned as given."""
     if limit not in ("max", "min"):
         raise MeasureError(f"limit must be 'max' or 'min', not {limit!r}")
     if values is None:
@@ -136,5 +130,4 @@ def worst(values, limit: str):
         raise MeasureError("no values to pick the worst of")
     keys = [real(v.db if isinstance(v, Cmrr) else v, f"values[{i}]") for i, v in enumerate(items)]
     pick = max if limit == "max" else min
-    best_key = pick(keys)
-    return items[keys.index(best_key)]
+    return items[keys.index(pick(keys))]

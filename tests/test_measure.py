@@ -1,4 +1,6 @@
-"""Tests of the benches' measurements (quarail.measure): known answers, worst-picking in both orders, bad input."""
+# ------------------------------------------------------------------------------------------------------------
+# test_measure.py  Tests of the bench measurements
+# ------------------------------------------------------------------------------------------------------------
 
 import math
 
@@ -7,22 +9,24 @@ import pytest
 from quarail import measure
 
 
-# ---- gm spread ----
+# ============================================================================================================
+# Gm spread
+# ============================================================================================================
 
 def test_gm_spread_known_answer():
-    # mean 50 uS, largest deviation 5 uS: 10 %
+    # 5 uS off a 50 uS mean
     assert measure.gm_spread_pct([50e-6, 55e-6, 45e-6, 50e-6]) == pytest.approx(10.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("gm", [[44.0, 52.0, 52.0, 52.0], [52.0, 52.0, 52.0, 44.0],
                                 [56.0, 48.0, 48.0, 48.0], [48.0, 48.0, 48.0, 56.0]])
 def test_gm_spread_picks_the_largest_deviation_either_sign_and_order(gm):
-    # mean 50; the odd one out is 6 off (12 %), the others 2 off (4 %)
+    # odd one 6 off a mean of 50, the rest 2 off
     assert measure.gm_spread_pct(gm) == pytest.approx(12.0, rel=1e-9)
 
 
 def test_gm_spread_is_relative_to_the_mean_not_the_first_value():
-    # mean 51.333: 56 is 4.667 off, 9.09 %; measured from the first value it would read 16.7 %
+    # The mean is 51.333, so 56 is 9.09 % off. Taken from the first value the spread would read 16.7 %.
     assert measure.gm_spread_pct([48.0, 50.0, 56.0]) == pytest.approx(100 * 4.6667 / 51.3333, rel=1e-4)
     assert measure.gm_spread_pct([56.0, 50.0, 48.0]) == pytest.approx(100 * 4.6667 / 51.3333, rel=1e-4)
 
@@ -34,10 +38,12 @@ def test_gm_spread_bad_input_raises(gm):
         measure.gm_spread_pct(gm)
 
 
-# ---- output common mode and its shift ----
+# ============================================================================================================
+# Output common mode and its shift
+# ============================================================================================================
 
 def test_cm_shift_known_answer():
-    # CM = (p + n) / 2 = 0.60, 0.60, 0.63: shift 30 mV (the sum would read 60, the difference 100)
+    # CM 0.60, 0.60, 0.63 V. The sum would read 60 mV and the difference 100 mV.
     assert measure.cm_shift([0.60, 0.65, 0.62], [0.60, 0.55, 0.64]) == pytest.approx(0.030, abs=1e-12)
 
 
@@ -61,11 +67,13 @@ def test_cm_shift_bad_input_raises(p, n):
         measure.cm_shift(p, n)
 
 
-# ---- CMRR ----
+# ============================================================================================================
+# CMRR
+# ============================================================================================================
 
 def test_cmrr_known_answers():
     assert measure.cmrr_db(10.0, 0.01).db == pytest.approx(60.0, abs=1e-9)
-    c = measure.cmrr_db(complex(0, 10.0), complex(-0.0006, 0.0008))  # |A_cm| = 1e-3: 80 dB
+    c = measure.cmrr_db(complex(0, 10.0), complex(-0.0006, 0.0008))  # |A_cm| = 1e-3, 80 dB
     assert c.db == pytest.approx(80.0, abs=1e-9) and not c.capped and c.note == ""
 
 
@@ -87,7 +95,9 @@ def test_cmrr_bad_input_raises(dm, cm):
         measure.cmrr_db(dm, cm)
 
 
-# ---- the worst of several values ----
+# ============================================================================================================
+# The worst of several values
+# ============================================================================================================
 
 @pytest.mark.parametrize("values", [[60.5, 72.1], [72.1, 60.5]])
 def test_worst_of_a_minimum_figure_is_the_smallest(values):
