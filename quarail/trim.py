@@ -1,35 +1,6 @@
-"""Production trim of one Quarail channel: the 4-bit code with the least output common-mode shift.
-
-For one part, at 27 C and 1.2 V, the tester (or a simulator) sets a trim code, steps VICM through both
-hand-overs and reads both TIA outputs at each step. The procedure takes that as a reader:
-
-    reader(code) -> [(vicm, voutp, voutn), ...]     one VICM sweep a code, volts
-
-and picks the code, 0..15, whose sweep moves the output common mode (VOUTP + VOUTN) / 2 least
-(shift = max - min over the steps). Ties go to the code nearer the reset code 8.
-
-The signed residual of a sweep, r = CM(top quarter of the VICM span) - CM(bottom quarter), is linear in the
-code: the code scales the compensation ratio 0.5 x (1 + t), t = (code - 8) x 2 %, so one step moves the ratio
-by 0.01 against the 8 uA span of I_P - I_N, 80 nA, or -16 mV at the output with Rf = 200 kOhm (more code,
-more compensation, less of the uncompensated rise of the output CM from the P-only to the N-only end). The
-shift is then a convex function of the code. The "linear" search reads codes 4, 8 and 12, predicts the zero of
-the residual, and walks to the least shift from there: about 6 sweeps instead of 16, and the same code as the
-exhaustive search because the shift is convex in the code. Where the residuals it read bend away from a line
-by more than half a code (mismatched trim units), the shift need not be convex, and it reads every code. The
-sign-off bench runs both searches on every part it simulates and fails the run if they disagree.
-
-Readings that are missing, non-finite or garbled raise ReadingError: the measurement is invalid, and there is
-no verdict on the part. The part fails (PartFailed, never a code) when:
-- any output lies outside VREF +- 0.4 V (OutputOutOfRange: clipped or stuck at a rail);
-- the outputs do not respond (a sweep with the same outputs at every step, a run of repeated readings within
-  a sweep, or two codes giving the same sweep: DeadResponse, StaleReading);
-- the residual's slope against the code is flat, of the wrong sign, or far from the expected -16 mV a code
-  (DeadResponse);
-- the best code is 0 or 15 with its shift above the guard (OptimumOutOfRange: the optimum lies past the
-  -16 % ... +14 % of the trim);
-- the best shift exceeds the production guard, 45 mV at 27 C (ShiftAboveGuard), which leaves room for drift
-  over supply and temperature under the 60 mV of the specification.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# trim.py  Production trim of the output common mode
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -39,23 +10,34 @@ from typing import Callable, Sequence
 
 from . import measure
 
-CODES = tuple(range(16))
-RESET_CODE = 8
-TRIM_VDD = 1.2
-TRIM_TEMP_C = 27.0
+# ============================================================================================================
+# Trim conditions and limits
+# ============================================================================================================
 
-VREF = TRIM_VDD / 2.0  # the output reference at the trim supply
-WINDOW_V = 0.4  # outputs must stay within VREF +- 0.4 V (+-2 uA x Rf)
-GUARD_MV = 45.0  # production guard on the best shift at 27 C, 1.2 V
-EXPECTED_SLOPE_MV = -16.0  # signed residual per code: 1 % of ratio x 8 uA x 200 kOhm, falling with code
-SLOPE_BAND = (0.5, 2.0)  # the fitted slope over the expected must lie in this band
-LINEARITY_LSB = 0.5  # the linear search trusts the line while every residual read lies within 0.5 code of it
-STALE_RUN = 5  # this many bit-identical readings in a row within one sweep are stale
-VICM_TOL_V = 0.002  # a reading's VICM may differ from the plan by this much
+CODES             = tuple(range(16))
+RESET_CODE        = 8
+TRIM_VDD          = 1.2
+TRIM_TEMP_C       = 27.0
 
-Reading = tuple  # (vicm, voutp, voutn), volts
+VREF              = TRIM_VDD / 2.0
+WINDOW_V          = 0.4           # +-2 uA x Rf about VREF
+EXPECTED_SLOPE_MV = -16.0         # 1 % of ratio x 8 uA x 200 kOhm a code, falling with the code
+SLOPE_BAND        = (0.5, 2.0)    # fitted slope over the expected one
+LINEARITY_LSB     = 0.5           # residual bend, in codes, before every code is read
+STALE_RUN         = 5             # identical readings in a row within one sweep
+VICM_TOL_V        = 0.002         # a reading's VICM against the plan
+
+# The guard sits 15 mV under the 60 mV shift limit to leave room for drift over supply and temperature.
+GUARD_MV          = 45.0
+
+# A reader takes a code and returns one VICM sweep of (vicm, voutp, voutn) readings, in volts.
+Reading = tuple
 Reader = Callable[[int], Sequence[Reading]]
 
+
+# ============================================================================================================
+# Errors
+# ============================================================================================================
 
 class TrimError(Exception):
     """Base of everything the trim raises."""
@@ -88,6 +70,10 @@ class OptimumOutOfRange(PartFailed):
 class ShiftAboveGuard(PartFailed):
     """The least shift over the codes exceeds the production guard."""
 
+
+# ============================================================================================================
+# Sweeps and results
+# ============================================================================================================
 
 def vicm_steps(vdd: float = TRIM_VDD, margin: float = 0.1, step: float = 0.025) -> list[float]:
     """VICM plan: margin to vdd - margin in equal steps of at most `step`, ends included."""
@@ -130,16 +116,20 @@ class Sweep:
 class TrimResult:
     """The chosen code and what the procedure saw."""
 
-    code: int
-    shift_mv: float
-    untrimmed_shift_mv: float  # the reset code 8
-    slope_mv_per_code: float
-    shifts_mv: dict = field(default_factory=dict)  # code -> shift, the codes read
-    residuals_mv: dict = field(default_factory=dict)  # code -> signed residual
-    sweeps: int = 0  # codes read
-    readings: int = 0  # (vicm, voutp, voutn) readings taken: the test time
-    search: str = "linear"
+    code:               int
+    shift_mv:           float
+    untrimmed_shift_mv: float                                  # at the reset code
+    slope_mv_per_code:  float
+    shifts_mv:          dict = field(default_factory=dict)     # code -> shift, for the codes read
+    residuals_mv:       dict = field(default_factory=dict)     # code -> signed residual
+    sweeps:             int = 0                                # codes read
+    readings:           int = 0                                # readings taken, the test time
+    search:             str = "linear"
 
+
+# ============================================================================================================
+# Reading one part
+# ============================================================================================================
 
 def _pick(shifts: dict, tie_mv: float) -> int:
     """Least shift; codes within tie_mv of it tie, and the tie goes to the code nearer 8 (then the lower shift)."""
@@ -209,15 +199,20 @@ class _Session:
         return Sweep(code, tuple(vicm), tuple(vp), tuple(vn))
 
     def _check_part(self, s: Sweep) -> None:
+        # output window
         lo, hi = self.vref - self.window, self.vref + self.window
         for v, p, n in zip(s.vicm, s.voutp, s.voutn):
             for name, x in (("VOUTP", p), ("VOUTN", n)):
                 if not lo <= x <= hi:
                     raise OutputOutOfRange(
                         f"code {s.code}: {name} = {x:.4f} V at VICM {v:.3f} V, outside {lo:.3f} .. {hi:.3f} V")
+
+        # dead outputs
         pairs = list(zip(s.voutp, s.voutn))
         if len(set(pairs)) == 1:
             raise DeadResponse(f"code {s.code}: the outputs read the same at every VICM step (dead channel)")
+
+        # stale readings, within the sweep and against other codes
         run = 1
         for a, b in zip(pairs, pairs[1:]):
             run = run + 1 if a == b else 1
@@ -227,6 +222,10 @@ class _Session:
             if other.voutp == s.voutp and other.voutn == s.voutn:
                 raise StaleReading(f"codes {other.code} and {s.code} read the same sweep (stale reading)")
 
+
+# ============================================================================================================
+# Readings from a table
+# ============================================================================================================
 
 def table_reader(rows) -> Reader:
     """A reader over readings already taken: rows of (code, vicm, voutp, voutn), in VICM order for each code.
@@ -270,6 +269,10 @@ def load_table(path) -> list[tuple]:
     return rows
 
 
+# ============================================================================================================
+# Search
+# ============================================================================================================
+
 def trim_part(
     reader: Reader,
     *,
@@ -286,17 +289,15 @@ def trim_part(
 ) -> TrimResult:
     """Trim one part and return its code, or raise PartFailed (the part fails) or ReadingError (bad readings).
 
-    search: "linear" reads codes 4, 8, 12, predicts the residual's zero and walks to the least shift
-            (about 6 sweeps); "exhaustive" reads all 16 codes.
-    vicm: the VICM steps the reader takes (default: 0.1 to 1.1 V in 25 mV steps, the plan at 1.2 V).
-    vref, window: outputs must stay within vref +- window.
-    guard_mv: the largest best shift a part may ship with (at 27 C, 1.2 V).
-    expected_slope_mv, slope_band: the residual must move by expected_slope_mv a code, within the band's factors.
-    stale_run: identical readings in a row, within one sweep, that count as stale.
-    tie_mv: shifts within this of the least tie (0: exact ties only).
-    linearity_lsb: the linear search reads every code when a residual it read lies further than this many codes
-            (times the fitted slope) from the fitted line: a residual that bends can hide the least shift.
+    search          "linear" (codes 4, 8 and 12, then a walk from the predicted zero) or "exhaustive"
+    vicm            VICM steps the reader takes, by default 0.1 to 1.1 V in 25 mV steps
+    vref, window    outputs must stay within vref +- window
+    guard_mv        largest best shift a part may ship with
+    tie_mv          shifts within this of the least tie, 0 for exact ties only
+
+    The other keywords default to the limits of the same names above.
     """
+    # check the arguments
     if search not in ("linear", "exhaustive"):
         raise ValueError(f"search must be 'linear' or 'exhaustive', not {search!r}")
     plan = list(vicm_steps() if vicm is None else vicm)
@@ -306,6 +307,7 @@ def trim_part(
         raise ValueError("the expected slope must be non-zero and its band must hold 1")
     session = _Session(reader, plan, vref, window, stale_run)
 
+    # read the codes
     if search == "exhaustive":
         for c in CODES:
             session.read(c)
@@ -318,7 +320,10 @@ def trim_part(
         for c in (guess - 1, guess, guess + 1):
             if c in CODES:
                 session.read(c)
-        while True:  # walk downhill until the chosen code's neighbours are read: the shift is convex in code
+
+        # The walk stops once both neighbours of the chosen code are read, which finds the least shift
+        # only because the shift is convex in the code.
+        while True:
             shifts = {c: sw.shift_mv for c, sw in session.sweeps.items()}
             best = _pick(shifts, tie_mv)
             todo = [c for c in (best - 1, best + 1) if c in CODES and c not in session.sweeps]
@@ -326,14 +331,17 @@ def trim_part(
                 break
             for c in todo:
                 session.read(c)
+
+        # A residual that bends (mismatched trim units) can hide the least shift, so every code is read.
         s, a = _check_slope(session, expected_slope_mv, slope_band)
         bend = max(abs(sw.residual_mv - (a + s * c)) for c, sw in session.sweeps.items())
-        if bend > linearity_lsb * abs(s):  # not linear in the code (mismatched units): read every code
+        if bend > linearity_lsb * abs(s):
             search = "linear, then exhaustive"
             for c in CODES:
                 session.read(c)
             _check_slope(session, expected_slope_mv, slope_band)
 
+    # verdict on the part
     shifts = {c: sw.shift_mv for c, sw in sorted(session.sweeps.items())}
     residuals = {c: sw.residual_mv for c, sw in sorted(session.sweeps.items())}
     best = _pick(shifts, tie_mv)

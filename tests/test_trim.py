@@ -1,4 +1,6 @@
-"""Tests of the production trim (quarail.trim) on synthetic parts (tests/cases/synthetic.py) and tables."""
+# ------------------------------------------------------------------------------------------------------------
+# test_trim.py  Tests of the production trim
+# ------------------------------------------------------------------------------------------------------------
 
 import math
 import os
@@ -30,7 +32,9 @@ def with_reading(reader, code, index, reading):
     return read
 
 
-# ---- the VICM plan ----
+# ============================================================================================================
+# The VICM plan
+# ============================================================================================================
 
 def test_plan_covers_the_rail_in_25_mv_steps():
     plan = trim.vicm_steps()
@@ -39,7 +43,9 @@ def test_plan_covers_the_rail_in_25_mv_steps():
     assert max(b - a for a, b in zip(plan, plan[1:])) <= 0.025 + 1e-12
 
 
-# ---- a synthetic response with a known best code ----
+# ============================================================================================================
+# A synthetic response with a known best code
+# ============================================================================================================
 
 @pytest.mark.parametrize("search", ["linear", "exhaustive"])
 def test_table_part_known_best_code(search):
@@ -77,8 +83,8 @@ def test_linear_search_agrees_with_exhaustive(code_opt):
                                    (1.1, 2.1, 3.8, 8.3)])
 @pytest.mark.parametrize("code_opt", [3.0, 5.3, 7.5, 8.6, 12.0])
 def test_linear_search_agrees_with_exhaustive_with_mismatched_units(units, code_opt):
-    # a mismatched unit bends the residual against the code: the prediction from codes 4, 8 and 12 misses,
-    # and the walk to the least shift must still end on the exhaustive choice
+    # A mismatched unit bends the residual, so the prediction from codes 4, 8 and 12 misses. The walk to the
+    # least shift must still end on the exhaustive choice.
     g = synthetic.gain_for_optimum(code_opt)
     want, _ = synthetic.exhaustive_best(g, units=units)
     lin = trim.trim_part(synthetic.part(g, units=units), search="linear")
@@ -86,8 +92,8 @@ def test_linear_search_agrees_with_exhaustive_with_mismatched_units(units, code_
 
 
 def test_linear_search_walks_to_a_least_shift_away_from_the_residual_zero():
-    # the residual is linear with its zero at code 5, but a hand-over glitch at mid-rail that grows
-    # 10 mV a code moves the least shift to code 7: shifts 40, 38, 36, 48 mV for codes 5..8
+    # The residual is linear with its zero at code 5, but a mid-rail hand-over glitch that grows 10 mV a
+    # code moves the least shift to code 7 (40, 38, 36 and 48 mV for codes 5 to 8).
     plan = trim.vicm_steps()
     def reader(c):
         out = []
@@ -105,7 +111,7 @@ def test_linear_search_walks_to_a_least_shift_away_from_the_residual_zero():
 
 
 def test_linear_search_reads_every_code_when_the_residual_bends():
-    # the MSB unit 44 % short: code 8 adds less than code 7, and the shift is no longer convex in the code
+    # With the MSB unit 44 % short, code 8 adds less than code 7 and the shift is not convex in the code.
     g = synthetic.gain_for_optimum(5.3)
     want, _ = synthetic.exhaustive_best(g, units=(1, 2, 4, 4.5))
     lin = trim.trim_part(synthetic.part(g, units=(1, 2, 4, 4.5)), search="linear")
@@ -113,7 +119,9 @@ def test_linear_search_reads_every_code_when_the_residual_bends():
     assert lin.search == "linear, then exhaustive" and lin.sweeps == 16
 
 
-# ---- unequal readings in both orders (the best code) ----
+# ============================================================================================================
+# Unequal readings in both orders (the best code)
+# ============================================================================================================
 
 @pytest.mark.parametrize("code_opt, best", [(7.3, 7), (8.7, 9), (6.8, 7), (9.2, 9)])
 def test_best_code_either_side_of_reset(code_opt, best):
@@ -123,7 +131,7 @@ def test_best_code_either_side_of_reset(code_opt, best):
 
 @pytest.mark.parametrize("code_opt, other", [(7.5, 7), (8.5, 9)])
 def test_tie_goes_to_the_code_nearer_8(code_opt, other):
-    # the ideal sits midway between 8 and its neighbour: with a 0.1 mV tie window both codes tie
+    # The ideal code sits midway between 8 and its neighbour, so both tie within a 0.1 mV window.
     for search in ("linear", "exhaustive"):
         r = trim.trim_part(part(code_opt), search=search, tie_mv=0.1)
         assert abs(r.shifts_mv[8] - r.shifts_mv[other]) < 0.1
@@ -135,13 +143,15 @@ def test_pick_in_both_orders():
     assert trim._pick({6: 4.0, 5: 3.0}, 0.0) == 5
     assert trim._pick({11: 2.0, 10: 2.5}, 0.0) == 11
     assert trim._pick({10: 2.5, 11: 2.0}, 0.0) == 11
-    assert trim._pick({6: 2.0, 9: 2.0}, 0.0) == 9  # tie: nearer 8
+    assert trim._pick({6: 2.0, 9: 2.0}, 0.0) == 9  # tie goes nearer 8
     assert trim._pick({9: 2.0, 6: 2.0}, 0.0) == 9
     assert trim._pick({7: 2.0, 10: 2.0}, 0.0) == 7
     assert trim._pick({10: 2.0, 7: 2.0}, 0.0) == 7
 
 
-# ---- missing and garbled readings raise ----
+# ============================================================================================================
+# Missing and garbled readings raise
+# ============================================================================================================
 
 def test_missing_reading_in_a_table_raises():
     with pytest.raises(trim.ReadingError, match="missing"):
@@ -189,7 +199,9 @@ def test_garbled_table_rows_raise():
         trim.table_reader([(8, 0.1, 0.6)])
 
 
-# ---- the part fails ----
+# ============================================================================================================
+# The part fails
+# ============================================================================================================
 
 def test_all_flat_readings_fail_the_part():
     flat = lambda c: [(v, 0.6, 0.6) for v in trim.vicm_steps()]
@@ -198,7 +210,8 @@ def test_all_flat_readings_fail_the_part():
 
 
 def test_channel_that_ignores_the_code_fails_the_part():
-    # outputs move with VICM but not with the code (dead trim); a few uV of reading noise defeats the stale check
+    # Outputs move with VICM but not with the code (dead trim). A few uV of reading noise keeps the stale
+    # check from catching it first.
     def reader(c):
         return [(v, p + 1e-6 * ((c * 7 + i) % 5), n) for i, (v, p, n) in enumerate(synthetic.sweep(3, 1.3))]
     with pytest.raises(trim.DeadResponse, match="flat response"):
@@ -241,7 +254,7 @@ def test_clipped_output_fails_the_part(side, value):
 
 
 def test_untrimmed_swing_of_the_whole_rail_clips():
-    # a part with no compensation at all swings +-0.4 V plus its offset: outside the window
+    # Without compensation the outputs swing +-0.4 V plus the offset, outside the window.
     with pytest.raises(trim.OutputOutOfRange):
         trim.trim_part(synthetic.part(0.0))
 
@@ -271,7 +284,7 @@ def test_guard_is_a_parameter():
 
 @pytest.mark.parametrize("scale", [-1.0, 3.0, 0.3])
 def test_response_far_from_the_expected_slope_fails_the_part(scale):
-    # the residual moves scale x the design's -16 mV a code: wrong sign, too steep, too shallow
+    # residual slope reversed, too steep, too shallow
     def reader(c):
         return synthetic.sweep(8 + scale * (c - 8), synthetic.gain_for_optimum(8.0))
     with pytest.raises(trim.DeadResponse):
@@ -279,7 +292,8 @@ def test_response_far_from_the_expected_slope_fails_the_part(scale):
 
 
 def test_expected_slope_and_vref_are_parameters():
-    def reader(c):  # a part with a 0.66 V reference and half the Rf: -8 mV a code
+    # part with a 0.66 V reference and half the Rf (-8 mV a code)
+    def reader(c):
         return [(v, p * 0.5 + 0.36, n * 0.5 + 0.36) for v, p, n in synthetic.sweep(c, synthetic.gain_for_optimum(6.4))]
     with pytest.raises(trim.DeadResponse):
         trim.trim_part(reader, vref=0.66, expected_slope_mv=-20.0, slope_band=(0.8, 1.25))
@@ -296,8 +310,8 @@ def test_part_failures_are_trim_errors_and_return_no_code():
 
 def test_residual_sign_and_size():
     r = trim.trim_part(part(5.3), search="exhaustive")
-    # above the ideal code the part is over-compensated: the CM falls from the P end to the N end
-    g = synthetic.gain_for_optimum(5.3)  # k = g at code 8: the residual is Rf x 4 uA x (1 - k)
+    # Above the ideal code the part is over-compensated, and its CM falls from the P end to the N end.
+    g = synthetic.gain_for_optimum(5.3)  # residual Rf x 4 uA x (1 - g) at code 8
     assert r.residuals_mv[8] == pytest.approx(800.0 * (1.0 - g), rel=0.01)  # -45.7 mV
     assert r.residuals_mv[2] > 0 > r.residuals_mv[6]
     assert math.isclose(r.shifts_mv[5], min(r.shifts_mv.values()))
