@@ -1,12 +1,6 @@
-# ----------------------------------------------------------------------------------------------------------------
-# noise.py  input-referred noise grouped by circuit role
-# ----------------------------------------------------------------------------------------------------------------
-"""Groups the integrated input-referred noise of every device by its role in the channel.
-
-Devices are found by their connections, not by their names, so that the table still closes when a block is
-drawn and its extracted devices carry the extractor's names. A device whose role cannot be told from its nets is
-listed as unresolved, never dropped.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# noise.py  Input-referred noise grouped by circuit role
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -18,29 +12,33 @@ from dataclasses import dataclass
 
 from quarail.measure import MeasureError, real
 
-# ---- groups, in print order ----
-INPUT_PAIRS = "input pairs"
-FOLD_SOURCES = "fold sources"
-FOLD_SINKS = "fold sinks"
-FOLD_CASCODES = "fold cascodes"
-COMP_OUTPUTS = "compensation outputs and trim switches"
-COMP_REPLICAS = "compensation replicas"
-TAILS = "tails, switches and steering mirrors"
-OPAMPS = "op-amps (transistors)"
-RESISTORS = "resistors (Rf rhigh, Rz rppd)"
-BIAS = "qr_bias"
+# ============================================================================================================
+# Groups, in print order
+# ============================================================================================================
+
+INPUT_PAIRS    = "input pairs"
+FOLD_SOURCES   = "fold sources"
+FOLD_SINKS     = "fold sinks"
+FOLD_CASCODES  = "fold cascodes"
+COMP_OUTPUTS   = "compensation outputs and trim switches"
+COMP_REPLICAS  = "compensation replicas"
+TAILS          = "tails, switches and steering mirrors"
+OPAMPS         = "op-amps (transistors)"
+RESISTORS      = "resistors (Rf rhigh, Rz rppd)"
+BIAS           = "qr_bias"
 TRIM_INVERTERS = "trim inverters"
-DUMMIES = "dummy devices"
-OTHER = "other (capacitor series resistance)"
-UNRESOLVED = "qr_input, role not resolved"
+DUMMIES        = "dummy devices"
+OTHER          = "other (capacitor series resistance)"
+UNRESOLVED     = "qr_input, role not resolved"
 GROUPS = (INPUT_PAIRS, FOLD_SOURCES, FOLD_SINKS, FOLD_CASCODES, COMP_OUTPUTS, COMP_REPLICAS, TAILS, OPAMPS,
           RESISTORS, BIAS, TRIM_INVERTERS, DUMMIES, OTHER, UNRESOLVED)
 
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+# models and nets that tell the roles
+MOS_MODELS      = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTOR_MODELS = ("rhigh", "rppd", "rsil")
-FOLD_NODES = {"ftp", "ftn", "fbp", "fbn"}
-REPLICA_NODES = {"rp", "rn"}
-RAILS = {"vdd", "vss"}
+FOLD_NODES      = {"ftp", "ftn", "fbp", "fbn"}
+REPLICA_NODES   = {"rp", "rn"}
+RAILS           = {"vdd", "vss"}
 
 
 @dataclass(frozen=True)
@@ -52,7 +50,9 @@ class Leaf:
     nets: tuple
 
 
-# ---- netlist ----
+# ============================================================================================================
+# Netlist
+# ============================================================================================================
 
 def _logical_lines(text: str) -> list[str]:
     lines: list[str] = []
@@ -79,6 +79,7 @@ def _instance(tokens: list[str]) -> tuple[list[str], str]:
 
 def flatten(text: str) -> list[Leaf]:
     """Every kit device reached from the top level of a SPICE netlist, with its nets named inside its own cell."""
+    # subcircuits and top-level instances
     cells: dict[str, tuple[list[str], list[list[str]]]] = {}
     top: list[list[str]] = []
     current = None
@@ -100,6 +101,7 @@ def flatten(text: str) -> list[Leaf]:
     if current is not None:
         raise MeasureError(f"subcircuit {current} has no .ends")
 
+    # expand down to kit devices
     leaves: list[Leaf] = []
 
     def expand(lines, prefix, cell, depth):
@@ -120,7 +122,9 @@ def flatten(text: str) -> list[Leaf]:
     return leaves
 
 
-# ---- noise results ----
+# ============================================================================================================
+# Noise results
+# ============================================================================================================
 
 def read_raw(path: str) -> dict[str, float]:
     """An ASCII raw file of one point (ngspice's integrated noise): {vector name: value}."""
@@ -129,6 +133,8 @@ def read_raw(path: str) -> dict[str, float]:
             lines = handle.read().splitlines()
     except (OSError, UnicodeDecodeError) as err:
         raise MeasureError(f"cannot read {path}: {err}") from err
+
+    # header
     header = {}
     for i, line in enumerate(lines):
         if line.startswith("Variables:"):
@@ -145,6 +151,8 @@ def read_raw(path: str) -> dict[str, float]:
         raise MeasureError(f"{path}: header without variable or point count") from err
     if points != 1 or "real" not in header.get("Flags", ""):
         raise MeasureError(f"{path}: expected one real point, found {points} ({header.get('Flags')})")
+
+    # variable names, then the one point
     names = []
     for line in lines[start:start + count]:
         match = re.match(r"\s*(\d+)\s+(.*\S)\s+\S+\s*$", line)
@@ -195,10 +203,16 @@ def device_totals(values: dict[str, float]) -> tuple[float, dict[str, float]]:
     return total, {path: math.sqrt(power) for path, power in devices.items()}
 
 
-# ---- roles ----
+# ============================================================================================================
+# Roles
+# ============================================================================================================
 
 def role(leaf: Leaf) -> str:
-    """The group of one device, from its cell and its nets there."""
+    """The group of one device, from its cell and its nets there.
+
+    Roles follow the nets rather than the instance names, because a drawn block's extracted devices carry
+    the extractor's names.
+    """
     if leaf.model in RESISTOR_MODELS:
         return RESISTORS
     if leaf.model not in MOS_MODELS:
@@ -275,7 +289,9 @@ def report(result: Table, label: str) -> list[str]:
     return lines
 
 
-# ---- post-run entry ----
+# ============================================================================================================
+# Post-run entry
+# ============================================================================================================
 
 def main(argv: list[str]) -> int:
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")

@@ -1,12 +1,17 @@
-# ----------------------------------------------------------------------------------------------------------------
-# test_noise.py  tests of the noise contribution table
-# ----------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
+# test_noise.py  Tests of the noise contribution table
+# ------------------------------------------------------------------------------------------------------------
+
 import math
 
 import pytest
 
 from quarail import noise
 from quarail.measure import MeasureError
+
+# ============================================================================================================
+# Synthetic netlist and noise results
+# ============================================================================================================
 
 NETLIST = """
 * two-level netlist in the shape of the channel's
@@ -53,7 +58,9 @@ def results(total, *devices):
     return values
 
 
-# ---- netlist ----
+# ============================================================================================================
+# Netlist
+# ============================================================================================================
 
 def test_flatten_finds_leaves_with_local_nets():
     leaves = {leaf.path: leaf for leaf in noise.flatten(NETLIST)}
@@ -72,7 +79,9 @@ def test_flatten_rejects_broken_netlists(text):
         noise.flatten(text)
 
 
-# ---- roles ----
+# ============================================================================================================
+# Roles
+# ============================================================================================================
 
 @pytest.mark.parametrize("nets, group", [
     (("ftp", "inp", "sn", "vss"), noise.INPUT_PAIRS),
@@ -104,10 +113,12 @@ def test_role_in_schematic_blocks(cell, nets, group):
     assert noise.role(noise.Leaf("x.m", "sg13_lv_pmos", cell, nets)) == group
 
 
-# ---- the table ----
+# ============================================================================================================
+# The table
+# ============================================================================================================
 
 def test_groups_add_in_power_and_close_the_total():
-    # two input devices of 3 uV: 4.243 uV (a plain sum would read 6); with a 1 uV resistor the total is 4.359 uV
+    # Two 3 uV input devices add to 4.243 uV in power, where a plain sum would read 6 uV.
     total = math.sqrt(9 + 9 + 1) * 1e-6
     values = results(total, device("xq.x17", 3e-6), device("xq.x18", 3e-6),
                      device("xt.xrf", 1e-6, inner="nr1"))
@@ -151,7 +162,9 @@ def test_table_rejects_results_without_a_total_or_devices(values):
         noise.table(values, noise.flatten(NETLIST))
 
 
-# ---- raw files ----
+# ============================================================================================================
+# Raw files
+# ============================================================================================================
 
 def test_read_raw_known_values(tmp_path):
     path = tmp_path / "noise_vicm_0.3.raw"
@@ -188,7 +201,9 @@ def test_read_raw_missing_file(tmp_path):
         noise.read_raw(str(tmp_path / "absent.raw"))
 
 
-# ---- post-run entry ----
+# ============================================================================================================
+# Post-run entry
+# ============================================================================================================
 
 def test_main_prints_a_table_for_each_vicm(tmp_path, capsys):
     (tmp_path / "cells.spice").write_text(NETLIST)
