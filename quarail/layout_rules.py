@@ -1,6 +1,6 @@
-# =====================================================================================================
-# layout_rules.py: LU.b and wide-metal spacing measured on a GDS
-# =====================================================================================================
+# ============================================================================================================
+# layout_rules.py  LU.b and wide-metal spacing measured on a GDS
+# ============================================================================================================
 
 from __future__ import annotations
 
@@ -14,11 +14,11 @@ from typing import Optional
 import klayout.db as db
 
 
-# -----------------------------------------------------------------------------------------------------
+# ============================================================================================================
 # Kit layers and rules
-# -----------------------------------------------------------------------------------------------------
+# ============================================================================================================
 
-# GDS layer/datatype as in the kit's sg13g2.lyp and its DRC deck's layers_def.drc
+# GDS layer and datatype, from the kit's sg13g2.lyp and layers_def.drc
 ACTIV       = (1, 0)
 CONT        = (6, 0)
 NSD_BLOCK   = (7, 21)
@@ -43,11 +43,11 @@ LUB_LIMIT_UM = 20.0
 
 @dataclass(frozen=True)
 class WideRule:
-    name: str
-    layer: str
+    name:     str
+    layer:    str
     space_um: float
     width_um: float
-    run_um: float
+    run_um:   float
     excluded: Optional[tuple] = None
 
 
@@ -63,8 +63,8 @@ WIDE_RULES = (
 # Every pair closer than this many times its rule's space is reported with its margin.
 MARGIN_WINDOW = 2.0
 
-# An inscribed 256-gon stands in for the circle around a tie, so coverage is short by at most 1.5 nm at
-# 20 um: a point on the limit may be flagged, never missed.
+# An inscribed 256-gon stands in for the circle round a tie. It falls short by at most 1.5 nm at 20 um, so a
+# point on the limit may be flagged but is never missed.
 CIRCLE_POINTS = 256
 
 
@@ -72,9 +72,9 @@ class LayoutRuleError(Exception):
     """The layout could not be measured."""
 
 
-# -----------------------------------------------------------------------------------------------------
+# ============================================================================================================
 # Reading the layout
-# -----------------------------------------------------------------------------------------------------
+# ============================================================================================================
 
 def read_layout(path: str, cell_name: Optional[str] = None) -> tuple[db.Layout, db.Cell]:
     if not os.path.isfile(path):
@@ -118,18 +118,18 @@ def place(layout: db.Layout, box: db.Box) -> str:
     return f"({centre.x * layout.dbu:.3f}, {centre.y * layout.dbu:.3f}) um"
 
 
-# -----------------------------------------------------------------------------------------------------
+# ============================================================================================================
 # LU.b: N+ active in PWell within 20 um of a substrate tie
-# -----------------------------------------------------------------------------------------------------
+# ============================================================================================================
 
 @dataclass
 class Latchup:
-    worst_um: float
-    violations: int
+    worst_um:     float
+    violations:   int
     areas_beyond: int
-    worst_at: str
-    nplus_areas: int
-    ties: int
+    worst_at:     str
+    nplus_areas:  int
+    ties:         int
 
 
 def substrate_regions(layout: db.Layout, cell: db.Cell) -> tuple[db.Region, db.Region]:
@@ -206,16 +206,16 @@ def latchup(layout: db.Layout, cell: db.Cell) -> Latchup:
                    ties=ties.count())
 
 
-# -----------------------------------------------------------------------------------------------------
+# ============================================================================================================
 # Wide-metal spacing: M1.e, M1.f, Mn.e, Mn.f, TM2.bR
-# -----------------------------------------------------------------------------------------------------
+# ============================================================================================================
 
 @dataclass
 class SpaceCheck:
-    rule: WideRule
-    violations: int
+    rule:           WideRule
+    violations:     int
     least_space_um: Optional[float]
-    least_at: str
+    least_at:       str
 
     @property
     def margin_um(self) -> Optional[float]:
@@ -249,7 +249,7 @@ def wide_space(layout: db.Layout, cell: db.Cell) -> list[SpaceCheck]:
         excluded = shapes(layout, cell, rule.excluded) if rule.excluded else db.Region()
         space = to_dbu(layout, rule.space_um)
 
-        # Violation markers: the two mirrored edge pairs of one gap merge into one.
+        # violation markers, one a gap
         markers = wide_pairs(layout, metal, excluded, rule, space).polygons().merged()
 
         # margin over a wider window
@@ -265,9 +265,9 @@ def wide_space(layout: db.Layout, cell: db.Cell) -> list[SpaceCheck]:
     return checks
 
 
-# -----------------------------------------------------------------------------------------------------
+# ============================================================================================================
 # Report
-# -----------------------------------------------------------------------------------------------------
+# ============================================================================================================
 
 def report(layout: db.Layout, cell: db.Cell) -> list[str]:
     lub = latchup(layout, cell)

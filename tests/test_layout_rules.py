@@ -1,6 +1,6 @@
-# =====================================================================================================
-# test_layout_rules.py: LU.b and wide-metal spacing on drawn shapes
-# =====================================================================================================
+# ------------------------------------------------------------------------------------------------------------
+# test_layout_rules.py  Tests of LU.b and wide-metal spacing
+# ------------------------------------------------------------------------------------------------------------
 
 import json
 import math
@@ -17,7 +17,9 @@ from quarail import layout_rules as rules
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-# ---- drawing ----
+# ============================================================================================================
+# Drawing
+# ============================================================================================================
 
 LAYERS = {"activ": (1, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "ind": (27, 0),
           "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
@@ -82,7 +84,9 @@ def run(*arguments):
     return done.returncode, figures, done.stderr
 
 
-# ---- the kit's own numbers ----
+# ============================================================================================================
+# The kit's own numbers
+# ============================================================================================================
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "klayout", "tech")
 
@@ -107,7 +111,9 @@ def test_rules_match_the_kit_rule_values():
     assert sorted({r.layer for r in rules.WIDE_RULES}) == sorted(rules.METALS)
 
 
-# ---- LU.b ----
+# ============================================================================================================
+# LU.b
+# ============================================================================================================
 
 def test_clean_layout_from_the_command_line(tmp_path):
     code, figures, _ = run(clean().write(tmp_path), "qr_input")
@@ -134,14 +140,14 @@ def test_nplus_beyond_the_limit_in_line():
 
 
 def test_nplus_beyond_the_limit_off_the_diagonal_is_euclidean():
-    # corner to corner: hypot(25, 20) = 32.02 um; square metric would give 25, Manhattan 45
+    # Corner to corner is hypot(25, 20) = 32.02 um. A square metric would give 25 um and Manhattan 45 um.
     result = lub(clean().nplus(25, 20, 26, 21))
     assert result.worst_um == pytest.approx(math.hypot(25, 20), abs=0.01)
     assert result.violations == 1
 
 
 def test_long_nplus_area_is_flagged_for_its_far_part():
-    # one area from 2 um to 30 um: the part beyond x = 21 um is 20 um or more from the tie
+    # One area from 2 to 30 um, of which the part beyond x = 21 um lies 20 um or more from the tie.
     result = lub(clean().nplus(2, -2, 30, -1))
     assert result.worst_um == pytest.approx(math.hypot(29, 2), abs=0.01)
     assert result.violations == 1 and result.areas_beyond == 1
@@ -170,12 +176,14 @@ def test_nplus_inside_nwell_is_not_checked():
 
 
 def test_tie_needs_a_contact_and_the_substrate():
-    # a P+ area with no contact and one in NWell beside the N+; the real tie is 30 um away
+    # A P+ area without contact and one in NWell sit beside the N+. The real tie is 30 um away.
     drawing = clean().nplus(30, 0, 31, 1).tie(28, 0, contact=False).tie(32, 0).box("nwell", 31.8, -0.5, 33.5, 1.5)
     assert lub(drawing).worst_um == pytest.approx(30.0, abs=0.01)
 
 
-# ---- wide-metal spacing ----
+# ============================================================================================================
+# Wide-metal spacing
+# ============================================================================================================
 
 @pytest.mark.parametrize("layer, width, length, gap, violations, margin", [
     ("Metal1",    0.5, 5.0,  0.20, 1, -0.02),   # M1.e
@@ -183,7 +191,7 @@ def test_tie_needs_a_contact_and_the_substrate():
     ("Metal3",    0.5, 5.0,  0.22, 1, -0.02),   # M3.e
     ("Metal3",    0.5, 5.0,  0.25, 0, 0.01),
     ("Metal5",    0.5, 5.0,  0.22, 1, -0.02),   # M5.e
-    ("Metal1",    11,  12,   0.50, 1, -0.10),   # M1.f; M1.e is met
+    ("Metal1",    11,  12,   0.50, 1, -0.10),   # M1.f, with M1.e met
     ("Metal2",    11,  12,   0.61, 0, 0.01),    # M2.f
     ("TopMetal2", 6,   60,   4.0,  1, -1.0),    # TM2.bR
     ("TopMetal2", 6,   60,   5.1,  0, 0.1),
@@ -233,7 +241,9 @@ def test_worst_margin_within_one_layer_either_order(swap):
     assert space(drawing) == (2, pytest.approx(-0.05, abs=1e-6))
 
 
-# ---- layouts that must fail ----
+# ============================================================================================================
+# Layouts that must fail
+# ============================================================================================================
 
 def assert_fails(*arguments):
     code, figures, message = run(*arguments)
@@ -274,9 +284,9 @@ def test_unknown_cell_and_two_top_cells_fail(tmp_path):
 
 
 @pytest.mark.parametrize("drawing", [
-    Drawing().tie(0, 0).box("Metal1", 0, 5, 0.2, 10),                 # no N+
-    Drawing().tie(0, 0).nplus(3, 0, 4, 1),                              # no Metal1
-    Drawing().nplus(3, 0, 4, 1).box("Metal1", 0, 5, 0.2, 10),          # no tie
+    Drawing().tie(0, 0).box("Metal1", 0, 5, 0.2, 10),          # no N+
+    Drawing().tie(0, 0).nplus(3, 0, 4, 1),                     # no Metal1
+    Drawing().nplus(3, 0, 4, 1).box("Metal1", 0, 5, 0.2, 10),  # no tie
     Drawing().tie(0, 0, contact=False).nplus(3, 0, 4, 1).box("Metal1", 0, 5, 0.2, 10),
 ], ids=["no_nplus", "no_metal1", "no_tie", "tie_without_contact"])
 def test_missing_layers_fail(drawing, tmp_path):
