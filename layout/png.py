@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------------------------
-# png.py : layout picture of qr_input from its GDS
+# png.py  Layout picture of qr_input from its GDS
 # ------------------------------------------------------------------------------------------------------------
 import sys
 
@@ -11,9 +11,9 @@ gds, png = sys.argv[1], sys.argv[2]
 # layer colours
 layers = [
     ((31, 0), 0x3050c0, "NWell"),
-    ((1, 0), 0x30a030, "Activ"),
-    ((5, 0), 0xd03030, "GatPoly"),
-    ((8, 0), 0x4080ff, "Metal1"),
+    ((1,  0), 0x30a030, "Activ"),
+    ((5,  0), 0xd03030, "GatPoly"),
+    ((8,  0), 0x4080ff, "Metal1"),
     ((10, 0), 0xc0a000, "Metal2"),
     ((30, 0), 0xa040c0, "Metal3"),
     ((50, 0), 0x20b0b0, "Metal4"),

@@ -1,11 +1,6 @@
 # ------------------------------------------------------------------------------------------------------------
-# qr_input.tcl : Quarail input stage, drawn in Magic
+# qr_input.tcl  Quarail input stage drawn in Magic
 # ------------------------------------------------------------------------------------------------------------
-# Every device is drawn finger by finger from the kit's generator, one finger a cell, in rows. Each row has a
-# channel below it for drains and sources and a channel above it for the gates and the guard-ring tie: Metal2
-# runs from each terminal to a Metal3 track of its net. A net used in more than one channel gets a Metal4
-# trunk west of the rows. A row holds segments, each on its own well (VSS for the substrate, else its n-well
-# net).
 
 crashbackups stop
 drc off
@@ -31,7 +26,7 @@ proc make_unit {name device w l} {
     load $def
     select top cell
     lassign [box values] x1 y1 x2 y2
-    # terminals from the generator's own port labels, from the lower left corner
+    # terminals from the generator's port labels, relative to the lower left corner
     set record [list $def $device $w $l [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     foreach port {D S G} {
         findlabel $port
@@ -58,7 +53,8 @@ make_unit pkey   pmos 1    0.5
 # ============================================================================================================
 # Rows, bottom to top
 # ============================================================================================================
-# A finger is UNIT:DRAIN:GATE:SOURCE, and gap:N leaves N um. A row is a list of segments {WELL FINGERS}.
+# A finger is UNIT:DRAIN:GATE:SOURCE, and gap:N leaves N um. A row is a list of segments {WELL FINGERS},
+# each on its own well (VSS for the substrate, else its n-well net).
 
 proc copies {count token} {lrepeat $count $token}
 proc spell {text map} {
@@ -110,13 +106,13 @@ foreach side {P N} drain {FBP FBN} {
     lappend pswitches gap:2
 }
 foreach bit {0 1 2 3} {lappend pswitches pkey:T${bit}B:T$bit:VDD}
-# Switches west, next to the trunks, to keep the fold nodes short.
+# The drain switches are placed west, next to the trunks, to keep the fold nodes short.
 lappend rows [list \
     [list VDD $pswitches] \
     [list VSS [concat $nswitches gap:3 [spell dTTTTTCTTTTTd $mirror]]]]
 
 # pairs and current switches, tail mirror PB, steering mirror MDN to MON
-# Each pair is two rows, ABBA in one and BAAB in the other, so both halves share one centroid; a dummy ends
+# Each pair is two rows, ABBA in one and BAAB in the other, so both halves share one centroid. A dummy ends
 # every row. The P pair and its switch share an n-well of their own on SP.
 set npair [dict create A npair:FTP:INP:SN B npair:FTN:INN:SN d npair:VSS:VSS:VSS S nsw:DSN:VSWN:SN]
 set ppair [dict create A pp:FBP:INP:SP B pp:FBN:INN:SP d pp:SP:SP:SP S psw:DSP:VSWP:SP]
@@ -160,12 +156,13 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a 0.2 um via; lines and tracks run 0.05 um past it
+# 0.2 um via, with lines and tracks ending 0.05 um past it
 proc paint_via {layer x y} {
     paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# fingers, and the terminals that each channel collects as {net x}
+# fingers, and the terminals each channel collects as {net x}
+# The channel below a row takes the drains and sources, the one above it the gates and the well tie.
 set placed {}
 set rowinfo {}
 array set stubs {}
@@ -220,7 +217,7 @@ for {set c 0} {$c < $channel} {incr c} {
     foreach net [channel_nets $c] {dict lappend channels $net $c}
 }
 
-# trunks: ports, probed nets, and every net in more than one channel
+# Metal4 trunks west of the rows, for ports, probed nets and nets shared by channels
 set ports  {VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTP FTN FBP FBN}
 set probes {SN SP DSN DSP RP RN}
 set trunks {}
@@ -241,7 +238,8 @@ foreach net $trunks {
 # Drawing
 # ============================================================================================================
 
-# lines from the terminals {x y} to the tracks from ybottom up, tracks west to the trunks
+# Each channel runs Metal2 from every terminal to a Metal3 track of its net, and the tracks west to the
+# trunks. Terminals are {x y}, and the tracks stack from ybottom up.
 proc draw_channel {channel ybottom terminals} {
     global stubs pitch trunkx trackspan
     set nets [channel_nets $channel]
@@ -298,8 +296,8 @@ foreach info $rowinfo {
         set yd [expr {$ybottom + $dyd}]
         foreach xt [list [expr {$xll + $dxd}] [expr {$xll + $dxs}]] {
             dict set terminals $xt $yd
-            # Narrow fingers: the contact metal is under the M1.d area, so it is grown downwards, away
-            # from the gate contact.
+            # The contact metal of a narrow finger is under the M1.d area, so it is grown downwards,
+            # away from the gate contact.
             if {$w < 1} {
                 paint_box metal1 [expr {$xt - 0.13}] [expr {$yd - 0.25}] [expr {$xt + 0.13}] [expr {$yd + 0.05}]
             }
@@ -312,7 +310,8 @@ foreach info $rowinfo {
     }
     draw_channel $below $y $terminals
 
-    # guard ring round each segment, its top side under the gate lines; n-well over the segment
+    # guard ring round each segment, n-well over it
+    # The ring's top side runs under the gate lines, where its tie joins the channel above.
     set ytap [expr {$ybottom + $height + 0.6}]
     foreach segment $segments {
         lassign $segment well start end
