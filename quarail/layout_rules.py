@@ -1,6 +1,6 @@
-# ============================================================================================================
+# ------------------------------------------------------------------------------------------------------------
 # layout_rules.py  LU.b and wide-metal spacing measured on a GDS
-# ============================================================================================================
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -249,7 +249,7 @@ def wide_space(layout: db.Layout, cell: db.Cell) -> list[SpaceCheck]:
         excluded = shapes(layout, cell, rule.excluded) if rule.excluded else db.Region()
         space = to_dbu(layout, rule.space_um)
 
-        # violation markers, one a gap
+        # violation markers, one for each gap
         markers = wide_pairs(layout, metal, excluded, rule, space).polygons().merged()
 
         # margin over a wider window
