@@ -246,7 +246,7 @@ def table_reader(rows) -> Reader:
 def load_table(path) -> list[tuple]:
     """Rows (code, vicm, voutp, voutn) from a text file: four columns split by blanks or commas.
 
-    Blank lines and lines starting with '#' are skipped; any other line that is not one integer code and three
+    Blank lines and lines starting with '#' are skipped. Any other line that is not one integer code and three
     finite numbers raises ReadingError, naming the line.
     """
     rows = []

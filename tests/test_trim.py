@@ -10,6 +10,10 @@ import pytest
 import synthetic
 from quarail import trim
 
+# ============================================================================================================
+# Synthetic parts and tables
+# ============================================================================================================
+
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 POINTS = len(trim.vicm_steps())  # 41 VICM steps, 0.1 to 1.1 V
 
