@@ -1,5 +1,7 @@
 # Quarail build and checks.
 #   make channel   build everything, simulate the whole channel at the typical corner, print its figures
+#   make logic     compile the trim register for Icarus (build/logic)
+#   make flow      the trim register through the stock OpenROAD flow (build/flow)
 #   make test      what CI runs: unit tests, the layout rule script, `signoff run` on each configuration in signoff/,
 #                  then the pending list
 SHELL := /bin/bash
@@ -11,7 +13,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlist layout layout-png rules channel crossings test pytest signoff pending clean
+.PHONY: all setup netlist layout layout-png rules channel crossings logic flow test pytest signoff pending clean
 all: netlist
 
 # Python for the product code and its tests: a venv over the system's NumPy, with pinned packages.
@@ -61,6 +63,16 @@ channel: setup netlist layout
 crossings: setup netlist layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/crossings.toml gm_sweep tia_loop overload noise trim --out build/crossings/all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/crossings.toml tia_loop --at vid=-0.04,0.04 --out build/crossings/tia_vid
+
+# The trim register compiled for Icarus: d_cosim in ngspice loads build/logic/quarail_trim_reg.vvp.
+logic: build/logic/quarail_trim_reg.vvp
+build/logic/quarail_trim_reg.vvp: rtl/quarail_trim_reg.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
+
+# The trim register through the kit's stock OpenROAD flow (build/flow); prints its slacks and violations.
+flow:
+	flow/run_flow.sh
 
 pytest: setup
 	$(PY) -m pytest tests
