@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+"""Logic bench: the trim register in Icarus, then the register loading trim codes into the channel model in ngspice.
+
+1. The self-checking testbench (benches/logic/quarail_trim_reg_tb.sv) and the reset test
+   (benches/logic/quarail_trim_reg_reset_tb.sv) run in Icarus on rtl/quarail_trim_reg.sv.
+2. In ngspice, the register runs under d_cosim and drives the trim pins of two quarail_channel models
+   (model/quarail.va, compiled with OpenVAF) through dac_bridges. Each reading of the production trim
+   (quarail.trim, linear search) is one transient: reset, a write frame that loads the code into the channel
+   under trim, a read frame that returns it on sdo, then VICM in steps from 0.1 to 1.1 V at 27 C and 1.2 V,
+   reading both outputs at the end of each step. Each channel is trimmed in turn.
+
+Checks that count as failures: every failed check of the testbench; in each transient, the trim pins of both
+channels against the codes written (channel under trim) and reset (the other), and the four read-back bits on
+sdo; for each channel, a code is picked and its output common-mode shift is below that of the reset code 8, or
+the code is 8.
+
+Sources, each through a real source impedance with real edges: VDD 1.2 V through 10 Ohm; VREF = VDD/2 through
+10 kOhm with 100 nF; VICM through 10 kOhm to each input, with 100 pF at the pin; clk, csb, sdi and rst_n through
+50 Ohm with 5 ns edges and 2 pF at the pin, read by adc_bridges that switch at VDD/2 (an adc_bridge reads
+an input between in_low and in_high as unknown, and Icarus then sees each edge twice). The register's outputs
+leave through dac_bridges from 0 to VDD with 0.5 ns edges (an sg13g2_buf_2 into 0.2 pF of trim line, typical
+corner: 0.45 ns), each loaded by that 0.2 pF; sdo by 2 pF. Each channel output is loaded by 5 pF of cap_cmim.
+
+Prints failures = N and reset_unknowns = N. Run by signoff as the command bench "logic" (no corners: the logic
+is judged once, and its ngspice part runs at the trim conditions, 27 C and 1.2 V, from $SIGNOFF_HEADER at the
+typical corner). Exits non-zero when a tool is missing, a simulation fails or its output cannot be read.
+`--model PATH` compiles another Verilog-A file of the same module in place of model/quarail.va.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from quarail import trim  # noqa: E402
+
+RTL = ROOT / "rtl" / "quarail_trim_reg.sv"
+TESTBENCH = ROOT / "benches" / "logic" / "quarail_trim_reg_tb.sv"
+RESET_TEST = ROOT / "benches" / "logic" / "quarail_trim_reg_reset_tb.sv"
+MODEL = ROOT / "model" / "quarail.va"
+TOOLS = ("iverilog", "vvp", "ngspice", "openvaf")
+
+VDD = trim.TRIM_VDD
+TEMP_C = trim.TRIM_TEMP_C
+
+# ---------------------------------------------------------------------------------------------------------------
+# Serial timing, seconds
+# ---------------------------------------------------------------------------------------------------------------
+
+PERIOD = 100e-9  # 10 MHz serial clock
+EDGE = 5e-9  # tester edges
+RESET_FALL = 0.2e-6
+RESET_RISE = 1.2e-6
+WRITE_START = 2e-6
+READ_START = 4e-6
+FRAME_BITS = 6
+
+# VICM steps: 2 us edges, each held 48 us; the outputs are read at the end of each hold.
+STEP_START = 10e-6
+STEP_EDGE = 2e-6
+STEP_HOLD = 48e-6
+
+
+class BenchError(Exception):
+    """A tool is missing, a run failed, or its output cannot be read."""
+
+
+def run(command, cwd, what):
+    try:
+        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"{what}: {error}") from None
+    (Path(cwd) / (what.replace(" ", "_") + ".log")).write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"{what} exited with {done.returncode}: {(done.stderr or done.stdout).strip()[-600:]}")
+    return done.stdout
+
+
+def count(text, name, what):
+    found = re.findall(rf"(?m)^{name} = (\d+)\s*$", text)
+    if len(found) != 1:
+        raise BenchError(f"{what} printed {len(found)} lines '{name} = N', expected one")
+    return int(found[0])
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Icarus benches
+# ---------------------------------------------------------------------------------------------------------------
+
+def icarus(work: Path) -> tuple[int, int]:
+    run(["iverilog", "-g2012", "-o", "tb.vvp", str(RTL), str(TESTBENCH)], work, "iverilog testbench")
+    text = run(["vvp", "-n", "tb.vvp"], work, "vvp testbench")
+    checks = count(text, "checks", "the testbench")
+    failures = count(text, "failures", "the testbench")
+    if checks == 0:
+        raise BenchError("the testbench made no check")
+    for line in re.findall(r"(?m)^FAIL .*$", text):
+        print(f"testbench: {line}")
+    print(f"testbench: {checks} checks, {failures} failed")
+
+    run(["iverilog", "-g2012", "-o", "reset_tb.vvp", str(RTL), str(RESET_TEST)], work, "iverilog reset test")
+    text = run(["vvp", "-n", "reset_tb.vvp"], work, "vvp reset test")
+    samples = count(text, "samples", "the reset test")
+    unknowns = count(text, "reset_unknowns", "the reset test")
+    if samples == 0:
+        raise BenchError("the reset test sampled no output")
+    for line in re.findall(r"(?m)^UNKNOWN .*$", text):
+        print(f"reset test: {line}")
+    print(f"reset test: {samples} samples of sdo, trim0 and trim1, {unknowns} with an unknown bit")
+    return failures, unknowns
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Serial stimulus
+# ---------------------------------------------------------------------------------------------------------------
+
+class Wave:
+    """A PWL waveform of logic levels with EDGE-long edges."""
+
+    def __init__(self, level: int):
+        self.points = [(0.0, level)]
+
+    def set(self, t: float, level: int):
+        last_t, last = self.points[-1]
+        if level == last:
+            return
+        if t < last_t + EDGE:
+            raise BenchError(f"serial stimulus: edge at {t:.3e} s overlaps the one at {last_t:.3e} s")
+        self.points += [(t, last), (t + EDGE, level)]
+
+    def pwl(self) -> str:
+        return " ".join(f"{t:.6e} {level * VDD:g}" for t, level in self.points)
+
+
+def frame(waves: dict, start: float, bits: list[int]) -> list[float]:
+    """One frame from start: csb falls, then each bit on sdi before its rising clk edge. Returns the rising edges."""
+    rises = []
+    waves["csb"].set(start, 0)
+    t = start + PERIOD / 2
+    for bit in bits:
+        waves["sdi"].set(t - PERIOD / 4, bit)
+        waves["clk"].set(t, 1)
+        rises.append(t)
+        waves["clk"].set(t + PERIOD / 2, 0)
+        t += PERIOD
+    waves["csb"].set(t, 1)
+    waves["sdi"].set(t + PERIOD / 4, 0)
+    return rises
+
+
+def code_bits(code: int) -> list[int]:
+    return [(code >> k) & 1 for k in (3, 2, 1, 0)]
+
+
+def stimulus(channel: int, code: int) -> tuple[dict, list[float]]:
+    waves = {"clk": Wave(0), "csb": Wave(1), "sdi": Wave(0), "rst_n": Wave(1)}
+    # d_cosim passes Icarus no level that an input holds from t = 0, so reset is asserted by an edge.
+    waves["rst_n"].set(RESET_FALL, 0)
+    waves["rst_n"].set(RESET_RISE, 1)
+    frame(waves, WRITE_START, [0, channel] + code_bits(code))
+    rises = frame(waves, READ_START, [1, channel, 0, 0, 0, 0])
+    return waves, rises[2:]
+
+
+def staircase(plan: list[float]) -> tuple[str, list[float]]:
+    points, reads = [(0.0, plan[0])], []
+    t = STEP_START
+    for i, v in enumerate(plan):
+        if i:
+            points += [(t, plan[i - 1]), (t + STEP_EDGE, v)]
+            t += STEP_EDGE
+        t += STEP_HOLD
+        reads.append(t)
+    return " ".join(f"{a:.6e} {b:.6f}" for a, b in points), reads
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# ngspice reading
+# ---------------------------------------------------------------------------------------------------------------
+
+SAVED = ["v(inp0)", "v(inn0)", "v(voutp0)", "v(voutn0)", "v(inp1)", "v(inn1)", "v(voutp1)", "v(voutn1)", "v(sdo)",
+         "v(t00)", "v(t01)", "v(t02)", "v(t03)", "v(t10)", "v(t11)", "v(t12)", "v(t13)"]
+
+
+def deck(header: str, osdi: str, channel: int, code: int, plan: list[float]) -> tuple[str, list[float], list[float]]:
+    waves, rises = stimulus(channel, code)
+    vicm, reads = staircase(plan)
+    tstop = reads[-1] + 1e-6
+    lines = [
+        f"* logic bench: code {code} into channel {channel} through the serial port, then VICM in steps",
+        f".include {header}",
+        f".param vdd={VDD}",
+        ".temp 27",
+        "",
+        "* supply and reference",
+        "vsup VDDS 0 {vdd}",
+        "rsup VDDS VDD 10",
+        "vss VSS 0 0",
+        "vrs VREFS VSS {vdd/2}",
+        "rvr VREFS VREF 10k",
+        "cvr VREF VSS 100n",
+        "",
+        "* VICM, the same on both inputs of both channels",
+        f"vcm CMS VSS PWL({vicm})",
+    ]
+    for pin in ("INP0", "INN0", "INP1", "INN1"):
+        lines += [f"r{pin.lower()} CMS {pin} 10k", f"c{pin.lower()} {pin} VSS 100p"]
+    lines += ["", "* serial port and reset"]
+    for name, wave in waves.items():
+        node = name.upper()
+        lines += [f"v{name} {node}S VSS PWL({wave.pwl()})", f"r{name} {node}S {node} 50", f"c{name} {node} VSS 2p"]
+    lines += [
+        "aport [CLK RST_N CSB SDI] [dclk drst_n dcsb dsdi] port_in",
+        ".model port_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.2n fall_delay=0.2n",
+        "areg [dclk drst_n dcsb dsdi] [dsdo d03 d02 d01 d00 d13 d12 d11 d10] trim_reg",
+        '.model trim_reg d_cosim simulation="ivlng" sim_args=["./trim_reg.vvp"]',
+        "aout [dsdo d00 d01 d02 d03 d10 d11 d12 d13] [SDO T00 T01 T02 T03 T10 T11 T12 T13] port_out",
+        ".model port_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n",
+        "csdo SDO VSS 2p",
+    ]
+    lines += [f"ct{n} T{n} VSS 0.2p" for n in ("00", "01", "02", "03", "10", "11", "12", "13")]
+    lines += [
+        "",
+        "* two channel models and their 5 pF loads",
+        "n0 VDD VSS INP0 INN0 VOUTP0 VOUTN0 VREF T00 T01 T02 T03 channel",
+        "n1 VDD VSS INP1 INN1 VOUTP1 VOUTN1 VREF T10 T11 T12 T13 channel",
+        ".model channel quarail_channel",
+    ]
+    lines += [f"xl{node} {node} VSS cap_cmim w=57.7u l=57.7u m=1" for node in ("VOUTP0", "VOUTN0", "VOUTP1", "VOUTN1")]
+    lines += [
+        "",
+        ".control",
+        f"pre_osdi {osdi}",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"tran 10n {tstop:.6e} 0 0.5u",
+        f"wrdata reading.txt {' '.join(SAVED)}",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", reads, rises
+
+
+def interpolate(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise BenchError(f"ngspice output ends at {time[-1]:.3e} s, before {at:.3e} s")
+    lo, hi = 0, len(time) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if time[mid] <= at:
+            lo = mid
+        else:
+            hi = mid
+    if time[hi] == time[lo]:
+        return values[lo]
+    return values[lo] + (values[hi] - values[lo]) * (at - time[lo]) / (time[hi] - time[lo])
+
+
+def read_columns(path: Path) -> dict:
+    if not path.exists():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    rows = path.read_text().split("\n")
+    names = rows[0].split()
+    expected = [word for name in SAVED for word in ("time", name)]
+    if [n.lower() for n in names] != expected:
+        raise BenchError(f"{path.name}: columns {names[:4]}..., expected {expected[:4]}...")
+    columns = {name: [] for name in ["time", *SAVED]}
+    for n, row in enumerate(rows[1:], 2):
+        if not row.strip():
+            continue
+        words = row.split()
+        if len(words) != len(expected):
+            raise BenchError(f"{path.name}:{n}: {len(words)} columns, expected {len(expected)}")
+        try:
+            numbers = [float(w) for w in words]
+        except ValueError:
+            raise BenchError(f"{path.name}:{n}: garbled line") from None
+        if not all(math.isfinite(x) for x in numbers):
+            raise BenchError(f"{path.name}:{n}: non-finite value")
+        columns["time"].append(numbers[0])
+        for i, name in enumerate(SAVED):
+            columns[name].append(numbers[2 * i + 1])
+    if len(columns["time"]) < 10:
+        raise BenchError(f"{path.name} holds {len(columns['time'])} time points")
+    return columns
+
+
+class Channel:
+    """The reader of one channel: each call is one transient, with its own checks."""
+
+    def __init__(self, work: Path, header: str, osdi: str, channel: int):
+        self.work, self.header, self.osdi, self.channel = work, header, osdi, channel
+        self.plan = trim.vicm_steps()
+        self.failures = 0
+        self.runs = 0
+
+    def fail(self, message: str):
+        self.failures += 1
+        print(f"FAIL channel {self.channel}: {message}")
+
+    def __call__(self, code: int):
+        folder = self.work / f"ch{self.channel}_code{code:02d}"
+        folder.mkdir(exist_ok=True)
+        (folder / "trim_reg.vvp").unlink(missing_ok=True)
+        (folder / "trim_reg.vvp").symlink_to(self.work / "trim_reg.vvp")
+        text, reads, rises = deck(self.header, self.osdi, self.channel, code, self.plan)
+        (folder / "reading.sp").write_text(text)
+        log = run(["ngspice", "-b", "reading.sp"], folder, "ngspice reading")
+        errors = re.findall(r"(?mi)^.*\b(error|timestep too small|aborted)\b.*$", log)
+        if errors:
+            raise BenchError(f"ngspice, code {code} into channel {self.channel}: {errors[0]}")
+        self.runs += 1
+        data = read_columns(folder / "reading.txt")
+        time = data["time"]
+
+        # trim pins: the code under trim, the reset code on the other channel
+        expected = {self.channel: code, 1 - self.channel: trim.RESET_CODE}
+        for ch, value in expected.items():
+            for bit in range(4):
+                level = interpolate(time, data[f"v(t{ch}{bit})"], reads[0])
+                if abs(level - VDD * ((value >> bit) & 1)) > 0.05 * VDD:
+                    self.fail(f"code {code}: pin T{ch}{bit} at {level:.3f} V, expected bit {bit} of {value}")
+
+        # read-back on sdo at the rising clk edges of bits 3 to 6
+        got = 0
+        for t in rises:
+            level = interpolate(time, data["v(sdo)"], t)
+            if 0.3 * VDD < level < 0.7 * VDD:
+                self.fail(f"code {code}: sdo at {level:.3f} V at a read-back edge")
+            got = 2 * got + (level > VDD / 2)
+        if got != code:
+            self.fail(f"code {code}: read back {got} on sdo")
+
+        c = self.channel
+        return [((interpolate(time, data[f"v(inp{c})"], t) + interpolate(time, data[f"v(inn{c})"], t)) / 2,
+                 interpolate(time, data[f"v(voutp{c})"], t), interpolate(time, data[f"v(voutn{c})"], t))
+                for t in reads]
+
+
+def model_part(work: Path, model: Path) -> int:
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise BenchError("SIGNOFF_HEADER is not set: the logic bench runs under signoff (command bench 'logic')")
+    if not model.exists():
+        raise BenchError(f"no channel model at {model}")
+    osdi = work / "quarail_channel.osdi"
+    run(["openvaf", str(model), "-o", str(osdi)], work, "openvaf")
+    run(["iverilog", "-g2012", "-o", "trim_reg.vvp", str(RTL)], work, "iverilog register")
+
+    failures = 0
+    for channel in (0, 1):
+        reader = Channel(work, header, str(osdi), channel)
+        try:
+            result = trim.trim_part(reader)
+        except trim.PartFailed as error:
+            reader.fail(f"the trim failed the part: {error}")
+            failures += reader.failures
+            continue
+        except trim.ReadingError as error:
+            raise BenchError(f"channel {channel}: bad readings from ngspice: {error}") from None
+        shift = result.shift_mv
+        reset_shift = result.untrimmed_shift_mv
+        print(f"channel {channel}: code {result.code} picked after {result.sweeps} sweeps ({reader.runs} transients), "
+              f"output CM shift {shift:.2f} mV against {reset_shift:.2f} mV at code {trim.RESET_CODE}")
+        if result.code != trim.RESET_CODE and not shift < reset_shift:
+            reader.fail(f"code {result.code} leaves {shift:.2f} mV, not below {reset_shift:.2f} mV at code 8")
+        failures += reader.failures
+    return failures
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="trim register bench: Icarus testbenches and the register in ngspice")
+    parser.add_argument("--model", type=Path, default=MODEL, help="Verilog-A file of quarail_channel")
+    args = parser.parse_args(argv)
+    try:
+        missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+        if missing:
+            raise BenchError(f"required tool missing: {' '.join(missing)}")
+        work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / "bench").resolve()
+        work.mkdir(parents=True, exist_ok=True)
+        tb_failures, unknowns = icarus(work)
+        model_failures = model_part(work, args.model.resolve())
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    print(f"failures = {tb_failures + model_failures}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
