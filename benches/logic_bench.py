@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# =============================================================================
+# logic_bench.py  Trim register bench: Icarus, then ngspice with the model
+# =============================================================================
 """Logic bench: the trim register in Icarus, then the register loading trim codes into the channel model in ngspice.
 
 1. The self-checking testbench (benches/logic/quarail_trim_reg_tb.sv) and the reset test

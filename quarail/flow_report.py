@@ -1,3 +1,6 @@
+# =============================================================================
+# flow_report.py  Slack and violations from the flow's reports
+# =============================================================================
 """Figures of the trim register's routed layout, read from the OpenROAD flow's reports.
 
 - worst_slack(text, corner): the worst setup or hold slack, in ns, from one OpenSTA session's report (the lines

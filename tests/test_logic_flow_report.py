@@ -1,3 +1,6 @@
+# =============================================================================
+# test_logic_flow_report.py  Tests of the flow report reader
+# =============================================================================
 """Tests of the flow's report reader (quarail.flow_report): known answers, worst of setup and hold in both orders,
 and missing, garbled, unconstrained or failed reports, which must raise."""
 

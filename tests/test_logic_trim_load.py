@@ -1,3 +1,6 @@
+# =============================================================================
+# test_logic_trim_load.py  The trim_load fixture in ngspice
+# =============================================================================
 """The trim_load fixture (benches/trim_load.spice) in ngspice: the codes given as parameters reach the pins."""
 
 import re
