@@ -2,14 +2,14 @@
 // quarail_trim_reg.sv  Serial trim register for both Quarail channels
 // =============================================================================
 
-// csb is a clock here, not data. Every code register loads on the rising csb
-// edge, when the serial clock is idle, so the frame counter and the shift
-// register it reads are stable. The frame start is passed from the csb falling
-// edge to the first clk edge by a toggle pair (fall_toggle, seen_toggle). The
-// port requires at least half a clk period from a csb edge to the nearest
-// rising clk edge (tLEAD, tLAG); the SDC gives csb the clock period and
-// waveform of clk, so that STA times every csb-to-clk path against exactly
-// that relation.
+// The codes load on the rising edge of csb itself, because the serial clock
+// stops with the frame and leaves no clk edge to sample csb with. The frame
+// counter is never cleared by csb, which would race that load; a toggle pair
+// (fall_toggle on the falling csb edge, seen_toggle on clk) marks the first
+// bit of a frame instead. The port keeps clk low while csb moves, with at
+// least half a period between a csb edge and the nearest rising clk edge
+// (tLEAD, tLAG). The SDC gives csb the period and waveform of clk, so STA
+// times every crossing between the two against that relation.
 
 `timescale 1ns / 1ps
 
