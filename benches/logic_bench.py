@@ -18,11 +18,12 @@ sdo; for each channel, a code is picked and its output common-mode shift is belo
 the code is 8.
 
 Sources, each through a real source impedance with real edges: VDD 1.2 V through 10 Ohm; VREF = VDD/2 through
-10 kOhm with 100 nF; VICM through 10 kOhm to each input, with 100 pF at the pin; clk, csb, sdi and rst_n through
-50 Ohm with 5 ns edges and 2 pF at the pin, read by adc_bridges that switch at VDD/2 (an adc_bridge reads
-an input between in_low and in_high as unknown, and Icarus then sees each edge twice). The register's outputs
-leave through dac_bridges from 0 to VDD with 0.5 ns edges (an sg13g2_buf_2 into 0.2 pF of trim line, typical
-corner: 0.45 ns), each loaded by that 0.2 pF; sdo by 2 pF. Each channel output is loaded by 5 pF of cap_cmim.
+10 kOhm with 100 nF; VICM from the tester through 1 kOhm to each input, with 100 pF at the pin; clk, csb, sdi
+and rst_n through 50 Ohm with 5 ns edges and 2 pF at the pin, read by adc_bridges that switch at VDD/2 (an
+adc_bridge reads an input between in_low and in_high as unknown, and Icarus then sees each edge twice). The
+register's outputs leave through dac_bridges from 0 to VDD with 0.5 ns edges (an sg13g2_buf_2 into 0.2 pF of
+trim line, typical corner: 0.45 ns), each loaded by that 0.2 pF; sdo by 2 pF. Each channel output is loaded by
+5 pF of cap_cmim.
 
 Prints failures = N and reset_unknowns = N. Run by signoff as the command bench "logic" (no corners: the logic
 is judged once, and its ngspice part runs at the trim conditions, 27 C and 1.2 V, from $SIGNOFF_HEADER at the
@@ -216,7 +217,7 @@ def deck(header: str, osdi: str, channel: int, code: int, plan: list[float]) -> 
         f"vcm CMS VSS PWL({vicm})",
     ]
     for pin in ("INP0", "INN0", "INP1", "INN1"):
-        lines += [f"r{pin.lower()} CMS {pin} 10k", f"c{pin.lower()} {pin} VSS 100p"]
+        lines += [f"r{pin.lower()} CMS {pin} 1k", f"c{pin.lower()} {pin} VSS 100p"]
     lines += ["", "* serial port and reset"]
     for name, wave in waves.items():
         node = name.upper()
