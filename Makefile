@@ -56,7 +56,7 @@ rules: setup layout
 	@grep -qx 'wide_space_violations = 0' build/layout/qr_input.rules || { echo "rules: wide-metal spacing violated"; exit 1; }
 
 # The main job: the whole channel, transistors, typical corner.
-channel: setup netlist layout
+channel: setup netlist layout logic
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/quarail.toml channel --corner typical
 
 # Each block's shortest bench at the corner crossings, outside CI (results in doc/crossings.md).
@@ -77,7 +77,7 @@ flow:
 pytest: setup
 	$(PY) -m pytest tests
 
-signoff: setup netlist layout
+signoff: setup netlist layout logic
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$c; done
 
 pending:
