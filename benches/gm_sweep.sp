@@ -76,31 +76,33 @@ xcln1 VOUTN1 VSS cap_cmim w=57.7u l=57.7u m=1
 
 .control
 set num_threads=1
-* ---- the operating point at mid-rail: supply, Rf, knees ----
-op
-let vddv = v(VDDS)
+
+* ---- operating point at mid-rail: supply, Rf, knees ----
+let vddv = @vdds[dc]
 let vmid = vddv/2
 set vmid = "$&vmid"
 alter vcm dc = $vmid
 op
 let vddv = v(VDDS)
-let rfp = @n.xq.xo.xch0.xtiap.xrf.nr1[r_dc]
-let rfn = @n.xq.xo.xch0.xtian.xrf.nr1[r_dc]
-let rf = (rfp + rfn)/2
+let rf0 = (@n.xq.xo.xch0.xtiap.xrf.nr1[r_dc] + @n.xq.xo.xch0.xtian.xrf.nr1[r_dc])/2
+let rf1 = (@n.xq.xo.xch1.xtiap.xrf.nr1[r_dc] + @n.xq.xo.xch1.xtian.xrf.nr1[r_dc])/2
 let kneen = @n.xq.xo.xbias.xmnb1.nsg13_lv_nmos[vdss]
 let kneep = @n.xq.xo.xbias.xmpb.nsg13_lv_pmos[vdss]
-let rfk = rf/1e3
-echo "supply $&vddv V, Rf $&rfk kOhm (mean of the two TIAs at VICM = VDD/2)"
-if rf < 1e4
+let rfk0 = rf0/1e3
+let rfk1 = rf1/1e3
+echo "supply $&vddv V, Rf $&rfk0 kOhm (channel 0), $&rfk1 kOhm (channel 1), each the mean of its two TIAs"
+if rf0 < 1e4 | rf1 < 1e4
   echo "ERROR: Rf not read"
   quit 1
 end
 * scalars kept as variables: vectors stay behind in the plot that made them
 set vddv = "$&vddv"
-set rfv = "$&rf"
+set rf0 = "$&rf0"
+set rf1 = "$&rf1"
 set kneen = "$&kneen"
 set kneep = "$&kneep"
-* ---- the Gm sweep ----
+
+* ---- Gm sweeps at +1 mV and -1 mV ----
 let span = $vddv - 0.2
 let npts = ceil(span/0.025)
 let stp = span/npts
@@ -111,85 +113,89 @@ set stopv = "$&stopv"
 alter vdp dc = 0.0005
 alter vdn dc = 0.0005
 dc vcm 0.1 $stopv $stp
-let vodp = v(VOUTP) - v(VOUTN)
+let vodp0 = v(VOUTP) - v(VOUTN)
+let vodp1 = v(VOUTP1) - v(VOUTN1)
+let snx = v(xq.xo.xch0.xin.sn)
+let spx = v(xq.xo.xch0.xin.sp)
+let ftpx = v(xq.xo.xch0.ftp)
+let ftnx = v(xq.xo.xch0.ftn)
+let fbpx = v(xq.xo.xch0.fbp)
+let fbnx = v(xq.xo.xch0.fbn)
 set pp = $curplot
 alter vdp dc = -0.0005
 alter vdn dc = -0.0005
 dc vcm 0.1 $stopv $stp
-let vodn = v(VOUTP) - v(VOUTN)
-let np = length(vodn)
-let npp = length({$pp}.vodp)
+let vodn0 = v(VOUTP) - v(VOUTN)
+let vodn1 = v(VOUTP1) - v(VOUTN1)
+let np = length(vodn0)
+let npp = length({$pp}.vodp0)
 if np <> npp | np <> $npts + 1
   echo "ERROR: the two sweeps differ in length or from the plan ($&np, $&npp points; planned $npts steps)"
   quit 1
 end
-let gvv = ({$pp}.vodp - vodn)/0.002
-let gm = gvv/$rfv
-let gmu = gm*1e6
 let vicm = v(CMS)
-let gmean = mean(gm)
-if gmean <= 0
-  echo "ERROR: mean Gm is not positive ($&gmean S)"
-  quit 1
+
+* ---- Gm of each channel ----
+let gm0 = ({$pp}.vodp0 - vodn0)/0.002/$rf0
+let gm1 = ({$pp}.vodp1 - vodn1)/0.002/$rf1
+let gmu0 = gm0*1e6
+let gmu1 = gm1*1e6
+print vicm gmu0 gmu1
+foreach ch 0 1
+  if $ch = 0
+    let gm = gm0
+  else
+    let gm = gm1
+  end
+  let gmean = mean(gm)
+  if gmean <= 0
+    echo "ERROR: channel $ch: mean Gm is not positive ($&gmean S)"
+    quit 1
+  end
+  let gdev = 100*vecmax(abs(gm - gmean))/gmean
+  let gmeanu = gmean*1e6
+  let gmaxu = vecmax(gm)*1e6
+  let gminu = vecmin(gm)*1e6
+  echo "channel $ch: Gm over VICM 0.1 V to VDD - 0.1 V, $&np points of $stp V: mean $&gmeanu uS, max $&gmaxu uS, min $&gminu uS"
+  echo "gm_dev_pct = $&gdev"
 end
-let gdev = 100*vecmax(abs(gm - gmean))/gmean
-let gmeanu = gmean*1e6
-let gmaxu = vecmax(gm)*1e6
-let gminu = vecmin(gm)*1e6
-echo "Gm over VICM 0.1 V to VDD - 0.1 V, $&np points of $stp V: mean $&gmeanu uS, max $&gmaxu uS, min $&gminu uS"
-print vicm gmu gvv
-echo "gm_dev_pct = $&gdev"
-* ---- review extras at zero differential input ----
-alter vdp dc = 0
-alter vdn dc = 0
+
+* ---- review extras, channel 0, from the two sweeps ----
+* The mean of the +1 mV and -1 mV sweeps stands for zero differential input. The inactive pair's share is
+* dV(S)/dVICM over the neighbouring steps (about +-25 mV), an estimate.
+let sn = ({$pp}.snx + v(xq.xo.xch0.xin.sn))/2
+let sp = ({$pp}.spx + v(xq.xo.xch0.xin.sp))/2
+let ftp = ({$pp}.ftpx + v(xq.xo.xch0.ftp))/2
+let ftn = ({$pp}.ftnx + v(xq.xo.xch0.ftn))/2
+let fbp = ({$pp}.fbpx + v(xq.xo.xch0.fbp))/2
+let fbn = ({$pp}.fbnx + v(xq.xo.xch0.fbn))/2
+let vddn = v(VDD)
 let fourut = 4*1.380649e-23*($temp + 273.15)/1.602177e-19
-let vlo = 0.1
-let vhi = $vddv - 0.1
-set vlo = "$&vlo"
-set vhi = "$&vhi"
-set fourut = "$&fourut"
-foreach vset $vlo $vhi
-  alter vcm dc = $vset
-  op
-  let vc = v(CMS)
-  let vdsnp = v(xq.xo.xch0.ftp) - v(xq.xo.xch0.xin.sn)
-  let vdsnn = v(xq.xo.xch0.ftn) - v(xq.xo.xch0.xin.sn)
-  let vsdpp = v(xq.xo.xch0.xin.sp) - v(xq.xo.xch0.fbp)
-  let vsdpn = v(xq.xo.xch0.xin.sp) - v(xq.xo.xch0.fbn)
-  echo "R3 at VICM $&vc V: N inputs Vds $&vdsnp (INP) $&vdsnn (INN) V; P inputs Vsd $&vsdpp (INP) $&vsdpn (INN) V; 4 UT $fourut V"
+let last = np - 1
+foreach k 0 $&last
+  let vc = vicm[$k]
+  let vdsnp = ftp[$k] - sn[$k]
+  let vdsnn = ftn[$k] - sn[$k]
+  let vsdpp = sp[$k] - fbp[$k]
+  let vsdpn = sp[$k] - fbn[$k]
+  echo "R3 at VICM $&vc V: N inputs Vds $&vdsnp (INP) $&vdsnn (INN) V; P inputs Vsd $&vsdpp (INP) $&vsdpn (INN) V; 4 UT $&fourut V"
 end
-let vlo = 0.3
-let vhi = $vddv - 0.3
-set vlo = "$&vlo"
-set vhi = "$&vhi"
-foreach vset $vlo $vhi
-  let vc = $vset
-  let va = vc - 0.005
-  let vb = vc + 0.005
-  set va = "$&va"
-  set vb = "$&vb"
-  set vc = "$&vc"
-  alter vcm dc = $va
-  op
-  set sna = "$&v(xq.xo.xch0.xin.sn)"
-  set spa = "$&v(xq.xo.xch0.xin.sp)"
-  alter vcm dc = $vb
-  op
-  set snb = "$&v(xq.xo.xch0.xin.sn)"
-  set spb = "$&v(xq.xo.xch0.xin.sp)"
-  alter vcm dc = $vc
-  op
-  let vdsn = v(xq.xo.xch0.xin.sn)
-  let vsdp = v(VDD) - v(xq.xo.xch0.xin.sp)
+let klo = floor(0.2/$stp + 0.5)
+let khi = floor(($vddv - 0.4)/$stp + 0.5)
+foreach k $&klo $&khi
+  let vc = vicm[$k]
+  let dv = vicm[$k + 1] - vicm[$k - 1]
+  let vdsn = sn[$k]
+  let vsdp = vddn[$k] - sp[$k]
   let mn = vdsn - $kneen
   let mp = vsdp - $kneep
-  let shn = 100*($snb - $sna)/0.01
-  let shp = 100*($spb - $spa)/0.01
-  echo "R5 at VICM $vc V: N tail Vds $&vdsn V, margin $&mn V over its knee $kneen V; P tail Vsd $&vsdp V, margin $&mp V over its knee $kneep V"
-  if $vset = $vlo
-    echo "R5 at VICM $vc V: the inactive N pair carries $&shn % of its tail current (from dV(SN)/dVICM)"
+  let shn = 100*(sn[$k + 1] - sn[$k - 1])/dv
+  let shp = 100*(sp[$k + 1] - sp[$k - 1])/dv
+  echo "R5 at VICM $&vc V: N tail Vds $&vdsn V, margin $&mn V over its knee $kneen V; P tail Vsd $&vsdp V, margin $&mp V over its knee $kneep V"
+  if $k = $&klo
+    echo "R5 at VICM $&vc V: the inactive N pair carries $&shn % of its tail current (from dV(SN)/dVICM)"
   else
-    echo "R5 at VICM $vc V: the inactive P pair carries $&shp % of its tail current (from dV(SP)/dVICM)"
+    echo "R5 at VICM $&vc V: the inactive P pair carries $&shp % of its tail current (from dV(SP)/dVICM)"
   end
 end
 .endc

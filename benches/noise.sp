@@ -67,8 +67,7 @@ xcln1 VOUTN1 VSS cap_cmim w=57.7u l=57.7u m=1
 .control
 set num_threads=1
 set filetype=ascii
-op
-let vddv = v(VDDS)
+let vddv = @vdds[dc]
 let vc1 = 0.3
 let vc2 = vddv/2
 let vc3 = vddv - 0.3
@@ -76,19 +75,29 @@ set vcl = ( "$&vc1" "$&vc2" "$&vc3" )
 set anyfail = 0
 foreach vset $vcl
   alter vcm dc = $vset
-  noise v(VOUTP,VOUTN) vdp dec 20 0.5 150 1000
-  let vn = inoise_total*1e6
-  let rfp = "inoise_total_n.xq.xo.xch0.xtiap.xrf.nr1 "*1e6
-  let rfn = "inoise_total_n.xq.xo.xch0.xtian.xrf.nr1 "*1e6
-  if rfp <= 0 | rfn <= 0
-    echo "ERROR: an Rf (rhigh) makes no noise in .noise at VICM $vset V (Rf p $&rfp, n $&rfn uVrms)"
-    set anyfail = 1
-  end
-  echo "noise at VICM $vset V, 0.5-150 Hz, input-referred: total $&vn uVrms"
-  write noise_vicm_{$vset}.raw
-  echo "  rhigh check: Rf p $&rfp, Rf n $&rfn uVrms"
-  if $anyfail = 0
-    echo "vn_uvrms = $&vn"
+  foreach ch 0 1
+    if $ch = 0
+      noise v(VOUTP,VOUTN) vdp dec 20 0.5 150 1000
+    else
+      noise v(VOUTP1,VOUTN1) vdp dec 20 0.5 150 1000
+    end
+    let vn = inoise_total*1e6
+    let rfp = "inoise_total_n.xq.xo.xch{$ch}.xtiap.xrf.nr1 "*1e6
+    let rfn = "inoise_total_n.xq.xo.xch{$ch}.xtian.xrf.nr1 "*1e6
+    set bad = 0
+    if rfp <= 0 | rfn <= 0
+      echo "ERROR: channel $ch: an Rf (rhigh) makes no noise in .noise at VICM $vset V (Rf p $&rfp, n $&rfn uVrms)"
+      set anyfail = 1
+      set bad = 1
+    end
+    echo "channel $ch: noise at VICM $vset V, 0.5-150 Hz, input-referred: total $&vn uVrms; Rf p $&rfp, Rf n $&rfn uVrms"
+    * contribution table of channel 0 only (the post script)
+    if $ch = 0
+      write noise_vicm_{$vset}.raw
+    end
+    if $bad = 0
+      echo "vn_uvrms = $&vn"
+    end
   end
 end
 .endc

@@ -63,8 +63,7 @@ xcln1 VOUTN1 VSS cap_cmim w=57.7u l=57.7u m=1
 
 .control
 set num_threads=1
-op
-let vddv = v(VDDS)
+let vddv = @vdds[dc]
 let half = vddv/4
 let vc1 = 0.3
 let vc2 = vddv/2
@@ -78,62 +77,68 @@ foreach vset $vcl
   alter vcm dc = $vset
   dc vdp -$hs $hs 1m
   let vid = 2*v(INPS, CMS)
-  let vod = v(VOUTP) - v(VOUTN)
-  let n = length(vod)
-  if n <> $npts
-    echo "ERROR: VICM $vset V: the sweep has $&n points, not $npts"
-    quit 1
-  end
-  if vecmax(abs(vod)) > 2*$vddv
-    echo "ERROR: VICM $vset V: the output is not finite"
-    quit 1
-  end
+  foreach ch 0 1
+    if $ch = 0
+      let vod = v(VOUTP) - v(VOUTN)
+    else
+      let vod = v(VOUTP1) - v(VOUTN1)
+    end
+    let n = length(vod)
+    if n <> $npts
+      echo "ERROR: channel $ch, VICM $vset V: the sweep has $&n points, not $npts"
+      quit 1
+    end
+    if vecmax(abs(vod)) > 2*$vddv
+      echo "ERROR: channel $ch, VICM $vset V: the output is not finite"
+      quit 1
+    end
 
-  * fold-back: deepest drop below the running maximum
-  let runmax = vod[0]
-  let fall = 0
-  let k = 1
-  while k < n
-    if vod[k] > runmax
-      let runmax = vod[k]
+    * fold-back: deepest drop below the running maximum
+    let runmax = vod[0]
+    let fall = 0
+    let k = 1
+    while k < n
+      if vod[k] > runmax
+        let runmax = vod[k]
+      end
+      if runmax - vod[k] > fall
+        let fall = runmax - vod[k]
+      end
+      let k = k + 1
     end
-    if runmax - vod[k] > fall
-      let fall = runmax - vod[k]
-    end
-    let k = k + 1
-  end
-  let fallmv = fall*1e3
+    let fallmv = fall*1e3
 
-  * incremental gain and the range where it stays within 10 % of its value at VID = 0
-  let imid = floor(n/2)
-  let g0 = (vod[imid + 1] - vod[imid - 1])/(vid[imid + 1] - vid[imid - 1])
-  if g0 <= 0
-    echo "ERROR: VICM $vset V: small-signal gain $&g0 V/V is not positive"
-    quit 1
-  end
-  let ka = imid
-  while ka > 1
-    let g = (vod[ka] - vod[ka - 2])/(vid[ka] - vid[ka - 2])
-    if g < 0.9*g0 | g > 1.1*g0
-      break
+    * incremental gain and the range where it stays within 10 % of its value at VID = 0
+    let imid = floor(n/2)
+    let g0 = (vod[imid + 1] - vod[imid - 1])/(vid[imid + 1] - vid[imid - 1])
+    if g0 <= 0
+      echo "ERROR: channel $ch, VICM $vset V: small-signal gain $&g0 V/V is not positive"
+      quit 1
     end
-    let ka = ka - 1
-  end
-  let kb = imid
-  while kb < n - 2
-    let g = (vod[kb + 2] - vod[kb])/(vid[kb + 2] - vid[kb])
-    if g < 0.9*g0 | g > 1.1*g0
-      break
+    let ka = imid
+    while ka > 1
+      let g = (vod[ka] - vod[ka - 2])/(vid[ka] - vid[ka - 2])
+      if g < 0.9*g0 | g > 1.1*g0
+        break
+      end
+      let ka = ka - 1
     end
-    let kb = kb + 1
+    let kb = imid
+    while kb < n - 2
+      let g = (vod[kb + 2] - vod[kb])/(vid[kb + 2] - vid[kb])
+      if g < 0.9*g0 | g > 1.1*g0
+        break
+      end
+      let kb = kb + 1
+    end
+    let lo = vid[ka]*1e3
+    let hi = vid[kb]*1e3
+    let vodmin = vecmin(vod)
+    let vodmax = vecmax(vod)
+    echo "channel $ch, VICM $vset V: VOUTP - VOUTN from $&vodmin V to $&vodmax V over VID = -VDD/2 to +VDD/2; small-signal gain $&g0 V/V"
+    echo "channel $ch, VICM $vset V: linear input range (gain within 10 %) $&lo mV to $&hi mV"
+    echo "foldback_mv = $&fallmv"
   end
-  let lo = vid[ka]*1e3
-  let hi = vid[kb]*1e3
-  let vodmin = vecmin(vod)
-  let vodmax = vecmax(vod)
-  echo "VICM $vset V: VOUTP - VOUTN from $&vodmin V to $&vodmax V over VID = -VDD/2 to +VDD/2; small-signal gain $&g0 V/V"
-  echo "VICM $vset V: linear input range (gain within 10 %) $&lo mV to $&hi mV"
-  echo "foldback_mv = $&fallmv"
   destroy
 end
 .endc

@@ -64,7 +64,7 @@ xcln1 VOUTN1 VSS cap_cmim w=57.7u l=57.7u m=1
 set num_threads=1
 tran 10u 20m 0 50u
 * resample on a 10 us grid (no .meas: its result lines would read as figures), then mean over the windows
-linearize v(VDD) v(VOUTP) i(vdds)
+linearize v(VDD) v(VOUTP) v(VOUTP1) i(vdds)
 let idd = -i(vdds)*1e6
 let n = length(idd)
 if n <> 2001
@@ -76,8 +76,9 @@ let ib = mean(idd[1500,1750])
 let ic = mean(idd[1750,2000])
 let vdd_end = v(VDD)[2000]
 let vop = v(VOUTP)[2000]
+let vop1 = v(VOUTP1)[2000]
 if ia > 0 & ib > 0 & ic > 0
-  echo "supply $&vdd_end V at 20 ms; mean current 15-17.5 ms $&ib uA, 17.5-20 ms $&ic uA; VOUTP $&vop V"
+  echo "supply $&vdd_end V at 20 ms; mean current 15-17.5 ms $&ib uA, 17.5-20 ms $&ic uA; VOUTP $&vop V, VOUTP1 $&vop1 V (both channels run)"
   echo "idd_ua = $&ia"
 else
   echo "ERROR: the supply current is not positive (ia $&ia, ib $&ib, ic $&ic)"

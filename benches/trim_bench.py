@@ -1,33 +1,8 @@
 #!/usr/bin/env python3
-"""Trim bench: the production trim on the transistors, then the corner's figures at the chosen code.
-
-One ngspice session a run (one corner, or one mismatch sample), so the mismatch draw is the same throughout:
-  1. at 27 C and 1.2 V, the production procedure (quarail.trim, linear search) runs inside the session: it
-     asks for one code at a time (this script run with --next from ngspice's shell command), and the session
-     sweeps VICM from 0.1 to 1.1 V in 25 mV steps at that code, reading VOUTP and VOUTN, until the procedure
-     has picked its code; on a nominal run it then reads every code, and the exhaustive search must agree;
-  2. the session loads the code picked (the readings are kept in trim_readings.txt);
-  3. at the corner's own supply and temperature, for the chosen code (and on a nominal run the reset code 8, for
-     the untrimmed figures), the same sweep from 0.1 to VDD - 0.1 V in steps of at most 25 mV, and a 50 Hz AC run
-     at VICM = 0.3 V and VDD - 0.3 V, once with a differential and once with a common-mode excitation, for CMRR
-     on VOUTP - VOUTN;
-  4. at the slow corner, also the chosen code's 50 Hz AC runs at 70 C (same supply): the rows hold from 0 to
-     70 C and the hand-overs widen when hot.
-The bench prints the chosen code's corner figures: cm_shift_mv once, cmrr_db for VICM = 0.3 V and for
-VDD - 0.3 V (at the slow corner the worse of its own temperature and 70 C). The other lines say the chosen
-code, the untrimmed (code 8) shift at 27 C / 1.2 V (and at the corner, with its CMRR, on a nominal run), the
-readings taken, and the temperature and supply each phase ran at, with a kit rhigh resistor on its own source
-as a thermometer (its resistance must move with each change of temperature, or the run fails).
-
-Sources, each through a real source impedance: VDD through 10 Ohm; IBIAS = ibias from VDD into the pin, with
-100 MOhm || 1 pF across the source; VREF = VDD/2 through 10 kOhm with 100 nF; each input through 51 kOhm || 47 nF
-(electrode); trim pins through 10 kOhm from 0 V or VDD. Each output is loaded by 5 pF of cap_cmim.
-
-Run by signoff (command bench "trim") once per corner and per mismatch sample, from the project root, with
-SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP and
-SIGNOFF_IBIAS set, and SIGNOFF_SEED on a mismatch sample. Exits non-zero when the simulation fails, a reading is bad, the two
-searches disagree, or the trim fails the part. `trim_bench.py --next RUN_DIR` is the in-session step of the search.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# trim_bench.py  Production trim of both channels, then corner figures
+# ------------------------------------------------------------------------------------------------------------
+"""Command bench "trim". `trim_bench.py --next RUN_DIR` is the in-session step of the search."""
 
 from __future__ import annotations
 
@@ -47,6 +22,8 @@ TRIM_TEMP = trim.TRIM_TEMP_C
 HOT_TEMP = 70.0  # the top of the rows' temperature range, added at the slow corner
 AC_MARGIN = 0.3  # CMRR at VICM = 0.3 V and VDD - 0.3 V
 OUT_LOAD = "xcl{side} VOUT{side} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF: 1.5 fF/um2 x 3329 um2 + 40 aF/um of edge
+CHANNELS = (0, 1)
+OUTPUTS = {0: ("voutp", "voutn"), 1: ("voutp1", "voutn1")}
 THERMO_V = 0.1  # across the thermometer resistor
 # Operating points: each DC sweep and each AC run starts from one. Source stepping alone ("ramp") takes about a
 # third of the time of ngspice's default order (direct, then gmin stepping, then source stepping), but fails on
@@ -58,8 +35,8 @@ OP_METHODS = {"default": [], "patient": ["option itl1=500 itl6=500"],
 OP_ORDER = {"ss": ("default", "patient", "ramp")}
 OP_ORDER_OTHER = ("ramp", "default", "patient")
 OP_FAILED = ("source stepping failed", "transient op started")
-PICK_FILE = "trim_pick.raw"  # the chosen code, as an ngspice raw file that the session loads
-NEXT_FILE = "trim_next.raw"  # the next code whose sweep the procedure asks for, or -1 when it is done
+PICK_FILE = "trim_pick.raw"  # the chosen codes, as an ngspice raw file that the session loads
+NEXT_FILE = "trim_next.raw"  # the next code of each channel to sweep, -1 for a channel that is done
 
 
 class BenchError(Exception):
@@ -94,7 +71,7 @@ def sweep_spec(vdd: float) -> tuple[float, float, float, int]:
 
 
 def bits(code: int, vdd: float) -> list[float]:
-    """Trim pin levels T0..T3 for a code."""
+    """Trim pin levels, bit 0 first, for a code."""
     return [vdd if code >> b & 1 else 0.0 for b in range(4)]
 
 
@@ -113,11 +90,11 @@ def deck(header: str, netlist: str, vdd: float, temp: float, ibias: float, hot: 
         f".include {os.path.join(spice, 'quarail_open.spice')}",
         f".include {os.path.join(spice, 'quarail.spice')}",
         "",
-        "* supply through 10 Ohm; VSS is the bench ground",
+        "* supply through 10 Ohm",
         f"vsup VDDS 0 dc {TRIM_VDD}",
         "rsup VDDS VDD 10",
         "vss VSS 0 0",
-        "* bias current from VDD into the pin, 100 MOhm || 1 pF across the source",
+        "* bias current, 100 MOhm || 1 pF across the source",
         f"iib VDD IBIAS dc {ibias:.6g}",
         "rib VDD IBIAS 100meg",
         "cib VDD IBIAS 1p",
@@ -125,32 +102,30 @@ def deck(header: str, netlist: str, vdd: float, temp: float, ibias: float, hot: 
         f"vrefs VREFS VSS dc {TRIM_VDD / 2}",
         "rref VREFS VREF 10k",
         "cref VREF VSS 100n",
-        "* input common mode (vcm) and differential (vdp, vdn) sources, each input through 51 kOhm || 47 nF",
-        "vcm CMS VSS dc 0.6 ac 0",
-        "vdp INPS CMS dc 0 ac 0",
-        "vdn INNS CMS dc 0 ac 0 180",
-        "rep INPS INP 51k",
-        "cep INPS INP 47n",
-        "ren INNS INN 51k",
-        "cen INNS INN 47n",
-        "rep1 INPS INP1 51k",
-        "cep1 INPS INP1 47n",
-        "ren1 INNS INN1 51k",
-        "cen1 INNS INN1 47n",
-        "* trim pins through 10 kOhm; levels set per code in .control",
+        "* input common mode, shared; each channel has its own AC common-mode (vcc) and differential sources",
+        "vcm CMS VSS dc 0.6",
     ]
-    for b, level in enumerate(bits(trim.RESET_CODE, TRIM_VDD)):
-        lines += [f"vt{b} T{b}S VSS dc {level}", f"rt{b} T{b}S T0{b} 10k", f"rt1{b} T{b}S T1{b} 10k"]
+    for ch in CHANNELS:
+        sfx = "" if ch == 0 else "1"
+        lines += [
+            f"vcc{ch} CMS{ch} CMS dc 0 ac 0",
+            f"vdp{ch} INPS{ch} CMS{ch} dc 0 ac 0",
+            f"vdn{ch} INNS{ch} CMS{ch} dc 0 ac 0 180",
+            f"rep{ch} INPS{ch} INP{sfx} 51k",
+            f"cep{ch} INPS{ch} INP{sfx} 47n",
+            f"ren{ch} INNS{ch} INN{sfx} 51k",
+            f"cen{ch} INNS{ch} INN{sfx} 47n",
+        ]
+    lines.append("* trim pins through 10 kOhm; levels set per code in .control")
+    for ch in CHANNELS:
+        for b, level in enumerate(bits(trim.RESET_CODE, TRIM_VDD)):
+            lines += [f"vt{ch}{b} T{ch}{b}S VSS dc {level}", f"rt{ch}{b} T{ch}{b}S T{ch}{b} 10k"]
     lines += [
         "* the macro",
         "xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 quarail",
-        "* next-stage load on each output: 5 pF of cap_cmim (57.7 um square at 1.5 fF/um2)",
-        OUT_LOAD.format(side="P"),
-        OUT_LOAD.format(side="N"),
-        OUT_LOAD.format(side="P1"),
-        OUT_LOAD.format(side="N1"),
-        "* thermometer: a kit rhigh on its own source, apart from the macro; its resistance shows each phase's"
-        " temperature",
+        "* next stage on each output: 5 pF of cap_cmim",
+        *(OUT_LOAD.format(side=side) for side in ("P", "N", "P1", "N1")),
+        "* thermometer: a kit rhigh on its own source, apart from the macro",
         f"vthermo TH 0 dc {THERMO_V}",
         "xthermo TH 0 0 rhigh w=0.5u l=62u m=1 b=0",
         "",
@@ -160,47 +135,54 @@ def deck(header: str, netlist: str, vdd: float, temp: float, ibias: float, hot: 
         "set wr_singlescale",
         "set wr_vecnames",
         "",
-        "* phase 1: the trim readings, at 27 C and 1.2 V",
+        "* phase 1: trim readings at 27 C and 1.2 V",
         f"option temp={TRIM_TEMP:g}",
         *_supply(TRIM_VDD),
         *_witness("trim", TRIM_VDD),
-        "* the product procedure asks for each sweep it reads, then picks the code; when it fails the part it",
-        "* writes no next code, so the loop ends and the session finds no pick",
-        "set code = 0",
-        "while $code >= 0",
+        "* The procedure names the next code of each channel, and -1 for a channel that is done. A part that",
+        "* fails gets no next file, so both codes stay -2 and the loop ends without a pick.",
+        "set more = 1",
+        "while $more > 0",
         f"  shell {sys.executable} {os.path.abspath(__file__)} --next .",
-        "  let c = -2",
+        "  let c0 = -2",
+        "  let c1 = -2",
         f"  load {NEXT_FILE}",
-        "  let c = trim_code",
-        '  set code = "$&c"',
-        "  if c >= 0",
-        *("  " + line for line in _pins(TRIM_VDD)),
+        "  let c0 = trim_code0",
+        "  let c1 = trim_code1",
+        '  set code0 = "$&c0"',
+        '  set code1 = "$&c1"',
+        "  let more = (c0 >= 0) | (c1 >= 0)",
+        '  set more = "$&more"',
+        "  if $more > 0",
+        *("    " + line for line in _pins_if_set(TRIM_VDD)),
         f"    dc vcm {t_start:.6f} {t_stop:.8f} {t_step:.8f}",
-        "    wrdata trim27_c{$code}.txt v(voutp) v(voutn)",
+        "    if $code0 >= 0",
+        "      wrdata trim27_0_c{$code0}.txt v(voutp) v(voutn)",
+        "    end",
+        "    if $code1 >= 0",
+        "      wrdata trim27_1_c{$code1}.txt v(voutp1) v(voutn1)",
+        "    end",
         "  end",
         "  destroy all",
         "end",
         "",
-        "* phase 2: the code picked",
+        "* phase 2: the codes picked",
         f"load {PICK_FILE}",
-        "let chosen = trim_code",
-        'set chosen = "$&chosen"',
-        "echo trim_bench: code $chosen picked in session",
-        *(["set corner_codes = ( $chosen )"] if not nominal else [
-            f"if $chosen = {trim.RESET_CODE}",
-            "  set corner_codes = ( $chosen )",
-            "else",
-            f"  set corner_codes = ( $chosen {trim.RESET_CODE} )",
-            "end"]),
+        "let p0 = trim_code0",
+        "let p1 = trim_code1",
+        'set pick0 = "$&p0"',
+        'set pick1 = "$&p1"',
+        "echo trim_bench: codes $pick0 and $pick1 picked in session",
+        "set corner_sets = ( 0 1 )" if nominal else "set corner_sets = ( 0 )",
         "",
-        f"* phase 3: the corner, {temp:g} C and {vdd:g} V, the chosen code (and the reset code on a nominal run)",
+        f"* phase 3: the corner, {temp:g} C and {vdd:g} V, the codes picked (and the reset code on a nominal run)",
         f"option temp={temp:g}",
         *_supply(vdd),
         *_witness("corner", vdd),
-        *_code_loop(vdd, ["$corner_codes"],
-                    [f"dc vcm {c_start:.6f} {c_stop:.8f} {c_step:.8f}",
-                     "wrdata corner_c{$code}.txt v(voutp) v(voutn)",
-                     *_ac_runs(vdd, "corner")]),
+        *_set_loop(vdd, "$corner_sets",
+                   [f"dc vcm {c_start:.6f} {c_stop:.8f} {c_step:.8f}",
+                    "wrdata corner_s{$set}.txt v(voutp) v(voutn) v(voutp1) v(voutn1)",
+                    *_ac_runs(vdd, "corner")]),
     ]
     if hot:
         lines += [
@@ -209,7 +191,7 @@ def deck(header: str, netlist: str, vdd: float, temp: float, ibias: float, hot: 
             f"option temp={HOT_TEMP:g}",
             *_supply(vdd),
             *_witness("hot", vdd),
-            *_code_loop(vdd, ["$chosen"], _ac_runs(vdd, "hot")),
+            *_set_loop(vdd, "0", _ac_runs(vdd, "hot")),
         ]
     lines += ["", "echo trim_bench: session complete", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -220,10 +202,10 @@ def _supply(vdd: float) -> list[str]:
 
 
 def _witness(phase: str, vdd: float) -> list[str]:
-    """An operating point at the reset code and mid-rail that records the temperature (thermometer resistance),
-    the supply and the IBIAS pin's voltage."""
+    """Operating point at the reset code and mid-rail: thermometer, supply and IBIAS pin."""
     return [
-        *(f"alter vt{b} dc = {level}" for b, level in enumerate(bits(trim.RESET_CODE, vdd))),
+        *(f"alter vt{ch}{b} dc = {level}" for ch in CHANNELS
+          for b, level in enumerate(bits(trim.RESET_CODE, vdd))),
         f"alter vcm dc = {vdd / 2}",
         "op",
         f"let w_rthermo = {THERMO_V} / abs(i(vthermo))",
@@ -233,41 +215,58 @@ def _witness(phase: str, vdd: float) -> list[str]:
     ]
 
 
-def _pins(vdd: float) -> list[str]:
-    """Trim pins T0..T3 from the vector c."""
+def _pins(vdd: float, ch: int, code: str) -> list[str]:
+    """Trim pins of one channel from a code (a number or a $variable)."""
     out = []
     for b in range(4):
-        out += [f"  let tl = {vdd} * (floor(c / {2 ** b}) - 2 * floor(c / {2 ** (b + 1)}))",
-                f"  alter vt{b} dc = $&tl"]
+        out += [f"let tl = {vdd} * (floor({code} / {2 ** b}) - 2 * floor({code} / {2 ** (b + 1)}))",
+                f"alter vt{ch}{b} dc = $&tl"]
     return out
 
 
-def _code_loop(vdd: float, codes, body: list[str]) -> list[str]:
-    out = ["foreach code " + " ".join(str(c) for c in codes), "  let c = $code", *_pins(vdd)]
+def _pins_if_set(vdd: float) -> list[str]:
+    out = []
+    for ch in CHANNELS:
+        out += [f"if $code{ch} >= 0", *("  " + line for line in _pins(vdd, ch, f"$code{ch}")), "end"]
+    return out
+
+
+def _set_loop(vdd: float, sets: str, body: list[str]) -> list[str]:
+    """Each set of codes: 0 for the codes picked, 1 for the reset code on both channels."""
+    out = [f"foreach set {sets}", "  if $set = 0"]
+    for ch in CHANNELS:
+        out += ["    " + line for line in _pins(vdd, ch, f"$pick{ch}")]
+    out += ["  else"]
+    for ch in CHANNELS:
+        out += ["    " + line for line in _pins(vdd, ch, str(trim.RESET_CODE))]
+    out += ["  end"]
     out += ["  " + line for line in body]
     out += ["  destroy all", "end"]
     return out
 
 
 def _ac_runs(vdd: float, phase: str) -> list[str]:
+    """50 Hz AC at VICM = 0.3 V and VDD - 0.3 V. Run "a" drives channel 0 differentially and channel 1 in
+    common mode, run "b" the reverse, so two runs give both channels' gains."""
     out = []
     for tag, vicm in (("lo", AC_MARGIN), ("hi", vdd - AC_MARGIN)):
-        out += [
-            f"alter vcm dc = {vicm:.6f}",
-            "alter @vcm[acmag] = 0",
-            "alter @vdp[acmag] = 0.5",
-            "alter @vdn[acmag] = 0.5",
-            "ac lin 1 50 50",
-            "let a_dm = v(voutp) - v(voutn)",
-            f"wrdata ac_{phase}_{tag}_dm_c{{$code}}.txt a_dm",
-            "alter @vcm[acmag] = 1",
-            "alter @vdp[acmag] = 0",
-            "alter @vdn[acmag] = 0",
-            "ac lin 1 50 50",
-            "let a_cm = v(voutp) - v(voutn)",
-            f"wrdata ac_{phase}_{tag}_cm_c{{$code}}.txt a_cm",
-        ]
-    return out + ["alter @vcm[acmag] = 0"]
+        out.append(f"alter vcm dc = {vicm:.6f}")
+        for run, dm_ch, cm_ch in (("a", 0, 1), ("b", 1, 0)):
+            out += [
+                f"alter @vdp{dm_ch}[acmag] = 0.5",
+                f"alter @vdn{dm_ch}[acmag] = 0.5",
+                f"alter @vcc{dm_ch}[acmag] = 0",
+                f"alter @vdp{cm_ch}[acmag] = 0",
+                f"alter @vdn{cm_ch}[acmag] = 0",
+                f"alter @vcc{cm_ch}[acmag] = 1",
+                "ac lin 1 50 50",
+                "let a_out0 = v(voutp) - v(voutn)",
+                "let a_out1 = v(voutp1) - v(voutn1)",
+                f"wrdata ac_{phase}_{tag}_{run}_s{{$set}}.txt a_out0 a_out1",
+            ]
+    for ch in CHANNELS:
+        out += [f"alter @vdp{ch}[acmag] = 0", f"alter @vdn{ch}[acmag] = 0", f"alter @vcc{ch}[acmag] = 0"]
+    return out
 
 
 def read_columns(path: str, columns: int) -> list[list[float]]:
@@ -298,18 +297,19 @@ def _numeric(text: str) -> bool:
         return False
 
 
-def read_sweep(path: str, points: int) -> list[tuple[float, float, float]]:
-    rows = read_columns(path, 3)
+def read_sweep(path: str, points: int, columns: int = 3) -> list[tuple]:
+    rows = read_columns(path, columns)
     if len(rows) != points:
         raise BenchError(f"{os.path.basename(path)}: {len(rows)} VICM steps, expected {points}")
     return [tuple(r) for r in rows]
 
 
-def read_ac(path: str) -> complex:
-    rows = read_columns(path, 3)  # frequency, real, imaginary
+def read_ac(path: str) -> tuple[complex, complex]:
+    """Both channels' VOUTP - VOUTN of one 50 Hz AC run."""
+    rows = read_columns(path, 5)  # frequency, then real and imaginary of each channel
     if len(rows) != 1 or abs(rows[0][0] - 50.0) > 1e-6:
         raise BenchError(f"{os.path.basename(path)}: expected one point at 50 Hz")
-    return complex(rows[0][1], rows[0][2])
+    return complex(rows[0][1], rows[0][2]), complex(rows[0][3], rows[0][4])
 
 
 def read_witness(path: str) -> tuple[float, float, float]:
@@ -326,20 +326,29 @@ def check_log(log: str, rc: int) -> None:
         raise BenchError(f"ngspice failed (exit {rc}): {detail}")
 
 
-def corner_figures(run_dir: str, code: int, vdd: float, phases: list[str]):
-    """Output common-mode shift (mV) over the corner's sweep, and CMRR at both test points for each phase."""
+def corner_figures(run_dir: str, code_set: int, vdd: float, phases: list[str]) -> dict:
+    """Each channel's output common-mode shift (mV), CMRR and input offset at both test points."""
     _, _, _, n_corner = sweep_spec(vdd)
-    sweep = read_sweep(os.path.join(run_dir, f"corner_c{code}.txt"), n_corner)
-    shift_mv = measure.cm_shift([p for _, p, _ in sweep], [n for _, _, n in sweep]) * 1e3
-    cmrr = {}
-    for tag in ("lo", "hi"):
-        found = []
-        for phase in phases:
-            dm = read_ac(os.path.join(run_dir, f"ac_{phase}_{tag}_dm_c{code}.txt"))
-            cm = read_ac(os.path.join(run_dir, f"ac_{phase}_{tag}_cm_c{code}.txt"))
-            found.append(measure.cmrr_db(dm, cm))
-        cmrr[tag] = (found, measure.worst(found, "min"))
-    return shift_mv, cmrr
+    sweep = read_sweep(os.path.join(run_dir, f"corner_s{code_set}.txt"), n_corner, columns=5)
+    vicm = [row[0] for row in sweep]
+    figures = {}
+    for ch in CHANNELS:
+        voutp = [row[1 + 2 * ch] for row in sweep]
+        voutn = [row[2 + 2 * ch] for row in sweep]
+        result = {"shift_mv": measure.cm_shift(voutp, voutn) * 1e3, "cmrr": {}, "offset_uv": {}, "gain": {}}
+        for tag, at in (("lo", AC_MARGIN), ("hi", vdd - AC_MARGIN)):
+            found = []
+            for phase in phases:
+                run_a = read_ac(os.path.join(run_dir, f"ac_{phase}_{tag}_a_s{code_set}.txt"))
+                run_b = read_ac(os.path.join(run_dir, f"ac_{phase}_{tag}_b_s{code_set}.txt"))
+                a_dm, a_cm = (run_a[0], run_b[0]) if ch == 0 else (run_b[1], run_a[1])
+                found.append(measure.cmrr_db(a_dm, a_cm))
+                if phase == "corner":
+                    result["gain"][tag] = abs(a_dm)
+                    result["offset_uv"][tag] = measure.input_offset(vicm, voutp, voutn, a_dm, at) * 1e6
+            result["cmrr"][tag] = (found, measure.worst(found, "min"))
+        figures[ch] = result
+    return figures
 
 
 def clear_outputs(run_dir: str) -> None:
@@ -357,27 +366,28 @@ class NeedSweep(Exception):
         self.code = code
 
 
-def sweeps_reader(run_dir: str):
-    """The ngspice adapter of the trim procedure's reader: the sweeps the session wrote so far."""
+def sweeps_reader(run_dir: str, ch: int):
+    """The ngspice adapter of the trim procedure's reader: one channel's sweeps written so far."""
     _, _, _, n_trim = sweep_spec(TRIM_VDD)
 
     def reader(code: int):
-        path = os.path.join(run_dir, f"trim27_c{code}.txt")
+        path = os.path.join(run_dir, f"trim27_{ch}_c{code}.txt")
         if not os.path.exists(path):
             raise NeedSweep(code)
         return read_sweep(path, n_trim)
     return reader
 
 
-def choose(run_dir: str, exhaustive: bool):
-    """The product procedure on the 27 C / 1.2 V readings: the linear search, and on a nominal run the
-    exhaustive one as well, which must agree (a mismatch sample runs the production search alone)."""
-    reader = sweeps_reader(run_dir)
+def choose(run_dir: str, ch: int, exhaustive: bool):
+    """The product procedure on one channel's 27 C / 1.2 V readings. A nominal run also runs the exhaustive
+    search, which must agree."""
+    reader = sweeps_reader(run_dir, ch)
     vref = TRIM_VDD / 2
     chosen = trim.trim_part(reader, search="linear", vref=vref)
     every = trim.trim_part(reader, search="exhaustive", vref=vref) if exhaustive else None
     if every is not None and chosen.code != every.code:
-        raise BenchError(f"the linear search chose code {chosen.code}, the exhaustive one {every.code}")
+        raise BenchError(f"channel {ch}: the linear search chose code {chosen.code}, the exhaustive one"
+                         f" {every.code}")
     return chosen, every
 
 
@@ -385,33 +395,44 @@ def write_table(run_dir: str, corner: str, seed: str) -> None:
     """Every sweep taken, as one table in the form a tester's file has."""
     _, _, _, n_trim = sweep_spec(TRIM_VDD)
     with open(os.path.join(run_dir, "trim_readings.txt"), "w", encoding="utf-8") as f:
-        f.write(f"# code vicm voutp voutn (V) at {TRIM_TEMP:g} C, {TRIM_VDD:g} V; corner {corner}, seed {seed}\n")
-        for code in trim.CODES:
-            path = os.path.join(run_dir, f"trim27_c{code}.txt")
-            if os.path.exists(path):
-                for v, p, n in read_sweep(path, n_trim):
-                    f.write(f"{code} {v:.6f} {p:.9f} {n:.9f}\n")
+        f.write(f"# channel code vicm voutp voutn (V) at {TRIM_TEMP:g} C, {TRIM_VDD:g} V; corner {corner},"
+                f" seed {seed}\n")
+        for ch in CHANNELS:
+            for code in trim.CODES:
+                path = os.path.join(run_dir, f"trim27_{ch}_c{code}.txt")
+                if os.path.exists(path):
+                    for v, p, n in read_sweep(path, n_trim):
+                        f.write(f"{ch} {code} {v:.6f} {p:.9f} {n:.9f}\n")
 
 
-def _raw_code(path: str, code: int) -> None:
+def _raw_codes(path: str, codes: list[int]) -> None:
+    names = "".join(f"\t{i}\ttrim_code{i}\tnotype\n" for i in range(len(codes)))
+    values = "".join(f"\t{c}\n" for c in codes).replace("\t", " 0\t", 1)
     with open(path, "w", encoding="utf-8") as f:
-        f.write("Title: trim code\nDate: -\nPlotname: trim code\nFlags: real\nNo. Variables: 1\n"
-                f"No. Points: 1\nVariables:\n\t0\ttrim_code\tnotype\nValues:\n 0\t{code}\n")
+        f.write(f"Title: trim codes\nDate: -\nPlotname: trim codes\nFlags: real\nNo. Variables: {len(codes)}\n"
+                f"No. Points: 1\nVariables:\n{names}Values:\n{values}")
 
 
 def next_step(run_dir: str) -> int:
-    """In-session step: name the next code to sweep, or, when the procedure is done, the code it picked. A part
+    """In-session step: name each channel's next code to sweep, or, when both are done, the codes picked. A part
     that fails writes neither, so the session stops at its next load."""
     for name in (NEXT_FILE, PICK_FILE):
         if os.path.exists(os.path.join(run_dir, name)):
             os.remove(os.path.join(run_dir, name))
-    try:
-        chosen, _ = choose(run_dir, exhaustive=not os.environ.get("SIGNOFF_SEED"))
-    except NeedSweep as need:
-        _raw_code(os.path.join(run_dir, NEXT_FILE), need.code)
-        return 0
-    _raw_code(os.path.join(run_dir, PICK_FILE), chosen.code)
-    _raw_code(os.path.join(run_dir, NEXT_FILE), -1)
+    wanted, picked = [], []
+    for ch in CHANNELS:
+        try:
+            chosen, _ = choose(run_dir, ch, exhaustive=not os.environ.get("SIGNOFF_SEED"))
+        except NeedSweep as need:
+            wanted.append(need.code)
+            continue
+        wanted.append(-1)
+        picked.append(chosen.code)
+    if any(code >= 0 for code in wanted):
+        _raw_codes(os.path.join(run_dir, NEXT_FILE), wanted)
+    else:
+        _raw_codes(os.path.join(run_dir, PICK_FILE), picked)
+        _raw_codes(os.path.join(run_dir, NEXT_FILE), wanted)
     return 0
 
 
@@ -424,11 +445,12 @@ def main() -> int:
     process = env("SIGNOFF_PROCESS")
     vdd = number(env("SIGNOFF_VDD"), "SIGNOFF_VDD")
     temp = number(env("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
-    seed = os.environ.get("SIGNOFF_SEED") or "none (nominal run)"  # set only on mismatch samples
+    seed = os.environ.get("SIGNOFF_SEED") or "none (nominal run)"
     ibias = number(env("SIGNOFF_IBIAS"), "SIGNOFF_IBIAS")
     hot = process == "ss"
     nominal = not os.environ.get("SIGNOFF_SEED")
 
+    # session, again with the next operating-point order if one failed
     for op_method in OP_ORDER.get(process, OP_ORDER_OTHER):
         clear_outputs(run_dir)
         path = os.path.join(run_dir, "trim.sp")
@@ -444,17 +466,17 @@ def main() -> int:
               f" (trim_{op_method}.log); the session runs again, whole, with the next")
     write_table(run_dir, corner, seed)
     if not os.path.exists(os.path.join(run_dir, PICK_FILE)):
-        choose(run_dir, nominal)  # raises the reason the in-session search wrote no code
+        for ch in CHANNELS:
+            choose(run_dir, ch, nominal)  # raises the reason the in-session search wrote no code
         raise BenchError(f"{PICK_FILE} is missing: the in-session search did not finish")
     check_log(log, proc.returncode)
     t_sim = time.monotonic() - t0
 
-    chosen, every = choose(run_dir, nominal)
-    code = chosen.code
-
+    # codes and corner figures
+    results = {ch: choose(run_dir, ch, nominal) for ch in CHANNELS}
     phases = ["corner"] + (["hot"] if hot else [])
-    shift_mv, cmrr = corner_figures(run_dir, code, vdd, phases)
-    reset = corner_figures(run_dir, trim.RESET_CODE, vdd, ["corner"]) if nominal else None
+    picked = corner_figures(run_dir, 0, vdd, phases)
+    reset = corner_figures(run_dir, 1, vdd, ["corner"]) if nominal else None
 
     # what each phase ran at
     w_trim = read_witness(os.path.join(run_dir, "witness_trim.txt"))
@@ -471,34 +493,48 @@ def main() -> int:
             raise BenchError(f"the thermometer reads the same in the {n1} ({t1:g} C) and {n2} ({t2:g} C) phases:"
                              " the temperature change did not take effect")
 
+    # report
     t_all = time.monotonic() - t0
     print(f"trim: corner {corner} (process {process}, seed {seed}), one ngspice session (op method"
           f" '{op_method}'), {t_sim:.1f} s of simulation, {t_all:.1f} s in all")
     for name, t_set, v_set, w in checks:
         print(f"trim: {name} phase ran at {t_set:g} C, VDD {w[1]:.4f} V (set {v_set:g} V);"
               f" thermometer rhigh {w[0] / 1e3:.2f} kOhm, IBIAS pin {w[2]:.4f} V")
-    print(f"trim: chosen code {code} ({code:04b}), linear search: {chosen.sweeps} sweeps, {chosen.readings}"
-          f" readings ({chosen.search})"
-          + (f"; the exhaustive search ({every.sweeps} sweeps, {every.readings} readings) agrees" if every
-             else "; a mismatch sample runs the production search alone"))
-    print(f"trim: at {TRIM_TEMP:g} C, {TRIM_VDD:g} V the shift is {chosen.untrimmed_shift_mv:.2f} mV untrimmed"
-          f" (code 8) and {chosen.shift_mv:.2f} mV at code {code}; residual {chosen.slope_mv_per_code:+.2f} mV"
-          " a code")
-    print("trim: shifts at 27 C, 1.2 V by code (mV): "
-          + " ".join(f"{c}:{s:.1f}" for c, s in (every or chosen).shifts_mv.items()))
-    if reset:
-        print(f"trim: untrimmed (code 8) at the corner, {temp:g} C: shift {reset[0]:.2f} mV; CMRR "
-              + ", ".join(f"{reset[1][tag][1].db:.2f} dB at VICM {vicm:.2f} V"
-                          for tag, vicm in (("lo", AC_MARGIN), ("hi", vdd - AC_MARGIN))))
-    print(f"cm_shift_mv = {shift_mv:.4f}")
-    for tag, vicm in (("lo", AC_MARGIN), ("hi", vdd - AC_MARGIN)):
-        found, worst = cmrr[tag]
-        temps = [temp] + ([HOT_TEMP] if hot else [])
-        each = ", ".join(f"{c.db:.2f} dB at {t:g} C" for c, t in zip(found, temps))
-        print(f"trim: CMRR at VICM {vicm:.2f} V: {each}" + (" (the worse is printed)" if hot else ""))
-        if worst.capped:
-            print(f"note: VICM {vicm:.2f} V: {worst.note}")
-        print(f"cmrr_db = {worst.db:.4f}")
+    temps = [temp] + ([HOT_TEMP] if hot else [])
+    points = (("lo", AC_MARGIN), ("hi", vdd - AC_MARGIN))
+    for ch in CHANNELS:
+        chosen, every = results[ch]
+        code = chosen.code
+        label = f"trim: channel {ch}:"
+        print(f"{label} chosen code {code} ({code:04b}), linear search: {chosen.sweeps} sweeps,"
+              f" {chosen.readings} readings"
+              + (f"; the exhaustive search ({every.sweeps} sweeps) agrees" if every
+                 else "; a mismatch sample runs the production search alone"))
+        print(f"{label} at {TRIM_TEMP:g} C, {TRIM_VDD:g} V the shift is {chosen.untrimmed_shift_mv:.2f} mV"
+              f" untrimmed (code 8) and {chosen.shift_mv:.2f} mV at code {code}; residual"
+              f" {chosen.slope_mv_per_code:+.2f} mV a code")
+        print(f"{label} shifts at 27 C, 1.2 V by code (mV): "
+              + " ".join(f"{c}:{s:.1f}" for c, s in (every or chosen).shifts_mv.items()))
+        if reset:
+            r = reset[ch]
+            print(f"{label} untrimmed (code 8) at the corner, {temp:g} C: shift {r['shift_mv']:.2f} mV; "
+                  + "; ".join(f"VICM {at:.2f} V: CMRR {r['cmrr'][tag][1].db:.2f} dB, input offset"
+                              f" {r['offset_uv'][tag]:+.1f} uV" for tag, at in points))
+        f = picked[ch]
+        print(f"{label} at code {code}, {temp:g} C: "
+              + "; ".join(f"VICM {at:.2f} V: gain {f['gain'][tag]:.3f} V/V at 50 Hz, input offset"
+                          f" {f['offset_uv'][tag]:+.1f} uV" for tag, at in points))
+        print(f"cm_shift_mv = {f['shift_mv']:.4f}")
+        for tag, at in points:
+            found, worst = f["cmrr"][tag]
+            each = ", ".join(f"{c.db:.2f} dB at {t:g} C" for c, t in zip(found, temps))
+            print(f"{label} CMRR at VICM {at:.2f} V: {each}" + (" (the worse is printed)" if hot else ""))
+            if worst.capped:
+                print(f"note: channel {ch}, VICM {at:.2f} V: {worst.note}")
+            print(f"cmrr_db = {worst.db:.4f}")
+    gains = [picked[ch]["gain"]["lo"] for ch in CHANNELS]
+    print(f"trim: channel gain match at 50 Hz, VICM {AC_MARGIN:.2f} V: {measure.match_pct(*gains):+.3f} %"
+          " (channel 1 against channel 0, in % of their mean)")
     return 0
 
 

@@ -88,6 +88,38 @@ def cm_shift(voutp: Sequence[float], voutn: Sequence[float]) -> float:
     return max(cm) - min(cm)
 
 
+def input_offset(vicm: Sequence[float], voutp: Sequence[float], voutn: Sequence[float], a_dm, at: float) -> float:
+    """Input-referred offset at VICM = at: VOUTP - VOUTN there, linearly interpolated between the sweep's
+    steps, over the differential gain |a_dm| (V/V). The sign is that of VOUTP - VOUTN."""
+    v = reals(vicm, "vicm", minimum=2)
+    p = reals(voutp, "voutp")
+    n = reals(voutn, "voutn")
+    if not len(v) == len(p) == len(n):
+        raise MeasureError(f"vicm, voutp and voutn have {len(v)}, {len(p)} and {len(n)} values")
+    if any(b <= a for a, b in zip(v, v[1:])):
+        raise MeasureError("vicm must rise at every step")
+    x = real(at, "at")
+    if not v[0] <= x <= v[-1]:
+        raise MeasureError(f"VICM {x} lies outside the sweep ({v[0]} to {v[-1]})")
+    g = abs(gain(a_dm, "differential gain"))
+    if g == 0.0:
+        raise MeasureError("differential gain is zero: no offset to refer to the input")
+    k = max(i for i in range(len(v) - 1) if v[i] <= x) if x < v[-1] else len(v) - 2
+    w = (x - v[k]) / (v[k + 1] - v[k])
+    vod = (p[k] - n[k]) * (1.0 - w) + (p[k + 1] - n[k + 1]) * w
+    return vod / g
+
+
+def match_pct(first, second) -> float:
+    """Gain match of two channels: (second - first) / mean x 100."""
+    a = real(first, "first")
+    b = real(second, "second")
+    mean = (a + b) / 2.0
+    if not mean > 0.0:
+        raise MeasureError(f"gains {a!r} and {b!r} have no positive mean")
+    return (b - a) / mean * 100.0
+
+
 # ============================================================================================================
 # CMRR and the worst value
 # ============================================================================================================

@@ -121,3 +121,50 @@ def test_worst_cmrr_keeps_the_result(order):
 def test_worst_bad_input_raises(values, limit):
     with pytest.raises(measure.MeasureError):
         measure.worst(values, limit)
+
+
+# ============================================================================================================
+# Input offset and gain match
+# ============================================================================================================
+
+def test_input_offset_known_answer_between_steps():
+    vicm = [0.1, 0.2, 0.3, 0.4]
+    voutp = [0.61, 0.62, 0.64, 0.66]
+    voutn = [0.60, 0.60, 0.60, 0.60]
+    # VOUTP - VOUTN is 0.02 V at 0.2 V and 0.04 V at 0.3 V: 0.03 V at 0.25 V, over a gain of 10
+    assert measure.input_offset(vicm, voutp, voutn, 10.0, 0.25) == pytest.approx(3e-3)
+    assert measure.input_offset(vicm, voutp, voutn, complex(0, -10.0), 0.4) == pytest.approx(6e-3)
+    assert measure.input_offset(vicm, voutp, voutn, 10.0, 0.1) == pytest.approx(1e-3)
+
+
+def test_input_offset_keeps_the_sign_of_the_differential_output():
+    vicm = [0.1, 0.2]
+    assert measure.input_offset(vicm, [0.59, 0.59], [0.60, 0.60], 5.0, 0.15) == pytest.approx(-2e-3)
+    assert measure.input_offset(vicm, [0.60, 0.60], [0.59, 0.59], 5.0, 0.15) == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("vicm, p, n, g, at", [
+    ([0.1, 0.2], [0.6, 0.6], [0.6, 0.6], 10.0, 0.3),
+    ([0.2, 0.1], [0.6, 0.6], [0.6, 0.6], 10.0, 0.15),
+    ([0.1, 0.2], [0.6], [0.6, 0.6], 10.0, 0.15),
+    ([0.1, 0.2], [0.6, "x"], [0.6, 0.6], 10.0, 0.15),
+    ([0.1, 0.2], [0.6, float("nan")], [0.6, 0.6], 10.0, 0.15),
+    ([0.1, 0.2], [0.6, 0.6], [0.6, 0.6], 0.0, 0.15),
+    ([0.1, 0.2], [0.6, 0.6], [0.6, 0.6], None, 0.15),
+    ([0.1], [0.6], [0.6], 10.0, 0.1),
+])
+def test_input_offset_bad_input_raises(vicm, p, n, g, at):
+    with pytest.raises(measure.MeasureError):
+        measure.input_offset(vicm, p, n, g, at)
+
+
+def test_match_known_answer_and_both_orders():
+    assert measure.match_pct(10.0, 10.5) == pytest.approx(500 / 10.25 / 10)
+    assert measure.match_pct(10.5, 10.0) == pytest.approx(-500 / 10.25 / 10)
+    assert measure.match_pct(10.0, 20.0) == pytest.approx(100 * 10 / 15)
+
+
+@pytest.mark.parametrize("a, b", [(None, 10.0), (10.0, "x"), (0.0, 0.0), (-5.0, 4.0), (float("inf"), 1.0)])
+def test_match_bad_input_raises(a, b):
+    with pytest.raises(measure.MeasureError):
+        measure.match_pct(a, b)
