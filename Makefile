@@ -2,6 +2,8 @@
 #   make channel   build everything, simulate the whole channel at the typical corner, print its figures
 #   make model     compile the channel's Verilog-A model (build/model/quarail.osdi)
 #   make trim-yield  the long trim-yield run on the model, outside CI (runs/trim_yield.md)
+#   make logic     compile the trim register for Icarus (build/logic)
+#   make flow      the trim register through the stock OpenROAD flow (build/flow)
 #   make test      what CI runs: unit tests, the layout rule script, `signoff run` on each configuration in signoff/,
 #                  then the pending list
 SHELL := /bin/bash
@@ -13,7 +15,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlist layout layout-png rules channel crossings model trim-yield test pytest signoff pending clean
+.PHONY: all setup netlist layout layout-png rules channel crossings model trim-yield logic flow test pytest signoff pending clean
 all: netlist
 
 # Python for the product code and its tests: a venv over the system's NumPy, with pinned packages.
@@ -56,7 +58,7 @@ rules: setup layout
 	@grep -qx 'wide_space_violations = 0' build/layout/qr_input.rules || { echo "rules: wide-metal spacing violated"; exit 1; }
 
 # The main job: the whole channel, transistors, typical corner.
-channel: setup netlist layout
+channel: setup netlist layout logic
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/quarail.toml channel --corner typical
 
 # Each block's shortest bench at the corner crossings, outside CI (results in doc/crossings.md).
@@ -81,10 +83,20 @@ trim-yield: setup netlist layout model
 	$(PY) model/trim_yield.py build/trim_yield/spec/model --parts $(TRIM_YIELD_PARTS) --seed $(TRIM_YIELD_SEED) \
 	  --command "make trim-yield TRIM_YIELD_PARTS=$(TRIM_YIELD_PARTS) TRIM_YIELD_SEED=$(TRIM_YIELD_SEED)"
 
+# The trim register compiled for Icarus: d_cosim in ngspice loads build/logic/quarail_trim_reg.vvp.
+logic: build/logic/quarail_trim_reg.vvp
+build/logic/quarail_trim_reg.vvp: rtl/quarail_trim_reg.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
+
+# The trim register through the kit's stock OpenROAD flow (build/flow); prints its slacks and violations.
+flow:
+	flow/run_flow.sh
+
 pytest: setup
 	$(PY) -m pytest tests
 
-signoff: setup netlist layout
+signoff: setup netlist layout logic
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$c; done
 
 pending:

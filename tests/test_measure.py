@@ -1,4 +1,6 @@
-"""Tests of the benches' measurements (quarail.measure): known answers, worst-picking in both orders, bad input."""
+# ------------------------------------------------------------------------------------------------------------
+# test_measure.py  Tests of the bench measurements
+# ------------------------------------------------------------------------------------------------------------
 
 import math
 
@@ -7,22 +9,24 @@ import pytest
 from quarail import measure
 
 
-# ---- gm spread ----
+# ============================================================================================================
+# Gm spread
+# ============================================================================================================
 
 def test_gm_spread_known_answer():
-    # mean 50 uS, largest deviation 5 uS: 10 %
+    # 5 uS off a 50 uS mean
     assert measure.gm_spread_pct([50e-6, 55e-6, 45e-6, 50e-6]) == pytest.approx(10.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("gm", [[44.0, 52.0, 52.0, 52.0], [52.0, 52.0, 52.0, 44.0],
                                 [56.0, 48.0, 48.0, 48.0], [48.0, 48.0, 48.0, 56.0]])
 def test_gm_spread_picks_the_largest_deviation_either_sign_and_order(gm):
-    # mean 50; the odd one out is 6 off (12 %), the others 2 off (4 %)
+    # odd one 6 off a mean of 50, the rest 2 off
     assert measure.gm_spread_pct(gm) == pytest.approx(12.0, rel=1e-9)
 
 
 def test_gm_spread_is_relative_to_the_mean_not_the_first_value():
-    # mean 51.333: 56 is 4.667 off, 9.09 %; measured from the first value it would read 16.7 %
+    # The mean is 51.333, so 56 is 9.09 % off. Taken from the first value the spread would read 16.7 %.
     assert measure.gm_spread_pct([48.0, 50.0, 56.0]) == pytest.approx(100 * 4.6667 / 51.3333, rel=1e-4)
     assert measure.gm_spread_pct([56.0, 50.0, 48.0]) == pytest.approx(100 * 4.6667 / 51.3333, rel=1e-4)
 
@@ -34,10 +38,12 @@ def test_gm_spread_bad_input_raises(gm):
         measure.gm_spread_pct(gm)
 
 
-# ---- output common mode and its shift ----
+# ============================================================================================================
+# Output common mode and its shift
+# ============================================================================================================
 
 def test_cm_shift_known_answer():
-    # CM = (p + n) / 2 = 0.60, 0.60, 0.63: shift 30 mV (the sum would read 60, the difference 100)
+    # CM 0.60, 0.60, 0.63 V. The sum would read 60 mV and the difference 100 mV.
     assert measure.cm_shift([0.60, 0.65, 0.62], [0.60, 0.55, 0.64]) == pytest.approx(0.030, abs=1e-12)
 
 
@@ -61,11 +67,13 @@ def test_cm_shift_bad_input_raises(p, n):
         measure.cm_shift(p, n)
 
 
-# ---- CMRR ----
+# ============================================================================================================
+# CMRR
+# ============================================================================================================
 
 def test_cmrr_known_answers():
     assert measure.cmrr_db(10.0, 0.01).db == pytest.approx(60.0, abs=1e-9)
-    c = measure.cmrr_db(complex(0, 10.0), complex(-0.0006, 0.0008))  # |A_cm| = 1e-3: 80 dB
+    c = measure.cmrr_db(complex(0, 10.0), complex(-0.0006, 0.0008))  # |A_cm| = 1e-3, 80 dB
     assert c.db == pytest.approx(80.0, abs=1e-9) and not c.capped and c.note == ""
 
 
@@ -87,7 +95,9 @@ def test_cmrr_bad_input_raises(dm, cm):
         measure.cmrr_db(dm, cm)
 
 
-# ---- the worst of several values ----
+# ============================================================================================================
+# The worst of several values
+# ============================================================================================================
 
 @pytest.mark.parametrize("values", [[60.5, 72.1], [72.1, 60.5]])
 def test_worst_of_a_minimum_figure_is_the_smallest(values):
@@ -111,3 +121,50 @@ def test_worst_cmrr_keeps_the_result(order):
 def test_worst_bad_input_raises(values, limit):
     with pytest.raises(measure.MeasureError):
         measure.worst(values, limit)
+
+
+# ============================================================================================================
+# Input offset and gain match
+# ============================================================================================================
+
+def test_input_offset_known_answer_between_steps():
+    vicm = [0.1, 0.2, 0.3, 0.4]
+    voutp = [0.61, 0.62, 0.64, 0.66]
+    voutn = [0.60, 0.60, 0.60, 0.60]
+    # VOUTP - VOUTN is 0.02 V at 0.2 V and 0.04 V at 0.3 V: 0.03 V at 0.25 V, over a gain of 10
+    assert measure.input_offset(vicm, voutp, voutn, 10.0, 0.25) == pytest.approx(3e-3)
+    assert measure.input_offset(vicm, voutp, voutn, complex(0, -10.0), 0.4) == pytest.approx(6e-3)
+    assert measure.input_offset(vicm, voutp, voutn, 10.0, 0.1) == pytest.approx(1e-3)
+
+
+def test_input_offset_keeps_the_sign_of_the_differential_output():
+    vicm = [0.1, 0.2]
+    assert measure.input_offset(vicm, [0.59, 0.59], [0.60, 0.60], 5.0, 0.15) == pytest.approx(-2e-3)
+    assert measure.input_offset(vicm, [0.60, 0.60], [0.59, 0.59], 5.0, 0.15) == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("vicm, p, n, g, at", [
+    ([0.1, 0.2], [0.6, 0.6], [0.6, 0.6], 10.0, 0.3),
+    ([0.2, 0.1], [0.6, 0.6], [0.6, 0.6], 10.0, 0.15),
+    ([0.1, 0.2], [0.6], [0.6, 0.6], 10.0, 0.15),
+    ([0.1, 0.2], [0.6, "x"], [0.6, 0.6], 10.0, 0.15),
+    ([0.1, 0.2], [0.6, float("nan")], [0.6, 0.6], 10.0, 0.15),
+    ([0.1, 0.2], [0.6, 0.6], [0.6, 0.6], 0.0, 0.15),
+    ([0.1, 0.2], [0.6, 0.6], [0.6, 0.6], None, 0.15),
+    ([0.1], [0.6], [0.6], 10.0, 0.1),
+])
+def test_input_offset_bad_input_raises(vicm, p, n, g, at):
+    with pytest.raises(measure.MeasureError):
+        measure.input_offset(vicm, p, n, g, at)
+
+
+def test_match_known_answer_and_both_orders():
+    assert measure.match_pct(10.0, 10.5) == pytest.approx(500 / 10.25 / 10)
+    assert measure.match_pct(10.5, 10.0) == pytest.approx(-500 / 10.25 / 10)
+    assert measure.match_pct(10.0, 20.0) == pytest.approx(100 * 10 / 15)
+
+
+@pytest.mark.parametrize("a, b", [(None, 10.0), (10.0, "x"), (0.0, 0.0), (-5.0, 4.0), (float("inf"), 1.0)])
+def test_match_bad_input_raises(a, b):
+    with pytest.raises(measure.MeasureError):
+        measure.match_pct(a, b)
