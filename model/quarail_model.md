@@ -77,11 +77,18 @@ A planted fault (tests/faults/fold_sink_units.patch: the bottom fold sink of sid
 6) bends Gm down to a few uS below the P hand-over. The fitted model then misses by 13.4 % at typical and 21.8 %
 at fast_hot, and the model_gm row fails.
 
+With its default parameters the model also serves the trim register's logic bench (benches/logic_bench.py),
+which runs the production trim through the register on two model instances: both channels chose code 9 and
+kept 13.31 mV of shift (16.86 mV at code 8), where the trim bench on the transistors chose code 9 with 13.5 mV
+at typical.
+
 ## 3. Trim yield
 
 `make trim-yield` fits the model at each process's trim point (27 C, 1.2 V) and at the four ends of 1.14 to
 1.32 V and 0 to 70 C (model/trim_yield.toml), then trims a seeded Monte Carlo of two-channel parts with the
-production procedure, quarail.trim, unchanged. The result, with the command that made it, is runs/trim_yield.md.
+production procedure, quarail.trim, unchanged. The result, with the command that made it, is runs/trim_yield.md:
+at the tt and ff processes 2000 of 2000 parts kept within 60 mV (largest 24.0 mV). The ss process was not run,
+because its five fits cost about 30 min of CPU each (section 4).
 
 ## 4. Limits of the model and of its bench
 
