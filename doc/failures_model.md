@@ -47,7 +47,12 @@
   mid-rail, itl2 = 100 and 200, rshunt = 1e12, 5 mV steps (they failed in the hand-overs), and source stepping
   alone. One channel at the same corner (the sign-off run before the second channel) swept in a few seconds.
 - Cause: not found. The warnings point at the op-amps' node Z (behind the nulling resistor) during stepping.
-- Fix, partial: slow devices run with itl1 = itl2 = itl6 = 500, so that each point converges by Newton alone,
-  and every sweep starts where the last one ended (up and down in turn, after a walk from mid-rail to 0.1 V).
-  No point then falls back to a transient operating point, but one sweep takes about 6 min, and the bench about
-  30 min of CPU at slow_cold, far over the 60 s that a corner may cost in CI. It stays open.
+- Fix, partial: slow devices run with itl1 = itl2 = itl6 = 500, so that Newton alone carries each point, and
+  every sweep starts where the last one ended (up and down in turn, after a walk from mid-rail to 0.1 V). The
+  low end then sweeps without a transient operating point, but at about 20 s a point, and the sweeps stop at the
+  top: the +1 mV Gm sweep ended at VICM = 0.916 V and the code 0 sweep at 0.892 V of the planned 1.04 V, and the
+  -1 mV sweep, downwards from 1.04 V, wrote no point. The run was stopped after 25 min (about 13 min of CPU a
+  core, two foreign runs sharing the cores). From the points that did converge (0.1 to 0.892 V, Gm from the +1 mV
+  sweep against the code 0 sweep at zero input) the fit's error is 0.09 % of the mean Gm (60.7 uS, spread
+  5.65 %). The model_gm row has no value at slow_cold. It stays open: the DC convergence of the two-channel
+  macro above VICM = 0.9 V at slow_cold must be found first, and it may concern every bench of the macro there.

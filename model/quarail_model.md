@@ -67,7 +67,7 @@ gm_err_pct. The results of `signoff sim signoff/quarail.toml model` are given in
 |---|---|---|---|---|---|---|
 | typical | 0.104 % | 0.550 V | 5.68 % | 0.52 / 1.23 mV | -13.66 mV | 30 s |
 | fast_hot | 0.314 % | 1.120 V | 8.89 % | 0.54 / 1.18 mV | -8.81 mV | 24 s |
-| slow_cold | see section 4 | | | | | |
+| slow_cold | no value (section 4) | | 5.65 % (0.1 to 0.892 V) | | | |
 
 The two channels are nominally identical and gave the same figures to the third digit. The model's outputs equal
 its Python equations (quarail.model_fit.outputs): within 0.1 uV at five points in tests/test_model_fit.py, and
@@ -98,4 +98,6 @@ because its five fits cost about 30 min of CPU each (section 4).
   model holds for small signals only.
 - The residual's fit error (about 0.5 mV rms) is the shape that a sum of six smooth terms leaves; the code's
   effect on the residual is linear by construction.
-- At slow_cold, the bench's cost is far above the 60 s of CPU that a corner may take in CI (doc/failures_model.md).
+- At slow_cold the bench gives no figure: the two-channel macro's DC sweeps converge only slowly (about 20 s a
+  point) and stop above VICM = 0.9 V (doc/failures_model.md). Over 0.1 to 0.892 V the fit's error there is
+  0.09 % of the mean Gm, from the points that converged.
