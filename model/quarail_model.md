@@ -88,7 +88,7 @@ at typical.
 1.32 V and 0 to 70 C (model/trim_yield.toml), then trims a seeded Monte Carlo of two-channel parts with the
 production procedure, quarail.trim, unchanged. The result, with the command that made it, is runs/trim_yield.md:
 at the tt and ff processes 2000 of 2000 parts kept within 60 mV (largest 24.0 mV). The ss process was not run,
-because its five fits cost about 30 min of CPU each (section 4).
+because the model bench does not complete at slow devices (section 4).
 
 ## 4. Limits of the model and of its bench
 
