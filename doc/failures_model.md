@@ -55,4 +55,7 @@
   core, two foreign runs sharing the cores). From the points that did converge (0.1 to 0.892 V, Gm from the +1 mV
   sweep against the code 0 sweep at zero input) the fit's error is 0.09 % of the mean Gm (60.7 uS, spread
   5.65 %). The model_gm row has no value at slow_cold. It stays open: the DC convergence of the two-channel
-  macro above VICM = 0.9 V at slow_cold must be found first, and it may concern every bench of the macro there.
+  macro above VICM = 0.9 V at slow_cold must be found first. The gm_sweep deck shows the same at slow_cold
+  (`signoff sim signoff/quarail.toml gm_sweep --corner slow_cold`, two channels, 13 transient operating points):
+  Gm reads 60.0 uS at 0.867 V, 30.0 uS at 0.892 V and 0 from 0.916 V up, so gm_dev_pct = 100 % in both
+  channels, where the one-channel macro gave 5.86 % over the whole range.
