@@ -1,30 +1,38 @@
-* channel: the whole channel, transient from a supply ramp, along a rail-to-rail common-mode ramp
-*
+* channel: both channels, transient from a supply ramp, along a rail-to-rail common-mode ramp
+* ----------------------------------------------------------------------------------------------------------------
+* channel.sp  Both channels, trim load and common-mode ramp
+* ----------------------------------------------------------------------------------------------------------------
 * Start-up: the supply, IBIAS, VREF and the input common mode rise from 0 over tramp = 100 us (a 10 us edge left
-* ngspice with "timestep too small" at the slow corner); no block is self-biased
-* (every bias current is a copy of IBIAS, and the op-amps run from NOA), and the run shows the channel settled
-* at VICM = 0.1 V before the ramp (a line with the outputs and the bias nets at t0).
-* Signal: 2 mVpp at 37 Hz, differential, through the 51 kOhm || 47 nF electrode models, on a VICM ramp from 0.1 V
-* to VDD - 0.1 V, with 20 mVpp of 50 Hz common-mode pickup on top. V(VOUTP) - V(VOUTN) is resampled on a
-* 0.25 ms grid and cut into nw windows of four 37 Hz periods; in each, a least-squares fit of an offset, a slope
-* and sine and cosine at 37 Hz and at 50 Hz (alternating projections, 8 rounds) gives the 37 Hz amplitude.
-* Gain = that amplitude / 1 mV (the source's differential amplitude).
-* gain_vv: the gain in the window centred on VICM = VDD/2 (the middle one of an odd count).
-* gain_dev_pct: the largest deviation of the windows' gains from their mean, in %.
-* Datasheet (R8), lines without " = ": the gain at VICM = VDD/2 with a differential DC offset of +20 mV and of
-* +50 mV at the input, each after 30 ms of settling, and each window's VICM, gain, 50 Hz leak into the
-* differential output and output common mode. No noise source: ngspice's devices are silent in transient,
-* and nothing random is drawn. About 2.6 s of circuit time.
+* ngspice with "timestep too small" at the slow corner). No block is self-biased (every bias current is a copy of
+* IBIAS, and the op-amps run from NOA); the run shows the channel settled at VICM = 0.1 V before the ramp.
+* The trim register (benches/trim_load.spice, Icarus under d_cosim) is reset after the ramp and loads code 9 into
+* channel 0 and code 8 into channel 1 through its serial port from tstart = tramp + 20 us. The run reads the
+* codes back from the trim pins' voltages at t0 and at its end, and stops with an error if either differs.
+*
+* Tones, 1 mV differential amplitude each, every window four 37 Hz periods long (three of 27.75 Hz):
+*   window               VICM                 channel 0                  channel 1
+*   ramp windows 0..20   0.1 V to VDD - 0.1 V 37 Hz                      27.75 Hz
+*   offset windows       VDD/2                37 Hz, DC offset 20, 50 mV 37 Hz, no DC offset
+* Channel 1's 27.75 Hz stops and its 37 Hz starts at zero crossings between the ramp and the offset windows.
+* Each window's VOUTP - VOUTN, resampled on a 0.25 ms grid, is fitted with an offset, slope and curvature, and
+* sine and cosine at 37, 27.75, 50 and 18.5 Hz (alternating projections, 12 rounds). No source carries 18.5 Hz:
+* its fitted amplitude is the floor that the common-mode ramp leaves under the crosstalk figures.
+* gain_vv: 37 Hz amplitude / 1 mV at VICM = VDD/2 (channel 0 in the middle ramp window, channel 1 in the first
+* offset window). gain_dev_pct: the largest deviation of a channel's ramp-window gains from their mean, in %.
+* Crosstalk: a tone's amplitude in the other channel's output over its amplitude in its own channel's output.
+* No noise source: ngspice's devices are silent in transient, and nothing random is drawn.
 *
 * Sources, each through a real source impedance: supply {vdd} through 10 Ohm; IBIAS = {ibias} from VDD into
 * the pin with 100 MOhm || 1 pF across the source; VREF = {vdd}/2 through 10 kOhm with 100 nF to VSS; each input
-* through a 51 kOhm || 47 nF electrode model; trim pins T3..T0 = 1000 (reset code 8) through 10 kOhm. Each
-* output is loaded by 5 pF of cap_cmim (the next stage).
+* through a 51 kOhm || 47 nF electrode model. Each output is loaded by 5 pF of cap_cmim (the next stage).
 
 .include spice/qr_tia.spice
 .include spice/qr_channel.spice
 .include spice/quarail_open.spice
 .include spice/quarail.spice
+.include benches/trim_load.spice
+
+* ---- supply, bias and reference -------------------------------------------------------------------------------
 
 .param tramp=100u
 vdds VDDS 0 PWL(0 0 {tramp} {vdd})
@@ -39,72 +47,140 @@ vrs  VREFS VSS PWL(0 0 {tramp} {vdd/2})
 rvr  VREFS VREF 10k
 cvr  VREF VSS 100n
 
-* timing (read back in .control from the sources vp*): settle t0 at VICM = 0.1 V, then nw windows of tw (four
-* periods of 37 Hz) while VICM ramps to VDD - 0.1 V; then VICM returns to VDD/2 in 10 ms, and the differential
-* DC offset steps to +20 mV and then +50 mV (2 ms edges), each held for ts of settling and one window.
+* ---- timing ---------------------------------------------------------------------------------------------------
+
+* Settle t0 at VICM = 0.1 V, then nw windows of tw while VICM ramps to VDD - 0.1 V; then VICM returns to VDD/2 in
+* 10 ms, and channel 0's differential DC offset steps to +20 mV and then +50 mV (2 ms edges), each held for ts of
+* settling and one window.
 .param t0=30m tw={4/37} nw=21 ts=30m
 .param t1={t0+nw*tw} t2={t1+ts+tw} t3={t2+ts+tw}
-vpt0 PT0 0 {t0}
-vptw PTW 0 {tw}
-vpnw PNW 0 {nw}
-vpts PTS 0 {ts}
-vpvd PVD 0 {vdd}
-* input common mode: ramp (vcm) plus 20 mVpp of 50 Hz pickup (vpk)
+.param t27={ceil(t1*27.75)/27.75} t37={ceil(t1*37)/37}
+.param code0=9 code1=8
+
+* The timing reaches .control as constant vectors: an operating point before the transient would spend the
+* co-simulated register, which runs once.
+.csparam t0={t0}
+.csparam tw={tw}
+.csparam nw={nw}
+.csparam ts={ts}
+.csparam tend={t3+1m}
+.csparam toff={t1+ts}
+.csparam t37={t37}
+.csparam vddv={vdd}
+.csparam code0={code0}
+.csparam code1={code1}
+
+* ---- inputs ---------------------------------------------------------------------------------------------------
+
+* common mode: ramp (vcm) plus 20 mVpp of 50 Hz pickup (vpk), shared by both channels
 vcm  CMR VSS PWL(0 0 {tramp} 0.1 {t0} 0.1 {t1} {vdd-0.1} {t1+10m} {vdd/2})
 vpk  CMS CMR SIN(0 10m 50)
-* differential input: 2 mVpp at 37 Hz plus the DC offset steps, split +-half on each side of the common mode
-vdp  INPX CMS SIN(0 0.5m 37)
-vop  INPS INPX PWL(0 0 {t1} 0 {t1+2m} 10m {t2} 10m {t2+2m} 25m)
-vdn  CMS INNX SIN(0 0.5m 37)
-von  INNX INNS PWL(0 0 {t1} 0 {t1+2m} 10m {t2} 10m {t2+2m} 25m)
-rep  INPS INP 51k
-rep1 INPS INP1 51k
-cep  INPS INP 47n
-cep1 INPS INP1 47n
-ren  INNS INN 51k
-ren1 INNS INN1 51k
-cen  INNS INN 47n
-cen1 INNS INN1 47n
 
-rt03 VDD T03 10k
-rt13 VDD T13 10k
-rt02 VSS T02 10k
-rt12 VSS T12 10k
-rt01 VSS T01 10k
-rt11 VSS T11 10k
-rt00 VSS T00 10k
-rt10 VSS T10 10k
+* channel 0: 2 mVpp at 37 Hz plus the DC offset steps, split +-half about the common mode
+vdp0 INPX0 CMS SIN(0 0.5m 37)
+vop0 INPS0 INPX0 PWL(0 0 {t1} 0 {t1+2m} 10m {t2} 10m {t2+2m} 25m)
+vdn0 CMS INNX0 SIN(0 0.5m 37)
+von0 INNX0 INNS0 PWL(0 0 {t1} 0 {t1+2m} 10m {t2} 10m {t2+2m} 25m)
 
-xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 quarail
+* channel 1: 2 mVpp at 27.75 Hz until t27, then at 37 Hz from t37. The delayed sine cancels the first exactly
+* from t27 on, because t27 is a whole number of its periods.
+vdp1 INPX1 CMS SIN(0 0.5m 27.75)
+vsp1 INPY1 INPX1 SIN(0 -0.5m 27.75 {t27})
+vtp1 INPS1 INPY1 SIN(0 0.5m 37 {t37})
+vdn1 CMS INNX1 SIN(0 0.5m 27.75)
+vsn1 INNX1 INNY1 SIN(0 -0.5m 27.75 {t27})
+vtn1 INNY1 INNS1 SIN(0 0.5m 37 {t37})
+
+* electrode models
+rep0 INPS0 INP0 51k
+cep0 INPS0 INP0 47n
+ren0 INNS0 INN0 51k
+cen0 INNS0 INN0 47n
+rep1 INPS1 INP1 51k
+cep1 INPS1 INP1 47n
+ren1 INNS1 INN1 51k
+cen1 INNS1 INN1 47n
+
+* ---- macro, trim register and loads ---------------------------------------------------------------------------
+
+xq VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 quarail
+
+xtrim VDD VSS T00 T01 T02 T03 T10 T11 T12 T13 trim_load code0={code0} code1={code1} tstart={tramp+20u}
 
 * next stage: 5 pF of cap_cmim on each output (57.7 um square)
-xclp VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
+xclp0 VOUTP0 VSS cap_cmim w=57.7u l=57.7u m=1
+xcln0 VOUTN0 VSS cap_cmim w=57.7u l=57.7u m=1
 xclp1 VOUTP1 VSS cap_cmim w=57.7u l=57.7u m=1
-xcln VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
 xcln1 VOUTN1 VSS cap_cmim w=57.7u l=57.7u m=1
 
 .control
 set num_threads=1
-* the timing, from the sources that carry it (the operating point at t = 0 has the supply at 0 V)
-op
-set t0 = "$&v(PT0)"
-set tw = "$&v(PTW)"
-set nw = "$&v(PNW)"
-set ts = "$&v(PTS)"
-set vddv = "$&v(PVD)"
-let tend = $t0 + $nw*$tw + 2*($ts + $tw) + 1m
+
+* timing
+set t0 = "$&t0"
+set tw = "$&tw"
+set nw = "$&nw"
+set ts = "$&ts"
+set vddv = "$&vddv"
 set tend = "$&tend"
+if t37 > toff - 5m
+  echo "ERROR: channel 1's 37 Hz starts at $&t37 s, less than 5 ms before the offset windows"
+  quit 1
+end
+
 tran 0.25m $tend 0 0.25m
-* start-up: the settled channel at t0, before the ramp
-linearize v(VOUTP) v(VOUTN) v(VREF) v(CMR) v(xq.xo.nb) v(xq.xo.pb) v(xq.xo.pfold) v(xq.xo.nfold) v(xq.xo.noa) v(xq.xo.pcas) v(xq.xo.ncas)
+
+* resampling
+linearize v(VOUTP0) v(VOUTN0) v(VOUTP1) v(VOUTN1) v(VREF) v(CMR) v(T00) v(T01) v(T02) v(T03) v(T10) v(T11) v(T12) v(T13) v(xq.xo.nb) v(xq.xo.pb) v(xq.xo.pfold) v(xq.xo.nfold) v(xq.xo.noa) v(xq.xo.pcas) v(xq.xo.ncas)
 let dt = time[1] - time[0]
 if abs(dt - 0.25m) > 1u
   echo "ERROR: resampling step $&dt s, not 0.25 ms"
   quit 1
 end
 let it0 = floor($t0/dt + 0.5) - 4
-let vpo = v(VOUTP)[it0]
-let vno = v(VOUTN)[it0]
+let iend = length(time) - 1
+
+* trim read-back: every pin within 10 % of VDD of a rail, the codes as written
+let pins = vector(16)
+let pins[0] = v(T00)[it0]
+let pins[1] = v(T01)[it0]
+let pins[2] = v(T02)[it0]
+let pins[3] = v(T03)[it0]
+let pins[4] = v(T10)[it0]
+let pins[5] = v(T11)[it0]
+let pins[6] = v(T12)[it0]
+let pins[7] = v(T13)[it0]
+let pins[8] = v(T00)[iend]
+let pins[9] = v(T01)[iend]
+let pins[10] = v(T02)[iend]
+let pins[11] = v(T03)[iend]
+let pins[12] = v(T10)[iend]
+let pins[13] = v(T11)[iend]
+let pins[14] = v(T12)[iend]
+let pins[15] = v(T13)[iend]
+let bits = pins gt $vddv/2
+let margin = vecmax(abs(pins - $vddv*bits))/$vddv
+let read0 = bits[0] + 2*bits[1] + 4*bits[2] + 8*bits[3]
+let read1 = bits[4] + 2*bits[5] + 4*bits[6] + 8*bits[7]
+let read0e = bits[8] + 2*bits[9] + 4*bits[10] + 8*bits[11]
+let read1e = bits[12] + 2*bits[13] + 4*bits[14] + 8*bits[15]
+let tt0 = time[it0]
+let ttend = time[iend]
+echo "trim read-back: channel 0 code $&read0 at $&tt0 s and $&read0e at $&ttend s (written $&code0), channel 1 code $&read1 and $&read1e (written $&code1); every pin within $&margin x VDD of its rail"
+if read0 ne code0 or read0e ne code0 or read1 ne code1 or read1e ne code1
+  echo "ERROR: the trim pins do not carry the codes written"
+  quit 1
+end
+if margin > 0.1
+  echo "ERROR: a trim pin lies $&margin x VDD from its rail"
+  quit 1
+end
+
+* start-up: the settled channels at t0, before the ramp
+let vpo0 = v(VOUTP0)[it0]
+let vno0 = v(VOUTN0)[it0]
+let vpo1 = v(VOUTP1)[it0]
+let vno1 = v(VOUTN1)[it0]
 let vro = v(VREF)[it0]
 let vnb = v(xq.xo.nb)[it0]
 let vpb = v(xq.xo.pb)[it0]
@@ -112,14 +188,24 @@ let vpf = v(xq.xo.pfold)[it0]
 let vnf = v(xq.xo.nfold)[it0]
 let vpc = v(xq.xo.pcas)[it0]
 let vnc = v(xq.xo.ncas)[it0]
-let tt0 = time[it0]
-echo "start-up: at $&tt0 s (VICM 0.1 V) VOUTP $&vpo V, VOUTN $&vno V, VREF $&vro V; NB $&vnb, PB $&vpb, PFOLD $&vpf, NFOLD $&vnf, PCAS $&vpc, NCAS $&vnc V"
-let vod = v(VOUTP) - v(VOUTN)
-let voc = (v(VOUTP) + v(VOUTN))/2
+echo "start-up: at $&tt0 s (VICM 0.1 V) VOUTP0 $&vpo0 V, VOUTN0 $&vno0 V, VOUTP1 $&vpo1 V, VOUTN1 $&vno1 V, VREF $&vro V; NB $&vnb, PB $&vpb, PFOLD $&vpf, NFOLD $&vnf, PCAS $&vpc, NCAS $&vnc V"
+
+* ---- window fits ----------------------------------------------------------------------------------------------
+
+let vod0 = v(VOUTP0) - v(VOUTN0)
+let vod1 = v(VOUTP1) - v(VOUTN1)
+let voc0 = (v(VOUTP0) + v(VOUTN0))/2
+let voc1 = (v(VOUTP1) + v(VOUTN1))/2
 let np = floor($tw/dt + 0.5)
 let nwin = $nw + 2
-let gains = vector(nwin)
 let vicms = vector(nwin)
+let ocm0 = vector(nwin)
+let ocm1 = vector(nwin)
+let amp37 = vector(2*nwin)
+let amp27 = vector(2*nwin)
+let amp50 = vector(2*nwin)
+let amp18 = vector(2*nwin)
+let resid = vector(2*nwin)
 let k = 0
 while k < nwin
   if k < $nw
@@ -131,80 +217,178 @@ while k < nwin
   let hi = lo + np - 1
   set lo = "$&lo"
   set hi = "$&hi"
-  let y = vod[$lo,$hi]
   let t = time[$lo,$hi]
   let u = t - mean(t)
+  let q = u*u - mean(u*u)
+  let uu = mean(u*u)
+  let qq = mean(q*q)
   let s1 = sin(2*pi*37*t)
   let c1 = cos(2*pi*37*t)
-  let s2 = sin(2*pi*50*t)
-  let c2 = cos(2*pi*50*t)
-  let f0 = 0*y
-  let f1 = 0*y
-  let f2 = 0*y
+  let s2 = sin(2*pi*27.75*t)
+  let c2 = cos(2*pi*27.75*t)
+  let s3 = sin(2*pi*50*t)
+  let c3 = cos(2*pi*50*t)
+  let s4 = sin(2*pi*18.5*t)
+  let c4 = cos(2*pi*18.5*t)
   let ss1 = mean(s1*s1)
   let cc1 = mean(c1*c1)
   let sc1 = mean(s1*c1)
   let ss2 = mean(s2*s2)
   let cc2 = mean(c2*c2)
   let sc2 = mean(s2*c2)
-  let uu = mean(u*u)
-  let it = 0
-  while it < 8
-    let r = y - f1 - f2
-    let a0 = mean(r)
-    let a1 = mean(r*u)/uu
-    let f0 = a0 + a1*u
-    let r = y - f0 - f2
-    let rs = mean(r*s1)
-    let rc = mean(r*c1)
-    let de = ss1*cc1 - sc1*sc1
-    let a37 = (rs*cc1 - rc*sc1)/de
-    let b37 = (rc*ss1 - rs*sc1)/de
-    let f1 = a37*s1 + b37*c1
-    let r = y - f0 - f1
-    let rs = mean(r*s2)
-    let rc = mean(r*c2)
-    let de = ss2*cc2 - sc2*sc2
-    let a50 = (rs*cc2 - rc*sc2)/de
-    let b50 = (rc*ss2 - rs*sc2)/de
-    let f2 = a50*s2 + b50*c2
-    let it = it + 1
-  end
-  let res = sqrt(mean((y - f0 - f1 - f2)^2))*1e6
-  let g = sqrt(a37^2 + b37^2)/1m
-  let ph = 180*atan(b37/a37)/pi
-  let l50 = sqrt(a50^2 + b50^2)*1e6
-  let vc = mean(v(CMR)[$lo,$hi])
-  let oc = mean(voc[$lo,$hi])
-  let gains[k] = g
-  let vicms[k] = vc
-  if k < $nw
-    echo "window $&k: VICM $&vc V, gain $&g V/V (in-phase part $&a37 V, quadrature $&b37 V), 50 Hz in VOUTP-VOUTN $&l50 uV, output CM $&oc V, fit residual $&res uVrms"
-  else
-    let off = 20m
-    if k > $nw
-      let off = 50m
+  let ss3 = mean(s3*s3)
+  let cc3 = mean(c3*c3)
+  let sc3 = mean(s3*c3)
+  let ss4 = mean(s4*s4)
+  let cc4 = mean(c4*c4)
+  let sc4 = mean(s4*c4)
+  let vicms[k] = mean(v(CMR)[$lo,$hi])
+  let ocm0[k] = mean(voc0[$lo,$hi])
+  let ocm1[k] = mean(voc1[$lo,$hi])
+  let ch = 0
+  while ch < 2
+    if ch = 0
+      let y = vod0[$lo,$hi]
+    else
+      let y = vod1[$lo,$hi]
     end
-    echo "offset window: VICM $&vc V, differential DC offset $&off V: gain $&g V/V, fit residual $&res uVrms"
+    let f0 = 0*y
+    let f1 = 0*y
+    let f2 = 0*y
+    let f3 = 0*y
+    let f4 = 0*y
+    let it = 0
+    while it < 12
+      let r = y - f1 - f2 - f3 - f4
+      let f0 = mean(r) + mean(r*u)/uu*u + mean(r*q)/qq*q
+      let r = y - f0 - f2 - f3 - f4
+      let rs = mean(r*s1)
+      let rc = mean(r*c1)
+      let de = ss1*cc1 - sc1*sc1
+      let a1 = (rs*cc1 - rc*sc1)/de
+      let b1 = (rc*ss1 - rs*sc1)/de
+      let f1 = a1*s1 + b1*c1
+      let r = y - f0 - f1 - f3 - f4
+      let rs = mean(r*s2)
+      let rc = mean(r*c2)
+      let de = ss2*cc2 - sc2*sc2
+      let a2 = (rs*cc2 - rc*sc2)/de
+      let b2 = (rc*ss2 - rs*sc2)/de
+      let f2 = a2*s2 + b2*c2
+      let r = y - f0 - f1 - f2 - f4
+      let rs = mean(r*s3)
+      let rc = mean(r*c3)
+      let de = ss3*cc3 - sc3*sc3
+      let a3 = (rs*cc3 - rc*sc3)/de
+      let b3 = (rc*ss3 - rs*sc3)/de
+      let f3 = a3*s3 + b3*c3
+      let r = y - f0 - f1 - f2 - f3
+      let rs = mean(r*s4)
+      let rc = mean(r*c4)
+      let de = ss4*cc4 - sc4*sc4
+      let a4 = (rs*cc4 - rc*sc4)/de
+      let b4 = (rc*ss4 - rs*sc4)/de
+      let f4 = a4*s4 + b4*c4
+      let it = it + 1
+    end
+    let j = ch*nwin + k
+    let amp37[j] = sqrt(a1^2 + b1^2)
+    let amp27[j] = sqrt(a2^2 + b2^2)
+    let amp50[j] = sqrt(a3^2 + b3^2)
+    let amp18[j] = sqrt(a4^2 + b4^2)
+    let resid[j] = sqrt(mean((y - f0 - f1 - f2 - f3 - f4)^2))
+    let ch = ch + 1
   end
   let k = k + 1
 end
+
+* ---- results --------------------------------------------------------------------------------------------------
+
+* gains (V/V) and leaks (dB): channel 0 reads 37 Hz throughout, channel 1 27.75 Hz in the ramp windows and 37 Hz
+* in the offset windows
 let nm = $nw
-let gr = gains[0,nm - 1]
-let gmean = mean(gr)
-let gdev = 100*vecmax(abs(gr - gmean))/gmean
+let g0 = amp37[0,nm - 1]/1m
+let g1 = amp27[nwin,nwin + nm - 1]/1m
+let x01 = 20*log10(amp37[nwin,nwin + nm - 1]/amp37[0,nm - 1])
+let x10 = 20*log10(amp27[0,nm - 1]/amp27[nwin,nwin + nm - 1])
+let mt = 200*(g1 - g0)/(g1 + g0)
+let fl0 = 20*log10(amp18[0,nm - 1]/amp37[0,nm - 1])
+let fl1 = 20*log10(amp18[nwin,nwin + nm - 1]/amp27[nwin,nwin + nm - 1])
+let k = 0
+while k < nm
+  let vc = vicms[k]
+  let ga = g0[k]
+  let gb = g1[k]
+  let xa = x01[k]
+  let xb = x10[k]
+  let oa = ocm0[k]
+  let ob = ocm1[k]
+  let la = amp50[k]*1e6
+  let lb = amp50[nwin + k]*1e6
+  let ra = resid[k]*1e6
+  let rb = resid[nwin + k]*1e6
+  let fa = fl0[k]
+  let fb = fl1[k]
+  echo "window $&k: VICM $&vc V; channel 0 gain $&ga V/V at 37 Hz, 50 Hz $&la uV, output CM $&oa V, residual $&ra uVrms; channel 1 gain $&gb V/V at 27.75 Hz, 50 Hz $&lb uV, output CM $&ob V, residual $&rb uVrms; 37 Hz into channel 1 $&xa dB, 27.75 Hz into channel 0 $&xb dB, 18.5 Hz floor $&fa dB and $&fb dB"
+  let k = k + 1
+end
+
+let gmean0 = mean(g0)
+let gmean1 = mean(g1)
+let gdev0 = 100*vecmax(abs(g0 - gmean0))/gmean0
+let gdev1 = 100*vecmax(abs(g1 - gmean1))/gmean1
 let imid = floor(nm/2)
-let gmid = gains[imid]
 let vmid = vicms[imid]
-let g20 = gains[nm]
-let g50 = gains[nm + 1]
-let r20 = 100*g20/gmid
-let r50 = 100*g50/gmid
-echo "gain over the ramp: mean $&gmean V/V; mid-rail window at VICM $&vmid V"
-echo "R8: at VICM = VDD/2 the gain is $&g20 V/V with +20 mV of differential DC offset ($&r20 % of $&gmid) and $&g50 V/V with +50 mV ($&r50 %)"
-if gmean > 0
-  echo "gain_vv = $&gmid"
-  echo "gain_dev_pct = $&gdev"
+let gmid0 = g0[imid]
+let gmid1 = amp37[nwin + nm]/1m
+let gmid1b = amp37[nwin + nm + 1]/1m
+let gmid1r = g1[imid]
+let g20 = amp37[nm]/1m
+let g50 = amp37[nm + 1]/1m
+let r20 = 100*g20/gmid0
+let r50 = 100*g50/gmid0
+let vo1 = vicms[nm]
+echo "gain over the ramp: channel 0 mean $&gmean0 V/V at 37 Hz, channel 1 mean $&gmean1 V/V at 27.75 Hz; mid-rail window at VICM $&vmid V"
+echo "R8: channel 0 at VICM = VDD/2 gains $&g20 V/V with +20 mV of differential DC offset ($&r20 % of $&gmid0) and $&g50 V/V with +50 mV ($&r50 %)"
+echo "channel 1 at VICM $&vo1 V, 37 Hz, no DC offset: $&gmid1 V/V and $&gmid1b V/V in the two offset windows; $&gmid1r V/V at 27.75 Hz in the mid-rail ramp window"
+
+* gain match: at mid-rail both at 37 Hz; over the ramp channel 1 at 27.75 Hz
+let match = 200*(gmid1 - gmid0)/(gmid1 + gmid0)
+let iw = 0
+let k = 1
+while k < nm
+  if abs(mt[k]) > abs(mt[iw])
+    let iw = k
+  end
+  let k = k + 1
+end
+let mw = mt[iw]
+let vw = vicms[iw]
+echo "gain match (channel 1 - channel 0, % of their mean): $&match % at mid-rail, 37 Hz; worst over the ramp windows $&mw % at VICM $&vw V"
+
+* crosstalk
+let xmid01 = x01[imid]
+let xmid10 = x10[imid]
+let xw01 = vecmax(x01)
+let xw10 = vecmax(x10)
+let flmid = fl0[imid]
+if fl1[imid] > flmid
+  let flmid = fl1[imid]
+end
+let flw0 = vecmax(fl0)
+let flw1 = vecmax(fl1)
+let flw = flw0
+if flw1 > flw
+  let flw = flw1
+end
+echo "crosstalk: 37 Hz from channel 0 into channel 1 $&xmid01 dB at mid-rail, worst $&xw01 dB; 27.75 Hz from channel 1 into channel 0 $&xmid10 dB at mid-rail, worst $&xw10 dB"
+echo "crosstalk floor (18.5 Hz, carried by no source, against each channel's own tone): $&flmid dB at mid-rail, worst $&flw dB"
+
+if gmean0 > 0 and gmean1 > 0 and gmid1 > 0
+  echo "gain_vv = $&gmid0"
+  echo "gain_vv = $&gmid1"
+  echo "gain_dev_pct = $&gdev0"
+  echo "gain_dev_pct = $&gdev1"
 else
   echo "ERROR: no gain measured"
 end
