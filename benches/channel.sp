@@ -12,14 +12,17 @@
 * Tones, 1 mV differential amplitude each, every window four 37 Hz periods long (three of 27.75 Hz):
 *   window               VICM                 channel 0                  channel 1
 *   ramp windows 0..20   0.1 V to VDD - 0.1 V 37 Hz                      27.75 Hz
-*   offset windows       VDD/2                37 Hz, DC offset 20, 50 mV 37 Hz, no DC offset
-* Channel 1's 27.75 Hz stops and its 37 Hz starts at zero crossings between the ramp and the offset windows.
+*   first offset window  VDD/2                37 Hz, DC offset +20 mV    27.75 Hz
+*   second offset window VDD/2                37 Hz, DC offset +50 mV    37 Hz
+* Channel 1 carries no DC offset. Its 27.75 Hz stops and its 37 Hz starts at zero crossings between the two
+* offset windows.
 * Each window's VOUTP - VOUTN, resampled on a 0.25 ms grid, is fitted with an offset, slope and curvature, and
 * sine and cosine at 37, 27.75, 50 and 18.5 Hz (alternating projections, 12 rounds). No source carries 18.5 Hz:
 * its fitted amplitude is the floor that the common-mode ramp leaves under the crosstalk figures.
 * gain_vv: 37 Hz amplitude / 1 mV at VICM = VDD/2 (channel 0 in the middle ramp window, channel 1 in the first
-* offset window). gain_dev_pct: the largest deviation of a channel's ramp-window gains from their mean, in %.
-* Crosstalk: a tone's amplitude in the other channel's output over its amplitude in its own channel's output.
+* second offset window). gain_dev_pct: the largest deviation of a channel's ramp-window gains from their mean, in %.
+* Crosstalk: a tone's amplitude in the other channel's output over its amplitude in its own channel's output,
+* read in the first offset window, where VICM stands still; along the ramp the floor lies near the leaks.
 * No noise source: ngspice's devices are silent in transient, and nothing random is drawn.
 *
 * Sources, each through a real source impedance: supply {vdd} through 10 Ohm; IBIAS = {ibias} from VDD into
@@ -54,7 +57,7 @@ cvr  VREF VSS 100n
 * settling and one window.
 .param t0=30m tw={4/37} nw=21 ts=30m
 .param t1={t0+nw*tw} t2={t1+ts+tw} t3={t2+ts+tw}
-.param t27={ceil(t1*27.75)/27.75} t37={ceil(t1*37)/37}
+.param t27={ceil(t2*27.75)/27.75} t37={ceil(t2*37)/37}
 .param code0=9 code1=8
 
 * The timing reaches .control as constant vectors: an operating point before the transient would spend the
@@ -64,7 +67,7 @@ cvr  VREF VSS 100n
 .csparam nw={nw}
 .csparam ts={ts}
 .csparam tend={t3+1m}
-.csparam toff={t1+ts}
+.csparam toff={t2+ts}
 .csparam t37={t37}
 .csparam vddv={vdd}
 .csparam code0={code0}
@@ -124,7 +127,7 @@ set ts = "$&ts"
 set vddv = "$&vddv"
 set tend = "$&tend"
 if t37 > toff - 5m
-  echo "ERROR: channel 1's 37 Hz starts at $&t37 s, less than 5 ms before the offset windows"
+  echo "ERROR: channel 1's 37 Hz starts at $&t37 s, less than 5 ms before the second offset window"
   quit 1
 end
 
@@ -304,8 +307,8 @@ end
 
 * ---- results --------------------------------------------------------------------------------------------------
 
-* gains (V/V) and leaks (dB): channel 0 reads 37 Hz throughout, channel 1 27.75 Hz in the ramp windows and 37 Hz
-* in the offset windows
+* gains (V/V) and leaks (dB): channel 0 reads 37 Hz throughout, channel 1 27.75 Hz up to the first offset window
+* and 37 Hz in the second
 let nm = $nw
 let g0 = amp37[0,nm - 1]/1m
 let g1 = amp27[nwin,nwin + nm - 1]/1m
@@ -340,8 +343,8 @@ let gdev1 = 100*vecmax(abs(g1 - gmean1))/gmean1
 let imid = floor(nm/2)
 let vmid = vicms[imid]
 let gmid0 = g0[imid]
-let gmid1 = amp37[nwin + nm]/1m
-let gmid1b = amp37[nwin + nm + 1]/1m
+let gmid1 = amp37[nwin + nm + 1]/1m
+let gmid1a = amp27[nwin + nm]/1m
 let gmid1r = g1[imid]
 let g20 = amp37[nm]/1m
 let g50 = amp37[nm + 1]/1m
@@ -350,7 +353,7 @@ let r50 = 100*g50/gmid0
 let vo1 = vicms[nm]
 echo "gain over the ramp: channel 0 mean $&gmean0 V/V at 37 Hz, channel 1 mean $&gmean1 V/V at 27.75 Hz; mid-rail window at VICM $&vmid V"
 echo "R8: channel 0 at VICM = VDD/2 gains $&g20 V/V with +20 mV of differential DC offset ($&r20 % of $&gmid0) and $&g50 V/V with +50 mV ($&r50 %)"
-echo "channel 1 at VICM $&vo1 V, 37 Hz, no DC offset: $&gmid1 V/V and $&gmid1b V/V in the two offset windows; $&gmid1r V/V at 27.75 Hz in the mid-rail ramp window"
+echo "channel 1 at VICM $&vo1 V, no DC offset: $&gmid1 V/V at 37 Hz (second offset window), $&gmid1a V/V at 27.75 Hz (first offset window); $&gmid1r V/V at 27.75 Hz in the mid-rail ramp window"
 
 * gain match: at mid-rail both at 37 Hz; over the ramp channel 1 at 27.75 Hz
 let match = 200*(gmid1 - gmid0)/(gmid1 + gmid0)
@@ -367,22 +370,16 @@ let vw = vicms[iw]
 echo "gain match (channel 1 - channel 0, % of their mean): $&match % at mid-rail, 37 Hz; worst over the ramp windows $&mw % at VICM $&vw V"
 
 * crosstalk
-let xmid01 = x01[imid]
-let xmid10 = x10[imid]
+let xs01 = 20*log10(amp37[nwin + nm]/amp37[nm])
+let xs10 = 20*log10(amp27[nm]/amp27[nwin + nm])
+let fs0 = 20*log10(amp18[nm]/amp37[nm])
+let fs1 = 20*log10(amp18[nwin + nm]/amp27[nwin + nm])
 let xw01 = vecmax(x01)
 let xw10 = vecmax(x10)
-let flmid = fl0[imid]
-if fl1[imid] > flmid
-  let flmid = fl1[imid]
-end
 let flw0 = vecmax(fl0)
 let flw1 = vecmax(fl1)
-let flw = flw0
-if flw1 > flw
-  let flw = flw1
-end
-echo "crosstalk: 37 Hz from channel 0 into channel 1 $&xmid01 dB at mid-rail, worst $&xw01 dB; 27.75 Hz from channel 1 into channel 0 $&xmid10 dB at mid-rail, worst $&xw10 dB"
-echo "crosstalk floor (18.5 Hz, carried by no source, against each channel's own tone): $&flmid dB at mid-rail, worst $&flw dB"
+echo "crosstalk at VICM $&vo1 V (first offset window): 37 Hz from channel 0 into channel 1 $&xs01 dB, 27.75 Hz from channel 1 into channel 0 $&xs10 dB; 18.5 Hz floor $&fs0 dB in channel 0, $&fs1 dB in channel 1"
+echo "crosstalk along the ramp, worst window: $&xw01 dB into channel 1, $&xw10 dB into channel 0; worst 18.5 Hz floor $&flw0 dB in channel 0, $&flw1 dB in channel 1"
 
 if gmean0 > 0 and gmean1 > 0 and gmid1 > 0
   echo "gain_vv = $&gmid0"
