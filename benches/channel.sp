@@ -68,6 +68,7 @@ cvr  VREF VSS 100n
 .csparam ts={ts}
 .csparam tend={t3+1m}
 .csparam toff={t2+ts}
+.csparam t27={t27}
 .csparam t37={t37}
 .csparam vddv={vdd}
 .csparam code0={code0}
@@ -126,8 +127,8 @@ set nw = "$&nw"
 set ts = "$&ts"
 set vddv = "$&vddv"
 set tend = "$&tend"
-if t37 > toff - 5m
-  echo "ERROR: channel 1's 37 Hz starts at $&t37 s, less than 5 ms before the second offset window"
+if t27 > toff - 5m or t37 > toff - 5m
+  echo "ERROR: channel 1's tones change at $&t27 s and $&t37 s, less than 5 ms before the second offset window"
   quit 1
 end
 
