@@ -97,7 +97,7 @@ flow:
 pytest: setup
 	$(PY) -m pytest tests
 
-signoff: setup netlist layout logic
+signoff: setup netlist layout logic model
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$c; done
 
 pending:
