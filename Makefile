@@ -15,7 +15,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlist layout layout-png rules channel crossings model trim-yield logic flow test pytest signoff pending clean
+.PHONY: all setup netlist layout layout-png rules channel crossings model trim-yield logic flow plots test pytest signoff pending clean
 all: netlist
 
 # Python for the product code and its tests: a venv over the system's NumPy, with pinned packages.
@@ -93,6 +93,13 @@ build/logic/quarail_trim_reg.vvp: rtl/quarail_trim_reg.sv
 # The trim register through the kit's stock OpenROAD flow (build/flow); prints its slacks and violations.
 flow:
 	flow/run_flow.sh
+
+# Datasheet curves (doc/*.png, committed) from the spec folder of a sign-off run: make plots RUN=build/signoff/quarail/spec
+RUN ?= build/signoff/quarail/spec
+RUN_NAME ?= signoff run signoff/quarail.toml
+plots: setup
+	$(PY) -m pip install --quiet --disable-pip-version-check -r doc/requirements-plots.txt
+	$(PY) doc/plots.py $(RUN) doc '$(RUN_NAME)'
 
 pytest: setup
 	$(PY) -m pytest tests

@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------------------
+# plots.py  Datasheet curves from sign-off run folders
+# ------------------------------------------------------------------------------------------------------------
+"""doc/plots.py RUN_SPEC_DIR OUT_DIR: reads gm_sweep and trim runs under RUN_SPEC_DIR (a `signoff run` or
+`signoff sim` spec folder) and writes gm_vs_vicm.png and cm_vs_vicm.png into OUT_DIR."""
+
+from __future__ import annotations
+
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("typical", "slow_cold", "fast_hot")
+
+
+class PlotError(Exception):
+    """A run folder or table is missing or cannot be read."""
+
+
+# ============================================================================================================
+# Readers
+# ============================================================================================================
+
+def gm_table(run_log: str) -> list[tuple[float, float, float]]:
+    """(VICM, Gm channel 0, Gm channel 1) in V and uS, from the table the gm_sweep deck prints."""
+    rows, inside = [], False
+    with open(run_log, encoding="utf-8", errors="replace") as f:
+        for line in f:
+            cols = line.split()
+            if cols[:5] == ["Index", "v-sweep", "vicm", "gmu0", "gmu1"]:
+                inside = True
+                continue
+            if inside and cols and cols[0].isdigit() and len(cols) == 5:
+                rows.append((float(cols[2]), float(cols[3]), float(cols[4])))
+            elif inside and rows and cols and not cols[0].startswith("-"):
+                break
+    if len(rows) < 10:
+        raise PlotError(f"{run_log}: no Gm table")
+    return rows
+
+
+def cm_table(path: str) -> list[tuple[float, float, float]]:
+    """(VICM, output CM channel 0, output CM channel 1) in V, from a trim run's corner sweep."""
+    rows = []
+    with open(path, encoding="utf-8") as f:
+        for n, line in enumerate(f):
+            cols = line.split()
+            if n == 0:
+                continue
+            if len(cols) != 5:
+                raise PlotError(f"{path}:{n + 1}: {len(cols)} columns, expected 5")
+            v, p0, n0, p1, n1 = map(float, cols)
+            rows.append((v, (p0 + n0) / 2, (p1 + n1) / 2))
+    if len(rows) < 10:
+        raise PlotError(f"{path}: too few steps")
+    return rows
+
+
+# ============================================================================================================
+# Figures
+# ============================================================================================================
+
+def plot_gm(spec: str, out: str, caption: str) -> None:
+    fig, ax = plt.subplots(figsize=(6.0, 3.6), dpi=110)
+    for corner in CORNERS:
+        rows = gm_table(os.path.join(spec, "gm_sweep", corner, "run.log"))
+        ax.plot([r[0] for r in rows], [r[1] for r in rows], label=f"{corner}, channel 0")
+        ax.plot([r[0] for r in rows], [r[2] for r in rows], ":", color=ax.lines[-1].get_color(),
+                label=f"{corner}, channel 1")
+    ax.set_xlabel("input common mode VICM (V)")
+    ax.set_ylabel("Gm (uS)")
+    ax.set_title("Channel transconductance against VICM", fontsize=10)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    fig.text(0.01, 0.01, caption, fontsize=6)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def plot_cm(spec: str, out: str, caption: str) -> None:
+    fig, ax = plt.subplots(figsize=(6.0, 3.6), dpi=110)
+    folder = os.path.join(spec, "trim", "typical")
+    for name, label, style in (("corner_s1.txt", "code 8 (untrimmed)", "--"), ("corner_s0.txt", "trimmed", "-")):
+        rows = cm_table(os.path.join(folder, name))
+        v0 = rows[0][1]
+        ax.plot([r[0] for r in rows], [(r[1] - v0) * 1e3 for r in rows], style, label=f"{label}, channel 0")
+        ax.plot([r[0] for r in rows], [(r[2] - rows[0][2]) * 1e3 for r in rows], style, alpha=0.5,
+                label=f"{label}, channel 1")
+    ax.set_xlabel("input common mode VICM (V)")
+    ax.set_ylabel("output CM change from VICM = 0.1 V (mV)")
+    ax.set_title("Output common mode against VICM, typical corner", fontsize=10)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.text(0.01, 0.01, caption, fontsize=6)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 4:
+        print("usage: doc/plots.py RUN_SPEC_DIR OUT_DIR 'run description'")
+        return 2
+    spec, out_dir, run = argv[1], argv[2], argv[3]
+    try:
+        plot_gm(spec, os.path.join(out_dir, "gm_vs_vicm.png"),
+                f"{run}; gm_sweep bench; qr_input extracted, other blocks schematic")
+        plot_cm(spec, os.path.join(out_dir, "cm_vs_vicm.png"),
+                f"{run}; trim bench, typical corner; qr_input extracted, other blocks schematic")
+    except (OSError, ValueError, PlotError) as err:
+        print(f"ERROR: plots: {err}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -241,3 +241,134 @@ currents (a scratch fixture used only while sizing, never in a bench).
   from the nets it touches in its own cell (an extractor does not tell drain from source, so either end counts).
   `signoff sim signoff/quarail.toml noise --corner typical`, qr_input extracted: 3.56 uVrms at VICM 0.3 V, input
   pairs 2.52, compensation outputs and trim switches 0.39, every device resolved.
+
+## trim register: reset test: every output read as unknown after a clean reset
+- Seen: Icarus 13.0, reset test, first version: all 11 samples counted as unknown while the printed values of sdo,
+  trim0 and trim1 were plain 0 and 1 (8 and 8 on the codes).
+- Cause: `$isunknown` on a concatenation that holds a continuously assigned net (sdo) returns 1 in Icarus 13.0
+  although no bit is x or z; on each signal alone it returns 0.
+- Fix: the test counts a sample as unknown when the reduction XOR of the outputs is x (`^{...} === 1'bx`). With
+  the read-back register left without reset, as a check of the check, it counts 6 unknown samples of 11.
+
+## trim register: testbench: codes unknown after reset
+- Seen: every check failed, trim0 and trim1 read xxxx from the start.
+- Cause: rst_n was declared with an initial value of 0, and Icarus gave the flops no falling edge, so the
+  asynchronous reset never ran.
+- Fix: rst_n powers up unknown and is driven low 10 ns later, after the flops' processes have started.
+
+## trim register: d_cosim: the register in ngspice was never reset
+- Seen: rst_n held low from t = 0 and released at 1 us; the trim pins stayed at 0 instead of code 8.
+- Cause: d_cosim passes Icarus a change of an input, not the level that it holds from t = 0, so the register
+  saw no reset edge.
+- Fix: the benches drive rst_n high at t = 0 (logic bench) or after the supply ramp (trim_load), then low, and
+  release it later, so Icarus sees the falling edge.
+
+## trim register: d_cosim: no code was loaded, each clock edge counted twice
+- Seen: logic bench, first run: 12 failures, the written codes never reached the trim pins and read-back gave 0.
+  Icarus printed two rising clk edges 2 ns apart for each tester edge.
+- Cause: the adc_bridges had in_low = 0.3 VDD and in_high = 0.7 VDD. An adc_bridge reads a level between the two
+  as unknown, so each 5 ns edge reached Icarus as 0, x, 1: two rising edges, and a 6-bit frame counted 12.
+- Fix: the bridges switch at VDD/2 (in_low = in_high), the switching point of a CMOS input. The levels that the
+  tester drives are the rails, well beyond VIL = 0.3 VDD and VIH = 0.7 VDD.
+
+## trim register: d_cosim: path of the compiled register
+- Seen while reading signoff's deck handling: ngspice lowers the case of a path in sim_args, and can hang when
+  Icarus then finds no file.
+- Fix: the logic bench links the compiled register into each run's own folder and names it ./trim_reg.vvp;
+  trim_load.spice names it under $ROOT, which signoff links into the run folder the same way.
+
+## channel bench: channel bench hung at the start of the transient with the trim register in the deck
+- Seen: `signoff sim signoff/quarail.toml channel --corner typical`, first version with trim_load: ngspice printed
+  "This VVP simulation has already run and can not be reused" and mismatched co-simulator input and output
+  counts (4/0, 9/0), then sat idle at 0.2 % CPU for 15 minutes without starting the transient.
+- Cause: the deck ran an operating point (`op`) to read its timing from DC sources before `tran`. The operating
+  point starts the Icarus simulation of the register, which d_cosim can't restart for a second analysis.
+- Fix: the timing reaches .control as constant vectors (`.csparam`), and the transient is the deck's only
+  analysis.
+
+## channel bench: crosstalk read along the common-mode ramp was the fit's floor
+- Seen: typical, schematic, first version with channel 1 at 27.75 Hz through the ramp windows only: crosstalk of
+  -46.3 dB (37 Hz into channel 1) and -46.0 dB (27.75 Hz into channel 0) in the window at VICM 0.50 V, -72.3 and
+  -71.3 dB at mid-rail. A fit at 18.5 Hz, which no source carries, gave -46.3 dB in the same window.
+- Cause: while VICM ramps through a hand-over, each output's offset moves along a curve that the fitted offset,
+  slope and curvature don't follow (fit residual up to 46 uVrms), and that remainder lands on every fitted tone.
+- Fix: channel 1 keeps 27.75 Hz through the first offset window, where VICM stands still at VDD/2, and the
+  crosstalk figures come from there with the 18.5 Hz floor beside them. Channel 1's 37 Hz gain moves to the second
+  offset window. The ramp windows still print each window's leaks and floor.
+
+## channel model: model Gm read within the simulator's tolerance
+- Seen: the first model bench run at typical gave gm_err_pct = 0.30 % where the fit alone gave 0.11 %, with
+  point errors of up to 47 uV on outputs that move 10 mV for each mV of VID.
+- Cause: the model session took the configuration's reltol = 1e-4, so ngspice stopped each point within about
+  60 uV of the 0.6 V outputs, and Gm is read from a 20 mV difference of them.
+- Fix: the model session sets reltol = 1e-7 and vntol = 1e-10 (a few hundred model evaluations, no cost). The
+  model's outputs then equal its Python equations to 2e-11 V, and gm_err_pct equals the fit's own error.
+
+## channel model: model supply read from the nominal supply
+- Seen: the Python equations and the compiled model differed by a constant 2.4 uV on both outputs.
+- Cause: the model reads V(vdd, vss) at its own pins, which sit 0.35 mV below the source behind the bench's
+  10 Ohm; the fit used the nominal supply.
+- Fix: the bench fits at the VDD pin's voltage from its operating point, and quarail.model_fit takes the supply
+  that the model sees.
+
+## channel model: gm fit settled in a wrong basin
+- Seen: a synthetic curve (hand-overs at 0.48 and 0.72 V, unequal pairs) was fitted with hand-overs at 0.82 and
+  0.84 V and 0.47 % rms error.
+- Cause: Levenberg-Marquardt from the single best grid point walked into a basin where the two hand-overs
+  nearly coincide.
+- Fix: the fit runs from the six best grid points and keeps the best result.
+
+## channel model: unbounded fit followed a broken channel
+- Seen: with the bottom fold sink of side P drawn with 4 units instead of 6, Gm fell to 4 uS near VSS (spread
+  88 %), and the model still followed it within 1.8 %, with a compression of 3 and a negative end fall.
+- Cause: the compression and the end falls were free to take values that no working channel has, so the model
+  could bend round any plateau.
+- Fix: the compression of gm/Id with pair current is held between weak inversion (0) and the square law (0.71),
+  and the end falls may not be negative (Gm only falls towards a rail). The fits at the three corners are
+  unchanged (0.10, 0.32 and the slow_cold figure in model/quarail_model.md), and the broken channel now misses
+  by 13.4 % at typical.
+
+## channel model: "singular matrix" warnings read as failures
+- Seen: the bench failed at fast_hot on "Warning: singular matrix: check node xq.xo.xch0.xtiap.xoa.z".
+- Cause: the warning comes from gmin stepping on the way to an operating point that then converges.
+- Fix: it is not counted as a failure. A failed operating point still fails the run (source stepping failed,
+  transient operating point), as does a missing completion line.
+
+## channel model: operating points at slow_cold with two channels
+- Seen: at slow_cold (ss, 1.14 V, 0 C) every operating point of the two-channel macro from scratch needs gmin
+  stepping (about 10 s). Along a DC sweep at 25 mV steps, Newton runs out of its DC limit (itl2 = 50) from the
+  last point at both ends of VICM, and each such point falls back to gmin stepping, source stepping and a
+  transient operating point: more than 4 min of CPU for one sweep. None of these helped: an operating point found
+  at 27 C and 1.2 V first, an operating point walked down to 0.1 V in 0.1 V steps, sweeps started from
+  mid-rail, itl2 = 100 and 200, rshunt = 1e12, 5 mV steps (they failed in the hand-overs), and source stepping
+  alone. One channel at the same corner (the sign-off run before the second channel) swept in a few seconds.
+- Cause: not found. The warnings point at the op-amps' node Z (behind the nulling resistor) during stepping.
+- Fix, partial: slow devices run with itl1 = itl2 = itl6 = 500, so that Newton alone carries each point, and
+  every sweep starts where the last one ended (up and down in turn, after a walk from mid-rail to 0.1 V). The
+  low end then sweeps without a transient operating point, but at about 20 s a point, and the sweeps stop at the
+  top: the +1 mV Gm sweep ended at VICM = 0.916 V and the code 0 sweep at 0.892 V of the planned 1.04 V, and the
+  -1 mV sweep, downwards from 1.04 V, wrote no point. The run was stopped after 25 min (about 13 min of CPU a
+  core, two foreign runs sharing the cores). From the points that did converge (0.1 to 0.892 V, Gm from the +1 mV
+  sweep against the code 0 sweep at zero input) the fit's error is 0.09 % of the mean Gm (60.7 uS, spread
+  5.65 %). The model_gm row has no value at slow_cold. It stays open: the DC convergence of the two-channel
+  macro above VICM = 0.9 V at slow_cold must be found first. The gm_sweep deck shows the same at slow_cold
+  (`signoff sim signoff/quarail.toml gm_sweep --corner slow_cold`, two channels, 13 transient operating points):
+  Gm reads 60.0 uS at 0.867 V, 30.0 uS at 0.892 V and 0 from 0.916 V up, so gm_dev_pct = 100 % in both
+  channels, where the one-channel macro gave 5.86 % over the whole range.
+
+## macro, two channels: DC sweeps at slow_cold fell back to transient operating points
+- Seen: `signoff sim signoff/quarail.toml trim --corner slow_cold --samples 0` with the two-channel macro, before
+  the fix: the session in the default operating-point order logged 18 transient operating points and ran again
+  with more iterations; it had not finished after 30 min. A scratch deck of the same netlist at 0 C and 1.14 V
+  needed a transient operating point at 5 steps of a 39-step VICM sweep (185 s for the sweep). itl2 = 300,
+  gmin = 1e-11, abstol = 1e-11, a downward sweep and 12 mV steps did not help.
+- Cause: nodes with no DC path of their own in the extracted input stage (dummy gates and diffusions, the
+  devices' internal noise nodes) leave the Jacobian near-singular at cold slow devices, where every device
+  conductance is lowest; the second channel doubles their count.
+- Fix: rshunt = 1e12 in the [spice] options of signoff/quarail.toml (1 pA a node at 1 V, against currents of
+  tens of nA and more). The same scratch sweep then needed no stepping (14 s), gm_sweep at slow_cold gave
+  gm_dev_pct 5.86 % with no transient operating point, and source stepping alone converged at ss, so the trim
+  bench now starts with it at every corner (3.0 s for an operating point against 7.7 s in the default order).
+  The option is applied in the header of every run, so the noise bench sees it too: at typical it reads
+  3.57403 uV at VICM 0.3 V against 3.57406 uV without it (`signoff sim signoff/quarail.toml noise --corner
+  typical`, qr_input extracted).
