@@ -1,31 +1,7 @@
-* gm_sweep: the channel's differential transconductance over the input common mode, 0.1 V to VDD - 0.1 V
-*
-* Gm(VICM) = d(VOUTP - VOUTN)/d(VINP - VINN) / Rf, at DC. Two DC sweeps of VICM, at VINP - VINN = +1 mV and
-* -1 mV (a central difference: the pair's even-order terms cancel, its third-order term is ~1e-3 of the slope),
-* each from 0.1 V to VDD - 0.1 V in equal steps of at most 25 mV, so both hand-overs are resolved. Rf is the
-* dc resistance of the TIA's own rhigh (r_dc of its r3_cmc element, read at the operating point at VICM = VDD/2;
-* qr_tia is hand-written SPICE, never extracted, so its element keeps its name in every run), the mean of the two
-* TIAs'. gm_dev_pct = largest |Gm - mean(Gm)| / mean(Gm) x 100 over the sweep, printed once. The curve itself is
-* printed as a table (VICM, Gm in uS) for the datasheet.
-*
-* Review extras (lines without " = ", so not figures), read from nets, which keep their names when qr_input is
-* drawn and extracted (its devices are renumbered then, so no device probe inside qr_input is used), and from two
-* devices of qr_bias:
-*   R3: at VICM = 0.1 V and VDD - 0.1 V, at zero differential input: the N input devices' Vds = V(FTx) - V(SN)
-*       and the P input devices' Vsd = V(SP) - V(FBx), both sides, against 4 UT at the run's temperature.
-*   R5: at VICM = 0.3 V and VDD - 0.3 V: each tail's Vds (N tail V(SN), P tail VDD - V(SP)) and its margin over
-*       the knee (vdss) of its unit device at its unit current, read from the NB and PB diodes in qr_bias (a
-*       leaf that stays a schematic, so those two probes keep their names); and the inactive pair's share of its
-*       tail current, read from the steering as dV(S)/dVICM of the pair's common source S (+-5 mV): the tail
-*       is a current source, pair and switch share S and are of one type in weak inversion, so S follows a
-*       common-mode step by g_pair / (g_pair + g_switch) = I_pair / I_tail. An estimate: in a schematic run at
-*       typical it read 0.11 % (N, 0.3 V) and 0.09 % (P, 0.9 V) where the device currents gave 0.10 % and
-*       0.08 % (the body effect of the N devices and the tails' output conductance account for the rest).
-*
-* Sources, each through a real source impedance: supply {vdd} through 10 Ohm; IBIAS = {ibias} from VDD into
-* the pin with 100 MOhm || 1 pF across the source; VREF = {vdd}/2 through 10 kOhm with 100 nF to VSS; each input
-* through a 51 kOhm || 47 nF electrode model; trim pins T3..T0 = 1000 (reset code 8) through 10 kOhm. Each
-* output is loaded by 5 pF of cap_cmim (the next stage).
+* gm_sweep: channel Gm over the input common mode
+* ----------------------------------------------------------------------------------------------------------------
+* gm_sweep.sp  Channel transconductance over input common mode
+* ----------------------------------------------------------------------------------------------------------------
 
 .include spice/qr_tia.spice
 .include spice/qr_channel.spice
@@ -44,7 +20,7 @@ vrs  VREFS VSS {vdd/2}
 rvr  VREFS VREF 10k
 cvr  VREF VSS 100n
 
-* input common mode (vcm) and differential input (vdp, vdn: +vid/2 and -vid/2 around it)
+* input common mode and differential input
 vcm  CMS VSS 0.6
 vdp  INPS CMS 0.0005
 vdn  CMS INNS 0.0005
@@ -68,7 +44,7 @@ rt10 VSS T10 10k
 
 xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 quarail
 
-* next stage: 5 pF of cap_cmim on each output (57.7 um square)
+* next stage, 5 pF each
 xclp VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
 xclp1 VOUTP1 VSS cap_cmim w=57.7u l=57.7u m=1
 xcln VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
@@ -77,13 +53,15 @@ xcln1 VOUTN1 VSS cap_cmim w=57.7u l=57.7u m=1
 .control
 set num_threads=1
 
-* ---- operating point at mid-rail: supply, Rf, knees ----
+* ---- operating point at mid-rail ----
 let vddv = @vdds[dc]
 let vmid = vddv/2
 set vmid = "$&vmid"
 alter vcm dc = $vmid
 op
 let vddv = v(VDDS)
+* Rf is read from the TIAs' own rhigh: qr_tia is never extracted, so the element keeps its name in every run.
+* The knees come from the NB and PB diodes of qr_bias, a leaf that stays a schematic.
 let rf0 = (@n.xq.xo.xch0.xtiap.xrf.nr1[r_dc] + @n.xq.xo.xch0.xtian.xrf.nr1[r_dc])/2
 let rf1 = (@n.xq.xo.xch1.xtiap.xrf.nr1[r_dc] + @n.xq.xo.xch1.xtian.xrf.nr1[r_dc])/2
 let kneen = @n.xq.xo.xbias.xmnb1.nsg13_lv_nmos[vdss]
@@ -95,7 +73,7 @@ if rf0 < 1e4 | rf1 < 1e4
   echo "ERROR: Rf not read"
   quit 1
 end
-* scalars kept as variables: vectors stay behind in the plot that made them
+* Keep scalars as variables, because vectors stay behind in the plot that made them.
 set vddv = "$&vddv"
 set rf0 = "$&rf0"
 set rf1 = "$&rf1"
@@ -103,6 +81,8 @@ set kneen = "$&kneen"
 set kneep = "$&kneep"
 
 * ---- Gm sweeps at +1 mV and -1 mV ----
+* Steps of at most 25 mV resolve both hand-overs. The stop lies a quarter step past VDD - 0.1 V so that
+* rounding cannot drop the last point.
 let span = $vddv - 0.2
 let npts = ceil(span/0.025)
 let stp = span/npts
@@ -160,9 +140,10 @@ foreach ch 0 1
   echo "gm_dev_pct = $&gdev"
 end
 
-* ---- review extras, channel 0, from the two sweeps ----
-* The mean of the +1 mV and -1 mV sweeps stands for zero differential input. The inactive pair's share is
-* dV(S)/dVICM over the neighbouring steps (about +-25 mV), an estimate.
+* ---- R3 and R5 lines, channel 0 ----
+* These read nets, not devices: the nets keep their names when qr_input is drawn and extracted, its devices do
+* not. The mean of the two sweeps stands for zero differential input. The inactive pair's share is estimated as
+* dV(S)/dVICM over the neighbouring steps, because S follows a common-mode step by I_pair / I_tail.
 let sn = ({$pp}.snx + v(xq.xo.xch0.xin.sn))/2
 let sp = ({$pp}.spx + v(xq.xo.xch0.xin.sp))/2
 let ftp = ({$pp}.ftpx + v(xq.xo.xch0.ftp))/2

@@ -1,17 +1,7 @@
-* input_gm: qr_input transconductance over the input common mode, 0.1 V to VDD - 0.1 V
-* ------------------------------------------------------------------------------------------------------------
-* input_gm.sp : input stage Gm over the input common mode
-* ------------------------------------------------------------------------------------------------------------
-* Gm(VICM) = d(I_FTP - I_FTN + I_FBP - I_FBN)/d(VINP - VINN), each I the current into the input stage at that
-* fold node, read by a 0 V ammeter between the stage and the fold. The difference cancels the compensation
-* currents, which are common to both sides. Two DC sweeps of VICM at VINP - VINN = +1 mV and -1 mV (central
-* difference), from 0.1 V to VDD - 0.1 V in equal steps of at most 25 mV. gm_dev_pct = largest |Gm - mean(Gm)|
-* / mean(Gm) x 100 over the sweep.
-*
-* The references come from qr_bias and the fold nodes are held by qr_fold, whose outputs feed the two TIAs as
-* in the channel (schematic netlists of those blocks). Sources through real impedances: supply through 10 Ohm,
-* IBIAS with 100 MOhm || 1 pF, VREF through 10 kOhm with 100 nF, each input through 51 kOhm || 47 nF, trim
-* pins at code 8 through 10 kOhm. Each TIA output is loaded by 5 pF of cap_cmim.
+* input_gm: qr_input Gm over the input common mode
+* ----------------------------------------------------------------------------------------------------------------
+* input_gm.sp  Input stage Gm over the input common mode
+* ----------------------------------------------------------------------------------------------------------------
 
 .include spice/qr_tia.spice
 .include build/xschem/qr_bias.spice
@@ -39,6 +29,7 @@ cep  INPS INP 47n
 ren  INNS INN 51k
 cen  INNS INN 47n
 
+* trim pins at the reset code 8
 rt3  VDD T3 10k
 rt2  VSS T2 10k
 rt1  VSS T1 10k
@@ -48,11 +39,13 @@ xbias VDD VSS IBIAS NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA qr_bias
 xin   VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTPI FTNI FBPI FBNI qr_input
 
 * ammeters, fold node to input stage
+* The four currents are summed with signs, so the compensation currents, common to both sides, cancel.
 vatp  FTP FTPI 0
 vatn  FTN FTNI 0
 vabp  FBP FBPI 0
 vabn  FBN FBNI 0
 
+* fold, TIAs and 5 pF loads
 xfold VDD VSS FTP FTN FBP FBN PFOLD PCAS NCAS NFOLD OUTP OUTN qr_fold
 xtiap VDD VSS OUTP VOUTP VOUTP VREF NOA qr_tia
 xtian VDD VSS OUTN VOUTN VOUTN VREF NOA qr_tia
@@ -76,7 +69,9 @@ let vsp = v(xin.sp)
 echo "mid-rail: VDD $&vddv V, FTP $&vftp V, FBP $&vfbp V, SN $&vsn V, SP $&vsp V"
 set vddv = "$&vddv"
 
-* ---- Gm sweep ----
+* ---- Gm sweeps at +1 mV and -1 mV ----
+* Steps of at most 25 mV resolve both hand-overs. The stop lies a quarter step past VDD - 0.1 V so that
+* rounding cannot drop the last point.
 let span = $vddv - 0.2
 let npts = ceil(span/0.025)
 let stp = span/npts

@@ -1,20 +1,7 @@
-* noise: input-referred noise of the channel, 0.5 Hz to 150 Hz, from .noise on the transistors
-*
-* .noise of V(VOUTP) - V(VOUTN) referred to the differential input source vdp, integrated from 0.5 to 150 Hz
-* (20 points a decade), at VICM = 0.3 V, VDD/2 and VDD - 0.3 V: vn_uvrms is printed three times, once for each.
-* The default sparse solver is used (KLU breaks .noise). Each run's DC operating point is the closed-loop one.
-* The bench's own resistors (supply, IBIAS shunt, VREF filter, electrode models, trim-pin resistors) are
-* noiseless: the figure is the channel's own noise, on its transistors and its kit resistors.
-*
-* Contribution table (R1, R4): each run writes its integrated noise to noise_vicm_<VICM>.raw, and the post
-* script (python3 -m quarail.noise) groups every device's share by its role, found from the device's nets in its
-* own cell, so the table closes on extracted devices too; a device whose role its nets do not show is listed.
-* rhigh check: the run fails (no vn_uvrms printed) unless both Rf (rhigh) make noise in .noise.
-*
-* Sources, each through a real source impedance: supply {vdd} through 10 Ohm; IBIAS = {ibias} from VDD into
-* the pin with 100 MOhm || 1 pF across the source; VREF = {vdd}/2 through 10 kOhm with 100 nF to VSS; each input
-* through a 51 kOhm || 47 nF electrode model; trim pins T3..T0 = 1000 (reset code 8) through 10 kOhm. Each
-* output is loaded by 5 pF of cap_cmim (the next stage).
+* noise: input-referred noise, 0.5 Hz to 150 Hz
+* ----------------------------------------------------------------------------------------------------------------
+* noise.sp  Input-referred noise of both channels
+* ----------------------------------------------------------------------------------------------------------------
 
 .include spice/qr_tia.spice
 .include spice/qr_channel.spice
@@ -33,8 +20,9 @@ vrs  VREFS VSS {vdd/2}
 rvr  VREFS VREF 10k noisy=0
 cvr  VREF VSS 100n
 
-* input common mode (vcm); the differential input is one source on the INP side (vdp), so .noise refers the
-* output to it; INN sits at the common mode. The bench resistors make no noise (noisy=0): vn is the channel's.
+* input common mode and differential input
+* The differential input is the one source vdp, so .noise refers the output to it. The bench's resistors
+* are noiseless (noisy=0), so the figure is the channel's own noise.
 vcm  CMS VSS 0.6
 vdp  INPS CMS dc 0 ac 1
 vdn  CMS INNS 0
@@ -47,6 +35,7 @@ ren1 INNS INN1 51k noisy=0
 cen  INNS INN 47n
 cen1 INNS INN1 47n
 
+* trim pins at the reset code 8
 rt03 VDD T03 10k noisy=0
 rt13 VDD T13 10k noisy=0
 rt02 VSS T02 10k noisy=0
@@ -58,7 +47,7 @@ rt10 VSS T10 10k noisy=0
 
 xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 quarail
 
-* next stage: 5 pF of cap_cmim on each output (57.7 um square)
+* next stage, 5 pF each
 xclp VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
 xclp1 VOUTP1 VSS cap_cmim w=57.7u l=57.7u m=1
 xcln VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
@@ -66,6 +55,7 @@ xcln1 VOUTN1 VSS cap_cmim w=57.7u l=57.7u m=1
 
 .control
 set num_threads=1
+* Leave the default sparse solver: KLU breaks .noise.
 set filetype=ascii
 let vddv = @vdds[dc]
 let vc1 = 0.3
@@ -82,6 +72,7 @@ foreach vset $vcl
       noise v(VOUTP1,VOUTN1) vdp dec 20 0.5 150 1000
     end
     let vn = inoise_total*1e6
+    * Both Rf (rhigh) must make noise, else the run prints no figure.
     let rfp = "inoise_total_n.xq.xo.xch{$ch}.xtiap.xrf.nr1 "*1e6
     let rfn = "inoise_total_n.xq.xo.xch{$ch}.xtian.xrf.nr1 "*1e6
     set bad = 0
@@ -91,7 +82,7 @@ foreach vset $vcl
       set bad = 1
     end
     echo "channel $ch: noise at VICM $vset V, 0.5-150 Hz, input-referred: total $&vn uVrms; Rf p $&rfp, Rf n $&rfn uVrms"
-    * contribution table of channel 0 only (the post script)
+    * contribution table, channel 0
     if $ch = 0
       write noise_vicm_{$vset}.raw
     end

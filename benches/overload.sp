@@ -1,18 +1,7 @@
-* overload: fold-back of the whole channel under a large differential input, and its linear input range
-*
-* A DC sweep of the differential input VID from -VDD/2 to +VDD/2 in 2 mV steps, split +-VID/2 about the common
-* mode on the two electrode models, at VICM = 0.3 V, VDD/2 and VDD - 0.3 V, on quarail (both TIA loops closed).
-* foldback_mv: the largest fall of VOUTP - VOUTN met while VID rises (the deepest drop below the running
-* maximum), in mV; 0 when the transfer is monotonic. Printed once for each VICM.
-* Datasheet line (no figure): the input range around VID = 0 over which the incremental gain
-* d(VOUTP - VOUTN)/dVID stays within 10 % of its value at VID = 0, and that value.
-* The sweep is checked point by point: a wrong length or a non-finite output prints an ERROR and quits 1.
-*
-* Sources, each through a real source impedance: supply {vdd} through 10 Ohm; IBIAS = {ibias} from VDD into
-* the pin with 100 MOhm || 1 pF across the source; VREF = {vdd}/2 through 10 kOhm with 100 nF to VSS; each input
-* through a 51 kOhm || 47 nF electrode model; trim pins T3..T0 = 1000 (reset code 8) through 10 kOhm. Each
-* output is loaded by 5 pF of cap_cmim (the next stage). The generator's INN half (edn) repeats the INP half
-* (vdp) with the opposite sign, so that one swept source sets VID.
+* overload: fold-back under a large differential input
+* ----------------------------------------------------------------------------------------------------------------
+* overload.sp  Fold-back and linear input range of both channels
+* ----------------------------------------------------------------------------------------------------------------
 
 .include spice/qr_tia.spice
 .include spice/qr_channel.spice
@@ -31,7 +20,8 @@ vrs  VREFS VSS {vdd/2}
 rvr  VREFS VREF 10k
 cvr  VREF VSS 100n
 
-* differential generator: INPS = VICM + VID/2, INNS = VICM - VID/2
+* differential generator
+* edn repeats vdp with the opposite sign, so one swept source sets VID.
 vcm  CMS VSS 0.6
 vdp  INPS CMS 0
 edn  CMS INNS INPS CMS 1
@@ -44,6 +34,7 @@ ren1 INNS INN1 51k
 cen  INNS INN 47n
 cen1 INNS INN1 47n
 
+* trim pins at the reset code 8
 rt03 VDD T03 10k
 rt13 VDD T13 10k
 rt02 VSS T02 10k
@@ -55,7 +46,7 @@ rt10 VSS T10 10k
 
 xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 quarail
 
-* next stage: 5 pF of cap_cmim on each output (57.7 um square)
+* next stage, 5 pF each
 xclp VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
 xclp1 VOUTP1 VSS cap_cmim w=57.7u l=57.7u m=1
 xcln VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
@@ -93,7 +84,7 @@ foreach vset $vcl
       quit 1
     end
 
-    * fold-back: deepest drop below the running maximum
+    * fold-back below the running maximum
     let runmax = vod[0]
     let fall = 0
     let k = 1
@@ -108,7 +99,7 @@ foreach vset $vcl
     end
     let fallmv = fall*1e3
 
-    * incremental gain and the range where it stays within 10 % of its value at VID = 0
+    * linear input range, gain within 10 %
     let imid = floor(n/2)
     let g0 = (vod[imid + 1] - vod[imid - 1])/(vid[imid + 1] - vid[imid - 1])
     if g0 <= 0

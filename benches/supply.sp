@@ -1,22 +1,15 @@
-* supply: the macro's supply current at mid-rail, from a transient that starts with the supply ramp
-*
-* The supply, the bias current, VREF and the input common mode all rise from 0 over tramp = 100 us (a real edge; no
-* operating point is solved at full supply, so none can silently fail and turn into a transient one). The
-* slowest settling is VREF's 10 kOhm x 100 nF filter (1 ms) and the electrodes' 51 kOhm x 47 nF (2.4 ms); the
-* run lasts 20 ms and idd_ua is the mean current drawn from the supply source from 15 to 20 ms, in uA. It
-* counts IBIAS (the bias current is drawn from VDD). VREF and the input common mode come from their own sources.
-* The run also prints the current's drift over the window (the means of its two halves) to show it has settled.
-*
-* Sources, each through a real source impedance: supply {vdd} through 10 Ohm; IBIAS = {ibias} from VDD into
-* the pin with 100 MOhm || 1 pF across the source; VREF = {vdd}/2 through 10 kOhm with 100 nF to VSS; each input
-* through a 51 kOhm || 47 nF electrode model, at VICM = VDD/2; trim pins T3..T0 = 1000 (reset code 8) through
-* 10 kOhm. Each output is loaded by 5 pF of cap_cmim (the next stage).
+* supply: supply current at mid-rail, from a supply ramp
+* ----------------------------------------------------------------------------------------------------------------
+* supply.sp  Supply current of the macro at mid-rail
+* ----------------------------------------------------------------------------------------------------------------
 
 .include spice/qr_tia.spice
 .include spice/qr_channel.spice
 .include spice/quarail_open.spice
 .include spice/quarail.spice
 
+* Every source ramps up from 0, so no operating point is solved at full supply: a failed one would silently
+* become a transient one.
 .param tramp=100u
 vdds VDDS 0 PWL(0 0 {tramp} {vdd})
 rvdd VDDS VDD 10
@@ -30,7 +23,7 @@ vrs  VREFS VSS PWL(0 0 {tramp} {vdd/2})
 rvr  VREFS VREF 10k
 cvr  VREF VSS 100n
 
-* input common mode at mid-rail, zero differential input
+* inputs at mid-rail
 vcm  CMS VSS PWL(0 0 {tramp} {vdd/2})
 vdp  INPS CMS 0
 vdn  CMS INNS 0
@@ -43,6 +36,7 @@ ren1 INNS INN1 51k
 cen  INNS INN 47n
 cen1 INNS INN1 47n
 
+* trim pins at the reset code 8
 rt03 VDD T03 10k
 rt13 VDD T13 10k
 rt02 VSS T02 10k
@@ -54,7 +48,7 @@ rt10 VSS T10 10k
 
 xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 quarail
 
-* next stage: 5 pF of cap_cmim on each output (57.7 um square)
+* next stage, 5 pF each
 xclp VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
 xclp1 VOUTP1 VSS cap_cmim w=57.7u l=57.7u m=1
 xcln VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
@@ -62,8 +56,9 @@ xcln1 VOUTN1 VSS cap_cmim w=57.7u l=57.7u m=1
 
 .control
 set num_threads=1
+* The electrode models settle in 2.4 ms (51 kOhm x 47 nF), so the current is averaged from 15 to 20 ms.
 tran 10u 20m 0 50u
-* resample on a 10 us grid (no .meas: its result lines would read as figures), then mean over the windows
+* Resample and average here, not with .meas, whose result lines would read as figures.
 linearize v(VDD) v(VOUTP) v(VOUTP1) i(vdds)
 let idd = -i(vdds)*1e6
 let n = length(idd)

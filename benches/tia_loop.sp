@@ -1,10 +1,7 @@
-* tia_loop: phase margin of each transimpedance loop, both channels, three input common modes
+* tia_loop: phase margin of the four TIA loops
 * ----------------------------------------------------------------------------------------------------------------
 * tia_loop.sp  Loop gain and phase margin of the four TIAs
 * ----------------------------------------------------------------------------------------------------------------
-* Tian probe between each TIA output and the far end of its feedback resistor: T = (Tv Ti - 1)/(Tv + Ti + 2)
-* (Middlebrook 1975, Tian et al. 2001). The probes of both channels' P sides (then N sides) inject in the same
-* AC run: the channels share only bias nets and VREF, which carry no differential signal.
 
 .include spice/qr_tia.spice
 .include spice/qr_channel.spice
@@ -23,7 +20,7 @@ vrs  VREFS VSS {vdd/2}
 rvr  VREFS VREF 10k
 cvr  VREF VSS 100n
 
-* input common mode through the electrode model on each input, vid in series on the INP side
+* input common mode and vid
 vcm  CMS VSS 0.6
 vid  INPS CMS {vid}
 rep  INPS INP 51k
@@ -35,7 +32,7 @@ ren1 CMS INN1 51k
 cen  CMS INN 47n
 cen1 CMS INN1 47n
 
-* trim code 1000 through resistors
+* trim pins at the reset code 8
 rt03 VDD T03 10k
 rt13 VDD T13 10k
 rt02 VSS T02 10k
@@ -45,14 +42,15 @@ rt11 VSS T11 10k
 rt00 VSS T00 10k
 rt10 VSS T10 10k
 
-* the three common modes, read back in .control
+* the three common modes, read by .control
 vcl  CML VSS 0.3
 vcc  CMC VSS {vdd/2}
 vch  CMH VSS {vdd-0.3}
 
 xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN FBTP FBTN INP1 INN1 VOUTP1 VOUTN1 FBTP1 FBTN1 T00 T01 T02 T03 T10 T11 T12 T13 quarail_open
 
-* Tian probes: FB side (x) minus OUT side (y) = vz; iz injects into the FB side
+* Tian probes, T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook 1975, Tian et al. 2001)
+* vz is the FB side minus the OUT side; iz injects into the FB side.
 vzp  FBTP VOUTP dc 0 ac 0
 izp  VSS FBTP dc 0 ac 0
 vzn  FBTN VOUTN dc 0 ac 0
@@ -62,7 +60,7 @@ izp1 VSS FBTP1 dc 0 ac 0
 vzn1 FBTN1 VOUTN1 dc 0 ac 0
 izn1 VSS FBTN1 dc 0 ac 0
 
-* next-stage load on each output: 5 pF of cap_cmim (57.7 um square at 1.5 fF/um2)
+* next stage, 5 pF each (57.7 um square at 1.5 fF/um2)
 xclp VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
 xclp1 VOUTP1 VSS cap_cmim w=57.7u l=57.7u m=1
 xcln VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
@@ -99,6 +97,8 @@ foreach icm 0 1 2
     end
 
     * run V, both channels
+    * Both channels inject in the same run: they share only bias nets and VREF, which carry no differential
+    * signal.
     alter @vz{$side}[acmag] = 1
     alter @vz{$side}1[acmag] = 1
     ac dec 40 10 100meg
@@ -126,7 +126,7 @@ foreach icm 0 1 2
       let tmag = db(tl)
       let tph = cph(tl)*180/pi
 
-      * first downward unity crossing, interpolated in log f
+      * first unity crossing, log f
       let ff = real(frequency)
       let nn = length(tmag)
       let kk = 0
