@@ -1,33 +1,7 @@
-* channel: both channels, transient from a supply ramp, along a rail-to-rail common-mode ramp
+* channel: both channels along a rail-to-rail common-mode ramp
 * ----------------------------------------------------------------------------------------------------------------
 * channel.sp  Both channels, trim load and common-mode ramp
 * ----------------------------------------------------------------------------------------------------------------
-* Start-up: the supply, IBIAS, VREF and the input common mode rise from 0 over tramp = 100 us (a 10 us edge left
-* ngspice with "timestep too small" at the slow corner). No block is self-biased (every bias current is a copy of
-* IBIAS, and the op-amps run from NOA); the run shows the channel settled at VICM = 0.1 V before the ramp.
-* The trim register (benches/trim_load.spice, Icarus under d_cosim) is reset after the ramp and loads code 9 into
-* channel 0 and code 8 into channel 1 through its serial port from tstart = tramp + 20 us. The run reads the
-* codes back from the trim pins' voltages at t0 and at its end, and stops with an error if either differs.
-*
-* Tones, 1 mV differential amplitude each, every window four 37 Hz periods long (three of 27.75 Hz):
-*   window               VICM                 channel 0                  channel 1
-*   ramp windows 0..20   0.1 V to VDD - 0.1 V 37 Hz                      27.75 Hz
-*   first offset window  VDD/2                37 Hz, DC offset +20 mV    27.75 Hz
-*   second offset window VDD/2                37 Hz, DC offset +50 mV    37 Hz
-* Channel 1 carries no DC offset. Its 27.75 Hz stops and its 37 Hz starts at zero crossings between the two
-* offset windows.
-* Each window's VOUTP - VOUTN, resampled on a 0.25 ms grid, is fitted with an offset, slope and curvature, and
-* sine and cosine at 37, 27.75, 50 and 18.5 Hz (alternating projections, 12 rounds). No source carries 18.5 Hz:
-* its fitted amplitude is the floor that the common-mode ramp leaves under the crosstalk figures.
-* gain_vv: 37 Hz amplitude / 1 mV at VICM = VDD/2 (channel 0 in the middle ramp window, channel 1 in the first
-* second offset window). gain_dev_pct: the largest deviation of a channel's ramp-window gains from their mean, in %.
-* Crosstalk: a tone's amplitude in the other channel's output over its amplitude in its own channel's output,
-* read in the first offset window, where VICM stands still; along the ramp the floor lies near the leaks.
-* No noise source: ngspice's devices are silent in transient, and nothing random is drawn.
-*
-* Sources, each through a real source impedance: supply {vdd} through 10 Ohm; IBIAS = {ibias} from VDD into
-* the pin with 100 MOhm || 1 pF across the source; VREF = {vdd}/2 through 10 kOhm with 100 nF to VSS; each input
-* through a 51 kOhm || 47 nF electrode model. Each output is loaded by 5 pF of cap_cmim (the next stage).
 
 .include spice/qr_tia.spice
 .include spice/qr_channel.spice
@@ -37,6 +11,7 @@
 
 * ---- supply, bias and reference -------------------------------------------------------------------------------
 
+* A 10 us supply edge stopped ngspice with "timestep too small" at the slow corner, so the ramp takes 100 us.
 .param tramp=100u
 vdds VDDS 0 PWL(0 0 {tramp} {vdd})
 rvdd VDDS VDD 10
@@ -52,16 +27,14 @@ cvr  VREF VSS 100n
 
 * ---- timing ---------------------------------------------------------------------------------------------------
 
-* Settle t0 at VICM = 0.1 V, then nw windows of tw while VICM ramps to VDD - 0.1 V; then VICM returns to VDD/2 in
-* 10 ms, and channel 0's differential DC offset steps to +20 mV and then +50 mV (2 ms edges), each held for ts of
-* settling and one window.
+* settling, ramp windows, two offset windows
 .param t0=30m tw={4/37} nw=21 ts=30m
 .param t1={t0+nw*tw} t2={t1+ts+tw} t3={t2+ts+tw}
 .param t27={ceil(t2*27.75)/27.75} t37={ceil(t2*37)/37}
 .param code0=9 code1=8
 
-* The timing reaches .control as constant vectors: an operating point before the transient would spend the
-* co-simulated register, which runs once.
+* Pass the timing to .control as constant vectors, never through an op: d_cosim runs the register's VVP once,
+* so an op before tran exhausts it and the transient must be the only analysis.
 .csparam t0={t0}
 .csparam tw={tw}
 .csparam nw={nw}
@@ -76,18 +49,18 @@ cvr  VREF VSS 100n
 
 * ---- inputs ---------------------------------------------------------------------------------------------------
 
-* common mode: ramp (vcm) plus 20 mVpp of 50 Hz pickup (vpk), shared by both channels
+* common-mode ramp and 50 Hz pickup
 vcm  CMR VSS PWL(0 0 {tramp} 0.1 {t0} 0.1 {t1} {vdd-0.1} {t1+10m} {vdd/2})
 vpk  CMS CMR SIN(0 10m 50)
 
-* channel 0: 2 mVpp at 37 Hz plus the DC offset steps, split +-half about the common mode
+* channel 0, 37 Hz and offset steps
 vdp0 INPX0 CMS SIN(0 0.5m 37)
 vop0 INPS0 INPX0 PWL(0 0 {t1} 0 {t1+2m} 10m {t2} 10m {t2+2m} 25m)
 vdn0 CMS INNX0 SIN(0 0.5m 37)
 von0 INNX0 INNS0 PWL(0 0 {t1} 0 {t1+2m} 10m {t2} 10m {t2+2m} 25m)
 
-* channel 1: 2 mVpp at 27.75 Hz until t27, then at 37 Hz from t37. The delayed sine cancels the first exactly
-* from t27 on, because t27 is a whole number of its periods.
+* channel 1, 27.75 Hz then 37 Hz
+* The delayed sine cancels the first exactly from t27 on, because t27 is a whole number of its periods.
 vdp1 INPX1 CMS SIN(0 0.5m 27.75)
 vsp1 INPY1 INPX1 SIN(0 -0.5m 27.75 {t27})
 vtp1 INPS1 INPY1 SIN(0 0.5m 37 {t37})
@@ -111,7 +84,7 @@ xq VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 INP1 INN1 VOUTP1 VOUTN1 T00 T01 T0
 
 xtrim VDD VSS T00 T01 T02 T03 T10 T11 T12 T13 trim_load code0={code0} code1={code1} tstart={tramp+20u}
 
-* next stage: 5 pF of cap_cmim on each output (57.7 um square)
+* next stage, 5 pF each
 xclp0 VOUTP0 VSS cap_cmim w=57.7u l=57.7u m=1
 xcln0 VOUTN0 VSS cap_cmim w=57.7u l=57.7u m=1
 xclp1 VOUTP1 VSS cap_cmim w=57.7u l=57.7u m=1
@@ -144,7 +117,7 @@ end
 let it0 = floor($t0/dt + 0.5) - 4
 let iend = length(time) - 1
 
-* trim read-back: every pin within 10 % of VDD of a rail, the codes as written
+* trim read-back, start and end
 let pins = vector(16)
 let pins[0] = v(T00)[it0]
 let pins[1] = v(T01)[it0]
@@ -180,7 +153,7 @@ if margin > 0.1
   quit 1
 end
 
-* start-up: the settled channels at t0, before the ramp
+* start-up at t0
 let vpo0 = v(VOUTP0)[it0]
 let vno0 = v(VOUTN0)[it0]
 let vpo1 = v(VOUTP1)[it0]
@@ -195,6 +168,8 @@ let vnc = v(xq.xo.ncas)[it0]
 echo "start-up: at $&tt0 s (VICM 0.1 V) VOUTP0 $&vpo0 V, VOUTN0 $&vno0 V, VOUTP1 $&vpo1 V, VOUTN1 $&vno1 V, VREF $&vro V; NB $&vnb, PB $&vpb, PFOLD $&vpf, NFOLD $&vnf, PCAS $&vpc, NCAS $&vnc V"
 
 * ---- window fits ----------------------------------------------------------------------------------------------
+* No source carries 18.5 Hz: its fitted amplitude is the floor that the common-mode ramp leaves under the
+* crosstalk figures.
 
 let vod0 = v(VOUTP0) - v(VOUTN0)
 let vod1 = v(VOUTP1) - v(VOUTN1)
@@ -262,6 +237,7 @@ while k < nwin
     let f3 = 0*y
     let f4 = 0*y
     let it = 0
+    * alternating projections
     while it < 12
       let r = y - f1 - f2 - f3 - f4
       let f0 = mean(r) + mean(r*u)/uu*u + mean(r*q)/qq*q
@@ -308,8 +284,7 @@ end
 
 * ---- results --------------------------------------------------------------------------------------------------
 
-* gains (V/V) and leaks (dB): channel 0 reads 37 Hz throughout, channel 1 27.75 Hz up to the first offset window
-* and 37 Hz in the second
+* gains and leaks by window
 let nm = $nw
 let g0 = amp37[0,nm - 1]/1m
 let g1 = amp27[nwin,nwin + nm - 1]/1m
@@ -356,7 +331,7 @@ echo "gain over the ramp: channel 0 mean $&gmean0 V/V at 37 Hz, channel 1 mean $
 echo "R8: channel 0 at VICM = VDD/2 gains $&g20 V/V with +20 mV of differential DC offset ($&r20 % of $&gmid0) and $&g50 V/V with +50 mV ($&r50 %)"
 echo "channel 1 at VICM $&vo1 V, no DC offset: $&gmid1 V/V at 37 Hz (second offset window), $&gmid1a V/V at 27.75 Hz (first offset window); $&gmid1r V/V at 27.75 Hz in the mid-rail ramp window"
 
-* gain match: at mid-rail both at 37 Hz; over the ramp channel 1 at 27.75 Hz
+* gain match
 let match = 200*(gmid1 - gmid0)/(gmid1 + gmid0)
 let iw = 0
 let k = 1
