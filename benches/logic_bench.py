@@ -1,35 +1,8 @@
 #!/usr/bin/env python3
-# =============================================================================
+# ----------------------------------------------------------------------------------------------------------------
 # logic_bench.py  Trim register bench: Icarus, then ngspice with the model
-# =============================================================================
-"""Logic bench: the trim register in Icarus, then the register loading trim codes into the channel model in ngspice.
-
-1. The self-checking testbench (benches/logic/quarail_trim_reg_tb.sv) and the reset test
-   (benches/logic/quarail_trim_reg_reset_tb.sv) run in Icarus on rtl/quarail_trim_reg.sv.
-2. In ngspice, the register runs under d_cosim and drives the trim pins of two quarail_channel models
-   (model/quarail.va, compiled with OpenVAF) through dac_bridges. Each reading of the production trim
-   (quarail.trim, linear search) is one transient: reset, a write frame that loads the code into the channel
-   under trim, a read frame that returns it on sdo, then VICM in steps from 0.1 to 1.1 V at 27 C and 1.2 V,
-   reading both outputs at the end of each step. Each channel is trimmed in turn.
-
-Checks that count as failures: every failed check of the testbench; in each transient, the trim pins of both
-channels against the codes written (channel under trim) and reset (the other), and the four read-back bits on
-sdo; for each channel, a code is picked and its output common-mode shift is below that of the reset code 8, or
-the code is 8.
-
-Sources, each through a real source impedance with real edges: VDD 1.2 V through 10 Ohm; VREF = VDD/2 through
-10 kOhm with 100 nF; VICM from the tester through 1 kOhm to each input, with 100 pF at the pin; clk, csb, sdi
-and rst_n through 50 Ohm with 5 ns edges and 2 pF at the pin, read by adc_bridges that switch at VDD/2 (an
-adc_bridge reads an input between in_low and in_high as unknown, and Icarus then sees each edge twice). The
-register's outputs leave through dac_bridges from 0 to VDD with 0.5 ns edges (an sg13g2_buf_2 into 0.2 pF of
-trim line, typical corner: 0.45 ns), each loaded by that 0.2 pF; sdo by 2 pF. Each channel output is loaded by
-5 pF of cap_cmim.
-
-Prints failures = N and reset_unknowns = N. Run by signoff as the command bench "logic" (no corners: the logic
-is judged once, and its ngspice part runs at the trim conditions, 27 C and 1.2 V, from $SIGNOFF_HEADER at the
-typical corner). Exits non-zero when a tool is missing, a simulation fails or its output cannot be read.
-`--model PATH` compiles another Verilog-A file of the same module in place of model/quarail.va.
-"""
+# ----------------------------------------------------------------------------------------------------------------
+"""Logic bench: the trim register in Icarus, then loading trim codes into the channel model in ngspice."""
 
 from __future__ import annotations
 
@@ -68,7 +41,7 @@ WRITE_START = 2e-6
 READ_START = 4e-6
 FRAME_BITS = 6
 
-# VICM steps: 2 us edges, each held 48 us; the outputs are read at the end of each hold.
+# VICM staircase, outputs read at the end of each hold
 STEP_START = 10e-6
 STEP_EDGE = 2e-6
 STEP_HOLD = 48e-6
@@ -328,7 +301,7 @@ class Channel:
         data = read_columns(folder / "reading.txt")
         time = data["time"]
 
-        # trim pins: the code under trim, the reset code on the other channel
+        # trim pins of both channels
         expected = {self.channel: code, 1 - self.channel: trim.RESET_CODE}
         for ch, value in expected.items():
             for bit in range(4):
@@ -336,7 +309,7 @@ class Channel:
                 if abs(level - VDD * ((value >> bit) & 1)) > 0.05 * VDD:
                     self.fail(f"code {code}: pin T{ch}{bit} at {level:.3f} V, expected bit {bit} of {value}")
 
-        # read-back on sdo at the rising clk edges of bits 3 to 6
+        # read-back on sdo
         got = 0
         for t in rises:
             level = interpolate(time, data["v(sdo)"], t)

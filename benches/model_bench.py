@@ -2,19 +2,7 @@
 # ----------------------------------------------------------------------------------------------------------------
 # model_bench.py  Verilog-A channel model fitted and checked against transistors
 # ----------------------------------------------------------------------------------------------------------------
-"""Model bench: fits model/quarail.va to the transistors of the run's corner and compares the two on Gm(VICM).
-
-Run by signoff (command bench "model") once a corner, from the project root, with SIGNOFF_DIR, SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_IBIAS set.
-
-One ngspice session on the transistors (both channels of the macro, driven alike) takes the Gm sweep of
-benches/gm_sweep.sp (VICM 0.1 V to VDD - 0.1 V in steps of at most 25 mV, VINP - VINN = +1 and -1 mV) and a
-VICM sweep of the output common mode at codes 0, 8 and 15. quarail.model_fit fits each channel's Gm curve and
-residual. The model is compiled with OpenVAF into the run folder, and a second session runs the same Gm sweep
-on it, one model instance a channel with that channel's parameters, through the same sources and loads.
-gm_err_pct is the larger of the two channels' largest |Gm_model - Gm_transistor| over the sweep, in % of the
-transistors' mean Gm.
-"""
+"""Model bench: fits model/quarail.va to the transistors of the run's corner and compares the two on Gm(VICM)."""
 
 from __future__ import annotations
 

@@ -2,26 +2,7 @@
 # ----------------------------------------------------------------------------------------------------------------
 # trim_yield.py  Monte Carlo of the production trim on the model
 # ----------------------------------------------------------------------------------------------------------------
-"""Trim yield on the channel model: parts drawn around each process corner's fit, trimmed by quarail.trim.
-
-The model's equations are evaluated in Python (quarail.model_fit.outputs, which tests/test_model_fit.py holds
-equal to the compiled model/quarail.va). For each process (tt, ss, ff) the fits come from the model bench at
-the trim point (27 C, 1.2 V) and at the four ends of 1.14 to 1.32 V and 0 to 70 C (model/trim_yield.toml). A
-part has two channels; each channel draws its own mismatch:
-
-- the residual's offset: the trim's signed residual at every code moves by a normal draw of SIGMA_OFFSET_MV
-  (a current, so the same draw at every supply and temperature), put on the two hand-over steps;
-- the residual's slope a code: every code coefficient scaled by 1 + a normal draw of SIGMA_SLOPE.
-
-Both spreads come from the trim bench's fixed-seed mismatch samples in the sign-off run (30 at typical and 30 at
-slow_cold, extracted input stage): the signed residual at code 8 spread by 4.26 and 5.72 mV (one sigma; 5.0 mV
-pooled), and the residual a code by 0.217 and 0.267 mV (1.6 % of -13.66 and -17.02 mV). After trim those
-samples left 12.5 to 18.1 mV of shift at typical.
-
-Each channel is trimmed at the trim point by the production procedure (linear search, as on the tester), and its
-shift at the chosen code is taken at all five points of its process; the part holds when both channels stay within
-60 mV at every point. A part that the procedure fails counts as lost, with its reason.
-"""
+"""Trim yield on the channel model: parts drawn around each process corner's fit, trimmed by quarail.trim."""
 
 from __future__ import annotations
 
