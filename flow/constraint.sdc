@@ -1,11 +1,8 @@
-# =============================================================================
+# ----------------------------------------------------------------------------------------------------------------
 # constraint.sdc  Serial trim port of quarail_trim_reg, 10 MHz
-# =============================================================================
+# ----------------------------------------------------------------------------------------------------------------
 
-# clocks
-# The port runs at 10 MHz, a usual SPI rate for a tester or the chip's
-# controller. The codes are loaded once per part, so a faster clock gains
-# nothing and a slower one only lengthens test time.
+# clocks, 10 MHz serial port
 set period 100.0
 
 create_clock -name clk -period $period -waveform [list 0 [expr {$period / 2}]] [get_ports clk]

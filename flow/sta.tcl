@@ -1,9 +1,8 @@
-# =============================================================================
+# ----------------------------------------------------------------------------------------------------------------
 # sta.tcl  Routed trim register, one corner, worst slacks
-# =============================================================================
+# ----------------------------------------------------------------------------------------------------------------
 
-# env: QUARAIL_RESULTS (the flow's results), QUARAIL_CORNER (slow or fast),
-# QUARAIL_LIB (that corner's Liberty), QUARAIL_SDC
+# inputs from run_flow.sh
 
 set results $::env(QUARAIL_RESULTS)
 set corner  $::env(QUARAIL_CORNER)
