@@ -1,15 +1,8 @@
-// =============================================================================
+// ----------------------------------------------------------------------------------------------------------------
 // quarail_trim_reg.sv  Serial trim register for both Quarail channels
-// =============================================================================
+// ----------------------------------------------------------------------------------------------------------------
 
-// The codes load on the rising edge of csb itself, because the serial clock
-// stops with the frame and leaves no clk edge to sample csb with. The frame
-// counter is never cleared by csb, which would race that load; a toggle pair
-// (fall_toggle on the falling csb edge, seen_toggle on clk) marks the first
-// bit of a frame instead. The port keeps clk low while csb moves, with at
-// least half a period between a csb edge and the nearest rising clk edge
-// (tLEAD, tLAG). The SDC gives csb the period and waveform of clk, so STA
-// times every crossing between the two against that relation.
+// d_cosim runs the register in Icarus, which needs a timescale.
 
 `timescale 1ns / 1ps
 
@@ -36,6 +29,8 @@ module quarail_trim_reg (
     logic       write_frame;
 
     // frame start, csb falling edge
+    // csb never clears the frame counter, which would race the code load. A toggle pair (fall_toggle here,
+    // seen_toggle on clk) marks the first bit of a frame instead.
     always_ff @(negedge csb or negedge rst_n)
         if (!rst_n) fall_toggle <= 1'b0;
         else        fall_toggle <= ~seen_toggle;
@@ -71,6 +66,10 @@ module quarail_trim_reg (
     assign sdo = readback[3];
 
     // code update, csb rising edge
+    // The codes load on the rising edge of csb itself, because the serial clock stops with the frame and leaves
+    // no clk edge to sample csb with. The port keeps clk low while csb moves, with at least half a period between
+    // a csb edge and the nearest rising clk edge (tLEAD, tLAG), and the SDC gives csb the period and waveform of
+    // clk, so STA times every crossing between the two.
     assign write_frame = !frame_start && bit_count == FRAME_BITS && !shift[5];
 
     always_ff @(posedge csb or negedge rst_n)
