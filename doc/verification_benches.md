@@ -30,8 +30,8 @@ The bench measures the channel's differential transconductance over the input co
 Gm(VICM) = d(VOUTP - VOUTN) / d(VINP - VINN) / Rf.
 
 VICM is swept twice, at VINP - VINN = +1 mV and at -1 mV, from 0.1 V to VDD - 0.1 V in equal steps of at most
-25 mV, so that both hand-overs between the N and P pairs are resolved. The difference of the two sweeps is a
-central difference: the pair's even-order terms cancel, and its third-order term is about 1e-3 of the slope. Rf
+25 mV, so that both hand-overs between the N and P pairs are resolved. The two sweeps form a central difference,
+in which the pair's even-order terms cancel and its third-order term is about 1e-3 of the slope. Rf
 is the DC resistance of the TIA's own rhigh, read at the operating point at VICM = VDD / 2, and is the mean of a
 channel's two TIAs. The curve is printed as a table of VICM and Gm (in uS) for the datasheet, and the figure is
 given in the following table.
@@ -134,8 +134,8 @@ found prints an error and pm_deg = 0.
 ## 8. Both channels in the time domain (channel.sp)
 
 The bench runs both channels together in one transient, with the trim register loading their codes. The supply,
-IBIAS, VREF and the input common mode rise from 0 over 100 us. No block is self-biased: every bias current is a
-copy of IBIAS, and the op-amps run from NOA. The trim register is reset after the ramp and loads code 9 into
+IBIAS, VREF and the input common mode rise from 0 over 100 us. No block is self-biased, because every bias current is
+a copy of IBIAS and the op-amps run from NOA. The trim register is reset after the ramp and loads code 9 into
 channel 0 and code 8 into channel 1 through its serial port from 20 us after the ramp (section 9). The codes are
 read back from the trim pins 1 ms before the first window and at the end of the run. The run stops with an error
 if a code differs from the one written or a pin lies more than 10 % of VDD from its rail.
@@ -244,8 +244,8 @@ resets the register asynchronously. The reset test samples the outputs during an
 running and after an empty frame.
 
 Second, the register runs in ngspice under d_cosim and drives the trim pins of two quarail_channel models
-(model/quarail.va) through dac_bridges. Each reading of the production trim is one transient: reset, a write
-frame that loads the code into the channel under trim, a read frame that returns it on sdo, and then VICM in
+(model/quarail.va) through dac_bridges. Each reading of the production trim is one transient. It contains a reset, a
+write frame that loads the code into the channel under trim, a read frame that returns it on sdo, and then VICM in
 steps from 0.1 V to 1.1 V at 27 C and 1.2 V, with both outputs read at the end of each step. Each channel is
 trimmed in turn. The sources and loads of this part are given in the following table.
 
