@@ -28,14 +28,11 @@ OPENVAF = os.environ.get("OPENVAF", "openvaf")
 MODEL_SOURCE = os.path.join(ROOT, "model", "quarail.va")
 OUT_LOAD = "xcl{name} {node} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF, the next stage
 
-# Operating points: source stepping alone ("ramp") is the quickest, but fails on slow devices. At slow corners
-# the two-channel macro's Newton iterations run out across a 25 mV step of VICM at the DC limit (itl2, 50 by
-# default), and the point falls back to gmin stepping, source stepping and a transient operating point, so slow
-# devices start with high limits ("patient"). A session in which an operating point fails runs again, whole,
-# with the next order.
+# Operating points: source stepping alone ("ramp") is the quickest, but fails on slow devices, which start with
+# the default order (gmin stepping; with rshunt on every node it converges there). A session in which an operating point fails runs again, whole, with the next order.
 OP_METHODS = {"default": ["option itl2=100"], "patient": ["option itl1=500 itl2=500 itl6=500"],
               "ramp": ["option noopiter gminsteps=0 itl2=100"]}
-OP_ORDER = {"ss": ("patient", "default", "ramp")}
+OP_ORDER = {"ss": ("default", "patient", "ramp")}
 OP_ORDER_OTHER = ("ramp", "default", "patient")
 OP_FAILED = ("source stepping failed", "transient op started")
 LOG_FAILED = ("error", "timestep too small", "aborted", "no such vector", "iteration limit")

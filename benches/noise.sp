@@ -62,7 +62,6 @@ let vc1 = 0.3
 let vc2 = vddv/2
 let vc3 = vddv - 0.3
 set vcl = ( "$&vc1" "$&vc2" "$&vc3" )
-set anyfail = 0
 foreach vset $vcl
   alter vcm dc = $vset
   foreach ch 0 1
@@ -78,7 +77,6 @@ foreach vset $vcl
     set bad = 0
     if rfp <= 0 | rfn <= 0
       echo "ERROR: channel $ch: an Rf (rhigh) makes no noise in .noise at VICM $vset V (Rf p $&rfp, n $&rfn uVrms)"
-      set anyfail = 1
       set bad = 1
     end
     echo "channel $ch: noise at VICM $vset V, 0.5-150 Hz, input-referred: total $&vn uVrms; Rf p $&rfp, Rf n $&rfn uVrms"

@@ -77,6 +77,7 @@ if ia > 0 & ib > 0 & ic > 0
   echo "idd_ua = $&ia"
 else
   echo "ERROR: the supply current is not positive (ia $&ia, ib $&ib, ic $&ic)"
+  quit 1
 end
 .endc
 

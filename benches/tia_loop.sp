@@ -9,13 +9,14 @@
 
 .param vid = 0
 
-vdd  VDD 0 {vdd}
+vdds VDDS 0 {vdd}
+rvdd VDDS VDD 10
 vss  VSS 0 0
 
 * bias current and reference
 iib  VDD IBIAS {ibias}
-rib  VDD IBIAS 1G
-cib  IBIAS VSS 1p
+rib  VDD IBIAS 100meg
+cib  VDD IBIAS 1p
 vrs  VREFS VSS {vdd/2}
 rvr  VREFS VREF 10k
 cvr  VREF VSS 100n

@@ -26,13 +26,14 @@ CHANNELS = (0, 1)
 OUTPUTS = {0: ("voutp", "voutn"), 1: ("voutp1", "voutn1")}
 THERMO_V = 0.1  # across the thermometer resistor
 # Operating points: each DC sweep and each AC run starts from one. Source stepping alone ("ramp") takes about a
-# third of the time of ngspice's default order (direct, then gmin stepping, then source stepping); with rshunt
-# on every node it converges at slow_cold too. A session in which one still fails runs again, whole, with the
-# next order. An operating point that only a transient found ("Transient op") fails the run, since it need not
-# have settled.
+# third of the time of ngspice's default order (direct, then gmin stepping, then source stepping), but fails on
+# slow devices, which start with the default order (with rshunt on every node it converges there). A session in
+# which one still fails runs again, whole, with the next order. An operating point that only a transient found
+# ("Transient op") fails the run, since it need not have settled.
 OP_METHODS = {"default": [], "patient": ["option itl1=500 itl6=500"],
               "ramp": ["option noopiter gminsteps=0"]}
-OP_ORDER = ("ramp", "default", "patient")
+OP_ORDER = {"ss": ("default", "patient", "ramp")}
+OP_ORDER_OTHER = ("ramp", "default", "patient")
 OP_FAILED = ("source stepping failed", "transient op started")
 PICK_FILE = "trim_pick.raw"  # the chosen codes, as an ngspice raw file that the session loads
 NEXT_FILE = "trim_next.raw"  # the next code of each channel to sweep, -1 for a channel that is done
@@ -450,7 +451,7 @@ def main() -> int:
     nominal = not os.environ.get("SIGNOFF_SEED")
 
     # session, again with the next operating-point order if one failed
-    for op_method in OP_ORDER:
+    for op_method in OP_ORDER.get(process, OP_ORDER_OTHER):
         clear_outputs(run_dir)
         path = os.path.join(run_dir, "trim.sp")
         with open(path, "w", encoding="utf-8") as f:

@@ -116,7 +116,7 @@ channel noise come from the benches.
 At slow_cold the output range, not the output stage, bounds the current: Rf is 236 kOhm there, so 2 uA moves
 OUT by 0.47 V, and the fold's 1.92 uA leaves it 0.12 V from a rail.
 
-## Trim register (not built yet)
+## Trim register
 
 quarail_trim_reg (rtl/quarail_trim_reg.sv: clk rst_n csb sdi sdo trim0[3:0] trim1[3:0]) holds both channels'
 codes, reset to 8. Its serial frame, fixed before it is written so that a read can never overwrite a code:
@@ -126,4 +126,7 @@ codes, reset to 8. Its serial frame, fixed before it is written so that a read c
   selected channel's code in bits 3 to 6;
 - a code changes only when csb rises after a complete write frame of exactly 6 bits; a read frame, or any frame of
   another length (an aborted one), changes nothing.
-Its bench must show trim0 and trim1 unchanged after a read and after an aborted frame.
+Its bench shows trim0 and trim1 unchanged after a read and after aborted frames of every other length (0 to 5, 7
+and 8 bits). The codes load on the rising edge of csb itself, since the serial clock stops with the frame; the
+port keeps clk low while csb moves, with at least half a clock period between a csb edge and the nearest rising
+clk edge, and the flow's SDC times csb as a clock of the same period so that every crossing is checked.
