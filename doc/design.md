@@ -1,6 +1,6 @@
 # Quarail design notes
 
-Quarail is one DC-coupled, rail-to-rail biopotential input channel on IHP SG13G2, thin-oxide (sg13_lv) devices
+Quarail is a pair of matched DC-coupled, rail-to-rail biopotential input channels on IHP SG13G2, thin-oxide (sg13_lv) devices
 only, for 1.14 to 1.32 V and 0 to 70 C. This page holds the contracts between the blocks: ports, the bias nets and
 the unit devices that each bias net drives. Each leaf argues its own sizes beside its devices.
 
@@ -14,19 +14,21 @@ the unit devices that each bias net drives. Each leaf argues its own sizes besid
 | qr_opamp (leaf) | xschem/qr_opamp.sch | VDD VSS INP INM OUT NOA |
 | qr_tia | spice/qr_tia.spice | VDD VSS INM OUT FB VREF NOA |
 | qr_channel | spice/qr_channel.spice | VDD VSS INP INN VOUTP VOUTN VFBP VFBN VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA T0 T1 T2 T3 |
-| quarail_open | spice/quarail_open.spice | VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 VFBP0 VFBN0 T0 T1 T2 T3 |
-| quarail | spice/quarail.spice | VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 T0 T1 T2 T3 |
+| quarail_open | spice/quarail_open.spice | VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 VFBP0 VFBN0 INP1 INN1 VOUTP1 VOUTN1 VFBP1 VFBN1 T00 T01 T02 T03 T10 T11 T12 T13 |
+| quarail | spice/quarail.spice | VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 |
+| quarail_trim_reg | rtl/quarail_trim_reg.sv | clk rst_n csb sdi sdo trim0[3:0] trim1[3:0] |
 
 The leaves are netlisted by `make netlist` into build/xschem/CELL.spice. The SPICE levels include nothing: a
 deck includes spice/qr_tia.spice, spice/qr_channel.spice, spice/quarail_open.spice and spice/quarail.spice, as
 far up as it needs.
 
 VFBP and VFBN are the far ends of the two feedback resistors (the TIA port FB). quarail_open holds the bias block,
-the channel and every estimated wire load, with both loops open at these ports; quarail instantiates it once and
-joins VFBP0 to VOUTP0 and VFBN0 to VOUTN0. The stability bench (benches/tia_loop.sp) instantiates quarail_open
+both channels and every estimated wire load, with the loops open at these ports; quarail instantiates it once
+and joins each VFB port to its output. Trim pin Tcb is bit b of channel c (Tc0 the LSB), driven by trimc[b] of
+the register. The stability bench (benches/tia_loop.sp) instantiates quarail_open
 and places its loop-gain probe between each output and its FB port, so that it simulates exactly the wiring of
 the closed macro. Every other bench instantiates quarail; a node inside the channel is reached as
-xq.xo.xch0.NODE.
+xq.xo.xch0.NODE or xq.xo.xch1.NODE.
 
 IBIAS is a current of 1 uA that the chip sinks into the IBIAS pin (the bench supplies it through a real source
 impedance); VREF is the chip's mid-rail reference, VDD/2, that drives only MOS gates (the op-amps' non-inverting
