@@ -75,8 +75,7 @@ build/model/quarail.osdi: model/quarail.va
 
 # Trim yield on the model, outside CI: the model bench at each point of model/trim_yield.toml (fits in
 # build/trim_yield), then a seeded Monte Carlo of the production trim; the result, pass or fail, goes to
-# runs/trim_yield.md. 15 model bench runs, under a minute of CPU each at tt and ff; at ss the bench does not
-# complete yet (doc/failures_model.md), so `make trim-yield` stops there.
+# runs/trim_yield.md. 15 model bench runs, about a minute of CPU each.
 TRIM_YIELD_PARTS ?= 1000
 TRIM_YIELD_SEED ?= 2026
 trim-yield: setup netlist layout model

@@ -22,7 +22,7 @@ import numpy as np  # noqa: E402
 from quarail import model_fit, trim  # noqa: E402
 
 CHANNELS = (0, 1)
-CM_CODES = (0, 8, 15)
+CM_CODES = (4, 8, 12)
 VID_HALF = 0.0005  # each input moves +-0.5 mV: VID = +-1 mV, a central difference
 OPENVAF = os.environ.get("OPENVAF", "openvaf")
 MODEL_SOURCE = os.path.join(ROOT, "model", "quarail.va")
@@ -30,8 +30,8 @@ OUT_LOAD = "xcl{name} {node} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF, the ne
 
 # Operating points: source stepping alone ("ramp") is the quickest, but fails on slow devices, which start with
 # the default order (gmin stepping; with rshunt on every node it converges there). A session in which an operating point fails runs again, whole, with the next order.
-OP_METHODS = {"default": ["option itl2=100"], "patient": ["option itl1=500 itl2=500 itl6=500"],
-              "ramp": ["option noopiter gminsteps=0 itl2=100"]}
+OP_METHODS = {"default": [], "patient": ["option itl1=500 itl6=500"],
+              "ramp": ["option noopiter gminsteps=0"]}
 OP_ORDER = {"ss": ("default", "patient", "ramp")}
 OP_ORDER_OTHER = ("ramp", "default", "patient")
 OP_FAILED = ("source stepping failed", "transient op started")
@@ -113,19 +113,14 @@ def pins(vdd: float) -> list[str]:
 OUTPUTS = " ".join(f"v(voutp{ch}) v(voutn{ch})" for ch in CHANNELS)
 
 
-def sweep(vdd: float, name: str, up: bool) -> list[str]:
-    """One DC sweep of VICM over the plan, upwards or downwards."""
-    start, _, step, points = sweep_spec(vdd)
-    top = start + step * (points - 1)
-    if up:
-        line = f"dc vcm {start:.8f} {top + step / 1000:.8f} {step:.8f}"
-    else:
-        line = f"dc vcm {top:.8f} {start - step / 1000:.8f} {-step:.8f}"
+def sweep(vdd: float, name: str) -> list[str]:
+    """One DC sweep of VICM over the plan, upwards."""
+    start, stop, step, _ = sweep_spec(vdd)
+    line = f"dc vcm {start:.8f} {stop:.8f} {step:.8f}"
     return [line, f"wrdata {name}.txt {OUTPUTS} v(vref)", "destroy all"]
 
 
 def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_method: str) -> str:
-    start, _, step, _ = sweep_spec(vdd)
     spice = os.path.join(ROOT, "spice")
     rf_reads = []
     for ch in CHANNELS:
@@ -157,24 +152,18 @@ def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_meth
         "wrdata op.txt " + " ".join(f"rfp{ch} rfn{ch}" for ch in CHANNELS) + " isup vddv",
         "destroy all",
         "",
-        "* Each sweep starts where the last one ended, upwards and downwards in turn, after a walk from mid-rail",
-        "* down to the first point: a DC sweep starts from the last solution, and at slow corners a jump from",
-        "* mid-rail to 0.1 V falls back to a transient operating point.",
-        f"dc vcm {vdd / 2:.8f} {start - step / 1000:.8f} {-step:.8f}",
-        "destroy all",
-        "",
         "* Gm sweeps at VID = +1 mV and -1 mV, reset code",
-        *sweep(vdd, "gm_pos", True),
+        *sweep(vdd, "gm_pos"),
         f"alter vdp dc = {-VID_HALF}",
         f"alter vdn dc = {-VID_HALF}",
-        *sweep(vdd, "gm_neg", False),
+        *sweep(vdd, "gm_neg"),
         "",
         "* output common mode at VID = 0, three codes",
         "alter vdp dc = 0",
         "alter vdn dc = 0",
     ]
-    for k, code in enumerate(CM_CODES):
-        lines += [f"let c = {code}", *pins(vdd), *sweep(vdd, f"cm_c{code}", k % 2 == 0)]
+    for code in CM_CODES:
+        lines += [f"let c = {code}", *pins(vdd), *sweep(vdd, f"cm_c{code}")]
     lines += [
         "echo model_bench: session complete",
         "quit",
@@ -206,10 +195,10 @@ def model_deck(header: str, osdi: str, vdd: float, ibias: float, fits: dict) -> 
         "option reltol=1e-7 vntol=1e-10",
         "set wr_singlescale",
         "set wr_vecnames",
-        *sweep(vdd, "model_gm_pos", True),
+        *sweep(vdd, "model_gm_pos"),
         f"alter vdp dc = {-VID_HALF}",
         f"alter vdn dc = {-VID_HALF}",
-        *sweep(vdd, "model_gm_neg", False),
+        *sweep(vdd, "model_gm_neg"),
         "echo model_bench: session complete",
         "quit",
         ".endc",

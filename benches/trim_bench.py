@@ -521,6 +521,15 @@ def main() -> int:
                   + "; ".join(f"VICM {at:.2f} V: CMRR {r['cmrr'][tag][1].db:.2f} dB, input offset"
                               f" {r['offset_uv'][tag]:+.1f} uV" for tag, at in points))
         f = picked[ch]
+        if not reset:
+            _, _, _, n_trim = sweep_spec(TRIM_VDD)
+            c8 = read_sweep(os.path.join(run_dir, f"trim27_{ch}_c{trim.RESET_CODE}.txt"), n_trim)
+            offsets = [measure.input_offset([r[0] for r in c8], [r[1] for r in c8], [r[2] for r in c8],
+                                            f["gain"][tag], at) * 1e6
+                       for tag, at in (("lo", AC_MARGIN), ("hi", TRIM_VDD - AC_MARGIN))]
+            print(f"{label} untrimmed (code 8) at {TRIM_TEMP:g} C, {TRIM_VDD:g} V (trim readings, over the corner's"
+                  f" gain): input offset {offsets[0]:+.1f} uV at VICM {AC_MARGIN:.2f} V,"
+                  f" {offsets[1]:+.1f} uV at VICM {TRIM_VDD - AC_MARGIN:.2f} V")
         print(f"{label} at code {code}, {temp:g} C: "
               + "; ".join(f"VICM {at:.2f} V: gain {f['gain'][tag]:.3f} V/V at 50 Hz, input offset"
                           f" {f['offset_uv'][tag]:+.1f} uV" for tag, at in points))

@@ -110,3 +110,26 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
      - None in this landing: phase margin and loop gain hold there (68.0-68.5 deg); a wider MNY and MQN is the
        fix for the next change of the op-amp
      - tia_loop at fast_hot; offset before and after trim in the datasheet (next landing)
+   * - R13
+     - Second channel, slow_cold: DC sweeps of the two-channel macro fall back to transient operating points at
+       some VICM steps (5 of 39 in a scratch sweep at 0 C and 1.14 V); the trim bench timed out after 30 min and
+       gm_sweep read Gm = 0 above VICM 0.9 V
+     - high
+     - rshunt = 1e11 on every node in the sign-off configuration (10 pA at 1 V); slow devices start with the
+       default operating-point order
+     - gm_sweep, trim and overload at slow_cold with no transient operating point (doc/failures.md)
+   * - R14
+     - Trim bench, two channels: the 50 Hz AC runs drive one channel differentially and the other in common mode
+       in the same run, so crosstalk could enter the common-mode gain that CMRR divides by
+     - medium
+     - Measured: the common-mode gain of channel 1 read 3.4345e-5 with channel 0 driven and 3.4383e-5 alone
+       (0.01 dB), and channel 0's differential drive reached channel 1's differential output at -128 dB
+       (typical, mismatch sample 3, code 8, scratch deck on the trim bench's netlist)
+     - trim bench (cmrr rows); crosstalk in the datasheet from the channel bench
+   * - R15
+     - CPU time of a whole sign-off run: the extracted input stage has 445 devices a channel against 68 in its
+       schematic, and the second channel doubles every run; the run exceeds the aim of about 60 CPU-minutes
+     - medium
+     - None in this landing: fewer extracted devices (unit transistors that extract as multi-finger devices) would
+       cut it, not tried; the measured time is on signoff/pending
+     - CI run (wall and CPU time in the README)

@@ -182,7 +182,7 @@ def main() -> int:
         lines += ["", "## 3. Not run", "",
                   f"The {' and '.join(missing)} process was not run: its five fits were not made. At slow devices the"
                   " model bench's DC sweeps of the two-channel macro converge slowly and stop above VICM = 0.9 V"
-                  " (doc/failures_model.md)."]
+                  " (doc/failures.md)."]
     lines += ["", "## 4. Limits", "",
               "The draws move the residual's offset and its slope a code; the residual's shape, which sets the"
               " shift left at the best code, is the nominal fit's in every part. The model's spread of the"

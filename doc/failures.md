@@ -325,7 +325,7 @@ currents (a scratch fixture used only while sizing, never in a bench).
   could bend round any plateau.
 - Fix: the compression of gm/Id with pair current is held between weak inversion (0) and the square law (0.71),
   and the end falls may not be negative (Gm only falls towards a rail). The fits at the three corners are
-  unchanged (0.10, 0.32 and the slow_cold figure in model/quarail_model.md), and the broken channel now misses
+  unchanged (0.10, 0.32 and the slow_cold figure in doc/datasheet.md), and the broken channel now misses
   by 13.4 % at typical.
 
 ## channel model: "singular matrix" warnings read as failures
@@ -365,10 +365,14 @@ currents (a scratch fixture used only while sizing, never in a bench).
 - Cause: nodes with no DC path of their own in the extracted input stage (dummy gates and diffusions, the
   devices' internal noise nodes) leave the Jacobian near-singular at cold slow devices, where every device
   conductance is lowest; the second channel doubles their count.
-- Fix: rshunt = 1e12 in the [spice] options of signoff/quarail.toml (1 pA a node at 1 V, against currents of
-  tens of nA and more). The same scratch sweep then needed no stepping (14 s), gm_sweep at slow_cold gave
-  gm_dev_pct 5.86 % with no transient operating point, and source stepping alone converged at ss, so the trim
-  bench now starts with it at every corner (3.0 s for an operating point against 7.7 s in the default order).
-  The option is applied in the header of every run, so the noise bench sees it too: at typical it reads
-  3.57403 uV at VICM 0.3 V against 3.57406 uV without it (`signoff sim signoff/quarail.toml noise --corner
-  typical`, qr_input extracted).
+- Fix: rshunt in the [spice] options of signoff/quarail.toml. With 1e12 Ohm (1 pA a node at 1 V) the same
+  scratch sweep needed no stepping (14 s), gm_sweep at slow_cold gave gm_dev_pct 5.86 % with no transient
+  operating point, and source stepping alone converged at ss at 27 C. The sign-off run with 1e12 Ohm still met
+  one transient operating point in the overload bench at slow_cold, VICM 0.84 V, whose wrong solution read as
+  369 mV of fold-back in both channels; the model bench at slow_cold still timed out. A scratch copy of that
+  overload run with 1e11 Ohm (10 pA a node at 1 V, against branch currents of tens of nA and more) or 1e10 Ohm
+  had no transient operating point and read 0 mV; itl2 = 200 did not help. The configuration uses 1e11 Ohm.
+  Slow devices start with the default operating-point order in the trim and model benches, because source
+  stepping alone still failed there. The option is applied in the header of every run, so the noise bench sees
+  it too: with 1e12 Ohm it read 3.57403 uV at typical and VICM 0.3 V against 3.57406 uV without it (`signoff sim
+  signoff/quarail.toml noise --corner typical`, qr_input extracted).

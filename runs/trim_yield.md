@@ -42,7 +42,7 @@ The shift at the trim point itself (27 C, 1.2 V) after trim spread as follows; t
 
 ## 3. Not run
 
-The ss process was not run: its five fits were not made. At slow devices the model bench's DC sweeps of the two-channel macro converge slowly and stop above VICM = 0.9 V (doc/failures_model.md).
+The ss process was not run: its five fits were not made. At slow devices the model bench's DC sweeps of the two-channel macro converge slowly and stop above VICM = 0.9 V (doc/failures.md).
 
 ## 4. Limits
 

@@ -1,0 +1,758 @@
+# Quarail datasheet
+
+Quarail is a hard macro of two matched, DC-coupled, rail-to-rail biopotential input channels for wearable ECG and
+EMG sensor chips on IHP SG13G2, built from thin-oxide (sg13_lv) devices only. Each channel is a constant-gm
+transconductor followed by two transimpedance amplifiers (TIAs). Parallel N and P input pairs run in weak
+inversion; near either rail two current switches steer the inactive pair's tail into the active one, so the
+transconductance stays flat from rail to rail. Half of each pair's current is mirrored at 2:1 to the opposite
+side of the folded cascode, so the differential current output carries no common-mode current as the input
+common mode (VICM) crosses between the pairs. A 4-bit code, found in production, trims that ratio for each
+channel; the output common mode then moves by at most 60 mV while VICM sweeps 0.1 V to VDD - 0.1 V. The two
+channels share one bias block and the chip's mid-rail reference. A serial trim register holds both codes.
+
+The technique follows "A compensation structure for the output common-mode current of a rail-to-rail
+constant-gm transconductance stage" (section II: constant gm by doubling the active tail, and the compensation
+that mirrors half of each tail at 2:1 to the opposite side of the folded cascode; sections III and IV: CMRR as
+limited by the compensation mirrors' mismatch).
+
+## 1. Block diagram
+
+```
+             IBIAS (1 uA)                       VREF (VDD/2)
+                  |                                  |
+             +---------+  NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA (shared)
+             | qr_bias |-----------------+-----------+----------------------+
+             +---------+                 |                                  |
+                          channel 0      v                     channel 1    v
+  INP0 --+--------------+ FT FB +---------+   +--------+   INP1 --+--------------+ ... --> VOUTP1
+  INN0 --+ qr_input     |------>| qr_fold |-->| 2 x    |-->       | qr_input     |     --> VOUTN1
+         | (drawn)      |       +---------+   | qr_tia |   VOUTP0 | (drawn)      |
+         +--------------+                     +--------+   VOUTN0 +--------------+
+              ^ T03..T00                                               ^ T13..T10
+              |                                                        |
+         +------------------------------------------------------------------+
+         | quarail_trim_reg: clk rst_n csb sdi sdo -> trim0[3:0] trim1[3:0] |
+         +------------------------------------------------------------------+
+```
+
+## 2. Ports and supply
+
+The macro's analog ports are given in the following table (spice/quarail.spice).
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.14 V to 1.32 V; thin-oxide devices only |
+| IBIAS | input | bias current of 1 uA sunk by the chip into the pin |
+| VREF | input | mid-rail reference VDD/2 from the chip; drives MOS gates only |
+| INP0, INN0, INP1, INN1 | input | channel inputs, DC-coupled; VICM 0.1 V to VDD - 0.1 V |
+| VOUTP0, VOUTN0, VOUTP1, VOUTN1 | output | TIA outputs around VREF; each drives up to 5 pF |
+| T00 to T03, T10 to T13 | input | trim code of channel 0 and of channel 1 (Tc0 the LSB), from the trim register |
+
+The trim register's ports are given in the following table (rtl/quarail_trim_reg.sv).
+
+| port | direction | function |
+|---|---|---|
+| clk | input | serial clock, 10 MHz at most; low while csb moves |
+| rst_n | input | asynchronous reset, active low; both codes return to 8 |
+| csb | input | frame select, active low |
+| sdi | input | serial data, sampled on the rising edge of clk |
+| sdo | output | read-back data, changes on the falling edge of clk |
+| trim0[3:0], trim1[3:0] | output | codes of channel 0 and channel 1, to T03..T00 and T13..T10 |
+
+## 3. Operating conditions and sources of the figures
+
+Every figure in this datasheet was simulated in ngspice on the kit's models. Unless a table says otherwise, it
+comes from the sign-off run that CI makes (`.ci/run`, which runs `signoff run signoff/quarail.toml`), with
+qr_input simulated from its extracted layout (capacitance) and qr_bias, qr_fold and qr_opamp from their
+schematics with estimated wire loads. The tables name the run as "sign-off run"; figures from the channel model
+say "model", and figures from a single bench say the command. The corners are given in the following table.
+
+| corner | process | VDD | temperature | passives |
+|---|---|---|---|---|
+| typical | tt | 1.20 V | 27 C | typical |
+| slow_cold | ss | 1.14 V | 0 C | worst case (rhigh high) |
+| fast_hot | ff | 1.32 V | 70 C | best case (rhigh low) |
+
+Mismatch runs use 30 fixed seeds at typical and at slow_cold. Every bench measures both channels and prints each
+channel's figure; the tables give the worse of the two unless they say otherwise.
+
+## 4. Summary of characteristics
+
+The rows of the specification are given in the following table, with the worst corner or sample.
+
+| characteristic | condition | limit | worst | at | typical |
+|---|---|---|---|---|---|
+| Gm from its mean | VICM 0.1 V to VDD - 0.1 V | <= 20 % | 8.89 % | fast_hot | 5.68 % (mean 55.8 uS) |
+| output CM shift after trim | VICM 0.1 V to VDD - 0.1 V, extracted | <= 60 mV | 20.1 mV | fast_hot (code 10) | 13.5 mV (code 9) |
+| output CM shift after trim, mismatch | 30 samples, typical | <= 60 mV | 18.2 mV | sample | 12.5 to 18.2 mV |
+| CMRR at 50 Hz after trim | VICM 0.3 V and VDD - 0.3 V, 30 samples, slow_cold, 0 C and 70 C | >= 60 dB (72 dB stretch) | 73.4 dB | sample | 150 dB and more (nominal, no mismatch) |
+| input-referred noise, 0.5 Hz to 150 Hz | worst of 0.3 V, VDD/2, VDD - 0.3 V | <= 6 uVrms (4 uVrms stretch) | 4.03 uVrms | fast_hot, 0.3 V | 3.57 uVrms |
+| TIA phase margin | each of four loops, three VICM | >= 55 deg | 68.0 deg | fast_hot | 69.6 deg |
+| supply current | both channels and the bias, 1.2 V | <= 50 uA | 35.3 uA | typical | 35.3 uA |
+| model Gm against the transistors | every point of the sweep | <= 5 % | section 13 | | 0.10 % |
+| differential gain | 37 Hz, mid-rail, whole channel in transient | 9 to 11 V/V | 10.51 V/V | typical | 10.51 and 10.52 V/V |
+| gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.78 % | slow_cold | 5.60 % |
+
+The stretch noise row (4 uVrms) is missed at fast_hot by 0.03 uVrms, where rhigh is low and the channel's gain
+falls to 6.1 V/V so that the op-amps' noise counts for more (R11 in doc/design_review.rst). The stretch CMRR row
+(72 dB) is met.
+
+## 5. Output common mode, CMRR and input offset
+
+Without compensation each output would carry half the difference of the two pairs' currents, about +-2 uA across
+the rail, or +-0.4 V at the TIA outputs. The compensation leaves a residual that the trim code scales by about
+-14 mV a code at typical (-17 mV at slow_cold, -9 mV at fast_hot). The output common-mode shift before trim
+(code 8) and after trim at each corner is given in the following table (sign-off run, nominal devices).
+
+| corner | code picked | shift at code 8, 27 C and 1.2 V | shift at code 8, corner | shift after trim, corner | CMRR after trim, 0.3 V / VDD - 0.3 V |
+|---|---|---|---|---|---|
+| typical | 9 | 17.7 mV | 17.7 mV | 13.5 mV | 151.2 / 155.4 dB |
+| slow_cold | 8 | 16.8 mV | 18.1 mV | 18.1 mV | 150.8 / 153.7 dB (worse of 0 C and 70 C) |
+| fast_hot | 10 | 28.7 mV | | 20.1 mV | 152.3 / 152.9 dB |
+
+Without mismatch the common-mode gain is numerically zero, so CMRR only reads the simulator's floor. With
+mismatch it is set by the compensation mirrors' and the pairs' matching. The spread over the fixed-seed mismatch
+samples is given in the following table (sign-off run, both channels of each sample, each trimmed by the
+production procedure in the same session).
+
+| figure | typical, 30 samples | slow_cold, 30 samples |
+|---|---|---|
+| codes picked | 8 and 9 | 8 and 9 |
+| shift at code 8, 27 C and 1.2 V | 14.6 to 27.1 mV | 14.7 to 24.6 mV |
+| shift after trim, at the corner | 12.5 to 18.2 mV | 15.0 to 22.3 mV |
+| CMRR after trim, worse of 0.3 V and VDD - 0.3 V | 76.2 to 129.8 dB | 73.4 to 120.0 dB (worse of 0 C and 70 C) |
+| input offset after trim, 0.3 V and VDD - 0.3 V | -0.90 to +0.73 mV | -0.85 to +0.73 mV |
+
+The trim acts on the output common mode and hardly on the differential offset: in typical sample 3 the offset
+of channel 0 read +152 uV at code 8 and +147 uV at the code picked (VICM 0.3 V). The trim bench prints both for
+every sample.
+
+![Output common mode against VICM](cm_vs_vicm.png)
+
+## 6. Transconductance and gain against VICM
+
+Gm is flat from rail to rail: the active pair runs at twice its tail where the other pair is off, and the two
+hand-overs sit at 4/9 and 5/9 of VDD. At fast_hot Gm falls by 6 to 9 % at the ends of the range, because the
+input devices there approach 4 UT of drain-source voltage. The figures are given in the following table
+(sign-off run, gm_sweep bench, worse channel).
+
+| corner | Gm spread from its mean | channel gain at 37 Hz, mid-rail | gain spread along the CM ramp |
+|---|---|---|---|
+| typical | 5.68 % | 10.51 V/V | 5.60 % |
+| slow_cold | 5.86 % | 15.2 V/V | 5.78 % |
+| fast_hot | 8.89 % | 6.06 V/V | 5.76 % |
+
+The gain follows rhigh (Rf is 178 kOhm at typical), so it moves with the resistor corner; the gain of a channel
+is Gm x Rf.
+
+![Gm against VICM](gm_vs_vicm.png)
+
+## 7. Noise
+
+The input-referred noise from 0.5 Hz to 150 Hz, from .noise on the transistors, is given in the following table
+(sign-off run, noise bench; both channels read the same to the fifth digit).
+
+| corner | VICM 0.3 V | VICM VDD/2 | VICM VDD - 0.3 V |
+|---|---|---|---|
+| typical | 3.57 uVrms | 2.85 uVrms | 3.32 uVrms |
+| slow_cold | 3.45 uVrms | 2.70 uVrms | 3.13 uVrms |
+| fast_hot | 4.03 uVrms | 3.33 uVrms | 3.87 uVrms |
+
+Flicker noise of the input pairs and the fold sources dominates; the noise bench prints each device group's
+share (quarail.noise). Noise is highest near the rails, where one pair carries the whole doubled tail.
+
+## 8. TIA stability
+
+Each TIA is a two-stage Miller op-amp with a class-AB output, rhigh feedback to its own output and 5 pF of load.
+The phase margin of each of the four loops at three input common modes is given in the following table (sign-off
+run, tia_loop bench, worst of the twelve loops and common modes).
+
+| corner | phase margin, VID = 0 | phase margin, VID = +-20 and +-40 mV | unity-gain frequency, typical |
+|---|---|---|---|
+| typical | 69.6 deg | 69.8 deg | 111 kHz |
+| slow_cold | 70.0 deg | 70.7 deg | |
+| fast_hot | 68.0 deg | 68.1 deg | |
+
+## 9. Differential input range and overload
+
+A weak-inversion pair compresses a large differential input. The gain stays within 10 % of its small-signal
+value over the differential input ranges given in the following table (sign-off run, overload bench, VICM 0.3 V,
+VDD/2 and VDD - 0.3 V). Beyond them the output saturates monotonically, and VOUTP - VOUTN does not fall as the
+input rises over +-VDD/2 (foldback row, at most 1 mV).
+
+| corner | linear range (gain within 10 %) | largest fall of VOUTP - VOUTN |
+|---|---|---|
+| typical | +-18 mV (VDD - 0.3 V) to +-22 mV | 0.002 mV |
+| slow_cold | +-18 mV to +-20 mV | see the note below |
+| fast_hot | +-24 mV | 0 mV |
+
+At slow_cold the sign-off run before the rshunt change read 0.003 mV at 0.3 V and VDD/2; at VDD - 0.3 V a
+transient operating point gave a wrong solution (doc/failures.md), and a scratch copy of that run with the
+configuration's rshunt read 0 mV. An electrode offset beyond the linear range compresses
+the signal without warning, so the application must keep the differential DC input within it.
+
+## 10. Supply current and channel matching
+
+The supply current of the macro, both channels and the shared bias at mid-rail, is 35.3 uA at 1.2 V and the
+typical corner (sign-off run, supply bench, a transient from a supply ramp). The match and isolation of the two
+channels are given in the following table (sign-off run, channel bench; crosstalk is read where VICM stands still,
+and a reading at or below the fit's floor is given as a bound).
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| gain match at 37 Hz, mid-rail | +0.07 % | +0.06 % | -0.05 % |
+| gain match, worst window of the CM ramp | +0.31 % | +0.33 % | +0.51 % |
+| crosstalk, channel 0 into channel 1 (37 Hz) | -95.1 dB | -95.5 dB | -88.0 dB |
+| crosstalk, channel 1 into channel 0 (27.75 Hz) | -87.0 dB | -85.1 dB | -96.6 dB |
+| fit floor (18.5 Hz, no signal), worse channel | -80.4 dB | -82.2 dB | -73.1 dB |
+
+At 50 Hz, from an AC analysis with mismatch (typical, sample 3), the differential drive of channel 0 reaches
+channel 1's differential output at -128 dB (R14 in doc/design_review.rst).
+
+## 11. Production trim and trim yield
+
+Each channel is trimmed once, at 27 C and 1.2 V, by quarail.trim: the tester sets a code, steps VICM from 0.1 V to
+1.1 V in 25 mV steps and reads both TIA outputs; the procedure picks the code whose sweep moves the output common
+mode least. The residual is linear in the code, so a linear search reads codes 4, 8 and 12, predicts the best
+code and walks to it, in about 5 sweeps. The part fails, and gets no code, when an output leaves VREF +- 0.4 V,
+the response to the code is flat or far from its expected slope, the best code is 0 or 15 with its shift above
+the guard, or the best shift exceeds the production guard of 45 mV. The code then holds over supply and
+temperature. Section 14.15 gives the procedure's limits.
+
+`make trim-yield` runs a long Monte Carlo on the channel model through the same procedure and records its result
+in runs/trim_yield.md, pass or fail.
+
+## 12. Trim register
+
+quarail_trim_reg holds both codes, resets to 8 on both channels, and is written and read through a serial port.
+A frame is framed by csb low and holds exactly 6 bits, given in the following table.
+
+| bit | meaning |
+|---|---|
+| 1 | 1 for a read, 0 for a write |
+| 2 | channel (0 or 1) |
+| 3 to 6 | code, MSB first (returned on sdo in a read frame) |
+
+sdi is sampled on the rising edge of clk and sdo changes on the falling edge. A code changes only when csb rises
+after a complete write frame of exactly 6 bits; a read frame, or a frame of any other length, changes nothing.
+The codes load on the rising edge of csb itself, so clk must stay low while csb moves, with at least half a clock
+period between a csb edge and the nearest rising clk edge. The register was taken through the kit's stock
+OpenROAD flow (flow/run_flow.sh); the results are given in the following table (sign-off run, flow bench).
+
+| figure | value |
+|---|---|
+| clock | 10 MHz, csb timed as a clock of the same period, 5 % derate |
+| worst slack, slow corner (setup or hold) | 0.63 ns |
+| worst slack, fast corner (setup or hold) | 0.21 ns |
+| routing, DRC and antenna violations, unrouted nets | 0 |
+| cells after synthesis | 67 |
+
+During the whole-channel transient the register, under d_cosim in ngspice, loads code 9 into channel 0 and code 8
+into channel 1 through its serial port after the supply ramp, and the bench reads the codes back from the trim
+pins.
+
+## 13. Channel model
+
+### 13.1 Model
+
+quarail_channel is a continuous-time Verilog-A model of one Quarail channel for OpenVAF and ngspice (OSDI). It
+describes the channel by its differential transconductance against the input common mode, the residual output
+common-mode current left after compensation as a function of the trim code, and the two transimpedance stages.
+Its parameters are fitted at each corner from transistor sweeps by benches/model_bench.py (quarail/model_fit.py),
+and its defaults are the fit of channel 0 at the typical corner. The model is checked against the transistors by
+the model_gm row: its Gm must lie within 5 % of the transistors' at every point of the common-mode sweep.
+
+With VICM = (V(inp) + V(inn)) / 2 and VID = V(inp) - V(inn), all voltages taken from vss:
+
+| quantity | equation |
+|---|---|
+| pairs conducting | aN = L((VICM - vcn) / wn), aP = L((vcp - VICM) / wp), L the logistic |
+| pair currents, in base tails | iN = aN (2 - aP), iP = aP (2 - aN): the active pair doubled |
+| a pair's Gm against its current | g(i) = i (1 + comp) / (1 + comp i) |
+| Gm | gn g(iN) + gp g(iP) - flo exp((0.1 - VICM) / wlo) - fhi exp((VICM - VDD + 0.1) / whi) |
+| trim code | sum of 2^k L((V(tk) - VDD / 2) / vbit), t0 the LSB |
+| residual CM current | sum over B = 1, VICM - VDD/2, rN, rP, rN (1 - rN), rP (1 - rP) of (c + d (code - 8)) B |
+| outputs | VOUTP, VOUTN = VREF + Rf (+-Gm VID / 2 + I_cm), clamped smoothly to vhead from each rail |
+| supply | idd from vdd to vss; the inputs, trim pins and vref draw no current |
+
+rN and rP are logistic hand-overs of the residual's own (rcn, rwn, rcp, rwp). The compression comp is held
+between weak inversion (0) and the square law (0.71), and the end falls flo and fhi are never negative, so that
+the model describes a working channel and cannot bend round a broken one.
+
+The ports are given in the following table.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | supply; idd flows from vdd to vss |
+| inp, inn | input | channel inputs, no current |
+| voutp, voutn | output | TIA outputs, ideal voltage outputs (the transistor TIAs' closed-loop output resistance is far below their loads) |
+| vref | input | mid-rail reference, no current |
+| t0, t1, t2, t3 | input | trim code, t0 the LSB; a pin above VDD/2 is a 1 |
+
+The parameters and their defaults (typical corner, channel 0, qr_input extracted) are given in the following
+table.
+
+| parameter | default | unit | meaning |
+|---|---|---|---|
+| vcn, wn | 0.5194, 0.0334 | V | N pair hand-over: centre and width |
+| vcp, wp | 0.6703, 0.0312 | V | P pair hand-over: centre and width |
+| gn, gp | 30.00, 29.72 | uS | Gm of the N and of the P pair alone at the base tail |
+| comp | 0.085 | | fall of gm/Id with pair current |
+| flo, wlo | 0.41, 56 | uS, mV | Gm fall at VICM = 0.1 V and its decay length |
+| fhi, whi | 0.95, 500 | uS, mV | Gm fall at VICM = VDD - 0.1 V and its decay length |
+| rcn, rwn, rcp, rwp | 0.538, 0.031, 0.695, 0.058 | V | hand-overs of the residual |
+| icm0 .. icmbp_code | | A | residual coefficients c and d for each shape |
+| rf | 178.4 | kOhm | TIA feedback resistance |
+| vhead, vsoft | 0.1, 0.01 | V | output swing from each rail, and the clamp's knee |
+| vbit | 0.02 | V | trim pin threshold width |
+| idd | 17.65 | uA | supply current of one channel (half the macro's at mid-rail) |
+
+### 13.2 Fit and agreement with the transistors
+
+The model bench simulates the two-channel macro on transistors (qr_input extracted, the other leaves schematic)
+through the Gm sweep of the gm_sweep bench: VICM from 0.1 V to VDD - 0.1 V in steps of at most 25 mV at VID of
++1 and -1 mV, read from VOUTP - VOUTN over the TIAs' own Rf. It also sweeps the output common mode at codes 0,
+8 and 15. Each channel gets its own fit, the model is compiled with OpenVAF into the run's folder, and the same
+Gm sweep runs on it through the same sources and loads. The bench prints the worse channel's error as
+gm_err_pct. The results of `signoff sim signoff/quarail.toml model` are given in the following table.
+
+| corner | gm_err_pct | worst at VICM | Gm spread of the transistors | residual fit, rms / worst | CM a code | CPU |
+|---|---|---|---|---|---|---|
+| typical | 0.104 % | 0.550 V | 5.68 % | 0.52 / 1.23 mV | -13.66 mV | 30 s |
+| fast_hot | 0.314 % | 1.120 V | 8.89 % | 0.54 / 1.18 mV | -8.81 mV | 24 s |
+| slow_cold | no value (section 13.4) | | 5.65 % (0.1 to 0.892 V) | | | |
+
+The two channels are nominally identical and gave the same figures to the third digit. The model's outputs equal
+its Python equations (quarail.model_fit.outputs): within 0.1 uV at five points in tests/test_model_fit.py, and
+2e-11 V over the typical bench's sweeps.
+
+A planted fault (tests/faults/fold_sink_units.patch: the bottom fold sink of side P drawn with 4 units instead of
+6) bends Gm down to a few uS below the P hand-over. The fitted model then misses by 13.4 % at typical and 21.8 %
+at fast_hot, and the model_gm row fails.
+
+With its default parameters the model also serves the trim register's logic bench (benches/logic_bench.py),
+which runs the production trim through the register on two model instances: both channels chose code 9 and
+kept 13.31 mV of shift (16.86 mV at code 8), where the trim bench on the transistors chose code 9 with 13.5 mV
+at typical.
+
+### 13.3 Trim yield
+
+`make trim-yield` fits the model at each process's trim point (27 C, 1.2 V) and at the four ends of 1.14 to
+1.32 V and 0 to 70 C (model/trim_yield.toml), then trims a seeded Monte Carlo of two-channel parts with the
+production procedure, quarail.trim, unchanged. The result, with the command that made it, is runs/trim_yield.md:
+at the tt and ff processes 2000 of 2000 parts kept within 60 mV (largest 24.0 mV). The ss process was not run,
+because the model bench does not complete at slow devices (section 13.4).
+
+### 13.4 Limits of the model and of its bench
+
+- The model is static in its signal path: it has no noise, no bandwidth and no input offset, and its output
+  clamp is not fitted (vhead is the op-amp's output range, about 0.1 V from either rail).
+- Gm is linear in VID. A weak-inversion pair loses 10 % of gain at about +-22 mV of differential input, so the
+  model holds for small signals only.
+- The residual's fit error (about 0.5 mV rms) is the shape that a sum of six smooth terms leaves; the code's
+  effect on the residual is linear by construction.
+- At slow_cold the bench gives no figure: the two-channel macro's DC sweeps converge only slowly (about 20 s a
+  point) and stop above VICM = 0.9 V (doc/failures.md). Over 0.1 to 0.892 V the fit's error there is
+  0.09 % of the mean Gm, from the points that converged.
+
+## 14. Verification
+
+Quarail is verified on its transistors by plain ngspice decks in benches/ and by command benches in Python that
+build and run their own ngspice sessions. Every bench drives the macro as an application would, through real
+source impedances with real edges, and loads each output with the next stage. The sections below give what each
+bench measures, how it measures it, and with which sources and loads.
+
+### 14.1 Sources and loads
+
+The decks share one set of sources and loads, listed in the following table. A bench that departs from it says
+so in its own section.
+
+| signal | source | impedance and load |
+|---|---|---|
+| VDD | supply at the corner's voltage | 10 Ohm in series |
+| IBIAS | the corner's bias current, drawn from VDD into the pin | 100 MOhm and 1 pF across the source |
+| VREF | VDD / 2 | 10 kOhm in series, 100 nF to VSS |
+| INP, INN (each channel) | common-mode source plus half the differential input on each side | electrode model of 51 kOhm in parallel with 47 nF |
+| T00 to T13 | reset code 8 (T3 to T0 = 1000) on both channels | 10 kOhm to the rail |
+| VOUTP, VOUTN (each channel) | none | 5 pF of cap_cmim (57.7 um square) as the next stage |
+
+Both channels of the macro are driven alike and measured in every deck, so each figure is printed once for each
+channel. The input common mode VICM is given by its distance from the rails (0.1 V to VDD - 0.1 V for the sweeps,
+0.3 V and VDD - 0.3 V for the test points) so that it follows the corner's supply.
+
+### 14.2 Channel transconductance (gm_sweep.sp)
+
+The bench measures the channel's differential transconductance over the input common mode at DC, as
+
+Gm(VICM) = d(VOUTP - VOUTN) / d(VINP - VINN) / Rf.
+
+VICM is swept twice, at VINP - VINN = +1 mV and at -1 mV, from 0.1 V to VDD - 0.1 V in equal steps of at most
+25 mV, so that both hand-overs between the N and P pairs are resolved. The two sweeps form a central difference,
+in which the pair's even-order terms cancel and its third-order term is about 1e-3 of the slope. Rf
+is the DC resistance of the TIA's own rhigh, read at the operating point at VICM = VDD / 2, and is the mean of a
+channel's two TIAs. The curve is printed as a table of VICM and Gm (in uS) for the datasheet, and the figure is
+given in the following table.
+
+| figure | definition |
+|---|---|
+| gm_dev_pct | largest deviation of Gm from its mean over the sweep, in % of the mean |
+
+The bench also prints operating-point lines for channel 0, which are not figures. They read nets, which keep
+their names when qr_input is drawn and extracted, and the NB and PB diodes of qr_bias, which stays a schematic.
+
+| line | read at | content |
+|---|---|---|
+| R3 | VICM = 0.1 V and VDD - 0.1 V, zero differential input | Vds of the N input devices, V(FTP) - V(SN) and V(FTN) - V(SN), and Vsd of the P input devices, V(SP) - V(FBP) and V(SP) - V(FBN), against 4 UT at the run's temperature |
+| R5 | VICM = 0.3 V and VDD - 0.3 V | Vds of each tail (V(SN) for the N tail, VDD - V(SP) for the P tail) and its margin over the knee (vdss) of its unit device at its unit current |
+| R5 | VICM = 0.3 V (N pair) and VDD - 0.3 V (P pair) | share of the inactive pair in its tail current |
+
+The mean of the two sweeps stands for zero differential input. The inactive pair's share is estimated from the
+steering, as dV(S)/dVICM of the pair's common source S over the neighbouring steps. The tail is a current source,
+and pair and switch share S and are of one type in weak inversion, so S follows a common-mode step by
+g_pair / (g_pair + g_switch) = I_pair / I_tail. In a schematic run at the typical corner the estimate read 0.11 %
+(N pair at 0.3 V) and 0.09 % (P pair at 0.9 V) where the device currents gave 0.10 % and 0.08 %. The body effect
+of the N devices and the output conductance of the tails account for the difference.
+
+### 14.3 Input-stage transconductance (input_gm.sp)
+
+The bench measures the transconductance of qr_input alone, as
+
+Gm(VICM) = d(I_FTP - I_FTN + I_FBP - I_FBN) / d(VINP - VINN),
+
+where each current flows into the input stage at its fold node and is read by a 0 V ammeter between the stage and
+the fold. The compensation currents are common to both sides and cancel in the difference. The references come
+from qr_bias, the fold nodes are held by qr_fold, and qr_fold's outputs feed two TIAs as in the channel (schematic
+netlists of those blocks). One channel is built, with its own trim pins at code 8. The sweeps and gm_dev_pct are
+those of section 14.2.
+
+### 14.4 Noise (noise.sp)
+
+The bench runs .noise on V(VOUTP) - V(VOUTN), referred to the differential input source, from 0.5 Hz to 150 Hz at
+20 points a decade. It runs at VICM = 0.3 V, VDD / 2 and VDD - 0.3 V, each from the closed-loop operating point.
+The bench's own resistors are noiseless, so the figure is the channel's own noise on its transistors and its kit
+resistors. The default sparse solver is used, because KLU breaks .noise.
+
+| figure | definition |
+|---|---|
+| vn_uvrms | integrated input-referred noise from 0.5 Hz to 150 Hz, in uVrms, at each VICM |
+
+Each run of channel 0 writes its integrated noise to noise_vicm_<VICM>.raw. The post script (python3 -m
+quarail.noise) groups every device's share by its role, found from the device's nets in its own cell, so the
+contribution table also closes on extracted devices. A device whose role its nets do not show is listed. The run
+prints no figure for a channel unless both of its Rf resistors (rhigh) make noise in .noise.
+
+### 14.5 Overload and linear input range (overload.sp)
+
+The bench sweeps the differential input VID at DC from -VDD / 2 to +VDD / 2 in 2 mV steps, split as +VID / 2 and
+-VID / 2 about the common mode on the two electrode models. It runs at VICM = 0.3 V, VDD / 2 and VDD - 0.3 V on
+quarail, with both TIA loops closed. One swept source sets VID, and a controlled source repeats it with the
+opposite sign on the INN side.
+
+| figure | definition |
+|---|---|
+| foldback_mv | largest fall of VOUTP - VOUTN below its running maximum while VID rises, in mV (0 for a monotonic transfer) |
+
+The bench also prints the linear input range, over which the incremental gain d(VOUTP - VOUTN)/dVID stays within
+10 % of its value at VID = 0, and that gain. A sweep of the wrong length or a non-finite output stops the run with
+an error.
+
+### 14.6 Supply current (supply.sp)
+
+The supply, IBIAS, VREF and the input common mode rise together from 0 over 100 us, so no operating point is
+solved at full supply. The inputs sit at VICM = VDD / 2 with zero differential input. The slowest settling is
+that of the electrode models (51 kOhm x 47 nF, 2.4 ms) and of the VREF filter (1 ms). The run lasts 20 ms.
+
+| figure | definition |
+|---|---|
+| idd_ua | mean current drawn from the supply source from 15 ms to 20 ms, in uA |
+
+The figure includes IBIAS, which is drawn from VDD. VREF and the input common mode come from their own sources.
+The means of the two halves of the window are printed to show that the current has settled.
+
+### 14.7 TIA loop stability (tia_loop.sp)
+
+The bench opens each of the four TIA loops with a Tian probe between the TIA output and the far end of its
+feedback resistor, on quarail_open, whose feedback ends are ports. The loop gain is
+
+T = (Tv Ti - 1) / (Tv + Ti + 2)
+
+(Middlebrook 1975, Tian et al. 2001), from one voltage and one current injection, each an AC run from 10 Hz to
+100 MHz at 40 points a decade. The P sides of both channels inject in the same run, and then the N sides, because
+the channels share only bias nets and VREF, which carry no differential signal. The bench runs at VICM = 0.3 V,
+VDD / 2 and VDD - 0.3 V. The supply is applied directly, and IBIAS has 1 GOhm across the source and 1 pF to VSS.
+
+| figure | definition |
+|---|---|
+| pm_deg | 180 degrees plus the loop phase at the first downward unity crossing, interpolated in log f |
+
+The loop gain at 10 Hz and the unity-gain frequency are printed beside each figure. A loop whose crossing cannot be
+found prints an error and pm_deg = 0.
+
+### 14.8 Both channels in the time domain (channel.sp)
+
+The bench runs both channels together in one transient, with the trim register loading their codes. The supply,
+IBIAS, VREF and the input common mode rise from 0 over 100 us. No block is self-biased, because every bias current is
+a copy of IBIAS and the op-amps run from NOA. The trim register is reset after the ramp and loads code 9 into
+channel 0 and code 8 into channel 1 through its serial port from 20 us after the ramp (section 14.9). The codes are
+read back from the trim pins 1 ms before the first window and at the end of the run. The run stops with an error
+if a code differs from the one written or a pin lies more than 10 % of VDD from its rail.
+
+The channels settle for 30 ms at VICM = 0.1 V. VICM then ramps to VDD - 0.1 V over 21 windows, each four periods
+of 37 Hz long (108 ms, three periods of 27.75 Hz). VICM then returns to VDD / 2 in 10 ms, and channel 0's
+differential DC offset steps to +20 mV and then to +50 mV, with 2 ms edges. Each step is held for 30 ms of
+settling and one window. A 50 Hz pickup of 20 mVpp rides on the common mode of both channels. The tones, each of
+1 mV differential amplitude, are given in the following table.
+
+| window | VICM | channel 0 | channel 1 |
+|---|---|---|---|
+| ramp windows 0 to 20 | 0.1 V to VDD - 0.1 V | 37 Hz | 27.75 Hz |
+| first offset window | VDD / 2 | 37 Hz, DC offset +20 mV | 27.75 Hz |
+| second offset window | VDD / 2 | 37 Hz, DC offset +50 mV | 37 Hz |
+
+Channel 1 carries no DC offset. Its 27.75 Hz tone stops and its 37 Hz tone starts at zero crossings between the
+two offset windows. Each window's VOUTP - VOUTN, resampled on a 0.25 ms grid, is fitted with an offset, a slope
+and a curvature, and a sine and cosine at 37, 27.75, 50 and 18.5 Hz (alternating projections, 12 rounds). No
+source carries 18.5 Hz, so its fitted amplitude is the floor that the common-mode ramp leaves under the crosstalk
+figures. There is no noise source, because ngspice's devices are silent in a transient and nothing random is
+drawn.
+
+| figure | definition |
+|---|---|
+| gain_vv | 37 Hz output amplitude over 1 mV at VICM = VDD / 2 (channel 0 in the middle ramp window, channel 1 in the second offset window) |
+| gain_dev_pct | largest deviation of a channel's ramp-window gains from their mean, in % |
+
+The bench also prints the following lines for the datasheet. The gain of channel 0 with +20 mV and +50 mV of
+differential DC offset is given against its gain at mid-rail. Crosstalk is a tone's amplitude in the other
+channel's output over its amplitude in its own channel's output. It is read in the first offset window, where
+VICM stands still, and along the ramp, where the floor lies near the leaks. The gain match of the channels is
+given at mid-rail (both at 37 Hz) and as the worst ramp window (channel 1 at 27.75 Hz).
+
+### 14.9 Trim load fixture (trim_load.spice)
+
+The fixture is a bench part, not part of the macro. It runs the trim register (rtl/quarail_trim_reg.sv, compiled
+by `make logic`) in Icarus under d_cosim and loads code0 into channel 0 and code1 into channel 1. It is generated
+by benches/make_trim_load.py, and its timing is given in the following table.
+
+| event | time |
+|---|---|
+| reset pulse (so that Icarus sees a reset edge) | tstart - 3 us to tstart - 2 us |
+| rst_n released | tstart |
+| write frame to channel 0 | from tstart + 2 us |
+| write frame to channel 1 | from tstart + 4 us |
+| both codes held | from tstart + 4.7 us |
+
+The serial pins have 5 ns edges from 0 to VDD through 50 Ohm, with 1 pF to each rail at the pin, at a 10 MHz
+clock. The register's inputs are specified at VIL = 0.3 VDD and VIH = 0.7 VDD, and the source levels are the
+rails. The port is read at VDD / 2. The trim outputs switch from 0 to VDD with 0.5 ns edges, as an sg13g2_buf_2
+into 0.2 pF of trim line does (0.45 ns at the typical corner), and T00 to T13 drive MOS gates in the channel. sdo
+is loaded with 2 pF. The register runs once a simulation, so a deck that includes the fixture must have the
+transient as its only analysis.
+
+### 14.10 Production trim and CMRR (trim_bench.py)
+
+The trim bench runs one ngspice session on the macro, with the sources and loads of section 14.1 and one AC
+common-mode and one differential source per channel. The session has the phases given in the following table.
+
+| phase | conditions | content |
+|---|---|---|
+| 1 | 27 C, 1.2 V | DC sweeps of VICM at the codes that the production procedure (quarail.trim, linear search) asks for, both channels in parallel |
+| 2 | | the codes picked are loaded back into the session |
+| 3 | the corner | a DC sweep of VICM at the codes picked (and at the reset code on a nominal run), and 50 Hz AC runs at VICM = 0.3 V and VDD - 0.3 V |
+| 4 | the slow corner's supply at 70 C | the AC runs again, CMRR only |
+
+Between the sweeps of phase 1 the session calls the bench itself (`trim_bench.py --next`), which names the next
+code of each channel. A part that the procedure fails gets no code and the session ends without a pick. A nominal
+run also runs the exhaustive search, which must choose the same code. Each AC run drives one channel
+differentially and the other in common mode, and a second run the reverse, so two runs give both channels' gains.
+Each phase reads a thermometer (a kit rhigh on its own source), the VDD pin and the IBIAS pin at an operating
+point, and the run fails if the supply is off or the temperature did not change between phases.
+
+| figure | definition |
+|---|---|
+| cm_shift_mv | shift of the output common mode over the VICM sweep at the corner, at the code picked, in mV |
+| cmrr_db | differential over common-mode gain of VOUTP - VOUTN at 50 Hz, at VICM = 0.3 V and VDD - 0.3 V (at the slow corner, the worse of the corner and 70 C) |
+
+The input offset at both test points, the gain match of the channels at 50 Hz and the readings of every sweep
+(trim_readings.txt, in the form of a tester's file) are also written. An operating point that fails makes the
+whole session run again with the next operating-point method.
+
+### 14.11 Channel model (model_bench.py)
+
+The model bench fits model/quarail.va to the transistors of the run's corner and compares the two on Gm(VICM).
+One ngspice session on the transistors, with both channels of the macro driven alike, takes the Gm sweeps of
+section 14.2 and VICM sweeps of the output common mode at codes 4, 8 and 12. quarail.model_fit fits each channel's
+Gm curve and residual. The model is compiled with OpenVAF, and a second session runs the same Gm sweeps on it,
+one model instance a channel with that channel's parameters, through the same sources and loads.
+
+| figure | definition |
+|---|---|
+| gm_err_pct | larger of the two channels' largest deviation of the model's Gm from the transistors', in % of the transistors' mean Gm |
+
+Each sweep starts where the last one ended, after a walk from mid-rail down to the first point, because a DC
+sweep starts from the last solution. The fits are written to model_fit.json in the run folder.
+
+### 14.12 Trim register (logic_bench.py)
+
+The logic bench runs the trim register twice. First, the self-checking testbench
+(benches/logic/quarail_trim_reg_tb.sv) and the reset test (benches/logic/quarail_trim_reg_reset_tb.sv) run in
+Icarus on rtl/quarail_trim_reg.sv. The testbench writes and reads back every code on both channels, sends read
+frames with code bits set, aborted frames of every other length and longer frames ending in a write frame, and
+resets the register asynchronously. The reset test samples the outputs during and after reset, with the clock
+running and after an empty frame.
+
+Second, the register runs in ngspice under d_cosim and drives the trim pins of two quarail_channel models
+(model/quarail.va) through dac_bridges. Each reading of the production trim is one transient. It contains a reset, a
+write frame that loads the code into the channel under trim, a read frame that returns it on sdo, and then VICM in
+steps from 0.1 V to 1.1 V at 27 C and 1.2 V, with both outputs read at the end of each step. Each channel is
+trimmed in turn. The sources and loads of this part are given in the following table.
+
+| signal | source and load |
+|---|---|
+| VDD | 1.2 V through 10 Ohm |
+| VREF | VDD / 2 through 10 kOhm, 100 nF to VSS |
+| VICM | from the tester through 1 kOhm to each input, 100 pF at the pin, 2 us steps held 48 us |
+| clk, csb, sdi, rst_n | 5 ns edges through 50 Ohm, 2 pF at the pin, read at VDD / 2 |
+| T00 to T13 | 0 to VDD with 0.5 ns edges, 0.2 pF each |
+| sdo | 2 pF |
+| outputs | 5 pF of cap_cmim each |
+
+| figure | definition |
+|---|---|
+| failures | failed checks of the testbench, trim pins that differ from the codes written (channel under trim) or reset (the other channel), read-back bits on sdo that differ, a part that the trim fails, and a picked code other than 8 whose shift is not below that of code 8 |
+| reset_unknowns | output samples of the reset test with an unknown bit |
+
+The logic is judged once, without corners, and its ngspice part runs at the trim conditions from the typical
+corner's models.
+
+### 14.13 Routed trim register (flow/run_flow.sh)
+
+The flow takes the trim register through the stock OpenROAD flow on the kit's standard cells, from synthesis to
+the routed layout with fill and extraction. OpenSTA then times the routed netlist with its parasitics at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one corner a session, against flow/constraint.sdc (a
+10 MHz serial clock, with csb given the clock's waveform). Antenna violations and unrouted signal nets are
+counted. The routed netlist also runs the testbench and the reset test of section 14.12 on the kit's cell models
+(zero delay), and the flow stops if either fails. The worst setup and hold slacks, the violations and the counts
+are printed by python3 -m quarail.flow_report.
+
+### 14.14 Trim yield on the model (model/trim_yield.py)
+
+The trim yield is estimated outside CI (`make trim-yield`, written to runs/trim_yield.md) with the model's
+equations evaluated in Python (quarail.model_fit.outputs, held equal to the compiled model by
+tests/test_model_fit.py). For each process (tt, ss, ff) the fits come from the model bench at the trim point
+(27 C, 1.2 V) and at the four ends of 1.14 V to 1.32 V and 0 C to 70 C (model/trim_yield.toml). Each part has two
+channels, and each channel draws its own mismatch, as given in the following table.
+
+| draw | sigma | effect |
+|---|---|---|
+| residual offset | 5.0 mV | moves the trim's signed residual at every code, split over the two hand-over steps, and the same at every supply and temperature because it is a current |
+| residual slope a code | 1.6 % | scales every code coefficient |
+
+Both spreads come from the trim bench's fixed-seed mismatch samples of the sign-off run (30 at typical and 30 at
+slow_cold, extracted input stage). The signed residual at code 8 spread by 4.26 mV and 5.72 mV (one sigma,
+5.0 mV pooled), and the residual a code by 0.217 mV and 0.267 mV (1.6 % of -13.66 mV and -17.02 mV). Each channel
+is trimmed at the trim point by the production procedure, and its shift at the chosen code is taken at all five
+points of its process. A part holds when both channels stay within 60 mV at every point. A part that the
+procedure fails counts as lost, with its reason.
+
+### 14.15 Production trim
+
+Each channel is trimmed once, at 27 C and 1.2 V. The tester (or the trim bench, in simulation) sets a 4-bit code,
+steps VICM from 0.1 to 1.1 V in 41 steps of 25 mV, through both hand-overs, and reads VOUTP and VOUTN at each
+step. The procedure in quarail.trim takes these readings through a reader, a function that returns one VICM sweep
+of (vicm, voutp, voutn) readings for a given code. It chooses the code from 0 to 15 whose sweep moves the output
+common mode (VOUTP + VOUTN) / 2 least, the shift being its maximum minus its minimum over the sweep. Codes with
+equal shifts are resolved towards the reset code 8.
+
+The signed residual of a sweep is the mean output common mode over the top quarter of the VICM span minus that over
+the bottom quarter. It is linear in the code. The code scales the compensation ratio to 0.5 x (1 + t) with
+t = (code - 8) x 2 %, so the trim covers -16 % to +14 %. One code step moves the ratio by 0.01 against the 8 uA
+span of I_P - I_N, which is 80 nA, or -16 mV at the output with Rf = 200 kOhm. A higher code gives more
+compensation and less of the uncompensated rise of the output common mode from the P-only to the N-only end. The
+shift is therefore a convex function of the code.
+
+Two searches are provided. The exhaustive search reads all 16 codes. The linear search reads codes 4, 8 and 12,
+predicts the zero of the residual and walks from there to the least shift, which takes about 6 sweeps and chooses
+the same code as the exhaustive search because the shift is convex in the code. Mismatched trim units can bend
+the residual away from a line, and the shift then need not be convex. When a residual that was read lies more than
+half a code from the fitted line, the linear search reads every code. On a nominal run the trim bench runs both
+searches and fails the run if they disagree. A mismatch sample runs the linear search alone.
+
+The limits the procedure applies are listed in the following table.
+
+| limit | value | use |
+|---|---|---|
+| output window | VREF +- 0.4 V | every reading, VREF = VDD / 2 (+-2 uA through Rf) |
+| expected residual slope | -16 mV a code | the fitted slope must lie within 0.5 to 2 times it |
+| linearity | 0.5 code | residual bend that makes the linear search read every code |
+| stale run | 5 readings | identical readings in a row within one sweep |
+| VICM tolerance | 2 mV | a reading's VICM against its planned step |
+| production guard | 45 mV | best shift at 27 C, leaving room for drift under the 60 mV limit |
+
+A reading that is missing, non-finite or garbled raises ReadingError. The measurement is then invalid and no
+verdict is given on the part. A part that fails is given no code, and the exceptions in the following table say
+why.
+
+| exception | the part fails when |
+|---|---|
+| OutputOutOfRange | an output lies outside the window (clipped, or stuck at a rail) |
+| DeadResponse | a sweep reads the same outputs at every step, or the residual's slope against the code is flat, of the wrong sign or far from the expected slope |
+| StaleReading | a run of identical readings appears within a sweep, or two codes give the same sweep |
+| OptimumOutOfRange | the best code is 0 or 15 and its shift is above the guard, so the optimum lies past the trim range |
+| ShiftAboveGuard | the best shift exceeds the production guard |
+
+StaleReading is a kind of DeadResponse, and all five are kinds of PartFailed.
+
+### 14.16 Measurements
+
+The benches and the trim compute their figures with quarail.measure. Every function raises MeasureError on a
+missing, non-finite or garbled value rather than returning a number made from it. The figures are defined in the
+following table.
+
+| function | figure |
+|---|---|
+| gm_spread_pct(gm) | largest deviation of the transconductance from its mean over the VICM sweep, in % of the mean |
+| output_cm(voutp, voutn) | output common mode (VOUTP + VOUTN) / 2 at each step |
+| cm_shift(voutp, voutn) | shift of the output common mode, maximum minus minimum over the sweep |
+| cmrr_db(a_dm, a_cm) | 20 log10 of the differential over the common-mode AC gain of VOUTP - VOUTN, in dB |
+| worst(values, limit) | the largest value of a figure with a maximum, the smallest of one with a minimum |
+
+A common-mode gain of zero, or one below 1e-10 of the differential gain, occurs in a nominal run without mismatch.
+CMRR is then reported as 200 dB and marked as capped. A differential gain of zero is a dead channel and raises.
+
+### 14.17 Noise contributions
+
+The noise bench's post-processing (quarail.noise) groups the integrated input-referred noise of every device by
+its role in the channel. Devices are classified by their connections, not by their instance names, so the table
+still closes when a block is drawn and its extracted devices carry the extractor's names. A device whose role
+cannot be told from its nets is listed as unresolved and is never dropped, and the noise that the groups leave of
+the total is printed as a remainder.
+
+### 14.18 Layout of the input stage
+
+The input stage is drawn by layout/qr_input.tcl in Magic. Every device is drawn finger by finger from the kit's
+generator, one finger a cell, in rows. Each row has a channel below it for drains and sources and a channel above
+it for the gates and the guard-ring tie. Metal2 runs from each terminal to a Metal3 track of its net, and a net
+used in more than one channel is carried on a Metal4 trunk west of the rows. A row holds segments, each on its own
+well (VSS for the substrate, else its n-well net).
+
+### 14.19 Unit tests
+
+The product code is covered by the unit tests in tests/, which run in CI (`make pytest`). They are listed in the
+following table.
+
+| test file | covers |
+|---|---|
+| tests/test_trim.py | the trim on synthetic parts (tests/cases/synthetic.py) and on tables of readings, both searches, ties, and every failure |
+| tests/test_measure.py | known answers of each figure, the worst value picked in both orders, and bad input |
+| tests/test_noise.py | netlist flattening, roles by nets, the table's closure and the raw-file reader |
+| tests/test_layout_rules.py | LU.b and wide-metal spacing on drawn shapes, the kit's layer numbers and rule values, and layouts that must fail |
+
+## 15. Layout
+
+The input stage (qr_input) is drawn by one Magic Tcl script on the kit's device generators (layout/qr_input.tcl):
+each pair a two-dimensional common centroid with dummies, each mirror interleaved, the replicas among the
+compensation cells that copy them, and guard rings round every segment. It measures 563 um x 295 um, passes the
+kit's DRC deck with no error and matches its schematic in LVS (`signoff run signoff/qr_input.toml`). Each channel
+instantiates the same drawn block.
+
+![qr_input layout](qr_input_layout.png)
