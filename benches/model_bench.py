@@ -29,7 +29,8 @@ MODEL_SOURCE = os.path.join(ROOT, "model", "quarail.va")
 OUT_LOAD = "xcl{name} {node} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF, the next stage
 
 # Operating points: source stepping alone ("ramp") is the quickest, but fails on slow devices, which start with
-# the default order (gmin stepping; with rshunt on every node it converges there). A session in which an operating point fails runs again, whole, with the next order.
+# the default order (gmin stepping; with rshunt on every node it converges there). A session in which an
+# operating point fails runs again, whole, with the next order.
 OP_METHODS = {"default": [], "patient": ["option itl1=500 itl6=500"],
               "ramp": ["option noopiter gminsteps=0"]}
 OP_ORDER = {"ss": ("default", "patient", "ramp")}
@@ -130,6 +131,7 @@ def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_meth
         "* Quarail model bench: the transistors' Gm and output common mode over VICM (benches/model_bench.py)",
         f".include {header}",
         f".include {netlist}",
+        ".option rshunt=1e11",
         *(f".include {os.path.join(spice, name)}" for name in
           ("qr_tia.spice", "qr_channel.spice", "quarail_open.spice", "quarail.spice")),
         "",

@@ -3,6 +3,9 @@
 * overload.sp  Fold-back and linear input range of both channels
 * ----------------------------------------------------------------------------------------------------------------
 
+* 1e11 Ohm from every node to ground (10 pA at 1 V): DC convergence of the two-channel macro at slow devices
+.option rshunt=1e11
+
 .include spice/qr_tia.spice
 .include spice/qr_channel.spice
 .include spice/quarail_open.spice

@@ -23,7 +23,6 @@ HOT_TEMP = 70.0  # the top of the rows' temperature range, added at the slow cor
 AC_MARGIN = 0.3  # CMRR at VICM = 0.3 V and VDD - 0.3 V
 OUT_LOAD = "xcl{side} VOUT{side} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF: 1.5 fF/um2 x 3329 um2 + 40 aF/um of edge
 CHANNELS = (0, 1)
-OUTPUTS = {0: ("voutp", "voutn"), 1: ("voutp1", "voutn1")}
 THERMO_V = 0.1  # across the thermometer resistor
 # Operating points: each DC sweep and each AC run starts from one. Source stepping alone ("ramp") takes about a
 # third of the time of ngspice's default order (direct, then gmin stepping, then source stepping), but fails on
@@ -85,6 +84,7 @@ def deck(header: str, netlist: str, vdd: float, temp: float, ibias: float, hot: 
         "* Quarail trim bench: trim readings at 27 C / 1.2 V, then the corner's figures (benches/trim_bench.py)",
         f".include {header}",
         f".include {netlist}",
+        ".option rshunt=1e11",
         f".include {os.path.join(spice, 'qr_tia.spice')}",
         f".include {os.path.join(spice, 'qr_channel.spice')}",
         f".include {os.path.join(spice, 'quarail_open.spice')}",

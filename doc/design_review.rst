@@ -115,8 +115,8 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
        some VICM steps (5 of 39 in a scratch sweep at 0 C and 1.14 V); the trim bench timed out after 30 min and
        gm_sweep read Gm = 0 above VICM 0.9 V
      - high
-     - rshunt = 1e11 on every node in the sign-off configuration (10 pA at 1 V); slow devices start with the
-       default operating-point order
+     - rshunt = 1e11 on every node in the DC and AC benches (10 pA at 1 V), not in the transient ones; slow
+       devices start with the default operating-point order
      - gm_sweep, trim and overload at slow_cold with no transient operating point (doc/failures.md)
    * - R14
      - Trim bench, two channels: the 50 Hz AC runs drive one channel differentially and the other in common mode

@@ -77,7 +77,7 @@ specification are given in the following table.
 | noise_4 (stretch) | <= 4 uV | 4.03 uV | fast_hot (missed by 0.03 uV) | 3.57 uV |
 | tia_pm: phase margin of each of the four TIA loops, three VICM | >= 55 deg | 68.0 deg | fast_hot | 69.6 deg (unity gain 111 kHz) |
 | idd: supply current, both channels and the bias | <= 50 uA | 35.3 uA | typical | 35.3 uA |
-| model_gm: model Gm against the transistors | <= 5 % | MODEL_WORST | MODEL_WHERE | 0.10 % |
+| model_gm: model Gm against the transistors | <= 5 % | 0.32 % | fast_hot | 0.10 % |
 | main_gain: whole channel, 37 Hz, mid-rail | 9 to 11 V/V | 10.51 V/V | typical | 10.51 and 10.52 V/V |
 | main_track: gain along a rail-to-rail CM ramp, from its mean | <= 20 % | 5.78 % | slow_cold | 5.60 % |
 | logic_bench, logic_reset: trim register bench and reset test | 0 | 0 | | |

@@ -13,6 +13,11 @@ which runs `signoff sim closing/crossings.toml gm_sweep tia_loop overload noise 
 vid = -40 and +40 mV. gm_sweep serves qr_bias, qr_input and qr_fold; tia_loop and overload serve qr_opamp; the
 trim bench is run at its nominal (no mismatch) point.
 
+The crossings below were run on the one-channel macro, before the second channel, and have not been run again on
+the two-channel macro. The second channel adds no new block, but its DC sweeps at slow devices needed rshunt on
+every node (doc/failures.md, R13 in doc/design_review.rst); closing/crossings.toml now carries the same rshunt,
+and the crossings with slow devices (ss_hot, ss_res_bcs) are the ones to run again first.
+
 The crossings are listed in the following table.
 
 | crossing   | process | VDD (V) | temperature (C) | resistors, capacitors |

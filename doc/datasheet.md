@@ -84,12 +84,12 @@ The rows of the specification are given in the following table, with the worst c
 |---|---|---|---|---|---|
 | Gm from its mean | VICM 0.1 V to VDD - 0.1 V | <= 20 % | 8.89 % | fast_hot | 5.68 % (mean 55.8 uS) |
 | output CM shift after trim | VICM 0.1 V to VDD - 0.1 V, extracted | <= 60 mV | 20.1 mV | fast_hot (code 10) | 13.5 mV (code 9) |
-| output CM shift after trim, mismatch | 30 samples, typical | <= 60 mV | 18.2 mV | sample | 12.5 to 18.2 mV |
-| CMRR at 50 Hz after trim | VICM 0.3 V and VDD - 0.3 V, 30 samples, slow_cold, 0 C and 70 C | >= 60 dB (72 dB stretch) | 73.4 dB | sample | 150 dB and more (nominal, no mismatch) |
+| output CM shift after trim, mismatch | 30 samples, typical | <= 60 mV | 18.2 mV | worst sample | 12.5 to 18.2 mV |
+| CMRR at 50 Hz after trim | VICM 0.3 V and VDD - 0.3 V, 30 samples, slow_cold, 0 C and 70 C | >= 60 dB (72 dB stretch) | 73.4 dB | worst sample | 150 dB and more (nominal, no mismatch) |
 | input-referred noise, 0.5 Hz to 150 Hz | worst of 0.3 V, VDD/2, VDD - 0.3 V | <= 6 uVrms (4 uVrms stretch) | 4.03 uVrms | fast_hot, 0.3 V | 3.57 uVrms |
 | TIA phase margin | each of four loops, three VICM | >= 55 deg | 68.0 deg | fast_hot | 69.6 deg |
 | supply current | both channels and the bias, 1.2 V | <= 50 uA | 35.3 uA | typical | 35.3 uA |
-| model Gm against the transistors | every point of the sweep | <= 5 % | section 13 | | 0.10 % |
+| model Gm against the transistors | every point of the sweep | <= 5 % | 0.32 % | fast_hot | 0.10 % |
 | differential gain | 37 Hz, mid-rail, whole channel in transient | 9 to 11 V/V | 10.51 V/V | typical | 10.51 and 10.52 V/V |
 | gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.78 % | slow_cold | 5.60 % |
 
@@ -220,7 +220,7 @@ the guard, or the best shift exceeds the production guard of 45 mV. The code the
 temperature. Section 14.15 gives the procedure's limits.
 
 `make trim-yield` runs a long Monte Carlo on the channel model through the same procedure and records its result
-in runs/trim_yield.md, pass or fail.
+in runs/trim_yield.md, pass or fail; its last run kept 3000 of 3000 parts within 60 mV (section 13.3).
 
 ## 12. Trim register
 
@@ -311,16 +311,17 @@ table.
 
 The model bench simulates the two-channel macro on transistors (qr_input extracted, the other leaves schematic)
 through the Gm sweep of the gm_sweep bench: VICM from 0.1 V to VDD - 0.1 V in steps of at most 25 mV at VID of
-+1 and -1 mV, read from VOUTP - VOUTN over the TIAs' own Rf. It also sweeps the output common mode at codes 0,
-8 and 15. Each channel gets its own fit, the model is compiled with OpenVAF into the run's folder, and the same
++1 and -1 mV, read from VOUTP - VOUTN over the TIAs' own Rf. It also sweeps the output common mode at codes 4,
+8 and 12. Each channel gets its own fit, the model is compiled with OpenVAF into the run's folder, and the same
 Gm sweep runs on it through the same sources and loads. The bench prints the worse channel's error as
-gm_err_pct. The results of `signoff sim signoff/quarail.toml model` are given in the following table.
+gm_err_pct. The results of `signoff sim signoff/quarail.toml model --corner slow_cold,typical,fast_hot` (qr_input
+extracted) are given in the following table.
 
-| corner | gm_err_pct | worst at VICM | Gm spread of the transistors | residual fit, rms / worst | CM a code | CPU |
-|---|---|---|---|---|---|---|
-| typical | 0.104 % | 0.550 V | 5.68 % | 0.52 / 1.23 mV | -13.66 mV | 30 s |
-| fast_hot | 0.314 % | 1.120 V | 8.89 % | 0.54 / 1.18 mV | -8.81 mV | 24 s |
-| slow_cold | no value (section 13.4) | | 5.65 % (0.1 to 0.892 V) | | | |
+| corner | gm_err_pct | residual fit, rms / worst | output CM a code | CPU |
+|---|---|---|---|---|
+| typical | 0.104 % | 0.39 / 1.12 mV | -13.60 mV | 32 s |
+| slow_cold | 0.084 % | 0.58 / 1.65 mV | -17.84 mV | 67 s |
+| fast_hot | 0.316 % | 0.33 / 0.80 mV | -8.71 mV | 22 s |
 
 The two channels are nominally identical and gave the same figures to the third digit. The model's outputs equal
 its Python equations (quarail.model_fit.outputs): within 0.1 uV at five points in tests/test_model_fit.py, and
@@ -339,9 +340,19 @@ at typical.
 
 `make trim-yield` fits the model at each process's trim point (27 C, 1.2 V) and at the four ends of 1.14 to
 1.32 V and 0 to 70 C (model/trim_yield.toml), then trims a seeded Monte Carlo of two-channel parts with the
-production procedure, quarail.trim, unchanged. The result, with the command that made it, is runs/trim_yield.md:
-at the tt and ff processes 2000 of 2000 parts kept within 60 mV (largest 24.0 mV). The ss process was not run,
-because the model bench does not complete at slow devices (section 13.4).
+production procedure, quarail.trim, unchanged. The result, with the command that made it, is
+runs/trim_yield.md, which is quoted in the following table.
+
+| process | parts | within 60 mV | median worst shift | largest | trim failures |
+|---|---|---|---|---|---|
+| tt | 1000 | 1000 | 20.9 mV | 23.7 mV | none |
+| ss | 1000 | 1000 | 20.6 mV | 25.8 mV | none |
+| ff | 1000 | 1000 | 21.3 mV | 24.7 mV | none |
+
+The worst shift of a part is the larger of its two channels' over the trim point and the four ends of supply and
+temperature (`make trim-yield`, 1000 parts a process, seed 2026, model equations with the model bench's fits,
+qr_input extracted). The draws move the residual's offset and its slope a code; its shape is the nominal fit's,
+so the model's spread of the trimmed shift is narrower than the transistors'.
 
 ### 13.4 Limits of the model and of its bench
 
@@ -351,9 +362,7 @@ because the model bench does not complete at slow devices (section 13.4).
   model holds for small signals only.
 - The residual's fit error (about 0.5 mV rms) is the shape that a sum of six smooth terms leaves; the code's
   effect on the residual is linear by construction.
-- At slow_cold the bench gives no figure: the two-channel macro's DC sweeps converge only slowly (about 20 s a
-  point) and stop above VICM = 0.9 V (doc/failures.md). Over 0.1 to 0.892 V the fit's error there is
-  0.09 % of the mean Gm, from the points that converged.
+- At slow devices the bench's DC sweeps need rshunt on every node to converge (doc/failures.md).
 
 ## 14. Verification
 

@@ -371,7 +371,13 @@ currents (a scratch fixture used only while sizing, never in a bench).
   one transient operating point in the overload bench at slow_cold, VICM 0.84 V, whose wrong solution read as
   369 mV of fold-back in both channels; the model bench at slow_cold still timed out. A scratch copy of that
   overload run with 1e11 Ohm (10 pA a node at 1 V, against branch currents of tens of nA and more) or 1e10 Ohm
-  had no transient operating point and read 0 mV; itl2 = 200 did not help. The configuration uses 1e11 Ohm.
+  had no transient operating point and read 0 mV; itl2 = 200 did not help. With 1e11 Ohm in the configuration's
+  [spice] options, the supply bench's transient then stopped with "timestep too small" at 0.21 ms, just after
+  its supply ramp, and read no current. The DC and AC benches (gm_sweep, overload, tia_loop, noise, trim, model)
+  therefore set rshunt = 1e11 in their own decks, and the transient benches (supply, channel) run without it. Its
+  10 pA a node is not free: between the sign-off runs with 1e12 and with 1e11 Ohm the output CM shift after trim
+  moved from 13.54 to 13.65 mV at typical, 18.11 to 18.66 mV at slow_cold and 20.09 to 20.32 mV at fast_hot
+  (13.51 mV at typical with no rshunt, one channel), against the 60 mV limit.
   Slow devices start with the default operating-point order in the trim and model benches, because source
   stepping alone still failed there. The option is applied in the header of every run, so the noise bench sees
   it too: with 1e12 Ohm it read 3.57403 uV at typical and VICM 0.3 V against 3.57406 uV without it (`signoff sim

@@ -1,8 +1,8 @@
 # Trim yield on the channel model
 
-Result: **PASS on tt, ff only, ss not run**: 2000 of 2000 parts (100.00 %) keep the output common-mode shift within 60 mV over 1.14 to 1.32 V and 0 to 70 C after the production trim, for the tt and ff processes. The ss process was not run: its model fits were not made (section 3).
+Result: **PASS**: 3000 of 3000 parts (100.00 %) keep the output common-mode shift within 60 mV over 1.14 to 1.32 V and 0 to 70 C after the production trim, at every process.
 
-Made by `signoff sim model/trim_yield.toml model --corner tt_trim,tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot,ff_trim,ff_low_cold,ff_low_hot,ff_high_cold,ff_high_hot --out build/trim_yield_tf, then build/venv/bin/python model/trim_yield.py build/trim_yield_tf/spec/model --processes tt ff --parts 1000 --seed 2026`; 1000 parts a process, seed 2026.
+Made by `make trim-yield TRIM_YIELD_PARTS=1000 TRIM_YIELD_SEED=2026`; 1000 parts a process, seed 2026.
 The model's equations were evaluated in Python (quarail.model_fit.outputs, equal to the compiled
 model/quarail.va in tests/test_model_fit.py) with the fits that the model bench made at each corner of
 model/trim_yield.toml (qr_input extracted, the other leaves schematic). Each part has two channels with
@@ -14,15 +14,17 @@ The worst shift of a part is the larger of its two channels' over the five point
 
 | process | parts | held | yield | median worst shift | 99th percentile | largest | trim failures |
 |---|---|---|---|---|---|---|---|
-| tt | 1000 | 1000 | 100.00 % | 21.0 mV | 23.4 mV | 23.8 mV | none |
-| ff | 1000 | 1000 | 100.00 % | 21.2 mV | 23.6 mV | 24.0 mV | none |
+| tt | 1000 | 1000 | 100.00 % | 20.9 mV | 23.1 mV | 23.7 mV | none |
+| ss | 1000 | 1000 | 100.00 % | 20.6 mV | 25.4 mV | 25.8 mV | none |
+| ff | 1000 | 1000 | 100.00 % | 21.3 mV | 23.8 mV | 24.7 mV | none |
 
 The codes that the procedure chose, over both channels, are given in the following table.
 
 | process | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 | code 8 | code 9 | code 10 | code 11 | code 12 | code 13 | code 14 | code 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 684 | 1293 | 20 | 0 | 0 | 0 | 0 | 0 |
-| ff | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 196 | 1385 | 412 | 6 | 0 | 0 | 0 |
+| tt | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 501 | 1467 | 31 | 0 | 0 | 0 | 0 | 0 |
+| ss | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 14 | 1763 | 223 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ff | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 125 | 1245 | 616 | 13 | 0 | 0 | 0 |
 
 ## 2. Nominal parts against the transistors
 
@@ -30,19 +32,17 @@ A part without mismatch, channel 0, is given in the following table, beside the 
 
 | process | code | shift trim | shift low_cold | shift low_hot | shift high_cold | shift high_hot | trim bench, transistors |
 |---|---|---|---|---|---|---|---|
-| tt | 9 | 13.3 mV | 15.3 mV | 16.9 mV | 20.5 mV | 16.5 mV | code 9, 13.5 mV at typical |
-| ff | 10 | 11.6 mV | 11.8 mV | 20.0 mV | 15.2 mV | 18.4 mV | code 10, 20.0 mV at fast_hot |
+| tt | 9 | 12.8 mV | 14.2 mV | 17.1 mV | 19.3 mV | 16.7 mV | code 9, 13.5 mV at typical |
+| ss | 8 | 15.8 mV | 17.2 mV | 18.9 mV | 16.2 mV | 17.8 mV | code 8, 18.1 mV at slow_cold |
+| ff | 10 | 11.8 mV | 10.5 mV | 21.5 mV | 13.7 mV | 19.9 mV | code 10, 20.0 mV at fast_hot |
 
 The shift at the trim point itself (27 C, 1.2 V) after trim spread as follows; the transistors' 30 samples at typical gave 12.5 to 18.1 mV.
 
 | process | least | median | largest |
 |---|---|---|---|
-| tt | 11.6 mV | 13.8 mV | 16.1 mV |
-| ff | 9.3 mV | 11.7 mV | 14.0 mV |
-
-## 3. Not run
-
-The ss process was not run: its five fits were not made. At slow devices the model bench's DC sweeps of the two-channel macro converge slowly and stop above VICM = 0.9 V (doc/failures.md).
+| tt | 11.4 mV | 13.7 mV | 15.8 mV |
+| ss | 13.9 mV | 15.8 mV | 18.2 mV |
+| ff | 9.2 mV | 11.6 mV | 14.1 mV |
 
 ## 4. Limits
 
