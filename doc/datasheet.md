@@ -62,7 +62,8 @@ The trim register's ports are given in the following table (rtl/quarail_trim_reg
 ## 3. Operating conditions and sources of the figures
 
 Every figure in this datasheet was simulated in ngspice on the kit's models. Unless a table says otherwise, it
-comes from the sign-off run that CI makes (`.ci/run`, which runs `signoff run signoff/quarail.toml`), with
+comes from the sign-off run that CI makes (`.ci/run`, which runs `signoff run signoff/quarail.toml`; commit
+d038cad), with
 qr_input simulated from its extracted layout (capacitance) and qr_bias, qr_fold and qr_opamp from their
 schematics with estimated wire loads. The tables name the run as "sign-off run"; figures from the channel model
 say "model", and figures from a single bench say the command. The corners are given in the following table.
@@ -82,16 +83,16 @@ The rows of the specification are given in the following table, with the worst c
 
 | characteristic | condition | limit | worst | at | typical |
 |---|---|---|---|---|---|
-| Gm from its mean | VICM 0.1 V to VDD - 0.1 V | <= 20 % | 8.89 % | fast_hot | 5.68 % (mean 55.8 uS) |
-| output CM shift after trim | VICM 0.1 V to VDD - 0.1 V, extracted | <= 60 mV | 20.1 mV | fast_hot (code 10) | 13.5 mV (code 9) |
-| output CM shift after trim, mismatch | 30 samples, typical | <= 60 mV | 18.2 mV | worst sample | 12.5 to 18.2 mV |
+| Gm from its mean | VICM 0.1 V to VDD - 0.1 V | <= 20 % | 8.97 % | fast_hot | 5.69 % (mean 55.8 uS) |
+| output CM shift after trim | VICM 0.1 V to VDD - 0.1 V, extracted | <= 60 mV | 20.3 mV | fast_hot (code 10) | 13.7 mV (code 9) |
+| output CM shift after trim, mismatch | 30 samples, typical | <= 60 mV | 18.3 mV | worst sample | 12.6 to 18.3 mV |
 | CMRR at 50 Hz after trim | VICM 0.3 V and VDD - 0.3 V, 30 samples, slow_cold, 0 C and 70 C | >= 60 dB (72 dB stretch) | 73.4 dB | worst sample | 150 dB and more (nominal, no mismatch) |
 | input-referred noise, 0.5 Hz to 150 Hz | worst of 0.3 V, VDD/2, VDD - 0.3 V | <= 6 uVrms (4 uVrms stretch) | 4.03 uVrms | fast_hot, 0.3 V | 3.57 uVrms |
 | TIA phase margin | each of four loops, three VICM | >= 55 deg | 68.0 deg | fast_hot | 69.6 deg |
 | supply current | both channels and the bias, 1.2 V | <= 50 uA | 35.3 uA | typical | 35.3 uA |
 | model Gm against the transistors | every point of the sweep | <= 5 % | 0.32 % | fast_hot | 0.10 % |
 | differential gain | 37 Hz, mid-rail, whole channel in transient | 9 to 11 V/V | 10.51 V/V | typical | 10.51 and 10.52 V/V |
-| gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.78 % | slow_cold | 5.60 % |
+| gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.75 % | fast_hot | 5.61 % |
 
 The stretch noise row (4 uVrms) is missed at fast_hot by 0.03 uVrms, where rhigh is low and the channel's gain
 falls to 6.1 V/V so that the op-amps' noise counts for more (R11 in doc/design_review.rst). The stretch CMRR row
@@ -106,9 +107,9 @@ the rail, or +-0.4 V at the TIA outputs. The compensation leaves a residual that
 
 | corner | code picked | shift at code 8, 27 C and 1.2 V | shift at code 8, corner | shift after trim, corner | CMRR after trim, 0.3 V / VDD - 0.3 V |
 |---|---|---|---|---|---|
-| typical | 9 | 17.7 mV | 17.7 mV | 13.5 mV | 151.2 / 155.4 dB |
-| slow_cold | 8 | 16.8 mV | 18.1 mV | 18.1 mV | 150.8 / 153.7 dB (worse of 0 C and 70 C) |
-| fast_hot | 10 | 28.7 mV | | 20.1 mV | 152.3 / 152.9 dB |
+| typical | 9 | 18.0 mV | 18.0 mV | 13.7 mV | 151.2 / 153.1 dB |
+| slow_cold | 8 | 17.1 mV | 18.7 mV | 18.7 mV | 150.4 / 155.6 dB (worse of 0 C and 70 C) |
+| fast_hot | 10 | 28.9 mV | 37.8 mV | 20.3 mV | 151.6 / 152.3 dB |
 
 Without mismatch the common-mode gain is numerically zero, so CMRR only reads the simulator's floor. With
 mismatch it is set by the compensation mirrors' and the pairs' matching. The spread over the fixed-seed mismatch
@@ -118,14 +119,15 @@ production procedure in the same session).
 | figure | typical, 30 samples | slow_cold, 30 samples |
 |---|---|---|
 | codes picked | 8 and 9 | 8 and 9 |
-| shift at code 8, 27 C and 1.2 V | 14.6 to 27.1 mV | 14.7 to 24.6 mV |
-| shift after trim, at the corner | 12.5 to 18.2 mV | 15.0 to 22.3 mV |
-| CMRR after trim, worse of 0.3 V and VDD - 0.3 V | 76.2 to 129.8 dB | 73.4 to 120.0 dB (worse of 0 C and 70 C) |
-| input offset after trim, 0.3 V and VDD - 0.3 V | -0.90 to +0.73 mV | -0.85 to +0.73 mV |
+| shift at code 8, 27 C and 1.2 V | 14.8 to 27.5 mV | 14.9 to 25.0 mV |
+| shift after trim, at the corner | 12.6 to 18.3 mV | 16.1 to 22.7 mV |
+| CMRR after trim, worse of 0.3 V and VDD - 0.3 V | 76.2 to 132.8 dB | 73.4 to 110.6 dB (worse of 0 C and 70 C) |
+| input offset at code 8, 27 C and 1.2 V, 0.3 V and 0.9 V | -0.91 to +0.75 mV | -0.68 to +0.63 mV |
+| input offset after trim, at the corner, 0.3 V and VDD - 0.3 V | -0.90 to +0.73 mV | -0.77 to +0.73 mV |
 
 The trim acts on the output common mode and hardly on the differential offset: in typical sample 3 the offset
 of channel 0 read +152 uV at code 8 and +147 uV at the code picked (VICM 0.3 V). The trim bench prints both for
-every sample.
+every sample, the untrimmed one from the 27 C, 1.2 V readings over the corner's gain.
 
 ![Output common mode against VICM](cm_vs_vicm.png)
 
@@ -138,9 +140,9 @@ input devices there approach 4 UT of drain-source voltage. The figures are given
 
 | corner | Gm spread from its mean | channel gain at 37 Hz, mid-rail | gain spread along the CM ramp |
 |---|---|---|---|
-| typical | 5.68 % | 10.51 V/V | 5.60 % |
-| slow_cold | 5.86 % | 15.2 V/V | 5.78 % |
-| fast_hot | 8.89 % | 6.06 V/V | 5.76 % |
+| typical | 5.69 % | 10.51 V/V | 5.61 % |
+| slow_cold | 5.83 % | 15.19 V/V | 5.74 % |
+| fast_hot | 8.97 % | 6.06 V/V | 5.75 % |
 
 The gain follows rhigh (Rf is 178 kOhm at typical), so it moves with the resistor corner; the gain of a channel
 is Gm x Rf.
@@ -154,9 +156,9 @@ The input-referred noise from 0.5 Hz to 150 Hz, from .noise on the transistors, 
 
 | corner | VICM 0.3 V | VICM VDD/2 | VICM VDD - 0.3 V |
 |---|---|---|---|
-| typical | 3.57 uVrms | 2.85 uVrms | 3.32 uVrms |
-| slow_cold | 3.45 uVrms | 2.70 uVrms | 3.13 uVrms |
-| fast_hot | 4.03 uVrms | 3.33 uVrms | 3.87 uVrms |
+| typical | 3.57 uVrms | 2.84 uVrms | 3.32 uVrms |
+| slow_cold | 3.45 uVrms | 2.69 uVrms | 3.13 uVrms |
+| fast_hot | 4.03 uVrms | 3.32 uVrms | 3.87 uVrms |
 
 Flicker noise of the input pairs and the fold sources dominates; the noise bench prints each device group's
 share (quarail.noise). Noise is highest near the rails, where one pair carries the whole doubled tail.
@@ -182,13 +184,9 @@ input rises over +-VDD/2 (foldback row, at most 1 mV).
 
 | corner | linear range (gain within 10 %) | largest fall of VOUTP - VOUTN |
 |---|---|---|
-| typical | +-18 mV (VDD - 0.3 V) to +-22 mV | 0.002 mV |
-| slow_cold | +-18 mV to +-20 mV | see the note below |
-| fast_hot | +-24 mV | 0 mV |
-
-At slow_cold the sign-off run before the rshunt change read 0.003 mV at 0.3 V and VDD/2; at VDD - 0.3 V a
-transient operating point gave a wrong solution (doc/failures.md), and a scratch copy of that run with the
-configuration's rshunt read 0 mV. An electrode offset beyond the linear range compresses
+| typical | +-18 mV (VDD - 0.3 V) to +-22 mV | 0.003 mV |
+| slow_cold | +-18 mV to +-20 mV | 0.003 mV |
+| fast_hot | +-24 mV | 0 mV | An electrode offset beyond the linear range compresses
 the signal without warning, so the application must keep the differential DC input within it.
 
 ## 10. Supply current and channel matching
@@ -200,11 +198,11 @@ and a reading at or below the fit's floor is given as a bound).
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| gain match at 37 Hz, mid-rail | +0.07 % | +0.06 % | -0.05 % |
-| gain match, worst window of the CM ramp | +0.31 % | +0.33 % | +0.51 % |
-| crosstalk, channel 0 into channel 1 (37 Hz) | -95.1 dB | -95.5 dB | -88.0 dB |
-| crosstalk, channel 1 into channel 0 (27.75 Hz) | -87.0 dB | -85.1 dB | -96.6 dB |
-| fit floor (18.5 Hz, no signal), worse channel | -80.4 dB | -82.2 dB | -73.1 dB |
+| gain match at 37 Hz, mid-rail | +0.05 % | +0.06 % | -0.01 % |
+| gain match, worst window of the CM ramp | +0.31 % | +0.30 % | +0.51 % |
+| crosstalk, channel 0 into channel 1 (37 Hz) | -95.9 dB | -97.2 dB | -87.8 dB |
+| crosstalk, channel 1 into channel 0 (27.75 Hz) | -86.3 dB | -80.6 dB | -95.6 dB |
+| fit floor (18.5 Hz, no signal), worse channel | -80.6 dB | -80.9 dB | -72.9 dB |
 
 At 50 Hz, from an AC analysis with mismatch (typical, sample 3), the differential drive of channel 0 reaches
 channel 1's differential output at -128 dB (R14 in doc/design_review.rst).
