@@ -88,7 +88,7 @@ The project's own rows are given in the following table.
 | row | limit | worst | where |
 |---|---|---|---|
 | tia_pm_overdrive: phase margin with a DC input of -40, -20, +20 and +40 mV | >= 55 deg | 68.1 deg | fast_hot |
-| foldback: largest fall of VOUTP - VOUTN as VID rises over +-VDD/2 | <= 1 mV | 0.0034 mV | typical |
+| foldback: largest fall of VOUTP - VOUTN as VID rises over +-VDD/2 | <= 1 mV | 0.0034 mV at typical and slow_cold; at fast_hot 0 mV at VICM 0.3 V, not completed at VDD/2 and VDD - 0.3 V | fast_hot open (doc/failures.md) |
 | input_gm_flat (qr_input.toml): the input stage's Gm spread, extracted | <= 20 % | 8.62 % | fast_hot |
 
 The channels match within 0.07 % in gain at mid-rail (0.51 % worst along the common-mode ramp), and crosstalk at
@@ -116,6 +116,9 @@ matplotlib for `make plots` only in doc/requirements-plots.txt):
     make flow        # the trim register through the kit's stock OpenROAD flow (build/flow/)
     make trim-yield  # the long trim-yield run on the model, outside CI; result in runs/trim_yield.md
     make plots       # the datasheet's curves (doc/*.png) from a sign-off run's folder
+
+A whole sign-off run with two channels takes well over the aim of about 60 CPU-minutes: the trim bench alone
+takes about 100 CPU-minutes (signoff/pending, R15 in doc/design_review.rst).
 
 `signoff` is the project's sign-off tool and a tool the project needs: it judges every row of the
 specification on the transistors at the typical, slow and fast corners and on a fixed-seed mismatch run, and

@@ -186,7 +186,11 @@ input rises over +-VDD/2 (foldback row, at most 1 mV).
 |---|---|---|
 | typical | +-18 mV (VDD - 0.3 V) to +-22 mV | 0.003 mV |
 | slow_cold | +-18 mV to +-20 mV | 0.003 mV |
-| fast_hot | +-24 mV | 0 mV | An electrode offset beyond the linear range compresses
+| fast_hot | +-24 mV (VICM 0.3 V only) | 0 mV at VICM 0.3 V; not completed at VDD/2 and VDD - 0.3 V |
+
+At fast_hot the two-channel macro's sweep of the differential input does not complete at VICM = VDD/2 and
+VDD - 0.3 V within the bench's time-out (transient operating points at some steps, doc/failures.md), so the
+foldback row is open there. An electrode offset beyond the linear range compresses
 the signal without warning, so the application must keep the differential DC input within it.
 
 ## 10. Supply current and channel matching

@@ -382,3 +382,13 @@ currents (a scratch fixture used only while sizing, never in a bench).
   stepping alone still failed there. The option is applied in the header of every run, so the noise bench sees
   it too: with 1e12 Ohm it read 3.57403 uV at typical and VICM 0.3 V against 3.57406 uV without it (`signoff sim
   signoff/quarail.toml noise --corner typical`, qr_input extracted).
+
+## overload bench, two channels: the DC sweep at fast_hot crawls through transient operating points
+- Seen: the sign-off run on commit d038cad (rshunt = 1e11 in the deck): overload at fast_hot was still running
+  after 22 CPU-minutes. Scratch copies of that deck, each stopped after 400 s: with rshunt 1e11, 1e12 and none,
+  VICM = 0.3 V completed in all three (fold-back 0 mV in both channels), and at VICM = VDD/2 each had met one to
+  three transient operating points within the 1 mV steps of the differential sweep and had not finished.
+- Cause: not found. The one-channel macro swept the same range at fast_hot in about a minute; the DC convergence
+  of the two-channel macro along a large differential input is the open question, as at slow_cold (above).
+- Fix: none yet. The foldback row is open at fast_hot; the overload deck needs a sweep that converges there
+  (for example, channel by channel with the other channel's input held, or a continuation from VID = 0 outwards).
