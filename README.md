@@ -117,8 +117,9 @@ matplotlib for `make plots` only in doc/requirements-plots.txt):
     make trim-yield  # the long trim-yield run on the model, outside CI; result in runs/trim_yield.md
     make plots       # the datasheet's curves (doc/*.png) from a sign-off run's folder
 
-A whole sign-off run with two channels takes well over the aim of about 60 CPU-minutes: the trim bench alone
-takes about 100 CPU-minutes (signoff/pending, R15 in doc/design_review.rst).
+A whole sign-off run with two channels takes well over the aim of about 60 CPU-minutes: the CI run on commit
+d038cad took 57 min 43 s of wall time and 221.6 CPU-minutes on 8 cores, the trim bench about 100 of them
+(signoff/pending, R15 in doc/design_review.rst).
 
 `signoff` is the project's sign-off tool and a tool the project needs: it judges every row of the
 specification on the transistors at the typical, slow and fast corners and on a fixed-seed mismatch run, and
