@@ -3,7 +3,8 @@
 * overload.sp  Fold-back and linear input range of both channels
 * ----------------------------------------------------------------------------------------------------------------
 
-* 1e11 Ohm from every node to ground (10 pA at 1 V): DC convergence of the two-channel macro at slow devices
+* 1e11 Ohm from every node to ground (10 pA at 1 V): DC convergence of the two-channel macro at slow devices.
+* It moves the saturated transfer at fast_hot by about 1.3 mV (doc/failures.md).
 .option rshunt=1e11
 
 .include spice/qr_tia.spice
@@ -23,19 +24,21 @@ vrs  VREFS VSS {vdd/2}
 rvr  VREFS VREF 10k
 cvr  VREF VSS 100n
 
-* differential generator
-* edn repeats vdp with the opposite sign, so one swept source sets VID.
+* differential generators, one a channel
+* edn0 and edn1 repeat vdp0 and vdp1 with the opposite sign, so one swept source sets a channel's VID.
 vcm  CMS VSS 0.6
-vdp  INPS CMS 0
-edn  CMS INNS INPS CMS 1
-rep  INPS INP 51k
-rep1 INPS INP1 51k
-cep  INPS INP 47n
-cep1 INPS INP1 47n
-ren  INNS INN 51k
-ren1 INNS INN1 51k
-cen  INNS INN 47n
-cen1 INNS INN1 47n
+vdp0 INPS0 CMS 0
+edn0 CMS INNS0 INPS0 CMS 1
+vdp1 INPS1 CMS 0
+edn1 CMS INNS1 INPS1 CMS 1
+rep  INPS0 INP 51k
+rep1 INPS1 INP1 51k
+cep  INPS0 INP 47n
+cep1 INPS1 INP1 47n
+ren  INNS0 INN 51k
+ren1 INNS1 INN1 51k
+cen  INNS0 INN 47n
+cen1 INNS1 INN1 47n
 
 * trim pins at the reset code 8
 rt03 VDD T03 10k
@@ -64,76 +67,119 @@ let vc2 = vddv/2
 let vc3 = vddv - 0.3
 set vcl = ( "$&vc1" "$&vc2" "$&vc3" )
 set hs = "$&half"
-let npts = floor(2*half/1m + 0.5) + 1
+let npts = floor(half/1m + 0.5) + 1
 set npts = "$&npts"
 set vddv = "$&vddv"
+
+* Each channel in turn, the other held at VID = 0 on its own electrode model. Each side of the transfer is swept
+* from VID = 0 outwards: the two-channel macro swept from -VDD/2 upwards at fast_hot crawled through transient
+* operating points at every step beyond about |VID| = 0.62 V (doc/failures.md).
 foreach vset $vcl
   alter vcm dc = $vset
-  dc vdp -$hs $hs 1m
-  let vid = 2*v(INPS, CMS)
   foreach ch 0 1
     if $ch = 0
-      let vod = v(VOUTP) - v(VOUTN)
+      set qc = 1
     else
-      let vod = v(VOUTP1) - v(VOUTN1)
+      set qc = 0
     end
-    let n = length(vod)
-    if n <> $npts
-      echo "ERROR: channel $ch, VICM $vset V: the sweep has $&n points, not $npts"
-      quit 1
-    end
-    if vecmax(abs(vod)) > 2*$vddv
-      echo "ERROR: channel $ch, VICM $vset V: the output is not finite"
-      quit 1
+    foreach side 0 1
+      if $side = 0
+        dc vdp$ch 0 $hs 1m
+      else
+        dc vdp$ch 0 -$hs -1m
+      end
+      let vid = 2*v(INPS$ch, CMS)
+      if $ch = 0
+        let vod = v(VOUTP) - v(VOUTN)
+        let voq = v(VOUTP1) - v(VOUTN1)
+      else
+        let vod = v(VOUTP1) - v(VOUTN1)
+        let voq = v(VOUTP) - v(VOUTN)
+      end
+      let n = length(vod)
+      if n <> $npts
+        echo "ERROR: channel $ch, VICM $vset V, sweep $side: $&n points, not $npts"
+        quit 1
+      end
+      if vecmax(abs(vod)) > 2*$vddv
+        echo "ERROR: channel $ch, VICM $vset V, sweep $side: the output is not finite"
+        quit 1
+      end
+
+      * side 0 (VID rising): fall below the running maximum; side 1 (VID falling): rise above the running
+      * minimum, which is a fall as VID rises
+      let ext = vod[0]
+      let fall = 0
+      let k = 1
+      while k < n
+        if $side = 0
+          if vod[k] > ext
+            let ext = vod[k]
+          end
+          let d = ext - vod[k]
+        else
+          if vod[k] < ext
+            let ext = vod[k]
+          end
+          let d = vod[k] - ext
+        end
+        if d > fall
+          let fall = d
+        end
+        let k = k + 1
+      end
+
+      * linear range: two-step incremental gain outwards, within 10 % of its value over the first 2 mV
+      let k = 0
+      while k < n - 2
+        let g = (vod[k + 2] - vod[k])/(vid[k + 2] - vid[k])
+        if k = 0
+          let gs = g
+        end
+        if g < 0.9*gs | g > 1.1*gs
+          break
+        end
+        let k = k + 1
+      end
+      let edge = vid[k]*1e3
+      let xt = vecmax(abs(voq - voq[0]))*1e3
+      let v1 = vod[1]
+      let d1 = vid[1]
+      let vmin = vecmin(vod)
+      let vmax = vecmax(vod)
+      set fall_$side = "$&fall"
+      set edge_$side = "$&edge"
+      set xt_$side = "$&xt"
+      set v1_$side = "$&v1"
+      set d1_$side = "$&d1"
+      set min_$side = "$&vmin"
+      set max_$side = "$&vmax"
+      destroy
     end
 
-    * fold-back below the running maximum
-    let runmax = vod[0]
-    let fall = 0
-    let k = 1
-    while k < n
-      if vod[k] > runmax
-        let runmax = vod[k]
-      end
-      if runmax - vod[k] > fall
-        let fall = runmax - vod[k]
-      end
-      let k = k + 1
+    * VID < 0 lies below VID > 0: the highest output of the lower side over the lowest of the upper side is a fall too
+    let fall = ($max_1) - ($min_0)
+    if $fall_0 > fall
+      let fall = $fall_0
+    end
+    if $fall_1 > fall
+      let fall = $fall_1
     end
     let fallmv = fall*1e3
-
-    * linear input range, gain within 10 %
-    let imid = floor(n/2)
-    let g0 = (vod[imid + 1] - vod[imid - 1])/(vid[imid + 1] - vid[imid - 1])
+    let g0 = (($v1_0) - ($v1_1))/(($d1_0) - ($d1_1))
     if g0 <= 0
       echo "ERROR: channel $ch, VICM $vset V: small-signal gain $&g0 V/V is not positive"
       quit 1
     end
-    let ka = imid
-    while ka > 1
-      let g = (vod[ka] - vod[ka - 2])/(vid[ka] - vid[ka - 2])
-      if g < 0.9*g0 | g > 1.1*g0
-        break
-      end
-      let ka = ka - 1
+    let xt = $xt_0
+    if $xt_1 > xt
+      let xt = $xt_1
     end
-    let kb = imid
-    while kb < n - 2
-      let g = (vod[kb + 2] - vod[kb])/(vid[kb + 2] - vid[kb])
-      if g < 0.9*g0 | g > 1.1*g0
-        break
-      end
-      let kb = kb + 1
-    end
-    let lo = vid[ka]*1e3
-    let hi = vid[kb]*1e3
-    let vodmin = vecmin(vod)
-    let vodmax = vecmax(vod)
-    echo "channel $ch, VICM $vset V: VOUTP - VOUTN from $&vodmin V to $&vodmax V over VID = -VDD/2 to +VDD/2; small-signal gain $&g0 V/V"
-    echo "channel $ch, VICM $vset V: linear input range (gain within 10 %) $&lo mV to $&hi mV"
+    echo "channel $ch, VICM $vset V: VOUTP - VOUTN from $min_1 V to $max_0 V over VID = -VDD/2 to +VDD/2; small-signal gain $&g0 V/V"
+    echo "channel $ch, VICM $vset V: linear input range (gain within 10 %) $edge_1 mV to $edge_0 mV"
+    echo "channel $ch, VICM $vset V: largest move of channel $qc's VOUTP - VOUTN meanwhile $&xt mV"
     echo "foldback_mv = $&fallmv"
   end
-  destroy
 end
 .endc
 

@@ -133,3 +133,11 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
      - None in this landing: fewer extracted devices (unit transistors that extract as multi-finger devices) would
        cut it, not tried; the measured time is on signoff/pending
      - CI run (wall and CPU time in the README)
+   * - R16
+     - Overload at mid-rail at fast_hot: the whole 2 uA tail of each pair plus its compensation meets a 3 uA
+       fold source, both folding nodes collapse (input devices in triode), and VOUTP - VOUTN dips by 0.95 mV
+       without rshunt, 1.15 mV with 1e12 Ohm and 2.24 mV with 1e11 Ohm a node, against the 1 mV row
+     - medium
+     - None in this landing: fold sources and sinks of 4 uA (about 2 uA more a channel) are expected to keep the
+       fold nodes out of collapse, not tried; the row is on signoff/pending (doc/failures.md)
+     - overload bench, fast_hot, VICM = VDD/2. Open

@@ -88,7 +88,7 @@ The project's own rows are given in the following table.
 | row | limit | worst | where |
 |---|---|---|---|
 | tia_pm_overdrive: phase margin with a DC input of -40, -20, +20 and +40 mV | >= 55 deg | 68.1 deg | fast_hot |
-| foldback: largest fall of VOUTP - VOUTN as VID rises over +-VDD/2 | <= 1 mV | 0.0034 mV at typical and slow_cold; at fast_hot 0 mV at VICM 0.3 V, not completed at VDD/2 and VDD - 0.3 V | fast_hot open (doc/failures.md) |
+| foldback: largest fall of VOUTP - VOUTN as VID rises over +-VDD/2 | <= 1 mV | 2.24 mV | fast_hot, VICM = VDD/2: missed, on signoff/pending (R16) |
 | input_gm_flat (qr_input.toml): the input stage's Gm spread, extracted | <= 20 % | 8.62 % | fast_hot |
 
 The channels match within 0.07 % in gain at mid-rail (0.51 % worst along the common-mode ramp), and crosstalk at

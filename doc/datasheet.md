@@ -178,20 +178,22 @@ run, tia_loop bench, worst of the twelve loops and common modes).
 ## 9. Differential input range and overload
 
 A weak-inversion pair compresses a large differential input. The gain stays within 10 % of its small-signal
-value over the differential input ranges given in the following table (sign-off run, overload bench, VICM 0.3 V,
-VDD/2 and VDD - 0.3 V). Beyond them the output saturates monotonically, and VOUTP - VOUTN does not fall as the
-input rises over +-VDD/2 (foldback row, at most 1 mV).
+value over the differential input ranges given in the following table (overload bench, each channel in turn
+with the other held at VID = 0, VICM 0.3 V, VDD/2 and VDD - 0.3 V). Beyond them the output saturates; the
+foldback row asks that VOUTP - VOUTN fall by at most 1 mV anywhere as the input rises over +-VDD/2.
 
-| corner | linear range (gain within 10 %) | largest fall of VOUTP - VOUTN |
-|---|---|---|
-| typical | +-18 mV (VDD - 0.3 V) to +-22 mV | 0.003 mV |
-| slow_cold | +-18 mV to +-20 mV | 0.003 mV |
-| fast_hot | +-24 mV (VICM 0.3 V only) | 0 mV at VICM 0.3 V; not completed at VDD/2 and VDD - 0.3 V |
+| corner | linear range (gain within 10 %) | largest fall of VOUTP - VOUTN | run |
+|---|---|---|---|
+| typical | +-18 mV (VDD - 0.3 V) to +-22 mV | 0.0023 mV | `signoff sim signoff/quarail.toml overload --corner typical` |
+| slow_cold | +-18 mV to +-20 mV | 0.0032 mV (rshunt 1e12 scratch copy) | scratch copy of the bench, doc/failures.md |
+| fast_hot | +-18 mV (VDD - 0.3 V) to +-24 mV | 2.24 mV at VICM = VDD/2 (missed) | `signoff sim signoff/quarail.toml overload --corner fast_hot` |
 
-At fast_hot the two-channel macro's sweep of the differential input does not complete at VICM = VDD/2 and
-VDD - 0.3 V within the bench's time-out (transient operating points at some steps, doc/failures.md), so the
-foldback row is open there. An electrode offset beyond the linear range compresses
-the signal without warning, so the application must keep the differential DC input within it.
+Netlist: qr_input extracted, the other blocks as schematics. At fast_hot and mid-rail, in deep overload (VID
+from about 0.36 to 0.54 V), both folding nodes of the channel run out of current and the saturated output dips
+before it rises again: 2.24 mV with the bench's 1e11 Ohm convergence shunts, 0.95 mV without them (R16,
+doc/failures.md). The foldback row is on signoff/pending. While one channel is driven over +-VDD/2, the other
+channel's output moves by at most 0.0001 mV. An electrode offset beyond the linear range compresses the signal
+without warning, so the application must keep the differential DC input within it.
 
 ## 10. Supply current and channel matching
 
@@ -454,18 +456,20 @@ prints no figure for a channel unless both of its Rf resistors (rhigh) make nois
 
 ### 14.5 Overload and linear input range (overload.sp)
 
-The bench sweeps the differential input VID at DC from -VDD / 2 to +VDD / 2 in 2 mV steps, split as +VID / 2 and
--VID / 2 about the common mode on the two electrode models. It runs at VICM = 0.3 V, VDD / 2 and VDD - 0.3 V on
-quarail, with both TIA loops closed. One swept source sets VID, and a controlled source repeats it with the
-opposite sign on the INN side.
+The bench drives one channel at a time at DC, split as +VID / 2 and -VID / 2 about the common mode on that
+channel's electrode models, while the other channel sits at VID = 0 on its own. Each side of the transfer is
+swept from VID = 0 outwards to +-VDD / 2 in 2 mV steps of VID, so that every sweep starts at the balanced
+operating point. It runs at VICM = 0.3 V, VDD / 2 and VDD - 0.3 V on quarail, with all four TIA loops closed.
+One swept source a channel sets VID, and a controlled source repeats it with the opposite sign on the INN side.
 
 | figure | definition |
 |---|---|
-| foldback_mv | largest fall of VOUTP - VOUTN below its running maximum while VID rises, in mV (0 for a monotonic transfer) |
+| foldback_mv | largest fall of VOUTP - VOUTN as VID rises, in mV (0 for a monotonic transfer): a fall below the running maximum on the rising side, a rise above the running minimum on the falling side, and the highest output of the negative side over the lowest of the positive side |
 
-The bench also prints the linear input range, over which the incremental gain d(VOUTP - VOUTN)/dVID stays within
-10 % of its value at VID = 0, and that gain. A sweep of the wrong length or a non-finite output stops the run with
-an error.
+The bench also prints the linear input range, over which the two-step incremental gain d(VOUTP - VOUTN)/dVID
+stays within 10 % of its value over the first 2 mV of each side, the small-signal gain at VID = 0, and the
+largest move of the held channel's output. A sweep of the wrong length, a non-finite output or a gain that is
+not positive stops the run with an error.
 
 ### 14.6 Supply current (supply.sp)
 

@@ -387,8 +387,37 @@ currents (a scratch fixture used only while sizing, never in a bench).
 - Seen: the sign-off run on commit d038cad (rshunt = 1e11 in the deck): overload at fast_hot was still running
   after 22 CPU-minutes. Scratch copies of that deck, each stopped after 400 s: with rshunt 1e11, 1e12 and none,
   VICM = 0.3 V completed in all three (fold-back 0 mV in both channels), and at VICM = VDD/2 each had met one to
-  three transient operating points within the 1 mV steps of the differential sweep and had not finished.
-- Cause: not found. The one-channel macro swept the same range at fast_hot in about a minute; the DC convergence
-  of the two-channel macro along a large differential input is the open question, as at slow_cold (above).
-- Fix: none yet. The foldback row is open at fast_hot; the overload deck needs a sweep that converges there
-  (for example, channel by channel with the other channel's input held, or a continuation from VID = 0 outwards).
+  three transient operating points within the 1 mV steps of the differential sweep and had not finished. A
+  scratch sweep at VICM = VDD/2 with both channels driven needed a transient operating point at every step
+  beyond |VID| = 0.62 V (about one step a minute), from -VDD/2 upwards and from 0 outwards alike, and with
+  itl2 = 200.
+- Cause: both channels overloaded at once; with one channel overloaded and the other at VID = 0 the same sweep
+  from 0 outwards converged in 44 s. A transient operating point is not a DC solution: at VID = 0.64 V the one
+  found for both channels held VREF 18 mV low (1.78 uA through its 10 kOhm), where the DC sweep holds VREF
+  within 2 uV of VDD/2.
+- Fix: the overload deck drives each channel in turn through its own electrode model, the other held at VID =
+  0 through its own, and sweeps each side of the transfer from VID = 0 outwards (1 mV steps), so every sweep
+  starts at the balanced operating point. It also prints how far the held channel's output moves meanwhile
+  (at most 0.0001 mV at fast_hot). `signoff sim signoff/quarail.toml overload --corner fast_hot`: 273 s.
+
+## overload at fast_hot: the saturated transfer dips by about 1 mV and more
+- Seen: with the sweep above (`signoff sim signoff/quarail.toml overload --corner fast_hot`, qr_input
+  extracted, rshunt = 1e11): foldback_mv 2.243 (channel 0) and 2.240 (channel 1) at VICM = VDD/2, 0 at 0.3 V
+  and VDD - 0.3 V: the row (at most 1 mV) is missed. The same deck with rshunt = 1e12 read 1.154 mV (channel
+  0, VDD/2), and with none 0.954 mV; without rshunt the slow_cold run met transient operating points again and
+  read 501.8 mV at VICM 0.3 V (wrong solutions), so the deck cannot drop the option. With 1e12 the slow_cold run
+  converged (at most 0.0032 mV).
+- Cause: in overload at mid-rail both folding nodes of the channel run out of current. A scratch sweep at
+  fast_hot, VICM = VDD/2, no rshunt, 4 mV steps: from VID = 0.36 to 0.54 V the N device on the INP side has
+  3 mV of Vds (FTP - sn) and the P device on the INN side 2 to 5 mV (sp - FBN), both in triode: the whole 2 uA
+  tail of each pair plus the compensation currents meet a 3 uA fold source. The N source node sn then falls
+  (0.549 to 0.513 V) while INP rises, the N steering switch conducts more (dsn 1.099 to 1.050 V), and its
+  mirrored current moves the P tail and the compensation: VOUTP - VOUTN falls from 0.4256 to 0.4248 V and
+  recovers (dsn 1.136 V at VID = 1.12 V). The currents that set the output there are small differences, which
+  is why 10 pA a node (rshunt = 1e11) moves the fall by 1.3 mV.
+- Fix: none in this landing. Fold sources and sinks with headroom over a whole tail plus its compensation (4 uA
+  instead of 3, about 2 uA more a channel at the supply) are expected to keep the fold nodes out of collapse;
+  not tried, since it moves every row and needs a whole sign-off run. The row is on signoff/pending with these figures
+  (R16 in doc/design_review.rst). Attempts recorded: the two-channel sweep (stalled), the channel-by-channel
+  sweep with 1e11 (2.24 mV), with 1e12 (1.15 mV), without rshunt (0.95 mV at fast_hot, wrong solutions at
+  slow_cold).
