@@ -7,7 +7,6 @@
 from __future__ import annotations
 
 import json
-import math
 import os
 import shutil
 import subprocess
@@ -20,6 +19,8 @@ sys.path.insert(0, ROOT)
 import numpy as np  # noqa: E402
 
 from quarail import model_fit, trim  # noqa: E402
+from quarail.session import (OP_FAILED, OP_METHODS, BenchError, env, number, op_failed, op_order,  # noqa: E402
+                             sweep_spec)
 
 CHANNELS = (0, 1)
 CM_CODES = (4, 8, 12)
@@ -28,43 +29,7 @@ OPENVAF = os.environ.get("OPENVAF", "openvaf")
 MODEL_SOURCE = os.path.join(ROOT, "model", "quarail.va")
 OUT_LOAD = "xcl{name} {node} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF, the next stage
 
-# Operating points: source stepping alone ("ramp") is the quickest, but fails on slow devices, which start with
-# the default order (gmin stepping; with rshunt on every node it converges there). A session in which an
-# operating point fails runs again, whole, with the next order.
-OP_METHODS = {"default": [], "patient": ["option itl1=500 itl6=500"],
-              "ramp": ["option noopiter gminsteps=0"]}
-OP_ORDER = {"ss": ("default", "patient", "ramp")}
-OP_ORDER_OTHER = ("ramp", "default", "patient")
-OP_FAILED = ("source stepping failed", "transient op started")
 LOG_FAILED = ("error", "timestep too small", "aborted", "no such vector", "iteration limit")
-
-
-class BenchError(Exception):
-    """A simulation failed or left results that cannot be read."""
-
-
-def env(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: the model bench runs under signoff (command bench 'model')")
-    return value
-
-
-def number(text: str, what: str) -> float:
-    try:
-        x = float(text)
-    except ValueError:
-        raise BenchError(f"{what}: {text!r} is not a number") from None
-    if not math.isfinite(x):
-        raise BenchError(f"{what}: {text!r} is not finite")
-    return x
-
-
-def sweep_spec(vdd: float) -> tuple[float, float, float, int]:
-    """VICM 0.1 V to vdd - 0.1 V in equal steps of at most 25 mV; the stop lies 1/1000 step past the end."""
-    plan = trim.vicm_steps(vdd)
-    step = (plan[-1] - plan[0]) / (len(plan) - 1)
-    return plan[0], plan[-1] + step / 1000, step, len(plan)
 
 
 # ---- sources, macro and loads shared by both sessions ----
@@ -292,22 +257,22 @@ def compile_model(run_dir: str) -> str:
 def main() -> int:
     t0 = time.monotonic()
     cpu0 = os.times()
-    run_dir = env("SIGNOFF_DIR")
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
-    corner = env("SIGNOFF_CORNER")
-    process = env("SIGNOFF_PROCESS")
-    vdd = number(env("SIGNOFF_VDD"), "SIGNOFF_VDD")
-    temp = number(env("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
-    ibias = number(env("SIGNOFF_IBIAS"), "SIGNOFF_IBIAS")
+    run_dir = env("SIGNOFF_DIR", "model")
+    header = env("SIGNOFF_HEADER", "model")
+    netlist = env("SIGNOFF_NETLIST", "model")
+    corner = env("SIGNOFF_CORNER", "model")
+    process = env("SIGNOFF_PROCESS", "model")
+    vdd = number(env("SIGNOFF_VDD", "model"), "SIGNOFF_VDD")
+    temp = number(env("SIGNOFF_TEMP", "model"), "SIGNOFF_TEMP")
+    ibias = number(env("SIGNOFF_IBIAS", "model"), "SIGNOFF_IBIAS")
 
     # transistors
-    for op_method in OP_ORDER.get(process, OP_ORDER_OTHER):
+    for op_method in op_order(process):
         for name in os.listdir(run_dir):
             if name.endswith(".txt") and name.startswith(("op", "gm_", "cm_", "model_gm_")):
                 os.remove(os.path.join(run_dir, name))
         log = run_ngspice(run_dir, "transistors", transistor_deck(header, netlist, vdd, ibias, op_method))
-        if not any(k in log.lower() for k in OP_FAILED):
+        if not op_failed(log):
             break
         print(f"model: an operating point failed with op method '{op_method}'; the session runs again with the next")
     check_log(log, "transistors")

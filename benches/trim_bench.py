@@ -6,7 +6,6 @@
 
 from __future__ import annotations
 
-import math
 import os
 import subprocess
 import sys
@@ -16,6 +15,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from quarail import measure, trim  # noqa: E402
+from quarail.session import (OP_FAILED, OP_METHODS, BenchError, env, number, op_failed, op_order,  # noqa: E402
+                             sweep_spec)
 
 TRIM_VDD = trim.TRIM_VDD
 TRIM_TEMP = trim.TRIM_TEMP_C
@@ -24,49 +25,8 @@ AC_MARGIN = 0.3  # CMRR at VICM = 0.3 V and VDD - 0.3 V
 OUT_LOAD = "xcl{side} VOUT{side} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF: 1.5 fF/um2 x 3329 um2 + 40 aF/um of edge
 CHANNELS = (0, 1)
 THERMO_V = 0.1  # across the thermometer resistor
-# Operating points: each DC sweep and each AC run starts from one. Source stepping alone ("ramp") takes about a
-# third of the time of ngspice's default order (direct, then gmin stepping, then source stepping), but fails on
-# slow devices, which start with the default order (with rshunt on every node it converges there). A session in
-# which one still fails runs again, whole, with the next order. An operating point that only a transient found
-# ("Transient op") fails the run, since it need not have settled.
-OP_METHODS = {"default": [], "patient": ["option itl1=500 itl6=500"],
-              "ramp": ["option noopiter gminsteps=0"]}
-OP_ORDER = {"ss": ("default", "patient", "ramp")}
-OP_ORDER_OTHER = ("ramp", "default", "patient")
-OP_FAILED = ("source stepping failed", "transient op started")
 PICK_FILE = "trim_pick.raw"  # the chosen codes, as an ngspice raw file that the session loads
 NEXT_FILE = "trim_next.raw"  # the next code of each channel to sweep, -1 for a channel that is done
-
-
-class BenchError(Exception):
-    """The simulation failed or left results that cannot be read."""
-
-
-def env(name: str) -> str:
-    value = os.environ.get(name)
-    if value is None or value == "":
-        raise BenchError(f"{name} is not set: the trim bench runs under signoff (command bench 'trim')")
-    return value
-
-
-def number(text: str, what: str) -> float:
-    try:
-        x = float(text)
-    except ValueError:
-        raise BenchError(f"{what}: {text!r} is not a number") from None
-    if not math.isfinite(x):
-        raise BenchError(f"{what}: {text!r} is not finite")
-    return x
-
-
-def sweep_spec(vdd: float) -> tuple[float, float, float, int]:
-    """DC sweep of VICM from 0.1 V to vdd - 0.1 V: (start, stop, step, points), step at most 25 mV.
-
-    The stop given to ngspice lies 1/1000 of a step past the last point, so that rounding of the step cannot
-    drop that point (the count of points read back is checked)."""
-    plan = trim.vicm_steps(vdd)
-    step = (plan[-1] - plan[0]) / (len(plan) - 1)
-    return plan[0], plan[-1] + step / 1000, step, len(plan)
 
 
 def bits(code: int, vdd: float) -> list[float]:
@@ -438,20 +398,20 @@ def next_step(run_dir: str) -> int:
 
 def main() -> int:
     t0 = time.monotonic()
-    run_dir = env("SIGNOFF_DIR")
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
-    corner = env("SIGNOFF_CORNER")
-    process = env("SIGNOFF_PROCESS")
-    vdd = number(env("SIGNOFF_VDD"), "SIGNOFF_VDD")
-    temp = number(env("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
+    run_dir = env("SIGNOFF_DIR", "trim")
+    header = env("SIGNOFF_HEADER", "trim")
+    netlist = env("SIGNOFF_NETLIST", "trim")
+    corner = env("SIGNOFF_CORNER", "trim")
+    process = env("SIGNOFF_PROCESS", "trim")
+    vdd = number(env("SIGNOFF_VDD", "trim"), "SIGNOFF_VDD")
+    temp = number(env("SIGNOFF_TEMP", "trim"), "SIGNOFF_TEMP")
     seed = os.environ.get("SIGNOFF_SEED") or "none (nominal run)"
-    ibias = number(env("SIGNOFF_IBIAS"), "SIGNOFF_IBIAS")
+    ibias = number(env("SIGNOFF_IBIAS", "trim"), "SIGNOFF_IBIAS")
     hot = process == "ss"
     nominal = not os.environ.get("SIGNOFF_SEED")
 
     # session, again with the next operating-point order if one failed
-    for op_method in OP_ORDER.get(process, OP_ORDER_OTHER):
+    for op_method in op_order(process):
         clear_outputs(run_dir)
         path = os.path.join(run_dir, "trim.sp")
         with open(path, "w", encoding="utf-8") as f:
@@ -460,7 +420,7 @@ def main() -> int:
         log = proc.stdout + proc.stderr
         with open(os.path.join(run_dir, f"trim_{op_method}.log"), "w", encoding="utf-8") as f:
             f.write(log)
-        if not any(k in log.lower() for k in OP_FAILED):
+        if not op_failed(log):
             break
         print(f"trim: an operating point failed with op method '{op_method}'"
               f" (trim_{op_method}.log); the session runs again, whole, with the next")

@@ -138,6 +138,6 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
        fold source, both folding nodes collapse (input devices in triode), and VOUTP - VOUTN dips by 0.95 mV
        without rshunt, 1.15 mV with 1e12 Ohm and 2.24 mV with 1e11 Ohm a node, against the 1 mV row
      - medium
-     - None in this landing: fold sources and sinks of 4 uA (about 2 uA more a channel) are expected to keep the
-       fold nodes out of collapse, not tried; the row is on signoff/pending (doc/failures.md)
+     - None in this landing: fold sources and sinks of 4 uA moved the dip to VICM = 0.3 V (2.33 mV), 5 uA made
+       it 11.8 mV there (scratch runs, doc/failures.md); the row is on signoff/pending
      - overload bench, fast_hot, VICM = VDD/2. Open
