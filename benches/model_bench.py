@@ -19,8 +19,8 @@ sys.path.insert(0, ROOT)
 import numpy as np  # noqa: E402
 
 from quarail import model_fit, trim  # noqa: E402
-from quarail.session import (OP_FAILED, OP_METHODS, BenchError, env, number, op_failed, op_order,  # noqa: E402
-                             sweep_spec)
+from quarail.session import (OP_FAILED, OP_METHODS, BenchError, number, op_failed, op_order,  # noqa: E402
+                             run_env, sweep_spec)
 
 CHANNELS = (0, 1)
 CM_CODES = (4, 8, 12)
@@ -257,14 +257,9 @@ def compile_model(run_dir: str) -> str:
 def main() -> int:
     t0 = time.monotonic()
     cpu0 = os.times()
-    run_dir = env("SIGNOFF_DIR", "model")
-    header = env("SIGNOFF_HEADER", "model")
-    netlist = env("SIGNOFF_NETLIST", "model")
-    corner = env("SIGNOFF_CORNER", "model")
-    process = env("SIGNOFF_PROCESS", "model")
-    vdd = number(env("SIGNOFF_VDD", "model"), "SIGNOFF_VDD")
-    temp = number(env("SIGNOFF_TEMP", "model"), "SIGNOFF_TEMP")
-    ibias = number(env("SIGNOFF_IBIAS", "model"), "SIGNOFF_IBIAS")
+    run = run_env("model")
+    run_dir, header, netlist, corner, process = run.dir, run.header, run.netlist, run.corner, run.process
+    vdd, temp, ibias = run.vdd, run.temp, run.ibias
 
     # transistors
     for op_method in op_order(process):

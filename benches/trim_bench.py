@@ -15,8 +15,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from quarail import measure, trim  # noqa: E402
-from quarail.session import (OP_FAILED, OP_METHODS, BenchError, env, number, op_failed, op_order,  # noqa: E402
-                             sweep_spec)
+from quarail.session import (OP_FAILED, OP_METHODS, BenchError, number, op_failed, op_order,  # noqa: E402
+                             run_env, sweep_spec)
 
 TRIM_VDD = trim.TRIM_VDD
 TRIM_TEMP = trim.TRIM_TEMP_C
@@ -398,15 +398,10 @@ def next_step(run_dir: str) -> int:
 
 def main() -> int:
     t0 = time.monotonic()
-    run_dir = env("SIGNOFF_DIR", "trim")
-    header = env("SIGNOFF_HEADER", "trim")
-    netlist = env("SIGNOFF_NETLIST", "trim")
-    corner = env("SIGNOFF_CORNER", "trim")
-    process = env("SIGNOFF_PROCESS", "trim")
-    vdd = number(env("SIGNOFF_VDD", "trim"), "SIGNOFF_VDD")
-    temp = number(env("SIGNOFF_TEMP", "trim"), "SIGNOFF_TEMP")
+    run = run_env("trim")
+    run_dir, header, netlist, corner, process = run.dir, run.header, run.netlist, run.corner, run.process
+    vdd, temp, ibias = run.vdd, run.temp, run.ibias
     seed = os.environ.get("SIGNOFF_SEED") or "none (nominal run)"
-    ibias = number(env("SIGNOFF_IBIAS", "trim"), "SIGNOFF_IBIAS")
     hot = process == "ss"
     nominal = not os.environ.get("SIGNOFF_SEED")
 

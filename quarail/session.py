@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import math
 import os
+from dataclasses import dataclass
 
 from quarail import trim
 
@@ -61,3 +62,25 @@ def sweep_spec(vdd: float) -> tuple[float, float, float, int]:
     plan = trim.vicm_steps(vdd)
     step = (plan[-1] - plan[0]) / (len(plan) - 1)
     return plan[0], plan[-1] + step / 1000, step, len(plan)
+
+
+@dataclass(frozen=True)
+class Run:
+    """The run that signoff hands a command bench: its folder, header, netlist and corner."""
+    dir: str
+    header: str
+    netlist: str
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    ibias: float
+
+
+def run_env(bench: str) -> Run:
+    return Run(dir=env("SIGNOFF_DIR", bench), header=env("SIGNOFF_HEADER", bench),
+               netlist=env("SIGNOFF_NETLIST", bench), corner=env("SIGNOFF_CORNER", bench),
+               process=env("SIGNOFF_PROCESS", bench),
+               vdd=number(env("SIGNOFF_VDD", bench), "SIGNOFF_VDD"),
+               temp=number(env("SIGNOFF_TEMP", bench), "SIGNOFF_TEMP"),
+               ibias=number(env("SIGNOFF_IBIAS", bench), "SIGNOFF_IBIAS"))

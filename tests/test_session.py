@@ -64,3 +64,33 @@ def test_op_failed():
     assert session.op_failed("Note: Starting source stepping\nWarning: source stepping failed\n")
     assert session.op_failed("Note: Transient op started\nNote: Transient op finished successfully\n")
     assert not session.op_failed("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+RUN_ENV = {"SIGNOFF_DIR": "/tmp/run", "SIGNOFF_HEADER": "/tmp/run/header.spice",
+           "SIGNOFF_NETLIST": "/tmp/run/cells.spice", "SIGNOFF_CORNER": "slow_cold", "SIGNOFF_PROCESS": "ss",
+           "SIGNOFF_VDD": "1.14", "SIGNOFF_TEMP": "0", "SIGNOFF_IBIAS": "1e-06"}
+
+
+def test_run_env_reads_the_run(monkeypatch):
+    for k, v in RUN_ENV.items():
+        monkeypatch.setenv(k, v)
+    run = session.run_env("trim")
+    assert (run.dir, run.corner, run.process) == ("/tmp/run", "slow_cold", "ss")
+    assert (run.vdd, run.temp, run.ibias) == (1.14, 0.0, 1e-6)
+
+
+@pytest.mark.parametrize("key", sorted(RUN_ENV))
+def test_run_env_missing_entry_fails(monkeypatch, key):
+    for k, v in RUN_ENV.items():
+        monkeypatch.setenv(k, v)
+    monkeypatch.delenv(key)
+    with pytest.raises(session.BenchError, match=key):
+        session.run_env("model")
+
+
+def test_run_env_garbled_supply_fails(monkeypatch):
+    for k, v in RUN_ENV.items():
+        monkeypatch.setenv(k, v)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14V")
+    with pytest.raises(session.BenchError, match="SIGNOFF_VDD"):
+        session.run_env("model")

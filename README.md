@@ -60,7 +60,7 @@ crossings in doc/crossings.md.
 ## Results
 
 The figures below come from the CI run of `signoff run signoff/quarail.toml` (`make test` on a clean clone, commit
-d038cad), with qr_input simulated from its extracted layout (capacitance) and qr_bias, qr_fold and qr_opamp from
+5e0aea3), with qr_input simulated from its extracted layout (capacitance) and qr_bias, qr_fold and qr_opamp from
 their schematics; each figure is the worse of the two channels. The corners are typical (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.14 V, 0 C, worst-case passives) and fast_hot (ff, 1.32 V, 70 C, best-case passives); rows after
 trim use the code that the production procedure picked for each channel in the same run. The rows of the
@@ -79,7 +79,7 @@ specification are given in the following table.
 | idd: supply current, both channels and the bias | <= 50 uA | 35.3 uA | typical | 35.3 uA |
 | model_gm: model Gm against the transistors | <= 5 % | 0.32 % | fast_hot | 0.10 % |
 | main_gain: whole channel, 37 Hz, mid-rail | 9 to 11 V/V | 10.51 V/V | typical | 10.51 and 10.52 V/V |
-| main_track: gain along a rail-to-rail CM ramp, from its mean | <= 20 % | 5.75 % | fast_hot | 5.61 % |
+| main_track: gain along a rail-to-rail CM ramp, from its mean | <= 20 % | 5.79 % | slow_cold | 5.60 % |
 | logic_bench, logic_reset: trim register bench and reset test | 0 | 0 | | |
 | flow_slack_slow, flow_slack_fast, flow_violations | >= 0 ns, >= 0 ns, 0 | 0.63 ns, 0.21 ns, 0 | | |
 
@@ -91,7 +91,7 @@ The project's own rows are given in the following table.
 | foldback: largest fall of VOUTP - VOUTN as VID rises over +-VDD/2 | <= 1 mV | 2.24 mV | fast_hot, VICM = VDD/2: missed, on signoff/pending (R16) |
 | input_gm_flat (qr_input.toml): the input stage's Gm spread, extracted | <= 20 % | 8.62 % | fast_hot |
 
-The channels match within 0.07 % in gain at mid-rail (0.51 % worst along the common-mode ramp), and crosstalk at
+The channels match within 0.09 % in gain at mid-rail (0.51 % worst along the common-mode ramp), and crosstalk at
 37 Hz is -88 dB or less (channel bench). The trim-yield run on the model (`make trim-yield`, runs/trim_yield.md)
 kept 3000 of 3000 parts within 60 mV at the tt, ss and ff processes. The CPU time of the whole run is given under
 Commands. Every figure still missed, and every part not yet built, stands on signoff/pending, which CI
@@ -118,8 +118,9 @@ matplotlib for `make plots` only in doc/requirements-plots.txt):
     make plots       # the datasheet's curves (doc/*.png) from a sign-off run's folder
 
 A whole sign-off run with two channels takes well over the aim of about 60 CPU-minutes: the CI run on commit
-d038cad took 57 min 43 s of wall time and 221.6 CPU-minutes on 8 cores, the trim bench about 100 of them
-(signoff/pending, R15 in doc/design_review.rst).
+5e0aea3 (`.ci/run`, 8 cores) took 28 min 47 s of wall time and 180.4 CPU-minutes (user + sys), of which the
+trim bench's 63 runs took about 115 minutes, tia_loop 29, the channel bench 18 and overload 8 (each run's
+span in its folder; signoff/pending, R15 in doc/design_review.rst).
 
 `signoff` is the project's sign-off tool and a tool the project needs: it judges every row of the
 specification on the transistors at the typical, slow and fast corners and on a fixed-seed mismatch run, and

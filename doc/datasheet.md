@@ -63,7 +63,7 @@ The trim register's ports are given in the following table (rtl/quarail_trim_reg
 
 Every figure in this datasheet was simulated in ngspice on the kit's models. Unless a table says otherwise, it
 comes from the sign-off run that CI makes (`.ci/run`, which runs `signoff run signoff/quarail.toml`; commit
-d038cad), with
+5e0aea3), with
 qr_input simulated from its extracted layout (capacitance) and qr_bias, qr_fold and qr_opamp from their
 schematics with estimated wire loads. The tables name the run as "sign-off run"; figures from the channel model
 say "model", and figures from a single bench say the command. The corners are given in the following table.
@@ -92,7 +92,7 @@ The rows of the specification are given in the following table, with the worst c
 | supply current | both channels and the bias, 1.2 V | <= 50 uA | 35.3 uA | typical | 35.3 uA |
 | model Gm against the transistors | every point of the sweep | <= 5 % | 0.32 % | fast_hot | 0.10 % |
 | differential gain | 37 Hz, mid-rail, whole channel in transient | 9 to 11 V/V | 10.51 V/V | typical | 10.51 and 10.52 V/V |
-| gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.75 % | fast_hot | 5.61 % |
+| gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.79 % | slow_cold | 5.60 % |
 
 The stretch noise row (4 uVrms) is missed at fast_hot by 0.03 uVrms, where rhigh is low and the channel's gain
 falls to 6.1 V/V so that the op-amps' noise counts for more (R11 in doc/design_review.rst). The stretch CMRR row
@@ -140,9 +140,9 @@ input devices there approach 4 UT of drain-source voltage. The figures are given
 
 | corner | Gm spread from its mean | channel gain at 37 Hz, mid-rail | gain spread along the CM ramp |
 |---|---|---|---|
-| typical | 5.69 % | 10.51 V/V | 5.61 % |
-| slow_cold | 5.83 % | 15.19 V/V | 5.74 % |
-| fast_hot | 8.97 % | 6.06 V/V | 5.75 % |
+| typical | 5.69 % | 10.51 V/V | 5.60 % |
+| slow_cold | 5.83 % | 15.19 V/V | 5.79 % |
+| fast_hot | 8.97 % | 6.06 V/V | 5.76 % |
 
 The gain follows rhigh (Rf is 178 kOhm at typical), so it moves with the resistor corner; the gain of a channel
 is Gm x Rf.
@@ -177,23 +177,24 @@ run, tia_loop bench, worst of the twelve loops and common modes).
 
 ## 9. Differential input range and overload
 
-A weak-inversion pair compresses a large differential input. The gain stays within 10 % of its small-signal
-value over the differential input ranges given in the following table (overload bench, each channel in turn
-with the other held at VID = 0, VICM 0.3 V, VDD/2 and VDD - 0.3 V). Beyond them the output saturates; the
+A weak-inversion pair compresses a large differential input. The gain stays within 10 % of its small-signal value
+over the differential input ranges given in the following table (sign-off run, overload bench, each channel in
+turn with the other held at VID = 0, VICM 0.3 V, VDD/2 and VDD - 0.3 V). Beyond them the output saturates; the
 foldback row asks that VOUTP - VOUTN fall by at most 1 mV anywhere as the input rises over +-VDD/2.
 
-| corner | linear range (gain within 10 %) | largest fall of VOUTP - VOUTN | run |
-|---|---|---|---|
-| typical | +-18 mV (VDD - 0.3 V) to +-22 mV | 0.0023 mV | `signoff sim signoff/quarail.toml overload --corner typical` |
-| slow_cold | +-18 mV to +-20 mV | 0.0032 mV (rshunt 1e12 scratch copy) | scratch copy of the bench, doc/failures.md |
-| fast_hot | +-18 mV (VDD - 0.3 V) to +-24 mV | 2.24 mV at VICM = VDD/2 (missed) | `signoff sim signoff/quarail.toml overload --corner fast_hot` |
+| corner | linear range (gain within 10 %) | largest fall of VOUTP - VOUTN |
+|---|---|---|
+| typical | +-18 mV (VDD - 0.3 V) to +-22 mV | 0.0023 mV |
+| slow_cold | +-18 mV (VDD - 0.3 V) to +-20 mV | 0.0018 mV |
+| fast_hot | +-18 mV (VDD - 0.3 V) to +-24 mV | 2.24 mV at VICM = VDD/2 (missed) |
 
-Netlist: qr_input extracted, the other blocks as schematics. At fast_hot and mid-rail, in deep overload (VID
-from about 0.36 to 0.54 V), both folding nodes of the channel run out of current and the saturated output dips
-before it rises again: 2.24 mV with the bench's 1e11 Ohm convergence shunts, 0.95 mV without them (R16,
-doc/failures.md). The foldback row is on signoff/pending. While one channel is driven over +-VDD/2, the other
-channel's output moves by at most 0.0001 mV. An electrode offset beyond the linear range compresses the signal
-without warning, so the application must keep the differential DC input within it.
+At fast_hot and mid-rail, in deep overload (VID from about 0.36 to 0.54 V), both folding nodes of the channel run
+out of current and the saturated output dips before it rises again: 2.24 mV with the bench's 1e11 Ohm convergence
+shunts, 0.95 mV without them (`signoff sim signoff/quarail.toml overload --corner fast_hot` on the deck with its
+rshunt line removed; without it slow_cold converges to wrong operating points; R16, doc/failures.md). The foldback
+row is on signoff/pending. While one channel is driven over +-VDD/2, the other channel's output moves by at most
+0.00014 mV (sign-off run). An electrode offset beyond the linear range compresses the signal without warning, so
+the application must keep the differential DC input within it.
 
 ## 10. Supply current and channel matching
 
@@ -204,11 +205,11 @@ and a reading at or below the fit's floor is given as a bound).
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| gain match at 37 Hz, mid-rail | +0.05 % | +0.06 % | -0.01 % |
-| gain match, worst window of the CM ramp | +0.31 % | +0.30 % | +0.51 % |
-| crosstalk, channel 0 into channel 1 (37 Hz) | -95.9 dB | -97.2 dB | -87.8 dB |
-| crosstalk, channel 1 into channel 0 (27.75 Hz) | -86.3 dB | -80.6 dB | -95.6 dB |
-| fit floor (18.5 Hz, no signal), worse channel | -80.6 dB | -80.9 dB | -72.9 dB |
+| gain match at 37 Hz, mid-rail | +0.09 % | +0.05 % | -0.04 % |
+| gain match, worst window of the CM ramp | +0.31 % | +0.34 % | +0.51 % |
+| crosstalk, channel 0 into channel 1 (37 Hz) | -95.0 dB | -95.2 dB | -88.0 dB |
+| crosstalk, channel 1 into channel 0 (27.75 Hz) | -86.7 dB | -85.7 dB | -97.9 dB |
+| fit floor (18.5 Hz, no signal), worse channel | -80.3 dB | -80.7 dB | -73.0 dB |
 
 At 50 Hz, from an AC analysis with mismatch (typical, sample 3), the differential drive of channel 0 reaches
 channel 1's differential output at -128 dB (R14 in doc/design_review.rst).
