@@ -39,8 +39,9 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
      - Top fold node at VDD - 0.15 V from the PCAS replica; fold sources at Vsd,sat 0.12-0.15 V. At fast_hot and
        the fast hot crossings the end devices still have 0.107-0.120 V against 4 UT = 0.118 V; no further change,
        because the row it protects holds with margin
-     - gm_sweep R3 lines at every corner and crossing; Gm falls 6-8 % at the two end points; gm_flat 9.2 % worst
-       (ff_hot_low) against 20 %. Closed by measurement; the model (next landing) must follow the end points
+     - gm_sweep R3 lines at every corner and crossing; Gm falls at the two end points; gm_flat 10.0 % worst
+       (ff_hot_low, two-channel crossings) against 20 %. Closed by measurement; the model follows the end points
+       (model_gm 0.32 % worst)
    * - R4
      - Fold sources' noise and current backwards: 1.5-3 times the pairs' flicker, two channels at 44-46 uA
      - high
@@ -140,4 +141,4 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
      - medium
      - None in this landing: fold sources and sinks of 4 uA moved the dip to VICM = 0.3 V (2.33 mV), 5 uA made
        it 11.8 mV there (scratch runs, doc/failures.md); the row is on signoff/pending
-     - overload bench, fast_hot, VICM = VDD/2. Open
+     - overload bench, fast_hot, VICM = VDD/2; crossing ff_res_wcs 3.75 mV (doc/crossings.md). Open

@@ -13,10 +13,9 @@ which runs `signoff sim closing/crossings.toml gm_sweep tia_loop overload noise 
 vid = -40 and +40 mV. gm_sweep serves qr_bias, qr_input and qr_fold; tia_loop and overload serve qr_opamp; the
 trim bench is run at its nominal (no mismatch) point.
 
-The crossings below were run on the one-channel macro, before the second channel, and have not been run again on
-the two-channel macro. The second channel adds no new block, but its DC sweeps at slow devices needed rshunt on
-every node (doc/failures.md, R13 in doc/design_review.rst); closing/crossings.toml now carries the same rshunt,
-and the crossings with slow devices (ss_hot, ss_res_bcs) are the ones to run again first.
+The figures below come from `make crossings` on commit fb878de (the two-channel macro; the DC and AC decks set
+rshunt = 1e11 themselves, as in the sign-off run): 12 min of wall time and 67.6 CPU-minutes on 8 cores. No
+operating point needed a transient there.
 
 The crossings are listed in the following table.
 
@@ -30,23 +29,30 @@ The crossings are listed in the following table.
 
 ## 2. Results against the rows
 
-The figures of the rows at each crossing are given in the following table (worst over both TIAs and the input
-common modes each bench uses).
+The figures of the rows at each crossing are given in the following table (worst over both channels, their TIAs
+and the input common modes each bench uses; both channels picked the same code).
 
 | crossing   | gm_dev_pct (<= 20 %) | pm_deg, vid 0 (>= 55) | pm_deg, vid +-40 mV (>= 55) | foldback_mv (<= 1) | vn_uvrms (<= 6) | cm_shift_mv, nominal (<= 60) | code |
-|------------|------|------|------|---------|------|-------|----|
-| ss_hot     | 5.78 | 69.98 | 71.99 | 0.0003 | 4.04 | 19.39 | 8  |
-| ff_cold    | 5.33 | 69.76 | 70.91 | 0.0325 | 3.28 | 14.17 | 10 |
-| ff_hot_low | 9.17 | 66.72 | 67.77 | 0.0005 | 4.08 | 21.56 | 10 |
-| ff_res_wcs | 8.61 | 73.84 | 74.78 | 0.0051 | 3.83 | 33.47 | 10 |
-| ss_res_bcs | 5.86 | 64.33 | 66.96 | 0.0010 | 3.53 | 10.82 | 8  |
+|------------|------|-------|-------|--------|------|-------|----|
+| ss_hot     | 5.79 | 69.95 | 71.91 | 0.0010 | 4.04 | 19.63 | 8  |
+| ff_cold    | 5.39 | 69.66 | 70.81 | 0.0286 | 3.27 | 13.96 | 10 |
+| ff_hot_low | 9.96 | 66.64 | 67.63 | 0      | 4.07 | 21.91 | 10 |
+| ff_res_wcs | 8.94 | 73.75 | 74.59 | 3.75 (missed) | 3.82 | 34.06 | 10 |
+| ss_res_bcs | 5.84 | 64.32 | 66.91 | 0.0017 | 3.53 | 11.17 | 8  |
 
-Every block works at every crossing, and every row holds with margin, so no crossing is added as a row of
-signoff/quarail.toml. The nominal CMRR (148 to 166 dB) is limited only by the extracted layout's asymmetry; the
-mismatch rows are judged at the sign-off corners. The stretch row noise_4 (4 uV) is missed at ss_hot (4.04 uV)
-and ff_hot_low (4.08 uV), as at fast_hot. The largest shift after trim, 33.5 mV at ff_res_wcs, comes from the
-worst-case rhigh (Rf 202 kOhm, against 121 kOhm at ff_hot_low) with the fast devices' wider hand-overs; it keeps 26 mV of margin before
-mismatch.
+Every block works at every crossing, and every row but foldback holds with margin. foldback is missed at
+ff_res_wcs: 3.74 and 3.75 mV (channels 0 and 1) at VICM = VDD/2, the same dip in deep overload as at fast_hot
+(R16 in doc/design_review.rst, doc/failures.md). It is the same differential current, about 18.5 nA, through the
+worst-case rhigh (Rf 202 kOhm against 121 kOhm at fast_hot): 2.24 mV / 121 kOhm and 3.75 mV / 202 kOhm. The case
+is not mended, and ff_res_wcs is not added as a corner of signoff/quarail.toml: the foldback row already fails
+at fast_hot and is on signoff/pending (with this crossing's figure), and the corner would add every bench's runs
+to a sign-off run that is already over its CPU aim. ff_res_wcs goes into the configuration with the fix of R16.
+
+The nominal CMRR (148 to 156 dB) is limited only by the extracted layout's asymmetry; the mismatch rows are
+judged at the sign-off corners. The stretch row noise_4 (4 uV) is missed at ss_hot (4.04 uV) and ff_hot_low
+(4.07 uV), as at fast_hot. The largest shift after trim, 34.1 mV at ff_res_wcs, comes from the worst-case rhigh
+(Rf 202 kOhm, against 121 kOhm at ff_hot_low) with the fast devices' wider hand-overs; it keeps 26 mV of margin
+before mismatch.
 
 ## 3. Headroom of the review items R3 and R5
 
@@ -55,16 +61,16 @@ over its knee at the CMRR test points (R5), given in the following table.
 
 | crossing   | N inputs Vds at VDD - 0.1 V (V) | P inputs Vsd at 0.1 V (V) | 4 UT (V) | N tail margin at 0.3 V (mV) | P tail margin at VDD - 0.3 V (mV) |
 |------------|-------|-------|-------|----|-----|
-| ss_hot     | 0.135 | 0.160 | 0.118 | 93 | 72  |
-| ff_cold    | 0.199 | 0.141 | 0.094 | 227| 211 |
-| ff_hot_low | 0.109 | 0.111 | 0.118 | 167| 169 |
-| ff_res_wcs | 0.120 | 0.107 | 0.118 | 242| 249 |
-| ss_res_bcs | 0.213 | 0.188 | 0.094 | 79 | 36  |
+| ss_hot     | 0.134 | 0.159 | 0.118 | 93 | 73  |
+| ff_cold    | 0.198 | 0.141 | 0.094 | 227| 211 |
+| ff_hot_low | 0.107 | 0.111 | 0.118 | 167| 169 |
+| ff_res_wcs | 0.118 | 0.107 | 0.118 | 242| 249 |
+| ss_res_bcs | 0.212 | 0.187 | 0.094 | 70 | 46  |
 
 R3: at the fast, hot crossings both pairs have slightly less than 4 UT of Vds at the ends of the range, as at
-fast_hot. The cost is a fall of Gm at the two end points of 6 to 8 % against the flat top (ff_hot_low: 42.9 and
-42.0 uS against 45.4 uS), and gm_flat holds at 9.2 % against 20 %; main_track holds at every sign-off corner.
-R5: at ss_res_bcs the P tail keeps 36 mV over its knee at VDD - 0.3 V, as at slow_cold; the shift after trim is
-10.8 mV there, and CMRR in 30 mismatch samples at slow_cold is given in the README. The inactive pair's share
-that gm_sweep estimates at ss_res_bcs, VDD - 0.3 V, is void: one of its operating points was found only by a
-transient (doc/failures.md). Both items are closed by these measurements (doc/design_review.rst).
+fast_hot. The cost is a fall of Gm at the two end points (ff_hot_low: 42.7 and 41.6 uS against a mean of 46.2
+uS), and gm_flat holds at 10.0 % against 20 %; main_track holds at every sign-off corner. R5: at ss_res_bcs the
+P tail keeps 46 mV over its knee at VDD - 0.3 V, and the N tail 70 mV at 0.3 V; the shift after trim is 11.2 mV
+there, and CMRR in 30 mismatch samples at slow_cold is given in the README. gm_sweep estimates that the inactive
+pair carries 0.32 % (N, at 0.3 V) and 0.08 % (P, at VDD - 0.3 V) of its tail there. Both items are closed by
+these measurements (doc/design_review.rst).
