@@ -101,9 +101,11 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
      - Op-amp noise share over its 1.5 uVrms budget when hot with best-case rhigh: 1.61-1.74 uVrms, because the
        channel gain falls to 5.7-6.1 V/V
      - low
-     - None: the noise row (6 uVrms) holds at 4.16 uVrms worst; the stretch row noise_4 is missed at fast_hot
-       (4.04 uVrms) and stands on signoff/pending
-     - noise bench at every corner and crossing
+     - Op-amp input pair M1, M2 at twice the area (400 um2 each, two fingers of 10 um): its flicker noise was
+       most of the op-amps' share (the M3, M4 mirror at twice the width changed 4.03 to 4.02 uVrms); the
+       summing node gains about 0.8 pF and the worst phase margin falls from 68.0 to 65.4 deg
+     - noise bench at every corner and crossing: 3.91 uVrms at fast_hot, VICM 0.3 V (`signoff sim`), stretch
+       row noise_4 met
    * - R12
      - MNY out of saturation when fast and hot: Vds 0.150 V against Vdsat 0.187 V (fast_hot); 17 nA of imbalance
        at X, about 2.6 mV of systematic input offset (computed)

@@ -25,13 +25,13 @@ C {lab_pin.sym} 20 -120 0 0 {name=l6 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 -150 0 0 {name=l7 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 20 -150 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {M4 mirror output, same as M3 (matched pair: their mismatch is input offset x gm3/gm1)} 60 -170 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=20u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=20u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 20 30 0 0 {name=l10 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=INM}
 C {lab_pin.sym} 20 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {M1 input on INM (inverting), 200 um2 for 1/f: ~2.5 uVrms 0.5-150 Hz each; moderate inversion, gm ~6 uS; Cgg ~0.84 pF on the summing node} 60 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M2 l=20u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1 input on INM (inverting), 400 um2 in 2 fingers of 10 um for 1/f: ~1.8 uVrms 0.5-150 Hz each (noise_4 at fast_hot, R11); moderate inversion, gm ~6 uS; Cgg ~1.7 pF on the summing node} 60 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M2 l=20u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 0 {name=l13 sig_type=std_logic lab=X}
 C {lab_pin.sym} 20 180 0 0 {name=l14 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 150 0 0 {name=l15 sig_type=std_logic lab=INP}

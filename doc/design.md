@@ -81,8 +81,8 @@ must sink and source the whole current that the fold can deliver to one side: ab
 (outputs held at VREF, the input swept over the whole range) plus margin. qr_opamp is a two-stage Miller
 op-amp with a class-AB output stage:
 
-- First stage: NMOS pair M1, M2 (w=10u l=20u) on two NOA units (0.5 uA), PMOS mirror M3, M4 (w=10u l=40u, long
-  for flicker noise). X is the mirror output and the gate of the PMOS output device M6 (two units).
+- First stage: NMOS pair M1, M2 (w=20u l=20u, two fingers of 10 um: 400 um2 each for flicker noise, R11) on two
+  NOA units (0.5 uA), PMOS mirror M3, M4 (w=10u l=40u, long for flicker noise). X is the mirror output and the gate of the PMOS output device M6 (two units).
 - Floating pair: MFP and MFN run from X to Y, the gate of the NMOS output device MN (two units). Their gates sit
   on two stacked diode references: VDD - ABP = Vsg(M6 unit) + Vsg(MFP) and ABN = Vgs(MN unit) + Vgs(MFN), each at
   0.25 uA, so each output unit idles at 0.25 to 0.53 uA over the corners and either gate can swing to its rail.
@@ -114,6 +114,12 @@ channel noise come from the benches.
 | phase margin, VID = 0, three VICM | 69.7 deg | 70.2 deg | 68.1 deg | tia_loop |
 | phase margin, VID = +-20 and +-40 mV, three VICM | 69.9 deg | 70.9 deg | 68.2 deg | tia_loop |
 | op-amps' noise, input-referred, 0.5-150 Hz, worst VICM | 0.83 uV | | 1.68 uV (G = 6.0) | noise |
+
+The scratch-deck figures and the first two bench rows of the table are of M1, M2 at w=10u (200 um2). Doubling
+their area took the channel's noise at fast_hot, VICM 0.3 V, from 4.03 to 3.91 uVrms and the worst phase margin
+from 68.0 to 65.4 deg (`signoff sim signoff/quarail.toml noise` and `tia_loop --corner fast_hot`); the M3, M4
+mirror at twice its width moved the noise only to 4.02 uVrms (scratch copy of the noise run). The sign-off
+figures are in the datasheet.
 
 At slow_cold the output range, not the output stage, bounds the current: Rf is 236 kOhm there, so 2 uA moves
 OUT by 0.47 V, and the fold's 1.92 uA leaves it 0.12 V from a rail.
