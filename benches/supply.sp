@@ -57,7 +57,9 @@ xcln1 VOUTN1 VSS cap_cmim w=57.7u l=57.7u m=1
 .control
 set num_threads=1
 * The electrode models settle in 2.4 ms (51 kOhm x 47 nF), so the current is averaged from 15 to 20 ms.
-tran 10u 20m 0 50u
+* Steps of at most 5 us, half the TIA loops' time constant: with 50 or 20 us the run stopped with "timestep too
+* small" at 0.24 ms, just after the ramp (doc/failures.md).
+tran 10u 20m 0 5u
 * Resample and average here, not with .meas, whose result lines would read as figures.
 linearize v(VDD) v(VOUTP) v(VOUTP1) i(vdds)
 let idd = -i(vdds)*1e6

@@ -425,3 +425,15 @@ currents (a scratch fixture used only while sizing, never in a bench).
   row is on signoff/pending with these figures (R16 in doc/design_review.rst). Attempts recorded: the two-channel
   sweep (stalled); the channel-by-channel sweep with 1e11 (2.24 mV), with 1e12 (1.15 mV) and without rshunt (0.95
   mV at fast_hot, wrong solutions at slow_cold); fold currents of 4 uA (2.33 mV) and 5 uA (11.8 mV).
+
+## supply bench: "timestep too small" after the op-amp's input pair grew
+- Seen: the sign-off run on commit 5941fe9 (op-amp M1, M2 at 400 um2): the supply bench at typical stopped with
+  "Timestep too small; time = 0.000244539 ... trouble with node vdd", 0.14 ms after its 100 us supply ramp, and
+  read no current (idd row: no value, CI failed). Scratch copies of that run: with at most 20 us a step it
+  stopped at the same time; with 10 us (32 s) or 5 us (54 s), or with the ramp at 300 us or 1 ms and 50 us steps
+  (12 s), it ran through and read 35.32 uA.
+- Cause: the transient was allowed steps of 50 us, five times the TIA loops' time constant (unity gain about
+  110 kHz); on the way out of the ramp the integrator stepped over a fast move of the op-amps' start-up and
+  could not recover. The larger input capacitance on the summing node changed the start-up trajectory; the
+  circuit at the end of the ramp is the same.
+- Fix: the supply bench's transient takes steps of at most 5 us. The ramp stays at 100 us.
