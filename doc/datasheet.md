@@ -63,7 +63,7 @@ The trim register's ports are given in the following table (rtl/quarail_trim_reg
 
 Every figure in this datasheet was simulated in ngspice on the kit's models. Unless a table says otherwise, it
 comes from the sign-off run that CI makes (`.ci/run`, which runs `signoff run signoff/quarail.toml`; commit
-5e0aea3), with
+a5f4dcd), with
 qr_input simulated from its extracted layout (capacitance) and qr_bias, qr_fold and qr_opamp from their
 schematics with estimated wire loads. The tables name the run as "sign-off run"; figures from the channel model
 say "model", and figures from a single bench say the command. The corners are given in the following table.
@@ -83,19 +83,20 @@ The rows of the specification are given in the following table, with the worst c
 
 | characteristic | condition | limit | worst | at | typical |
 |---|---|---|---|---|---|
-| Gm from its mean | VICM 0.1 V to VDD - 0.1 V | <= 20 % | 8.97 % | fast_hot | 5.69 % (mean 55.8 uS) |
-| output CM shift after trim | VICM 0.1 V to VDD - 0.1 V, extracted | <= 60 mV | 20.3 mV | fast_hot (code 10) | 13.7 mV (code 9) |
+| Gm from its mean | VICM 0.1 V to VDD - 0.1 V | <= 20 % | 8.96 % | fast_hot | 5.69 % (mean 55.8 uS) |
+| output CM shift after trim | VICM 0.1 V to VDD - 0.1 V, extracted | <= 60 mV | 20.4 mV | fast_hot (code 10) | 13.7 mV (code 9) |
 | output CM shift after trim, mismatch | 30 samples, typical | <= 60 mV | 18.3 mV | worst sample | 12.6 to 18.3 mV |
 | CMRR at 50 Hz after trim | VICM 0.3 V and VDD - 0.3 V, 30 samples, slow_cold, 0 C and 70 C | >= 60 dB (72 dB stretch) | 73.4 dB | worst sample | 150 dB and more (nominal, no mismatch) |
-| input-referred noise, 0.5 Hz to 150 Hz | worst of 0.3 V, VDD/2, VDD - 0.3 V | <= 6 uVrms (4 uVrms stretch) | 4.03 uVrms | fast_hot, 0.3 V | 3.57 uVrms |
-| TIA phase margin | each of four loops, three VICM | >= 55 deg | 68.0 deg | fast_hot | 69.6 deg |
+| input-referred noise, 0.5 Hz to 150 Hz | worst of 0.3 V, VDD/2, VDD - 0.3 V | <= 6 uVrms (4 uVrms stretch) | 3.91 uVrms | fast_hot, 0.3 V | 3.54 uVrms |
+| TIA phase margin | each of four loops, three VICM | >= 55 deg | 65.4 deg | fast_hot | 66.0 deg |
 | supply current | both channels and the bias, 1.2 V | <= 50 uA | 35.3 uA | typical | 35.3 uA |
 | model Gm against the transistors | every point of the sweep | <= 5 % | 0.32 % | fast_hot | 0.10 % |
 | differential gain | 37 Hz, mid-rail, whole channel in transient | 9 to 11 V/V | 10.51 V/V | typical | 10.51 and 10.52 V/V |
-| gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.79 % | slow_cold | 5.60 % |
+| gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.79 % | slow_cold | 5.61 % |
 
-The stretch noise row (4 uVrms) is missed at fast_hot by 0.03 uVrms, where rhigh is low and the channel's gain
-falls to 6.1 V/V so that the op-amps' noise counts for more (R11 in doc/design_review.rst). The stretch CMRR row
+The stretch noise row (4 uVrms) is met with 0.09 uVrms to spare at fast_hot, where rhigh is low and the
+channel's gain falls to 6.1 V/V so that the op-amps' noise counts for more; their input pair has 400 um2 a
+device for that reason (R11 in doc/design_review.rst). The stretch CMRR row
 (72 dB) is met.
 
 ## 5. Output common mode, CMRR and input offset
@@ -108,8 +109,8 @@ the rail, or +-0.4 V at the TIA outputs. The compensation leaves a residual that
 | corner | code picked | shift at code 8, 27 C and 1.2 V | shift at code 8, corner | shift after trim, corner | CMRR after trim, 0.3 V / VDD - 0.3 V |
 |---|---|---|---|---|---|
 | typical | 9 | 18.0 mV | 18.0 mV | 13.7 mV | 151.2 / 153.1 dB |
-| slow_cold | 8 | 17.1 mV | 18.7 mV | 18.7 mV | 150.4 / 155.6 dB (worse of 0 C and 70 C) |
-| fast_hot | 10 | 28.9 mV | 37.8 mV | 20.3 mV | 151.6 / 152.3 dB |
+| slow_cold | 8 | 17.1 mV | 18.7 mV | 18.7 mV | 150.4 / 155.4 dB (worse of 0 C and 70 C) |
+| fast_hot | 10 | 28.9 mV | 37.9 mV | 20.4 mV | 152.3 / 152.4 dB |
 
 Without mismatch the common-mode gain is numerically zero, so CMRR only reads the simulator's floor. With
 mismatch it is set by the compensation mirrors' and the pairs' matching. The spread over the fixed-seed mismatch
@@ -120,13 +121,13 @@ production procedure in the same session).
 |---|---|---|
 | codes picked | 8 and 9 | 8 and 9 |
 | shift at code 8, 27 C and 1.2 V | 14.8 to 27.5 mV | 14.9 to 25.0 mV |
-| shift after trim, at the corner | 12.6 to 18.3 mV | 16.1 to 22.7 mV |
-| CMRR after trim, worse of 0.3 V and VDD - 0.3 V | 76.2 to 132.8 dB | 73.4 to 110.6 dB (worse of 0 C and 70 C) |
-| input offset at code 8, 27 C and 1.2 V, 0.3 V and 0.9 V | -0.91 to +0.75 mV | -0.68 to +0.63 mV |
-| input offset after trim, at the corner, 0.3 V and VDD - 0.3 V | -0.90 to +0.73 mV | -0.77 to +0.73 mV |
+| shift after trim, at the corner | 12.6 to 18.3 mV | 15.5 to 22.7 mV |
+| CMRR after trim, worse of 0.3 V and VDD - 0.3 V | 76.2 to 109.5 dB | 73.4 to 101.7 dB (worse of 0 C and 70 C) |
+| input offset at code 8, 27 C and 1.2 V, 0.3 V and 0.9 V | -0.83 to +0.84 mV | -0.71 to +0.69 mV |
+| input offset after trim, at the corner, 0.3 V and VDD - 0.3 V | -0.83 to +0.82 mV | -0.80 to +0.79 mV |
 
 The trim acts on the output common mode and hardly on the differential offset: in typical sample 3 the offset
-of channel 0 read +152 uV at code 8 and +147 uV at the code picked (VICM 0.3 V). The trim bench prints both for
+of channel 0 read +301 uV at code 8 and +296 uV at the code picked (VICM 0.3 V). The trim bench prints both for
 every sample, the untrimmed one from the 27 C, 1.2 V readings over the corner's gain.
 
 ![Output common mode against VICM](cm_vs_vicm.png)
@@ -140,9 +141,9 @@ input devices there approach 4 UT of drain-source voltage. The figures are given
 
 | corner | Gm spread from its mean | channel gain at 37 Hz, mid-rail | gain spread along the CM ramp |
 |---|---|---|---|
-| typical | 5.69 % | 10.51 V/V | 5.60 % |
-| slow_cold | 5.83 % | 15.19 V/V | 5.79 % |
-| fast_hot | 8.97 % | 6.06 V/V | 5.76 % |
+| typical | 5.69 % | 10.51 V/V | 5.61 % |
+| slow_cold | 5.84 % | 15.19 V/V | 5.79 % |
+| fast_hot | 8.96 % | 6.07 V/V | 5.75 % |
 
 The gain follows rhigh (Rf is 178 kOhm at typical), so it moves with the resistor corner; the gain of a channel
 is Gm x Rf.
@@ -156,9 +157,9 @@ The input-referred noise from 0.5 Hz to 150 Hz, from .noise on the transistors, 
 
 | corner | VICM 0.3 V | VICM VDD/2 | VICM VDD - 0.3 V |
 |---|---|---|---|
-| typical | 3.57 uVrms | 2.84 uVrms | 3.32 uVrms |
-| slow_cold | 3.45 uVrms | 2.69 uVrms | 3.13 uVrms |
-| fast_hot | 4.03 uVrms | 3.32 uVrms | 3.87 uVrms |
+| typical | 3.54 uVrms | 2.81 uVrms | 3.28 uVrms |
+| slow_cold | 3.43 uVrms | 2.67 uVrms | 3.11 uVrms |
+| fast_hot | 3.91 uVrms | 3.20 uVrms | 3.73 uVrms |
 
 Flicker noise of the input pairs and the fold sources dominates; the noise bench prints each device group's
 share (quarail.noise). Noise is highest near the rails, where one pair carries the whole doubled tail.
@@ -171,9 +172,9 @@ run, tia_loop bench, worst of the twelve loops and common modes).
 
 | corner | phase margin, VID = 0 | phase margin, VID = +-20 and +-40 mV | unity-gain frequency, typical |
 |---|---|---|---|
-| typical | 69.6 deg | 69.8 deg | 111 kHz |
-| slow_cold | 70.0 deg | 70.7 deg | |
-| fast_hot | 68.0 deg | 68.1 deg | |
+| typical | 66.0 deg | 66.2 deg | 124 kHz |
+| slow_cold | 65.5 deg | 66.2 deg | |
+| fast_hot | 65.4 deg | 65.5 deg | |
 
 ## 9. Differential input range and overload
 
@@ -184,8 +185,8 @@ foldback row asks that VOUTP - VOUTN fall by at most 1 mV anywhere as the input 
 
 | corner | linear range (gain within 10 %) | largest fall of VOUTP - VOUTN |
 |---|---|---|
-| typical | +-18 mV (VDD - 0.3 V) to +-22 mV | 0.0023 mV |
-| slow_cold | +-18 mV (VDD - 0.3 V) to +-20 mV | 0.0018 mV |
+| typical | +-18 mV (VDD - 0.3 V) to +-22 mV | 0.0019 mV |
+| slow_cold | +-18 mV (VDD - 0.3 V) to +-20 mV | 0.0028 mV |
 | fast_hot | +-18 mV (VDD - 0.3 V) to +-24 mV | 2.24 mV at VICM = VDD/2 (missed) |
 
 At fast_hot and mid-rail, in deep overload (VID from about 0.36 to 0.54 V), both folding nodes of the channel run
@@ -193,7 +194,7 @@ out of current and the saturated output dips before it rises again: 2.24 mV with
 shunts, 0.95 mV without them (`signoff sim signoff/quarail.toml overload --corner fast_hot` on the deck with its
 rshunt line removed; without it slow_cold converges to wrong operating points; R16, doc/failures.md). The foldback
 row is on signoff/pending. While one channel is driven over +-VDD/2, the other channel's output moves by at most
-0.00014 mV (sign-off run). An electrode offset beyond the linear range compresses the signal without warning, so
+0.00018 mV (sign-off run). An electrode offset beyond the linear range compresses the signal without warning, so
 the application must keep the differential DC input within it.
 
 ## 10. Supply current and channel matching
@@ -205,11 +206,11 @@ and a reading at or below the fit's floor is given as a bound).
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| gain match at 37 Hz, mid-rail | +0.09 % | +0.05 % | -0.04 % |
-| gain match, worst window of the CM ramp | +0.31 % | +0.34 % | +0.51 % |
-| crosstalk, channel 0 into channel 1 (37 Hz) | -95.0 dB | -95.2 dB | -88.0 dB |
-| crosstalk, channel 1 into channel 0 (27.75 Hz) | -86.7 dB | -85.7 dB | -97.9 dB |
-| fit floor (18.5 Hz, no signal), worse channel | -80.3 dB | -80.7 dB | -73.0 dB |
+| gain match at 37 Hz, mid-rail | +0.03 % | +0.06 % | -0.02 % |
+| gain match, worst window of the CM ramp | +0.30 % | +0.34 % | +0.51 % |
+| crosstalk, channel 0 into channel 1 (37 Hz) | -95.6 dB | -95.7 dB | -88.2 dB |
+| crosstalk, channel 1 into channel 0 (27.75 Hz) | -87.2 dB | -86.1 dB | -96.6 dB |
+| fit floor (18.5 Hz, no signal), worse channel | -80.2 dB | -80.6 dB | -73.1 dB |
 
 At 50 Hz, from an AC analysis with mismatch (typical, sample 3), the differential drive of channel 0 reaches
 channel 1's differential output at -128 dB (R14 in doc/design_review.rst).
