@@ -141,6 +141,7 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
        fold source, both folding nodes collapse (input devices in triode), and VOUTP - VOUTN dips by 0.95 mV
        without rshunt, 1.15 mV with 1e12 Ohm and 2.24 mV with 1e11 Ohm a node, against the 1 mV row
      - medium
-     - None in this landing: fold sources and sinks of 4 uA moved the dip to VICM = 0.3 V (2.33 mV), 5 uA made
-       it 11.8 mV there (scratch runs, doc/failures.md); the row is on signoff/pending
-     - overload bench, fast_hot, VICM = VDD/2; crossing ff_res_wcs 3.75 mV (doc/crossings.md). Open
+     - Fold sources and sinks of 7 units, 3.5 uA a side (cascodes at 1.5 uA): no dip at any VICM at the three
+       corners. 4 uA moved the dip to VICM = 0.3 V (2.33 mV) and 5 uA made it 11.8 mV there; 3.5 uA costs about
+       2 % of gain, 2 uA of supply and the stretch noise row at fast_hot (doc/failures.md)
+     - overload bench at every corner and crossing

@@ -52,8 +52,8 @@ current with the same device, same L, and W scaled by the ratio, drawn as separa
 |---|---|---|---|---|
 | NB | NMOS diode to VSS | sg13_lv_nmos w=0.5u l=20u | 0.2 uA | N tail 10 units (2 uA); replica copy 1 unit |
 | PB | PMOS diode to VDD | sg13_lv_pmos w=4u l=5u | 0.2 uA | P tail 10 units (2 uA); replica copy 1 unit |
-| NFOLD | NMOS diode to VSS | sg13_lv_nmos w=2u l=24u | 0.5 uA | bottom fold sinks, 6 units (3 uA) a side |
-| PFOLD | PMOS diode to VDD | sg13_lv_pmos w=16u l=16u ng=2 | 0.5 uA | top fold sources, 6 units (3 uA) a side |
+| NFOLD | NMOS diode to VSS | sg13_lv_nmos w=2u l=24u | 0.5 uA | bottom fold sinks, 7 units (3.5 uA) a side |
+| PFOLD | PMOS diode to VDD | sg13_lv_pmos w=16u l=16u ng=2 | 0.5 uA | top fold sources, 7 units (3.5 uA) a side |
 | NOA | NMOS diode to VSS | sg13_lv_nmos w=2u l=4u | 0.25 uA | op-amp tail 2 units (0.5 uA); op-amp internal references 2 units (MQT, MRT) |
 | PCAS | voltage | PMOS cascode sg13_lv_pmos w=10u l=1u at 1 uA | - | puts the top fold nodes at VDD - 0.15 V (typical) |
 | NCAS | voltage | NMOS cascode sg13_lv_nmos w=4u l=1u at 1 uA | - | puts the bottom fold nodes at 0.25 V (typical) |
