@@ -39,9 +39,8 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
      - Top fold node at VDD - 0.15 V from the PCAS replica; fold sources at Vsd,sat 0.12-0.15 V. At fast_hot and
        the fast hot crossings the end devices still have 0.107-0.120 V against 4 UT = 0.118 V; no further change,
        because the row it protects holds with margin
-     - gm_sweep R3 lines at every corner and crossing; Gm falls at the two end points; gm_flat 10.0 % worst
-       (ff_hot_low, two-channel crossings) against 20 %. Closed by measurement; the model follows the end points
-       (model_gm 0.32 % worst)
+     - gm_sweep R3 lines at every corner and crossing. With the 3.5 uA fold (R16) the end devices keep 0.124 V or
+       more at the crossings and gm_flat is 5.3 % worst there (10.0 % with the 3 uA fold). Closed by measurement
    * - R4
      - Fold sources' noise and current backwards: 1.5-3 times the pairs' flicker, two channels at 44-46 uA
      - high
@@ -104,8 +103,9 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
      - Op-amp input pair M1, M2 at twice the area (400 um2 each, two fingers of 10 um): its flicker noise was
        most of the op-amps' share (the M3, M4 mirror at twice the width changed 4.03 to 4.02 uVrms); the
        summing node gains about 0.8 pF and the worst phase margin falls from 68.0 to 65.4 deg
-     - noise bench at every corner and crossing: 3.91 uVrms at fast_hot, VICM 0.3 V (`signoff sim`), stretch
-       row noise_4 met
+     - noise bench at every corner and crossing: 3.91 uVrms at fast_hot, VICM 0.3 V (`signoff sim`), then 4.27
+       uVrms with the 3.5 uA fold of R16 (sign-off run on 0fb4342): the stretch row noise_4 is missed again and
+       stands on signoff/pending; the row noise (6 uVrms) holds
    * - R12
      - MNY out of saturation when fast and hot: Vds 0.150 V against Vdsat 0.187 V (fast_hot); 17 nA of imbalance
        at X, about 2.6 mV of systematic input offset (computed)

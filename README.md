@@ -60,7 +60,7 @@ crossings in doc/crossings.md.
 ## Results
 
 The figures below come from the CI run of `signoff run signoff/quarail.toml` (`make test` on a clean clone, commit
-a5f4dcd), with qr_input simulated from its extracted layout (capacitance) and qr_bias, qr_fold and qr_opamp from
+0fb4342), with qr_input simulated from its extracted layout (capacitance) and qr_bias, qr_fold and qr_opamp from
 their schematics; each figure is the worse of the two channels. The corners are typical (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.14 V, 0 C, worst-case passives) and fast_hot (ff, 1.32 V, 70 C, best-case passives); rows after
 trim use the code that the production procedure picked for each channel in the same run. The rows of the
@@ -68,18 +68,18 @@ specification are given in the following table.
 
 | row | limit | worst | where | typical |
 |---|---|---|---|---|
-| gm_flat: Gm from its mean, VICM 0.1 V to VDD - 0.1 V | <= 20 % | 8.96 % | fast_hot | 5.69 % (mean 55.8 uS) |
-| cm_shift: output CM shift after trim | <= 60 mV | 20.4 mV | fast_hot (code 10) | 13.7 mV (code 9; 18.0 mV at code 8) |
-| cm_shift_mismatch: the same, 30 samples at typical | <= 60 mV | 18.3 mV | | 12.6 to 18.3 mV |
-| cmrr: CMRR at 50 Hz, 0.3 V and VDD - 0.3 V, 30 samples at slow_cold (worse of 0 C and 70 C) | >= 60 dB | 73.4 dB | | |
-| cmrr_72 (stretch) | >= 72 dB | 73.4 dB | | |
-| noise: 0.5-150 Hz, input-referred, worst of three VICM | <= 6 uV | 3.91 uV | fast_hot, VICM 0.3 V | 3.54 uV |
-| noise_4 (stretch) | <= 4 uV | 3.91 uV | fast_hot | 3.54 uV |
-| tia_pm: phase margin of each of the four TIA loops, three VICM | >= 55 deg | 65.4 deg | fast_hot | 66.0 deg (unity gain 124 kHz) |
-| idd: supply current, both channels and the bias | <= 50 uA | 35.3 uA | typical | 35.3 uA |
-| model_gm: model Gm against the transistors | <= 5 % | 0.32 % | fast_hot | 0.10 % |
-| main_gain: whole channel, 37 Hz, mid-rail | 9 to 11 V/V | 10.51 V/V | typical | 10.51 and 10.52 V/V |
-| main_track: gain along a rail-to-rail CM ramp, from its mean | <= 20 % | 5.79 % | slow_cold | 5.61 % |
+| gm_flat: Gm from its mean, VICM 0.1 V to VDD - 0.1 V | <= 20 % | 5.30 % | slow_cold | 4.99 % (mean 55.9 uS) |
+| cm_shift: output CM shift after trim | <= 60 mV | 19.7 mV | fast_hot (code 10) | 13.4 mV (code 9; 17.8 mV at code 8) |
+| cm_shift_mismatch: the same, 30 samples at typical | <= 60 mV | 18.0 mV | | 12.3 to 18.0 mV |
+| cmrr: CMRR at 50 Hz, 0.3 V and VDD - 0.3 V, 30 samples at slow_cold (worse of 0 C and 70 C) | >= 60 dB | 73.5 dB | | |
+| cmrr_72 (stretch) | >= 72 dB | 73.5 dB | | |
+| noise: 0.5-150 Hz, input-referred, worst of three VICM | <= 6 uV | 4.27 uV | fast_hot, VICM 0.3 V | 3.68 uV |
+| noise_4 (stretch) | <= 4 uV | 4.27 uV | fast_hot: missed, on signoff/pending | 3.68 uV |
+| tia_pm: phase margin of each of the four TIA loops, three VICM | >= 55 deg | 65.3 deg | fast_hot | 65.9 deg (unity gain 124 kHz) |
+| idd: supply current, both channels and the bias | <= 50 uA | 37.2 uA | typical | 37.2 uA |
+| model_gm: model Gm against the transistors | <= 5 % | 0.21 % | slow_cold | 0.12 % |
+| main_gain: whole channel, 37 Hz, mid-rail | 9 to 11 V/V | 10.47 V/V | typical | 10.47 V/V in both channels |
+| main_track: gain along a rail-to-rail CM ramp, from its mean | <= 20 % | 5.28 % | slow_cold | 4.92 % |
 | logic_bench, logic_reset: trim register bench and reset test | 0 | 0 | | |
 | flow_slack_slow, flow_slack_fast, flow_violations | >= 0 ns, >= 0 ns, 0 | 0.63 ns, 0.21 ns, 0 | | |
 
@@ -87,12 +87,12 @@ The project's own rows are given in the following table.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| tia_pm_overdrive: phase margin with a DC input of -40, -20, +20 and +40 mV | >= 55 deg | 65.5 deg | fast_hot |
-| foldback: largest fall of VOUTP - VOUTN as VID rises over +-VDD/2 | <= 1 mV | 2.24 mV | fast_hot, VICM = VDD/2: missed, on signoff/pending (R16) |
+| tia_pm_overdrive: phase margin with a DC input of -40, -20, +20 and +40 mV | >= 55 deg | 65.4 deg | fast_hot |
+| foldback: largest fall of VOUTP - VOUTN as VID rises over +-VDD/2 | <= 1 mV | 0 mV | every corner (3.5 uA fold, R16) |
 | input_gm_flat (qr_input.toml): the input stage's Gm spread, extracted | <= 20 % | 8.62 % | fast_hot |
 
-The channels match within 0.06 % in gain at mid-rail (0.51 % worst along the common-mode ramp), and crosstalk at
-37 Hz is -88 dB or less (channel bench). The trim-yield run on the model (`make trim-yield`, runs/trim_yield.md)
+The channels match within 0.03 % in gain at mid-rail (0.31 % worst along the common-mode ramp), and crosstalk at
+37 Hz is -86 dB or less (channel bench). The trim-yield run on the model (`make trim-yield`, runs/trim_yield.md)
 kept 3000 of 3000 parts within 60 mV at the tt, ss and ff processes. The CPU time of the whole run is given under
 Commands. Every figure still missed, and every part not yet built, stands on signoff/pending, which CI
 prints.
@@ -118,9 +118,10 @@ matplotlib for `make plots` only in doc/requirements-plots.txt):
     make plots       # the datasheet's curves (doc/*.png) from a sign-off run's folder
 
 A whole sign-off run with two channels takes well over the aim of about 60 CPU-minutes: the CI run on commit
-a5f4dcd (`.ci/run`, 8 cores) took 26 min 15 s of wall time and 169.8 CPU-minutes (user + sys), of which the
-trim bench's 63 runs took about 99 minutes, tia_loop 29, the channel bench 18 and overload 8 (each run's
-span in its folder; signoff/pending, R15 in doc/design_review.rst).
+0fb4342 (`.ci/run`, 8 cores, beside a `make crossings` run) took 36 min 16 s of wall time and 186.0
+CPU-minutes (user + sys); on a5f4dcd, alone, 26 min 15 s and 169.8 CPU-minutes, of which the trim bench's 63
+runs took about 99 minutes, tia_loop 29, the channel bench 18 and overload 8 (each run's span in its folder;
+signoff/pending, R15 in doc/design_review.rst).
 
 `signoff` is the project's sign-off tool and a tool the project needs: it judges every row of the
 specification on the transistors at the typical, slow and fast corners and on a fixed-seed mismatch run, and

@@ -13,9 +13,11 @@ which runs `signoff sim closing/crossings.toml gm_sweep tia_loop overload noise 
 vid = -40 and +40 mV. gm_sweep serves qr_bias, qr_input and qr_fold; tia_loop and overload serve qr_opamp; the
 trim bench is run at its nominal (no mismatch) point.
 
-The figures below come from `make crossings` on commit fb878de (the two-channel macro; the DC and AC decks set
-rshunt = 1e11 themselves, as in the sign-off run): 12 min of wall time and 67.6 CPU-minutes on 8 cores. No
-operating point needed a transient there.
+The figures below come from `make crossings` on commit 0fb4342 (the two-channel macro with the op-amp's 400 um2
+input pair and the 3.5 uA fold; the DC and AC decks set rshunt = 1e11 themselves, as in the sign-off run): 21 min
+of wall time (beside a sign-off run) and 73.0 CPU-minutes. No operating point needed a transient there. Runs on
+the earlier circuits (fb878de: 3 uA fold, 200 um2 pair) read foldback 3.75 mV at ff_res_wcs; that is R16, which
+the 3.5 uA fold answers.
 
 The crossings are listed in the following table.
 
@@ -34,25 +36,19 @@ and the input common modes each bench uses; both channels picked the same code).
 
 | crossing   | gm_dev_pct (<= 20 %) | pm_deg, vid 0 (>= 55) | pm_deg, vid +-40 mV (>= 55) | foldback_mv (<= 1) | vn_uvrms (<= 6) | cm_shift_mv, nominal (<= 60) | code |
 |------------|------|-------|-------|--------|------|-------|----|
-| ss_hot     | 5.79 | 69.95 | 71.91 | 0.0010 | 4.04 | 19.63 | 8  |
-| ff_cold    | 5.39 | 69.66 | 70.81 | 0.0286 | 3.27 | 13.96 | 10 |
-| ff_hot_low | 9.96 | 66.64 | 67.63 | 0      | 4.07 | 21.91 | 10 |
-| ff_res_wcs | 8.94 | 73.75 | 74.59 | 3.75 (missed) | 3.82 | 34.06 | 10 |
-| ss_res_bcs | 5.84 | 64.32 | 66.91 | 0.0017 | 3.53 | 11.17 | 8  |
+| ss_hot     | 5.07 | 66.33 | 68.46 | 0.0108 | 4.15 | 19.45 | 8  |
+| ff_cold    | 4.79 | 66.26 | 68.42 | 0.445  | 3.47 | 13.85 | 10 |
+| ff_hot_low | 4.58 | 63.76 | 64.99 | 0      | 4.37 | 21.18 | 10 |
+| ff_res_wcs | 4.70 | 70.36 | 71.56 | 0      | 4.14 | 32.93 | 10 |
+| ss_res_bcs | 5.30 | 60.65 | 64.77 | 0      | 3.61 | 11.08 | 8  |
 
-Every block works at every crossing, and every row but foldback holds with margin. foldback is missed at
-ff_res_wcs: 3.74 and 3.75 mV (channels 0 and 1) at VICM = VDD/2, the same dip in deep overload as at fast_hot
-(R16 in doc/design_review.rst, doc/failures.md). It is the same differential current, about 18.5 nA, through the
-worst-case rhigh (Rf 202 kOhm against 121 kOhm at fast_hot): 2.24 mV / 121 kOhm and 3.75 mV / 202 kOhm. The case
-is not mended, and ff_res_wcs is not added as a corner of signoff/quarail.toml: the foldback row already fails
-at fast_hot and is on signoff/pending (with this crossing's figure), and the corner would add every bench's runs
-to a sign-off run that is already over its CPU aim. ff_res_wcs goes into the configuration with the fix of R16.
-
-The nominal CMRR (148 to 156 dB) is limited only by the extracted layout's asymmetry; the mismatch rows are
-judged at the sign-off corners. The stretch row noise_4 (4 uV) is missed at ss_hot (4.04 uV) and ff_hot_low
-(4.07 uV), as at fast_hot. The largest shift after trim, 34.1 mV at ff_res_wcs, comes from the worst-case rhigh
-(Rf 202 kOhm, against 121 kOhm at ff_hot_low) with the fast devices' wider hand-overs; it keeps 26 mV of margin
-before mismatch.
+Every block works at every crossing, and every row holds. The least margins: phase margin 60.6 deg at ss_res_bcs
+(5.6 deg over the row), and foldback 0.445 mV at ff_cold (VID well into overload, half the row). No crossing is
+therefore added as a row of signoff/quarail.toml. The nominal CMRR (147 to 157 dB) is limited only by the
+extracted layout's asymmetry; the mismatch rows are judged at the sign-off corners. The stretch row noise_4 (4
+uV) is missed at ss_hot (4.15 uV), ff_hot_low (4.37 uV) and ff_res_wcs (4.14 uV), as at fast_hot. The largest
+shift after trim, 32.9 mV at ff_res_wcs, comes from the worst-case rhigh (Rf 202 kOhm, against 121 kOhm at
+ff_hot_low) with the fast devices' wider hand-overs; it keeps 27 mV of margin before mismatch.
 
 ## 3. Headroom of the review items R3 and R5
 
@@ -61,16 +57,16 @@ over its knee at the CMRR test points (R5), given in the following table.
 
 | crossing   | N inputs Vds at VDD - 0.1 V (V) | P inputs Vsd at 0.1 V (V) | 4 UT (V) | N tail margin at 0.3 V (mV) | P tail margin at VDD - 0.3 V (mV) |
 |------------|-------|-------|-------|----|-----|
-| ss_hot     | 0.134 | 0.159 | 0.118 | 93 | 73  |
-| ff_cold    | 0.198 | 0.141 | 0.094 | 227| 211 |
-| ff_hot_low | 0.107 | 0.111 | 0.118 | 167| 169 |
-| ff_res_wcs | 0.118 | 0.107 | 0.118 | 242| 249 |
-| ss_res_bcs | 0.212 | 0.187 | 0.094 | 70 | 46  |
+| ss_hot     | 0.152 | 0.176 | 0.118 | 93 | 73  |
+| ff_cold    | 0.213 | 0.156 | 0.094 | 227| 211 |
+| ff_hot_low | 0.125 | 0.127 | 0.118 | 167| 169 |
+| ff_res_wcs | 0.137 | 0.124 | 0.118 | 242| 249 |
+| ss_res_bcs | 0.227 | 0.201 | 0.094 | 70 | 46  |
 
-R3: at the fast, hot crossings both pairs have slightly less than 4 UT of Vds at the ends of the range, as at
-fast_hot. The cost is a fall of Gm at the two end points (ff_hot_low: 42.7 and 41.6 uS against a mean of 46.2
-uS), and gm_flat holds at 10.0 % against 20 %; main_track holds at every sign-off corner. R5: at ss_res_bcs the
-P tail keeps 46 mV over its knee at VDD - 0.3 V, and the N tail 70 mV at 0.3 V; the shift after trim is 11.2 mV
-there, and CMRR in 30 mismatch samples at slow_cold is given in the README. gm_sweep estimates that the inactive
-pair carries 0.32 % (N, at 0.3 V) and 0.08 % (P, at VDD - 0.3 V) of its tail there. Both items are closed by
-these measurements (doc/design_review.rst).
+R3: with the 3.5 uA fold the input devices keep more than 4 UT of Vds at the ends of the range at every
+crossing (0.124 V at least, against 0.118 V), and Gm falls less there (ff_hot_low: gm_dev_pct 4.58 %, mean 45.8
+uS, against 9.96 % with the 3 uA fold). R5: at ss_res_bcs the P tail keeps 46 mV over its knee at VDD - 0.3 V,
+and the N tail 70 mV at 0.3 V; the shift after trim is 11.1 mV there, and CMRR in 30 mismatch samples at
+slow_cold is given in the README. gm_sweep estimates that the inactive pair carries 0.33 % (N, at 0.3 V) and
+0.07 % (P, at VDD - 0.3 V) of its tail there. Both items are closed by these measurements
+(doc/design_review.rst).

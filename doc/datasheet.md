@@ -63,7 +63,7 @@ The trim register's ports are given in the following table (rtl/quarail_trim_reg
 
 Every figure in this datasheet was simulated in ngspice on the kit's models. Unless a table says otherwise, it
 comes from the sign-off run that CI makes (`.ci/run`, which runs `signoff run signoff/quarail.toml`; commit
-a5f4dcd), with
+0fb4342), with
 qr_input simulated from its extracted layout (capacitance) and qr_bias, qr_fold and qr_opamp from their
 schematics with estimated wire loads. The tables name the run as "sign-off run"; figures from the channel model
 say "model", and figures from a single bench say the command. The corners are given in the following table.
@@ -83,20 +83,21 @@ The rows of the specification are given in the following table, with the worst c
 
 | characteristic | condition | limit | worst | at | typical |
 |---|---|---|---|---|---|
-| Gm from its mean | VICM 0.1 V to VDD - 0.1 V | <= 20 % | 8.96 % | fast_hot | 5.69 % (mean 55.8 uS) |
-| output CM shift after trim | VICM 0.1 V to VDD - 0.1 V, extracted | <= 60 mV | 20.4 mV | fast_hot (code 10) | 13.7 mV (code 9) |
-| output CM shift after trim, mismatch | 30 samples, typical | <= 60 mV | 18.3 mV | worst sample | 12.6 to 18.3 mV |
-| CMRR at 50 Hz after trim | VICM 0.3 V and VDD - 0.3 V, 30 samples, slow_cold, 0 C and 70 C | >= 60 dB (72 dB stretch) | 73.4 dB | worst sample | 150 dB and more (nominal, no mismatch) |
-| input-referred noise, 0.5 Hz to 150 Hz | worst of 0.3 V, VDD/2, VDD - 0.3 V | <= 6 uVrms (4 uVrms stretch) | 3.91 uVrms | fast_hot, 0.3 V | 3.54 uVrms |
-| TIA phase margin | each of four loops, three VICM | >= 55 deg | 65.4 deg | fast_hot | 66.0 deg |
-| supply current | both channels and the bias, 1.2 V | <= 50 uA | 35.3 uA | typical | 35.3 uA |
-| model Gm against the transistors | every point of the sweep | <= 5 % | 0.32 % | fast_hot | 0.10 % |
-| differential gain | 37 Hz, mid-rail, whole channel in transient | 9 to 11 V/V | 10.51 V/V | typical | 10.51 and 10.52 V/V |
-| gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.79 % | slow_cold | 5.61 % |
+| Gm from its mean | VICM 0.1 V to VDD - 0.1 V | <= 20 % | 5.30 % | slow_cold | 4.99 % (mean 55.9 uS) |
+| output CM shift after trim | VICM 0.1 V to VDD - 0.1 V, extracted | <= 60 mV | 19.7 mV | fast_hot (code 10) | 13.4 mV (code 9) |
+| output CM shift after trim, mismatch | 30 samples, typical | <= 60 mV | 18.0 mV | worst sample | 12.3 to 18.0 mV |
+| CMRR at 50 Hz after trim | VICM 0.3 V and VDD - 0.3 V, 30 samples, slow_cold, 0 C and 70 C | >= 60 dB (72 dB stretch) | 73.5 dB | worst sample | 150 dB and more (nominal, no mismatch) |
+| input-referred noise, 0.5 Hz to 150 Hz | worst of 0.3 V, VDD/2, VDD - 0.3 V | <= 6 uVrms (4 uVrms stretch) | 4.27 uVrms | fast_hot, 0.3 V | 3.68 uVrms |
+| TIA phase margin | each of four loops, three VICM | >= 55 deg | 65.3 deg | fast_hot | 65.9 deg |
+| supply current | both channels and the bias, 1.2 V | <= 50 uA | 37.2 uA | typical | 37.2 uA |
+| model Gm against the transistors | every point of the sweep | <= 5 % | 0.21 % | slow_cold | 0.12 % |
+| differential gain | 37 Hz, mid-rail, whole channel in transient | 9 to 11 V/V | 10.47 V/V | typical | 10.47 V/V in both channels |
+| gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.28 % | slow_cold | 4.92 % |
 
-The stretch noise row (4 uVrms) is met with 0.09 uVrms to spare at fast_hot, where rhigh is low and the
-channel's gain falls to 6.1 V/V so that the op-amps' noise counts for more; their input pair has 400 um2 a
-device for that reason (R11 in doc/design_review.rst). The stretch CMRR row
+The stretch noise row (4 uVrms) is missed at fast_hot (4.27 uVrms at VICM 0.3 V), where rhigh is low and the
+channel's gain falls to 5.9 V/V, and where the fold at 3.5 uA a side, which keeps the saturated output from
+dipping in overload (R16), adds its flicker noise; the binding row (6 uVrms) holds (R11 in
+doc/design_review.rst). The stretch CMRR row
 (72 dB) is met.
 
 ## 5. Output common mode, CMRR and input offset
@@ -108,9 +109,9 @@ the rail, or +-0.4 V at the TIA outputs. The compensation leaves a residual that
 
 | corner | code picked | shift at code 8, 27 C and 1.2 V | shift at code 8, corner | shift after trim, corner | CMRR after trim, 0.3 V / VDD - 0.3 V |
 |---|---|---|---|---|---|
-| typical | 9 | 18.0 mV | 18.0 mV | 13.7 mV | 151.2 / 153.1 dB |
-| slow_cold | 8 | 17.1 mV | 18.7 mV | 18.7 mV | 150.4 / 155.4 dB (worse of 0 C and 70 C) |
-| fast_hot | 10 | 28.9 mV | 37.9 mV | 20.4 mV | 152.3 / 152.4 dB |
+| typical | 9 | 17.8 mV | 17.8 mV | 13.4 mV | 150.9 / 153.6 dB |
+| slow_cold | 8 | 16.9 mV | 18.5 mV | 18.5 mV | 150.2 / 155.4 dB (worse of 0 C and 70 C) |
+| fast_hot | 10 | 28.0 mV | 36.7 mV | 19.7 mV | 152.3 / 154.7 dB |
 
 Without mismatch the common-mode gain is numerically zero, so CMRR only reads the simulator's floor. With
 mismatch it is set by the compensation mirrors' and the pairs' matching. The spread over the fixed-seed mismatch
@@ -120,14 +121,14 @@ production procedure in the same session).
 | figure | typical, 30 samples | slow_cold, 30 samples |
 |---|---|---|
 | codes picked | 8 and 9 | 8 and 9 |
-| shift at code 8, 27 C and 1.2 V | 14.8 to 27.5 mV | 14.9 to 25.0 mV |
-| shift after trim, at the corner | 12.6 to 18.3 mV | 15.5 to 22.7 mV |
-| CMRR after trim, worse of 0.3 V and VDD - 0.3 V | 76.2 to 109.5 dB | 73.4 to 101.7 dB (worse of 0 C and 70 C) |
-| input offset at code 8, 27 C and 1.2 V, 0.3 V and 0.9 V | -0.83 to +0.84 mV | -0.71 to +0.69 mV |
-| input offset after trim, at the corner, 0.3 V and VDD - 0.3 V | -0.83 to +0.82 mV | -0.80 to +0.79 mV |
+| shift at code 8, 27 C and 1.2 V | 14.6 to 27.1 mV | 14.8 to 24.9 mV |
+| shift after trim, at the corner | 12.3 to 18.0 mV | 15.3 to 22.6 mV |
+| CMRR after trim, worse of 0.3 V and VDD - 0.3 V | 76.4 to 111.5 dB | 73.5 to 101.5 dB (worse of 0 C and 70 C) |
+| input offset at code 8, 27 C and 1.2 V, 0.3 V and 0.9 V | -0.67 to +0.92 mV | -0.59 to +0.77 mV |
+| input offset after trim, at the corner, 0.3 V and VDD - 0.3 V | -0.67 to +0.92 mV | -0.67 to +0.87 mV |
 
 The trim acts on the output common mode and hardly on the differential offset: in typical sample 3 the offset
-of channel 0 read +301 uV at code 8 and +296 uV at the code picked (VICM 0.3 V). The trim bench prints both for
+of channel 0 read +254 uV at code 8 and +249 uV at the code picked (VICM 0.3 V). The trim bench prints both for
 every sample, the untrimmed one from the 27 C, 1.2 V readings over the corner's gain.
 
 ![Output common mode against VICM](cm_vs_vicm.png)
@@ -135,15 +136,15 @@ every sample, the untrimmed one from the 27 C, 1.2 V readings over the corner's 
 ## 6. Transconductance and gain against VICM
 
 Gm is flat from rail to rail: the active pair runs at twice its tail where the other pair is off, and the two
-hand-overs sit at 4/9 and 5/9 of VDD. At fast_hot Gm falls by 6 to 9 % at the ends of the range, because the
-input devices there approach 4 UT of drain-source voltage. The figures are given in the following table
-(sign-off run, gm_sweep bench, worse channel).
+hand-overs sit at 4/9 and 5/9 of VDD. At fast_hot Gm falls by about 5 % at the ends of the range (44.6 uS
+against a mean of 46.8 uS), where the input devices keep just over 4 UT of drain-source voltage. The figures
+are given in the following table (sign-off run, gm_sweep bench, worse channel).
 
 | corner | Gm spread from its mean | channel gain at 37 Hz, mid-rail | gain spread along the CM ramp |
 |---|---|---|---|
-| typical | 5.69 % | 10.51 V/V | 5.61 % |
-| slow_cold | 5.84 % | 15.19 V/V | 5.79 % |
-| fast_hot | 8.96 % | 6.07 V/V | 5.75 % |
+| typical | 4.99 % | 10.47 V/V | 4.92 % |
+| slow_cold | 5.30 % | 15.20 V/V | 5.28 % |
+| fast_hot | 4.69 % | 5.93 V/V | 4.56 % |
 
 The gain follows rhigh (Rf is 178 kOhm at typical), so it moves with the resistor corner; the gain of a channel
 is Gm x Rf.
@@ -157,9 +158,9 @@ The input-referred noise from 0.5 Hz to 150 Hz, from .noise on the transistors, 
 
 | corner | VICM 0.3 V | VICM VDD/2 | VICM VDD - 0.3 V |
 |---|---|---|---|
-| typical | 3.54 uVrms | 2.81 uVrms | 3.28 uVrms |
-| slow_cold | 3.43 uVrms | 2.67 uVrms | 3.11 uVrms |
-| fast_hot | 3.91 uVrms | 3.20 uVrms | 3.73 uVrms |
+| typical | 3.68 uVrms | 3.00 uVrms | 3.48 uVrms |
+| slow_cold | 3.56 uVrms | 2.83 uVrms | 3.26 uVrms |
+| fast_hot | 4.27 uVrms | 3.61 uVrms | 4.10 uVrms |
 
 Flicker noise of the input pairs and the fold sources dominates; the noise bench prints each device group's
 share (quarail.noise). Noise is highest near the rails, where one pair carries the whole doubled tail.
@@ -172,9 +173,9 @@ run, tia_loop bench, worst of the twelve loops and common modes).
 
 | corner | phase margin, VID = 0 | phase margin, VID = +-20 and +-40 mV | unity-gain frequency, typical |
 |---|---|---|---|
-| typical | 66.0 deg | 66.2 deg | 124 kHz |
+| typical | 65.9 deg | 66.2 deg | 124 kHz |
 | slow_cold | 65.5 deg | 66.2 deg | |
-| fast_hot | 65.4 deg | 65.5 deg | |
+| fast_hot | 65.3 deg | 65.4 deg | |
 
 ## 9. Differential input range and overload
 
@@ -185,32 +186,31 @@ foldback row asks that VOUTP - VOUTN fall by at most 1 mV anywhere as the input 
 
 | corner | linear range (gain within 10 %) | largest fall of VOUTP - VOUTN |
 |---|---|---|
-| typical | +-18 mV (VDD - 0.3 V) to +-22 mV | 0.0019 mV |
-| slow_cold | +-18 mV (VDD - 0.3 V) to +-20 mV | 0.0028 mV |
-| fast_hot | +-18 mV (VDD - 0.3 V) to +-24 mV | 2.24 mV at VICM = VDD/2 (missed) |
+| typical | +-22 mV to +-24 mV (VICM 0.3 V) | 0 mV |
+| slow_cold | +-20 mV to +-22 mV (VICM 0.3 V) | 0 mV |
+| fast_hot | +-24 mV (VDD/2) to +-28 mV (VICM 0.3 V) | 0 mV |
 
-At fast_hot and mid-rail, in deep overload (VID from about 0.36 to 0.54 V), both folding nodes of the channel run
-out of current and the saturated output dips before it rises again: 2.24 mV with the bench's 1e11 Ohm convergence
-shunts, 0.95 mV without them (`signoff sim signoff/quarail.toml overload --corner fast_hot` on the deck with its
-rshunt line removed; without it slow_cold converges to wrong operating points; R16, doc/failures.md). The foldback
-row is on signoff/pending. While one channel is driven over +-VDD/2, the other channel's output moves by at most
-0.00018 mV (sign-off run). An electrode offset beyond the linear range compresses the signal without warning, so
-the application must keep the differential DC input within it.
+With the fold at 3.5 uA a side the transfer is monotonic at every corner (R16): at 3 uA, at fast_hot and
+mid-rail in deep overload (VID from about 0.36 to 0.54 V), both folding nodes ran out of current and the
+saturated output dipped by 2.24 mV before it rose again (doc/failures.md). While one channel is driven over
++-VDD/2, the other channel's output moves by at most 0.0004 mV (sign-off run). An electrode offset beyond the
+linear range compresses the signal without warning, so the application must keep the differential DC input
+within it.
 
 ## 10. Supply current and channel matching
 
-The supply current of the macro, both channels and the shared bias at mid-rail, is 35.3 uA at 1.2 V and the
+The supply current of the macro, both channels and the shared bias at mid-rail, is 37.2 uA at 1.2 V and the
 typical corner (sign-off run, supply bench, a transient from a supply ramp). The match and isolation of the two
 channels are given in the following table (sign-off run, channel bench; crosstalk is read where VICM stands still,
 and a reading at or below the fit's floor is given as a bound).
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| gain match at 37 Hz, mid-rail | +0.03 % | +0.06 % | -0.02 % |
-| gain match, worst window of the CM ramp | +0.30 % | +0.34 % | +0.51 % |
-| crosstalk, channel 0 into channel 1 (37 Hz) | -95.6 dB | -95.7 dB | -88.2 dB |
-| crosstalk, channel 1 into channel 0 (27.75 Hz) | -87.2 dB | -86.1 dB | -96.6 dB |
-| fit floor (18.5 Hz, no signal), worse channel | -80.2 dB | -80.6 dB | -73.1 dB |
+| gain match at 37 Hz, mid-rail | +0.01 % | +0.01 % | -0.03 % |
+| gain match, worst window of the CM ramp | +0.26 % | +0.31 % | +0.21 % |
+| crosstalk, channel 0 into channel 1 (37 Hz) | -99.4 dB | -94.3 dB | -86.7 dB |
+| crosstalk, channel 1 into channel 0 (27.75 Hz) | -87.0 dB | -86.8 dB | -102.7 dB |
+| fit floor (18.5 Hz, no signal), worse channel | -83.4 dB | -79.4 dB | -71.5 dB |
 
 At 50 Hz, from an AC analysis with mismatch (typical, sample 3), the differential drive of channel 0 reaches
 channel 1's differential output at -128 dB (R14 in doc/design_review.rst).
@@ -295,7 +295,8 @@ The ports are given in the following table.
 | vref | input | mid-rail reference, no current |
 | t0, t1, t2, t3 | input | trim code, t0 the LSB; a pin above VDD/2 is a 1 |
 
-The parameters and their defaults (typical corner, channel 0, qr_input extracted) are given in the following
+The parameters and their defaults (typical corner, channel 0, qr_input extracted; fitted on the circuit with the
+3 uA fold and not fitted again since: the bench fits every run afresh) are given in the following
 table.
 
 | parameter | default | unit | meaning |
@@ -320,22 +321,22 @@ through the Gm sweep of the gm_sweep bench: VICM from 0.1 V to VDD - 0.1 V in st
 +1 and -1 mV, read from VOUTP - VOUTN over the TIAs' own Rf. It also sweeps the output common mode at codes 4,
 8 and 12. Each channel gets its own fit, the model is compiled with OpenVAF into the run's folder, and the same
 Gm sweep runs on it through the same sources and loads. The bench prints the worse channel's error as
-gm_err_pct. The results of `signoff sim signoff/quarail.toml model --corner slow_cold,typical,fast_hot` (qr_input
+gm_err_pct. The results of the sign-off run's model bench at the three corners (qr_input
 extracted) are given in the following table.
 
 | corner | gm_err_pct | residual fit, rms / worst | output CM a code | CPU |
 |---|---|---|---|---|
-| typical | 0.104 % | 0.39 / 1.12 mV | -13.60 mV | 32 s |
-| slow_cold | 0.084 % | 0.58 / 1.65 mV | -17.84 mV | 67 s |
-| fast_hot | 0.316 % | 0.33 / 0.80 mV | -8.71 mV | 22 s |
+| typical | 0.118 % | 0.38 / 1.08 mV | -13.50 mV | 27 s |
+| slow_cold | 0.213 % | 0.58 / 1.61 mV | -17.79 mV | 62 s |
+| fast_hot | 0.088 % | 0.31 / 0.78 mV | -8.50 mV | 32 s |
 
 The two channels are nominally identical and gave the same figures to the third digit. The model's outputs equal
 its Python equations (quarail.model_fit.outputs): within 0.1 uV at five points in tests/test_model_fit.py, and
 2e-11 V over the typical bench's sweeps.
 
 A planted fault (tests/faults/fold_sink_units.patch: the bottom fold sink of side P drawn with 4 units instead of
-6) bends Gm down to a few uS below the P hand-over. The fitted model then misses by 13.4 % at typical and 21.8 %
-at fast_hot, and the model_gm row fails.
+7) bends Gm down below the P hand-over. The fitted model then misses by 5.1 to 13.7 % over the three corners
+(13.7 % at typical; fault check of the sign-off run), and the model_gm row fails.
 
 With its default parameters the model also serves the trim register's logic bench (benches/logic_bench.py),
 which runs the production trim through the register on two model instances: both channels chose code 9 and
