@@ -44,9 +44,10 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
    * - R4
      - Fold sources' noise and current backwards: 1.5-3 times the pairs' flicker, two channels at 44-46 uA
      - high
-     - Fold 3 uA a side with 1 uA cascodes; fold sources 1536 um2, sinks 288 um2
-     - noise bench table (fold sources 1.63, sinks 1.67 uVrms at 0.3 V, typical); supply bench, one channel and
-       bias: 19.0 uA. Two channels wait for the second channel (signoff/pending)
+     - Fold 3 uA a side with 1 uA cascodes; fold sources 1536 um2, sinks 288 um2. Since R16: 3.5 uA a side with
+       1.5 uA cascodes, sources 1792 um2, sinks 336 um2
+     - noise bench table (one channel, 3 uA fold: fold sources 1.63, sinks 1.67 uVrms at 0.3 V, typical);
+       supply bench, both channels and the bias: 37.2 uA with the 3.5 uA fold (sign-off run on 0fb4342)
    * - R5
      - P hand-over starves the P tail at slow_cold (tail 0.13 V); inactive pair's share too loose for 60 dB
      - high
