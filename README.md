@@ -118,9 +118,9 @@ matplotlib for `make plots` only in doc/requirements-plots.txt):
     make plots       # the datasheet's curves (doc/*.png) from a sign-off run's folder
 
 A whole sign-off run with two channels takes well over the aim of about 60 CPU-minutes: the CI run on commit
-3f8c867 (`.ci/run`, 8 cores) took 26 min 4 s of wall time and 174.8 CPU-minutes (user + sys); on a5f4dcd
-(3 uA fold) the trim bench's 63 runs took about 99 minutes of its 169.8, tia_loop 29, the channel bench 18 and overload 8 (each run's span in its folder;
-signoff/pending, R15 in doc/design_review.rst).
+3f8c867 (`.ci/run`, 8 cores) took 26 min 4 s of wall time and 174.8 CPU-minutes (user + sys); on a5f4dcd (3 uA
+fold) the trim bench's 63 runs took about 99 minutes of its 169.8, tia_loop 29, the channel bench 18 and overload
+8 (each run's span in its folder; signoff/pending, R15 in doc/design_review.rst).
 
 `signoff` is the project's sign-off tool and a tool the project needs: it judges every row of the
 specification on the transistors at the typical, slow and fast corners and on a fixed-seed mismatch run, and
