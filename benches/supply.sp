@@ -57,8 +57,8 @@ xcln1 VOUTN1 VSS cap_cmim w=57.7u l=57.7u m=1
 .control
 set num_threads=1
 * The electrode models settle in 2.4 ms (51 kOhm x 47 nF), so the current is averaged from 15 to 20 ms.
-* Steps of at most 5 us, half the TIA loops' time constant: with 50 or 20 us the run stopped with "timestep too
-* small" at 0.24 ms, just after the ramp (doc/failures.md).
+* Steps of at most 5 us, under one period at the TIA loops' unity-gain frequency (about 120 kHz, 8 us): with 50 or
+* 20 us the run stopped with "timestep too small" at 0.24 ms, just after the ramp (doc/failures.md).
 tran 10u 20m 0 5u
 * Resample and average here, not with .meas, whose result lines would read as figures.
 linearize v(VDD) v(VOUTP) v(VOUTP1) i(vdds)

@@ -439,8 +439,9 @@ currents (a scratch fixture used only while sizing, never in a bench).
   read no current (idd row: no value, CI failed). Scratch copies of that run: with at most 20 us a step it
   stopped at the same time; with 10 us (32 s) or 5 us (54 s), or with the ramp at 300 us or 1 ms and 50 us steps
   (12 s), it ran through and read 35.32 uA.
-- Cause: the transient was allowed steps of 50 us, five times the TIA loops' time constant (unity gain about
-  110 kHz); on the way out of the ramp the integrator stepped over a fast move of the op-amps' start-up and
-  could not recover. The larger input capacitance on the summing node changed the start-up trajectory; the
-  circuit at the end of the ramp is the same.
+- Cause (not traced further): the transient was allowed steps of 50 us, about six periods at the TIA loops'
+  unity-gain frequency (about 120 kHz, 8 us); on the way out of the ramp the integrator most likely stepped over
+  a fast move of the op-amps' start-up and could not recover, since steps of 10 us or less, or a slower ramp,
+  ran through. The larger input capacitance on the summing node changed the start-up trajectory; the circuit at
+  the end of the ramp reads the same current.
 - Fix: the supply bench's transient takes steps of at most 5 us. The ramp stays at 100 us.
