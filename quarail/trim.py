@@ -30,6 +30,16 @@ VICM_TOL_V        = 0.002         # a reading's VICM against the plan
 # The guard sits 15 mV under the 60 mV shift limit to leave room for drift over supply and temperature.
 GUARD_MV          = 45.0
 
+# Sparse plan, at 1.2 V. The output CM is flat away from the hand-overs (VSWN 0.53 V, VSWP 0.67 V): near the
+# best code it peaks at 0.40-0.45 V, just below VSWN, and dips at 0.68-0.80 V, just above VSWP, so the points
+# sit 50 mV apart there. The ends hold the extremes of every code below the best. 0.3 and 0.9 V put a second
+# point in each quarter that the residual averages and are the CMRR and offset test points; 0.6 V is mid-rail.
+SPARSE_VICM       = (0.10, 0.30, 0.40, 0.45, 0.60, 0.70, 0.75, 0.80, 0.90, 1.10)
+SPARSE_CODES      = (RESET_CODE, 12)  # the reset code gives the untrimmed shift; 12 brackets the usual best
+# A prediction off by the bend moves a code's shift by up to twice as much; 0.15 code of residual keeps that
+# under a third of the shift step between neighbouring codes.
+BEND_LSB          = 0.15
+
 # A reader takes a code and returns one VICM sweep of (vicm, voutp, voutn) readings, in volts.
 Reading = tuple
 Reader = Callable[[int], Sequence[Reading]]
@@ -125,6 +135,8 @@ class TrimResult:
     sweeps:             int = 0                                # codes read
     readings:           int = 0                                # readings taken, the test time
     search:             str = "linear"
+    predicted_mv:       dict = field(default_factory=dict)     # code -> predicted shift (sparse search)
+    bend_mv:            float = 0.0                            # largest miss of a prediction (sparse search)
 
 
 # ============================================================================================================
@@ -273,6 +285,9 @@ def load_table(path) -> list[tuple]:
 # Search
 # ============================================================================================================
 
+SEARCHES = ("sparse", "linear", "exhaustive")
+
+
 def trim_part(
     reader: Reader,
     *,
@@ -286,11 +301,14 @@ def trim_part(
     stale_run: int = STALE_RUN,
     tie_mv: float = 0.0,
     linearity_lsb: float = LINEARITY_LSB,
+    bend_lsb: float = BEND_LSB,
 ) -> TrimResult:
     """Trim one part and return its code, or raise PartFailed (the part fails) or ReadingError (bad readings).
 
-    search          "linear" (codes 4, 8 and 12, then a walk from the predicted zero) or "exhaustive"
-    vicm            VICM steps the reader takes, by default 0.1 to 1.1 V in 25 mV steps
+    search          "sparse" (codes 8 and 12 on SPARSE_VICM, each code's CM predicted from them, the predicted
+                    best read), "linear" (codes 4, 8 and 12, then a walk from the predicted zero) or "exhaustive"
+    vicm            VICM steps the reader takes, by default SPARSE_VICM for "sparse" and 0.1 to 1.1 V in
+                    25 mV steps otherwise
     vref, window    outputs must stay within vref +- window
     guard_mv        largest best shift a part may ship with
     tie_mv          shifts within this of the least tie, 0 for exact ties only
@@ -298,9 +316,11 @@ def trim_part(
     The other keywords default to the limits of the same names above.
     """
     # check the arguments
-    if search not in ("linear", "exhaustive"):
-        raise ValueError(f"search must be 'linear' or 'exhaustive', not {search!r}")
-    plan = list(vicm_steps() if vicm is None else vicm)
+    if search not in SEARCHES:
+        raise ValueError(f"search must be one of {', '.join(SEARCHES)}, not {search!r}")
+    if vicm is None:
+        vicm = SPARSE_VICM if search == "sparse" else vicm_steps()
+    plan = list(vicm)
     if len(plan) < 5 or any(b <= a for a, b in zip(plan, plan[1:])):
         raise ValueError("the VICM plan must rise strictly over at least 5 steps")
     if not (expected_slope_mv != 0 and 0 < slope_band[0] < 1 < slope_band[1]):
@@ -308,7 +328,10 @@ def trim_part(
     session = _Session(reader, plan, vref, window, stale_run)
 
     # read the codes
-    if search == "exhaustive":
+    predicted, bend = {}, 0.0
+    if search == "sparse":
+        predicted, bend, search = _sparse(session, expected_slope_mv, slope_band, tie_mv, bend_lsb)
+    elif search == "exhaustive":
         for c in CODES:
             session.read(c)
         _check_slope(session, expected_slope_mv, slope_band)
@@ -362,6 +385,8 @@ def trim_part(
         sweeps=len(session.sweeps),
         readings=session.readings,
         search=search,
+        predicted_mv=predicted,
+        bend_mv=bend,
     )
 
 
@@ -377,3 +402,67 @@ def _check_slope(session: _Session, expected: float, band: tuple) -> tuple[float
             f"the residual moves {s:+.2f} mV a code, expected {expected:+.1f} "
             f"(x{band[0]:g} .. x{band[1]:g}): far from the expected slope")
     return s, a
+
+
+# ============================================================================================================
+# Sparse search
+# ============================================================================================================
+
+def predict_cm(sweeps: dict, code: int) -> list[float]:
+    """A code's output CM at each VICM step, on the line through the two read codes nearest it (beyond the
+    read codes, through the two outermost)."""
+    read = sorted(sweeps)
+    if code in sweeps:
+        return list(sweeps[code].cm)
+    if len(read) < 2:
+        raise ValueError("a prediction needs two codes read")
+    below = [c for c in read if c < code]
+    above = [c for c in read if c > code]
+    if below and above:
+        a, b = below[-1], above[0]
+    elif above:
+        a, b = above[0], above[1]
+    else:
+        a, b = below[-2], below[-1]
+    w = (code - a) / (b - a)
+    return [x + w * (y - x) for x, y in zip(sweeps[a].cm, sweeps[b].cm)]
+
+
+def _predicted_shifts(sweeps: dict) -> dict:
+    out = {}
+    for c in CODES:
+        cm = predict_cm(sweeps, c)
+        out[c] = (max(cm) - min(cm)) * 1e3
+    return out
+
+
+def _sparse(session: _Session, expected: float, band: tuple, tie_mv: float, bend_lsb: float):
+    """Codes 8 and 12, then the best code that the lines through the codes read predict, until that best is
+    a code read. A read code whose CM misses its prediction by more than bend_lsb of the residual's step a
+    code ends the prediction, and every code is read on the same plan."""
+    for c in SPARSE_CODES:
+        session.read(c)
+    s, _ = _check_slope(session, expected, band)
+    tolerance = bend_lsb * abs(s)
+    first = _predicted_shifts(session.sweeps)
+    bend = 0.0
+
+    # confirm the predicted best
+    while True:
+        best = _pick(_predicted_shifts(session.sweeps), tie_mv)
+        if best in session.sweeps:
+            break
+        guess = predict_cm(session.sweeps, best)
+        measured = session.read(best).cm
+        bend = max(bend, max(abs(m - g) for m, g in zip(measured, guess)) * 1e3)
+        if bend > tolerance:
+            break
+
+    # A bent residual (mismatched trim units) can put the least shift where no line predicts it.
+    search = "sparse"
+    if bend > tolerance:
+        search = "sparse, then every code"
+        for c in CODES:
+            session.read(c)
+    _check_slope(session, expected, band)
+    return first, bend, search

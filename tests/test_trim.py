@@ -319,3 +319,324 @@ def test_residual_sign_and_size():
     assert r.residuals_mv[8] == pytest.approx(800.0 * (1.0 - g), rel=0.01)  # -45.7 mV
     assert r.residuals_mv[2] > 0 > r.residuals_mv[6]
     assert math.isclose(r.shifts_mv[5], min(r.shifts_mv.values()))
+
+
+# ============================================================================================================
+# Sparse search
+# ============================================================================================================
+
+SPARSE = list(trim.SPARSE_VICM)
+
+
+def sparse_part(code_opt, **kw):
+    return synthetic.part(synthetic.gain_for_optimum(code_opt), plan=SPARSE, **kw)
+
+
+def on_plan(reader, plan=SPARSE):
+    """A reader that hands back only the readings of a finer sweep that lie on the plan's steps."""
+    def read(code):
+        sweep = reader(code)
+        if sweep is None:
+            return None
+        return [r for r in sweep if any(abs(r[0] - v) < 1e-6 for v in plan)]
+    return read
+
+
+def test_sparse_plan_spans_the_rail_and_is_dense_at_the_hand_overs():
+    plan = trim.SPARSE_VICM
+    assert len(plan) == 10 and all(b > a for a, b in zip(plan, plan[1:]))
+    assert plan[0] == pytest.approx(0.1) and plan[-1] == pytest.approx(1.1)
+    below_vswn = [v for v in plan if 0.35 < v < 4 / 9 * 1.2]
+    above_vswp = [v for v in plan if 5 / 9 * 1.2 < v < 0.85]
+    assert len(below_vswn) == 2 and len(above_vswp) == 3
+    # every point lies on the 41-step plan, so a 41-step table serves both searches
+    fine = trim.vicm_steps()
+    assert all(min(abs(v - f) for f in fine) < 1e-9 for v in plan)
+
+
+def test_sparse_search_on_the_typical_readings():
+    # Channel 0 of a nominal typical run on the transistors (tests/cases/trim_typical.txt): the exhaustive
+    # search on 41 steps picks code 9 at 13.41 mV and leaves 17.79 mV at code 8.
+    full = table("trim_typical.txt")
+    exh = trim.trim_part(full, search="exhaustive")
+    sparse = trim.trim_part(on_plan(full), search="sparse")
+    assert exh.code == sparse.code == 9
+    assert sparse.readings == 30 and sparse.sweeps == 3 and sorted(sparse.shifts_mv) == [8, 9, 12]
+    assert sparse.search == "sparse"
+    assert sparse.shift_mv == pytest.approx(exh.shift_mv, abs=0.05) == pytest.approx(13.41, abs=0.01)
+    assert sparse.untrimmed_shift_mv == pytest.approx(17.79, abs=0.01)
+    assert sparse.slope_mv_per_code == pytest.approx(-13.7, abs=0.3)
+    # the line through codes 8 and 12 predicts every code within 1.5 mV of its 41-step shift
+    for c in range(16):
+        assert sparse.predicted_mv[c] == pytest.approx(exh.shifts_mv[c], abs=1.5), c
+    assert sparse.bend_mv == pytest.approx(0.6, abs=0.3)
+
+
+def test_sparse_search_on_a_table_part():
+    r = trim.trim_part(on_plan(table("part_best5.txt")), search="sparse")
+    assert r.code == 5 and r.readings == 30
+    assert r.shift_mv == pytest.approx(5.07, abs=0.05)
+    assert r.untrimmed_shift_mv == pytest.approx(45.67, abs=0.05)
+
+
+@pytest.mark.parametrize("code_opt", [0.55, 1.2, 2.6, 3.9, 5.3, 6.6, 7.49, 7.51, 8.0, 8.49, 8.51, 9.7, 11.2,
+                                      12.8, 13.6, 14.4])
+def test_sparse_search_agrees_with_exhaustive_in_30_readings(code_opt):
+    # An ideal code midway between two codes away from 8 (2.5) makes a tie that a fourth code settles.
+    g = synthetic.gain_for_optimum(code_opt)
+    want, _ = synthetic.exhaustive_best(g)
+    sparse = trim.trim_part(synthetic.part(g, plan=SPARSE), search="sparse")
+    assert sparse.code == trim.trim_part(synthetic.part(g), search="exhaustive").code == want
+    assert sparse.readings <= 30 and sparse.readings == sparse.sweeps * len(SPARSE)
+
+
+def test_sparse_prediction_of_a_linear_part_is_exact():
+    g = synthetic.gain_for_optimum(6.2)
+    r = trim.trim_part(synthetic.part(g, plan=SPARSE), search="sparse")
+    _, shifts = synthetic.exhaustive_best(g, plan=SPARSE)
+    for c in range(16):
+        assert r.predicted_mv[c] == pytest.approx(shifts[c] * 1e3, abs=1e-6)
+    sweeps = {c: trim.Sweep(c, *zip(*synthetic.sweep(c, g, plan=SPARSE))) for c in (8, 12)}
+    for c in (3, 10, 15):
+        cm = [(p + n) / 2 for _, p, n in synthetic.sweep(c, g, plan=SPARSE)]
+        assert trim.predict_cm(sweeps, c) == pytest.approx(cm, abs=1e-12)
+
+
+MISSES = {
+    # The lines through the codes read assume binary-weighted units. A mismatched unit that no read code holds
+    # apart from the others, or an MSB short enough that code 8 lands below code 7, is not seen: the pick is a
+    # code read, one or two codes from the least shift, and no read code bends enough to show it.
+    ((1, 2, 4, 5.6), 5.9): "MSB 30 % short: code 8 at 5.0 mV, code 6 best at 2.8 mV",
+    ((1, 2, 4, 4.5), 5.9): "MSB 44 % short: code 9 at 6.7 mV, code 6 best at 2.8 mV",
+    ((1.3, 2, 4, 8), 3.5): "LSB 30 % long: code 4 at 8.8 mV, code 3 best at 3.8 mV",
+    ((1.3, 2, 4, 8), 11.6): "LSB 30 % long: code 12 at 6.0 mV, code 11 best at 4.5 mV",
+    ((1, 2.5, 4, 8), 3.5): "bit 1 25 % long: code 4 at 8.8 mV, code 3 best at 2.0 mV",
+    ((1, 2.5, 4, 8), 7.7): "bit 1 25 % long: code 8 at 4.8 mV, code 7 best at 3.6 mV",
+    ((1, 2.5, 4, 8), 11.6): "bit 1 25 % long: code 12 at 6.0 mV, code 11 best at 2.7 mV",
+}
+
+
+@pytest.mark.parametrize("units", [(1, 2, 4, 10.4), (1, 2, 4, 5.6), (1, 2, 4, 4.5), (1.3, 2, 4, 8), (1, 2.5, 4, 8),
+                                   (1.1, 2.1, 3.8, 8.3)])
+@pytest.mark.parametrize("code_opt", [3.0, 3.5, 5.3, 5.9, 7.5, 7.7, 8.6, 11.6, 12.0])
+def test_sparse_search_with_mismatched_units(units, code_opt, request):
+    if (units, code_opt) in MISSES:
+        request.applymarker(pytest.mark.xfail(reason=MISSES[(units, code_opt)], strict=True))
+    g = synthetic.gain_for_optimum(code_opt)
+    want, _ = synthetic.exhaustive_best(g, units=units)
+    sparse = trim.trim_part(synthetic.part(g, units=units, plan=SPARSE), search="sparse")
+    assert sparse.code == trim.trim_part(synthetic.part(g, units=units), search="exhaustive").code == want
+
+
+def test_sparse_search_reads_every_code_when_a_prediction_bends():
+    # With the MSB unit 44 % short the line through codes 8 and 12 predicts code 7, whose CM reads 30 mV off.
+    g = synthetic.gain_for_optimum(3.9)
+    units = (1, 2, 4, 4.5)
+    want, _ = synthetic.exhaustive_best(g, units=units)
+    r = trim.trim_part(synthetic.part(g, units=units, plan=SPARSE), search="sparse")
+    assert r.search == "sparse, then every code" and r.sweeps == 16 and r.readings == 160
+    assert r.bend_mv == pytest.approx(30.5, abs=0.1)
+    assert r.code == want == 4
+
+
+def curved_part(curvature, code_opt=9.6, plan=None):
+    """A residual curved in the code between codes 8 and 12: k = g (1 + 0.02 (c - 8) + curvature (c - 8)(c - 12))."""
+    g = synthetic.gain_for_optimum(code_opt)
+
+    def reader(code):
+        out = []
+        for v in plan or trim.vicm_steps():
+            k = g * (1.0 + 0.02 * (code - 8) + curvature * (code - 8) * (code - 12))
+            cm = (synthetic.VREF - synthetic.RF * (1.0 - k) * synthetic.ip_minus_in(v) / 2.0
+                  + 2e-3 * math.exp(-(((v - 0.6) / 0.05) ** 2)))
+            out.append((v, cm + 0.01, cm - 0.01))
+        return out
+    return reader
+
+
+def test_sparse_search_on_a_residual_curved_between_the_coarse_codes():
+    # k = g (1 + 0.02 (c - 8) + curvature (c - 8)(c - 12)): the line through codes 8 and 12 misses codes 9 to 11
+    # by up to 4 x curvature x 16 codes' worth. Recorded picks:
+    #   curvature +0.001, ideal 9.6: bend 1.55 mV, under 0.15 code; code 10 in 30 readings, as the exhaustive
+    #   curvature +0.0015, ideal 9.6: bend 2.33 mV, over 0.15 code of the 9.7 mV slope; every code read, code 10
+    #   curvature -0.0015, ideal 10.7: bend 1.71 mV, under 0.15 code of the 20.9 mV slope; code 11 at 7.97 mV
+    #   where the exhaustive search finds code 10 at 6.07 mV (a miss of one code, 1.9 mV)
+    r = trim.trim_part(curved_part(0.001, 9.6, SPARSE), search="sparse")
+    assert (r.code, r.readings, r.search) == (10, 30, "sparse")
+    assert r.bend_mv == pytest.approx(1.55, abs=0.02)
+    assert trim.trim_part(curved_part(0.001, 9.6), search="exhaustive").code == 10
+
+    r = trim.trim_part(curved_part(0.0015, 9.6, SPARSE), search="sparse")
+    assert (r.code, r.readings, r.search) == (10, 160, "sparse, then every code")
+
+    r = trim.trim_part(curved_part(-0.0015, 10.7, SPARSE), search="sparse")
+    exh = trim.trim_part(curved_part(-0.0015, 10.7), search="exhaustive")
+    assert (r.code, r.readings, r.search) == (11, 30, "sparse")
+    assert r.shift_mv == pytest.approx(7.97, abs=0.02)
+    assert (exh.code, round(exh.shift_mv, 2), round(exh.shifts_mv[11], 2)) == (10, 6.07, 7.97)
+
+
+def test_sparse_search_misses_a_feature_between_its_steps():
+    # A CM bump 20 mV wide at VICM 0.525 V, between the plan's 0.45 and 0.60 V steps, that grows 3 mV a code
+    # from code 11 down. The sparse plan never sees it: code 9 (6.23 mV on its steps, 10.65 mV on 41 steps),
+    # where the exhaustive search picks code 10 at 9.34 mV.
+    g = synthetic.gain_for_optimum(9.4)
+
+    def bumped(plan):
+        def read(c):
+            bump = 3e-3 * (c - 11)
+            return [(v, p + bump * math.exp(-(((v - 0.525) / 0.02) ** 2)), n + bump * math.exp(-(((v - 0.525) / 0.02) ** 2)))
+                    for v, p, n in synthetic.sweep(c, g, plan=plan)]
+        return read
+    r = trim.trim_part(bumped(SPARSE), search="sparse")
+    exh = trim.trim_part(bumped(None), search="exhaustive")
+    assert (r.code, r.readings) == (9, 30) and r.shift_mv == pytest.approx(6.23, abs=0.02)
+    assert exh.code == 10 and exh.shift_mv == pytest.approx(9.34, abs=0.02)
+    assert exh.shifts_mv[9] == pytest.approx(10.65, abs=0.02)
+
+
+@pytest.mark.parametrize("code_opt, best", [(7.3, 7), (8.7, 9), (6.8, 7), (9.2, 9), (10.3, 10), (10.7, 11)])
+def test_sparse_best_code_either_side_of_reset(code_opt, best):
+    r = trim.trim_part(sparse_part(code_opt), search="sparse")
+    assert r.code == best and r.readings == 30
+    assert r.shift_mv == pytest.approx(min(r.shifts_mv.values()))
+
+
+@pytest.mark.parametrize("code_opt, other", [(7.5, 7), (8.5, 9)])
+def test_sparse_tie_goes_to_the_code_nearer_8(code_opt, other):
+    r = trim.trim_part(sparse_part(code_opt), search="sparse", tie_mv=0.1)
+    assert abs(r.predicted_mv[8] - r.predicted_mv[other]) < 0.1
+    assert r.code == 8 and r.readings == 20
+
+
+def test_sparse_residual_sign_and_size():
+    # Above the ideal code the part is over-compensated, and its CM falls from the P end to the N end. On the
+    # sparse plan the quarters hold 0.1 and 0.3 V, and 0.9 and 1.1 V, all on the flat ends.
+    g = synthetic.gain_for_optimum(5.3)
+    r = trim.trim_part(synthetic.part(g, plan=SPARSE), search="sparse")
+    assert r.residuals_mv[8] == pytest.approx(800.0 * (1.0 - g), rel=0.01)  # -45.7 mV
+    assert r.residuals_mv[12] < r.residuals_mv[8] < 0 < r.residuals_mv[5] - r.residuals_mv[8]
+    assert r.slope_mv_per_code == pytest.approx(-16.9, abs=0.1)  # two codes on the quarters' two points each
+    assert r.code == 5 and r.predicted_mv[5] == pytest.approx(r.shift_mv, abs=1e-9)
+
+
+# Missing and garbled readings on the sparse plan
+
+def test_sparse_missing_sweep_raises():
+    with pytest.raises(trim.ReadingError, match="code 12: the sweep is missing"):
+        trim.trim_part(lambda c: None if c == 12 else sparse_part(8.0)(c), search="sparse")
+
+
+@pytest.mark.parametrize("bad", [
+    None,
+    (0.6, None, 0.6),
+    (0.6, "0.61x", 0.6),
+    (0.6, float("nan"), 0.6),
+    (0.6, 0.6, float("-inf")),
+    (0.6, 0.6),
+    (0.6, True, 0.6),
+    "0.6 0.6 0.6",
+    (0.625, 0.6, 0.6),  # a 41-step point where the plan has 0.6 V
+])
+@pytest.mark.parametrize("code", [8, 12, 9])
+def test_sparse_garbled_or_missing_reading_raises(bad, code):
+    reader = with_reading(sparse_part(8.7), code, 4, bad)
+    with pytest.raises(trim.ReadingError):
+        trim.trim_part(reader, search="sparse")
+
+
+def test_sparse_short_or_fine_sweep_raises():
+    with pytest.raises(trim.ReadingError, match="9 readings for 10 VICM steps"):
+        trim.trim_part(lambda c: sparse_part(8.0)(c)[:-1], search="sparse")
+    with pytest.raises(trim.ReadingError, match="41 readings for 10 VICM steps"):
+        trim.trim_part(part(8.0), search="sparse")
+
+
+def test_sparse_table_with_a_missing_reading_raises():
+    with pytest.raises(trim.ReadingError, match="missing"):
+        trim.trim_part(on_plan(table("part_missing.txt")), search="sparse")
+
+
+# The part fails on the sparse plan
+
+def test_sparse_flat_and_code_blind_parts_fail():
+    with pytest.raises(trim.DeadResponse):
+        trim.trim_part(lambda c: [(v, 0.6, 0.6) for v in SPARSE], search="sparse")
+
+    def blind(c):
+        return [(v, p + 1e-6 * ((c * 7 + i) % 5), n)
+                for i, (v, p, n) in enumerate(synthetic.sweep(3, 1.3, plan=SPARSE))]
+    with pytest.raises(trim.DeadResponse, match="flat response"):
+        trim.trim_part(blind, search="sparse")
+
+
+def test_sparse_one_flat_sweep_fails_the_part():
+    live = sparse_part(6.2)
+    with pytest.raises(trim.DeadResponse, match="same at every VICM step"):
+        trim.trim_part(lambda c: [(v, 0.7, 0.5) for v in SPARSE] if c == 12 else live(c), search="sparse")
+
+
+def test_sparse_stale_readings_fail_the_part():
+    live = sparse_part(6.2)
+    with pytest.raises(trim.StaleReading, match="same sweep"):
+        trim.trim_part(lambda c: live(8) if c == 12 else live(c), search="sparse")
+    with pytest.raises(trim.StaleReading, match="same sweep"):
+        trim.trim_part(lambda c: live(12) if c == 6 else live(c), search="sparse")  # the confirming read
+
+    def held(c):
+        s = list(live(c))
+        for i in range(4, 8):
+            s[i] = (s[i][0], s[3][1], s[3][2])
+        return s
+    with pytest.raises(trim.StaleReading, match="identical readings"):
+        trim.trim_part(held, search="sparse")
+
+
+@pytest.mark.parametrize("code", [8, 12, 9])
+@pytest.mark.parametrize("side, value", [(1, 1.01), (1, 0.19), (2, 1.05), (2, 0.15)])
+def test_sparse_clipped_output_fails_the_part(code, side, value):
+    def reader(c):
+        s = [list(r) for r in sparse_part(8.7)(c)]
+        if c == code:
+            s[-1][side] = value
+        return [tuple(r) for r in s]
+    with pytest.raises(trim.OutputOutOfRange, match=f"code {code}:"):
+        trim.trim_part(reader, search="sparse")
+
+
+def test_sparse_untrimmed_swing_of_the_whole_rail_clips():
+    with pytest.raises(trim.OutputOutOfRange):
+        trim.trim_part(synthetic.part(0.0, plan=SPARSE), search="sparse")
+
+
+@pytest.mark.parametrize("code_opt, end, shift", [(-3.0, 0, 61.5), (19.0, 15, 52.5)])
+def test_sparse_optimum_outside_the_range_fails_the_part(code_opt, end, shift):
+    with pytest.raises(trim.OptimumOutOfRange, match=f"best code {end} at the end of the range with {shift} mV"):
+        trim.trim_part(sparse_part(code_opt), search="sparse")
+
+
+def test_sparse_optimum_just_inside_the_range_passes():
+    assert trim.trim_part(sparse_part(0.2), search="sparse").code == 0
+    assert trim.trim_part(sparse_part(14.8), search="sparse").code == 15
+
+
+def test_sparse_shift_above_guard_fails_the_part():
+    with pytest.raises(trim.ShiftAboveGuard, match="best code 8 leaves 50.0 mV"):
+        trim.trim_part(sparse_part(8.0, bump_mv=50.0), search="sparse")
+    assert trim.trim_part(sparse_part(8.0, bump_mv=40.0), search="sparse").code == 8
+    with pytest.raises(trim.ShiftAboveGuard):
+        trim.trim_part(sparse_part(5.3), search="sparse", guard_mv=4.0)
+
+
+@pytest.mark.parametrize("scale, reason", [(-1.0, "far from"), (2.5, "far from"), (0.3, "flat response")])
+def test_sparse_response_far_from_the_expected_slope_fails_the_part(scale, reason):
+    # residual slope reversed, too steep, too shallow (codes 8 and 12 read as 8 and 8 + 4 x scale)
+    def reader(c):
+        return synthetic.sweep(8 + scale * (c - 8), synthetic.gain_for_optimum(8.0), plan=SPARSE)
+    with pytest.raises(trim.DeadResponse, match=reason):
+        trim.trim_part(reader, search="sparse")
+
+
+def test_unknown_search_raises():
+    with pytest.raises(ValueError, match="search must be"):
+        trim.trim_part(part(8.0), search="binary")
