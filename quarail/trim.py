@@ -30,12 +30,15 @@ VICM_TOL_V        = 0.002         # a reading's VICM against the plan
 # The guard sits 15 mV under the 60 mV shift limit to leave room for drift over supply and temperature.
 GUARD_MV          = 45.0
 
-# Sparse plan, at 1.2 V. The output CM is flat away from the hand-overs (VSWN 0.53 V, VSWP 0.67 V): near the
-# best code it peaks at 0.40-0.45 V, just below VSWN, and dips at 0.68-0.80 V, just above VSWP, so the points
-# sit 50 mV apart there. The ends hold the extremes of every code below the best. 0.3 and 0.9 V put a second
-# point in each quarter that the residual averages and are the CMRR and offset test points; 0.6 V is mid-rail.
+# Production plan at 1.2 V: ten steps, so that three codes take 30 readings. Near the best code the output CM
+# peaks at 0.40-0.45 V, below VSWN (0.53 V), and dips at 0.70-0.80 V, above VSWP (0.67 V); elsewhere it is
+# flat or monotonic, so the ends carry the extremes of the codes below the best. 0.3 and 0.9 V give each
+# quarter that the residual averages a second step and are the offset test points; 0.6 V is mid-rail.
 SPARSE_VICM       = (0.10, 0.30, 0.40, 0.45, 0.60, 0.70, 0.75, 0.80, 0.90, 1.10)
-SPARSE_CODES      = (RESET_CODE, 12)  # the reset code gives the untrimmed shift; 12 brackets the usual best
+
+# The reset code gives the untrimmed shift; the sign-off corners' best codes (8 to 10) lie between the two.
+SPARSE_CODES      = (RESET_CODE, 12)
+
 # A prediction off by the bend moves a code's shift by up to twice as much; 0.15 code of residual keeps that
 # under a third of the shift step between neighbouring codes.
 BEND_LSB          = 0.15
