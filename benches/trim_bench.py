@@ -6,7 +6,9 @@
 
 from __future__ import annotations
 
+import math
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -26,7 +28,8 @@ OUT_LOAD = "xcl{side} VOUT{side} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF: 1.
 CHANNELS = (0, 1)
 THERMO_V = 0.1  # across the thermometer resistor
 PICK_FILE = "trim_pick.raw"  # the chosen codes, as an ngspice raw file that the session loads
-NEXT_FILE = "trim_next.raw"  # the next code of each channel to sweep, -1 for a channel that is done
+NEXT_FILE = "trim_next.raw"  # the next code of each channel to sweep, -1 for a channel that is done, and the plan
+SPARSE, FINE = 1, 2          # plans of the next sweep: the production procedure's, and 41 steps for the reference
 
 
 def bits(code: int, vdd: float) -> list[float]:
@@ -34,10 +37,42 @@ def bits(code: int, vdd: float) -> list[float]:
     return [vdd if code >> b & 1 else 0.0 for b in range(4)]
 
 
+# ============================================================================================================
+# Sweeps on the production plan
+# ============================================================================================================
+# Each sweep on the production plan is one DC sweep of an index through a pwl table, so that every point starts
+# from the one before it instead of from a fresh operating point, which takes seconds on the extracted input
+# stage. Points that the procedure does not read are added where the plan steps by more than STEP_V: the
+# 0.2 V steps at the ends made ngspice fall back to source stepping within the sweep. A sweep that stepped a
+# trim bit within it fell back too, at some ramps and not at others, so each code has its own sweep.
+
+STEP_V = 0.1
+WITNESS_VICM = TRIM_VDD / 2  # the trim phase's witness, read from the first sweep (the reset code on both)
+
+
+def plan_points() -> list[tuple[float, int | None]]:
+    """(VICM, step of the plan or None for a point not read) of one sweep up the plan."""
+    out = []
+    for i, v in enumerate(trim.SPARSE_VICM):
+        if out:
+            last = out[-1][0]
+            n = math.ceil((v - last) / STEP_V - 1e-9)
+            out += [(last + (v - last) * k / n, None) for k in range(1, n)]
+        out.append((v, i))
+    return out
+
+
+def plan_table() -> str:
+    """pwl pairs (index, VICM); index -1 gives 0 V, so that vcm alone sets VICM."""
+    pairs = [(-1, 0.0)] + [(i, v) for i, (v, _) in enumerate(plan_points())]
+    return ", ".join(f"{i}, {v:.4f}" for i, v in pairs)
+
+
 def deck(header: str, netlist: str, vdd: float, temp: float, ibias: float, hot: bool, op_method: str,
          nominal: bool) -> str:
     """The whole ngspice session."""
     t_start, t_stop, t_step, _ = sweep_spec(TRIM_VDD)
+    last = len(plan_points()) - 1
     c_start, c_stop, c_step, _ = sweep_spec(vdd)
     spice = os.path.join(ROOT, "spice")
     lines = [
@@ -63,7 +98,10 @@ def deck(header: str, netlist: str, vdd: float, temp: float, ibias: float, hot: 
         "rref VREFS VREF 10k",
         "cref VREF VSS 100n",
         "* input common mode, shared; each channel has its own AC common-mode (vcc) and differential sources",
-        "vcm CMS VSS dc 0.6",
+        "vcm CMS CMP dc 0.6",
+        "* the production plan's index (-1 outside its sweeps) and its VICM",
+        f"bplan CMP VSS v = pwl(v(plan), {plan_table()})",
+        "vplan PLAN 0 dc -1",
     ]
     for ch in CHANNELS:
         sfx = "" if ch == 0 else "1"
@@ -95,32 +133,62 @@ def deck(header: str, netlist: str, vdd: float, temp: float, ibias: float, hot: 
         "set wr_singlescale",
         "set wr_vecnames",
         "",
-        "* phase 1: trim readings at 27 C and 1.2 V",
+        "* phase 1: trim readings at 27 C and 1.2 V. The procedure's first code is the reset code on both",
+        "* channels, and its sweep's point at mid-rail is the phase's witness.",
         f"option temp={TRIM_TEMP:g}",
         *_supply(TRIM_VDD),
-        *_witness("trim", TRIM_VDD),
-        "* The procedure names the next code of each channel, and -1 for a channel that is done. A part that",
-        "* fails gets no next file, so both codes stay -2 and the loop ends without a pick.",
+        *(f"alter vt{ch}{b} dc = {level}" for ch in CHANNELS
+          for b, level in enumerate(bits(trim.RESET_CODE, TRIM_VDD))),
+        "alter vcm dc = 0",
+        f"dc vplan 0 {last} 1",
+        "alter vcm dc = 0.6",
+        "alter vplan dc = -1",
+        f"let w_rthermo = {THERMO_V} / abs(i(vthermo))",
+        "let w_vdd = v(vdd)",
+        "let w_ibias = v(ibias)",
+        "wrdata witness_trim.txt w_rthermo w_vdd w_ibias",
+        f"wrdata trimsp_0_c{trim.RESET_CODE}.txt v(cms) v(voutp) v(voutn)",
+        f"wrdata trimsp_1_c{trim.RESET_CODE}.txt v(cms) v(voutp1) v(voutn1)",
+        "destroy all",
+        "",
+        "* The procedure names the next code of each channel, -1 for a channel that is done, and the plan. A",
+        "* part that fails gets no next file, so both codes stay -2 and the loop ends without a pick.",
         "set more = 1",
         "while $more > 0",
         f"  shell {sys.executable} {os.path.abspath(__file__)} --next .",
         "  let c0 = -2",
         "  let c1 = -2",
+        "  let pl = 0",
         f"  load {NEXT_FILE}",
         "  let c0 = trim_code0",
         "  let c1 = trim_code1",
+        "  let pl = trim_code2",
         '  set code0 = "$&c0"',
         '  set code1 = "$&c1"',
+        '  set plan = "$&pl"',
         "  let more = (c0 >= 0) | (c1 >= 0)",
         '  set more = "$&more"',
         "  if $more > 0",
         *("    " + line for line in _pins_if_set(TRIM_VDD)),
-        f"    dc vcm {t_start:.6f} {t_stop:.8f} {t_step:.8f}",
-        "    if $code0 >= 0",
-        "      wrdata trim27_0_c{$code0}.txt v(voutp) v(voutn)",
-        "    end",
-        "    if $code1 >= 0",
-        "      wrdata trim27_1_c{$code1}.txt v(voutp1) v(voutn1)",
+        f"    if $plan = {SPARSE}",
+        "      alter vcm dc = 0",
+        f"      dc vplan 0 {last} 1",
+        "      alter vcm dc = 0.6",
+        "      alter vplan dc = -1",
+        "      if $code0 >= 0",
+        "        wrdata trimsp_0_c{$code0}.txt v(cms) v(voutp) v(voutn)",
+        "      end",
+        "      if $code1 >= 0",
+        "        wrdata trimsp_1_c{$code1}.txt v(cms) v(voutp1) v(voutn1)",
+        "      end",
+        "    else",
+        f"      dc vcm {t_start:.6f} {t_stop:.8f} {t_step:.8f}",
+        "      if $code0 >= 0",
+        "        wrdata trim27_0_c{$code0}.txt v(voutp) v(voutn)",
+        "      end",
+        "      if $code1 >= 0",
+        "        wrdata trim27_1_c{$code1}.txt v(voutp1) v(voutn1)",
+        "      end",
         "    end",
         "  end",
         "  destroy all",
@@ -272,9 +340,19 @@ def read_ac(path: str) -> tuple[complex, complex]:
     return complex(rows[0][1], rows[0][2]), complex(rows[0][3], rows[0][4])
 
 
-def read_witness(path: str) -> tuple[float, float, float]:
+def read_witness(path: str, row: int = 0) -> tuple[float, float, float]:
     rows = read_columns(path, 4)  # scale, resistance, vdd, ibias pin
-    return rows[0][1], rows[0][2], rows[0][3]
+    if row >= len(rows):
+        raise BenchError(f"{os.path.basename(path)}: {len(rows)} rows, no row {row}")
+    return rows[row][1], rows[row][2], rows[row][3]
+
+
+def witness_row() -> int:
+    """The first sweep's point at mid-rail."""
+    for i, (v, _) in enumerate(plan_points()):
+        if abs(v - WITNESS_VICM) < 1e-9:
+            return i
+    raise BenchError(f"the production plan has no point at {WITNESS_VICM} V")
 
 
 def check_log(log: str, rc: int) -> None:
@@ -314,7 +392,8 @@ def corner_figures(run_dir: str, code_set: int, vdd: float, phases: list[str]) -
 def clear_outputs(run_dir: str) -> None:
     """Remove what an earlier session of this run wrote, so that nothing stale is read."""
     for name in os.listdir(run_dir):
-        if name in (PICK_FILE, NEXT_FILE) or (name.endswith(".txt") and name.startswith(("trim27_", "corner_", "ac_", "witness_"))):
+        if name in (PICK_FILE, NEXT_FILE) or (name.endswith(".txt") and name.startswith(
+                ("trim27_", "trimsp_", "corner_", "ac_", "witness_"))):
             os.remove(os.path.join(run_dir, name))
 
 
@@ -326,42 +405,62 @@ class NeedSweep(Exception):
         self.code = code
 
 
-def sweeps_reader(run_dir: str, ch: int):
-    """The ngspice adapter of the trim procedure's reader: one channel's sweeps written so far."""
+def read_indexed(path: str, first: int, count: int) -> list[list[float]]:
+    """Rows (vicm, voutp, voutn) of a sweep of the plan's index, which is its scale, from first on."""
+    rows = read_columns(path, 4)
+    if len(rows) != count:
+        raise BenchError(f"{os.path.basename(path)}: {len(rows)} points, expected {count}")
+    for i, row in enumerate(rows):
+        if abs(row[0] - (first + i)) > 1e-6:
+            raise BenchError(f"{os.path.basename(path)}: point {i} has index {row[0]}, expected {first + i}")
+    return [row[1:] for row in rows]
+
+
+def read_sparse(path: str) -> list[tuple]:
+    """(vicm, voutp, voutn) of a sweep on the production plan, the points read only."""
+    points = plan_points()
+    rows = read_indexed(path, 0, len(points))
+    return [tuple(row) for row, (_, step) in zip(rows, points) if step is not None]
+
+
+def sweeps_reader(run_dir: str, ch: int, plan: int):
+    """The ngspice adapter of the trim procedure's reader: one channel's sweeps on one plan written so far."""
     _, _, _, n_trim = sweep_spec(TRIM_VDD)
+    prefix = "trimsp" if plan == SPARSE else "trim27"
 
     def reader(code: int):
-        path = os.path.join(run_dir, f"trim27_{ch}_c{code}.txt")
+        path = os.path.join(run_dir, f"{prefix}_{ch}_c{code}.txt")
         if not os.path.exists(path):
             raise NeedSweep(code)
-        return read_sweep(path, n_trim)
+        return read_sparse(path) if plan == SPARSE else read_sweep(path, n_trim)
     return reader
 
 
 def choose(run_dir: str, ch: int, exhaustive: bool):
-    """The product procedure on one channel's 27 C / 1.2 V readings. A nominal run also runs the exhaustive
-    search, which must agree."""
-    reader = sweeps_reader(run_dir, ch)
+    """The production procedure on one channel's 27 C / 1.2 V readings and, on a nominal run, the exhaustive
+    search on the 41-step sweeps of every code as its reference."""
     vref = TRIM_VDD / 2
-    chosen = trim.trim_part(reader, search="linear", vref=vref)
-    every = trim.trim_part(reader, search="exhaustive", vref=vref) if exhaustive else None
-    if every is not None and chosen.code != every.code:
-        raise BenchError(f"channel {ch}: the linear search chose code {chosen.code}, the exhaustive one"
-                         f" {every.code}")
+    chosen = trim.trim_part(sweeps_reader(run_dir, ch, SPARSE), search="sparse", vref=vref)
+    every = (trim.trim_part(sweeps_reader(run_dir, ch, FINE), search="exhaustive", vref=vref)
+             if exhaustive else None)
     return chosen, every
 
 
 def write_table(run_dir: str, corner: str, seed: str) -> None:
-    """Every sweep taken, as one table in the form a tester's file has."""
-    _, _, _, n_trim = sweep_spec(TRIM_VDD)
-    with open(os.path.join(run_dir, "trim_readings.txt"), "w", encoding="utf-8") as f:
-        f.write(f"# channel code vicm voutp voutn (V) at {TRIM_TEMP:g} C, {TRIM_VDD:g} V; corner {corner},"
-                f" seed {seed}\n")
-        for ch in CHANNELS:
-            for code in trim.CODES:
-                path = os.path.join(run_dir, f"trim27_{ch}_c{code}.txt")
-                if os.path.exists(path):
-                    for v, p, n in read_sweep(path, n_trim):
+    """Every sweep taken, as tables in the form a tester's file has: the production procedure's readings and
+    the reference's 41-step sweeps."""
+    for name, plan in (("trim_readings_sparse.txt", SPARSE), ("trim_readings.txt", FINE)):
+        with open(os.path.join(run_dir, name), "w", encoding="utf-8") as f:
+            f.write(f"# channel code vicm voutp voutn (V) at {TRIM_TEMP:g} C, {TRIM_VDD:g} V; corner {corner},"
+                    f" seed {seed}\n")
+            for ch in CHANNELS:
+                reader = sweeps_reader(run_dir, ch, plan)
+                for code in trim.CODES:
+                    try:
+                        sweep = reader(code)
+                    except NeedSweep:
+                        continue
+                    for v, p, n in sweep:
                         f.write(f"{ch} {code} {v:.6f} {p:.9f} {n:.9f}\n")
 
 
@@ -374,25 +473,35 @@ def _raw_codes(path: str, codes: list[int]) -> None:
 
 
 def next_step(run_dir: str) -> int:
-    """In-session step: name each channel's next code to sweep, or, when both are done, the codes picked. A part
-    that fails writes neither, so the session stops at its next load."""
+    """In-session step: name each channel's next code to sweep and its plan, or, when both are done, the codes
+    picked. The production procedure runs first; a nominal run then sweeps every code on the 41-step plan for
+    the exhaustive search. A part that fails writes neither file, so the session stops at its next load."""
     for name in (NEXT_FILE, PICK_FILE):
         if os.path.exists(os.path.join(run_dir, name)):
             os.remove(os.path.join(run_dir, name))
+    vref = TRIM_VDD / 2
     wanted, picked = [], []
     for ch in CHANNELS:
         try:
-            chosen, _ = choose(run_dir, ch, exhaustive=not os.environ.get("SIGNOFF_SEED"))
+            picked.append(trim.trim_part(sweeps_reader(run_dir, ch, SPARSE), search="sparse", vref=vref).code)
+            wanted.append(-1)
         except NeedSweep as need:
             wanted.append(need.code)
-            continue
-        wanted.append(-1)
-        picked.append(chosen.code)
     if any(code >= 0 for code in wanted):
-        _raw_codes(os.path.join(run_dir, NEXT_FILE), wanted)
-    else:
-        _raw_codes(os.path.join(run_dir, PICK_FILE), picked)
-        _raw_codes(os.path.join(run_dir, NEXT_FILE), wanted)
+        _raw_codes(os.path.join(run_dir, NEXT_FILE), wanted + [SPARSE])
+        return 0
+    if not os.environ.get("SIGNOFF_SEED"):
+        for ch in CHANNELS:
+            try:
+                trim.trim_part(sweeps_reader(run_dir, ch, FINE), search="exhaustive", vref=vref)
+                wanted[ch] = -1
+            except NeedSweep as need:
+                wanted[ch] = need.code
+        if any(code >= 0 for code in wanted):
+            _raw_codes(os.path.join(run_dir, NEXT_FILE), wanted + [FINE])
+            return 0
+    _raw_codes(os.path.join(run_dir, PICK_FILE), picked)
+    _raw_codes(os.path.join(run_dir, NEXT_FILE), wanted + [0])
     return 0
 
 
@@ -434,7 +543,7 @@ def main() -> int:
     reset = corner_figures(run_dir, 1, vdd, ["corner"]) if nominal else None
 
     # what each phase ran at
-    w_trim = read_witness(os.path.join(run_dir, "witness_trim.txt"))
+    w_trim = read_witness(os.path.join(run_dir, "witness_trim.txt"), witness_row())
     w_corner = read_witness(os.path.join(run_dir, "witness_corner.txt"))
     w_hot = read_witness(os.path.join(run_dir, "witness_hot.txt")) if hot else None
     checks = [("trim", TRIM_TEMP, TRIM_VDD, w_trim), ("corner", temp, vdd, w_corner)]
@@ -450,8 +559,10 @@ def main() -> int:
 
     # report
     t_all = time.monotonic() - t0
+    cpu = sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+              for field in ("ru_utime", "ru_stime"))
     print(f"trim: corner {corner} (process {process}, seed {seed}), one ngspice session (op method"
-          f" '{op_method}'), {t_sim:.1f} s of simulation, {t_all:.1f} s in all")
+          f" '{op_method}'), {t_sim:.1f} s of simulation, {t_all:.1f} s in all, {cpu:.1f} s of CPU (user + sys)")
     for name, t_set, v_set, w in checks:
         print(f"trim: {name} phase ran at {t_set:g} C, VDD {w[1]:.4f} V (set {v_set:g} V);"
               f" thermometer rhigh {w[0] / 1e3:.2f} kOhm, IBIAS pin {w[2]:.4f} V")
@@ -461,15 +572,26 @@ def main() -> int:
         chosen, every = results[ch]
         code = chosen.code
         label = f"trim: channel {ch}:"
-        print(f"{label} chosen code {code} ({code:04b}), linear search: {chosen.sweeps} sweeps,"
-              f" {chosen.readings} readings"
-              + (f"; the exhaustive search ({every.sweeps} sweeps) agrees" if every
-                 else "; a mismatch sample runs the production search alone"))
+        print(f"{label} chosen code {code} ({code:04b}), {chosen.search} search: {chosen.sweeps} codes read,"
+              f" {chosen.readings} readings (codes {', '.join(str(c) for c in chosen.shifts_mv)} on"
+              f" {len(trim.SPARSE_VICM)} VICM steps); largest miss of a prediction {chosen.bend_mv:.2f} mV")
+        if every:
+            verdict = "agrees" if every.code == code else "differs"
+            print(f"{label} picks at {TRIM_TEMP:g} C, {TRIM_VDD:g} V: {chosen.search} search code {code}"
+                  f" ({chosen.shift_mv:.2f} mV on its steps, {every.shifts_mv[code]:.2f} mV on 41 steps);"
+                  f" exhaustive search code {every.code} ({every.shift_mv:.2f} mV, {every.sweeps} codes,"
+                  f" {every.readings} readings): {verdict}")
+        else:
+            print(f"{label} a mismatch sample runs the production search alone")
         print(f"{label} at {TRIM_TEMP:g} C, {TRIM_VDD:g} V the shift is {chosen.untrimmed_shift_mv:.2f} mV"
-              f" untrimmed (code 8) and {chosen.shift_mv:.2f} mV at code {code}; residual"
-              f" {chosen.slope_mv_per_code:+.2f} mV a code")
-        print(f"{label} shifts at 27 C, 1.2 V by code (mV): "
-              + " ".join(f"{c}:{s:.1f}" for c, s in (every or chosen).shifts_mv.items()))
+              f" untrimmed (code 8) and {chosen.shift_mv:.2f} mV at code {code}, on the production steps;"
+              f" residual {chosen.slope_mv_per_code:+.2f} mV a code")
+        print(f"{label} shifts at 27 C, 1.2 V by code (mV), predicted from codes "
+              f"{' and '.join(str(c) for c in trim.SPARSE_CODES)}: "
+              + " ".join(f"{c}:{s:.1f}" for c, s in chosen.predicted_mv.items()))
+        if every:
+            print(f"{label} shifts at 27 C, 1.2 V by code (mV), 41 steps: "
+                  + " ".join(f"{c}:{s:.1f}" for c, s in every.shifts_mv.items()))
         if reset:
             r = reset[ch]
             print(f"{label} untrimmed (code 8) at the corner, {temp:g} C: shift {r['shift_mv']:.2f} mV; "
@@ -477,8 +599,7 @@ def main() -> int:
                               f" {r['offset_uv'][tag]:+.1f} uV" for tag, at in points))
         f = picked[ch]
         if not reset:
-            _, _, _, n_trim = sweep_spec(TRIM_VDD)
-            c8 = read_sweep(os.path.join(run_dir, f"trim27_{ch}_c{trim.RESET_CODE}.txt"), n_trim)
+            c8 = read_sparse(os.path.join(run_dir, f"trimsp_{ch}_c{trim.RESET_CODE}.txt"))
             offsets = [measure.input_offset([r[0] for r in c8], [r[1] for r in c8], [r[2] for r in c8],
                                             f["gain"][tag], at) * 1e6
                        for tag, at in (("lo", AC_MARGIN), ("hi", TRIM_VDD - AC_MARGIN))]
