@@ -468,6 +468,8 @@ def test_sparse_search_on_a_residual_curved_between_the_coarse_codes():
 
     r = trim.trim_part(curved_part(0.0015, 9.6, SPARSE), search="sparse")
     assert (r.code, r.readings, r.search) == (10, 160, "sparse, then every code")
+    r = trim.trim_part(curved_part(0.001, 9.6, SPARSE), search="sparse", bend_lsb=0.1)
+    assert r.search == "sparse, then every code"
 
     r = trim.trim_part(curved_part(-0.0015, 10.7, SPARSE), search="sparse")
     exh = trim.trim_part(curved_part(-0.0015, 10.7), search="exhaustive")
