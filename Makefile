@@ -74,14 +74,15 @@ build/model/quarail.osdi: model/quarail.va
 	$(OPENVAF) $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 # Trim yield on the model, outside CI: the model bench at each point of model/trim_yield.toml (fits in
-# build/trim_yield), then a seeded Monte Carlo of the production trim; the result, pass or fail, goes to
-# runs/trim_yield.md. 15 model bench runs, about a minute of CPU each.
+# build/trim_yield), then a seeded Monte Carlo of the production and exhaustive trims; the result, pass or
+# fail, goes to runs/trim_yield.md. 15 model bench runs, about a minute of CPU each, SIGNOFF_JOBS at once.
 TRIM_YIELD_PARTS ?= 1000
 TRIM_YIELD_SEED ?= 2026
+SIGNOFF_JOBS ?= 2
 trim-yield: setup netlist layout model
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim model/trim_yield.toml model --out build/trim_yield
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim model/trim_yield.toml model -j $(SIGNOFF_JOBS) --out build/trim_yield
 	$(PY) model/trim_yield.py build/trim_yield/spec/model --parts $(TRIM_YIELD_PARTS) --seed $(TRIM_YIELD_SEED) \
-	  --command "make trim-yield TRIM_YIELD_PARTS=$(TRIM_YIELD_PARTS) TRIM_YIELD_SEED=$(TRIM_YIELD_SEED)"
+	  --command "make trim-yield TRIM_YIELD_PARTS=$(TRIM_YIELD_PARTS) TRIM_YIELD_SEED=$(TRIM_YIELD_SEED) SIGNOFF_JOBS=$(SIGNOFF_JOBS)"
 
 # The trim register compiled for Icarus: d_cosim in ngspice loads build/logic/quarail_trim_reg.vvp.
 logic: build/logic/quarail_trim_reg.vvp
