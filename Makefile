@@ -15,7 +15,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlist layout layout-png rules channel crossings model trim-yield logic flow plots test pytest signoff pending clean
+.PHONY: all setup netlist layout extracted merge-spread layout-png rules channel crossings model trim-yield logic flow plots test pytest signoff pending clean
 all: netlist
 
 # Python for the product code and its tests: a venv over the system's NumPy, with pinned packages.
@@ -41,6 +41,14 @@ layout:
 	@rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qr_input.tcl build/layout >build/layout/magic.log 2>&1
 	@test -s build/layout/qr_input.gds || { echo "Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
+
+# Magic's flat extraction of the drawn input stage (one device a drawn unit, matched against the schematic),
+# then each group of parallel units merged into one device of as many fingers, every capacitor kept. Sign-off
+# simulates build/extracted/qr_input_merged.spice (the cell's extracted key). Always made again from the GDS.
+extracted: setup netlist layout
+	@rm -rf build/extracted
+	signoff extract layout/extract.toml qr_input >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	$(PY) -m quarail.merge_units build/extracted/qr_input.spice build/extracted/qr_input_merged.spice
 build/layout/qr_input.gds: layout/qr_input.tcl
 	$(MAKE) layout
 
@@ -58,13 +66,20 @@ rules: setup layout
 	@grep -qx 'wide_space_violations = 0' build/layout/qr_input.rules || { echo "rules: wide-metal spacing violated"; exit 1; }
 
 # The main job: the whole channel, transistors, typical corner.
-channel: setup netlist layout logic
+channel: setup netlist extracted logic
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/quarail.toml channel --corner typical
 
 # Each block's shortest bench at the corner crossings, outside CI (results in doc/crossings.md).
-crossings: setup netlist layout
+crossings: setup netlist extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/crossings.toml gm_sweep tia_loop overload noise trim --out build/crossings/all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/crossings.toml tia_loop --at vid=-0.04,0.04 --out build/crossings/tia_vid
+
+# Mismatch spread of the input stage on the merged extraction and on Magic's, outside CI (doc/design.md).
+MERGE_JOBS ?= 2
+merge-spread: setup netlist extracted
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/extraction.toml input_match -j $(MERGE_JOBS) --out build/spread/merged
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/extraction.toml input_match -j $(MERGE_JOBS) \
+	  -D netlist=build/extracted/qr_input.spice --out build/spread/magic
 
 # The channel model, compiled for ngspice's OSDI. The model bench compiles its own copy into each run folder.
 OPENVAF ?= openvaf
@@ -78,7 +93,7 @@ build/model/quarail.osdi: model/quarail.va
 # runs/trim_yield.md. 15 model bench runs, about a minute of CPU each.
 TRIM_YIELD_PARTS ?= 1000
 TRIM_YIELD_SEED ?= 2026
-trim-yield: setup netlist layout model
+trim-yield: setup netlist extracted model
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim model/trim_yield.toml model --out build/trim_yield
 	$(PY) model/trim_yield.py build/trim_yield/spec/model --parts $(TRIM_YIELD_PARTS) --seed $(TRIM_YIELD_SEED) \
 	  --command "make trim-yield TRIM_YIELD_PARTS=$(TRIM_YIELD_PARTS) TRIM_YIELD_SEED=$(TRIM_YIELD_SEED)"
@@ -103,7 +118,7 @@ plots: setup
 pytest: setup
 	$(PY) -m pytest tests
 
-signoff: setup netlist layout logic model
+signoff: setup netlist extracted logic model
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$c; done
 
 pending:
