@@ -77,9 +77,10 @@ crossings: setup netlist extracted
 # Mismatch spread of the input stage on the merged extraction and on Magic's, outside CI (doc/design.md).
 MERGE_JOBS ?= 2
 merge-spread: setup netlist extracted
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/extraction.toml input_match -j $(MERGE_JOBS) --out build/spread/merged
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/extraction.toml input_match -j $(MERGE_JOBS) \
-	  -D netlist=build/extracted/qr_input.spice --out build/spread/magic
+	status=0; export PATH=$(CURDIR)/$(VENV)/bin:$$PATH; \
+	signoff sim closing/extraction.toml input_match -j $(MERGE_JOBS) --out build/spread/merged || status=1; \
+	signoff sim closing/extraction.toml input_match -j $(MERGE_JOBS) -D netlist=build/extracted/qr_input.spice \
+	  --out build/spread/magic || status=1; exit $$status
 
 # The channel model, compiled for ngspice's OSDI. The model bench compiles its own copy into each run folder.
 OPENVAF ?= openvaf

@@ -138,3 +138,36 @@ Its bench shows trim0 and trim1 unchanged after a read and after aborted frames 
 and 8 bits). The codes load on the rising edge of csb itself, since the serial clock stops with the frame; the
 port keeps clk low while csb moves, with at least half a clock period between a csb edge and the nearest rising
 clk edge, and the flow's SDC times csb as a clock of the same period so that every crossing is checked.
+
+## Extracted netlist of the input stage
+
+The input stage is drawn as 445 unit transistors a channel (the schematic's 68 devices as fingers, plus 21
+shorted dummies). Magic extracts each unit as a device of its own, and a simulation of the whole macro spends
+most of its time on them. `make extracted` therefore takes Magic's flat extraction (`signoff extract` on
+layout/extract.toml, matched against the schematic) and writes build/extracted/qr_input_merged.spice with
+quarail/merge_units.py: each group of units with the same model, nets, width and length becomes one device of as
+many fingers (w and ng summed, junction areas and perimeters summed), the dummies whose four terminals share one
+net are dropped, and every one of Magic's 714 wiring capacitors is kept. The result has the schematic's 68
+devices, passes signoff's match against the schematic, and is the netlist that every row simulates (the cell's
+`extracted` key in signoff/quarail.toml, signoff/qr_input.toml and the closing configurations). LVS and DRC are
+still judged on the drawn GDS.
+
+A merged device keeps its group's mismatch, because the kit draws the threshold and mobility offsets of each
+instance with a sigma of 1/sqrt(w l), and w is the sum of the units' widths: a device of k units draws 1/sqrt(k)
+of a unit's sigma, as the mean of k independent units does. Copies made with m would have kept a unit's sigma
+(sqrt(10) too much for the N pair). The spread was compared on both netlists with the input_match bench
+(closing/extraction.toml, `make merge-spread`): the input stage with the schematic bias, fold and TIAs, code 8,
+60 fixed-seed mismatch samples at the typical corner each. The sigmas are given in the following table.
+
+| figure | merged (68 devices) | Magic's (445 devices) | ratio |
+|---|---|---|---|
+| input offset at VICM 0.3 V (P pair) | 116 uV | 147 uV | 0.79 |
+| input offset at mid-rail | 155 uV | 183 uV | 0.85 |
+| input offset at VDD - 0.3 V (N pair) | 273 uV | 286 uV | 0.95 |
+| output CM current change, 0.3 V to VDD - 0.3 V | 44.8 nA | 49.3 nA | 0.91 |
+
+The sigma of 60 samples is known to about 9 %, so a ratio of two such sigmas has a standard error of about 13 %:
+the four ratios lie within two standard errors of 1, with their mean at 0.88. A ratio near sqrt(k) or 1/sqrt(k),
+which a merge that shared or split draws would give, is far outside this. On the nominal trim bench at typical the
+merged netlist reads a shift of 13.28 mV at code 9 against 13.41 mV on Magic's, with the same picks and an
+ngspice session of 33 s against 92 s (`signoff sim signoff/quarail.toml trim --corner typical --samples 0`).
