@@ -105,10 +105,17 @@ if t27 > toff - 5m or t37 > toff - 5m
   quit 1
 end
 
-tran 0.25m $tend 0 0.25m
+* Steps of up to 0.5 ms, 54 a period at 37 Hz. Linear resampling of a tone sampled at that step reads it up to
+* 0.2 % low, so exact tones at the solver's own time points go through the same resampling, and each window's
+* fits are divided by what they kept.
+tran 0.25m $tend 0 0.5m
+let cal37 = sin(2*pi*37*time)
+let cal27 = sin(2*pi*27.75*time)
+let cal50 = sin(2*pi*50*time)
+let cal18 = sin(2*pi*18.5*time)
 
 * resampling
-linearize v(VOUTP0) v(VOUTN0) v(VOUTP1) v(VOUTN1) v(VREF) v(CMR) v(T00) v(T01) v(T02) v(T03) v(T10) v(T11) v(T12) v(T13) v(xq.xo.nb) v(xq.xo.pb) v(xq.xo.pfold) v(xq.xo.nfold) v(xq.xo.noa) v(xq.xo.pcas) v(xq.xo.ncas)
+linearize cal37 cal27 cal50 cal18 v(VOUTP0) v(VOUTN0) v(VOUTP1) v(VOUTN1) v(VREF) v(CMR) v(T00) v(T01) v(T02) v(T03) v(T10) v(T11) v(T12) v(T13) v(xq.xo.nb) v(xq.xo.pb) v(xq.xo.pfold) v(xq.xo.nfold) v(xq.xo.noa) v(xq.xo.pcas) v(xq.xo.ncas)
 let dt = time[1] - time[0]
 if abs(dt - 0.25m) > 1u
   echo "ERROR: resampling step $&dt s, not 0.25 ms"
@@ -185,6 +192,7 @@ let amp27 = vector(2*nwin)
 let amp50 = vector(2*nwin)
 let amp18 = vector(2*nwin)
 let resid = vector(2*nwin)
+let keep = vector(4*nwin)
 let k = 0
 while k < nwin
   if k < $nw
@@ -222,6 +230,28 @@ while k < nwin
   let cc4 = mean(c4*c4)
   let sc4 = mean(s4*c4)
   let vicms[k] = mean(v(CMR)[$lo,$hi])
+
+  * resampling loss of each tone
+  let y = cal37[$lo,$hi]
+  let rs = mean(y*s1)
+  let rc = mean(y*c1)
+  let de = ss1*cc1 - sc1*sc1
+  let keep[k] = sqrt(((rs*cc1 - rc*sc1)/de)^2 + ((rc*ss1 - rs*sc1)/de)^2)
+  let y = cal27[$lo,$hi]
+  let rs = mean(y*s2)
+  let rc = mean(y*c2)
+  let de = ss2*cc2 - sc2*sc2
+  let keep[nwin + k] = sqrt(((rs*cc2 - rc*sc2)/de)^2 + ((rc*ss2 - rs*sc2)/de)^2)
+  let y = cal50[$lo,$hi]
+  let rs = mean(y*s3)
+  let rc = mean(y*c3)
+  let de = ss3*cc3 - sc3*sc3
+  let keep[2*nwin + k] = sqrt(((rs*cc3 - rc*sc3)/de)^2 + ((rc*ss3 - rs*sc3)/de)^2)
+  let y = cal18[$lo,$hi]
+  let rs = mean(y*s4)
+  let rc = mean(y*c4)
+  let de = ss4*cc4 - sc4*sc4
+  let keep[3*nwin + k] = sqrt(((rs*cc4 - rc*sc4)/de)^2 + ((rc*ss4 - rs*sc4)/de)^2)
   let ocm0[k] = mean(voc0[$lo,$hi])
   let ocm1[k] = mean(voc1[$lo,$hi])
   let ch = 0
@@ -272,10 +302,10 @@ while k < nwin
       let it = it + 1
     end
     let j = ch*nwin + k
-    let amp37[j] = sqrt(a1^2 + b1^2)
-    let amp27[j] = sqrt(a2^2 + b2^2)
-    let amp50[j] = sqrt(a3^2 + b3^2)
-    let amp18[j] = sqrt(a4^2 + b4^2)
+    let amp37[j] = sqrt(a1^2 + b1^2)/keep[k]
+    let amp27[j] = sqrt(a2^2 + b2^2)/keep[nwin + k]
+    let amp50[j] = sqrt(a3^2 + b3^2)/keep[2*nwin + k]
+    let amp18[j] = sqrt(a4^2 + b4^2)/keep[3*nwin + k]
     let resid[j] = sqrt(mean((y - f0 - f1 - f2 - f3 - f4)^2))
     let ch = ch + 1
   end
@@ -283,6 +313,14 @@ while k < nwin
 end
 
 * ---- results --------------------------------------------------------------------------------------------------
+
+let kmin = vecmin(keep)
+let kmax = vecmax(keep)
+echo "resampling: the fitted tones kept $&kmin to $&kmax of their amplitude"
+if kmin < 0.98 or kmax > 1.001
+  echo "ERROR: the resampling loss is out of range ($&kmin to $&kmax)"
+  quit 1
+end
 
 * gains and leaks by window
 let nm = $nw

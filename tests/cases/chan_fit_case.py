@@ -99,7 +99,8 @@ def known_answer(gain0, gain1, slope0, slope1, leak01, leak10):
         "crosstalk": [20 * math.log10(leak01 / gain0), 20 * math.log10(leak10 / gain1)],
         "match": [200 * (gain1 - gain0) / (gain1 + gain0)],
     }
-    tolerance = {"gain_vv": 0.05, "gain_dev_pct": 0.1, "crosstalk": 0.5, "match": 0.2}
+    # 0.008 V/V holds the resampling correction: without it these gains read 0.009 to 0.011 V/V low
+    tolerance = {"gain_vv": 0.008, "gain_dev_pct": 0.1, "crosstalk": 0.5, "match": 0.2}
     misses = []
     if code != 0:
         misses.append(f"ngspice exit {code}")
