@@ -66,8 +66,11 @@ let vc1 = 0.3
 let vc2 = vddv/2
 let vc3 = vddv - 0.3
 set vcl = ( "$&vc1" "$&vc2" "$&vc3" )
+* 2 mV steps of each generator (4 mV of VID), to a whole number of steps at or beyond VDD/4
+let nsteps = ceil(half/2m - 1e-6)
+let half = nsteps*2m
 set hs = "$&half"
-let npts = floor(half/1m + 0.5) + 1
+let npts = nsteps + 1
 set npts = "$&npts"
 set vddv = "$&vddv"
 
@@ -84,9 +87,9 @@ foreach vset $vcl
     end
     foreach side 0 1
       if $side = 0
-        dc vdp$ch 0 $hs 1m
+        dc vdp$ch 0 $hs 2m
       else
-        dc vdp$ch 0 -$hs -1m
+        dc vdp$ch 0 -$hs -2m
       end
       let vid = 2*v(INPS$ch, CMS)
       if $ch = 0
@@ -129,19 +132,29 @@ foreach vset $vcl
         let k = k + 1
       end
 
-      * linear range: two-step incremental gain outwards, within 10 % of its value over the first 2 mV
+      * linear range: incremental gain over each step outwards, within 10 % of its value over the first step;
+      * the edge is interpolated between the middles of the last step inside and the first step outside
       let k = 0
-      while k < n - 2
-        let g = (vod[k + 2] - vod[k])/(vid[k + 2] - vid[k])
+      let edge = vid[n - 1]*1e3
+      while k < n - 1
+        let g = (vod[k + 1] - vod[k])/(vid[k + 1] - vid[k])
         if k = 0
           let gs = g
+          let gp = g
         end
         if g < 0.9*gs | g > 1.1*gs
+          let bound = 0.9*gs
+          if g > 1.1*gs
+            let bound = 1.1*gs
+          end
+          let mp = (vid[k - 1] + vid[k])/2
+          let mk = (vid[k] + vid[k + 1])/2
+          let edge = (mp + (mk - mp)*(gp - bound)/(gp - g))*1e3
           break
         end
+        let gp = g
         let k = k + 1
       end
-      let edge = vid[k]*1e3
       let xt = vecmax(abs(voq - voq[0]))*1e3
       let v1 = vod[1]
       let d1 = vid[1]
