@@ -56,26 +56,27 @@ xcln1 VOUTN1 VSS cap_cmim w=57.7u l=57.7u m=1
 
 .control
 set num_threads=1
-* The electrode models settle in 2.4 ms (51 kOhm x 47 nF), so the current is averaged from 15 to 20 ms.
-* Steps of at most 5 us, under one period at the TIA loops' unity-gain frequency (about 120 kHz, 8 us): with 50 or
-* 20 us the run stopped with "timestep too small" at 0.24 ms, just after the ramp (doc/failures.md).
-tran 10u 20m 0 5u
+* The electrode models settle in 2.4 ms (51 kOhm x 47 nF) and VREF in 1 ms (10 kOhm x 100 nF), so the current is
+* averaged from 7.5 to 10 ms, where VREF lies within 0.4 mV of its source.
+* Steps of at most 5 us. The op-amps wake up as VREF passes about 0.11 V (0.22 to 0.28 ms), and their node Y
+* falls by 0.7 to 0.9 V at up to 0.14 V/us; steps of 20 us stopped there with "timestep too small".
+tran 10u 10m 0 5u
 * Resample and average here, not with .meas, whose result lines would read as figures.
 linearize v(VDD) v(VOUTP) v(VOUTP1) i(vdds)
 let idd = -i(vdds)*1e6
 let n = length(idd)
-if n <> 2001
-  echo "ERROR: the resampled run has $&n points, not 2001"
+if n <> 1001
+  echo "ERROR: the resampled run has $&n points, not 1001"
   quit 1
 end
-let ia = mean(idd[1500,2000])
-let ib = mean(idd[1500,1750])
-let ic = mean(idd[1750,2000])
-let vdd_end = v(VDD)[2000]
-let vop = v(VOUTP)[2000]
-let vop1 = v(VOUTP1)[2000]
+let ia = mean(idd[750,1000])
+let ib = mean(idd[750,875])
+let ic = mean(idd[875,1000])
+let vdd_end = v(VDD)[1000]
+let vop = v(VOUTP)[1000]
+let vop1 = v(VOUTP1)[1000]
 if ia > 0 & ib > 0 & ic > 0
-  echo "supply $&vdd_end V at 20 ms; mean current 15-17.5 ms $&ib uA, 17.5-20 ms $&ic uA; VOUTP $&vop V, VOUTP1 $&vop1 V (both channels run)"
+  echo "supply $&vdd_end V at 10 ms; mean current 7.5-8.75 ms $&ib uA, 8.75-10 ms $&ic uA; VOUTP $&vop V, VOUTP1 $&vop1 V (both channels run)"
   echo "idd_ua = $&ia"
 else
   echo "ERROR: the supply current is not positive (ia $&ia, ib $&ib, ic $&ic)"
