@@ -6,6 +6,10 @@
 * 1e11 Ohm from every node to ground (10 pA at 1 V): DC convergence of the two-channel macro at slow devices
 .option rshunt=1e11
 
+* Each AC run solves its own operating point, most of its cost; keepopinfo keeps it as a plot, so the op line
+* is read from the first run at each common mode and no separate op is solved.
+.option keepopinfo
+
 .include spice/qr_tia.spice
 .include spice/qr_channel.spice
 .include spice/quarail_open.spice
@@ -88,11 +92,6 @@ foreach icm 0 1 2
   if $icm = 2
     alter vcm dc = $vcm2
   end
-  op
-  let vtmp = v(CMS)
-  set vicm = "$&vtmp"
-  let vidv = v(INPS) - v(CMS)
-  echo "op: vicm $vicm V  vid $&vidv V  voutp $&v(VOUTP) V  voutn $&v(VOUTN) V  vref $&v(VREF) V"
   foreach iside 0 1
     if $iside = 0
       set side = p
@@ -102,20 +101,32 @@ foreach icm 0 1 2
 
     * run V, both channels
     * Both channels inject in the same run: they share only bias nets and VREF, which carry no differential
-    * signal.
+    * signal. The P and N loops of a channel do not: injected together, they read 0.33 deg less at typical.
+    * The span holds the unity-gain frequency (about 124 kHz at typical, 50 to 200 kHz by design) with a
+    * factor of five to spare on each side, and a loop that does not cross within it fails the run.
     alter @vz{$side}[acmag] = 1
     alter @vz{$side}1[acmag] = 1
-    ac dec 40 10 100meg
+    ac dec 20 10k 1meg
     let tv0 = -v(VOUT{$side})/v(FBT{$side})
     let tv1 = -v(VOUT{$side}1)/v(FBT{$side}1)
     set pv = $curplot
+
+    * operating point of this run
+    if $iside = 0
+      setplot previous
+      let vtmp = v(CMS)
+      set vicm = "$&vtmp"
+      let vidv = v(INPS) - v(CMS)
+      echo "op: vicm $vicm V  vid $&vidv V  voutp $&v(VOUTP) V  voutn $&v(VOUTN) V  vref $&v(VREF) V"
+      setplot $pv
+    end
 
     * run I, both channels
     alter @vz{$side}[acmag] = 0
     alter @vz{$side}1[acmag] = 0
     alter @iz{$side}[acmag] = 1
     alter @iz{$side}1[acmag] = 1
-    ac dec 40 10 100meg
+    ac dec 20 10k 1meg
     let ti0 = i(vz{$side})/(1 - i(vz{$side}))
     let ti1 = i(vz{$side}1)/(1 - i(vz{$side}1))
     alter @iz{$side}[acmag] = 0
@@ -149,18 +160,18 @@ foreach icm 0 1 2
       if ugf > 0 & phu < 999 & a10 > 0
         let pm = 180 + phu
         let ugfk = ugf/1e3
-        echo "channel $ch tia $side vicm $vicm V: loop gain $&a10 dB at 10 Hz, unity at $&ugfk kHz"
+        echo "channel $ch tia $side vicm $vicm V: loop gain $&a10 dB at 10 kHz, unity at $&ugfk kHz"
         echo "pm_deg = $&pm"
       else
-        echo "ERROR: channel $ch tia $side vicm $vicm V: loop-gain measure failed (ugf $&ugf, phase $&phu, a10 $&a10)"
-        echo "pm_deg = 0"
+        echo "ERROR: channel $ch tia $side vicm $vicm V: no unity-gain crossing from 10 kHz to 1 MHz (loop gain $&a10 dB at 10 kHz)"
         set anyfail = 1
       end
     end
   end
 end
 if $?anyfail
-  echo "ERROR: a loop-gain measure failed (its pm_deg is printed as 0)"
+  echo "ERROR: a loop has no unity-gain crossing in the span: no phase margin for it"
+  quit 1
 end
 .endc
 
