@@ -60,6 +60,8 @@ xcln1 VOUTN1 VSS cap_cmim w=57.7u l=57.7u m=1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let vddv = @vdds[dc]
 let half = vddv/4
 let vc1 = 0.3
@@ -99,6 +101,7 @@ foreach vset $vcl
         let vod = v(VOUTP1) - v(VOUTN1)
         let voq = v(VOUTP) - v(VOUTN)
       end
+      wrdata transfer_ch{$ch}_vicm{$vset}_side{$side}.txt vid vod
       let n = length(vod)
       if n <> $npts
         echo "ERROR: channel $ch, VICM $vset V, sweep $side: $&n points, not $npts"

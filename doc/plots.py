@@ -2,8 +2,8 @@
 # ------------------------------------------------------------------------------------------------------------
 # plots.py  Datasheet curves from sign-off run folders
 # ------------------------------------------------------------------------------------------------------------
-"""doc/plots.py RUN_SPEC_DIR OUT_DIR: reads gm_sweep and trim runs under RUN_SPEC_DIR (a `signoff run` or
-`signoff sim` spec folder) and writes gm_vs_vicm.png and cm_vs_vicm.png into OUT_DIR."""
+"""doc/plots.py RUN_SPEC_DIR OUT_DIR: reads gm_sweep, trim and overload runs under RUN_SPEC_DIR (a `signoff run` or
+`signoff sim` spec folder) and writes gm_vs_vicm.png, cm_vs_vicm.png and overload_transfer.png into OUT_DIR."""
 
 from __future__ import annotations
 
@@ -103,6 +103,49 @@ def plot_cm(spec: str, out: str, caption: str) -> None:
     plt.close(fig)
 
 
+def transfer_table(folder: str, ch: int) -> tuple[float, list[tuple[float, float]]]:
+    """(VICM, [(VID, VOUTP - VOUTN)]) of one channel at the middle of the overload bench's three VICM, both
+    sides joined, VID rising."""
+    found = {}
+    for name in os.listdir(folder):
+        parts = name[:-4].split("_") if name.endswith(".txt") else []
+        if len(parts) == 4 and parts[0] == "transfer" and parts[1] == f"ch{ch}":
+            found.setdefault(float(parts[2][4:]), {})[parts[3]] = os.path.join(folder, name)
+    if len(found) != 3 or any(set(sides) != {"side0", "side1"} for sides in found.values()):
+        raise PlotError(f"{folder}: expected both sides at three VICM for channel {ch}")
+    vicm = sorted(found)[1]
+    rows = []
+    for side in ("side1", "side0"):
+        with open(found[vicm][side], encoding="utf-8") as f:
+            for n, line in enumerate(f):
+                cols = line.split()
+                if n == 0:
+                    continue
+                if len(cols) != 3:
+                    raise PlotError(f"{found[vicm][side]}:{n + 1}: {len(cols)} columns, expected 3")
+                rows.append((float(cols[1]), float(cols[2])))
+    rows.sort()
+    if len(rows) < 20:
+        raise PlotError(f"{folder}: too few steps")
+    return vicm, rows
+
+
+def plot_transfer(spec: str, out: str, caption: str) -> None:
+    fig, ax = plt.subplots(figsize=(6.0, 3.6), dpi=110)
+    for corner in CORNERS:
+        vicm, rows = transfer_table(os.path.join(spec, "overload", corner), 0)
+        ax.plot([r[0] * 1e3 for r in rows], [r[1] for r in rows], label=f"{corner}, VICM {vicm:g} V")
+    ax.set_xlabel("differential input VID (mV)")
+    ax.set_ylabel("VOUTP - VOUTN (V)")
+    ax.set_title("Overload transfer of channel 0", fontsize=10)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.text(0.01, 0.01, caption, fontsize=6)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main(argv: list[str]) -> int:
     if len(argv) != 4:
         print("usage: doc/plots.py RUN_SPEC_DIR OUT_DIR 'run description'")
@@ -113,6 +156,8 @@ def main(argv: list[str]) -> int:
                 f"{run}; gm_sweep bench; qr_input extracted, other blocks schematic")
         plot_cm(spec, os.path.join(out_dir, "cm_vs_vicm.png"),
                 f"{run}; trim bench, typical corner; qr_input extracted, other blocks schematic")
+        plot_transfer(spec, os.path.join(out_dir, "overload_transfer.png"),
+                      f"{run}; overload bench; qr_input extracted, other blocks schematic")
     except (OSError, ValueError, PlotError) as err:
         print(f"ERROR: plots: {err}")
         return 1
