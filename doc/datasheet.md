@@ -217,13 +217,28 @@ channel 1's differential output at -128 dB (R14 in doc/design_review.rst).
 
 ## 11. Production trim and trim yield
 
-Each channel is trimmed once, at 27 C and 1.2 V, by quarail.trim: the tester sets a code, steps VICM from 0.1 V to
-1.1 V in 25 mV steps and reads both TIA outputs; the procedure picks the code whose sweep moves the output common
-mode least. The residual is linear in the code, so a linear search reads codes 4, 8 and 12, predicts the best
-code and walks to it, in about 5 sweeps. The part fails, and gets no code, when an output leaves VREF +- 0.4 V,
-the response to the code is flat or far from its expected slope, the best code is 0 or 15 with its shift above
-the guard, or the best shift exceeds the production guard of 45 mV. The code then holds over supply and
-temperature. Section 14.15 gives the procedure's limits.
+Each channel is trimmed once, at 27 C and 1.2 V, by quarail.trim: the tester sets a code, steps VICM through
+both hand-overs and reads both TIA outputs; the procedure picks the code whose sweep moves the output common mode
+least. The production search reads ten VICM steps (0.10, 0.30, 0.40, 0.45, 0.60, 0.70, 0.75, 0.80, 0.90 and
+1.10 V), placed at the peak of the output common mode below VSWN, its dip above VSWP, the ends and the offset test
+points. It reads codes 8 and 12, predicts every code's output common mode step by step on the line through them,
+and reads the predicted best code to confirm it. That takes 30 readings a channel, or 20 when the best code is 8
+or 12, where the earlier linear search took 205 to 246 (five or six sweeps of 41 steps). A confirmed code that
+misses its prediction by more than 0.15 code of the residual's slope makes the search read every code on the same
+ten steps. The part fails, and gets no code, when an output leaves VREF +- 0.4 V, the response to the code is
+flat or far from its expected slope, the best code is 0 or 15 with its shift above the guard, or the best shift
+exceeds the production guard of 45 mV. The code then holds over supply and temperature. Section 14.15 gives the
+procedure's limits.
+
+The production search and the exhaustive one (every code on 41 steps) pick the same code at the three sign-off
+corners, as given in the following table (trim bench, nominal runs, `signoff sim signoff/quarail.toml trim
+--corner C --samples 0`, qr_input extracted with its units merged, the op-amp and fold of commit 612eef9).
+
+| corner | readings a channel | production pick | exhaustive pick | shift at 27 C, 1.2 V (10 / 41 steps) |
+|---|---|---|---|---|
+| typical | 30 | 9 | 9 | 13.28 / 13.28 mV |
+| slow_cold | 20 | 8 | 8 | 16.26 / 16.69 mV |
+| fast_hot | 30 | 10 | 10 | 12.03 / 12.03 mV |
 
 `make trim-yield` runs a long Monte Carlo on the channel model through the same procedure and records its result
 in runs/trim_yield.md, pass or fail; its last run kept 3000 of 3000 parts within 60 mV (section 13.3).
@@ -675,8 +690,8 @@ procedure fails counts as lost, with its reason.
 ### 14.15 Production trim
 
 Each channel is trimmed once, at 27 C and 1.2 V. The tester (or the trim bench, in simulation) sets a 4-bit code,
-steps VICM from 0.1 to 1.1 V in 41 steps of 25 mV, through both hand-overs, and reads VOUTP and VOUTN at each
-step. The procedure in quarail.trim takes these readings through a reader, a function that returns one VICM sweep
+steps VICM through both hand-overs (the ten production steps, or 0.1 to 1.1 V in 41 steps of 25 mV for the
+linear and exhaustive searches) and reads VOUTP and VOUTN at each step. The procedure in quarail.trim takes these readings through a reader, a function that returns one VICM sweep
 of (vicm, voutp, voutn) readings for a given code. It chooses the code from 0 to 15 whose sweep moves the output
 common mode (VOUTP + VOUTN) / 2 least, the shift being its maximum minus its minimum over the sweep. Codes with
 equal shifts are resolved towards the reset code 8.
@@ -688,12 +703,21 @@ span of I_P - I_N, which is 80 nA, or -16 mV at the output with Rf = 200 kOhm. A
 compensation and less of the uncompensated rise of the output common mode from the P-only to the N-only end. The
 shift is therefore a convex function of the code.
 
-Two searches are provided. The exhaustive search reads all 16 codes. The linear search reads codes 4, 8 and 12,
-predicts the zero of the residual and walks from there to the least shift, which takes about 6 sweeps and chooses
-the same code as the exhaustive search because the shift is convex in the code. Mismatched trim units can bend
-the residual away from a line, and the shift then need not be convex. When a residual that was read lies more than
-half a code from the fitted line, the linear search reads every code. On a nominal run the trim bench runs both
-searches and fails the run if they disagree. A mismatch sample runs the linear search alone.
+Three searches are provided. The exhaustive search reads all 16 codes. The linear search reads codes 4, 8 and
+12 on the 41 steps, predicts the zero of the residual and walks from there to the least shift, in about 5 sweeps
+(205 readings). The production (sparse) search reads codes 8 and 12 on the ten production steps only, predicts
+each code's output common mode at each step on the line through the two codes nearest it, and reads the predicted
+best code; it repeats the prediction with every code read until the predicted best is a code already read. Its
+prediction is exact while the residual is linear in the code at every step. Mismatched trim units bend it: when a
+confirmed code misses its prediction by more than 0.15 code of the residual's slope (a prediction off by the bend
+moves a code's shift by up to twice as much, and 0.15 code keeps that under a third of the step between
+neighbouring codes), the production search reads every code on the ten steps (160 readings). Trim units 25 to
+44 % off their binary weight are not seen by the line through codes 8 and 12 and can leave the pick one or two
+codes off, 1.2 to 6.3 mV worse than the exhaustive pick (seven listed misses in tests/test_trim.py). A bump of the
+output common mode between two production steps is not seen either. On a nominal run the trim bench runs the
+production search and also sweeps every code on 41 steps, and prints both picks with their shifts. A mismatch
+sample runs the production search alone, and the rows judge its pick on the corner's own 41-step sweep, so a
+wrong pick shows as a larger cm_shift.
 
 The limits the procedure applies are listed in the following table.
 
@@ -702,6 +726,7 @@ The limits the procedure applies are listed in the following table.
 | output window | VREF +- 0.4 V | every reading, VREF = VDD / 2 (+-2 uA through Rf) |
 | expected residual slope | -16 mV a code | the fitted slope must lie within 0.5 to 2 times it |
 | linearity | 0.5 code | residual bend that makes the linear search read every code |
+| prediction bend | 0.15 code | miss of a confirmed code's prediction that makes the production search read every code |
 | stale run | 5 readings | identical readings in a row within one sweep |
 | VICM tolerance | 2 mV | a reading's VICM against its planned step |
 | production guard | 45 mV | best shift at 27 C, leaving room for drift under the 60 mV limit |

@@ -445,3 +445,24 @@ currents (a scratch fixture used only while sizing, never in a bench).
   ran through. The larger input capacitance on the summing node changed the start-up trajectory; the circuit at
   the end of the ramp reads the same current.
 - Fix: the supply bench's transient takes steps of at most 5 us. The ramp stays at 100 us.
+- Cause, shown afterwards: scratch copies of benches/supply.sp with steps of at most 0.2 us to 1.5 ms, qr_input
+  extracted, at typical, slow_cold and fast_hot. Nothing rings after the ramp. Until VREF, rising through the
+  bench's 10 kOhm x 100 nF filter, passes 0.103 to 0.116 V (220 us at fast_hot, 265 us at typical, 279 us at
+  slow_cold), the op-amps' first stages are off and their outputs sit at 1 to 4 mV. They then wake up: node Y
+  falls from 0.88 to 0.37 V between 262 and 268 us at typical (1.10 to 0.18 V at fast_hot, at the same rate of
+  0.14 V/us; 0.46 to 0.30 V over 92 us at slow_cold), and the outputs rise to VREF without overshoot and follow
+  it. In the 300 us after the wake-up the output less VREF, the supply current and Y move in one direction only,
+  and no step was taken below the 0.2 us limit. The same deck with 20 us steps stopped at 258.6 us, inside the
+  wake-up. The failure is the op-amps' wake-up, a fall of 0.7 to 0.9 V at Y within a few microseconds that one
+  step of 20 us spans; it is neither ringing nor the settling of the VREF filter. The 5 us limit stays.
+
+## trim bench: a sweep of the production plan fell back to source stepping
+- Seen: scratch decks on the trim bench's netlist (typical, mismatch sample 1, qr_input extracted). The sweep of
+  the ten-point production plan started source stepping again within the sweep, took three operating points
+  where the 41-step sweep took two, and cost more CPU than it saved.
+- Cause: across the 0.2 V steps at both ends of the plan, Newton from the previous point did not converge, and
+  ngspice solved those points as fresh operating points.
+- Fix: three points that are not read (0.2, 0.525 and 1.0 V) keep every step at 0.1 V or less. A single sweep that
+  ramped trim bit 2 (codes 8 and 12 in one sweep) fell back with ramps of 4 and 24 steps but not of 12, so each
+  code keeps its own sweep.
+
