@@ -476,28 +476,32 @@ prints no figure for a channel unless both of its Rf resistors (rhigh) make nois
 
 The bench drives one channel at a time at DC, split as +VID / 2 and -VID / 2 about the common mode on that
 channel's electrode models, while the other channel sits at VID = 0 on its own. Each side of the transfer is
-swept from VID = 0 outwards to +-VDD / 2 in 2 mV steps of VID, so that every sweep starts at the balanced
-operating point. It runs at VICM = 0.3 V, VDD / 2 and VDD - 0.3 V on quarail, with all four TIA loops closed.
+swept from VID = 0 outwards in 4 mV steps of VID (2 mV of each generator) to the first whole step at or beyond
++-VDD / 2, so that every sweep starts at the balanced operating point. It runs at VICM = 0.3 V, VDD / 2 and VDD - 0.3 V on quarail, with all four TIA loops closed.
 One swept source a channel sets VID, and a controlled source repeats it with the opposite sign on the INN side.
 
 | figure | definition |
 |---|---|
 | foldback_mv | largest fall of VOUTP - VOUTN as VID rises, in mV (0 for a monotonic transfer): a fall below the running maximum on the rising side, a rise above the running minimum on the falling side, and the highest output of the negative side over the lowest of the positive side |
 
-The bench also prints the linear input range, over which the two-step incremental gain d(VOUTP - VOUTN)/dVID
-stays within 10 % of its value over the first 2 mV of each side, the small-signal gain at VID = 0, and the
-largest move of the held channel's output. A sweep of the wrong length, a non-finite output or a gain that is
+The bench also prints the linear input range, over which the one-step incremental gain d(VOUTP - VOUTN)/dVID
+stays within 10 % of its value over the first step of each side (the edge interpolated between the middles of the
+last step inside and the first step outside), the small-signal gain over the first step of each side, and the
+largest move of the held channel's output. Each side's transfer is written to the run folder
+(transfer_chC_vicmV_sideS.txt) for the datasheet's curve. A sweep of the wrong length, a non-finite output or a gain that is
 not positive stops the run with an error.
 
 ### 14.6 Supply current (supply.sp)
 
 The supply, IBIAS, VREF and the input common mode rise together from 0 over 100 us, so no operating point is
 solved at full supply. The inputs sit at VICM = VDD / 2 with zero differential input. The slowest settling is
-that of the electrode models (51 kOhm x 47 nF, 2.4 ms) and of the VREF filter (1 ms). The run lasts 20 ms.
+that of the electrode models (51 kOhm x 47 nF, 2.4 ms) and of the VREF filter (1 ms). The run lasts 10 ms, in
+steps of at most 5 us, because the op-amps wake up within a few microseconds as VREF passes about 0.11 V
+(doc/failures.md).
 
 | figure | definition |
 |---|---|
-| idd_ua | mean current drawn from the supply source from 15 ms to 20 ms, in uA |
+| idd_ua | mean current drawn from the supply source from 7.5 ms to 10 ms, in uA |
 
 The figure includes IBIAS, which is drawn from VDD. VREF and the input common mode come from their own sources.
 The means of the two halves of the window are printed to show that the current has settled.
@@ -509,17 +513,20 @@ feedback resistor, on quarail_open, whose feedback ends are ports. The loop gain
 
 T = (Tv Ti - 1) / (Tv + Ti + 2)
 
-(Middlebrook 1975, Tian et al. 2001), from one voltage and one current injection, each an AC run from 10 Hz to
-100 MHz at 40 points a decade. The P sides of both channels inject in the same run, and then the N sides, because
-the channels share only bias nets and VREF, which carry no differential signal. The bench runs at VICM = 0.3 V,
-VDD / 2 and VDD - 0.3 V. The supply is applied directly, and IBIAS has 1 GOhm across the source and 1 pF to VSS.
+(Middlebrook 1975, Tian et al. 2001), from one voltage and one current injection, each an AC run from 10 kHz to
+1 MHz at 20 points a decade (the unity-gain frequency lies between 120 and 133 kHz at the three corners, a factor
+of 7.5 or more inside the span). The P sides of both channels inject in the same run, and then the N sides,
+because the channels share only bias nets and VREF, which carry no differential signal. The P and N loops of one
+channel stay in separate runs, since injected together they read 0.33 deg less at typical. The operating point
+printed at each VICM is the first AC run's own. The bench runs at VICM = 0.3 V, VDD / 2 and VDD - 0.3 V. The
+supply is applied through 10 Ohm, and IBIAS has 100 MOhm across the source and 1 pF across it.
 
 | figure | definition |
 |---|---|
 | pm_deg | 180 degrees plus the loop phase at the first downward unity crossing, interpolated in log f |
 
-The loop gain at 10 Hz and the unity-gain frequency are printed beside each figure. A loop whose crossing cannot be
-found prints an error and pm_deg = 0.
+The loop gain at 10 kHz and the unity-gain frequency are printed beside each figure. A loop with no downward unity
+crossing in the span stops the run with an error and prints no figure.
 
 ### 14.8 Both channels in the time domain (channel.sp)
 
@@ -543,11 +550,13 @@ settling and one window. A 50 Hz pickup of 20 mVpp rides on the common mode of b
 | second offset window | VDD / 2 | 37 Hz, DC offset +50 mV | 37 Hz |
 
 Channel 1 carries no DC offset. Its 27.75 Hz tone stops and its 37 Hz tone starts at zero crossings between the
-two offset windows. Each window's VOUTP - VOUTN, resampled on a 0.25 ms grid, is fitted with an offset, a slope
+two offset windows. The transient takes steps of at most 0.5 ms (54 a period at 37 Hz). Each window's
+VOUTP - VOUTN, resampled linearly on a 0.25 ms grid, is fitted with an offset, a slope
 and a curvature, and a sine and cosine at 37, 27.75, 50 and 18.5 Hz (alternating projections, 12 rounds). No
 source carries 18.5 Hz, so its fitted amplitude is the floor that the common-mode ramp leaves under the crosstalk
-figures. There is no noise source, because ngspice's devices are silent in a transient and nothing random is
-drawn.
+figures. Linear resampling of a tone sampled at 0.5 ms reads it up to 0.2 % low, so each window's tone amplitudes
+are divided by what exact tones keep through the same resampling (0.9977 to 0.9998). There is no noise source,
+because ngspice's devices are silent in a transient and nothing random is drawn.
 
 | figure | definition |
 |---|---|
