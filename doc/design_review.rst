@@ -4,7 +4,9 @@ Quarail design review table
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked concrete cases
 through it (R1 to R8, and the second review's cases S1 and S2). The first landing was reviewed on its
 schematics (R9), and the class-AB op-amp that answers R9 was reviewed again, given only the specification and
-the new op-amp with its bench results (R10 to R12). The table below keeps each serious finding, its failing
+the new op-amp with its bench results (R10 to R12). The plan beyond the specification (every leaf drawn, the
+production trim in fewer readings, the gain-tracking bias mode, the macro assembled) was reviewed by reading,
+with the measured state of the built design (M1 to M5). The table below keeps each serious finding, its failing
 case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Runs are `signoff run signoff/quarail.toml` (CI: three corners, 30 fixed-seed mismatch samples where a row asks
@@ -59,14 +61,18 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
    * - R6
      - Production trim accepts a dead channel, a stale reading or an out-of-range code
      - high
-     - quarail.trim fails the part on flat, stale, clipped, off-slope and out-of-range responses
-     - tests/test_trim.py. Met
+     - quarail.trim fails the part on flat, stale, clipped, off-slope and out-of-range responses, in the linear
+       search and in the production (sparse) search of 20 to 30 readings a channel
+     - tests/test_trim.py, both searches (seven listed misses of the sparse search with trim units 25 to 44 %
+       off their weight, on signoff/pending). Met
    * - R7
      - Trim bench too long for sign-off, or measuring another part than the one trimmed
      - high
      - One ngspice session a run; the production search runs inside it and asks for each sweep; the corner's
        own supply and temperature after the pick, with a thermometer resistor; cmrr_db capped at 200 dB
-     - the trim bench itself: 28-31 s a sample at typical, about 40 s at slow_cold, extracted. Met
+     - the trim bench itself: with the production search and the merged extraction, 11.6 s of CPU for a sample
+       at typical and 22.3 s at slow_cold (33.6 s and 97.6 s on Magic's flat extraction; bench alone, sample 1).
+       Met
    * - R8
      - A weak-inversion pair compresses at tens of mV of differential input, with nothing to show it
      - medium
@@ -146,3 +152,42 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
        corners. 4 uA moved the dip to VICM = 0.3 V (2.33 mV) and 5 uA made it 11.8 mV there; 3.5 uA costs about
        2 % of gain, 2 uA of supply and the stretch noise row at fast_hot (doc/failures.md)
      - overload bench at every corner and crossing
+   * - M1
+     - Gain-tracking bias (qr_ref, planned): a beta multiplier of plain sg13_lv NMOS with bodies on the substrate
+       gives UT ln(K) / R (53.8 mV with K = 8), not n UT ln(K) / R: 0.73 uA and a gain of about 7.6 V/V, drifting
+       as 1/n over the corners
+     - high
+     - In the plan: each body on its own source (PMOS in their own n-wells, or NMOS in an isolated p-well), or R
+       sized for UT ln(K) with the 1/n drift budgeted
+     - qr_ref row printing I R / UT; channel gain with BINT high at typical. Open: qr_ref is not built
+   * - M2
+     - BINT raised after power-up is a start-up that no supply ramp covers: a loop left at zero current leaves
+       the channel dead, and the production trim, run from the pin, passes the part
+     - high
+     - In the plan: the start-up is released with the loop, so it always injects; start-up shown for BINT edges
+       as well as supply ramps
+     - VDD ramp of 10 ms with BINT low and BINT high at 20 ms, a 1-0-1 toggle with 10 us low, at the three
+       corners and ss, 1.14 V, 0 C, res_wcs: 90 % of the final current within 1 ms. Open: qr_ref is not built
+   * - M3
+     - Checking the production trim against the exhaustive search in every mismatch sample would cost more than
+       the search saves: 16 codes of 41 steps a session, about 280 CPU-minutes for the trim bench alone
+     - medium
+     - Agreement shown where it is cheap: the trim bench's nominal runs sweep all 16 codes on 41 steps and print
+       both picks; `make trim-yield` runs both searches over its model parts; mismatch samples run the production
+       search alone and are judged by the cm_shift rows on the corner's own 41-step sweep
+     - trim bench, nominal runs: the same pick at the three corners (9, 8, 10; datasheet section 11);
+       runs/trim_yield.md: agreement rate and yield lost (datasheet section 13.3)
+   * - M4
+     - In the gain-tracking mode every block's current moves 0.68 to 1.68 times (I goes as T / R): about 66 uA
+       at ff, 1.32 V, 70 C, res_bcs, and the bottom fold sinks need about 1.43 times their Vdsat there
+     - high
+     - In the plan: the mode's supply held to 50 uA at every corner (about 29 uA at typical), fold headroom and
+       noise checked at the extremes
+     - supply, gm_sweep, tia_loop and noise with BINT high at slow_cold and fast_hot. Open: qr_ref is not built
+   * - M5
+     - The trim guard leaves little margin in the gain-tracking mode when hot: the shift goes as T there, so a
+       part passed at 45 mV at 27 C reads about 51 mV at 70 C against 41 mV in the default mode
+     - medium
+     - In the plan: the trim bench's corner phase also reads the shift with BINT high at the picked code, held
+       to 60 mV at every corner and sample as the mode's own row
+     - trim bench with BINT high at fast_hot over the mismatch samples. Open: qr_ref is not built
