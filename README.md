@@ -108,6 +108,8 @@ matplotlib for `make plots` only in doc/requirements-plots.txt):
     make test        # what CI runs (.ci/run): unit tests, the layout rule script, `signoff run` on each
                      # configuration in signoff/, then the pending list
     make layout      # draw qr_input (build/layout/qr_input.gds)
+    make extracted   # Magic's extraction of qr_input, its parallel units merged (the netlist sign-off simulates)
+    make merge-spread  # mismatch spread of the input stage on the merged and on Magic's extraction, outside CI
     make rules       # LU.b and the wide-metal spacing rules on the drawn input stage
     make crossings   # each block's shortest bench at the corner crossings (doc/crossings.md), outside CI
     make layout-png  # doc/qr_input_layout.png from the built GDS
@@ -115,6 +117,7 @@ matplotlib for `make plots` only in doc/requirements-plots.txt):
     make logic       # compile the trim register for Icarus (build/logic/), used by d_cosim in the channel bench
     make flow        # the trim register through the kit's stock OpenROAD flow (build/flow/)
     make trim-yield  # the long trim-yield run on the model, outside CI; result in runs/trim_yield.md
+                     # (SIGNOFF_JOBS=2 cores by default)
     make plots       # the datasheet's curves (doc/*.png) from a sign-off run's folder
 
 A whole sign-off run with two channels takes well over the aim of about 60 CPU-minutes: the CI run on commit
@@ -130,16 +133,18 @@ off. SIGNOFF OPEN means that everything that failed is on signoff/pending; it is
 ## Layout of the repository
 
 - xschem/: the leaf schematics, with each device's sizing reason beside it; build/xschem/ has their netlists.
-- layout/: the input stage's Magic Tcl script and the script that draws its picture.
+- layout/: the input stage's Magic Tcl script, the script that draws its picture, and the configuration that
+  `make extracted` hands to `signoff extract`.
 - spice/: the hand-written SPICE levels above the leaves.
 - benches/: one ngspice deck per figure family; the trim bench is a command (benches/trim_bench.py).
 - quarail/: product code: the production trim procedure (trim.py), the benches' measurements (measure.py), the
   noise table grouped by role (noise.py), the layout rule script (layout_rules.py), the model fit
-  (model_fit.py) and the flow report reader (flow_report.py).
+  (model_fit.py), the flow report reader (flow_report.py) and the merge of the extracted units (merge_units.py).
 - rtl/: the trim register; flow/: its OpenROAD flow script, configuration and constraints.
 - model/: the channel's Verilog-A model and the trim-yield study; runs/: recorded results of long runs.
 - tests/: unit tests; tests/cases/ holds their inputs, tests/faults/ the planted faults (patches).
 - signoff/: the sign-off configurations (quarail.toml, kind models; qr_input.toml, kind analog), the locked
   limits (a copy, never edited) and the pending list.
-- closing/: the corner-crossing configuration, run outside CI.
+- closing/: configurations run outside CI: the corner crossings, the mismatch spread of the merged extraction
+  and the overload recovery.
 - doc/: the datasheet, design notes, failures, review table, crossings, the plot script and the pictures.
