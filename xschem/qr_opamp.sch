@@ -67,12 +67,12 @@ C {lab_pin.sym} 1020 30 0 0 {name=l34 sig_type=std_logic lab=NQ}
 C {lab_pin.sym} 980 0 0 0 {name=l35 sig_type=std_logic lab=PQ}
 C {lab_pin.sym} 1020 0 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {MQC copy of MQP (0.25 uA) into the NQ diode; its noise reaches Y through MNY} 1060 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=MQN l=40u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=MQN l=40u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 0 {name=l37 sig_type=std_logic lab=NQ}
 C {lab_pin.sym} 1020 180 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 150 0 0 {name=l39 sig_type=std_logic lab=NQ}
 C {lab_pin.sym} 1020 150 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {MQN quiet NMOS reference, W/L 0.1, 160 um2; Vds,sat ~0.15 V fits under Y (0.14-0.28 V)} 1060 130 0 0 0.25 0.25 {}
+T {MQN quiet NMOS reference, W/L 0.4, 640 um2: Vds,sat 0.144 V fits under Y (0.144-0.23 V); at W/L 0.1 (0.187 V) MNY fell out of saturation at fast_hot and sank 17 nA short (R12)} 1060 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MPX l=40u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 -270 0 0 {name=l42 sig_type=std_logic lab=X}
@@ -91,12 +91,12 @@ C {lab_pin.sym} 2020 30 0 0 {name=l50 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1980 0 0 0 {name=l51 sig_type=std_logic lab=ABN}
 C {lab_pin.sym} 2020 0 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {MFN floating NMOS from X to Y, the other half of the pair} 2060 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=MNY l=40u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=MNY l=40u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 120 0 0 {name=l53 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2020 180 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 150 0 0 {name=l55 sig_type=std_logic lab=NQ}
 C {lab_pin.sym} 2020 150 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {MNY floating-pair sink from Y, MQN unit (0.25 uA)} 2060 130 0 0 0.25 0.25 {}
+T {MNY floating-pair sink from Y, MQN unit (0.25 uA); wider still does not help: Y falls as MNY sinks more, and 24 um left it 17 nA over MPX} 2060 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MRP l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 330 0 0 {name=l58 sig_type=std_logic lab=PR}
