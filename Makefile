@@ -2,6 +2,7 @@
 #   make channel   build everything, simulate the whole channel at the typical corner, print its figures
 #   make model     compile the channel's Verilog-A model (build/model/quarail.osdi)
 #   make trim-yield  the long trim-yield run on the model, outside CI (runs/trim_yield.md)
+#   make recovery  overload recovery at the three corners, outside CI (figures for the datasheet)
 #   make logic     compile the trim register for Icarus (build/logic)
 #   make flow      the trim register through the stock OpenROAD flow (build/flow)
 #   make test      what CI runs: unit tests, the layout rule script, `signoff run` on each configuration in signoff/,
@@ -15,7 +16,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlist layout layout-png rules channel crossings model trim-yield logic flow plots test pytest signoff pending clean
+.PHONY: all setup netlist layout layout-png rules channel crossings recovery model trim-yield logic flow plots test pytest signoff pending clean
 all: netlist
 
 # Python for the product code and its tests: a venv over the system's NumPy, with pinned packages.
@@ -65,6 +66,11 @@ channel: setup netlist layout logic
 crossings: setup netlist layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/crossings.toml gm_sweep tia_loop overload noise trim --out build/crossings/all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/crossings.toml tia_loop --at vid=-0.04,0.04 --out build/crossings/tia_vid
+
+# Overload recovery after an electrode pulled to each rail, outside CI: one corner at a time (build/recovery).
+RECOVERY_CORNERS ?= typical slow_cold fast_hot
+recovery: setup netlist layout
+	@set -e; for c in $(RECOVERY_CORNERS); do PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/recovery.toml recovery --corner $$c -j 2 --out build/recovery/$$c; done
 
 # The channel model, compiled for ngspice's OSDI. The model bench compiles its own copy into each run folder.
 OPENVAF ?= openvaf
