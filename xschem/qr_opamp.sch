@@ -72,7 +72,7 @@ C {lab_pin.sym} 1020 120 0 0 {name=l37 sig_type=std_logic lab=NQ}
 C {lab_pin.sym} 1020 180 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 150 0 0 {name=l39 sig_type=std_logic lab=NQ}
 C {lab_pin.sym} 1020 150 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {MQN quiet NMOS reference, W/L 0.4, 640 um2: Vds,sat 0.144 V fits under Y (0.144-0.23 V); at W/L 0.1 (0.187 V) MNY fell out of saturation at fast_hot and sank 17 nA short (R12)} 1060 130 0 0 0.25 0.25 {}
+T {MQN quiet NMOS reference, W/L 0.4, 640 um2: Vds,sat 0.144 V fits under Y (0.144 to 0.227 V); at W/L 0.1 (0.187 V) MNY fell out of saturation at fast_hot and sank 17 nA short (R12)} 1060 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MPX l=40u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 -270 0 0 {name=l42 sig_type=std_logic lab=X}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 2020 120 0 0 {name=l53 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2020 180 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 150 0 0 {name=l55 sig_type=std_logic lab=NQ}
 C {lab_pin.sym} 2020 150 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {MNY floating-pair sink from Y, MQN unit (0.25 uA); wider still does not help: Y falls as MNY sinks more, and 24 um left it 17 nA over MPX} 2060 130 0 0 0.25 0.25 {}
+T {MNY floating-pair sink from Y, MQN unit (0.25 uA); wider still does not help: Y falls as MNY sinks more, and at 24 um it sank 17 nA more than MQN} 2060 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MRP l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 330 0 0 {name=l58 sig_type=std_logic lab=PR}

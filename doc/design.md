@@ -63,8 +63,9 @@ current with the same device, same L, and W scaled by the ratio, drawn as separa
 The NB unit is narrow and long (strong-ish inversion) because a wide NMOS in weak inversion has a large DIBL:
 its current rose 9 % from 0.45 to 0.9 V of Vds (w=1u l=10u at 0.2 uA, typical), and the N tail sees that swing
 as VICM crosses the top half of the rail, which the compensation replicas can't see. w=0.5u l=20u moves 4 %.
-The fold units are large for flicker noise (R4): at VICM = 0.3 V the fold sources add 1.62 and the fold sinks
-1.67 uVrms input-referred in 0.5-150 Hz (noise bench, typical, schematic).
+The fold units are large for flicker noise (R4): at VICM = 0.3 V the fold sources add 1.72 and the fold sinks
+1.80 uVrms input-referred in 0.5-150 Hz (`signoff sim signoff/quarail.toml noise --corner typical`, qr_input
+extracted).
 
 Fingers are at most 10 um wide: the kit's MOS model scales with width only up to about that (20 um fingers of the
 P pair carried 14 % less than 10 um ones at the same total width). A consumer uses the finger width of its unit.
@@ -73,6 +74,45 @@ VSWN and VSWP are fractions of the supply, not replicas of a Vgs, so that the ha
 every temperature: a replica's Vgs falls by some 100 mV from 0 to 70 C and would pull each hand-over towards its
 CMRR test point (0.3 V and VDD - 0.3 V). At 1.14 V they sit at 0.507 V and 0.633 V, 0.207 V inside each test
 point and 0.127 V apart.
+
+## Folded cascode
+
+qr_fold folds the N-pair drains (top nodes FTP, FTN) and the P-pair drains (bottom nodes FBP, FBN) into the two
+TIA inputs. Each side has a top source and a bottom sink of 3.5 uA (R16) and two cascodes that carry the
+remaining 1.5 uA to OUTP or OUTN. The cascode gates are the PCAS and NCAS replicas of qr_bias, so each cascode's
+own Vgs sets where its fold node sits. The devices of one side are given in the following table.
+
+| device | size | current | reason |
+|---|---|---|---|
+| MPFP, MPFN (top sources) | w=112u l=16u ng=14 (7 PFOLD units) | 3.5 uA | 1792 um2 for flicker noise (R4) |
+| MNFP, MNFN (bottom sinks) | w=14u l=24u ng=7 (7 NFOLD units) | 3.5 uA | 336 um2, near strong inversion |
+| MPCP, MPCN (top cascodes) | w=20u l=2u ng=2 | 1.5 uA | W/L 10 as the PCAS replica, 40 um2 for flicker noise |
+| MNCP, MNCN (bottom cascodes) | w=7u l=3u | 1.5 uA | 21 um2 for flicker noise, W/L 2.3 to keep the bottom node in place |
+
+When fast and hot the fold sources and sinks sit just inside triode, so the fold nodes are not stiff and the
+cascodes' own flicker noise reaches the outputs. With the earlier cascodes (10u/1u and 4u/1u) each top cascode
+added 1.03 uVrms and each bottom cascode 0.73 uVrms input-referred at fast_hot and VICM 0.3 V, 1.79 uVrms for
+the four, and the channel read 4.27 uVrms there (stretch row noise_4 missed). The larger cascodes add 0.78
+uVrms for the four. A bottom cascode of 8u/2u (0.68 uVrms) lifted the bottom nodes by 24 mV, left the P inputs
+0.101 V of Vsd at VICM 0.1 V against 4 UT = 0.118 V, and raised gm_flat at fast_hot to 7.8 %. The 7u/3u
+cascode keeps the bottom node at fast_hot within 6 mV of where the 4u/1u one put it.
+
+The operating points in the next table come from a scratch copy of the noise bench's deck with an operating point
+at each VICM (0.3 V, VDD/2 and VDD - 0.3 V; VID = 0, code 8, qr_input extracted); the fold's noise and the R3
+lines (gm_sweep) come from `signoff sim signoff/quarail.toml noise` and `gm_sweep`, one corner at a time. Figures in
+parentheses are those of the 10u/1u and 4u/1u cascodes.
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| top fold node FTP, VICM 0.3 V | 1.154 V (1.158 V) | 1.138 V (1.143 V) | 1.179 V (1.183 V) |
+| top source Vsd - Vsd,sat, worst VICM | +7.1 mV (+2.9 mV) | +20.9 mV (+16.6 mV) | -16.6 mV (-20.6 mV) |
+| bottom fold node FBP, VICM 0.3 V | 0.233 V (0.222 V) | 0.266 V (0.247 V) | 0.206 V (0.201 V) |
+| bottom sink Vds - Vds,sat, worst VICM | +11.8 mV (+0.3 mV) | +42.1 mV (+23.6 mV) | -13.7 mV (-19.1 mV) |
+| P inputs' Vsd at VICM 0.1 V (R3) | 0.156 V | 0.177 V | 0.119 V |
+| N inputs' Vds at VICM VDD - 0.1 V (R3) | 0.181 V | 0.223 V | 0.133 V |
+| 4 UT | 0.103 V | 0.094 V | 0.118 V |
+| noise at VICM 0.3 V: fold sources, sinks, cascodes | 1.72, 1.80, 0.30 uV | 1.70, 1.77, 0.19 uV | 1.81, 1.78, 0.78 uV (1.78, 1.76, 1.79 uV) |
+| channel noise, worst VICM (VICM 0.3 V) | 3.63 uV | 3.54 uV | 3.93 uV (4.27 uV) |
 
 ## Op-amp and TIA
 
@@ -88,38 +128,40 @@ op-amp with a class-AB output stage:
   0.25 uA, so each output unit idles at 0.25 to 0.53 uA over the corners and either gate can swing to its rail.
   A fold current that pulls OUT down lifts X and Y together: M6 turns off and MN sinks whatever is needed.
 - The floating pair's own current (0.25 uA) enters X through MPX and leaves Y through MNY, copies of two long
-  strong-inversion references (MQP 8u/40u, MQN 4u/40u) inside qr_opamp. Their own noise current lands on the
-  first stage's output and counts as noise over gm1. The noise that they copy from NOA and MQP enters X and
-  leaves Y alike and cancels.
+  references (MQP 8u/40u, MQN 16u/40u) inside qr_opamp. Their own noise current lands on the first stage's
+  output and counts as noise over gm1. The noise that they copy from NOA and MQP enters X and leaves Y alike
+  and cancels. MNY works with only Y, one output-device Vgs, across it (0.14 V at fast_hot). At 4u/40u its
+  Vds,sat was 0.187 V, so it sat in triode at fast_hot and at the edge of saturation at typical, and sank up to
+  16 nA less than MPX delivered (R12). At 16u/40u its Vds,sat is 0.144 V. A wider MNY gains little more,
+  because Y falls as MNY sinks more: at 24u/40u it sank 17 nA more than MQN.
 - Compensation: Cc = 6.1 pF (two cap_cmim 45 x 45 um) in series with Rz = rppd w=0.5u l=250u from X to OUT.
 
 The op-amp has no bias of its own beyond NOA: the PMOS references (PR, PQ) and the NMOS references (NR, NQ) are
-diodes inside qr_opamp fed by NOA units. It draws about 2.75 uA at typical (supply bench: 18.99 uA for the
-macro against 18.2 uA with the class-A output).
+diodes inside qr_opamp fed by NOA units. Both channels and the bias draw 37.2 uA at typical, 35.4 uA at
+slow_cold and 40.9 uA at fast_hot (`signoff sim signoff/quarail.toml supply`).
 
-The table gives the op-amp's figures on the schematic. Currents, input errors and output noise come from a
-scratch TIA deck (qr_opamp, Rf, 0.5 pF at INM, 5 pF load, NOA diode fed by 0.25 uA); the noise at its output
-is the op-amp's own input noise, since the TIA's noise gain is 1. Phase margins and the op-amps' share of the
-channel noise come from the benches.
+The table gives the op-amp's figures in the macro, with qr_input extracted and the other blocks as schematics.
+The operating points come from the scratch copy of the noise bench's deck described under Folded cascode (VID = 0,
+code 8, three VICM; the four op-amps read alike); figures in parentheses are those of MNY and MQN at 4u/40u.
+Phase margins and noise come from `signoff sim signoff/quarail.toml tia_loop` and `noise`, one corner at a
+time.
 
 | figure | typical | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| quiescent current | 2.75 uA | 2.36 uA | 3.26 uA | scratch TIA deck |
-| output stage idle current (M6 = MN) | 0.72 uA | 0.51 uA | 1.05 uA | scratch TIA deck |
-| INM - VREF, idle | 1.7 mV | 2.0 mV | -0.4 mV | scratch TIA deck |
-| INM - VREF sinking 2 uA (OUT) | 3.1 mV (0.25 V) | 3.3 mV (0.10 V) | 3.0 mV (0.42 V) | scratch TIA deck |
-| INM - VREF sourcing 2 uA (OUT) | 0.3 mV (0.96 V) | 0.4 mV (1.04 V) | -3.1 mV (0.90 V) | scratch TIA deck |
-| INM - VREF sinking / sourcing 2.5 uA | 3.3 / 0.0 mV | out of output range | 3.3 / -3.4 mV | scratch TIA deck |
-| TIA output noise, 0.5-150 Hz (class-A op-amp) | 5.78 (5.31) uV | 5.65 uV | 6.53 (5.62) uV | scratch TIA deck |
-| phase margin, VID = 0, three VICM | 69.7 deg | 70.2 deg | 68.1 deg | tia_loop |
-| phase margin, VID = +-20 and +-40 mV, three VICM | 69.9 deg | 70.9 deg | 68.2 deg | tia_loop |
-| op-amps' noise, input-referred, 0.5-150 Hz, worst VICM | 0.83 uV | | 1.68 uV (G = 6.0) | noise |
+| MNY Vds - Vds,sat, worst VICM | +40.2 mV (-0.8 mV) | +82.4 mV (+41.1 mV) | +0.2 mV (-39.0 mV) | operating point |
+| MNY current less MPX current, VICM 0.3 V | +5.4 nA (-6.4 nA) | +6.4 nA (-3.7 nA) | +5.6 nA (-16.0 nA) | operating point |
+| INM - VREF, idle, over VICM | 3.58 to 3.68 mV (1.67 to 1.79 mV) | 4.01 to 4.03 mV (2.35 to 2.37 mV) | 3.34 to 3.69 mV (-0.25 to 0.30 mV) | operating point |
+| output source idle current (M6A + M6B) | 0.86 to 0.92 uA | 0.75 to 0.76 uA | 0.91 to 1.11 uA | operating point |
+| phase margin, VID = 0, three VICM | 65.3 deg | 64.6 deg | 64.9 deg | tia_loop |
+| phase margin, VID = +-20 and +-40 mV, three VICM | 65.7 deg | 65.7 deg | 64.9 deg | tia_loop |
+| unity-gain frequency of the loop, VID = 0, VICM 0.3 V | 124 kHz | 120 kHz | 123 kHz | tia_loop |
+| op-amps' noise, input-referred, 0.5-150 Hz, VICM 0.3 V | 0.63 uV | 0.43 uV | 1.16 uV (1.32 uV) | noise |
 
-The scratch-deck figures and the first two bench rows of the table are of M1, M2 at w=10u (200 um2). Doubling
-their area took the channel's noise at fast_hot, VICM 0.3 V, from 4.03 to 3.91 uVrms and the worst phase margin
-from 68.0 to 65.4 deg (`signoff sim signoff/quarail.toml noise` and `tia_loop --corner fast_hot`); the M3, M4
-mirror at twice its width moved the noise only to 4.02 uVrms (scratch copy of the noise run). The sign-off
-figures are in the datasheet.
+The idle input error is the same in both TIAs of a channel, so it moves the output common mode and not
+VOUTP - VOUTN. With MNY saturated it spreads over 0.7 mV across the corners and VICM, against 2.6 mV before,
+where MNY's corner-dependent deficit had partly cancelled the rest of the error. The op-amp's input pair at 400
+um2 (R11) took the channel's noise at fast_hot, VICM 0.3 V, from 4.03 to 3.91 uVrms with the 3 uA fold, and the
+worst phase margin from 68.0 to 65.4 deg. The sign-off figures are in the datasheet.
 
 At slow_cold the output range, not the output stage, bounds the current: Rf is 236 kOhm there, so 2 uA moves
 OUT by 0.47 V, and the fold's 1.92 uA leaves it 0.12 V from a rail.
