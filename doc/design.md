@@ -95,19 +95,21 @@ added 1.03 uVrms and each bottom cascode 0.73 uVrms input-referred at fast_hot a
 the four, and the channel read 4.27 uVrms there (stretch row noise_4 missed). The larger cascodes add 0.78
 uVrms for the four. A bottom cascode of 8u/2u (0.68 uVrms) lifted the bottom nodes by 24 mV, left the P inputs
 0.101 V of Vsd at VICM 0.1 V against 4 UT = 0.118 V, and raised gm_flat at fast_hot to 7.8 %. The 7u/3u
-cascode keeps the bottom node at fast_hot within 6 mV of where the 4u/1u one put it.
+cascode keeps the bottom node at fast_hot within 6 mV of where the 4u/1u one put it (16 mV higher at typical
+and 25 mV at slow_cold, where the P inputs have room).
 
-The operating points in the next table come from a scratch copy of the noise bench's deck with an operating point
-at each VICM (0.3 V, VDD/2 and VDD - 0.3 V; VID = 0, code 8, qr_input extracted); the fold's noise and the R3
-lines (gm_sweep) come from `signoff sim signoff/quarail.toml noise` and `gm_sweep`, one corner at a time. Figures in
-parentheses are those of the 10u/1u and 4u/1u cascodes.
+The operating points in the next table come from the operating-point bench (`signoff sim
+closing/opamp_point.toml opamp_point --corner C -j 2`, VID = 0, code 8, VICM 0.3 V, VDD/2 and VDD - 0.3 V,
+qr_input extracted); the fold's noise and the R3 lines come from `signoff sim signoff/quarail.toml noise` and
+`gm_sweep`, one corner at a time. Figures in parentheses are the same runs on commit 612eef9, with the 10u/1u
+and 4u/1u cascodes and MNY at 4u/40u.
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| top fold node FTP, VICM 0.3 V | 1.154 V (1.158 V) | 1.138 V (1.143 V) | 1.179 V (1.183 V) |
-| top source Vsd - Vsd,sat, worst VICM | +7.1 mV (+2.9 mV) | +20.9 mV (+16.6 mV) | -16.6 mV (-20.6 mV) |
-| bottom fold node FBP, VICM 0.3 V | 0.233 V (0.222 V) | 0.266 V (0.247 V) | 0.206 V (0.201 V) |
-| bottom sink Vds - Vds,sat, worst VICM | +11.8 mV (+0.3 mV) | +42.1 mV (+23.6 mV) | -13.7 mV (-19.1 mV) |
+| top fold node FTP, VICM 0.3 V | 1.051 V (1.055 V) | 0.987 V (0.991 V) | 1.179 V (1.183 V) |
+| top source Vsd - Vsd,sat, worst VICM | +5.6 mV (+1.2 mV) | +18.3 mV (+13.8 mV) | -16.6 mV (-20.6 mV) |
+| bottom fold node FBP, VICM 0.3 V | 0.252 V (0.237 V) | 0.298 V (0.273 V) | 0.206 V (0.201 V) |
+| bottom sink Vds - Vds,sat, worst VICM | +56.9 mV (+41.4 mV) | +116.9 mV (+92.1 mV) | -13.7 mV (-19.1 mV) |
 | P inputs' Vsd at VICM 0.1 V (R3) | 0.156 V | 0.177 V | 0.119 V |
 | N inputs' Vds at VICM VDD - 0.1 V (R3) | 0.181 V | 0.223 V | 0.133 V |
 | 4 UT | 0.103 V | 0.094 V | 0.118 V |
@@ -125,15 +127,15 @@ op-amp with a class-AB output stage:
   NOA units (0.5 uA), PMOS mirror M3, M4 (w=10u l=40u, long for flicker noise). X is the mirror output and the gate of the PMOS output device M6 (two units).
 - Floating pair: MFP and MFN run from X to Y, the gate of the NMOS output device MN (two units). Their gates sit
   on two stacked diode references: VDD - ABP = Vsg(M6 unit) + Vsg(MFP) and ABN = Vgs(MN unit) + Vgs(MFN), each at
-  0.25 uA, so each output unit idles at 0.25 to 0.53 uA over the corners and either gate can swing to its rail.
+  0.25 uA, so each output unit idles at 0.25 to 0.56 uA over the corners and either gate can swing to its rail.
   A fold current that pulls OUT down lifts X and Y together: M6 turns off and MN sinks whatever is needed.
 - The floating pair's own current (0.25 uA) enters X through MPX and leaves Y through MNY, copies of two long
   references (MQP 8u/40u, MQN 16u/40u) inside qr_opamp. Their own noise current lands on the first stage's
   output and counts as noise over gm1. The noise that they copy from NOA and MQP enters X and leaves Y alike
   and cancels. MNY works with only Y, one output-device Vgs, across it (0.14 V at fast_hot). At 4u/40u its
-  Vds,sat was 0.187 V, so it sat in triode at fast_hot and at the edge of saturation at typical, and sank up to
-  16 nA less than MPX delivered (R12). At 16u/40u its Vds,sat is 0.144 V. A wider MNY gains little more,
-  because Y falls as MNY sinks more: at 24u/40u it sank 17 nA more than MQN.
+  Vds,sat was 0.187 V, so it sat in triode at fast_hot and sank 16 to 18 nA less than MPX delivered (R12). At
+  16u/40u its Vds,sat is 0.144 V. A wider MNY gains little more, because Y falls as MNY sinks more: at 24u/40u
+  it sank 17 nA more than MQN (scratch operating point at fast_hot).
 - Compensation: Cc = 6.1 pF (two cap_cmim 45 x 45 um) in series with Rz = rppd w=0.5u l=250u from X to OUT.
 
 The op-amp has no bias of its own beyond NOA: the PMOS references (PR, PQ) and the NMOS references (NR, NQ) are
@@ -141,25 +143,25 @@ diodes inside qr_opamp fed by NOA units. Both channels and the bias draw 37.2 uA
 slow_cold and 40.9 uA at fast_hot (`signoff sim signoff/quarail.toml supply`).
 
 The table gives the op-amp's figures in the macro, with qr_input extracted and the other blocks as schematics.
-The operating points come from the scratch copy of the noise bench's deck described under Folded cascode (VID = 0,
-code 8, three VICM; the four op-amps read alike); figures in parentheses are those of MNY and MQN at 4u/40u.
-Phase margins and noise come from `signoff sim signoff/quarail.toml tia_loop` and `noise`, one corner at a
-time.
+The operating points come from the operating-point bench described under Folded cascode (the four op-amps read
+within 0.1 nA of each other at each VICM); figures in parentheses are those of commit 612eef9, with MNY and MQN
+at 4u/40u. Phase margins and noise come from `signoff sim signoff/quarail.toml tia_loop` and `noise`, one
+corner at a time.
 
 | figure | typical | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| MNY Vds - Vds,sat, worst VICM | +40.2 mV (-0.8 mV) | +82.4 mV (+41.1 mV) | +0.2 mV (-39.0 mV) | operating point |
-| MNY current less MPX current, VICM 0.3 V | +5.4 nA (-6.4 nA) | +6.4 nA (-3.7 nA) | +5.6 nA (-16.0 nA) | operating point |
-| INM - VREF, idle, over VICM | 3.58 to 3.68 mV (1.67 to 1.79 mV) | 4.01 to 4.03 mV (2.35 to 2.37 mV) | 3.34 to 3.69 mV (-0.25 to 0.30 mV) | operating point |
-| output source idle current (M6A + M6B) | 0.86 to 0.92 uA | 0.75 to 0.76 uA | 0.91 to 1.11 uA | operating point |
+| MNY Vds - Vds,sat, worst VICM | +87.9 mV (+52.5 mV) | +158.0 mV (+126.1 mV) | +0.2 mV (-39.0 mV) | opamp_point |
+| MNY current less MPX current, three VICM | +4.7 to +4.9 nA (-4.1 to -4.0 nA) | +6.6 to +6.7 nA (-2.1 to -2.0 nA) | +4.6 to +5.6 nA (-18.3 to -16.0 nA) | opamp_point |
+| INM - VREF, idle, three VICM | 3.14 to 3.20 mV (1.84 to 1.90 mV) | 3.34 to 3.39 mV (2.10 to 2.15 mV) | 3.34 to 3.69 mV (-0.25 to 0.30 mV) | opamp_point |
+| output source idle current (M6A + M6B) | 0.71 to 0.75 uA (0.73 to 0.77 uA) | 0.49 to 0.52 uA (0.50 to 0.52 uA) | 0.91 to 1.11 uA (0.97 to 1.17 uA) | opamp_point |
 | phase margin, VID = 0, three VICM | 65.3 deg | 64.6 deg | 64.9 deg | tia_loop |
 | phase margin, VID = +-20 and +-40 mV, three VICM | 65.7 deg | 65.7 deg | 64.9 deg | tia_loop |
 | unity-gain frequency of the loop, VID = 0, VICM 0.3 V | 124 kHz | 120 kHz | 123 kHz | tia_loop |
 | op-amps' noise, input-referred, 0.5-150 Hz, VICM 0.3 V | 0.63 uV | 0.43 uV | 1.16 uV (1.32 uV) | noise |
 
 The idle input error is the same in both TIAs of a channel, so it moves the output common mode and not
-VOUTP - VOUTN. With MNY saturated it spreads over 0.7 mV across the corners and VICM, against 2.6 mV before,
-where MNY's corner-dependent deficit had partly cancelled the rest of the error. The op-amp's input pair at 400
+VOUTP - VOUTN. With MNY saturated it spreads over 0.6 mV across the corners and VICM, against 2.4 mV before,
+where MNY's deficit, largest at fast_hot, had partly cancelled the rest of the error. The op-amp's input pair at 400
 um2 (R11) took the channel's noise at fast_hot, VICM 0.3 V, from 4.03 to 3.91 uVrms with the 3 uA fold, and the
 worst phase margin from 68.0 to 65.4 deg. The sign-off figures are in the datasheet.
 
