@@ -39,7 +39,6 @@ cvr  VREF VSS 100n
 .csparam tstep={tstep}
 .csparam nwin={nwin}
 .csparam tend={tend}
-.csparam vddv={vdd}
 
 * ---- inputs ---------------------------------------------------------------------------------------------------
 
