@@ -71,9 +71,10 @@ channel: setup netlist extracted logic
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/quarail.toml channel --corner typical
 
 # Each block's shortest bench at the corner crossings, outside CI (results in doc/crossings.md).
+CROSSINGS_JOBS ?= 4
 crossings: setup netlist extracted
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/crossings.toml gm_sweep tia_loop overload noise trim --out build/crossings/all
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/crossings.toml tia_loop --at vid=-0.04,0.04 --out build/crossings/tia_vid
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/crossings.toml gm_sweep tia_loop overload noise trim -j $(CROSSINGS_JOBS) --out build/crossings/all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/crossings.toml tia_loop --at vid=-0.04,0.04 -j $(CROSSINGS_JOBS) --out build/crossings/tia_vid
 
 # Mismatch spread of the input stage on the merged extraction and on Magic's, outside CI (doc/design.md).
 MERGE_JOBS ?= 2

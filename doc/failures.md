@@ -466,3 +466,28 @@ currents (a scratch fixture used only while sizing, never in a bench).
   ramped trim bit 2 (codes 8 and 12 in one sweep) fell back with ramps of 4 and 24 steps but not of 12, so each
   code keeps its own sweep.
 
+
+## qr_opamp: MNY out of saturation when fast and hot (R12)
+- Seen: opamp_point bench (closing/opamp_point.toml), fast_hot: MNY's Vds 0.144 to 0.152 V against a Vdsat of
+  0.187 V, and MNY sank 16 to 18 nA less than MPX delivered.
+- Cause: node Y sits one output-device Vgs above VSS, about 0.15 V at fast_hot, and MNY at W/L 0.1 and 0.33 uA
+  needs 0.187 V.
+- Fix: MNY and its reference MQN at 16u/40u (Vdsat 0.144 V): Vds - Vdsat +0.2 mV at fast_hot, +87.9 mV at
+  typical, and MNY sinks 4.6 to 6.7 nA more than MPX. A wider 24u/40u sank 17 nA over MQN, because Y falls as
+  MNY sinks more, so the fast_hot margin stays slim.
+
+## qr_fold: noise_4 missed at fast_hot with the 3.5 uA fold
+- Seen: noise bench, fast_hot, VICM 0.3 V: 4.27 uVrms. The top cascodes added 1.03 uVrms each and the bottom
+  ones 0.73 uVrms each, 1.79 uVrms for the four.
+- Cause: at fast_hot the fold sources and sinks run 19 to 21 mV into triode, so the fold nodes are not stiff and
+  the cascodes' flicker noise reaches the outputs.
+- Fix: cascodes of larger gate area, top 20u/2u ng=2 and bottom 7u/3u (0.78 uVrms for the four): 3.93 uVrms at
+  fast_hot. A bottom cascode of 8u/2u gave 3.89 uVrms but lifted the bottom fold node by 24 mV, which left the P
+  inputs 0.101 V of Vds at VICM 0.1 V against 4 UT = 0.118 V and raised gm_flat at fast_hot to 7.8 %; it was not
+  kept.
+
+## recovery bench: "timestep too small" at 0.22 ms
+- Seen: the first cut of benches/recovery.sp, with the 100 us supply ramp and steps of at most 0.25 ms, stopped
+  with "timestep too small" at 0.22 ms, where the op-amps wake up (supply bench entry above).
+- Fix: the bench starts from the operating point at full supply, which converged by gmin stepping at the three
+  corners with no transient operating point.
