@@ -112,6 +112,7 @@ matplotlib for `make plots` only in doc/requirements-plots.txt):
     make merge-spread  # mismatch spread of the input stage on the merged and on Magic's extraction, outside CI
     make rules       # LU.b and the wide-metal spacing rules on the drawn input stage
     make crossings   # each block's shortest bench at the corner crossings (doc/crossings.md), outside CI
+    make recovery    # overload recovery at the three corners, outside CI (datasheet section 9)
     make layout-png  # doc/qr_input_layout.png from the built GDS
     make model       # compile the channel's Verilog-A model (build/model/quarail.osdi)
     make logic       # compile the trim register for Icarus (build/logic/), used by d_cosim in the channel bench
