@@ -11,13 +11,13 @@ its layout and every other block as its schematic:
 
 which runs `signoff sim closing/crossings.toml gm_sweep tia_loop overload noise trim` and tia_loop again at
 vid = -40 and +40 mV. gm_sweep serves qr_bias, qr_input and qr_fold; tia_loop and overload serve qr_opamp; the
-trim bench is run at its nominal (no mismatch) point.
+trim bench is run at its nominal (no mismatch) point, where it runs the production search and also sweeps every
+code.
 
-The figures below come from `make crossings` on commit 0fb4342 (the two-channel macro with the op-amp's 400 um2
-input pair and the 3.5 uA fold; the DC and AC decks set rshunt = 1e11 themselves, as in the sign-off run): 21 min
-of wall time (beside a sign-off run) and 73.0 CPU-minutes. No operating point needed a transient there. Runs on
-the earlier circuits (fb878de: 3 uA fold, 200 um2 pair) read foldback 3.75 mV at ff_res_wcs; that is R16, which
-the 3.5 uA fold answers.
+The figures below come from `make crossings` on the merge of the op-amp and fold changes (MNY at 16u/40u, fold
+cascodes 20u/2u and 7u/3u; commit 179e3de), with qr_input extracted and its units merged
+(`make extracted`) and the DC and AC decks setting rshunt = 1e11 themselves, as in the sign-off run: 4 min 8 s of
+wall time on 4 cores and 12.1 CPU-minutes (user + sys). No operating point needed a transient there.
 
 The crossings are listed in the following table.
 
@@ -32,23 +32,24 @@ The crossings are listed in the following table.
 ## 2. Results against the rows
 
 The figures of the rows at each crossing are given in the following table (worst over both channels, their TIAs
-and the input common modes each bench uses; both channels picked the same code).
+and the input common modes each bench uses; both channels picked the same code, and the exhaustive search
+agreed at every crossing).
 
-| crossing   | gm_dev_pct (<= 20 %) | pm_deg, vid 0 (>= 55) | pm_deg, vid +-40 mV (>= 55) | foldback_mv (<= 1) | vn_uvrms (<= 6) | cm_shift_mv, nominal (<= 60) | code |
-|------------|------|-------|-------|--------|------|-------|----|
-| ss_hot     | 5.07 | 66.33 | 68.46 | 0.0108 | 4.15 | 19.45 | 8  |
-| ff_cold    | 4.79 | 66.26 | 68.42 | 0.445  | 3.47 | 13.85 | 10 |
-| ff_hot_low | 4.58 | 63.76 | 64.99 | 0      | 4.37 | 21.18 | 10 |
-| ff_res_wcs | 4.70 | 70.36 | 71.56 | 0      | 4.14 | 32.93 | 10 |
-| ss_res_bcs | 5.30 | 60.65 | 64.77 | 0      | 3.61 | 11.08 | 8  |
+| crossing   | gm_dev_pct (<= 20 %) | pm_deg, vid 0 (>= 55) | pm_deg, vid +-40 mV (>= 55) | foldback_mv (<= 1) | vn_uvrms (<= 6) | cm_shift_mv, nominal (<= 60) | code | readings a channel |
+|------------|------|-------|-------|--------|------|-------|----|----|
+| ss_hot     | 5.11 | 65.62 | 68.22 | 0.0213 | 4.11 | 19.30 | 8  | 20 |
+| ff_cold    | 4.71 | 65.85 | 68.09 | 0.292  | 3.28 | 14.04 | 10 | 30 |
+| ff_hot_low | 5.20 | 63.30 | 64.44 | 0      | 3.96 | 21.60 | 10 | 30 |
+| ff_res_wcs | 6.04 | 70.03 | 71.09 | 0      | 3.82 | 33.45 | 10 | 30 |
+| ss_res_bcs | 5.37 | 59.79 | 64.57 | 0.0621 | 3.59 | 10.80 | 8  | 20 |
 
-Every block works at every crossing, and every row holds. The least margins: phase margin 60.6 deg at ss_res_bcs
-(5.6 deg over the row), and foldback 0.445 mV at ff_cold (VID well into overload, half the row). No crossing is
-therefore added as a row of signoff/quarail.toml. The nominal CMRR (147 to 157 dB) is limited only by the
-extracted layout's asymmetry; the mismatch rows are judged at the sign-off corners. The stretch row noise_4 (4
-uV) is missed at ss_hot (4.15 uV), ff_hot_low (4.37 uV) and ff_res_wcs (4.14 uV), as at fast_hot. The largest
-shift after trim, 32.9 mV at ff_res_wcs, comes from the worst-case rhigh (Rf 202 kOhm, against 121 kOhm at
-ff_hot_low) with the fast devices' wider hand-overs; it keeps 27 mV of margin before mismatch.
+Every block works at every crossing, and every row holds. The least margins: phase margin 59.8 deg at ss_res_bcs
+(4.8 deg over the row), and foldback 0.29 mV at ff_cold (VID well into overload). No crossing is therefore added
+as a row of signoff/quarail.toml. The nominal CMRR (149 to 156 dB) is limited only by the extracted layout's
+asymmetry; the mismatch rows are judged at the sign-off corners. The stretch row noise_4 (4 uV) is missed at
+ss_hot (4.11 uV) and met at the other crossings (ff_hot_low 3.96 uV, against 4.37 uV before the larger fold
+cascodes). The largest shift after trim, 33.5 mV at ff_res_wcs, comes from the worst-case rhigh with the fast
+devices' wider hand-overs; it keeps 26 mV of margin before mismatch.
 
 ## 3. Headroom of the review items R3 and R5
 
@@ -57,16 +58,15 @@ over its knee at the CMRR test points (R5), given in the following table.
 
 | crossing   | N inputs Vds at VDD - 0.1 V (V) | P inputs Vsd at 0.1 V (V) | 4 UT (V) | N tail margin at 0.3 V (mV) | P tail margin at VDD - 0.3 V (mV) |
 |------------|-------|-------|-------|----|-----|
-| ss_hot     | 0.152 | 0.176 | 0.118 | 93 | 73  |
-| ff_cold    | 0.213 | 0.156 | 0.094 | 227| 211 |
-| ff_hot_low | 0.125 | 0.127 | 0.118 | 167| 169 |
-| ff_res_wcs | 0.137 | 0.124 | 0.118 | 242| 249 |
-| ss_res_bcs | 0.227 | 0.201 | 0.094 | 70 | 46  |
+| ss_hot     | 0.148 | 0.157 | 0.118 | 93 | 72  |
+| ff_cold    | 0.209 | 0.145 | 0.094 | 227| 211 |
+| ff_hot_low | 0.121 | 0.121 | 0.118 | 167| 169 |
+| ff_res_wcs | 0.133 | 0.119 | 0.118 | 242| 249 |
+| ss_res_bcs | 0.223 | 0.177 | 0.094 | 77 | 37  |
 
-R3: with the 3.5 uA fold the input devices keep more than 4 UT of Vds at the ends of the range at every
-crossing (0.124 V at least, against 0.118 V), and Gm falls less there (ff_hot_low: gm_dev_pct 4.58 %, mean 45.8
-uS, against 9.96 % with the 3 uA fold). R5: at ss_res_bcs the P tail keeps 46 mV over its knee at VDD - 0.3 V,
-and the N tail 70 mV at 0.3 V; the shift after trim is 11.1 mV there, and CMRR in 30 mismatch samples at
-slow_cold is given in the README. gm_sweep estimates that the inactive pair carries 0.33 % (N, at 0.3 V) and
-0.07 % (P, at VDD - 0.3 V) of its tail there. Both items are closed by these measurements
-(doc/design_review.rst).
+R3: the input devices keep at least 4 UT of Vds at the ends of the range at every crossing, but with the
+larger bottom cascode of the fold the P inputs at VICM = 0.1 V have only 0.5 mV to spare at ff_res_wcs (0.1187 V
+against 0.1183 V) and 2.9 mV at ff_hot_low; Gm falls little there (gm_dev_pct 6.04 % and 5.20 %). R5: at
+ss_res_bcs the P tail keeps 37 mV over its knee at VDD - 0.3 V, and the N tail 77 mV at 0.3 V; the shift after
+trim is 10.8 mV there, and CMRR in 30 mismatch samples at slow_cold is given in the README. Both items are closed
+by these measurements (doc/design_review.rst).

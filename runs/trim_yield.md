@@ -1,6 +1,6 @@
 # Trim yield on the channel model
 
-Result: **PASS**: 3000 of 3000 parts (100.00 %) keep the output common-mode shift within 60 mV over 1.14 to 1.32 V and 0 to 70 C after the production trim, at every process. The production procedure (the sparse search) picked the exhaustive search's code on 5919 of 6000 channels (98.65 %), and the exhaustive search's codes keep 3000 parts.
+Result: **PASS**: 3000 of 3000 parts (100.00 %) keep the output common-mode shift within 60 mV over 1.14 to 1.32 V and 0 to 70 C after the production trim, at every process. The production procedure (the sparse search) picked the exhaustive search's code on 5923 of 6000 channels (98.72 %), and the exhaustive search's codes keep 3000 parts.
 
 Made by `make trim-yield TRIM_YIELD_PARTS=1000 TRIM_YIELD_SEED=2026 SIGNOFF_JOBS=2`; 1000 parts a process, seed 2026.
 The model's equations were evaluated in Python (quarail.model_fit.outputs, equal to the compiled
@@ -14,9 +14,9 @@ The worst shift of a part is the larger of its two channels' over the five point
 
 | process | parts | held | yield | median worst shift | 99th percentile | largest | trim failures | held, exhaustive | lost | gained |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 1000 | 100.00 % | 20.6 mV | 22.9 mV | 23.4 mV | none | 1000 | 0 | 0 |
+| tt | 1000 | 1000 | 100.00 % | 20.8 mV | 23.0 mV | 23.5 mV | none | 1000 | 0 | 0 |
 | ss | 1000 | 1000 | 100.00 % | 20.4 mV | 25.4 mV | 25.8 mV | none | 1000 | 0 | 0 |
-| ff | 1000 | 1000 | 100.00 % | 20.9 mV | 23.5 mV | 24.3 mV | none | 1000 | 0 | 0 |
+| ff | 1000 | 1000 | 100.00 % | 21.3 mV | 24.0 mV | 25.0 mV | none | 1000 | 0 | 0 |
 
 ## 2. Agreement with the exhaustive search
 
@@ -24,9 +24,9 @@ The channels on which the two procedures pick the same code, the readings that t
 
 | process | channels | same code | agreement | differ | readings, median | readings, largest | added shift, largest |
 |---|---|---|---|---|---|---|---|
-| tt | 2000 | 1969 | 98.45 % | 1 code: 31 | 30 | 30 | +0.4 mV |
+| tt | 2000 | 1969 | 98.45 % | 1 code: 31 | 30 | 30 | +0.3 mV |
 | ss | 2000 | 2000 | 100.00 % | none | 20 | 30 | none |
-| ff | 2000 | 1950 | 97.50 % | 1 code: 50 | 30 | 30 | +0.5 mV |
+| ff | 2000 | 1954 | 97.70 % | 1 code: 46 | 30 | 30 | +0.5 mV |
 
 ## 3. Codes chosen
 
@@ -34,12 +34,12 @@ The codes that each procedure chose, over both channels, are given in the follow
 
 | process | procedure | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 | code 8 | code 9 | code 10 | code 11 | code 12 | code 13 | code 14 | code 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | production | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 553 | 1418 | 27 | 0 | 0 | 0 | 0 | 0 |
-| tt | exhaustive | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 525 | 1443 | 30 | 0 | 0 | 0 | 0 | 0 |
-| ss | production | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 14 | 1764 | 222 | 0 | 0 | 0 | 0 | 0 | 0 |
-| ss | exhaustive | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 14 | 1764 | 222 | 0 | 0 | 0 | 0 | 0 | 0 |
-| ff | production | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 160 | 1297 | 530 | 12 | 0 | 0 | 0 |
-| ff | exhaustive | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 143 | 1283 | 563 | 10 | 0 | 0 | 0 |
+| tt | production | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 607 | 1366 | 25 | 0 | 0 | 0 | 0 | 0 |
+| tt | exhaustive | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 578 | 1393 | 27 | 0 | 0 | 0 | 0 | 0 |
+| ss | production | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 1791 | 189 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ss | exhaustive | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 1791 | 189 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ff | production | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 156 | 1305 | 529 | 9 | 0 | 0 | 0 |
+| ff | exhaustive | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 141 | 1290 | 560 | 8 | 0 | 0 | 0 |
 
 ## 4. Nominal parts against the transistors
 
@@ -47,17 +47,17 @@ A part without mismatch, channel 0, trimmed by the production procedure, is give
 
 | process | code | code, exhaustive | shift trim | shift low_cold | shift low_hot | shift high_cold | shift high_hot | trim bench, transistors |
 |---|---|---|---|---|---|---|---|---|
-| tt | 9 | 9 | 12.6 mV | 14.1 mV | 16.9 mV | 19.2 mV | 16.4 mV | code 9, 13.5 mV at typical |
-| ss | 8 | 8 | 15.7 mV | 17.1 mV | 18.7 mV | 16.1 mV | 17.6 mV | code 8, 18.1 mV at slow_cold |
-| ff | 10 | 10 | 11.4 mV | 10.4 mV | 20.8 mV | 13.6 mV | 19.2 mV | code 10, 20.0 mV at fast_hot |
+| tt | 9 | 9 | 12.6 mV | 14.4 mV | 16.8 mV | 19.6 mV | 16.4 mV | code 9, 13.5 mV at typical |
+| ss | 8 | 8 | 15.5 mV | 16.7 mV | 18.6 mV | 15.8 mV | 17.5 mV | code 8, 18.1 mV at slow_cold |
+| ff | 10 | 10 | 11.5 mV | 10.5 mV | 21.2 mV | 13.8 mV | 19.6 mV | code 10, 20.0 mV at fast_hot |
 
 The shift at the trim point itself (27 C, 1.2 V) after the production trim spread as follows; the transistors' 30 samples at typical gave 12.5 to 18.1 mV.
 
 | process | least | median | largest |
 |---|---|---|---|
 | tt | 11.3 mV | 13.5 mV | 15.6 mV |
-| ss | 13.8 mV | 15.7 mV | 18.1 mV |
-| ff | 8.8 mV | 11.2 mV | 13.7 mV |
+| ss | 13.7 mV | 15.6 mV | 18.1 mV |
+| ff | 8.8 mV | 11.3 mV | 13.8 mV |
 
 ## 5. Limits
 
