@@ -197,6 +197,23 @@ saturated output dipped by 2.24 mV before it rose again (doc/failures.md). While
 linear range compresses the signal without warning, so the application must keep the differential DC input
 within it.
 
+Overload recovery is given in the following table (benches/recovery.sp, `make recovery`, which runs `signoff sim
+closing/recovery.toml recovery --corner C` at the three corners on the circuit of commit 179e3de, qr_input
+extracted with its units merged). One electrode of channel 0 is pulled to VDD, and in a second run to VSS, for
+10 ms through its electrode model (51 kOhm || 47 nF) by a source with 10 us edges at its far end, at VICM = VDD/2,
+while both channels carry 2 mVpp at 37 Hz. The gain is read in windows of 54 ms (two periods of 37 Hz) that slide
+by 2 ms from the release, so its recovery time is known to within one 2 ms step; the settling of the output onto
+its tone's fitted track is read on the waveform itself.
+
+| corner | output saturates at (pull to VDD / VSS) | gain within 1 % from (VDD / VSS) | output within 1 % of its track after (VDD / VSS) | channel 1 output moves (VDD / VSS) |
+|---|---|---|---|---|
+| typical | +0.712 V / -0.696 V | 0 ms / 2 ms | 2.7 ms / 2.7 ms | 0.073 mV / 0.37 mV |
+| slow_cold | +0.946 V / -0.924 V | 0 ms / 2 ms | 2.9 ms / 3.1 ms | 0.49 mV / 0.94 mV |
+| fast_hot | +0.464 V / -0.453 V | 2 ms / 2 ms | 2.6 ms / 1.5 ms | 0.016 mV / 0.014 mV |
+
+The output saturates on the side of the pulled electrode (positive for INP0 at VDD). Channel 1's gain stays within
+0.03 % of its value before the pull in every recovery window.
+
 ## 10. Supply current and channel matching
 
 The supply current of the macro, both channels and the shared bias at mid-rail, is 37.2 uA at 1.2 V and the
