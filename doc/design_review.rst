@@ -111,15 +111,22 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
        most of the op-amps' share (the M3, M4 mirror at twice the width changed 4.03 to 4.02 uVrms); the
        summing node gains about 0.8 pF and the worst phase margin falls from 68.0 to 65.4 deg
      - noise bench at every corner and crossing: 3.91 uVrms at fast_hot, VICM 0.3 V (`signoff sim`), then 4.27
-       uVrms with the 3.5 uA fold of R16 (sign-off run on 0fb4342): the stretch row noise_4 is missed again and
-       stands on signoff/pending; the row noise (6 uVrms) holds
+       uVrms with the 3.5 uA fold of R16 (sign-off run on 0fb4342). Further attempt: fold cascodes of larger gate
+       area (top 20u/2u ng=2, bottom 7u/3u), since at fast_hot the fold sources and sinks run into triode and the
+       cascodes' flicker noise passed (1.79 uVrms for the four, now 0.78): 3.93 uVrms at fast_hot on Magic's
+       extraction (`signoff sim ... noise --corner fast_hot`), the overload transfer still monotonic (foldback
+       at most 0.011 mV at the corners, 0.29 mV at the crossings); noise_4 missed only at the crossing ss_hot
+       (4.11 uVrms). Sign-off figures in the README
    * - R12
      - MNY out of saturation when fast and hot: Vds 0.150 V against Vdsat 0.187 V (fast_hot); 17 nA of imbalance
        at X, about 2.6 mV of systematic input offset (computed)
      - low
-     - None in this landing: phase margin and loop gain hold there (68.0-68.5 deg); a wider MNY and MQN is the
-       fix for the next change of the op-amp
-     - tia_loop at fast_hot; offset before and after trim in the datasheet (next landing)
+     - MNY and its reference MQN at 16u/40u (Vdsat 0.144 V): Vds - Vdsat +0.2 mV at fast_hot (was -39.0 mV),
+       +87.9 mV at typical, and MNY now sinks 4.6 to 6.7 nA more than MPX delivers (was 18 nA less). The margin
+       at fast_hot stays slim because Y sits one output-device Vgs above VSS and falls as MNY sinks more (24u/40u
+       gave no more); the TIA's systematic INM - VREF, 3.1 to 3.7 mV, is common to both TIAs of a channel
+     - opamp_point bench (closing/opamp_point.toml) at the three corners, tia_loop at every corner and crossing.
+       Met, with a slim margin at fast_hot
    * - R13
      - Second channel, slow_cold: DC sweeps of the two-channel macro fall back to transient operating points at
        some VICM steps (5 of 39 in a scratch sweep at 0 C and 1.14 V); the trim bench timed out after 30 min and
