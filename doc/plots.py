@@ -65,6 +65,19 @@ def cm_table(path: str) -> list[tuple[float, float, float]]:
 # Figures
 # ============================================================================================================
 
+def finish(fig, ax, xlabel: str, ylabel: str, title: str, caption: str, out: str, ncol: int = 1) -> None:
+    """Labels, grid, legend and caption, then the PNG."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=10)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7, ncol=ncol)
+    fig.text(0.01, 0.01, caption, fontsize=6)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def plot_gm(spec: str, out: str, caption: str) -> None:
     fig, ax = plt.subplots(figsize=(6.0, 3.6), dpi=110)
     for corner in CORNERS:
@@ -72,15 +85,8 @@ def plot_gm(spec: str, out: str, caption: str) -> None:
         ax.plot([r[0] for r in rows], [r[1] for r in rows], label=f"{corner}, channel 0")
         ax.plot([r[0] for r in rows], [r[2] for r in rows], ":", color=ax.lines[-1].get_color(),
                 label=f"{corner}, channel 1")
-    ax.set_xlabel("input common mode VICM (V)")
-    ax.set_ylabel("Gm (uS)")
-    ax.set_title("Channel transconductance against VICM", fontsize=10)
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7, ncol=2)
-    fig.text(0.01, 0.01, caption, fontsize=6)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    fig.savefig(out)
-    plt.close(fig)
+    finish(fig, ax, "input common mode VICM (V)", "Gm (uS)", "Channel transconductance against VICM", caption, out,
+           ncol=2)
 
 
 def plot_cm(spec: str, out: str, caption: str) -> None:
@@ -92,15 +98,8 @@ def plot_cm(spec: str, out: str, caption: str) -> None:
         ax.plot([r[0] for r in rows], [(r[1] - v0) * 1e3 for r in rows], style, label=f"{label}, channel 0")
         ax.plot([r[0] for r in rows], [(r[2] - rows[0][2]) * 1e3 for r in rows], style, alpha=0.5,
                 label=f"{label}, channel 1")
-    ax.set_xlabel("input common mode VICM (V)")
-    ax.set_ylabel("output CM change from VICM = 0.1 V (mV)")
-    ax.set_title("Output common mode against VICM, typical corner", fontsize=10)
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
-    fig.text(0.01, 0.01, caption, fontsize=6)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    fig.savefig(out)
-    plt.close(fig)
+    finish(fig, ax, "input common mode VICM (V)", "output CM change from VICM = 0.1 V (mV)",
+           "Output common mode against VICM, typical corner", caption, out)
 
 
 def transfer_table(folder: str, ch: int) -> tuple[float, list[tuple[float, float]]]:
@@ -135,15 +134,8 @@ def plot_transfer(spec: str, out: str, caption: str) -> None:
     for corner in CORNERS:
         vicm, rows = transfer_table(os.path.join(spec, "overload", corner), 0)
         ax.plot([r[0] * 1e3 for r in rows], [r[1] for r in rows], label=f"{corner}, VICM {vicm:g} V")
-    ax.set_xlabel("differential input VID (mV)")
-    ax.set_ylabel("VOUTP - VOUTN (V)")
-    ax.set_title("Overload transfer of channel 0", fontsize=10)
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
-    fig.text(0.01, 0.01, caption, fontsize=6)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    fig.savefig(out)
-    plt.close(fig)
+    finish(fig, ax, "differential input VID (mV)", "VOUTP - VOUTN (V)", "Overload transfer of channel 0", caption,
+           out)
 
 
 def main(argv: list[str]) -> int:
