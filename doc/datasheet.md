@@ -63,8 +63,8 @@ The trim register's ports are given in the following table (rtl/quarail_trim_reg
 
 Every figure in this datasheet was simulated in ngspice on the kit's models. Unless a table says otherwise, it
 comes from the sign-off run that CI makes (`.ci/run`, which runs `signoff run signoff/quarail.toml`; commit
-0fb4342), with
-qr_input simulated from its extracted layout (capacitance) and qr_bias, qr_fold and qr_opamp from their
+e50374f), with qr_input simulated from its extracted layout (capacitance; Magic's extraction with each group of
+parallel drawn units merged into one device, doc/design.md) and qr_bias, qr_fold and qr_opamp from their
 schematics with estimated wire loads. The tables name the run as "sign-off run"; figures from the channel model
 say "model", and figures from a single bench say the command. The corners are given in the following table.
 
@@ -83,22 +83,19 @@ The rows of the specification are given in the following table, with the worst c
 
 | characteristic | condition | limit | worst | at | typical |
 |---|---|---|---|---|---|
-| Gm from its mean | VICM 0.1 V to VDD - 0.1 V | <= 20 % | 5.30 % | slow_cold | 4.99 % (mean 55.9 uS) |
-| output CM shift after trim | VICM 0.1 V to VDD - 0.1 V, extracted | <= 60 mV | 19.7 mV | fast_hot (code 10) | 13.4 mV (code 9) |
-| output CM shift after trim, mismatch | 30 samples, typical | <= 60 mV | 18.0 mV | worst sample | 12.3 to 18.0 mV |
-| CMRR at 50 Hz after trim | VICM 0.3 V and VDD - 0.3 V, 30 samples, slow_cold, 0 C and 70 C | >= 60 dB (72 dB stretch) | 73.5 dB | worst sample | 150 dB and more (nominal, no mismatch) |
-| input-referred noise, 0.5 Hz to 150 Hz | worst of 0.3 V, VDD/2, VDD - 0.3 V | <= 6 uVrms (4 uVrms stretch) | 4.27 uVrms | fast_hot, 0.3 V | 3.68 uVrms |
-| TIA phase margin | each of four loops, three VICM | >= 55 deg | 65.3 deg | fast_hot | 65.9 deg |
+| Gm from its mean | VICM 0.1 V to VDD - 0.1 V | <= 20 % | 6.04 % | fast_hot | 5.04 % (mean 56.1 uS) |
+| output CM shift after trim | VICM 0.1 V to VDD - 0.1 V, extracted | <= 60 mV | 20.0 mV | fast_hot (code 10) | 13.4 mV (code 9) |
+| output CM shift after trim, mismatch | 30 samples, typical | <= 60 mV | 17.5 mV | worst sample | 12.3 to 17.5 mV |
+| CMRR at 50 Hz after trim | VICM 0.3 V and VDD - 0.3 V, 30 samples, slow_cold, 0 C and 70 C | >= 60 dB (72 dB stretch) | 74.4 dB | worst sample | 150 dB and more (nominal, no mismatch) |
+| input-referred noise, 0.5 Hz to 150 Hz | worst of 0.3 V, VDD/2, VDD - 0.3 V | <= 6 uVrms (4 uVrms stretch) | 3.93 uVrms | fast_hot, 0.3 V | 3.63 uVrms |
+| TIA phase margin | each of four loops, three VICM | >= 55 deg | 64.6 deg | slow_cold | 65.3 deg |
 | supply current | both channels and the bias, 1.2 V | <= 50 uA | 37.2 uA | typical | 37.2 uA |
-| model Gm against the transistors | every point of the sweep | <= 5 % | 0.21 % | slow_cold | 0.12 % |
-| differential gain | 37 Hz, mid-rail, whole channel in transient | 9 to 11 V/V | 10.47 V/V | typical | 10.47 V/V in both channels |
-| gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.28 % | slow_cold | 4.92 % |
+| model Gm against the transistors | every point of the sweep | <= 5 % | 0.18 % | slow_cold | 0.12 % |
+| differential gain | 37 Hz, mid-rail, whole channel in transient | 9 to 11 V/V | 10.51 V/V | typical | 10.51 V/V in both channels |
+| gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.31 % | slow_cold | 4.98 % |
 
-The stretch noise row (4 uVrms) is missed at fast_hot (4.27 uVrms at VICM 0.3 V), where rhigh is low and the
-channel's gain falls to 5.9 V/V, and where the fold at 3.5 uA a side, which keeps the saturated output from
-dipping in overload (R16), adds its flicker noise; the binding row (6 uVrms) holds (R11 in
-doc/design_review.rst). The stretch CMRR row
-(72 dB) is met.
+Both stretch rows are met: noise 3.93 uVrms at fast_hot, VICM 0.3 V (4 uVrms), since the fold cascodes were
+given more gate area (R11 in doc/design_review.rst), and CMRR 74.4 dB in the worst sample (72 dB).
 
 ## 5. Output common mode, CMRR and input offset
 
@@ -109,9 +106,12 @@ the rail, or +-0.4 V at the TIA outputs. The compensation leaves a residual that
 
 | corner | code picked | shift at code 8, 27 C and 1.2 V | shift at code 8, corner | shift after trim, corner | CMRR after trim, 0.3 V / VDD - 0.3 V |
 |---|---|---|---|---|---|
-| typical | 9 | 17.8 mV | 17.8 mV | 13.4 mV | 150.9 / 153.6 dB |
-| slow_cold | 8 | 16.9 mV | 18.5 mV | 18.5 mV | 150.2 / 155.4 dB (worse of 0 C and 70 C) |
-| fast_hot | 10 | 28.0 mV | 36.7 mV | 19.7 mV | 152.3 / 154.7 dB |
+| typical | 9 | 17.5 mV | 17.5 mV | 13.4 mV | 151.2 / 155.5 dB |
+| slow_cold | 8 | 16.3 mV | 18.0 mV | 18.0 mV | 150.7 / 155.6 dB (worse of 0 C and 70 C) |
+| fast_hot | 10 | 28.2 mV | 37.3 mV | 20.0 mV | 152.3 / 153.7 dB |
+
+The shift at code 8, 27 C and 1.2 V is read on the production trim's ten VICM steps; the shifts at the corner
+are read on the corner's own 41-step sweep.
 
 Without mismatch the common-mode gain is numerically zero, so CMRR only reads the simulator's floor. With
 mismatch it is set by the compensation mirrors' and the pairs' matching. The spread over the fixed-seed mismatch
@@ -121,14 +121,14 @@ production procedure in the same session).
 | figure | typical, 30 samples | slow_cold, 30 samples |
 |---|---|---|
 | codes picked | 8 and 9 | 8 and 9 |
-| shift at code 8, 27 C and 1.2 V | 14.6 to 27.1 mV | 14.8 to 24.9 mV |
-| shift after trim, at the corner | 12.3 to 18.0 mV | 15.3 to 22.6 mV |
-| CMRR after trim, worse of 0.3 V and VDD - 0.3 V | 76.4 to 111.5 dB | 73.5 to 101.5 dB (worse of 0 C and 70 C) |
-| input offset at code 8, 27 C and 1.2 V, 0.3 V and 0.9 V | -0.67 to +0.92 mV | -0.59 to +0.77 mV |
-| input offset after trim, at the corner, 0.3 V and VDD - 0.3 V | -0.67 to +0.92 mV | -0.67 to +0.87 mV |
+| readings a channel (production search) | 30 (51 channels), 20 (9) | 20 (47 channels), 30 (13) |
+| shift at code 8, 27 C and 1.2 V (ten production steps) | 14.0 to 26.5 mV | 14.6 to 24.1 mV |
+| shift after trim, at the corner | 12.3 to 17.5 mV | 15.5 to 21.8 mV |
+| CMRR after trim, worse of 0.3 V and VDD - 0.3 V | 78.1 to 136.4 dB | 74.4 to 121.2 dB (worse of 0 C and 70 C) |
+| input offset at code 8, 27 C and 1.2 V, 0.3 V and 0.9 V | -0.80 to +0.68 mV | -0.69 to +0.58 mV |
+| input offset after trim, at the corner, 0.3 V and VDD - 0.3 V | -0.82 to +0.66 mV | -0.81 to +0.65 mV |
 
-The trim acts on the output common mode and hardly on the differential offset: in typical sample 3 the offset
-of channel 0 read +254 uV at code 8 and +249 uV at the code picked (VICM 0.3 V). The trim bench prints both for
+The trim acts on the output common mode and hardly on the differential offset. The trim bench prints both for
 every sample, the untrimmed one from the 27 C, 1.2 V readings over the corner's gain.
 
 ![Output common mode against VICM](cm_vs_vicm.png)
@@ -136,15 +136,15 @@ every sample, the untrimmed one from the 27 C, 1.2 V readings over the corner's 
 ## 6. Transconductance and gain against VICM
 
 Gm is flat from rail to rail: the active pair runs at twice its tail where the other pair is off, and the two
-hand-overs sit at 4/9 and 5/9 of VDD. At fast_hot Gm falls by about 5 % at the ends of the range (44.6 uS
-against a mean of 46.8 uS), where the input devices keep just over 4 UT of drain-source voltage. The figures
+hand-overs sit at 4/9 and 5/9 of VDD. At fast_hot Gm falls by about 6 % at the ends of the range (44.6 uS
+against a mean of 47.4 uS), where the input devices keep just over 4 UT of drain-source voltage. The figures
 are given in the following table (sign-off run, gm_sweep bench, worse channel).
 
 | corner | Gm spread from its mean | channel gain at 37 Hz, mid-rail | gain spread along the CM ramp |
 |---|---|---|---|
-| typical | 4.99 % | 10.47 V/V | 4.92 % |
-| slow_cold | 5.30 % | 15.20 V/V | 5.28 % |
-| fast_hot | 4.69 % | 5.93 V/V | 4.56 % |
+| typical | 5.04 % | 10.51 V/V | 4.98 % |
+| slow_cold | 5.37 % | 15.22 V/V | 5.31 % |
+| fast_hot | 6.04 % | 6.02 V/V | 4.66 % |
 
 The gain follows rhigh (Rf is 178 kOhm at typical), so it moves with the resistor corner; the gain of a channel
 is Gm x Rf.
@@ -158,9 +158,9 @@ The input-referred noise from 0.5 Hz to 150 Hz, from .noise on the transistors, 
 
 | corner | VICM 0.3 V | VICM VDD/2 | VICM VDD - 0.3 V |
 |---|---|---|---|
-| typical | 3.68 uVrms | 3.00 uVrms | 3.48 uVrms |
-| slow_cold | 3.56 uVrms | 2.83 uVrms | 3.26 uVrms |
-| fast_hot | 4.27 uVrms | 3.61 uVrms | 4.10 uVrms |
+| typical | 3.63 uVrms | 2.91 uVrms | 3.32 uVrms |
+| slow_cold | 3.54 uVrms | 2.79 uVrms | 3.17 uVrms |
+| fast_hot | 3.93 uVrms | 3.19 uVrms | 3.62 uVrms |
 
 Flicker noise of the input pairs and the fold sources dominates; the noise bench prints each device group's
 share (quarail.noise). Noise is highest near the rails, where one pair carries the whole doubled tail.
@@ -171,11 +171,11 @@ Each TIA is a two-stage Miller op-amp with a class-AB output, rhigh feedback to 
 The phase margin of each of the four loops at three input common modes is given in the following table (sign-off
 run, tia_loop bench, worst of the twelve loops and common modes).
 
-| corner | phase margin, VID = 0 | phase margin, VID = +-20 and +-40 mV | unity-gain frequency, typical |
+| corner | phase margin, VID = 0 | phase margin, VID = +-20 and +-40 mV | unity-gain frequency, VICM 0.3 V |
 |---|---|---|---|
-| typical | 65.9 deg | 66.2 deg | 124 kHz |
-| slow_cold | 65.5 deg | 66.2 deg | |
-| fast_hot | 65.3 deg | 65.4 deg | |
+| typical | 65.3 deg | 65.7 deg | 124 kHz |
+| slow_cold | 64.6 deg | 65.8 deg | 119 kHz |
+| fast_hot | 64.9 deg | 65.0 deg | 123 kHz |
 
 ## 9. Differential input range and overload
 
@@ -186,14 +186,18 @@ foldback row asks that VOUTP - VOUTN fall by at most 1 mV anywhere as the input 
 
 | corner | linear range (gain within 10 %) | largest fall of VOUTP - VOUTN |
 |---|---|---|
-| typical | +-22 mV to +-24 mV (VICM 0.3 V) | 0 mV |
-| slow_cold | +-20 mV to +-22 mV (VICM 0.3 V) | 0 mV |
-| fast_hot | +-24 mV (VDD/2) to +-28 mV (VICM 0.3 V) | 0 mV |
+| typical | +-22.4 mV (VDD/2) to +-24.5 mV (VICM 0.3 V) | 0 mV |
+| slow_cold | +-20.5 mV (VDD/2) to +-22.7 mV (VICM 0.3 V) | 0.10 mV |
+| fast_hot | +-25.5 mV (VDD/2) to +-27.9 mV (VICM 0.3 V) | 0 mV |
 
 With the fold at 3.5 uA a side the transfer is monotonic at every corner (R16): at 3 uA, at fast_hot and
 mid-rail in deep overload (VID from about 0.36 to 0.54 V), both folding nodes ran out of current and the
 saturated output dipped by 2.24 mV before it rose again (doc/failures.md). While one channel is driven over
-+-VDD/2, the other channel's output moves by at most 0.0004 mV (sign-off run). An electrode offset beyond the
++-VDD/2, the other channel's output moves by at most 0.0002 mV (sign-off run). The transfer of channel 0 at
+mid-rail is drawn below.
+
+![Overload transfer](overload_transfer.png)
+ An electrode offset beyond the
 linear range compresses the signal without warning, so the application must keep the differential DC input
 within it.
 
@@ -218,16 +222,17 @@ The output saturates on the side of the pulled electrode (positive for INP0 at V
 
 The supply current of the macro, both channels and the shared bias at mid-rail, is 37.2 uA at 1.2 V and the
 typical corner (sign-off run, supply bench, a transient from a supply ramp). The match and isolation of the two
-channels are given in the following table (sign-off run, channel bench; crosstalk is read where VICM stands still,
-and a reading at or below the fit's floor is given as a bound).
+channels are given in the following table (sign-off run, channel bench; crosstalk is read where VICM stands still).
+Every crosstalk reading lies below the fit's floor in the same window, so the floor is the bound that the bench
+shows and the readings themselves are given for comparison only.
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| gain match at 37 Hz, mid-rail | +0.01 % | +0.01 % | -0.03 % |
-| gain match, worst window of the CM ramp | +0.26 % | +0.31 % | +0.21 % |
-| crosstalk, channel 0 into channel 1 (37 Hz) | -99.4 dB | -94.3 dB | -86.7 dB |
-| crosstalk, channel 1 into channel 0 (27.75 Hz) | -87.0 dB | -86.8 dB | -102.7 dB |
-| fit floor (18.5 Hz, no signal), worse channel | -83.4 dB | -79.4 dB | -71.5 dB |
+| gain match at 37 Hz, mid-rail | +0.02 % | +0.03 % | -0.04 % |
+| gain match, worst window of the CM ramp | +0.27 % | +0.32 % | +0.24 % |
+| crosstalk, channel 0 into channel 1 (37 Hz) | -92.3 dB | -91.1 dB | -83.8 dB |
+| crosstalk, channel 1 into channel 0 (27.75 Hz) | -91.7 dB | -89.6 dB | -93.3 dB |
+| fit floor (18.5 Hz, no signal), worse channel | -77.1 dB | -76.2 dB | -69.1 dB |
 
 At 50 Hz, from an AC analysis with mismatch (typical, sample 3), the differential drive of channel 0 reaches
 channel 1's differential output at -128 dB (R14 in doc/design_review.rst).
@@ -248,14 +253,16 @@ exceeds the production guard of 45 mV. The code then holds over supply and tempe
 procedure's limits.
 
 The production search and the exhaustive one (every code on 41 steps) pick the same code at the three sign-off
-corners, as given in the following table (trim bench, nominal runs, `signoff sim signoff/quarail.toml trim
---corner C --samples 0`, qr_input extracted with its units merged, the op-amp and fold of commit 612eef9).
+corners, as given in the following table (sign-off run, trim bench, nominal runs, both channels alike).
 
-| corner | readings a channel | production pick | exhaustive pick | shift at 27 C, 1.2 V (10 / 41 steps) |
+| corner | readings a channel | production pick | exhaustive pick | shift at 27 C, 1.2 V (ten steps / 41 steps) |
 |---|---|---|---|---|
-| typical | 30 | 9 | 9 | 13.28 / 13.28 mV |
-| slow_cold | 20 | 8 | 8 | 16.26 / 16.69 mV |
-| fast_hot | 30 | 10 | 10 | 12.03 / 12.03 mV |
+| typical | 30 | 9 | 9 | 13.38 / 13.38 mV |
+| slow_cold | 20 | 8 | 8 | 16.32 / 16.76 mV |
+| fast_hot | 30 | 10 | 10 | 12.26 / 12.26 mV |
+
+In the 120 channels of the mismatch samples the production search read 20 or 30 readings a channel (section 5);
+no sample's prediction bent enough to make it read every code.
 
 `make trim-yield` runs a long Monte Carlo on the channel model through the same procedure and records its result
 in runs/trim_yield.md, pass or fail; its last run kept 3000 of 3000 parts within 60 mV (section 13.3).
@@ -358,40 +365,46 @@ extracted) are given in the following table.
 
 | corner | gm_err_pct | residual fit, rms / worst | output CM a code | CPU |
 |---|---|---|---|---|
-| typical | 0.118 % | 0.38 / 1.08 mV | -13.50 mV | 27 s |
-| slow_cold | 0.213 % | 0.58 / 1.61 mV | -17.79 mV | 62 s |
-| fast_hot | 0.088 % | 0.31 / 0.78 mV | -8.50 mV | 32 s |
+| typical | 0.121 % | 0.39 / 1.09 mV | -13.55 mV | 7.3 s |
+| slow_cold | 0.176 % | 0.57 / 1.61 mV | -17.82 mV | 13.5 s |
+| fast_hot | 0.086 % | 0.32 / 0.82 mV | -8.62 mV | 6.7 s |
 
 The two channels are nominally identical and gave the same figures to the third digit. The model's outputs equal
 its Python equations (quarail.model_fit.outputs): within 0.1 uV at five points in tests/test_model_fit.py, and
 2e-11 V over the typical bench's sweeps.
 
 A planted fault (tests/faults/fold_sink_units.patch: the bottom fold sink of side P drawn with 4 units instead of
-7) bends Gm down below the P hand-over. The fitted model then misses by 5.1 to 13.7 % over the three corners
-(13.7 % at typical; fault check of the sign-off run), and the model_gm row fails.
+7) bends Gm down below the P hand-over. The fitted model then misses by 6.7 to 18.5 % over the three corners
+(18.5 % at typical; fault check of the sign-off run), and the model_gm row fails.
 
 With its default parameters the model also serves the trim register's logic bench (benches/logic_bench.py),
 which runs the production trim through the register on two model instances: both channels chose code 9 and
-kept 13.31 mV of shift (16.86 mV at code 8), where the trim bench on the transistors chose code 9 with 13.5 mV
-at typical.
+kept 13.31 mV of shift (16.86 mV at code 8), where the trim bench on the transistors chose code 9 with 13.4 mV
+at typical. The defaults are still the typical fit of the circuit with the 3 uA fold; the model bench fits every
+run afresh, and the logic bench's figures above come from those defaults.
 
 ### 13.3 Trim yield
 
 `make trim-yield` fits the model at each process's trim point (27 C, 1.2 V) and at the four ends of 1.14 to
-1.32 V and 0 to 70 C (model/trim_yield.toml), then trims a seeded Monte Carlo of two-channel parts with the
-production procedure, quarail.trim, unchanged. The result, with the command that made it, is
-runs/trim_yield.md, which is quoted in the following table.
+1.32 V and 0 to 70 C (model/trim_yield.toml), then trims a seeded Monte Carlo of two-channel parts twice with
+quarail.trim, unchanged: with the production (sparse) search and with the exhaustive search. The result, with
+the command that made it, is runs/trim_yield.md, which is quoted in the following table (circuit of commit
+179e3de, qr_input extracted with its units merged).
 
-| process | parts | within 60 mV | median worst shift | largest | trim failures |
-|---|---|---|---|---|---|
-| tt | 1000 | 1000 | 20.9 mV | 23.7 mV | none |
-| ss | 1000 | 1000 | 20.6 mV | 25.8 mV | none |
-| ff | 1000 | 1000 | 21.3 mV | 24.7 mV | none |
+| process | parts | within 60 mV | median worst shift | largest | trim failures | same code as the exhaustive search | parts lost against it |
+|---|---|---|---|---|---|---|---|
+| tt | 1000 | 1000 | 20.8 mV | 23.5 mV | none | 1969 of 2000 channels | 0 |
+| ss | 1000 | 1000 | 20.4 mV | 25.8 mV | none | 2000 of 2000 channels | 0 |
+| ff | 1000 | 1000 | 21.3 mV | 25.0 mV | none | 1954 of 2000 channels | 0 |
 
 The worst shift of a part is the larger of its two channels' over the trim point and the four ends of supply and
-temperature (`make trim-yield`, 1000 parts a process, seed 2026, model equations with the model bench's fits,
-qr_input extracted). The draws move the residual's offset and its slope a code; its shape is the nominal fit's,
-so the model's spread of the trimmed shift is narrower than the transistors'.
+temperature (`make trim-yield TRIM_YIELD_PARTS=1000 TRIM_YIELD_SEED=2026 SIGNOFF_JOBS=2`, model equations with the
+model bench's fits). Where the two searches differ they differ by one code, and the production pick keeps at most
+0.5 mV more shift at the trim point. The production search read 30 readings a channel (median) at tt and ff and
+20 at ss. The draws move the residual's offset and its slope a code; its shape is the nominal fit's and the trim
+units are drawn matched, so the model's spread of the trimmed shift is narrower than the transistors', and its
+agreement between the searches is an upper bound for parts whose units mismatch (tests/test_trim.py lists such
+misses).
 
 ### 13.4 Limits of the model and of its bench
 
@@ -614,14 +627,17 @@ common-mode and one differential source per channel. The session has the phases 
 
 | phase | conditions | content |
 |---|---|---|
-| 1 | 27 C, 1.2 V | DC sweeps of VICM at the codes that the production procedure (quarail.trim, linear search) asks for, both channels in parallel |
+| 1 | 27 C, 1.2 V | DC sweeps of VICM over the ten production steps at the codes that the production procedure (quarail.trim, sparse search) asks for, both channels in parallel; on a nominal run also every code on 41 steps |
 | 2 | | the codes picked are loaded back into the session |
 | 3 | the corner | a DC sweep of VICM at the codes picked (and at the reset code on a nominal run), and 50 Hz AC runs at VICM = 0.3 V and VDD - 0.3 V |
 | 4 | the slow corner's supply at 70 C | the AC runs again, CMRR only |
 
 Between the sweeps of phase 1 the session calls the bench itself (`trim_bench.py --next`), which names the next
-code of each channel. A part that the procedure fails gets no code and the session ends without a pick. A nominal
-run also runs the exhaustive search, which must choose the same code. Each AC run drives one channel
+code of each channel. Each sweep of the production steps is one DC sweep of an index that sets VICM through a
+table (three steps that are not read, at 0.2, 0.525 and 1.0 V, keep every step at 0.1 V or less), so that each
+point starts from the one before it. A part that the procedure fails gets no code and the session ends without a
+pick. A nominal run also runs the exhaustive search and prints both picks with their shifts; the corner phase
+uses the production pick. Each AC run drives one channel
 differentially and the other in common mode, and a second run the reverse, so two runs give both channels' gains.
 Each phase reads a thermometer (a kit rhigh on its own source), the VDD pin and the IBIAS pin at an operating
 point, and the run fails if the supply is off or the temperature did not change between phases.
