@@ -41,8 +41,10 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
      - Top fold node at VDD - 0.15 V from the PCAS replica; fold sources at Vsd,sat 0.12-0.15 V. At fast_hot and
        the fast hot crossings the end devices still have 0.107-0.120 V against 4 UT = 0.118 V; no further change,
        because the row it protects holds with margin
-     - gm_sweep R3 lines at every corner and crossing. With the 3.5 uA fold (R16) the end devices keep 0.124 V or
-       more at the crossings and gm_flat is 5.3 % worst there (10.0 % with the 3 uA fold). Closed by measurement
+     - gm_sweep R3 lines at every corner and crossing. With the 3.5 uA fold (R16) the end devices kept 0.124 V or
+       more at the crossings; with the larger bottom fold cascode (R11) the P inputs at VICM 0.1 V keep 0.1187 V
+       at ff_res_wcs, 0.5 mV over 4 UT, and gm_flat is 6.0 % worst there (doc/crossings.md). Closed by
+       measurement
    * - R4
      - Fold sources' noise and current backwards: 1.5-3 times the pairs' flicker, two channels at 44-46 uA
      - high
@@ -147,9 +149,13 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
      - CPU time of a whole sign-off run: the extracted input stage has 445 devices a channel against 68 in its
        schematic, and the second channel doubles every run; the run exceeds the aim of about 60 CPU-minutes
      - medium
-     - None in this landing: fewer extracted devices (unit transistors that extract as multi-finger devices) would
-       cut it, not tried; the measured time is on signoff/pending
-     - CI run (wall and CPU time in the README)
+     - The rows simulate Magic's extraction with each group of parallel units merged into one device (68 a
+       channel, every capacitor kept; mismatch spread within the statistics of 60 samples, doc/design.md); the
+       production trim reads 20 to 30 points a channel on ten VICM steps; tia_loop runs 10 kHz to 1 MHz at 20
+       points a decade with no separate operating point; the channel bench steps 0.5 ms, the overload bench 4 mV,
+       the supply bench runs 10 ms. No row, corner, sample, fault or gate was dropped
+     - CI run on commit e50374f: 33.4 CPU-minutes and 6 min 30 s of wall time on 8 cores for the whole `.ci/run`,
+       against 207.6 before (README). Met
    * - R16
      - Overload at mid-rail at fast_hot: the whole 2 uA tail of each pair plus its compensation meets a 3 uA
        fold source, both folding nodes collapse (input devices in triode), and VOUTP - VOUTN dips by 0.95 mV
@@ -157,7 +163,8 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
      - medium
      - Fold sources and sinks of 7 units, 3.5 uA a side (cascodes at 1.5 uA): no dip at any VICM at the three
        corners. 4 uA moved the dip to VICM = 0.3 V (2.33 mV) and 5 uA made it 11.8 mV there; 3.5 uA costs about
-       2 % of gain, 2 uA of supply and the stretch noise row at fast_hot (doc/failures.md)
+       2 % of gain and 2 uA of supply, and its noise at fast_hot was won back by fold cascodes of larger gate area
+       (R11; doc/failures.md)
      - overload bench at every corner and crossing
    * - M1
      - Gain-tracking bias (qr_ref, planned): a beta multiplier of plain sg13_lv NMOS with bodies on the substrate

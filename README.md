@@ -59,27 +59,28 @@ crossings in doc/crossings.md.
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/quarail.toml` (`make test` on a clean clone, commit
-0fb4342), with qr_input simulated from its extracted layout (capacitance) and qr_bias, qr_fold and qr_opamp from
-their schematics; each figure is the worse of the two channels. The corners are typical (tt, 1.2 V, 27 C),
+The figures below come from the CI run of `signoff run signoff/quarail.toml` (`.ci/run` on a clean clone with an
+empty HOME, commit e50374f), with qr_input simulated from its extracted layout (capacitance; Magic's extraction
+with each group of parallel drawn units merged into one device, doc/design.md) and qr_bias, qr_fold and qr_opamp
+from their schematics; each figure is the worse of the two channels. The corners are typical (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.14 V, 0 C, worst-case passives) and fast_hot (ff, 1.32 V, 70 C, best-case passives); rows after
 trim use the code that the production procedure picked for each channel in the same run. The rows of the
 specification are given in the following table.
 
 | row | limit | worst | where | typical |
 |---|---|---|---|---|
-| gm_flat: Gm from its mean, VICM 0.1 V to VDD - 0.1 V | <= 20 % | 5.30 % | slow_cold | 4.99 % (mean 55.9 uS) |
-| cm_shift: output CM shift after trim | <= 60 mV | 19.7 mV | fast_hot (code 10) | 13.4 mV (code 9; 17.8 mV at code 8) |
-| cm_shift_mismatch: the same, 30 samples at typical | <= 60 mV | 18.0 mV | | 12.3 to 18.0 mV |
-| cmrr: CMRR at 50 Hz, 0.3 V and VDD - 0.3 V, 30 samples at slow_cold (worse of 0 C and 70 C) | >= 60 dB | 73.5 dB | | |
-| cmrr_72 (stretch) | >= 72 dB | 73.5 dB | | |
-| noise: 0.5-150 Hz, input-referred, worst of three VICM | <= 6 uV | 4.27 uV | fast_hot, VICM 0.3 V | 3.68 uV |
-| noise_4 (stretch) | <= 4 uV | 4.27 uV | fast_hot: missed, on signoff/pending | 3.68 uV |
-| tia_pm: phase margin of each of the four TIA loops, three VICM | >= 55 deg | 65.3 deg | fast_hot | 65.9 deg (unity gain 124 kHz) |
+| gm_flat: Gm from its mean, VICM 0.1 V to VDD - 0.1 V | <= 20 % | 6.04 % | fast_hot | 5.04 % (mean 56.1 uS) |
+| cm_shift: output CM shift after trim | <= 60 mV | 20.0 mV | fast_hot (code 10) | 13.4 mV (code 9; 17.5 mV at code 8) |
+| cm_shift_mismatch: the same, 30 samples at typical | <= 60 mV | 17.5 mV | | 12.3 to 17.5 mV |
+| cmrr: CMRR at 50 Hz, 0.3 V and VDD - 0.3 V, 30 samples at slow_cold (worse of 0 C and 70 C) | >= 60 dB | 74.4 dB | | |
+| cmrr_72 (stretch) | >= 72 dB | 74.4 dB | | |
+| noise: 0.5-150 Hz, input-referred, worst of three VICM | <= 6 uV | 3.93 uV | fast_hot, VICM 0.3 V | 3.63 uV |
+| noise_4 (stretch) | <= 4 uV | 3.93 uV | fast_hot | 3.63 uV |
+| tia_pm: phase margin of each of the four TIA loops, three VICM | >= 55 deg | 64.6 deg | slow_cold | 65.3 deg (unity gain 124 kHz) |
 | idd: supply current, both channels and the bias | <= 50 uA | 37.2 uA | typical | 37.2 uA |
-| model_gm: model Gm against the transistors | <= 5 % | 0.21 % | slow_cold | 0.12 % |
-| main_gain: whole channel, 37 Hz, mid-rail | 9 to 11 V/V | 10.47 V/V | typical | 10.47 V/V in both channels |
-| main_track: gain along a rail-to-rail CM ramp, from its mean | <= 20 % | 5.28 % | slow_cold | 4.92 % |
+| model_gm: model Gm against the transistors | <= 5 % | 0.18 % | slow_cold | 0.12 % |
+| main_gain: whole channel, 37 Hz, mid-rail | 9 to 11 V/V | 10.51 V/V | typical | 10.51 V/V in both channels |
+| main_track: gain along a rail-to-rail CM ramp, from its mean | <= 20 % | 5.31 % | slow_cold | 4.98 % |
 | logic_bench, logic_reset: trim register bench and reset test | 0 | 0 | | |
 | flow_slack_slow, flow_slack_fast, flow_violations | >= 0 ns, >= 0 ns, 0 | 0.63 ns, 0.21 ns, 0 | | |
 
@@ -87,15 +88,19 @@ The project's own rows are given in the following table.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| tia_pm_overdrive: phase margin with a DC input of -40, -20, +20 and +40 mV | >= 55 deg | 65.4 deg | fast_hot |
-| foldback: largest fall of VOUTP - VOUTN as VID rises over +-VDD/2 | <= 1 mV | 0 mV | every corner (3.5 uA fold, R16) |
-| input_gm_flat (qr_input.toml): the input stage's Gm spread, extracted | <= 20 % | 8.62 % | fast_hot |
+| tia_pm_overdrive: phase margin with a DC input of -40, -20, +20 and +40 mV | >= 55 deg | 65.0 deg | fast_hot |
+| foldback: largest fall of VOUTP - VOUTN as VID rises over +-VDD/2 | <= 1 mV | 0.10 mV | slow_cold |
+| input_gm_flat (qr_input.toml): the input stage's Gm spread, extracted | <= 20 % | 6.13 % | fast_hot |
 
-The channels match within 0.03 % in gain at mid-rail (0.31 % worst along the common-mode ramp), and crosstalk at
-37 Hz is -86 dB or less (channel bench). The trim-yield run on the model (`make trim-yield`, runs/trim_yield.md)
-kept 3000 of 3000 parts within 60 mV at the tt, ss and ff processes. The CPU time of the whole run is given under
-Commands. Every figure still missed, and every part not yet built, stands on signoff/pending, which CI
-prints.
+The production trim reads 30 readings a channel, or 20 where the best code is 8 or 12 (codes 8 and 12 on ten
+VICM steps, then the predicted best code), where the earlier search read 205 to 246; in the same run it picked
+the exhaustive search's code at the three corners, and 20 or 30 readings sufficed in every one of the 120
+mismatched channels. The channels match within 0.04 % in gain at mid-rail (0.32 % worst along the common-mode
+ramp), and every crosstalk reading of the channel bench lies below its fit's floor (-77 dB at typical, -69 dB
+at fast_hot). The trim-yield run on
+the model (`make trim-yield`, runs/trim_yield.md) kept 3000 of 3000 parts within 60 mV at the tt, ss and ff
+processes, with the production search picking the exhaustive search's code on 98.7 % of the channels and losing
+no part. Every figure still missed, and every part not yet built, stands on signoff/pending, which CI prints.
 
 ## Commands
 
@@ -121,10 +126,11 @@ matplotlib for `make plots` only in doc/requirements-plots.txt):
                      # (SIGNOFF_JOBS=2 cores by default)
     make plots       # the datasheet's curves (doc/*.png) from a sign-off run's folder
 
-A whole sign-off run with two channels takes well over the aim of about 60 CPU-minutes: the CI run on commit
-3f8c867 (`.ci/run`, 8 cores) took 26 min 4 s of wall time and 174.8 CPU-minutes (user + sys); on a5f4dcd (3 uA
-fold) the trim bench's 63 runs took about 99 minutes of its 169.8, tia_loop 29, the channel bench 18 and overload
-8 (each run's span in its folder; signoff/pending, R15 in doc/design_review.rst).
+The whole CI run on commit e50374f (`.ci/run` on a clean clone with an empty HOME, 8 cores: build, unit tests,
+the rule script and `signoff run` on both configurations) took 6 min 30 s of wall time and 33.4 CPU-minutes (user
++ sys), against 207.6 CPU-minutes before the input stage's units were merged, the production trim cut its
+readings and the stability and transient benches were trimmed. Of that, the trim bench's 63 ngspice sessions
+took 17.8 CPU-minutes. A machine of 2 cores would need about 17 minutes of wall time for it; this was not run.
 
 `signoff` is the project's sign-off tool and a tool the project needs: it judges every row of the
 specification on the transistors at the typical, slow and fast corners and on a fixed-seed mismatch run, and
