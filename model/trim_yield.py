@@ -29,8 +29,9 @@ CHANNELS = ("0", "1")
 LIMIT_MV = 60.0
 SIGMA_OFFSET_MV = 5.0
 SIGMA_SLOPE = 0.016
-TRANSISTOR_TRIM = {"tt": "code 9, 13.5 mV at typical", "ss": "code 8, 18.1 mV at slow_cold",
+TRANSISTOR_TRIM = {"tt": "code 9, 13.4 mV at typical", "ss": "code 8, 18.0 mV at slow_cold",
                    "ff": "code 10, 20.0 mV at fast_hot"}
+TRANSISTOR_RUN = "the CI sign-off run on commit e50374f"
 
 
 def load_fits(fits_dir: str, processes) -> dict:
@@ -207,7 +208,8 @@ def main() -> int:
         "model/quarail.va in tests/test_model_fit.py) with the fits that the model bench made at each corner of",
         "model/trim_yield.toml (qr_input extracted, the other leaves schematic). Each part has two channels with",
         f"their own draws: residual offset sigma {SIGMA_OFFSET_MV:g} mV, residual slope a code sigma"
-        f" {100 * SIGMA_SLOPE:g} %, from the trim bench's 60 mismatch samples in the sign-off run. Each channel is"
+        f" {100 * SIGMA_SLOPE:g} %, from the trim bench's 60 mismatch samples in the sign-off run of the time the"
+        " study was written (commit f168885). Each channel is"
         f" trimmed twice: by the production procedure ({len(trim.SPARSE_VICM)} VICM steps, codes"
         f" {' and '.join(str(c) for c in trim.SPARSE_CODES)} and the predicted best) and by the exhaustive"
         " search (every code on 41 steps).",
@@ -255,7 +257,7 @@ def main() -> int:
             lines.append(f"| {process} | {name} | " + " | ".join(str(codes.get(c, 0)) for c in range(16)) + " |")
     lines += ["", f"## {n_nominal}. Nominal parts against the transistors", "",
               "A part without mismatch, channel 0, trimmed by the production procedure, is given in the following"
-              " table, beside the trim bench on the transistors (sign-off run) at the process's sign-off corner.",
+              f" table, beside the trim bench on the transistors ({TRANSISTOR_RUN}) at the process's sign-off corner.",
               "",
               "| process | code | code, exhaustive | " + " | ".join(f"shift {p}" for p in POINTS)
               + " | trim bench, transistors |",
@@ -265,7 +267,7 @@ def main() -> int:
         lines.append(f"| {process} | {o.code} | {e.code} | " + " | ".join(f"{o.shifts[p]:.1f} mV" for p in POINTS)
                      + f" | {TRANSISTOR_TRIM[process]} |")
     lines += ["", "The shift at the trim point itself (27 C, 1.2 V) after the production trim spread as follows;"
-              " the transistors' 30 samples at typical gave 12.5 to 18.1 mV.", "",
+              f" the transistors' 30 samples at typical gave 12.3 to 17.5 mV in {TRANSISTOR_RUN}.", "",
               "| process | least | median | largest |", "|---|---|---|---|"]
     for process in processes:
         values = tallies[process]["sparse"].at_trim

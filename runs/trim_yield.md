@@ -6,7 +6,7 @@ Made by `make trim-yield TRIM_YIELD_PARTS=1000 TRIM_YIELD_SEED=2026 SIGNOFF_JOBS
 The model's equations were evaluated in Python (quarail.model_fit.outputs, equal to the compiled
 model/quarail.va in tests/test_model_fit.py) with the fits that the model bench made at each corner of
 model/trim_yield.toml (qr_input extracted, the other leaves schematic). Each part has two channels with
-their own draws: residual offset sigma 5 mV, residual slope a code sigma 1.6 %, from the trim bench's 60 mismatch samples in the sign-off run. Each channel is trimmed twice: by the production procedure (10 VICM steps, codes 8 and 12 and the predicted best) and by the exhaustive search (every code on 41 steps).
+their own draws: residual offset sigma 5 mV, residual slope a code sigma 1.6 %, from the trim bench's 60 mismatch samples in the sign-off run of the time the study was written (commit f168885). Each channel is trimmed twice: by the production procedure (10 VICM steps, codes 8 and 12 and the predicted best) and by the exhaustive search (every code on 41 steps).
 
 ## 1. Yield by process
 
@@ -43,15 +43,15 @@ The codes that each procedure chose, over both channels, are given in the follow
 
 ## 4. Nominal parts against the transistors
 
-A part without mismatch, channel 0, trimmed by the production procedure, is given in the following table, beside the trim bench on the transistors (sign-off run) at the process's sign-off corner.
+A part without mismatch, channel 0, trimmed by the production procedure, is given in the following table, beside the trim bench on the transistors (the CI sign-off run on commit e50374f) at the process's sign-off corner.
 
 | process | code | code, exhaustive | shift trim | shift low_cold | shift low_hot | shift high_cold | shift high_hot | trim bench, transistors |
 |---|---|---|---|---|---|---|---|---|
-| tt | 9 | 9 | 12.6 mV | 14.4 mV | 16.8 mV | 19.6 mV | 16.4 mV | code 9, 13.5 mV at typical |
-| ss | 8 | 8 | 15.5 mV | 16.7 mV | 18.6 mV | 15.8 mV | 17.5 mV | code 8, 18.1 mV at slow_cold |
+| tt | 9 | 9 | 12.6 mV | 14.4 mV | 16.8 mV | 19.6 mV | 16.4 mV | code 9, 13.4 mV at typical |
+| ss | 8 | 8 | 15.5 mV | 16.7 mV | 18.6 mV | 15.8 mV | 17.5 mV | code 8, 18.0 mV at slow_cold |
 | ff | 10 | 10 | 11.5 mV | 10.5 mV | 21.2 mV | 13.8 mV | 19.6 mV | code 10, 20.0 mV at fast_hot |
 
-The shift at the trim point itself (27 C, 1.2 V) after the production trim spread as follows; the transistors' 30 samples at typical gave 12.5 to 18.1 mV.
+The shift at the trim point itself (27 C, 1.2 V) after the production trim spread as follows; the transistors' 30 samples at typical gave 12.3 to 17.5 mV in the CI sign-off run on commit e50374f.
 
 | process | least | median | largest |
 |---|---|---|---|
