@@ -75,7 +75,10 @@ say "model", and figures from a single bench say the command. The corners are gi
 | fast_hot | ff | 1.32 V | 70 C | best case (rhigh low) |
 
 Mismatch runs use 30 fixed seeds at typical and at slow_cold. Every bench measures both channels and prints each
-channel's figure; the tables give the worse of the two unless they say otherwise.
+channel's figure; the tables give the worse of the two unless they say otherwise. The CI run that made them
+(`.ci/run` on a clean clone, 8 cores: build, unit tests, the layout rule script and `signoff run` on both
+configurations) took 6 min 30 s of wall time and 33.4 CPU-minutes (user + sys), the trim bench's 63 sessions
+17.8 of them.
 
 ## 4. Summary of characteristics
 
