@@ -436,14 +436,19 @@ def sweeps_reader(run_dir: str, ch: int, plan: int):
     return reader
 
 
+def production(run_dir: str, ch: int) -> trim.TrimResult:
+    """The production procedure on one channel's 27 C / 1.2 V readings on its own plan."""
+    return trim.trim_part(sweeps_reader(run_dir, ch, SPARSE), search="sparse", vref=TRIM_VDD / 2)
+
+
+def reference(run_dir: str, ch: int) -> trim.TrimResult:
+    """The exhaustive search on one channel's 41-step sweeps of every code."""
+    return trim.trim_part(sweeps_reader(run_dir, ch, FINE), search="exhaustive", vref=TRIM_VDD / 2)
+
+
 def choose(run_dir: str, ch: int, exhaustive: bool):
-    """The production procedure on one channel's 27 C / 1.2 V readings and, on a nominal run, the exhaustive
-    search on the 41-step sweeps of every code as its reference."""
-    vref = TRIM_VDD / 2
-    chosen = trim.trim_part(sweeps_reader(run_dir, ch, SPARSE), search="sparse", vref=vref)
-    every = (trim.trim_part(sweeps_reader(run_dir, ch, FINE), search="exhaustive", vref=vref)
-             if exhaustive else None)
-    return chosen, every
+    """The production procedure and, on a nominal run, the exhaustive search as its reference."""
+    return production(run_dir, ch), (reference(run_dir, ch) if exhaustive else None)
 
 
 def write_table(run_dir: str, corner: str, seed: str) -> None:
@@ -479,11 +484,10 @@ def next_step(run_dir: str) -> int:
     for name in (NEXT_FILE, PICK_FILE):
         if os.path.exists(os.path.join(run_dir, name)):
             os.remove(os.path.join(run_dir, name))
-    vref = TRIM_VDD / 2
     wanted, picked = [], []
     for ch in CHANNELS:
         try:
-            picked.append(trim.trim_part(sweeps_reader(run_dir, ch, SPARSE), search="sparse", vref=vref).code)
+            picked.append(production(run_dir, ch).code)
             wanted.append(-1)
         except NeedSweep as need:
             wanted.append(need.code)
@@ -493,7 +497,7 @@ def next_step(run_dir: str) -> int:
     if not os.environ.get("SIGNOFF_SEED"):
         for ch in CHANNELS:
             try:
-                trim.trim_part(sweeps_reader(run_dir, ch, FINE), search="exhaustive", vref=vref)
+                reference(run_dir, ch)
                 wanted[ch] = -1
             except NeedSweep as need:
                 wanted[ch] = need.code
