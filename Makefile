@@ -35,36 +35,39 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; rm -f $@; exit 1; }
 
-# The drawn input stage: Magic in batch on the kit's technology. The .mag and GDS are build output.
+# The drawn leaves: one Magic script each (layout/CELL.tcl), run in batch on the kit's technology. The .mag and
+# GDS files are build output.
+DRAWN := qr_input
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-# Always redrawn (about a second), so a patched script is never hidden by an older GDS.
+# Always redrawn (about a second a leaf), so a patched script is never hidden by an older GDS.
 layout:
 	@rm -rf build/layout && mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qr_input.tcl build/layout >build/layout/magic.log 2>&1
-	@test -s build/layout/qr_input.gds || { echo "Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
+	@set -e; for c in $(DRAWN); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$c.tcl build/layout >build/layout/$$c.magic.log 2>&1; \
+	  test -s build/layout/$$c.gds || { echo "Magic wrote no GDS for $$c (see build/layout/$$c.magic.log)"; exit 1; }; \
+	done
 
-# Magic's flat extraction of the drawn input stage (one device a drawn unit, matched against the schematic),
-# then each group of parallel units merged into one device of as many fingers, every capacitor kept. Sign-off
-# simulates build/extracted/qr_input_merged.spice (the cell's extracted key). Always made again from the GDS.
+# Magic's flat extraction of each drawn leaf (one device a drawn unit, matched against the schematic), then
+# each group of parallel units merged into one device of as many fingers, every capacitor kept. Sign-off
+# simulates build/extracted/CELL_merged.spice (each cell's extracted key). Always made again from the GDS.
 extracted: setup netlist layout
 	@rm -rf build/extracted
-	signoff extract layout/extract.toml qr_input >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
-	$(PY) -m quarail.merge_units build/extracted/qr_input.spice build/extracted/qr_input_merged.spice
-build/layout/qr_input.gds: layout/qr_input.tcl
-	$(MAKE) layout
+	signoff extract layout/extract.toml $(DRAWN) >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	@set -e; for c in $(DRAWN); do $(PY) -m quarail.merge_units build/extracted/$$c.spice build/extracted/$${c}_merged.spice; done
 
-# The layout picture in the datasheet, from the built GDS (committed); needs the klayout module.
+# The layout pictures in the datasheet, from the built GDS (committed); needs the klayout module.
 PYTHON_EXE ?= python3
-layout-png: doc/qr_input_layout.png
-doc/qr_input_layout.png: build/layout/qr_input.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py build/layout/qr_input.gds $@
+layout-png: layout
+	@set -e; for c in $(DRAWN); do $(PYTHON_EXE) layout/png.py build/layout/$$c.gds doc/$${c}_layout.png; done
 
-# LU.b and the wide-metal spacing rules on the drawn input stage, by the project's own script: both counts 0.
+# LU.b and the wide-metal spacing rules on every drawn leaf, by the project's own script: both counts 0 on each.
 # It stands in for a signoff command bench, which must read $$SIGNOFF_NETLIST (see signoff/pending).
 rules: setup layout
-	set -o pipefail; $(PY) -m quarail.layout_rules build/layout/qr_input.gds qr_input | tee build/layout/qr_input.rules
-	@grep -qx 'lub_violations = 0' build/layout/qr_input.rules || { echo "rules: LU.b violated"; exit 1; }
-	@grep -qx 'wide_space_violations = 0' build/layout/qr_input.rules || { echo "rules: wide-metal spacing violated"; exit 1; }
+	@set -e -o pipefail; for c in $(DRAWN); do \
+	  $(PY) -m quarail.layout_rules build/layout/$$c.gds $$c | tee build/layout/$$c.rules; \
+	  grep -qx 'lub_violations = 0' build/layout/$$c.rules || { echo "rules: LU.b violated in $$c"; exit 1; }; \
+	  grep -qx 'wide_space_violations = 0' build/layout/$$c.rules || { echo "rules: wide-metal spacing violated in $$c"; exit 1; }; \
+	done
 
 # The main job: the whole channel, transistors, typical corner.
 channel: setup netlist extracted logic
