@@ -39,12 +39,15 @@ build/xschem/%.spice: xschem/%.sch
 # GDS files are build output.
 DRAWN := qr_input
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# Python with the klayout module: the resistor layers that Magic leaves out, and the pictures
+PYTHON_EXE ?= python3
 # Always redrawn (about a second a leaf), so a patched script is never hidden by an older GDS.
 layout:
 	@rm -rf build/layout && mkdir -p build/layout
 	@set -e; for c in $(DRAWN); do \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$c.tcl build/layout >build/layout/$$c.magic.log 2>&1; \
 	  test -s build/layout/$$c.gds || { echo "Magic wrote no GDS for $$c (see build/layout/$$c.magic.log)"; exit 1; }; \
+	  $(PYTHON_EXE) layout/resistor_layers.py build/layout/$$c.gds >>build/layout/$$c.magic.log; \
 	done
 
 # Magic's flat extraction of each drawn leaf (one device a drawn unit, matched against the schematic), then
@@ -55,8 +58,7 @@ extracted: setup netlist layout
 	signoff extract layout/extract.toml $(DRAWN) >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	@set -e; for c in $(DRAWN); do $(PY) -m quarail.merge_units build/extracted/$$c.spice build/extracted/$${c}_merged.spice; done
 
-# The layout pictures in the datasheet, from the built GDS (committed); needs the klayout module.
-PYTHON_EXE ?= python3
+# The layout pictures in the datasheet, from the built GDS (committed).
 layout-png: layout
 	@set -e; for c in $(DRAWN); do $(PYTHON_EXE) layout/png.py build/layout/$$c.gds doc/$${c}_layout.png; done
 

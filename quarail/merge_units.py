@@ -2,7 +2,8 @@
 # merge_units.py  Parallel drawn units merged into one device
 # ------------------------------------------------------------------------------------------------------------
 """Reads Magic's flat extraction of a drawn block and writes the same circuit with every group of parallel
-units (same model, nets, width and length) as one device of ng fingers. Every capacitor is kept.
+units (same model, nets, width and length) as one device of ng fingers. Every capacitor, poly resistor and
+MIM capacitor is kept as drawn.
 
     python -m quarail.merge_units IN.spice OUT.spice
 """
@@ -14,6 +15,7 @@ import sys
 from dataclasses import dataclass, field
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+KEPT_MODELS = ("rhigh", "rppd", "cap_cmim")
 SUMMED = ("ad", "as", "pd", "ps")
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -85,6 +87,14 @@ class Device:
                 f" pre_layout=0")
 
 
+def model_of(line: str) -> str:
+    """The model of a subcircuit device line: its last word that is not a parameter."""
+    words = [w for w in line.split()[1:] if "=" not in w]
+    if len(words) < 3:
+        raise MergeError(f"a device line with no model: {line!r}")
+    return words[-1]
+
+
 def parse_unit(line: str) -> Unit:
     words = line.split()
     if len(words) < 6:
@@ -112,7 +122,7 @@ def parse_unit(line: str) -> Unit:
 
 def merge(text: str) -> tuple[str, dict]:
     """The merged netlist and a count of what was done (units, dummies dropped, devices, capacitors)."""
-    head, tail, caps = [], [], []
+    head, tail, caps, kept = [], [], [], []
     groups: dict[tuple, Device] = {}
     units = dummies = 0
     in_subckt = seen = False
@@ -132,6 +142,8 @@ def merge(text: str) -> tuple[str, dict]:
         elif low.startswith(".ends"):
             in_subckt = False
             tail.append(raw)
+        elif line[0] in "Xx" and model_of(line) in KEPT_MODELS:
+            kept.append(raw)
         elif line[0] in "Xx":
             unit = parse_unit(line)
             units += 1
@@ -154,14 +166,16 @@ def merge(text: str) -> tuple[str, dict]:
         raise MergeError("no .subckt in the extraction")
     if in_subckt:
         raise MergeError("no .ends in the extraction")
-    if not groups:
+    if not groups and not kept:
         raise MergeError("no devices in the extraction")
 
     devices = [dev.line(i) for i, dev in enumerate(groups.values())]
     note = (f"* {units} drawn units merged into {len(groups)} devices ({dummies} shorted dummies dropped),"
-            f" {len(caps)} capacitors kept; written by quarail/merge_units.py")
-    out = head[:1] + [note] + head[1:] + devices + caps + tail
-    counts = {"units": units, "dummies": dummies, "devices": len(groups), "capacitors": len(caps)}
+            f" {len(kept)} resistors and MIM capacitors and {len(caps)} capacitors kept; written by"
+            f" quarail/merge_units.py")
+    out = head[:1] + [note] + head[1:] + devices + kept + caps + tail
+    counts = {"units": units, "dummies": dummies, "devices": len(groups), "kept": len(kept),
+              "capacitors": len(caps)}
     return "\n".join(out) + "\n", counts
 
 
@@ -174,7 +188,8 @@ def main(argv: list[str]) -> int:
     with open(argv[1], "w", encoding="utf-8") as f:
         f.write(text)
     print(f"merge_units: {counts['units']} units, {counts['dummies']} shorted dummies dropped,"
-          f" {counts['devices']} devices, {counts['capacitors']} capacitors -> {argv[1]}")
+          f" {counts['devices']} devices, {counts['kept']} resistors and MIM capacitors,"
+          f" {counts['capacitors']} capacitors -> {argv[1]}")
     return 0
 
 

@@ -43,7 +43,7 @@ def test_values():
 
 def test_parallel_units_become_one_device():
     text, counts = mu.merge(read_case())
-    assert counts == {"units": 7, "dummies": 1, "devices": 4, "capacitors": 2}
+    assert counts == {"units": 7, "dummies": 1, "devices": 4, "kept": 0, "capacitors": 2}
     found = devices(text)
     # three units of the P half, one drawn with drain and source the other way round
     p = found[("OUTP", "INP", "tail", "VSS", "sg13_lv_nmos")]
@@ -69,6 +69,31 @@ def test_other_model_stays_apart_and_capacitors_kept():
     assert "Cw0 OUTP OUTN 1.5e-15" in text and "Cw1 tail VSS 2.25e-15" in text
     assert text.splitlines()[0] == "* pair, extracted by Magic"
     assert ".subckt pair VDD VSS INP INN OUTP OUTN" in text and text.rstrip().endswith(".ends pair")
+
+
+RESISTORS = """* rf, extracted by Magic
+.subckt rf VSS INA FBA
+X0 INA mid VSS rhigh l=27.5u w=0.5u
+X1 mid FBA VSS rhigh l=27.5u w=0.5u
+X2 FBA VSS cap_cmim l=20u w=20u
+X3 VSS VSS VSS rppd l=2u w=0.5u
+C0 mid VSS 1.2e-15
+.ends rf
+"""
+
+
+def test_resistors_and_mim_capacitors_kept_as_drawn():
+    text, counts = mu.merge(RESISTORS)
+    assert counts == {"units": 0, "dummies": 0, "devices": 0, "kept": 4, "capacitors": 1}
+    for line in RESISTORS.splitlines()[2:7]:
+        assert line in text.splitlines()
+
+
+def test_unknown_model_fails():
+    with pytest.raises(mu.MergeError):
+        mu.merge(RESISTORS.replace("rppd", "rsil"))
+    with pytest.raises(mu.MergeError):
+        mu.merge(RESISTORS.replace("X2 FBA VSS cap_cmim", "X2 cap_cmim"))
 
 
 def test_dummy_dropped_only_when_all_terminals_share_a_net():
