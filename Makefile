@@ -9,7 +9,7 @@
 #                  then the pending list
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := qr_bias qr_input qr_fold qr_opamp
+CELLS := qr_bias qr_input qr_fold qr_opamp qr_rf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VENV := build/venv
 PY := $(VENV)/bin/python
@@ -37,7 +37,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # The drawn leaves: one Magic script each (layout/CELL.tcl), run in batch on the kit's technology. The .mag and
 # GDS files are build output.
-DRAWN := qr_input
+DRAWN := qr_input qr_rf
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Python with the klayout module: the resistor layers that Magic leaves out, and the pictures
 PYTHON_EXE ?= python3
@@ -64,9 +64,12 @@ layout-png: layout
 
 # LU.b and the wide-metal spacing rules on every drawn leaf, by the project's own script: both counts 0 on each.
 # It stands in for a signoff command bench, which must read $$SIGNOFF_NETLIST (see signoff/pending).
+# Leaves drawn without N+ active outside NWell, where LU.b has nothing to measure.
+NPLUS_FREE := qr_rf
 rules: setup layout
 	@set -e -o pipefail; for c in $(DRAWN); do \
-	  $(PY) -m quarail.layout_rules build/layout/$$c.gds $$c | tee build/layout/$$c.rules; \
+	  flag=$$(case " $(NPLUS_FREE) " in *" $$c "*) echo --nplus-free;; esac); \
+	  $(PY) -m quarail.layout_rules build/layout/$$c.gds $$c $$flag | tee build/layout/$$c.rules; \
 	  grep -qx 'lub_violations = 0' build/layout/$$c.rules || { echo "rules: LU.b violated in $$c"; exit 1; }; \
 	  grep -qx 'wide_space_violations = 0' build/layout/$$c.rules || { echo "rules: wide-metal spacing violated in $$c"; exit 1; }; \
 	done

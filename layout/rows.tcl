@@ -264,7 +264,7 @@ proc rows_draw {rows ports_ probes_} {
 }
 
 proc rows_finish {} {
-    global cell out trunks trunkx trackspan ports
+    global trunks trunkx trackspan ports
     # trunks, each labelled on Metal4
     foreach net $trunks {
         if {![info exists trackspan($net)]} continue
@@ -278,6 +278,12 @@ proc rows_finish {} {
         }
     }
 
+    write_cell
+}
+
+# the cell and its subcells in the output folder, then the GDS
+proc write_cell {} {
+    global cell out
     select top cell
     puts "$cell: [box values] um"
     file mkdir $out

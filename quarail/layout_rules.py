@@ -167,8 +167,15 @@ def beyond(nplus: db.Region, ties: db.Region, distance: int) -> db.Region:
     return nplus - ties.minkowski_sum(circle(distance))
 
 
-def latchup(layout: db.Layout, cell: db.Cell) -> Latchup:
+def latchup(layout: db.Layout, cell: db.Cell, nplus_free: bool = False) -> Latchup:
+    """LU.b. A cell drawn without N+ active outside NWell (nplus_free) has nothing to measure, and any N+ found
+    in it is an error; in every other cell, no N+ at all means a GDS that was not read right."""
     nplus, ties = substrate_regions(layout, cell)
+    if nplus_free:
+        if not nplus.is_empty():
+            raise LayoutRuleError(f"{cell.name}: {nplus.count()} N+ areas outside NWell in a cell declared free of them")
+        return Latchup(worst_um=0.0, violations=0, areas_beyond=0, worst_at="none", nplus_areas=0,
+                       ties=ties.count())
     if nplus.is_empty():
         raise LayoutRuleError(f"{cell.name}: no N+ active outside NWell")
     if ties.is_empty():
@@ -269,8 +276,8 @@ def wide_space(layout: db.Layout, cell: db.Cell) -> list[SpaceCheck]:
 # Report
 # ============================================================================================================
 
-def report(layout: db.Layout, cell: db.Cell) -> list[str]:
-    lub = latchup(layout, cell)
+def report(layout: db.Layout, cell: db.Cell, nplus_free: bool = False) -> list[str]:
+    lub = latchup(layout, cell, nplus_free)
     spaces = wide_space(layout, cell)
 
     lines = [f"lub_worst_um = {lub.worst_um:.3f}",
@@ -299,11 +306,13 @@ def main(argv: Optional[list[str]] = None) -> int:
                                      description="Measure LU.b and the wide-metal spacing rules on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("cell", nargs="?")
+    parser.add_argument("--nplus-free", action="store_true",
+                        help="the cell is drawn without N+ active outside NWell (LU.b has nothing to measure)")
     arguments = parser.parse_args(argv)
 
     try:
         layout, cell = read_layout(arguments.gds, arguments.cell)
-        lines = report(layout, cell)
+        lines = report(layout, cell, arguments.nplus_free)
     except LayoutRuleError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 1

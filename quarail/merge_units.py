@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------------------------------------
 """Reads Magic's flat extraction of a drawn block and writes the same circuit with every group of parallel
 units (same model, nets, width and length) as one device of ng fingers. Every capacitor, poly resistor and
-MIM capacitor is kept as drawn.
+MIM capacitor is kept as drawn, and so is each tie that signoff gives a floating piece of metal or poly.
 
     python -m quarail.merge_units IN.spice OUT.spice
 """
@@ -155,6 +155,12 @@ def merge(text: str) -> tuple[str, dict]:
             if key not in groups:
                 groups[key] = Device(unit.nets, unit.model, unit.params["w"], unit.params["l"])
             groups[key].add(unit)
+        elif line.startswith("Rfloat"):
+            # signoff's tie of a floating piece (only capacitance, no device) to ground
+            if len(line.split()) != 4:
+                raise MergeError(f"line {n}: a floating-net tie that is not NAME NET 0 VALUE: {line!r}")
+            value(line.split()[3])
+            caps.append(raw)
         elif line[0] in "Cc":
             if len(line.split()) != 4:
                 raise MergeError(f"line {n}: a capacitor line that is not NAME A B VALUE: {line!r}")

@@ -291,3 +291,11 @@ def test_unknown_cell_and_two_top_cells_fail(tmp_path):
 ], ids=["no_nplus", "no_metal1", "no_tie", "tie_without_contact"])
 def test_missing_layers_fail(drawing, tmp_path):
     assert_fails(drawing.write(tmp_path))
+
+
+def test_cell_free_of_nplus(tmp_path):
+    bare = Drawing().tie(0, 0).box("Metal1", 0, 5, 0.2, 10).write(tmp_path)
+    code, figures, _ = run(bare, "--nplus-free")
+    assert code == 0 and figures["lub_violations"] == 0 and figures["wide_space_violations"] == 0
+    # N+ in a cell declared free of it
+    assert_fails(clean().write(tmp_path), "--nplus-free")

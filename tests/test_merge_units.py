@@ -78,14 +78,16 @@ X1 mid FBA VSS rhigh l=27.5u w=0.5u
 X2 FBA VSS cap_cmim l=20u w=20u
 X3 VSS VSS VSS rppd l=2u w=0.5u
 C0 mid VSS 1.2e-15
+C1 piece VSS 1.5e-15
+Rfloat0 piece 0 1e15
 .ends rf
 """
 
 
 def test_resistors_and_mim_capacitors_kept_as_drawn():
     text, counts = mu.merge(RESISTORS)
-    assert counts == {"units": 0, "dummies": 0, "devices": 0, "kept": 4, "capacitors": 1}
-    for line in RESISTORS.splitlines()[2:7]:
+    assert counts == {"units": 0, "dummies": 0, "devices": 0, "kept": 4, "capacitors": 3}
+    for line in RESISTORS.splitlines()[2:9]:
         assert line in text.splitlines()
 
 
@@ -94,6 +96,8 @@ def test_unknown_model_fails():
         mu.merge(RESISTORS.replace("rppd", "rsil"))
     with pytest.raises(mu.MergeError):
         mu.merge(RESISTORS.replace("X2 FBA VSS cap_cmim", "X2 cap_cmim"))
+    with pytest.raises(mu.MergeError):
+        mu.merge(RESISTORS.replace("Rfloat0 piece 0 1e15", "Rfloat0 piece 0"))
 
 
 def test_dummy_dropped_only_when_all_terminals_share_a_net():
