@@ -9,7 +9,6 @@
 .include spice/qr_tia.spice
 .include spice/qr_channel.spice
 .include spice/quarail_open.spice
-.include spice/quarail.spice
 
 vdds VDDS 0 {vdd}
 rvdd VDDS VDD 10
@@ -45,7 +44,23 @@ rt11 VSS T11 10k
 rt00 VSS T00 10k
 rt10 VSS T10 10k
 
-xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 quarail
+* The macro with its loops closed here through ammeters: each carries the current of its TIA's Rf, which is
+* the fold's output current, so Gm is read as a current and needs no value of Rf.
+xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN FBP0 FBN0 INP1 INN1 VOUTP1 VOUTN1 FBP1 FBN1
++ T00 T01 T02 T03 T10 T11 T12 T13 quarail_open
+vfp0 VOUTP FBP0 0
+vfn0 VOUTN FBN0 0
+vfp1 VOUTP1 FBP1 0
+vfn1 VOUTN1 FBN1 0
+
+* tail-sized probes, their gates set to NB and PB at mid-rail: the knee (Vdsat) of a tail device
+* The probes stand apart from the macro, so they load no bias net.
+vkn KNG VSS 0
+vkp KPG VSS 0
+vknd KND VSS {vdd/2}
+vkpd KPD VSS {vdd/2}
+xkn KND KNG VSS VSS sg13_lv_nmos w=0.5u l=20u ng=1 m=1
+xkp KPD KPG VDD VDD sg13_lv_pmos w=4u l=5u ng=1 m=1
 
 * next stage, 5 pF each
 xclp VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
@@ -63,23 +78,21 @@ set vmid = "$&vmid"
 alter vcm dc = $vmid
 op
 let vddv = v(VDDS)
-* Rf is read from the TIAs' own rhigh: qr_tia is never extracted, so the element keeps its name in every run.
-* The knees come from the NB and PB diodes of qr_bias, a leaf that stays a schematic.
-let rf0 = (@n.xq.xo.xch0.xtiap.xrf.nr1[r_dc] + @n.xq.xo.xch0.xtian.xrf.nr1[r_dc])/2
-let rf1 = (@n.xq.xo.xch1.xtiap.xrf.nr1[r_dc] + @n.xq.xo.xch1.xtian.xrf.nr1[r_dc])/2
-let kneen = @n.xq.xo.xbias.xmnb1.nsg13_lv_nmos[vdss]
-let kneep = @n.xq.xo.xbias.xmpb.nsg13_lv_pmos[vdss]
-let rfk0 = rf0/1e3
-let rfk1 = rf1/1e3
-echo "supply $&vddv V, Rf $&rfk0 kOhm (channel 0), $&rfk1 kOhm (channel 1), each the mean of its two TIAs"
-if rf0 < 1e4 | rf1 < 1e4
-  echo "ERROR: Rf not read"
-  quit 1
-end
 * Keep scalars as variables, because vectors stay behind in the plot that made them.
 set vddv = "$&vddv"
-set rf0 = "$&rf0"
-set rf1 = "$&rf1"
+
+* The knees: the probes' gates at the macro's NB and PB, a second operating point.
+let vnb = v(xq.nb)
+let vpb = v(xq.pb)
+alter vkn dc = $&vnb
+alter vkp dc = $&vpb
+op
+let kneen = @n.xkn.nsg13_lv_nmos[vdss]
+let kneep = @n.xkp.nsg13_lv_pmos[vdss]
+if kneen <= 0 | kneep <= 0
+  echo "ERROR: a tail knee is not positive (N $&kneen V, P $&kneep V)"
+  quit 1
+end
 set kneen = "$&kneen"
 set kneep = "$&kneep"
 
@@ -98,18 +111,22 @@ alter vdn dc = 0.0005
 dc vcm 0.1 $stopv $stp
 let vodp0 = v(VOUTP) - v(VOUTN)
 let vodp1 = v(VOUTP1) - v(VOUTN1)
-let snx = v(xq.xo.xch0.xin.sn)
-let spx = v(xq.xo.xch0.xin.sp)
-let ftpx = v(xq.xo.xch0.ftp)
-let ftnx = v(xq.xo.xch0.ftn)
-let fbpx = v(xq.xo.xch0.fbp)
-let fbnx = v(xq.xo.xch0.fbn)
+let iodp0 = i(vfp0) - i(vfn0)
+let iodp1 = i(vfp1) - i(vfn1)
+let snx = v(xq.xch0.xin.sn)
+let spx = v(xq.xch0.xin.sp)
+let ftpx = v(xq.xch0.ftp)
+let ftnx = v(xq.xch0.ftn)
+let fbpx = v(xq.xch0.fbp)
+let fbnx = v(xq.xch0.fbn)
 set pp = $curplot
 alter vdp dc = -0.0005
 alter vdn dc = -0.0005
 dc vcm 0.1 $stopv $stp
 let vodn0 = v(VOUTP) - v(VOUTN)
 let vodn1 = v(VOUTP1) - v(VOUTN1)
+let iodn0 = i(vfp0) - i(vfn0)
+let iodn1 = i(vfp1) - i(vfn1)
 let np = length(vodn0)
 let npp = length({$pp}.vodp0)
 if np <> npp | np <> $npts + 1
@@ -119,10 +136,15 @@ end
 let vicm = v(CMS)
 
 * ---- Gm of each channel ----
-let gm0 = ({$pp}.vodp0 - vodn0)/0.002/$rf0
-let gm1 = ({$pp}.vodp1 - vodn1)/0.002/$rf1
+* Each ammeter reads the current from its output through Rf into the summing node.
+let gm0 = ({$pp}.iodp0 - iodn0)/0.002
+let gm1 = ({$pp}.iodp1 - iodn1)/0.002
 let gmu0 = gm0*1e6
 let gmu1 = gm1*1e6
+* transimpedance of each channel over the sweep: output step over Rf current step (Rf within the op-amps' loop gain)
+let rfk0 = mean(({$pp}.vodp0 - vodn0)/({$pp}.iodp0 - iodn0))/1e3
+let rfk1 = mean(({$pp}.vodp1 - vodn1)/({$pp}.iodp1 - iodn1))/1e3
+echo "supply $vddv V, transimpedance $&rfk0 kOhm (channel 0), $&rfk1 kOhm (channel 1)"
 print vicm gmu0 gmu1
 foreach ch 0 1
   if $ch = 0
@@ -147,12 +169,12 @@ end
 * These read nets, not devices: the nets keep their names when qr_input is drawn and extracted, its devices do
 * not. The mean of the two sweeps stands for zero differential input. The inactive pair's share is estimated as
 * dV(S)/dVICM over the neighbouring steps, because S follows a common-mode step by I_pair / I_tail.
-let sn = ({$pp}.snx + v(xq.xo.xch0.xin.sn))/2
-let sp = ({$pp}.spx + v(xq.xo.xch0.xin.sp))/2
-let ftp = ({$pp}.ftpx + v(xq.xo.xch0.ftp))/2
-let ftn = ({$pp}.ftnx + v(xq.xo.xch0.ftn))/2
-let fbp = ({$pp}.fbpx + v(xq.xo.xch0.fbp))/2
-let fbn = ({$pp}.fbnx + v(xq.xo.xch0.fbn))/2
+let sn = ({$pp}.snx + v(xq.xch0.xin.sn))/2
+let sp = ({$pp}.spx + v(xq.xch0.xin.sp))/2
+let ftp = ({$pp}.ftpx + v(xq.xch0.ftp))/2
+let ftn = ({$pp}.ftnx + v(xq.xch0.ftn))/2
+let fbp = ({$pp}.fbpx + v(xq.xch0.fbp))/2
+let fbn = ({$pp}.fbnx + v(xq.xch0.fbn))/2
 let vddn = v(VDD)
 let fourut = 4*1.380649e-23*($temp + 273.15)/1.602177e-19
 let last = np - 1

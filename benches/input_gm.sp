@@ -7,6 +7,7 @@
 .include build/xschem/qr_bias.spice
 .include build/xschem/qr_fold.spice
 .include build/xschem/qr_opamp.spice
+.include build/xschem/qr_rf.spice
 
 vdds VDDS 0 {vdd}
 rvdd VDDS VDD 10
@@ -47,8 +48,7 @@ vabn  FBN FBNI 0
 
 * fold, TIAs and 5 pF loads
 xfold VDD VSS FTP FTN FBP FBN PFOLD PCAS NCAS NFOLD OUTP OUTN qr_fold
-xtiap VDD VSS OUTP VOUTP VOUTP VREF NOA qr_tia
-xtian VDD VSS OUTN VOUTN VOUTN VREF NOA qr_tia
+xtia  VDD VSS OUTP OUTN VOUTP VOUTN VOUTP VOUTN VREF NOA qr_tia
 xclp  VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
 xcln  VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
 

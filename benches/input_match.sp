@@ -43,8 +43,7 @@ vabn  FBN FBNI 0
 
 * fold, TIAs and 5 pF loads
 xfold VDD VSS FTP FTN FBP FBN PFOLD PCAS NCAS NFOLD OUTP OUTN qr_fold
-xtiap VDD VSS OUTP VOUTP VOUTP VREF NOA qr_tia
-xtian VDD VSS OUTN VOUTN VOUTN VREF NOA qr_tia
+xtia  VDD VSS OUTP OUTN VOUTP VOUTN VOUTP VOUTN VREF NOA qr_tia
 xclp  VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
 xcln  VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
 

@@ -88,22 +88,28 @@ def sweep(vdd: float, name: str) -> list[str]:
 
 def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_method: str) -> str:
     spice = os.path.join(ROOT, "spice")
-    rf_reads = []
-    for ch in CHANNELS:
-        for side in ("p", "n"):
-            rf_reads.append(f"let rf{side}{ch} = @n.xq.xo.xch{ch}.xtia{side}.xrf.nr1[r_dc]")
+    ammeters = [f"vf{side}{ch} VOUT{side.upper()}{ch} FB{side.upper()}{ch} 0" for ch in CHANNELS for side in "pn"]
+    steps = []
+    for sign, name in ((1, "pos"), (-1, "neg")):
+        steps += [f"alter vdp dc = {sign * VID_HALF}", f"alter vdn dc = {sign * VID_HALF}", "op"]
+        steps += [f"let vod{name}{ch} = v(voutp{ch}) - v(voutn{ch})" for ch in CHANNELS]
+        steps += [f"let iod{name}{ch} = i(vfp{ch}) - i(vfn{ch})" for ch in CHANNELS]
+        steps += [f"set vod{name}{ch} = $&vod{name}{ch}" for ch in CHANNELS]
+        steps += [f"set iod{name}{ch} = $&iod{name}{ch}" for ch in CHANNELS]
+    steps += [f"let rf{ch} = ($vodpos{ch} - $vodneg{ch}) / ($iodpos{ch} - $iodneg{ch})" for ch in CHANNELS]
     lines = [
         "* Quarail model bench: the transistors' Gm and output common mode over VICM (benches/model_bench.py)",
         f".include {header}",
         f".include {netlist}",
         ".option rshunt=1e11",
         *(f".include {os.path.join(spice, name)}" for name in
-          ("qr_tia.spice", "qr_channel.spice", "quarail_open.spice", "quarail.spice")),
+          ("qr_tia.spice", "qr_channel.spice", "quarail_open.spice")),
         "",
         *sources(vdd, ibias),
-        "* the macro, both channels",
-        "xq VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13"
-        " quarail",
+        "* the macro, both channels, each loop closed through an ammeter that reads its Rf current",
+        "xq VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 FBP0 FBN0 INP1 INN1 VOUTP1 VOUTN1 FBP1 FBN1"
+        " T00 T01 T02 T03 T10 T11 T12 T13 quarail_open",
+        *ammeters,
         "",
         ".control",
         "set num_threads=1",
@@ -111,13 +117,15 @@ def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_meth
         "set wr_singlescale",
         "set wr_vecnames",
         "",
-        "* operating point at mid-rail: each TIA's Rf, the supply current",
-        "op",
-        *rf_reads,
+        "* at mid-rail: each channel's transimpedance, output step over Rf current step for VID = +-1 mV;"
+        " the supply current",
+        *steps,
         "let isup = -i(vsup)",
         "let vddv = v(vdd)",
-        "wrdata op.txt " + " ".join(f"rfp{ch} rfn{ch}" for ch in CHANNELS) + " isup vddv",
+        "wrdata op.txt " + " ".join(f"rf{ch}" for ch in CHANNELS) + " isup vddv",
         "destroy all",
+        f"alter vdp dc = {VID_HALF}",
+        f"alter vdn dc = {VID_HALF}",
         "",
         "* Gm sweeps at VID = +1 mV and -1 mV, reset code",
         *sweep(vdd, "gm_pos"),
@@ -273,8 +281,8 @@ def main() -> int:
     check_log(log, "transistors")
     t_tr = time.monotonic() - t0
 
-    op = read_columns(os.path.join(run_dir, "op.txt"), 1 + 2 * len(CHANNELS) + 2, 1)[0]
-    rf = {ch: (op[1 + 2 * i] + op[2 + 2 * i]) / 2 for i, ch in enumerate(CHANNELS)}
+    op = read_columns(os.path.join(run_dir, "op.txt"), 1 + len(CHANNELS) + 2, 1)[0]
+    rf = {ch: op[1 + i] for i, ch in enumerate(CHANNELS)}
     for ch, r in rf.items():
         if not 1e4 < r < 1e7:
             raise BenchError(f"channel {ch}: Rf reads {r:.4g} Ohm")
@@ -322,7 +330,7 @@ def main() -> int:
         mean_us = float(np.mean(gm_tr[ch])) * 1e6
         spread = model_fit.gm_spread_pct(gm_tr[ch])
         at = float(vicm[int(np.argmax(np.abs(gm_model[ch] - gm_tr[ch])))])
-        print(f"model: channel {ch}: Rf {f.rf / 1e3:.2f} kOhm; transistors' Gm mean {mean_us:.2f} uS, spread"
+        print(f"model: channel {ch}: transimpedance {f.rf / 1e3:.2f} kOhm; transistors' Gm mean {mean_us:.2f} uS, spread"
               f" {spread:.2f} %; fit {g.describe()}")
         print(f"model: channel {ch}: Gm error {errors[ch]:.3f} % of the mean at worst (VICM {at:.3f} V);"
               f" fit alone {model_fit.gm_error_pct(model_fit.gm_curve(g, vicm, vdd_pin), gm_tr[ch]):.3f} %")

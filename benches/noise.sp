@@ -74,22 +74,11 @@ foreach vset $vcl
       noise v(VOUTP1,VOUTN1) vdp dec 20 0.5 150 1000
     end
     let vn = inoise_total*1e6
-    * Both Rf (rhigh) must make noise, else the run prints no figure.
-    let rfp = "inoise_total_n.xq.xo.xch{$ch}.xtiap.xrf.nr1 "*1e6
-    let rfn = "inoise_total_n.xq.xo.xch{$ch}.xtian.xrf.nr1 "*1e6
-    set bad = 0
-    if rfp <= 0 | rfn <= 0
-      echo "ERROR: channel $ch: an Rf (rhigh) makes no noise in .noise at VICM $vset V (Rf p $&rfp, n $&rfn uVrms)"
-      set bad = 1
-    end
-    echo "channel $ch: noise at VICM $vset V, 0.5-150 Hz, input-referred: total $&vn uVrms; Rf p $&rfp, Rf n $&rfn uVrms"
-    * contribution table, channel 0
-    if $ch = 0
-      write noise_vicm_{$vset}.raw
-    end
-    if $bad = 0
-      echo "vn_uvrms = $&vn"
-    end
+    echo "channel $ch: noise at VICM $vset V, 0.5-150 Hz, input-referred: total $&vn uVrms"
+    echo "vn_uvrms = $&vn"
+    * contribution table of each channel, read by quarail/noise.py after the run; it fails the run where the
+    * channel's Rf (rhigh) make no noise
+    write noise_ch{$ch}_vicm_{$vset}.raw
   end
 end
 .endc

@@ -66,7 +66,7 @@ foreach vset $vcl
   * floating-pair sink MNY against its source MPX, each op-amp
   foreach ch 0 1
     foreach side p n
-      set oa = xq.xo.xch{$ch}.xtia{$side}.xoa
+      set oa = xq.xo.xch{$ch}.xtia.xoa{$side}
       let vds = v({$oa}.y)
       let vdsat = @n.{$oa}.xmny.nsg13_lv_nmos[vdss]
       let margin = (vds - vdsat)*1e3

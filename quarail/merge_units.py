@@ -156,11 +156,12 @@ def merge(text: str) -> tuple[str, dict]:
                 groups[key] = Device(unit.nets, unit.model, unit.params["w"], unit.params["l"])
             groups[key].add(unit)
         elif line.startswith("Rfloat"):
-            # signoff's tie of a floating piece (only capacitance, no device) to ground
+            # signoff's tie of a floating piece (only capacitance, no device) to ground: a solver aid, so it is
+            # made noiseless, else .noise lists it as a device of the cell
             if len(line.split()) != 4:
                 raise MergeError(f"line {n}: a floating-net tie that is not NAME NET 0 VALUE: {line!r}")
             value(line.split()[3])
-            caps.append(raw)
+            caps.append(line + " noisy=0")
         elif line[0] in "Cc":
             if len(line.split()) != 4:
                 raise MergeError(f"line {n}: a capacitor line that is not NAME A B VALUE: {line!r}")

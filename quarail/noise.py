@@ -38,6 +38,7 @@ MOS_MODELS      = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTOR_MODELS = ("rhigh", "rppd", "rsil")
 FOLD_NODES      = {"ftp", "ftn", "fbp", "fbn"}
 REPLICA_NODES   = {"rp", "rn"}
+FEEDBACK_CELL   = "qr_rf"
 RAILS           = {"vdd", "vss"}
 
 
@@ -276,6 +277,21 @@ def table(values: dict[str, float], leaves: list[Leaf]) -> Table:
     return Table(total, {g: math.sqrt(p) for g, p in power.items()}, sorted(unresolved), sorted(unmatched))
 
 
+def feedback_noise(values: dict[str, float], leaves: list[Leaf], channel: int) -> float:
+    """The input-referred noise of one channel's feedback resistors (the qr_rf under its xchN instance).
+
+    The kit's rhigh must make noise in .noise: a channel whose Rf make none fails, as does one with no Rf."""
+    _, devices = device_totals(values)
+    mark = f"xch{channel}."
+    mine = [leaf.path for leaf in leaves if leaf.cell == FEEDBACK_CELL and mark in leaf.path + "."]
+    if not mine:
+        raise MeasureError(f"channel {channel}: no feedback resistor ({FEEDBACK_CELL}) in the netlist")
+    power = sum(devices.get(path, 0.0) ** 2 for path in mine)
+    if power <= 0:
+        raise MeasureError(f"channel {channel}: the feedback resistors (rhigh) make no noise in .noise")
+    return math.sqrt(power)
+
+
 def report(result: Table, label: str) -> list[str]:
     lines = [f"noise contributions at {label}, 0.5-150 Hz, input-referred uVrms: total {result.total * 1e6:.4g}"]
     for group in GROUPS:
@@ -304,13 +320,16 @@ def main(argv: list[str]) -> int:
             with open(os.path.join(folder, name), encoding="utf-8") as handle:
                 text += handle.read() + "\n"
         leaves = flatten(text)
-        raws = sorted(f for f in os.listdir(folder) if re.fullmatch(r"noise_vicm_[-+0-9.e]+\.raw", f))
+        raws = sorted(f for f in os.listdir(folder) if re.fullmatch(r"noise_ch\d+_vicm_[-+0-9.e]+\.raw", f))
         if not raws:
-            raise MeasureError(f"no noise_vicm_*.raw in {folder}")
+            raise MeasureError(f"no noise_ch*_vicm_*.raw in {folder}")
         for raw in raws:
-            vicm = raw[len("noise_vicm_"):-len(".raw")]
-            for line in report(table(read_raw(os.path.join(folder, raw)), leaves), f"VICM {vicm} V"):
+            channel, vicm = re.fullmatch(r"noise_ch(\d+)_vicm_(.+)\.raw", raw).groups()
+            values = read_raw(os.path.join(folder, raw))
+            rf = feedback_noise(values, leaves, int(channel))
+            for line in report(table(values, leaves), f"channel {channel}, VICM {vicm} V"):
                 print(line)
+            print(f"  of which the channel's own Rf: {rf * 1e6:.4g}")
     except (OSError, MeasureError) as err:
         print(f"ERROR: noise table: {err}")
         return 1

@@ -1,5 +1,5 @@
 * qr_channel: one Quarail channel. Input stage (qr_input, N and P pairs with steering and output common-mode
-* compensation), folded cascode (qr_fold) and two transimpedance stages (qr_tia). The far end of each TIA's
+* compensation), folded cascode (qr_fold) and the two transimpedance stages (qr_tia). The far end of each TIA's
 * feedback resistor is a port (VFBP, VFBN): quarail joins it to its own output, and the stability bench opens
 * the loop there. VOUTP - VOUTN = Gm Rf (VINP - VINN).
 * Until a block is drawn, the nets between blocks carry estimated wire loads: plain capacitors that stand for
@@ -7,8 +7,7 @@
 .subckt qr_channel VDD VSS INP INN VOUTP VOUTN VFBP VFBN VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA T0 T1 T2 T3
 xin   VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTP FTN FBP FBN qr_input
 xfold VDD VSS FTP FTN FBP FBN PFOLD PCAS NCAS NFOLD OUTP OUTN qr_fold
-xtiap VDD VSS OUTP VOUTP VFBP VREF NOA qr_tia
-xtian VDD VSS OUTN VOUTN VFBN VREF NOA qr_tia
+xtia  VDD VSS OUTP OUTN VOUTP VOUTN VFBP VFBN VREF NOA qr_tia
 * estimated wire loads: fold nodes (input stage to fold), fold outputs (fold to TIA), inputs
 cwftp FTP VSS 15f
 cwftn FTN VSS 15f

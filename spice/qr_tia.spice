@@ -1,16 +1,20 @@
-* qr_tia: transimpedance stage. The fold output current enters INM; qr_opamp holds INM at VREF and returns the
-* current through Rf, so V(OUT) = VREF - I(into INM) x Rf. Beta = 1 at DC (the input is a current source); the
-* loop sees the Rf x C(INM) pole, C(INM) ~ 0.9 pF (op-amp input M1 ~0.84 pF, fold cascode drains, wire).
-* Rf runs from INM to the port FB. qr_channel brings FB out as VFBP or VFBN, quarail joins it to OUT, and the
-* stability bench (benches/tia_loop.sp) opens the loop between OUT and FB on quarail_open.
-.subckt qr_tia VDD VSS INM OUT FB VREF NOA
-xoa VDD VSS VREF INM OUT NOA qr_opamp
-* Rf, rhigh w=0.5u l=55u: G = Gm x Rf = 10 V/V with the simulated typical Gm of 55.8 uS (gm_sweep, typical,
-* schematic) needs 179 kOhm. ~3.24 kOhm per um of l (1360 Ohm/sq over 0.46 um): ~178 kOhm at tt 27 C
-* (res_typ), scaled from l=62u runs ~237 kOhm at res_wcs 0 C and ~122 kOhm at res_bcs 70 C. The length l is the
-* one number to change. rhigh in the kit model is noisy in .noise (thermal ~55 nV/rtHz at 180 kOhm).
-xrf INM FB VSS rhigh w=0.5u l=55u m=1 b=0
-* estimated wire loads (routing parasitics, not devices): summing node and output, ~50 um of Metal2 each
-cwinm INM VSS 5f
-cwout OUT VSS 5f
+* ----------------------------------------------------------------------------------------------------------------
+* qr_tia.spice  Both transimpedance stages of one channel
+* ----------------------------------------------------------------------------------------------------------------
+* Each fold output current enters its summing node INMP or INMN; its qr_opamp holds the node at VREF and
+* returns the current through its Rf, so V(OUTP) = VREF - I(into INMP) x Rf. Beta = 1 at DC (the input is a
+* current source); the loop sees the Rf x C(INM) pole, C(INM) ~ 0.9 pF (op-amp input M1 ~0.84 pF, fold cascode
+* drains, wire).
+* Both Rf are the drawn leaf qr_rf, from each summing node to the port FBP or FBN. qr_channel brings FB out as
+* VFBP and VFBN, quarail joins it to the output, and the stability bench (benches/tia_loop.sp) opens the loop
+* between OUT and FB on quarail_open.
+.subckt qr_tia VDD VSS INMP INMN OUTP OUTN FBP FBN VREF NOA
+xoap VDD VSS VREF INMP OUTP NOA qr_opamp
+xoan VDD VSS VREF INMN OUTN NOA qr_opamp
+xrf  VSS INMP FBP INMN FBN qr_rf
+* estimated wire loads (routing parasitics, not devices): summing nodes and outputs, ~50 um of Metal2 each
+cwinmp INMP VSS 5f
+cwinmn INMN VSS 5f
+cwoutp OUTP VSS 5f
+cwoutn OUTN VSS 5f
 .ends qr_tia

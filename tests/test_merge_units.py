@@ -87,8 +87,9 @@ Rfloat0 piece 0 1e15
 def test_resistors_and_mim_capacitors_kept_as_drawn():
     text, counts = mu.merge(RESISTORS)
     assert counts == {"units": 0, "dummies": 0, "devices": 0, "kept": 4, "capacitors": 3}
-    for line in RESISTORS.splitlines()[2:9]:
+    for line in RESISTORS.splitlines()[2:8]:
         assert line in text.splitlines()
+    assert "Rfloat0 piece 0 1e15 noisy=0" in text.splitlines()
 
 
 def test_unknown_model_fails():

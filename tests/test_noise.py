@@ -24,11 +24,14 @@ x41 FTP VDD K1 VSS sg13_lv_nmos w=0.5u l=0.5u
 x50 Q1 Q2 Q3 VSS sg13_lv_nmos w=1u l=1u
 x60 VSS VSS VSS VSS sg13_lv_nmos w=1u l=1u
 .ends qr_input
+.subckt qr_rf INM OUT VSS
+x0 INM OUT VSS rhigh w=0.5u l=55u m=1 b=0
+.ends
 .subckt qr_tia INM OUT VSS
-xrf INM OUT VSS rhigh w=0.5u l=55u m=1 b=0
+xrf INM OUT VSS qr_rf
 .ends
 xq VDD VSS INP INN FTP FTN RP SN qr_input
-xt OUTP VOUTP VSS qr_tia
+xch0 OUTP VOUTP VSS qr_tia
 xcl VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
 .control
 xignored a b c qr_input
@@ -64,9 +67,9 @@ def results(total, *devices):
 
 def test_flatten_finds_leaves_with_local_nets():
     leaves = {leaf.path: leaf for leaf in noise.flatten(NETLIST)}
-    assert set(leaves) == {"xq.x17", "xq.x18", "xq.x40", "xq.x41", "xq.x50", "xq.x60", "xt.xrf", "xcl"}
+    assert set(leaves) == {"xq.x17", "xq.x18", "xq.x40", "xq.x41", "xq.x50", "xq.x60", "xch0.xrf.x0", "xcl"}
     assert leaves["xq.x18"] == noise.Leaf("xq.x18", "sg13_lv_nmos", "qr_input", ("ftn", "inn", "sn", "vss"))
-    assert leaves["xt.xrf"].cell == "qr_tia" and leaves["xt.xrf"].model == "rhigh"
+    assert leaves["xch0.xrf.x0"].cell == "qr_rf" and leaves["xch0.xrf.x0"].model == "rhigh"
     assert leaves["xcl"].cell == ""
 
 
@@ -121,7 +124,7 @@ def test_groups_add_in_power_and_close_the_total():
     # Two 3 uV input devices add to 4.243 uV in power, where a plain sum would read 6 uV.
     total = math.sqrt(9 + 9 + 1) * 1e-6
     values = results(total, device("xq.x17", 3e-6), device("xq.x18", 3e-6),
-                     device("xt.xrf", 1e-6, inner="nr1"))
+                     device("xch0.xrf.x0", 1e-6, inner="nr1"))
     result = noise.table(values, noise.flatten(NETLIST))
     assert result.groups[noise.INPUT_PAIRS] == pytest.approx(math.sqrt(18) * 1e-6, rel=1e-9)
     assert result.groups[noise.RESISTORS] == pytest.approx(1e-6, rel=1e-9)
@@ -205,22 +208,46 @@ def test_read_raw_missing_file(tmp_path):
 # Post-run entry
 # ============================================================================================================
 
+RF = ("xch0.xrf.x0", 0.5e-6, "n", "nr1")
+
+
+def test_feedback_noise_of_the_channel():
+    leaves = noise.flatten(NETLIST)
+    values = results(3e-6, device("xq.x17", 2.9e-6), device(*RF))
+    assert noise.feedback_noise(values, leaves, 0) == pytest.approx(0.5e-6)
+    # silent Rf, and a channel with no Rf at all
+    with pytest.raises(MeasureError):
+        noise.feedback_noise(results(3e-6, device("xq.x17", 3e-6)), leaves, 0)
+    with pytest.raises(MeasureError):
+        noise.feedback_noise(values, leaves, 1)
+
+
 def test_main_prints_a_table_for_each_vicm(tmp_path, capsys):
     (tmp_path / "cells.spice").write_text(NETLIST)
     (tmp_path / "run.sp").write_text("* deck\n")
     for vicm, value in (("0.3", 3e-6), ("0.9", 2e-6)):
-        (tmp_path / f"noise_vicm_{vicm}.raw").write_text(
-            raw_text(results(value, device("xq.x17", value))))
+        (tmp_path / f"noise_ch0_vicm_{vicm}.raw").write_text(
+            raw_text(results(value, device("xq.x17", value), device(*RF))))
     assert noise.main(["noise", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "at VICM 0.3 V" in out and "at VICM 0.9 V" in out and "input pairs: 3" in out
+    assert "channel 0, VICM 0.3 V" in out and "channel 0, VICM 0.9 V" in out and "input pairs: 3" in out
+    assert "of which the channel's own Rf: 0.5" in out
 
 
-@pytest.mark.parametrize("missing", ["cells.spice", "noise_vicm_0.3.raw"])
+def test_main_fails_where_rf_is_silent(tmp_path, capsys):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    (tmp_path / "run.sp").write_text("* deck\n")
+    (tmp_path / "noise_ch0_vicm_0.3.raw").write_text(raw_text(results(3e-6, device("xq.x17", 3e-6))))
+    assert noise.main(["noise", str(tmp_path)]) == 1
+    assert "make no noise" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("missing", ["cells.spice", "noise_ch0_vicm_0.3.raw"])
 def test_main_fails_on_a_missing_file(tmp_path, capsys, missing):
     (tmp_path / "cells.spice").write_text(NETLIST)
     (tmp_path / "run.sp").write_text("* deck\n")
-    (tmp_path / "noise_vicm_0.3.raw").write_text(raw_text(results(3e-6, device("xq.x17", 3e-6))))
+    (tmp_path / "noise_ch0_vicm_0.3.raw").write_text(
+        raw_text(results(3e-6, device("xq.x17", 3e-6), device(*RF))))
     (tmp_path / missing).unlink()
     assert noise.main(["noise", str(tmp_path)]) == 1
     assert "ERROR" in capsys.readouterr().out
