@@ -36,8 +36,9 @@ set rows {}
 
 # switch-gate divider
 # Each diode is three segments of 11 fingers, each segment in an n-well of its own on the diode's source. The
-# segments run in an order where every diode's three positions add up to the same sum (linear gradients
-# cancel in both ratios) and the squares of those positions in the VSWN and VSWP halves differ by the least.
+# segments run in an order where every diode's three positions add up to the same sum, so linear gradients
+# cancel in both ratios, and the diodes take the sequences that leave VSWN and VSWP least moved by a quadratic
+# one.
 # Every segment is drawn alike, so ring and well edges are common to all nine diodes; a dummy segment ends
 # the row on each side.
 set lower {VSS d1 d2 d3 VSWN VSWP d6 d7 d8}
