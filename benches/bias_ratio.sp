@@ -9,6 +9,7 @@
 .include build/xschem/qr_input.spice
 .include build/xschem/qr_fold.spice
 .include build/xschem/qr_opamp.spice
+.include build/xschem/qr_rf.spice
 
 vdds VDDS 0 {vdd}
 rvdd VDDS VDD 10
