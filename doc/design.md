@@ -12,7 +12,8 @@ the unit devices that each bias net drives. Each leaf argues its own sizes besid
 | qr_input (leaf) | xschem/qr_input.sch | VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTP FTN FBP FBN |
 | qr_fold (leaf) | xschem/qr_fold.sch | VDD VSS FTP FTN FBP FBN PFOLD PCAS NCAS NFOLD OUTP OUTN |
 | qr_opamp (leaf) | xschem/qr_opamp.sch | VDD VSS INP INM OUT NOA |
-| qr_tia | spice/qr_tia.spice | VDD VSS INM OUT FB VREF NOA |
+| qr_rf (leaf) | xschem/qr_rf.sch | VSS INMP FBP INMN FBN |
+| qr_tia | spice/qr_tia.spice | VDD VSS INMP INMN OUTP OUTN FBP FBN VREF NOA |
 | qr_channel | spice/qr_channel.spice | VDD VSS INP INN VOUTP VOUTN VFBP VFBN VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA T0 T1 T2 T3 |
 | quarail_open | spice/quarail_open.spice | VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 VFBP0 VFBN0 INP1 INN1 VOUTP1 VOUTN1 VFBP1 VFBN1 T00 T01 T02 T03 T10 T11 T12 T13 |
 | quarail | spice/quarail.spice | VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 |
@@ -22,13 +23,16 @@ The leaves are netlisted by `make netlist` into build/xschem/CELL.spice. The SPI
 deck includes spice/qr_tia.spice, spice/qr_channel.spice, spice/quarail_open.spice and spice/quarail.spice, as
 far up as it needs.
 
-VFBP and VFBN are the far ends of the two feedback resistors (the TIA port FB). quarail_open holds the bias block,
+qr_tia holds both op-amps of a channel and the drawn pair of feedback resistors qr_rf, whose two resistances
+must match (their ratio turns output common-mode current into a differential error). VFBP and VFBN are the far
+ends of the two feedback resistors (the qr_tia ports FBP and FBN). quarail_open holds the bias block,
 both channels and every estimated wire load, with the loops open at these ports; quarail instantiates it once
 and joins each VFB port to its output. Trim pin Tcb is bit b of channel c (Tc0 the LSB), driven by trimc[b] of
 the register. The stability bench (benches/tia_loop.sp) instantiates quarail_open
 and places its loop-gain probe between each output and its FB port, so that it simulates exactly the wiring of
-the closed macro. Every other bench instantiates quarail; a node inside the channel is reached as
-xq.xo.xch0.NODE or xq.xo.xch1.NODE.
+the closed macro. Every other bench instantiates quarail, and a node inside the channel is reached as
+xq.xo.xch0.NODE or xq.xo.xch1.NODE, except the two that read Gm as the current through Rf (gm_sweep and the model
+bench): they instantiate quarail_open and close each loop through an ammeter.
 
 IBIAS is a current of 1 uA that the chip sinks into the IBIAS pin (the bench supplies it through a real source
 impedance); VREF is the chip's mid-rail reference, VDD/2, that drives only MOS gates (the op-amps' non-inverting
