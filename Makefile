@@ -37,7 +37,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # The drawn leaves: one Magic script each (layout/CELL.tcl), run in batch on the kit's technology. The .mag and
 # GDS files are build output.
-DRAWN := qr_input
+DRAWN := qr_input qr_fold
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Python with the klayout module: the resistor layers that Magic leaves out, and the pictures
 PYTHON_EXE ?= python3
