@@ -84,6 +84,7 @@ while k < 3
 end
 
 * ---- figures ----
+set width=120
 echo "VICM (V), OUTP - OUTN (nA), fold's own (nA), VOUTP - VOUTN (mV), fold supply (uA):"
 print vicm outdiff folddiff vodiff foldcur
 let d = outdiff[0]
