@@ -116,6 +116,39 @@ and 4u/1u cascodes and MNY at 4u/40u.
 | noise at VICM 0.3 V: fold sources, sinks, cascodes | 1.72, 1.80, 0.30 uV | 1.70, 1.77, 0.19 uV | 1.81, 1.78, 0.78 uV (1.78, 1.76, 1.79 uV) |
 | channel noise, worst VICM (VICM 0.3 V) | 3.63 uV | 3.54 uV | 3.93 uV (4.27 uV) |
 
+qr_fold is drawn by layout/qr_fold.tcl on the row engine, 297.3 um by 72.2 um (21473 um2), as 48 unit fingers
+and 12 shorted dummies, one at each end of every row segment. The two sides are interdigitated in every row. The
+top sources (8u/16u fingers) fill two rows, ABBA in one and BAAB in the other, so both sides share one centroid.
+The bottom sinks (2u/24u units) fill two rows, ABABABA and BABABAB: seven units a side cannot share a centroid in
+two rows, so the sides share it along the rows and lie 1/7 of the row pitch apart across them. The cascodes share
+the middle row next to the trunks (NMOS AB, PMOS ABBA), which keeps OUTP and OUTN short. The extraction puts 138
+and 133 fF on FTP and FTN, 78 and 79 fF on FBP and FBN, and 15.6 and 15.1 fF on OUTP and OUTN (each net's total,
+coupling included).
+
+The balance bench (benches/fold_balance.sp) biases the extracted fold from qr_bias, feeds it from the input
+stage's schematic with both inputs on one common mode through the electrode impedances, and holds its outputs
+at VREF with the two TIAs and their 5 pF loads. It prints OUTP - OUTN and the fold's own imbalance, side P less
+side N of sources less sinks, which by the fold's KCL is the output difference plus the currents that ammeters
+read at the four fold nodes, so the input stage's mismatch is left out. In any sample it moves by at most 3.3
+nA between VICM 0.3 V, VDD/2 and VDD - 0.3 V, so it is an offset and hardly a common-mode error. The spread is
+given in the following table (30 fixed-seed mismatch samples at each corner, `signoff sim
+signoff/qr_fold.toml fold_balance --corner C`; the typical column is the `signoff run` of the configuration).
+
+| figure, worst of the three VICM | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| fold's own imbalance, largest of 30 samples | 31.5 nA | 33.9 nA | 26.8 nA |
+| fold's own imbalance at VDD/2, sigma | 13.7 nA | 14.7 nA | 11.1 nA |
+| OUTP - OUTN, largest of 30 samples | 46.4 nA | 50.2 nA | 39.8 nA |
+| fold's own imbalance, no mismatch | 1.8e-5 nA | 6.1e-6 nA | 3.1e-5 nA |
+| the same with one sink unit less on side P (edited schematic netlist) | 481 nA | 482 nA | 454 nA |
+| the same with one source unit less on side P (edited schematic netlist) | 477 nA | 483 nA | 459 nA |
+
+The sinks' thresholds set most of the spread. The kit's threshold mismatch gives the sink pair 0.30 mV and the
+source pair 0.07 mV of sigma, and at gm/Id of 9.8 and 14.4 /V (typical) that is 10.1 and 3.6 nA at 3.43 uA a
+side. With 100 samples at typical the sigma reads 11.6 nA on the merged extraction and 9.95 nA on the
+schematic (the worst sample 31.5 and 31.4 nA), a ratio of 1.17 against a standard error of about 10 % for the
+ratio of two such estimates.
+
 ## Op-amp and TIA
 
 Each TIA is qr_opamp with Rf (rhigh) from INM to FB. The fold output current enters INM, so each op-amp output
