@@ -13,13 +13,13 @@ C {ipin.sym} -600 -200 0 0 {name=p6 lab=NOA}
 T {qr_opamp: two-stage Miller op-amp with a class-AB output for the transimpedance stages, all biased from NOA.} -600 -700 0 0 0.35 0.35 {}
 T {Ports VDD VSS INP INM OUT NOA. INP = VREF (VDD/2); INM is the TIA summing node; OUT sinks and sources 2.5 uA.} -600 -660 0 0 0.35 0.35 {}
 T {NOA unit: sg13_lv_nmos w=2u l=4u at 0.25 uA (qr_bias diode). Each unit is its own instance, never m.} -600 -620 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=40u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=40u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -270 0 0 {name=l2 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {M3 diode load, 400 um2: PMOS flicker scales with 1/(W L); strong inversion (gm ~2.7 uS < gm1) keeps its share low} 60 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M4 l=40u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M3 diode load, 400 um2: PMOS flicker scales with 1/(W L); strong inversion (gm ~2.7 uS < gm1) keeps its share low. Two fingers of 5 um, so that M3 and M4 are drawn in common centroid} 60 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M4 l=40u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -120 0 0 {name=l6 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 -150 0 0 {name=l7 sig_type=std_logic lab=D1}
@@ -169,15 +169,45 @@ C {lab_pin.sym} 4020 180 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3980 150 0 0 {name=l103 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 4020 150 0 0 {name=l104 sig_type=std_logic lab=VSS}
 T {MN2 output sink unit 2 of 2: sinks the whole fold current (2 uA and more) at every corner} 4060 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 5200 -300 0 0 {name=RZ w=0.5u l=250u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5200 -300 0 0 {name=RZ1 w=0.5u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 -330 0 0 {name=l105 sig_type=std_logic lab=X}
-C {lab_pin.sym} 5200 -270 0 0 {name=l106 sig_type=std_logic lab=Z}
-T {RZ nulling resistor, rppd ~127 kOhm (500 squares): > 1/gm(M6 + MN) moves the Miller zero into the left half plane near 300 kHz, where it cancels the Rf x C(INM) pole} 5260 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 5200 -100 0 0 {name=CC1 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
-C {lab_pin.sym} 5200 -130 0 0 {name=l107 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 5200 -70 0 0 {name=l108 sig_type=std_logic lab=OUT}
-T {CC1 Miller cap, cap_cmim 45x45 um, 3.0 pF; bottom plate (c1) on the low-impedance OUT} 5260 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 5200 100 0 0 {name=CC2 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
-C {lab_pin.sym} 5200 70 0 0 {name=l109 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 5200 130 0 0 {name=l110 sig_type=std_logic lab=OUT}
-T {CC2 second half: Cc = 6.1 pF sets the loop's unity-gain frequency, 105-120 kHz} 5260 80 0 0 0.25 0.25 {}
+C {lab_pin.sym} 5200 -270 0 0 {name=l106 sig_type=std_logic lab=Z1}
+T {RZ1 to RZ5 nulling resistor, rppd ~127 kOhm (500 squares): > 1/gm(M6 + MN) moves the Miller zero into the left half plane near 300 kHz, where it cancels the Rf x C(INM) pole. Five series strips of 100 squares, as drawn} 5200 -420 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 5350 -300 0 0 {name=RZ2 w=0.5u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5350 -330 0 0 {name=l111 sig_type=std_logic lab=Z1}
+C {lab_pin.sym} 5350 -270 0 0 {name=l112 sig_type=std_logic lab=Z2}
+C {sg13g2_pr/rppd.sym} 5500 -300 0 0 {name=RZ3 w=0.5u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5500 -330 0 0 {name=l113 sig_type=std_logic lab=Z2}
+C {lab_pin.sym} 5500 -270 0 0 {name=l114 sig_type=std_logic lab=Z3}
+C {sg13g2_pr/rppd.sym} 5650 -300 0 0 {name=RZ4 w=0.5u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5650 -330 0 0 {name=l115 sig_type=std_logic lab=Z3}
+C {lab_pin.sym} 5650 -270 0 0 {name=l116 sig_type=std_logic lab=Z4}
+C {sg13g2_pr/rppd.sym} 5800 -300 0 0 {name=RZ5 w=0.5u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5800 -330 0 0 {name=l117 sig_type=std_logic lab=Z4}
+C {lab_pin.sym} 5800 -270 0 0 {name=l118 sig_type=std_logic lab=Z}
+C {sg13g2_pr/cap_cmim.sym} 5200 -100 0 0 {name=CC1A model=cap_cmim w=22.5u l=22.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 5200 -130 0 0 {name=l119 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 5200 -70 0 0 {name=l120 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 5350 -100 0 0 {name=CC1B model=cap_cmim w=22.5u l=22.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 5350 -130 0 0 {name=l121 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 5350 -70 0 0 {name=l122 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 5500 -100 0 0 {name=CC1C model=cap_cmim w=22.5u l=22.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 5500 -130 0 0 {name=l123 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 5500 -70 0 0 {name=l124 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 5650 -100 0 0 {name=CC1D model=cap_cmim w=22.5u l=22.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 5650 -130 0 0 {name=l125 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 5650 -70 0 0 {name=l126 sig_type=std_logic lab=OUT}
+T {CC1A to CC1D Miller cap, four cap_cmim units of 22.5 x 22.5 um (3.0 pF), because Magic's generator takes at most 30 um a side; top plate (c0) on Z, bottom plate (c1) on the low-impedance OUT} 5200 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 5200 100 0 0 {name=CC2A model=cap_cmim w=22.5u l=22.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 5200 70 0 0 {name=l127 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 5200 130 0 0 {name=l128 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 5350 100 0 0 {name=CC2B model=cap_cmim w=22.5u l=22.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 5350 70 0 0 {name=l129 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 5350 130 0 0 {name=l130 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 5500 100 0 0 {name=CC2C model=cap_cmim w=22.5u l=22.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 5500 70 0 0 {name=l131 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 5500 130 0 0 {name=l132 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 5650 100 0 0 {name=CC2D model=cap_cmim w=22.5u l=22.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 5650 70 0 0 {name=l133 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 5650 130 0 0 {name=l134 sig_type=std_logic lab=OUT}
+T {CC2A to CC2D second half: Cc = 6.1 pF sets the loop's unity-gain frequency, 105-120 kHz} 5200 180 0 0 0.25 0.25 {}
