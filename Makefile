@@ -37,7 +37,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # The drawn leaves: one Magic script each (layout/CELL.tcl), run in batch on the kit's technology. The .mag and
 # GDS files are build output.
-DRAWN := qr_input
+DRAWN := qr_input qr_opamp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Python with the klayout module: the resistor layers that Magic leaves out, and the pictures
 PYTHON_EXE ?= python3
@@ -53,10 +53,18 @@ layout:
 # Magic's flat extraction of each drawn leaf (one device a drawn unit, matched against the schematic), then
 # each group of parallel units merged into one device of as many fingers, every capacitor kept. Sign-off
 # simulates build/extracted/CELL_merged.spice (each cell's extracted key). Always made again from the GDS.
+# Magic gives each poly resistor's body a node of its own, joined to the rest by capacitance only, and signoff
+# ties each such node to ground through 1e15 Ohm (Rfloat). These ties bypass the merge and are put back after it.
 extracted: setup netlist layout
 	@rm -rf build/extracted
 	signoff extract layout/extract.toml $(DRAWN) >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
-	@set -e; for c in $(DRAWN); do $(PY) -m quarail.merge_units build/extracted/$$c.spice build/extracted/$${c}_merged.spice; done
+	@set -e; for c in $(DRAWN); do \
+	  grep -v '^Rfloat' build/extracted/$$c.spice >build/extracted/$$c.tied.spice; \
+	  $(PY) -m quarail.merge_units build/extracted/$$c.tied.spice build/extracted/$${c}_merged.spice; \
+	  { grep -v '^\.ends' build/extracted/$${c}_merged.spice; grep '^Rfloat' build/extracted/$$c.spice || true; \
+	    grep '^\.ends' build/extracted/$${c}_merged.spice; } >build/extracted/$$c.tied.spice; \
+	  mv build/extracted/$$c.tied.spice build/extracted/$${c}_merged.spice; \
+	done
 
 # The layout pictures in the datasheet, from the built GDS (committed).
 layout-png: layout
