@@ -17,6 +17,8 @@ layers = [
     ((10, 0), 0xc0a000, "Metal2"),
     ((30, 0), 0xa040c0, "Metal3"),
     ((50, 0), 0x20b0b0, "Metal4"),
+    ((67, 0), 0xe07020, "Metal5"),
+    ((36, 0), 0x806040, "MIM"),
 ]
 
 view = lay.LayoutView()
