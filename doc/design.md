@@ -136,7 +136,8 @@ op-amp with a class-AB output stage:
   Vds,sat was 0.187 V, so it sat in triode at fast_hot and sank 16 to 18 nA less than MPX delivered (R12). At
   16u/40u its Vds,sat is 0.144 V. A wider MNY gains little more, because Y falls as MNY sinks more: at 24u/40u
   it sank 17 nA more than MQN (scratch operating point at fast_hot).
-- Compensation: Cc = 6.1 pF (two cap_cmim 45 x 45 um) in series with Rz = rppd w=0.5u l=250u from X to OUT.
+- Compensation: Cc = 6.1 pF (eight cap_cmim units of 22.5 x 22.5 um) in series with Rz = rppd w=0.5u l=250u (five
+  series strips of 50 um) from X to OUT.
 
 The op-amp has no bias of its own beyond NOA: the PMOS references (PR, PQ) and the NMOS references (NR, NQ) are
 diodes inside qr_opamp fed by NOA units. Both channels and the bias draw 37.2 uA at typical, 35.4 uA at
@@ -215,3 +216,53 @@ the four ratios lie within two standard errors of 1, with their mean at 0.88. A 
 which a merge that shared or split draws would give, is far outside this. On the nominal trim bench at typical the
 merged netlist reads a shift of 13.28 mV at code 9 against 13.41 mV on Magic's, with the same picks and an
 ngspice session of 33 s against 92 s (`signoff sim signoff/quarail.toml trim --corner typical --samples 0`).
+
+## Drawn op-amp
+
+qr_opamp is drawn by layout/qr_opamp.tcl on the row engine in six rows of unit fingers, with the nulling
+resistor and the Miller capacitors east of the rows. The cell measures 248.6 x 117.1 um (29110 um2).
+
+- The input pair M1, M2 (two 10u/20u fingers each) sits in two rows, AB over BA, so that both halves share one
+  centroid; the mirror M3, M4 (two 5u/40u fingers each) is drawn the same way in the two rows above. Each of
+  these rows ends in a shorted dummy at both sides.
+- MNY stands beside its reference MQN between dummies, and MQP between its copies MQC and MPX. The output units
+  M6A and M6B flank MRP and MRS, MN1 and MN2 flank MRN, and the floating pair's replicas flank MFP and MFN.
+- RZ is five rppd strips of 0.5u x 50u from the kit's generator, joined end to end in Metal1. The Miller
+  capacitance is eight cap_cmim units of 22.5 x 22.5 um in two columns of four, because Magic's generator takes
+  at most 30 um a side. The top plates join on TopMetal1 to Z, the bottom plates on Metal5 to OUT.
+- X and OUT reach the resistor and the capacitors on Metal5 straps over the rows, from their Metal4 trunks.
+
+The schematic follows the drawn units, with the circuit unchanged: M3 and M4 in two fingers (ng=2), RZ as the
+series strips RZ1 to RZ5, and Cc as the separate instances CC1A to CC2D. The open-loop bench
+(benches/opamp_open.sp: qr_bias's schematic, INP at VDD/2, Rf and 5 pF on the output, the test signal into INM)
+reads as follows, before and after that change and on the merged extraction.
+
+| figure | netlist | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| open-loop gain | schematic before | 44.67 dB | 45.81 dB | 39.92 dB |
+| | schematic after | 44.68 dB | 45.81 dB | 39.93 dB |
+| | extracted | 44.68 dB | 45.82 dB | 39.93 dB |
+| unity-gain frequency | schematic before | 108.4 kHz | 107.1 kHz | 103.6 kHz |
+| | schematic after | 108.7 kHz | 107.5 kHz | 103.9 kHz |
+| | extracted | 106.9 kHz | 105.8 kHz | 101.9 kHz |
+| phase margin into Rf and 5 pF | schematic before | 73.4 deg | 74.6 deg | 71.5 deg |
+| | schematic after | 73.7 deg | 74.9 deg | 71.7 deg |
+| | extracted | 72.7 deg | 73.7 deg | 71.0 deg |
+| supply current | all three | 2.79 uA | 2.39 uA | 3.33 uA |
+
+The TIA's gain is Rf A / (1 + A), so the worst gain of 39.9 dB costs 1 % of it. Magic's wiring adds 73 fF on
+INM, 162 fF on X and 134 fF on OUT. In the macro the extracted op-amp takes 1.1 to 1.8 degrees from the TIA
+loops' phase margin (tia_loop at VID = 0, three VICM, qr_input extracted in both runs, worst of the four loops).
+The figures are given in the following table.
+
+| figure | netlist | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| TIA loop phase margin | op-amp schematic | 65.5 deg | 64.8 deg | 65.1 deg |
+| | op-amp extracted | 64.1 deg | 63.0 deg | 64.0 deg |
+| TIA loop unity gain, VICM 0.3 V | op-amp schematic | 124.3 kHz | 119.9 kHz | 123.9 kHz |
+| | op-amp extracted | 122.6 kHz | 118.4 kHz | 122.2 kHz |
+
+Magic gives each rppd strip's body a node of its own, joined to the rest only by capacitance (about 7 fF, mostly
+to VSS), and signoff ties each such node to ground through 1e15 Ohm. `make extracted` passes those ties around
+quarail/merge_units.py, which reads only devices and capacitors. The kit's rppd model carries the strip's own
+capacitance to its body terminal already.
