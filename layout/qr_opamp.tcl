@@ -88,6 +88,7 @@ proc strap {net y x2} {
 
 # RZ1 to RZ5, five strips of 100 squares joined end to end
 # The kit's generator draws the five strips at their pitch; Metal1 jumpers join them top, bottom, top, bottom.
+# vias 0 leaves out the generator's Metal2 pads on the heads, which are below Metal2's minimum area.
 set xr 212.0
 set yr 19.0
 box values ${xr}um ${yr}um ${xr}um ${yr}um
@@ -120,6 +121,8 @@ paint_box metal5 [expr {$xc1 + 23.0}] $yc [expr {$xc2 + 0.7}] [expr {$yc + 97.2}
 strap OUT 40.0 [expr {$xc1 + 0.5}]
 
 # Z end, strip 5 top, up to TopMetal1 across both columns' top plates
+# The strip's top lies level with the middle of a unit, so the TopMetal1 strap crosses the plates there: across
+# the gap between two units it leaves notches narrower than TM1.b allows.
 set xz [expr {$xr + 0.25 + 4 * $rpitch}]
 set yz [expr {$ytop + 1.0}]
 paint_box metal1 [expr {$xz - 0.23}] [expr {$ytop - 0.145}] [expr {$xz + 0.23}] [expr {$yz + 0.2}]
