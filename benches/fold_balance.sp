@@ -7,6 +7,7 @@
 .include build/xschem/qr_bias.spice
 .include build/xschem/qr_input.spice
 .include build/xschem/qr_opamp.spice
+.include build/xschem/qr_rf.spice
 
 vdds VDDS 0 {vdd}
 rvdd VDDS VDD 10
@@ -48,8 +49,7 @@ vfdd  VDD VDDF 0
 xfold VDDF VSS FTP FTN FBP FBN PFOLD PCAS NCAS NFOLD OUTP OUTN qr_fold
 
 * TIAs and 5 pF loads
-xtiap VDD VSS OUTPT VOUTP VOUTP VREF NOA qr_tia
-xtian VDD VSS OUTNT VOUTN VOUTN VREF NOA qr_tia
+xtia  VDD VSS OUTPT OUTNT VOUTP VOUTN VOUTP VOUTN VREF NOA qr_tia
 xclp  VOUTP VSS cap_cmim w=57.7u l=57.7u m=1
 xcln  VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
 
