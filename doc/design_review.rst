@@ -10,8 +10,9 @@ with the measured state of the built design (M1 to M5). The table below keeps ea
 case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Runs are `signoff run signoff/quarail.toml` (CI: three corners, 30 fixed-seed mismatch samples where a row asks
-for them) or `signoff sim signoff/quarail.toml BENCH --corner C`, with qr_input extracted from its layout and
-the other blocks as schematics, unless a row says otherwise. Crossings are in doc/crossings.md.
+for them) or `signoff sim signoff/quarail.toml BENCH --corner C`. Rows R17 and R18, and the state of the others
+from the run that the README names, simulate every leaf extracted from its layout; rows written before then had
+qr_input extracted and the other blocks as schematics, as they say. Crossings are in doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +167,27 @@ the other blocks as schematics, unless a row says otherwise. Crossings are in do
        2 % of gain and 2 uA of supply, and its noise at fast_hot was won back by fold cascodes of larger gate area
        (R11; doc/failures.md)
      - overload bench at every corner and crossing
+   * - R17
+     - Circuit faults once every leaf is drawn: tests/faults/miller_cap_on_x.patch and fold_sink_units.patch
+       changed only the schematics of qr_opamp and qr_fold, which the macro's rows no longer simulate, so the
+       fault check of signoff/quarail.toml would no longer see either slip
+     - medium
+     - A circuit fault in a drawn leaf is planted in its schematic and its drawing alike (build "make netlist
+       extracted"), so LVS still passes and the extraction carries the slip: the op-amp's second column of
+       Miller units left out, and the fold sink of 4 units. The schematic-only patch stays in
+       signoff/qr_opamp.toml, where LVS catches it
+     - fault check of `signoff run signoff/quarail.toml --only faults`: tia_pm 42.6 deg at slow_cold, model_gm
+       18.5 % at typical, logic_bench 30 failures. Met
+   * - R18
+     - Benches that read devices by name inside a leaf: gm_sweep and the model bench read Rf from qr_tia's rhigh
+       and gm_sweep the tail knees from qr_bias's diodes, the noise bench checked Rf's noise by instance name;
+       each name is lost once its leaf is extracted, and a missing vector would stop the run or, worse, read
+       another device
+     - medium
+     - Gm is read as the current through Rf (each loop closed through an ammeter on quarail_open), the
+       transimpedance as output step over current step, the knees from tail-sized probes whose gates are set to
+       NB and PB, and the Rf noise by cell in quarail/noise.py, which fails a channel whose Rf make no noise
+     - gm_sweep, model and noise benches at every corner; tests/test_noise.py (silent Rf, missing Rf). Met
    * - M1
      - Gain-tracking bias (qr_ref, planned): a beta multiplier of plain sg13_lv NMOS with bodies on the substrate
        gives UT ln(K) / R (53.8 mV with K = 8), not n UT ln(K) / R: 0.73 uA and a gain of about 7.6 V/V, drifting

@@ -39,12 +39,13 @@ differential pairs" (Eq. (4), Eq. (5) and Fig. 2.4).
 
 | block | file | what it is |
 |---|---|---|
-| qr_bias | xschem/qr_bias.sch | references from IBIAS; switch gates at 4/9 and 5/9 of VDD; cascode bias |
-| qr_input | xschem/qr_input.sch, layout/qr_input.tcl | both pairs, the switches, the three mirrors, the compensation with its trim units; drawn in Magic |
-| qr_fold | xschem/qr_fold.sch | folded cascode, current outputs |
-| qr_opamp | xschem/qr_opamp.sch | two-stage Miller op-amp with a class-AB output, cap_cmim and rppd compensation |
-| qr_tia | spice/qr_tia.spice | qr_opamp with Rf (rhigh) from INM to FB |
-| qr_channel | spice/qr_channel.spice | input stage, fold, two TIAs, with the feedback ends as ports |
+| qr_bias | xschem/qr_bias.sch, layout/qr_bias.tcl | references from IBIAS; switch gates at 4/9 and 5/9 of VDD; cascode bias |
+| qr_input | xschem/qr_input.sch, layout/qr_input.tcl | both pairs, the switches, the three mirrors, the compensation with its trim units |
+| qr_fold | xschem/qr_fold.sch, layout/qr_fold.tcl | folded cascode, current outputs |
+| qr_opamp | xschem/qr_opamp.sch, layout/qr_opamp.tcl | two-stage Miller op-amp with a class-AB output, cap_cmim and rppd compensation |
+| qr_rf | xschem/qr_rf.sch, layout/qr_rf.tcl | a channel's two feedback resistors, rhigh, interdigitated |
+| qr_tia | spice/qr_tia.spice | a channel's two TIAs: two qr_opamp and qr_rf, Rf from each INM to its FB |
+| qr_channel | spice/qr_channel.spice | input stage, fold, the two TIAs, with the feedback ends as ports |
 | quarail_open | spice/quarail_open.spice | the bias block and both channels with the TIA loops open (the stability bench breaks them here) |
 | quarail | spice/quarail.spice | quarail_open with each loop closed; trim pins T00..T03 and T10..T13 |
 | quarail_trim_reg | rtl/quarail_trim_reg.sv | serial register of both codes; taken through the kit's stock OpenROAD flow (flow/) |
@@ -109,16 +110,16 @@ scripts under $FLOW_HOME; xschem, Magic, ngspice, OpenVAF, Icarus Verilog, Yosys
 PATH; the Python packages it imports are pinned in requirements.txt and installed into build/venv, and
 matplotlib for `make plots` only in doc/requirements-plots.txt):
 
-    make channel     # netlist the leaves, draw the input stage, simulate the whole channel at the typical corner
+    make channel     # netlist and draw the leaves, simulate the whole channel at the typical corner
     make test        # what CI runs (.ci/run): unit tests, the layout rule script, `signoff run` on each
                      # configuration in signoff/, then the pending list
-    make layout      # draw qr_input (build/layout/qr_input.gds)
-    make extracted   # Magic's extraction of qr_input, its parallel units merged (the netlist sign-off simulates)
+    make layout      # draw every leaf (build/layout/CELL.gds)
+    make extracted   # Magic's extraction of every leaf, parallel units merged (the netlists sign-off simulates)
     make merge-spread  # mismatch spread of the input stage on the merged and on Magic's extraction, outside CI
-    make rules       # LU.b and the wide-metal spacing rules on the drawn input stage
+    make rules       # LU.b and the wide-metal spacing rules on every drawn leaf
     make crossings   # each block's shortest bench at the corner crossings (doc/crossings.md), outside CI
     make recovery    # overload recovery at the three corners, outside CI (datasheet section 9)
-    make layout-png  # doc/qr_input_layout.png from the built GDS
+    make layout-png  # doc/CELL_layout.png of every leaf from the built GDS
     make model       # compile the channel's Verilog-A model (build/model/quarail.osdi)
     make logic       # compile the trim register for Icarus (build/logic/), used by d_cosim in the channel bench
     make flow        # the trim register through the kit's stock OpenROAD flow (build/flow/)
@@ -134,14 +135,15 @@ took 17.8 CPU-minutes. A machine of 2 cores would need about 17 minutes of wall 
 
 `signoff` is the project's sign-off tool and a tool the project needs: it judges every row of the
 specification on the transistors at the typical, slow and fast corners and on a fixed-seed mismatch run, and
-the drawn input stage's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed
+each drawn leaf's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on signoff/pending; it is not a sign-off.
 
 ## Layout of the repository
 
 - xschem/: the leaf schematics, with each device's sizing reason beside it; build/xschem/ has their netlists.
-- layout/: the input stage's Magic Tcl script, the script that draws its picture, and the configuration that
-  `make extracted` hands to `signoff extract`.
+- layout/: one Magic Tcl script a leaf on a shared row engine (rows.tcl), the script that adds the resistor
+  layers Magic leaves out, the script that draws the pictures, and the configuration that `make extracted` hands
+  to `signoff extract`.
 - spice/: the hand-written SPICE levels above the leaves.
 - benches/: one ngspice deck per figure family; the trim bench is a command (benches/trim_bench.py).
 - quarail/: product code: the production trim procedure (trim.py), the benches' measurements (measure.py), the
@@ -150,8 +152,8 @@ off. SIGNOFF OPEN means that everything that failed is on signoff/pending; it is
 - rtl/: the trim register; flow/: its OpenROAD flow script, configuration and constraints.
 - model/: the channel's Verilog-A model and the trim-yield study; runs/: recorded results of long runs.
 - tests/: unit tests; tests/cases/ holds their inputs, tests/faults/ the planted faults (patches).
-- signoff/: the sign-off configurations (quarail.toml, kind models; qr_input.toml, kind analog), the locked
-  limits (a copy, never edited) and the pending list.
+- signoff/: the sign-off configurations (quarail.toml, kind models; one of kind analog for each drawn leaf), the
+  locked limits (a copy, never edited) and the pending list.
 - closing/: configurations run outside CI: the corner crossings, the mismatch spread of the merged extraction
   and the overload recovery.
 - doc/: the datasheet, design notes, failures, review table, crossings, the plot script and the pictures.

@@ -376,9 +376,10 @@ The two channels are nominally identical and gave the same figures to the third 
 its Python equations (quarail.model_fit.outputs): within 0.1 uV at five points in tests/test_model_fit.py, and
 2e-11 V over the typical bench's sweeps.
 
-A planted fault (tests/faults/fold_sink_units.patch: the bottom fold sink of side P drawn with 4 units instead of
-7) bends Gm down below the P hand-over. The fitted model then misses by 6.7 to 18.5 % over the three corners
-(18.5 % at typical; fault check of the sign-off run), and the model_gm row fails.
+A planted fault (tests/faults/fold_sink_units.patch: the bottom fold sink of side P with 4 units instead of 7,
+in the schematic and the drawing alike) bends Gm down below the P hand-over. The fitted model then misses by 6.9
+to 18.5 % over the three corners (18.5 % at typical; `signoff run signoff/quarail.toml --only faults`, every
+leaf extracted), and the model_gm row fails.
 
 With its default parameters the model also serves the trim register's logic bench (benches/logic_bench.py),
 which runs the production trim through the register on two model instances: both channels chose code 9 and
@@ -815,15 +816,41 @@ still closes when a block is drawn and its extracted devices carry the extractor
 cannot be told from its nets is listed as unresolved and is never dropped, and the noise that the groups leave of
 the total is printed as a remainder.
 
-### 14.18 Layout of the input stage
+### 14.18 Layout of the leaves
 
-The input stage is drawn by layout/qr_input.tcl in Magic. Every device is drawn finger by finger from the kit's
-generator, one finger a cell, in rows. Each row has a channel below it for drains and sources and a channel above
-it for the gates and the guard-ring tie. Metal2 runs from each terminal to a Metal3 track of its net, and a net
-used in more than one channel is carried on a Metal4 trunk west of the rows. A row holds segments, each on its own
-well (VSS for the substrate, else its n-well net).
+Every leaf is drawn by its own script in layout/ on the row engine of layout/rows.tcl. Every transistor is drawn
+finger by finger from the kit's generator, one finger a cell, in rows. Each row has a channel below it for drains
+and sources and a channel above it for the gates and the guard-ring tie. Metal2 runs from each terminal to a
+Metal3 track of its net, and a net used in more than one channel is carried on a Metal4 trunk west of the rows.
+A row holds segments, each on its own well (VSS for the substrate, else its n-well net). The op-amp's resistor
+and capacitors and the feedback resistors are drawn by the kit's generators and strapped by hand. Magic writes
+rppd and rhigh without the EXTBlock layer (and rhigh without nSD) that the kit's own cells carry, so
+layout/resistor_layers.py adds them to the GDS over the same areas as SalBlock and pSD.
 
-### 14.19 Unit tests
+### 14.19 Leaf benches
+
+Each drawn leaf has a configuration of kind analog (signoff/CELL.toml) with its DRC, LVS and extraction and one
+bench on the leaf alone, simulated on its merged extraction. The leaves' own rows are given in the following table
+(`signoff run signoff/CELL.toml` on each, the worst corner or sample).
+
+| leaf | bench | row | limit | worst | at |
+|---|---|---|---|---|---|
+| qr_input | input_gm.sp | Gm from its mean, VICM 0.1 V to VDD - 0.1 V | <= 20 % | 6.13 % | fast_hot |
+| qr_fold | fold_balance.sp | side P less side N of the fold's own current, equal inputs, 30 samples | <= 60 nA | 31.5 nA | typical, sample 14 |
+| qr_fold | fold_balance.sp | the same without mismatch, three corners | <= 60 nA | 3.1e-5 nA | fast_hot |
+| qr_opamp | opamp_open.sp | open-loop gain into Rf and 5 pF | >= 34 dB | 39.9 dB | fast_hot |
+| qr_opamp | opamp_open.sp | unity-gain frequency into Rf and 5 pF | 50 to 200 kHz | 101.9 kHz | fast_hot |
+| qr_bias | bias_ratio.sp | VSWN / VDD, both channels as load, three corners and 30 samples | 0.4298 to 0.4649 | 0.44411 | typical, sample 12 |
+| qr_bias | bias_ratio.sp | VSWP / VDD, the same | 0.5351 to 0.5702 | 0.55605 | typical, sample 18 |
+| qr_rf | rf_match.sp | each feedback resistance, typical | 170 to 190 kOhm | 179.4 kOhm | typical |
+| qr_rf | rf_match.sp | \|Rp - Rn\| over their mean, 30 samples | <= 4 % | 2.60 % | typical, sample 1 |
+
+The fold's balance leaves out the input stage's own mismatch: it is the output difference plus the currents that
+ammeters read at the four fold nodes. The op-amp's gain is read from INM with INP held at VDD/2, the loop closed
+for DC through about 160 MOhm of rhigh. The feedback resistors are fed through 10 kOhm of rppd at each end and read
+from the voltages at the cell's own pins.
+
+### 14.20 Unit tests
 
 The product code is covered by the unit tests in tests/, which run in CI (`make pytest`). They are listed in the
 following table.
@@ -837,10 +864,35 @@ following table.
 
 ## 15. Layout
 
-The input stage (qr_input) is drawn by one Magic Tcl script on the kit's device generators (layout/qr_input.tcl):
-each pair a two-dimensional common centroid with dummies, each mirror interleaved, the replicas among the
-compensation cells that copy them, and guard rings round every segment. It measures 563 um x 295 um, passes the
-kit's DRC deck with no error and matches its schematic in LVS (`signoff run signoff/qr_input.toml`). Each channel
-instantiates the same drawn block.
+Every leaf is drawn by one Magic Tcl script on the kit's device generators, on a small row engine that the
+scripts share (layout/rows.tcl): every transistor is drawn finger by finger in rows, each row segment in a guard
+ring, with Metal2 stubs, Metal3 tracks and Metal4 trunks west of the rows. Resistors and MIM capacitors are drawn
+by the kit's generators beside the rows. Each leaf passes the kit's DRC deck with no error and matches its
+schematic in LVS, and its extraction (capacitance, parallel units merged) is the netlist that every row of the
+sign-off simulates (`signoff run signoff/CELL.toml` for each leaf, and `signoff run signoff/quarail.toml`). The
+leaves are given in the following table, with their size as drawn and the matching that each needs.
+
+| leaf | size | area | matching | in the macro |
+|---|---|---|---|---|
+| qr_input | 563.3 um x 294.9 um | 166100 um2 | pairs in two-dimensional common centroid, mirrors interleaved, replicas among the compensation cells | 2 |
+| qr_fold | 297.3 um x 72.2 um | 21473 um2 | sides interdigitated in every row, sources ABBA/BAAB, dummies at row ends | 2 |
+| qr_opamp | 248.6 um x 117.1 um | 29110 um2 | input pair and mirror each AB over BA, dummies at row ends | 4 |
+| qr_rf | 22.7 um x 23.4 um | 533 um2 | both feedback resistors as ABBAABBA segments, a dummy at each end | 2 |
+| qr_bias | 884.0 um x 70.7 um | 62478 um2 | the nine divider diodes interleaved by segment in one row, dummies at both ends | 1 |
+
+The leaves of the macro add up to 0.555 mm2 (two channels of 0.246 mm2 and the bias block). The straps, rails
+and spacing of an assembly are not drawn yet; with a quarter of the area for them the macro would take about
+0.7 mm2, and its width is set by qr_bias's divider row, 884 um.
+
+The layout rule script (quarail/layout_rules.py, `make rules`) measures LU.b and the wide-metal spacing rules
+on every drawn GDS and finds no violation; qr_rf holds no N+ active, so LU.b has nothing to measure there.
 
 ![qr_input layout](qr_input_layout.png)
+
+![qr_fold layout](qr_fold_layout.png)
+
+![qr_opamp layout](qr_opamp_layout.png)
+
+![qr_rf layout](qr_rf_layout.png)
+
+![qr_bias layout](qr_bias_layout.png)

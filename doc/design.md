@@ -221,39 +221,6 @@ and 8 bits). The codes load on the rising edge of csb itself, since the serial c
 port keeps clk low while csb moves, with at least half a clock period between a csb edge and the nearest rising
 clk edge, and the flow's SDC times csb as a clock of the same period so that every crossing is checked.
 
-## Extracted netlist of the input stage
-
-The input stage is drawn as 445 unit transistors a channel (the schematic's 68 devices as fingers, plus 21
-shorted dummies). Magic extracts each unit as a device of its own, and a simulation of the whole macro spends
-most of its time on them. `make extracted` therefore takes Magic's flat extraction (`signoff extract` on
-layout/extract.toml, matched against the schematic) and writes build/extracted/qr_input_merged.spice with
-quarail/merge_units.py: each group of units with the same model, nets, width and length becomes one device of as
-many fingers (w and ng summed, junction areas and perimeters summed), the dummies whose four terminals share one
-net are dropped, and every one of Magic's 714 wiring capacitors is kept. The result has the schematic's 68
-devices, passes signoff's match against the schematic, and is the netlist that every row simulates (the cell's
-`extracted` key in signoff/quarail.toml, signoff/qr_input.toml and the closing configurations). LVS and DRC are
-still judged on the drawn GDS.
-
-A merged device keeps its group's mismatch, because the kit draws the threshold and mobility offsets of each
-instance with a sigma of 1/sqrt(w l), and w is the sum of the units' widths: a device of k units draws 1/sqrt(k)
-of a unit's sigma, as the mean of k independent units does. Copies made with m would have kept a unit's sigma
-(sqrt(10) too much for the N pair). The spread was compared on both netlists with the input_match bench
-(closing/extraction.toml, `make merge-spread`): the input stage with the schematic bias, fold and TIAs, code 8,
-60 fixed-seed mismatch samples at the typical corner each. The sigmas are given in the following table.
-
-| figure | merged (68 devices) | Magic's (445 devices) | ratio |
-|---|---|---|---|
-| input offset at VICM 0.3 V (P pair) | 116 uV | 147 uV | 0.79 |
-| input offset at mid-rail | 155 uV | 183 uV | 0.85 |
-| input offset at VDD - 0.3 V (N pair) | 273 uV | 286 uV | 0.95 |
-| output CM current change, 0.3 V to VDD - 0.3 V | 44.8 nA | 49.3 nA | 0.91 |
-
-The sigma of 60 samples is known to about 9 %, so a ratio of two such sigmas has a standard error of about 13 %:
-the four ratios lie within two standard errors of 1, with their mean at 0.88. A ratio near sqrt(k) or 1/sqrt(k),
-which a merge that shared or split draws would give, is far outside this. On the nominal trim bench at typical the
-merged netlist reads a shift of 13.28 mV at code 9 against 13.41 mV on Magic's, with the same picks and an
-ngspice session of 33 s against 92 s (`signoff sim signoff/quarail.toml trim --corner typical --samples 0`).
-
 ## Drawn op-amp
 
 qr_opamp is drawn by layout/qr_opamp.tcl on the row engine in six rows of unit fingers, with the nulling
@@ -303,3 +270,81 @@ Magic gives each rppd strip's body a node of its own, joined to the rest only by
 to VSS), and signoff ties each such node to ground through 1e15 Ohm. `make extracted` passes those ties around
 quarail/merge_units.py, which reads only devices and capacitors. The kit's rppd model carries the strip's own
 capacitance to its body terminal already.
+
+## Drawn bias block
+
+qr_bias is drawn by layout/qr_bias.tcl on the row engine, 884.0 um by 70.7 um (62478 um2), in three rows. The
+divider of nine PMOS diodes fills one row: each diode is three segments of 11 fingers (10u/0.5u), each segment in
+an n-well of its own on the diode's source, since the diodes' bulks sit on nine different nets. Fingers of
+different diodes cannot share a well, so the diodes are interleaved by segment, in the order 167253489
+928746315 534891672. Every diode's three positions add up to the same sum, so a linear gradient cancels in both
+ratios, and the diodes take the sequences that leave VSWN and VSWP least moved by a quadratic one. All segments
+are drawn alike and a dummy segment ends the row on each side. The PFOLD reference sits in the middle of its
+copies, each copy with one finger either side of it, and the NB reference among its copies, with the stacked
+pairs MN2/MN3, MN5/MN4 and MN7/MN6 placed about the row's centre.
+
+The ratio bench (benches/bias_ratio.sp) loads the extracted block with both channels' schematics and reads the
+switch gates as fractions of VDD. In 30 fixed-seed mismatch samples at typical VSWN/VDD lies in 0.44411 to
+0.44495 (sigma 0.00019) and VSWP/VDD in 0.55530 to 0.55605 (sigma 0.00018), against 4/9 and 5/9.
+
+## Feedback resistors (qr_rf)
+
+Each channel's two feedback resistors are one leaf, qr_rf, so that they are drawn together. Each Rf is four
+rhigh segments of 0.5 um by 13.75 um in series, each an instance of its own so that each draws its own mismatch,
+about 44.8 kOhm a segment and 179.4 kOhm in all at typical (`signoff sim signoff/qr_rf.toml rf --corner
+typical`). The heads of the three inner joints add 0.5 % to the single 55 um strip that stood in qr_tia before,
+and the channel's gain rises with it, from 10.51 to 10.57 V/V at typical (channel bench, whole macro). The
+segments stand in one row as ABBAABBA with a dummy at each end (layout/qr_rf.tcl), so both chains share one
+centroid, and their straps run on Metal3 above and below the heads. The cell measures 22.7 um by 23.4 um.
+
+In 30 fixed-seed mismatch samples at typical the two resistances differ by 0.15 % to 2.6 % of their mean
+(`signoff run signoff/qr_rf.toml`), a sigma of about 1 % for the difference. The mismatch turns output
+common-mode current into a differential error, so with the 60 mV limit on the output common-mode shift a 4 %
+mismatch would leave 2.4 mV at the output (0.24 mV at the input); the row rf_mismatch holds it to 4 % in every
+sample.
+
+## Extracted netlists
+
+The input stage is drawn as 445 unit transistors a channel (the schematic's 68 devices as fingers, plus 21
+shorted dummies). Magic extracts each unit as a device of its own, and a simulation of the whole macro spends
+most of its time on them. `make extracted` therefore takes Magic's flat extraction (`signoff extract` on
+layout/extract.toml, matched against the schematic) and writes build/extracted/qr_input_merged.spice with
+quarail/merge_units.py: each group of units with the same model, nets, width and length becomes one device of as
+many fingers (w and ng summed, junction areas and perimeters summed), the dummies whose four terminals share one
+net are dropped, and every one of Magic's 714 wiring capacitors is kept. The result has the schematic's 68
+devices, passes signoff's match against the schematic, and is the netlist that every row simulates (the cell's
+`extracted` key in signoff/quarail.toml, signoff/qr_input.toml and the closing configurations). LVS and DRC are
+still judged on the drawn GDS.
+
+A merged device keeps its group's mismatch, because the kit draws the threshold and mobility offsets of each
+instance with a sigma of 1/sqrt(w l), and w is the sum of the units' widths: a device of k units draws 1/sqrt(k)
+of a unit's sigma, as the mean of k independent units does. Copies made with m would have kept a unit's sigma
+(sqrt(10) too much for the N pair). The spread was compared on both netlists with the input_match bench
+(closing/extraction.toml, `make merge-spread`): the input stage with the schematic bias, fold and TIAs, code 8,
+60 fixed-seed mismatch samples at the typical corner each. The sigmas are given in the following table.
+
+| figure | merged (68 devices) | Magic's (445 devices) | ratio |
+|---|---|---|---|
+| input offset at VICM 0.3 V (P pair) | 116 uV | 147 uV | 0.79 |
+| input offset at mid-rail | 155 uV | 183 uV | 0.85 |
+| input offset at VDD - 0.3 V (N pair) | 273 uV | 286 uV | 0.95 |
+| output CM current change, 0.3 V to VDD - 0.3 V | 44.8 nA | 49.3 nA | 0.91 |
+
+The sigma of 60 samples is known to about 9 %, so a ratio of two such sigmas has a standard error of about 13 %:
+the four ratios lie within two standard errors of 1, with their mean at 0.88. A ratio near sqrt(k) or 1/sqrt(k),
+which a merge that shared or split draws would give, is far outside this. On the nominal trim bench at typical the
+merged netlist reads a shift of 13.28 mV at code 9 against 13.41 mV on Magic's, with the same picks and an
+ngspice session of 33 s against 92 s (`signoff sim signoff/quarail.toml trim --corner typical --samples 0`).
+
+Every other leaf is extracted and merged the same way, and its merged netlist is what the rows of
+signoff/quarail.toml simulate. Poly resistors and MIM capacitors are kept as drawn, one device a segment or
+unit, and the floating resistor bodies that signoff ties to ground through 1e15 Ohm keep their ties, noiseless.
+The merged netlists are given in the following table (`make extracted`).
+
+| leaf | drawn units | shorted dummies | merged devices | resistors and MIM units | capacitors and floating-node ties |
+|---|---|---|---|---|---|
+| qr_input | 445 | 21 | 68 | 0 | 714 |
+| qr_bias | 367 | 22 | 32 | 0 | 198 |
+| qr_fold | 60 | 12 | 8 | 0 | 54 |
+| qr_opamp | 50 | 20 | 21 | 13 | 155 |
+| qr_rf | 0 | 0 | 0 | 10 (2 dummies) | 70 |

@@ -491,3 +491,57 @@ currents (a scratch fixture used only while sizing, never in a bench).
   with "timestep too small" at 0.22 ms, where the op-amps wake up (supply bench entry above).
 - Fix: the bench starts from the operating point at full supply, which converged by gmin stepping at the three
   corners with no transient operating point.
+
+## qr_bias: the 0.15 um MPC finger failed DRC (M1.b, M1.a)
+- Seen: first drawing of qr_bias, `signoff run signoff/qr_bias.toml`: M1.b and M1.a at MPC.
+- Cause: for a 0.15 um finger, Magic's sg13_lv_pmos generator draws a three-contact gate strip only 0.12 um from
+  the source and drain metal (0.15 um on the diagonal against 0.18 um). Erasing only the outer contacts left
+  Metal1 slivers (M1.a, M1.d).
+- Fix: layout/qr_bias.tcl cuts the strip down to its middle contact, erasing contact and Metal1 together, which
+  leaves it 0.37 um clear.
+
+## qr_opamp: open-loop gain read 8 dB high on the first bench
+- Seen: the first cut of benches/opamp_open.sp read 53.0 dB at typical, where the op-amp has 44.7 dB.
+- Cause: the loop was broken with about 160 MOhm of rhigh and 100 pF at INM, driven at INP; the corner of that
+  RC sat near 10 Hz, not at 0.01 Hz, so below it the INP drive moved the common mode as well.
+- Fix: the test signal goes into INM through the capacitor with INP held at VDD/2, so the inputs carry only the
+  error signal: 44.67 dB.
+
+## qr_opamp: DRC M2.d on the rppd heads and TM1.b at the Miller capacitors
+- Seen: first drawing of qr_opamp: ten Metal2 head pads of the rppd generator below Metal2's minimum area, and
+  notches under 1.64 um where the TopMetal1 strap to Z crossed the gap between two cap_cmim units.
+- Fix: the generator runs with `vias 0` and the strips are joined in Metal1; the resistor was moved so that the
+  strap crosses the middle of a unit.
+
+## qr_rf: DRC M2.d and V2.c1 on the first drawing
+- Seen: `signoff run signoff/qr_rf.toml`: Metal2 pads of 0.3 um square where the dummies' VSS straps drop to the
+  substrate ring, and Metal2 stubs that ended flush with their Via2.
+- Fix: 0.4 um square pads, and stubs that run 0.05 um past each via, as the row engine draws them.
+
+## Extraction: resistor bodies as floating nodes, refused by the merge and listed by the noise table
+- Seen: `make extracted` stopped on qr_rf and qr_opamp with "an element this merge does not read: Rfloat0 ...";
+  once kept, the noise post listed xq.xo.xch0.xtia.xrf among the "devices not found in the netlist".
+- Cause: Magic gives each poly resistor's body a node of its own, joined to the rest by capacitance only, and
+  signoff ties each such node to ground through 1e15 Ohm. Those ties are plain resistors, which make noise.
+- Fix: quarail/merge_units.py keeps each tie, marked noisy=0 (a solver aid, not a device).
+
+## Layout rule script: no N+ active in qr_rf
+- Seen: `make rules` on qr_rf stopped with "no N+ active outside NWell".
+- Cause: the script reads a missing N+ layer as a GDS that was not read right, and qr_rf holds only poly
+  resistors and a p+ ring.
+- Fix: the option --nplus-free for cells drawn without N+ (NPLUS_FREE in the Makefile); in such a cell any N+
+  found is an error.
+
+## Macro benches: devices read by name were lost to extraction
+- Seen: with qr_rf and qr_bias extracted, gm_sweep's @n.xq.xo.xch0.xtiap.xrf.nr1[r_dc] and the qr_bias diodes'
+  [vdss], the model bench's Rf and the noise bench's Rf check named devices that no longer exist.
+- Fix: gm_sweep and the model bench close each loop through an ammeter and read Gm as the Rf current (the
+  transimpedance as output step over current step); the tail knees come from tail-sized probes whose gates are
+  set to NB and PB; quarail/noise.py checks each channel's qr_rf noise by cell, not by name.
+
+## Faults: schematic patches no longer reached the simulation
+- Seen: with qr_opamp and qr_fold extracted, tests/faults/miller_cap_on_x.patch and fold_sink_units.patch
+  changed only schematics that the rows of signoff/quarail.toml no longer simulate.
+- Fix: circuit faults in drawn leaves are planted in the schematic and the drawing alike (build
+  "make netlist extracted"): the second Miller column left out (tia_pm) and the fold sink of 4 units (model_gm).
+  miller_cap_on_x.patch stays in signoff/qr_opamp.toml, where LVS catches it.
