@@ -16,13 +16,7 @@ set length     13.75
 set pitch      1.8
 set trackpitch 0.7
 
-magic::gencell sg13g2::rhigh scratch w 0.5 l $length m 1 nx 1 bar 0 guard 0 doports 1
-set segment [instance list celldef scratch]
-select cell scratch
-delete
-load $segment
-select top cell
-lassign [box values] sx1 sy1 sx2 sy2
+lassign [generate rhigh w 0.5 l $length m 1 nx 1 bar 0 guard 0 doports 1] segment sx1 sy1 sx2 sy2
 set swidth  [expr {$sx2 - $sx1}]
 set sheight [expr {$sy2 - $sy1}]
 load qr_rf

@@ -21,16 +21,21 @@ proc rows_start {name} {
 # Unit fingers
 # ============================================================================================================
 
-array set unit {}
-proc make_unit {name device w l} {
-    global unit cell
-    magic::gencell sg13g2::sg13_lv_$device scratch w $w l $l nf 1 m 1 guard 0 botc 0 viagate 0 doports 1
+# one device from the kit's generator, loaded as a cell of its own: its lower left corner and size
+proc generate {device args} {
+    magic::gencell sg13g2::$device scratch {*}$args
     set def [instance list celldef scratch]
     select cell scratch
     delete
     load $def
     select top cell
-    lassign [box values] x1 y1 x2 y2
+    return [concat $def [box values]]
+}
+
+array set unit {}
+proc make_unit {name device w l} {
+    global unit cell
+    lassign [generate sg13_lv_$device w $w l $l nf 1 m 1 guard 0 botc 0 viagate 0 doports 1] def x1 y1 x2 y2
     # terminals from the generator's port labels, relative to the lower left corner
     set record [list $def $device $w $l [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     foreach port {D S G} {
