@@ -156,7 +156,8 @@ qr_input extracted and the other blocks as schematics, as they say. Crossings ar
        points a decade with no separate operating point; the channel bench steps 0.5 ms, the overload bench 4 mV,
        the supply bench runs 10 ms. No row, corner, sample, fault or gate was dropped
      - CI run on commit e50374f: 33.4 CPU-minutes and 6 min 30 s of wall time on 8 cores for the whole `.ci/run`,
-       against 207.6 before (README). Met
+       against 207.6 before; with every leaf drawn and extracted (commit 1d57b9a), 37.5 CPU-minutes and 8 min
+       14 s (README). Met
    * - R16
      - Overload at mid-rail at fast_hot: the whole 2 uA tail of each pair plus its compensation meets a 3 uA
        fold source, both folding nodes collapse (input devices in triode), and VOUTP - VOUTN dips by 0.95 mV

@@ -145,11 +145,11 @@ def main(argv: list[str]) -> int:
     spec, out_dir, run = argv[1], argv[2], argv[3]
     try:
         plot_gm(spec, os.path.join(out_dir, "gm_vs_vicm.png"),
-                f"{run}; gm_sweep bench; qr_input extracted, other blocks schematic")
+                f"{run}; gm_sweep bench; every leaf extracted")
         plot_cm(spec, os.path.join(out_dir, "cm_vs_vicm.png"),
-                f"{run}; trim bench, typical corner; qr_input extracted, other blocks schematic")
+                f"{run}; trim bench, typical corner; every leaf extracted")
         plot_transfer(spec, os.path.join(out_dir, "overload_transfer.png"),
-                      f"{run}; overload bench; qr_input extracted, other blocks schematic")
+                      f"{run}; overload bench; every leaf extracted")
     except (OSError, ValueError, PlotError) as err:
         print(f"ERROR: plots: {err}")
         return 1

@@ -56,31 +56,37 @@ verification). Ports, bias contracts and unit devices are in doc/design.md, the 
 doc/failures.md, the review findings with the run that answers each in doc/design_review.rst, and the corner
 crossings in doc/crossings.md.
 
+Every leaf is drawn by one short Magic Tcl script on the kit's device generators, DRC and LVS clean, and
+extracted; the input stage and the op-amp are shown below (all five leaves are in datasheet section 15).
+
 ![qr_input layout](doc/qr_input_layout.png)
+
+![qr_opamp layout](doc/qr_opamp_layout.png)
 
 ## Results
 
 The figures below come from the CI run of `signoff run signoff/quarail.toml` (`.ci/run` on a clean clone with an
-empty HOME, commit e50374f), with qr_input simulated from its extracted layout (capacitance; Magic's extraction
-with each group of parallel drawn units merged into one device, doc/design.md) and qr_bias, qr_fold and qr_opamp
-from their schematics; each figure is the worse of the two channels. The corners are typical (tt, 1.2 V, 27 C),
+empty HOME, commit 1d57b9a), with every leaf (qr_input, qr_fold, qr_opamp, qr_rf and qr_bias) simulated from its
+extracted layout (capacitance; Magic's extraction with each group of parallel drawn units merged into one
+device, doc/design.md) and estimated wire loads only on the nets between leaves; each figure is the worse of the
+two channels. The corners are typical (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.14 V, 0 C, worst-case passives) and fast_hot (ff, 1.32 V, 70 C, best-case passives); rows after
 trim use the code that the production procedure picked for each channel in the same run. The rows of the
 specification are given in the following table.
 
 | row | limit | worst | where | typical |
 |---|---|---|---|---|
-| gm_flat: Gm from its mean, VICM 0.1 V to VDD - 0.1 V | <= 20 % | 6.04 % | fast_hot | 5.04 % (mean 56.1 uS) |
-| cm_shift: output CM shift after trim | <= 60 mV | 20.0 mV | fast_hot (code 10) | 13.4 mV (code 9; 17.5 mV at code 8) |
-| cm_shift_mismatch: the same, 30 samples at typical | <= 60 mV | 17.5 mV | | 12.3 to 17.5 mV |
-| cmrr: CMRR at 50 Hz, 0.3 V and VDD - 0.3 V, 30 samples at slow_cold (worse of 0 C and 70 C) | >= 60 dB | 74.4 dB | | |
-| cmrr_72 (stretch) | >= 72 dB | 74.4 dB | | |
+| gm_flat: Gm from its mean, VICM 0.1 V to VDD - 0.1 V | <= 20 % | 6.01 % | fast_hot | 5.05 % (mean 56.4 uS) |
+| cm_shift: output CM shift after trim | <= 60 mV | 20.2 mV | fast_hot (code 10) | 13.5 mV (code 9; 17.6 mV at code 8) |
+| cm_shift_mismatch: the same, 30 samples at typical | <= 60 mV | 17.5 mV | | 12.4 to 17.5 mV |
+| cmrr: CMRR at 50 Hz, 0.3 V and VDD - 0.3 V, 30 samples at slow_cold (worse of 0 C and 70 C) | >= 60 dB | 75.6 dB | | |
+| cmrr_72 (stretch) | >= 72 dB | 75.6 dB | | |
 | noise: 0.5-150 Hz, input-referred, worst of three VICM | <= 6 uV | 3.93 uV | fast_hot, VICM 0.3 V | 3.63 uV |
 | noise_4 (stretch) | <= 4 uV | 3.93 uV | fast_hot | 3.63 uV |
-| tia_pm: phase margin of each of the four TIA loops, three VICM | >= 55 deg | 64.6 deg | slow_cold | 65.3 deg (unity gain 124 kHz) |
+| tia_pm: phase margin of each of the four TIA loops, three VICM | >= 55 deg | 62.9 deg | slow_cold | 64.1 deg (unity gain 123 kHz) |
 | idd: supply current, both channels and the bias | <= 50 uA | 37.2 uA | typical | 37.2 uA |
-| model_gm: model Gm against the transistors | <= 5 % | 0.18 % | slow_cold | 0.12 % |
-| main_gain: whole channel, 37 Hz, mid-rail | 9 to 11 V/V | 10.51 V/V | typical | 10.51 V/V in both channels |
+| model_gm: model Gm against the transistors | <= 5 % | 0.17 % | slow_cold | 0.12 % |
+| main_gain: whole channel, 37 Hz, mid-rail | 9 to 11 V/V | 10.57 V/V | typical | 10.57 V/V in both channels |
 | main_track: gain along a rail-to-rail CM ramp, from its mean | <= 20 % | 5.31 % | slow_cold | 4.98 % |
 | logic_bench, logic_reset: trim register bench and reset test | 0 | 0 | | |
 | flow_slack_slow, flow_slack_fast, flow_violations | >= 0 ns, >= 0 ns, 0 | 0.63 ns, 0.21 ns, 0 | | |
@@ -89,16 +95,21 @@ The project's own rows are given in the following table.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| tia_pm_overdrive: phase margin with a DC input of -40, -20, +20 and +40 mV | >= 55 deg | 65.0 deg | fast_hot |
-| foldback: largest fall of VOUTP - VOUTN as VID rises over +-VDD/2 | <= 1 mV | 0.10 mV | slow_cold |
-| input_gm_flat (qr_input.toml): the input stage's Gm spread, extracted | <= 20 % | 6.13 % | fast_hot |
+| tia_pm_overdrive: phase margin with a DC input of -40, -20, +20 and +40 mV | >= 55 deg | 64.1 deg | fast_hot |
+| foldback: largest fall of VOUTP - VOUTN as VID rises over +-VDD/2 | <= 1 mV | 0.11 mV | slow_cold |
+| input_gm_flat (qr_input.toml): the input stage's Gm spread | <= 20 % | 6.13 % | fast_hot |
+| fold_balance (qr_fold.toml): side P less side N of the fold's own current, equal inputs, 30 samples | <= 60 nA | 31.5 nA | typical |
+| open_loop_gain, unity_gain_frequency (qr_opamp.toml): into Rf and 5 pF | >= 34 dB; 50 to 200 kHz | 39.9 dB; 101.9 kHz | fast_hot |
+| VSWN and VSWP over VDD (qr_bias.toml): three corners and 30 samples | 0.4298 to 0.4649; 0.5351 to 0.5702 | 0.44411; 0.55605 | typical samples |
+| rf_kohm, rf_mismatch (qr_rf.toml): each Rf; their mismatch in 30 samples | 170 to 190 kOhm; <= 4 % | 179.4 kOhm; 2.60 % | typical |
 
 The production trim reads 30 readings a channel, or 20 where the best code is 8 or 12 (codes 8 and 12 on ten
 VICM steps, then the predicted best code), where the earlier search read 205 to 246; in the same run it picked
 the exhaustive search's code at the three corners, and 20 or 30 readings sufficed in every one of the 120
 mismatched channels. The channels match within 0.04 % in gain at mid-rail (0.32 % worst along the common-mode
 ramp), and every crosstalk reading of the channel bench lies below its fit's floor (-77 dB at typical, -69 dB
-at fast_hot). The trim-yield run on
+at fast_hot). Each leaf's own configuration passes DRC, LVS, extraction and its planted faults, and ends in
+SIGNOFF OPEN on its two 'tool:' rows alone (the layout rule script, which `make rules` runs instead). The trim-yield run on
 the model (`make trim-yield`, runs/trim_yield.md) kept 3000 of 3000 parts within 60 mV at the tt, ss and ff
 processes, with the production search picking the exhaustive search's code on 98.7 % of the channels and losing
 no part. Every figure still missed, and every part not yet built, stands on signoff/pending, which CI prints.
@@ -127,11 +138,10 @@ matplotlib for `make plots` only in doc/requirements-plots.txt):
                      # (SIGNOFF_JOBS=2 cores by default)
     make plots       # the datasheet's curves (doc/*.png) from a sign-off run's folder
 
-The whole CI run on commit e50374f (`.ci/run` on a clean clone with an empty HOME, 8 cores: build, unit tests,
-the rule script and `signoff run` on both configurations) took 6 min 30 s of wall time and 33.4 CPU-minutes (user
-+ sys), against 207.6 CPU-minutes before the input stage's units were merged, the production trim cut its
-readings and the stability and transient benches were trimmed. Of that, the trim bench's 63 ngspice sessions
-took 17.8 CPU-minutes. A machine of 2 cores would need about 17 minutes of wall time for it; this was not run.
+The whole CI run on commit 1d57b9a (`.ci/run` on a clean clone with an empty HOME, 8 cores: build, unit tests,
+the rule script and `signoff run` on the six configurations, every leaf extracted) took 8 min 14 s of wall time
+and 37.5 CPU-minutes (user + sys), against 33.4 CPU-minutes on commit e50374f with qr_input alone extracted. A
+machine of 2 cores would need about 19 minutes of wall time for it; this was not run.
 
 `signoff` is the project's sign-off tool and a tool the project needs: it judges every row of the
 specification on the transistors at the typical, slow and fast corners and on a fixed-seed mismatch run, and

@@ -63,10 +63,11 @@ The trim register's ports are given in the following table (rtl/quarail_trim_reg
 
 Every figure in this datasheet was simulated in ngspice on the kit's models. Unless a table says otherwise, it
 comes from the sign-off run that CI makes (`.ci/run`, which runs `signoff run signoff/quarail.toml`; commit
-e50374f), with qr_input simulated from its extracted layout (capacitance; Magic's extraction with each group of
-parallel drawn units merged into one device, doc/design.md) and qr_bias, qr_fold and qr_opamp from their
-schematics with estimated wire loads. The tables name the run as "sign-off run"; figures from the channel model
-say "model", and figures from a single bench say the command. The corners are given in the following table.
+1d57b9a), with every leaf (qr_input, qr_fold, qr_opamp, qr_rf and qr_bias) simulated from its extracted layout
+(capacitance; Magic's extraction with each group of parallel drawn units merged into one device, doc/design.md)
+and estimated wire loads only on the nets between leaves. The tables name the run as "sign-off run"; figures from
+the channel model say "model", figures from a single bench say the command, and a figure from an earlier circuit
+names its commit. The corners are given in the following table.
 
 | corner | process | VDD | temperature | passives |
 |---|---|---|---|---|
@@ -76,9 +77,8 @@ say "model", and figures from a single bench say the command. The corners are gi
 
 Mismatch runs use 30 fixed seeds at typical and at slow_cold. Every bench measures both channels and prints each
 channel's figure; the tables give the worse of the two unless they say otherwise. The CI run that made them
-(`.ci/run` on a clean clone, 8 cores: build, unit tests, the layout rule script and `signoff run` on both
-configurations) took 6 min 30 s of wall time and 33.4 CPU-minutes (user + sys), the trim bench's 63 sessions
-17.8 of them.
+(`.ci/run` on a clean clone, 8 cores: build, unit tests, the layout rule script and `signoff run` on the six
+configurations) took 8 min 14 s of wall time and 37.5 CPU-minutes (user + sys).
 
 ## 4. Summary of characteristics
 
@@ -86,19 +86,20 @@ The rows of the specification are given in the following table, with the worst c
 
 | characteristic | condition | limit | worst | at | typical |
 |---|---|---|---|---|---|
-| Gm from its mean | VICM 0.1 V to VDD - 0.1 V | <= 20 % | 6.04 % | fast_hot | 5.04 % (mean 56.1 uS) |
-| output CM shift after trim | VICM 0.1 V to VDD - 0.1 V, extracted | <= 60 mV | 20.0 mV | fast_hot (code 10) | 13.4 mV (code 9) |
-| output CM shift after trim, mismatch | 30 samples, typical | <= 60 mV | 17.5 mV | worst sample | 12.3 to 17.5 mV |
-| CMRR at 50 Hz after trim | VICM 0.3 V and VDD - 0.3 V, 30 samples, slow_cold, 0 C and 70 C | >= 60 dB (72 dB stretch) | 74.4 dB | worst sample | 150 dB and more (nominal, no mismatch) |
+| Gm from its mean | VICM 0.1 V to VDD - 0.1 V | <= 20 % | 6.01 % | fast_hot | 5.05 % (mean 56.4 uS) |
+| output CM shift after trim | VICM 0.1 V to VDD - 0.1 V, extracted | <= 60 mV | 20.2 mV | fast_hot (code 10) | 13.5 mV (code 9) |
+| output CM shift after trim, mismatch | 30 samples, typical | <= 60 mV | 17.5 mV | worst sample | 12.4 to 17.5 mV |
+| CMRR at 50 Hz after trim | VICM 0.3 V and VDD - 0.3 V, 30 samples, slow_cold, 0 C and 70 C | >= 60 dB (72 dB stretch) | 75.6 dB | worst sample | 150 dB and more (nominal, no mismatch) |
 | input-referred noise, 0.5 Hz to 150 Hz | worst of 0.3 V, VDD/2, VDD - 0.3 V | <= 6 uVrms (4 uVrms stretch) | 3.93 uVrms | fast_hot, 0.3 V | 3.63 uVrms |
-| TIA phase margin | each of four loops, three VICM | >= 55 deg | 64.6 deg | slow_cold | 65.3 deg |
+| TIA phase margin | each of four loops, three VICM | >= 55 deg | 62.9 deg | slow_cold | 64.1 deg |
 | supply current | both channels and the bias, 1.2 V | <= 50 uA | 37.2 uA | typical | 37.2 uA |
-| model Gm against the transistors | every point of the sweep | <= 5 % | 0.18 % | slow_cold | 0.12 % |
-| differential gain | 37 Hz, mid-rail, whole channel in transient | 9 to 11 V/V | 10.51 V/V | typical | 10.51 V/V in both channels |
+| model Gm against the transistors | every point of the sweep | <= 5 % | 0.17 % | slow_cold | 0.12 % |
+| differential gain | 37 Hz, mid-rail, whole channel in transient | 9 to 11 V/V | 10.57 V/V | typical | 10.57 V/V in both channels |
 | gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.31 % | slow_cold | 4.98 % |
 
-Both stretch rows are met: noise 3.93 uVrms at fast_hot, VICM 0.3 V (4 uVrms), since the fold cascodes were
-given more gate area (R11 in doc/design_review.rst), and CMRR 74.4 dB in the worst sample (72 dB).
+Every figure in this table comes from the extracted netlists of all five leaves. Both stretch rows are met: noise
+3.93 uVrms at fast_hot, VICM 0.3 V (4 uVrms), since the fold cascodes were given more gate area (R11 in
+doc/design_review.rst), and CMRR 75.6 dB in the worst sample (72 dB).
 
 ## 5. Output common mode, CMRR and input offset
 
@@ -109,9 +110,9 @@ the rail, or +-0.4 V at the TIA outputs. The compensation leaves a residual that
 
 | corner | code picked | shift at code 8, 27 C and 1.2 V | shift at code 8, corner | shift after trim, corner | CMRR after trim, 0.3 V / VDD - 0.3 V |
 |---|---|---|---|---|---|
-| typical | 9 | 17.5 mV | 17.5 mV | 13.4 mV | 151.2 / 155.5 dB |
-| slow_cold | 8 | 16.3 mV | 18.0 mV | 18.0 mV | 150.7 / 155.6 dB (worse of 0 C and 70 C) |
-| fast_hot | 10 | 28.2 mV | 37.3 mV | 20.0 mV | 152.3 / 153.7 dB |
+| typical | 9 | 17.6 mV | 17.6 mV | 13.5 mV | 151.2 / 155.6 dB |
+| slow_cold | 8 | 16.4 mV | 18.1 mV | 18.1 mV | 150.7 / 155.8 dB (worse of 0 C and 70 C) |
+| fast_hot | 10 | 28.4 mV | 37.6 mV | 20.2 mV | 152.3 / 153.8 dB |
 
 The shift at code 8, 27 C and 1.2 V is read on the production trim's ten VICM steps; the shifts at the corner
 are read on the corner's own 41-step sweep.
@@ -123,13 +124,13 @@ production procedure in the same session).
 
 | figure | typical, 30 samples | slow_cold, 30 samples |
 |---|---|---|
-| codes picked | 8 and 9 | 8 and 9 |
-| readings a channel (production search) | 30 (51 channels), 20 (9) | 20 (47 channels), 30 (13) |
-| shift at code 8, 27 C and 1.2 V (ten production steps) | 14.0 to 26.5 mV | 14.6 to 24.1 mV |
-| shift after trim, at the corner | 12.3 to 17.5 mV | 15.5 to 21.8 mV |
-| CMRR after trim, worse of 0.3 V and VDD - 0.3 V | 78.1 to 136.4 dB | 74.4 to 121.2 dB (worse of 0 C and 70 C) |
-| input offset at code 8, 27 C and 1.2 V, 0.3 V and 0.9 V | -0.80 to +0.68 mV | -0.69 to +0.58 mV |
-| input offset after trim, at the corner, 0.3 V and VDD - 0.3 V | -0.82 to +0.66 mV | -0.81 to +0.65 mV |
+| codes picked | 8 and 9 | 7, 8 and 9 |
+| readings a channel (production search) | 30 (50 channels), 20 (10) | 20 (47 channels), 30 (13) |
+| shift at code 8, 27 C and 1.2 V (ten production steps) | 14.3 to 25.1 mV | 14.9 to 23.2 mV |
+| shift after trim, at the corner | 12.4 to 17.5 mV | 16.2 to 21.8 mV |
+| CMRR after trim, worse of 0.3 V and VDD - 0.3 V | 78.8 to 137.2 dB | 75.6 to 118.3 dB (worse of 0 C and 70 C) |
+| input offset at code 8, 27 C and 1.2 V, 0.3 V and 0.9 V | -0.73 to +0.63 mV | -0.64 to +0.56 mV |
+| input offset after trim, at the corner, 0.3 V and VDD - 0.3 V | -0.74 to +0.66 mV | -0.73 to +0.64 mV |
 
 The trim acts on the output common mode and hardly on the differential offset. The trim bench prints both for
 every sample, the untrimmed one from the 27 C, 1.2 V readings over the corner's gain.
@@ -139,18 +140,19 @@ every sample, the untrimmed one from the 27 C, 1.2 V readings over the corner's 
 ## 6. Transconductance and gain against VICM
 
 Gm is flat from rail to rail: the active pair runs at twice its tail where the other pair is off, and the two
-hand-overs sit at 4/9 and 5/9 of VDD. At fast_hot Gm falls by about 6 % at the ends of the range (44.6 uS
-against a mean of 47.4 uS), where the input devices keep just over 4 UT of drain-source voltage. The figures
+hand-overs sit at 4/9 and 5/9 of VDD. At fast_hot Gm falls by about 6 % at the ends of the range (45.1 uS
+against a mean of 47.9 uS), where the input devices keep just over 4 UT of drain-source voltage. The figures
 are given in the following table (sign-off run, gm_sweep bench, worse channel).
 
 | corner | Gm spread from its mean | channel gain at 37 Hz, mid-rail | gain spread along the CM ramp |
 |---|---|---|---|
-| typical | 5.04 % | 10.51 V/V | 4.98 % |
-| slow_cold | 5.37 % | 15.22 V/V | 5.31 % |
-| fast_hot | 6.04 % | 6.02 V/V | 4.66 % |
+| typical | 5.05 % | 10.57 V/V | 4.98 % |
+| slow_cold | 5.37 % | 15.29 V/V | 5.31 % |
+| fast_hot | 6.01 % | 6.06 V/V | 4.65 % |
 
-The gain follows rhigh (Rf is 178 kOhm at typical), so it moves with the resistor corner; the gain of a channel
-is Gm x Rf.
+The gain follows rhigh (Rf is 179.4 kOhm at typical, the drawn qr_rf's four segments), so it moves with the
+resistor corner; the gain of a channel is Gm x Rf. Gm is read as the current through Rf, so it needs no value
+of Rf (gm_sweep bench).
 
 ![Gm against VICM](gm_vs_vicm.png)
 
@@ -176,9 +178,12 @@ run, tia_loop bench, worst of the twelve loops and common modes).
 
 | corner | phase margin, VID = 0 | phase margin, VID = +-20 and +-40 mV | unity-gain frequency, VICM 0.3 V |
 |---|---|---|---|
-| typical | 65.3 deg | 65.7 deg | 124 kHz |
-| slow_cold | 64.6 deg | 65.8 deg | 119 kHz |
-| fast_hot | 64.9 deg | 65.0 deg | 123 kHz |
+| typical | 64.1 deg | 64.6 deg | 123 kHz |
+| slow_cold | 62.9 deg | 64.4 deg | 118 kHz |
+| fast_hot | 64.0 deg | 64.1 deg | 122 kHz |
+
+The extracted op-amp's own wiring (73 fF on INM, 162 fF on X) takes 1 to 2 deg from every loop against its
+schematic.
 
 ## 9. Differential input range and overload
 
@@ -190,7 +195,7 @@ foldback row asks that VOUTP - VOUTN fall by at most 1 mV anywhere as the input 
 | corner | linear range (gain within 10 %) | largest fall of VOUTP - VOUTN |
 |---|---|---|
 | typical | +-22.4 mV (VDD/2) to +-24.5 mV (VICM 0.3 V) | 0 mV |
-| slow_cold | +-20.5 mV (VDD/2) to +-22.7 mV (VICM 0.3 V) | 0.10 mV |
+| slow_cold | +-20.5 mV (VDD/2) to +-22.7 mV (VICM 0.3 V) | 0.11 mV |
 | fast_hot | +-25.5 mV (VDD/2) to +-27.9 mV (VICM 0.3 V) | 0 mV |
 
 With the fold at 3.5 uA a side the transfer is monotonic at every corner (R16): at 3 uA, at fast_hot and
@@ -233,9 +238,9 @@ shows and the readings themselves are given for comparison only.
 |---|---|---|---|
 | gain match at 37 Hz, mid-rail | +0.02 % | +0.03 % | -0.04 % |
 | gain match, worst window of the CM ramp | +0.27 % | +0.32 % | +0.24 % |
-| crosstalk, channel 0 into channel 1 (37 Hz) | -92.3 dB | -91.1 dB | -83.8 dB |
-| crosstalk, channel 1 into channel 0 (27.75 Hz) | -91.7 dB | -89.6 dB | -93.3 dB |
-| fit floor (18.5 Hz, no signal), worse channel | -77.1 dB | -76.2 dB | -69.1 dB |
+| crosstalk, channel 0 into channel 1 (37 Hz) | -92.0 dB | -91.0 dB | -84.0 dB |
+| crosstalk, channel 1 into channel 0 (27.75 Hz) | -91.5 dB | -89.8 dB | -92.4 dB |
+| fit floor (18.5 Hz, no signal), worse channel | -77.2 dB | -76.2 dB | -69.2 dB |
 
 At 50 Hz, from an AC analysis with mismatch (typical, sample 3), the differential drive of channel 0 reaches
 channel 1's differential output at -128 dB (R14 in doc/design_review.rst).
@@ -260,9 +265,9 @@ corners, as given in the following table (sign-off run, trim bench, nominal runs
 
 | corner | readings a channel | production pick | exhaustive pick | shift at 27 C, 1.2 V (ten steps / 41 steps) |
 |---|---|---|---|---|
-| typical | 30 | 9 | 9 | 13.38 / 13.38 mV |
-| slow_cold | 20 | 8 | 8 | 16.32 / 16.76 mV |
-| fast_hot | 30 | 10 | 10 | 12.26 / 12.26 mV |
+| typical | 30 | 9 | 9 | 13.45 / 13.45 mV |
+| slow_cold | 20 | 8 | 8 | 16.39 / 16.83 mV |
+| fast_hot | 30 | 10 | 10 | 12.34 / 12.34 mV |
 
 In the 120 channels of the mismatch samples the production search read 20 or 30 readings a channel (section 5);
 no sample's prediction bent enough to make it read every code.
@@ -358,19 +363,20 @@ table.
 
 ### 13.2 Fit and agreement with the transistors
 
-The model bench simulates the two-channel macro on transistors (qr_input extracted, the other leaves schematic)
-through the Gm sweep of the gm_sweep bench: VICM from 0.1 V to VDD - 0.1 V in steps of at most 25 mV at VID of
-+1 and -1 mV, read from VOUTP - VOUTN over the TIAs' own Rf. It also sweeps the output common mode at codes 4,
+The model bench simulates the two-channel macro on transistors (every leaf extracted) through the Gm sweep of
+the gm_sweep bench: VICM from 0.1 V to VDD - 0.1 V in steps of at most 25 mV at VID of +1 and -1 mV, read from
+VOUTP - VOUTN over the channel's transimpedance (the output step over the Rf current step at mid-rail, read
+through an ammeter in each loop). It also sweeps the output common mode at codes 4,
 8 and 12. Each channel gets its own fit, the model is compiled with OpenVAF into the run's folder, and the same
 Gm sweep runs on it through the same sources and loads. The bench prints the worse channel's error as
-gm_err_pct. The results of the sign-off run's model bench at the three corners (qr_input
-extracted) are given in the following table.
+gm_err_pct. The results of the sign-off run's model bench at the three corners are given in the following
+table.
 
 | corner | gm_err_pct | residual fit, rms / worst | output CM a code | CPU |
 |---|---|---|---|---|
-| typical | 0.121 % | 0.39 / 1.09 mV | -13.55 mV | 7.3 s |
-| slow_cold | 0.176 % | 0.57 / 1.61 mV | -17.82 mV | 13.5 s |
-| fast_hot | 0.086 % | 0.32 / 0.82 mV | -8.62 mV | 6.7 s |
+| typical | 0.120 % | 0.39 / 1.10 mV | -13.63 mV | 7.9 s |
+| slow_cold | 0.175 % | 0.57 / 1.61 mV | -17.90 mV | 14.2 s |
+| fast_hot | 0.085 % | 0.32 / 0.82 mV | -8.68 mV | 6.7 s |
 
 The two channels are nominally identical and gave the same figures to the third digit. The model's outputs equal
 its Python equations (quarail.model_fit.outputs): within 0.1 uV at five points in tests/test_model_fit.py, and
@@ -383,7 +389,7 @@ leaf extracted), and the model_gm row fails.
 
 With its default parameters the model also serves the trim register's logic bench (benches/logic_bench.py),
 which runs the production trim through the register on two model instances: both channels chose code 9 and
-kept 13.31 mV of shift (16.86 mV at code 8), where the trim bench on the transistors chose code 9 with 13.4 mV
+kept 13.31 mV of shift (16.86 mV at code 8), where the trim bench on the transistors chose code 9 with 13.5 mV
 at typical. The defaults are still the typical fit of the circuit with the 3 uA fold; the model bench fits every
 run afresh, and the logic bench's figures above come from those defaults.
 
@@ -449,13 +455,16 @@ channel. The input common mode VICM is given by its distance from the rails (0.1
 
 The bench measures the channel's differential transconductance over the input common mode at DC, as
 
-Gm(VICM) = d(VOUTP - VOUTN) / d(VINP - VINN) / Rf.
+Gm(VICM) = d(I_RFP - I_RFN) / d(VINP - VINN),
 
-VICM is swept twice, at VINP - VINN = +1 mV and at -1 mV, from 0.1 V to VDD - 0.1 V in equal steps of at most
+where I_RFP and I_RFN are the currents through the two feedback resistors, each read by a 0 V ammeter that closes
+its loop between the output and the far end of Rf (the bench instantiates quarail_open). The op-amps draw no input
+current, so each is the fold's output current, and Gm needs no value of Rf. VICM is swept twice, at VINP - VINN = +1 mV and at -1 mV, from 0.1 V to VDD - 0.1 V in equal steps of at most
 25 mV, so that both hand-overs between the N and P pairs are resolved. The two sweeps form a central difference,
-in which the pair's even-order terms cancel and its third-order term is about 1e-3 of the slope. Rf
-is the DC resistance of the TIA's own rhigh, read at the operating point at VICM = VDD / 2, and is the mean of a
-channel's two TIAs. The curve is printed as a table of VICM and Gm (in uS) for the datasheet, and the figure is
+in which the pair's even-order terms cancel and its third-order term is about 1e-3 of the slope. The bench
+also prints each channel's transimpedance, the output step over the Rf current step averaged over the sweep
+(178.3 kOhm at typical, against 179.4 kOhm for qr_rf alone, the op-amps' finite loop gain making the
+difference). The curve is printed as a table of VICM and Gm (in uS) for the datasheet, and the figure is
 given in the following table.
 
 | figure | definition |
@@ -463,12 +472,13 @@ given in the following table.
 | gm_dev_pct | largest deviation of Gm from its mean over the sweep, in % of the mean |
 
 The bench also prints operating-point lines for channel 0, which are not figures. They read nets, which keep
-their names when qr_input is drawn and extracted, and the NB and PB diodes of qr_bias, which stays a schematic.
+their names when the leaves are drawn and extracted. The knee of each tail is the Vdsat of a tail-sized probe
+device beside the macro (NMOS 0.5u/20u, PMOS 4u/5u), its gate set to the macro's NB or PB at mid-rail.
 
 | line | read at | content |
 |---|---|---|
 | R3 | VICM = 0.1 V and VDD - 0.1 V, zero differential input | Vds of the N input devices, V(FTP) - V(SN) and V(FTN) - V(SN), and Vsd of the P input devices, V(SP) - V(FBP) and V(SP) - V(FBN), against 4 UT at the run's temperature |
-| R5 | VICM = 0.3 V and VDD - 0.3 V | Vds of each tail (V(SN) for the N tail, VDD - V(SP) for the P tail) and its margin over the knee (vdss) of its unit device at its unit current |
+| R5 | VICM = 0.3 V and VDD - 0.3 V | Vds of each tail (V(SN) for the N tail, VDD - V(SP) for the P tail) and its margin over the knee (vdss) of a probe of its unit device at its gate voltage |
 | R5 | VICM = 0.3 V (N pair) and VDD - 0.3 V (P pair) | share of the inactive pair in its tail current |
 
 The mean of the two sweeps stands for zero differential input. The inactive pair's share is estimated from the
@@ -486,7 +496,7 @@ Gm(VICM) = d(I_FTP - I_FTN + I_FBP - I_FBN) / d(VINP - VINN),
 
 where each current flows into the input stage at its fold node and is read by a 0 V ammeter between the stage and
 the fold. The compensation currents are common to both sides and cancel in the difference. The references come
-from qr_bias, the fold nodes are held by qr_fold, and qr_fold's outputs feed two TIAs as in the channel (schematic
+from qr_bias, the fold nodes are held by qr_fold, and qr_fold's outputs feed the channel's two TIAs (schematic
 netlists of those blocks). One channel is built, with its own trim pins at code 8. The sweeps and gm_dev_pct are
 those of section 14.2.
 
@@ -501,10 +511,10 @@ resistors. The default sparse solver is used, because KLU breaks .noise.
 |---|---|
 | vn_uvrms | integrated input-referred noise from 0.5 Hz to 150 Hz, in uVrms, at each VICM |
 
-Each run of channel 0 writes its integrated noise to noise_vicm_<VICM>.raw. The post script (python3 -m
-quarail.noise) groups every device's share by its role, found from the device's nets in its own cell, so the
-contribution table also closes on extracted devices. A device whose role its nets do not show is listed. The run
-prints no figure for a channel unless both of its Rf resistors (rhigh) make noise in .noise.
+Each run writes its integrated noise to noise_ch<C>_vicm_<VICM>.raw. The post script (python3 -m quarail.noise)
+groups every device's share by its role, found from the device's nets in its own cell, so the contribution table
+also closes on extracted devices. A device whose role its nets do not show is listed. The post script fails the
+run where a channel's feedback resistors (the rhigh segments of its qr_rf) make no noise in .noise.
 
 ### 14.5 Overload and linear input range (overload.sp)
 
@@ -658,8 +668,9 @@ whole session run again with the next operating-point method.
 ### 14.11 Channel model (model_bench.py)
 
 The model bench fits model/quarail.va to the transistors of the run's corner and compares the two on Gm(VICM).
-One ngspice session on the transistors, with both channels of the macro driven alike, takes the Gm sweeps of
-section 14.2 and VICM sweeps of the output common mode at codes 4, 8 and 12. quarail.model_fit fits each channel's
+One ngspice session on the transistors, with both channels of the macro driven alike, reads each channel's
+transimpedance at mid-rail (output step over Rf current step for VID = +1 and -1 mV, an ammeter in each loop),
+then takes the Gm sweeps of section 14.2 and VICM sweeps of the output common mode at codes 4, 8 and 12. quarail.model_fit fits each channel's
 Gm curve and residual. The model is compiled with OpenVAF, and a second session runs the same Gm sweeps on it,
 one model instance a channel with that channel's parameters, through the same sources and loads.
 
