@@ -120,6 +120,13 @@ def parse_unit(line: str) -> Unit:
 # Netlist
 # ============================================================================================================
 
+def check_two_terminal(line: str, n: int, what: str) -> None:
+    """A capacitor or a tie: NAME A B VALUE, its value a number."""
+    if len(line.split()) != 4:
+        raise MergeError(f"line {n}: {what} that is not NAME A B VALUE: {line!r}")
+    value(line.split()[3])
+
+
 def merge(text: str) -> tuple[str, dict]:
     """The merged netlist and a count of what was done (units, dummies dropped, devices, capacitors)."""
     head, tail, caps, kept = [], [], [], []
@@ -158,14 +165,10 @@ def merge(text: str) -> tuple[str, dict]:
         elif line.startswith("Rfloat"):
             # signoff's tie of a floating piece (only capacitance, no device) to ground: a solver aid, so it is
             # made noiseless, else .noise lists it as a device of the cell
-            if len(line.split()) != 4:
-                raise MergeError(f"line {n}: a floating-net tie that is not NAME NET 0 VALUE: {line!r}")
-            value(line.split()[3])
+            check_two_terminal(line, n, "a floating-net tie")
             caps.append(line + " noisy=0")
         elif line[0] in "Cc":
-            if len(line.split()) != 4:
-                raise MergeError(f"line {n}: a capacitor line that is not NAME A B VALUE: {line!r}")
-            value(line.split()[3])
+            check_two_terminal(line, n, "a capacitor line")
             caps.append(raw)
         else:
             raise MergeError(f"line {n}: an element this merge does not read: {line!r}")

@@ -39,6 +39,7 @@ RESISTOR_MODELS = ("rhigh", "rppd", "rsil")
 FOLD_NODES      = {"ftp", "ftn", "fbp", "fbn"}
 REPLICA_NODES   = {"rp", "rn"}
 FEEDBACK_CELL   = "qr_rf"
+RAW_NAME        = re.compile(r"noise_ch(\d+)_vicm_([-+0-9.e]+)\.raw")
 RAILS           = {"vdd", "vss"}
 
 
@@ -320,11 +321,11 @@ def main(argv: list[str]) -> int:
             with open(os.path.join(folder, name), encoding="utf-8") as handle:
                 text += handle.read() + "\n"
         leaves = flatten(text)
-        raws = sorted(f for f in os.listdir(folder) if re.fullmatch(r"noise_ch\d+_vicm_[-+0-9.e]+\.raw", f))
+        raws = [m for m in map(RAW_NAME.fullmatch, sorted(os.listdir(folder))) if m]
         if not raws:
             raise MeasureError(f"no noise_ch*_vicm_*.raw in {folder}")
-        for raw in raws:
-            channel, vicm = re.fullmatch(r"noise_ch(\d+)_vicm_(.+)\.raw", raw).groups()
+        for match in raws:
+            raw, (channel, vicm) = match.group(0), match.groups()
             values = read_raw(os.path.join(folder, raw))
             rf = feedback_noise(values, leaves, int(channel))
             for line in report(table(values, leaves), f"channel {channel}, VICM {vicm} V"):
