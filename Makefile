@@ -5,18 +5,18 @@
 #   make recovery  overload recovery at the three corners, outside CI (figures for the datasheet)
 #   make logic     compile the trim register for Icarus (build/logic)
 #   make flow      the trim register through the stock OpenROAD flow (build/flow)
-#   make test      what CI runs: unit tests, the layout rule script, `signoff run` on each configuration in signoff/,
-#                  then the pending list
+#   make test      what CI runs: unit tests, the layout rule script, the wire loads against the assembled
+#                  extraction, `signoff run` on each configuration in signoff/, then the pending list
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := qr_bias qr_input qr_fold qr_opamp qr_rf
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/lvs/quarail.spice
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlist layout extracted merge-spread layout-png rules channel crossings recovery model trim-yield logic flow plots test pytest signoff pending clean
+.PHONY: all setup netlist layout extracted wire-loads merge-spread layout-png rules channel crossings recovery model trim-yield logic flow plots test pytest signoff pending clean
 all: netlist
 
 # Python for the product code and its tests: a venv over the system's NumPy, with pinned packages.
@@ -35,16 +35,24 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; rm -f $@; exit 1; }
 
+# The whole macro in one netlist for its LVS: the leaves and the hand-written levels, estimated wire loads left out.
+LEVELS := spice/qr_tia.spice spice/qr_channel.spice spice/quarail_open.spice spice/quarail.spice
+build/lvs/quarail.spice: $(CELLS:%=build/xschem/%.spice) $(LEVELS) quarail/lvs_netlist.py
+	@mkdir -p build/lvs
+	python3 -m quarail.lvs_netlist $@ $(CELLS:%=build/xschem/%.spice) $(LEVELS)
+
 # The drawn leaves: one Magic script each (layout/CELL.tcl), run in batch on the kit's technology. The .mag and
 # GDS files are build output.
 DRAWN := qr_input qr_bias qr_fold qr_opamp qr_rf
+# The assembled macro: layout/quarail.tcl places the leaves just drawn, and writes the abstract beside the GDS.
+MACRO := quarail
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Python with the klayout module: the resistor layers that Magic leaves out, and the pictures
 PYTHON_EXE ?= python3
 # Always redrawn (about a second a leaf), so a patched script is never hidden by an older GDS.
 layout:
 	@rm -rf build/layout && mkdir -p build/layout
-	@set -e; for c in $(DRAWN); do \
+	@set -e; for c in $(DRAWN) $(MACRO); do \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$c.tcl build/layout >build/layout/$$c.magic.log 2>&1; \
 	  test -s build/layout/$$c.gds || { echo "Magic wrote no GDS for $$c (see build/layout/$$c.magic.log)"; exit 1; }; \
 	  $(PYTHON_EXE) layout/resistor_layers.py build/layout/$$c.gds >>build/layout/$$c.magic.log; \
@@ -57,19 +65,26 @@ layout:
 # ties each such node to ground through 1e15 Ohm (Rfloat); the merge keeps these ties, noiseless.
 extracted: setup netlist layout
 	@rm -rf build/extracted
-	signoff extract layout/extract.toml $(DRAWN) >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
-	@set -e; for c in $(DRAWN); do $(PY) -m quarail.merge_units build/extracted/$$c.spice build/extracted/$${c}_merged.spice; done
+	signoff extract layout/extract.toml $(DRAWN) $(MACRO) >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	@set -e; for c in $(DRAWN) $(MACRO); do $(PY) -m quarail.merge_units build/extracted/$$c.spice build/extracted/$${c}_merged.spice; done
+
+# The levels' wire loads against the assembled macro's extraction (datasheet section 15): fails where an
+# estimate is below the wiring that the layout shows.
+wire-loads: setup extracted
+	@set -o pipefail; $(PY) -m quarail.wire_loads build/extracted/quarail.spice build/lvs/quarail.spice build/extracted \
+	  $(LEVELS) | tee build/extracted/wire_loads.txt
 
 # The layout pictures in the datasheet, from the built GDS (committed).
 layout-png: layout
-	@set -e; for c in $(DRAWN); do $(PYTHON_EXE) layout/png.py build/layout/$$c.gds doc/$${c}_layout.png; done
+	@set -e; for c in $(DRAWN) $(MACRO); do $(PYTHON_EXE) layout/png.py build/layout/$$c.gds doc/$${c}_layout.png; done
 
-# LU.b and the wide-metal spacing rules on every drawn leaf, by the project's own script: both counts 0 on each.
+# LU.b and the wide-metal spacing rules on every drawn leaf and the assembled macro, by the project's own script:
+# both counts 0 on each.
 # It stands in for a signoff command bench, which must read $$SIGNOFF_NETLIST (see signoff/pending).
 # Leaves drawn without N+ active outside NWell, where LU.b has nothing to measure.
 NPLUS_FREE := qr_rf
 rules: setup layout
-	@set -e -o pipefail; for c in $(DRAWN); do \
+	@set -e -o pipefail; for c in $(DRAWN) $(MACRO); do \
 	  flag=$$(case " $(NPLUS_FREE) " in *" $$c "*) echo --nplus-free;; esac); \
 	  $(PY) -m quarail.layout_rules build/layout/$$c.gds $$c $$flag | tee build/layout/$$c.rules; \
 	  grep -qx 'lub_violations = 0' build/layout/$$c.rules || { echo "rules: LU.b violated in $$c"; exit 1; }; \
@@ -143,7 +158,7 @@ signoff: setup netlist extracted logic model
 pending:
 	@echo "== signoff/pending (open items: rows not yet met, parts not yet built)"; cat signoff/pending
 
-test: pytest rules signoff pending
+test: pytest rules wire-loads signoff pending
 
 clean:
 	rm -rf build

@@ -12,9 +12,11 @@
 xoap VDD VSS VREF INMP OUTP NOA qr_opamp
 xoan VDD VSS VREF INMN OUTN NOA qr_opamp
 xrf  VSS INMP FBP INMN FBN qr_rf
-* estimated wire loads (routing parasitics, not devices): summing nodes and outputs, ~50 um of Metal2 each
-cwinmp INMP VSS 5f
-cwinmn INMN VSS 5f
-cwoutp OUTP VSS 5f
-cwoutn OUTN VSS 5f
+* wire loads of the assembled macro's straps (plain capacitors for routing, not devices): each is the wiring
+* that its extraction puts on the net beyond the leaves' own, rounded up (make wire-loads); the summing nodes
+* include the straps from the fold
+cwinmp INMP VSS 35f
+cwinmn INMN VSS 45f
+cwoutp OUTP VSS 60f
+cwoutn OUTN VSS 40f
 .ends qr_tia

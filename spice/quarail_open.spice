@@ -16,16 +16,17 @@ xch0  VDD VSS INP0 INN0 VOUTP0 VOUTN0 VFBP0 VFBN0 VREF NB PB VSWN VSWP PFOLD PCA
 xch1  VDD VSS INP1 INN1 VOUTP1 VOUTN1 VFBP1 VFBN1 VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA
 + T10 T11 T12 T13 qr_channel
 
-* Bias nets run across the macro to both channels: estimated wire loads of ~400 um of Metal2 each (plain
-* capacitors standing for routing parasitics, not devices).
-cwnb    NB    VSS 40f
-cwpb    PB    VSS 40f
-cwvswn  VSWN  VSS 40f
-cwvswp  VSWP  VSS 40f
-cwpfold PFOLD VSS 40f
-cwpcas  PCAS  VSS 40f
-cwncas  NCAS  VSS 40f
-cwnfold NFOLD VSS 40f
-cwnoa   NOA   VSS 40f
-cwvref  VREF  VSS 40f
+* Bias nets and VREF run across the macro to both channels: the wiring that the assembled macro's extraction
+* puts on each beyond the leaves' own, rounded up (make wire-loads; plain capacitors standing for routing
+* parasitics, not devices). The fold's and op-amps' nets cross both input stages.
+cwnb    NB    VSS 105f
+cwpb    PB    VSS 110f
+cwvswn  VSWN  VSS 115f
+cwvswp  VSWP  VSS 110f
+cwpfold PFOLD VSS 400f
+cwpcas  PCAS  VSS 420f
+cwncas  NCAS  VSS 425f
+cwnfold NFOLD VSS 385f
+cwnoa   NOA   VSS 245f
+cwvref  VREF  VSS 395f
 .ends quarail_open
