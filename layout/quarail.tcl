@@ -4,6 +4,8 @@
 # Reads the leaves that `make layout` has just drawn into the output folder. Channel 1 is channel 0 mirrored
 # about the bias block. Straps run on Metal5 (horizontal) and Metal4 (vertical buses in the gaps between
 # leaves); the leaves carry nothing above Metal4 but the op-amps' capacitors, which no strap crosses.
+# VDD and VSS run 3 um wide at this level: 0.3 um lines over the macro's height would drop a millivolt or more
+# between the bias block and a leaf, which moves every mirror that the bias feeds.
 
 source [file join [file dirname [info script]] rows.tcl]
 set out [file normalize $out]
@@ -46,18 +48,32 @@ rows_start quarail
 # the bias, channel 1 below it, mirrored.
 
 set buspitch 0.8
-set westbus  {VSS VDD VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA}
-set rightbus {VSS VDD VREF PFOLD PCAS NCAS NFOLD NOA FTP FTN FBP FBN INMP INMN VOUTP VOUTN}
+set railwidth 3.0
+set westbus  {VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA}
+set rightbus {VREF PFOLD PCAS NCAS NFOLD NOA FTP FTN FBP FBN INMP INMN VOUTP VOUTN}
 set crossing {VSS VDD VREF PFOLD PCAS NCAS NFOLD NOA}
 
-array set westx {}
-set k 0
-foreach net $westbus {set westx($net) [expr {3.0 + $k * $buspitch}]; incr k}
-set xleft 15.0
+proc width {net} {
+    global railwidth
+    return [expr {$net in {VDD VSS} ? $railwidth : 0.3}]
+}
+
+# each bus: the two rails, then the signal lines at their pitch
+proc bus_lines {x0 nets} {
+    global buspitch railwidth
+    set xs [dict create VSS [expr {$x0 + $railwidth / 2}] VDD [expr {$x0 + 1.5 * $railwidth + 1.0}]]
+    set x [expr {$x0 + 2 * $railwidth + 2.0}]
+    foreach net $nets {
+        dict set xs $net $x
+        set x [expr {$x + $buspitch}]
+    }
+    return $xs
+}
+
+array set westx [bus_lines 1.0 $westbus]
+set xleft [expr {$westx(NOA) + 4.0}]
 set xinput_end [expr {$xleft + [lindex $size(qr_input) 0]}]
-array set rightx {}
-set k 0
-foreach net $rightbus {set rightx($net) [expr {$xinput_end + 4.0 + $k * $buspitch}]; incr k}
+array set rightx [bus_lines [expr {$xinput_end + 3.0}] $rightbus]
 set xright [expr {$rightx(VOUTN) + 4.0}]
 
 # right column, from the bias outwards: fold, feedback resistors, op-amp P, op-amp N
@@ -125,42 +141,51 @@ foreach c {0 1} {
 # that the drawing is never written with a short.
 
 set straps {}
-proc strap5 {net y xa xb} {
+# A strap of width w from xa to xb; its ends reach 0.15 um past either point, or to the edge of a rail.
+proc strap5 {net y xa xb {w 0.3}} {
     global straps
     set x1 [expr {min($xa, $xb) - 0.15}]
     set x2 [expr {max($xa, $xb) + 0.15}]
     foreach s $straps {
-        lassign $s n sy s1 s2
-        if {$n ne $net && abs($sy - $y) < 0.6 && $x1 < $s2 + 0.3 && $s1 < $x2 + 0.3} {
+        lassign $s n sy s1 s2 sw
+        if {$n ne $net && abs($sy - $y) < ($w + $sw) / 2 + 0.3 && $x1 < $s2 + 0.3 && $s1 < $x2 + 0.3} {
             error "strap $net at y $y, x $x1..$x2 touches $n at $sy"
         }
     }
-    lappend straps [list $net $y $x1 $x2]
-    paint_box metal5 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    lappend straps [list $net $y $x1 $x2 $w]
+    paint_box metal5 $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
 }
 
-# the lowest y from y0 outwards at which a strap over x1..x2 is free
-proc free_y {channel y0 xa xb} {
+# the first y from y0 outwards at which a strap of width w over xa..xb keeps its space to every other
+proc free_y {channel y0 xa xb {w 0.3}} {
     global straps
     set step [expr {$channel eq "1" ? -0.1 : 0.1}]
     set y [gy $channel $y0]
     while 1 {
         set clear 1
         foreach s $straps {
-            lassign $s n sy s1 s2
-            if {abs($sy - $y) < 0.8 && min($xa, $xb) - 0.45 < $s2 && $s1 < max($xa, $xb) + 0.45} {set clear 0; break}
+            lassign $s n sy s1 s2 sw
+            if {abs($sy - $y) < ($w + $sw) / 2 + 0.5 && min($xa, $xb) - 0.45 < $s2 && $s1 < max($xa, $xb) + 0.45} {
+                set clear 0
+                break
+            }
         }
         if {$clear} {return $y}
         set y [expr {$y + $step}]
     }
 }
 
-# vertical buses, drawn last over the span of their taps
+# vertical buses, drawn last over the span of their taps; a rail's strap lands on it through an array of vias
 array set bus {}
-proc bus_tap {key x y} {
+proc bus_tap {key x y {w 0.3}} {
     global bus
     lappend bus($key) $y
-    paint_via via4 $x $y
+    if {$w > 0.3} {
+        set h [expr {$w / 2 - 0.1}]
+        paint_box via4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    } else {
+        paint_via via4 $x $y
+    }
 }
 
 # a leaf port strapped to a bus line of its net
@@ -225,10 +250,11 @@ foreach c {0 1} {
     # shared nets across the input stage, west bus to right bus
     set y0 [expr {[lindex $size(qr_input) 1] - 70.0}]
     foreach net $crossing {
-        set y [free_y $c $y0 $westx($net) $rightx($net)]
-        strap5 $net $y $westx($net) $rightx($net)
-        bus_tap west,$net $westx($net) $y
-        bus_tap $c,$net $rightx($net) $y
+        set w [width $net]
+        set y [free_y $c $y0 $westx($net) $rightx($net) $w]
+        strap5 $net $y [expr {$westx($net) - $w / 2 + 0.15}] [expr {$rightx($net) + $w / 2 - 0.15}] $w
+        bus_tap west,$net $westx($net) $y $w
+        bus_tap $c,$net $rightx($net) $y $w
     }
 }
 
@@ -248,9 +274,9 @@ proc pin_label {net layer x1 y1 x2 y2} {
     port make [expr {[lsearch -exact $pins $net] + 1}]
 }
 
-proc west_pin {net y x} {
-    strap5 $net $y 0.15 $x
-    pin_label $net metal5 0.0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
+proc west_pin {net y x {w 0.3}} {
+    strap5 $net $y 0.15 [expr {$x + $w / 2 - 0.15}] $w
+    pin_label $net metal5 0.0 [expr {$y - $w / 2}] 1.0 [expr {$y + $w / 2}]
 }
 
 foreach c {0 1} {
@@ -268,9 +294,9 @@ west_pin IBIAS $yt $xt
 west_pin VREF $ycentre $westx(VREF)
 bus_tap west,VREF $westx(VREF) $ycentre
 foreach net {VDD VSS} {
-    set y [free_y b 10.0 0.0 $westx($net)]
-    west_pin $net $y $westx($net)
-    bus_tap west,$net $westx($net) $y
+    set y [free_y b 10.0 0.0 $westx($net) $railwidth]
+    west_pin $net $y $westx($net) $railwidth
+    bus_tap west,$net $westx($net) $y $railwidth
 }
 
 foreach c {0 1} {
@@ -291,9 +317,10 @@ foreach key [array names bus] {
     lassign [split $key ,] where net
     set x [expr {$where eq "west" ? $westx($net) : $rightx($net)}]
     set ys [lsort -real $bus($key)]
-    set y1 [expr {max([lindex $ys 0] - 0.5, 0.0)}]
-    set y2 [expr {min([lindex $ys end] + 0.5, $ytop)}]
-    paint_box metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    set w [width $net]
+    set y1 [expr {max([lindex $ys 0] - $w / 2 - 0.35, 0.0)}]
+    set y2 [expr {min([lindex $ys end] + $w / 2 + 0.35, $ytop)}]
+    paint_box metal4 [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
 }
 
 # abstract: pins on their own metal, everything else hidden under obstructions

@@ -14,6 +14,6 @@ cwftp FTP VSS 55f
 cwftn FTN VSS 65f
 cwfbp FBP VSS 65f
 cwfbn FBN VSS 60f
-cwinp INP VSS 10f
+cwinp INP VSS 15f
 cwinn INN VSS 15f
 .ends qr_channel
