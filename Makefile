@@ -16,7 +16,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlist layout extracted wire-loads merge-spread layout-png rules channel crossings recovery model trim-yield logic flow plots test pytest signoff pending clean
+.PHONY: all setup netlist layout extracted wire-loads macro-rc merge-spread layout-png rules channel crossings recovery model trim-yield logic flow plots test pytest signoff pending clean
 all: netlist
 
 # Python for the product code and its tests: a venv over the system's NumPy, with pinned packages.
@@ -109,6 +109,11 @@ merge-spread: setup netlist extracted
 	signoff sim closing/extraction.toml input_match -j $(MERGE_JOBS) -D netlist=build/extracted/qr_input.spice \
 	  --out build/spread/magic || status=1; exit $$status
 
+# The macro bench on a resistance and capacitance extraction of the assembled macro, outside CI (datasheet
+# section 15.1): what the supply and strap resistance moves.
+macro-rc: setup netlist layout
+	signoff sim closing/macro_rc.toml macro -j 2 --out build/macro_rc
+
 # Overload recovery after an electrode pulled to each rail, outside CI: one corner at a time (build/recovery).
 RECOVERY_CORNERS ?= typical slow_cold fast_hot
 recovery: setup netlist extracted
@@ -142,12 +147,14 @@ build/logic/quarail_trim_reg.vvp: rtl/quarail_trim_reg.sv
 flow:
 	flow/run_flow.sh
 
-# Datasheet curves (doc/*.png, committed) from the spec folder of a sign-off run: make plots RUN=build/signoff/quarail/spec
+# Datasheet curves (doc/*.png, committed) from the spec folder of a sign-off run, and the block diagram:
+# make plots RUN=build/signoff/quarail/spec
 RUN ?= build/signoff/quarail/spec
 RUN_NAME ?= signoff run signoff/quarail.toml
 plots: setup
 	$(PY) -m pip install --quiet --disable-pip-version-check -r doc/requirements-plots.txt
 	$(PY) doc/plots.py $(RUN) doc '$(RUN_NAME)'
+	$(PY) doc/block_diagram.py doc/block_diagram.png
 
 pytest: setup
 	$(PY) -m pytest tests

@@ -10,7 +10,7 @@ with the measured state of the built design (M1 to M5). The table below keeps ea
 case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Runs are `signoff run signoff/quarail.toml` (CI: three corners, 30 fixed-seed mismatch samples where a row asks
-for them) or `signoff sim signoff/quarail.toml BENCH --corner C`. Rows R17 and R18, and the state of the others
+for them) or `signoff sim signoff/quarail.toml BENCH --corner C`. Rows R17 to R20, and the state of the others
 from the run that the README names, simulate every leaf extracted from its layout; rows written before then had
 qr_input extracted and the other blocks as schematics, as they say. Crossings are in doc/crossings.md.
 
@@ -189,6 +189,25 @@ qr_input extracted and the other blocks as schematics, as they say. Crossings ar
        transimpedance as output step over current step, the knees from tail-sized probes whose gates are set to
        NB and PB, and the Rf noise by cell in quarail/noise.py, which fails a channel whose Rf make no noise
      - gm_sweep, model and noise benches at every corner; tests/test_noise.py (silent Rf, missing Rf). Met
+   * - R19
+     - Wire loads between leaves estimated before the assembly (5 to 40 fF, for 50 to 400 um of Metal2): the
+       assembled macro's extraction shows 32 to 63 fF on the summing nodes, outputs and fold nodes and 100 to
+       430 fF on the bias nets and VREF, which cross both input stages; every row simulated the lighter loads
+     - medium
+     - Each estimate replaced by the extracted wiring (the macro's capacitance on the net less the leaves' own),
+       rounded up to 5 fF; `make wire-loads` (run by `make test`) fails where an estimate lies below the wiring,
+       so a change of the drawing that loads a net shows at once
+     - `make wire-loads`: no estimate low; tia_pm at slow_cold 62.9 deg before, 62.6 deg after; tests/test_wire_loads.py.
+       Met
+   * - R20
+     - Supply straps of the assembly drawn at 0.3 um like the signal straps: about 100 Ohm of Metal4 between the
+       pins and a channel's far taps and 200 Ohm across each input stage, so a leaf's VSS would sit a few mV above
+       the bias block's and move every current that qr_bias sets by several per cent in weak inversion
+     - medium
+     - VDD and VSS at 3 um on the buses, the crossings and the pins (through via arrays): about 10 and 20 Ohm,
+       within about 0.5 mV at 17 uA a channel. The leaves' own 0.3 um supply trunks are unchanged
+     - hand calculation with the kit's 0.103 Ohm per square (datasheet section 15.1); resistance is not
+       extracted, so no run shows the drop. Open as a check: no rc extraction of the macro was run
    * - M1
      - Gain-tracking bias (qr_ref, planned): a beta multiplier of plain sg13_lv NMOS with bodies on the substrate
        gives UT ln(K) / R (53.8 mV with K = 8), not n UT ln(K) / R: 0.73 uA and a gain of about 7.6 V/V, drifting

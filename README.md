@@ -1,5 +1,9 @@
 # Quarail
 
+| Block diagram | Assembled macro, 906 um x 778 um (layout/quarail.tcl) |
+|---|---|
+| <img src="doc/block_diagram.png" width="440" alt="block diagram"> | <img src="doc/quarail_layout.png" width="400" alt="assembled macro"> |
+
 Quarail is a hard macro of two matched, DC-coupled, rail-to-rail biopotential input channels for wearable ECG and
 EMG sensor chips on IHP SG13G2 (thin-oxide sg13_lv devices only, 1.14 to 1.32 V, 0 to 70 C). Parallel N and P
 input pairs run in weak inversion; when the input common mode nears a rail, two current switches steer the
@@ -57,11 +61,10 @@ doc/failures.md, the review findings with the run that answers each in doc/desig
 crossings in doc/crossings.md.
 
 Every leaf is drawn by one short Magic Tcl script on the kit's device generators, DRC and LVS clean, and
-extracted; the input stage and the op-amp are shown below (all five leaves are in datasheet section 15).
-
-![qr_input layout](doc/qr_input_layout.png)
-
-![qr_opamp layout](doc/qr_opamp_layout.png)
+extracted. One more short script places them into the macro above (channel 1 the mirror of channel 0 about the
+bias block, every net between leaves a hand-placed strap), which is DRC clean, matches the leaves' netlists and
+the hand-written levels in LVS, and comes with its LEF abstract (lef/quarail.lef, pins in datasheet section 15).
+The wire loads that the hand-written levels carry between leaves are the assembled macro's extracted wiring.
 
 ## Results
 
@@ -102,6 +105,7 @@ The project's own rows are given in the following table.
 | open_loop_gain, unity_gain_frequency (qr_opamp.toml): into Rf and 5 pF | >= 34 dB; 50 to 200 kHz | 39.9 dB; 101.9 kHz | fast_hot |
 | VSWN and VSWP over VDD (qr_bias.toml): three corners and 30 samples | 0.4298 to 0.4649; 0.5351 to 0.5702 | 0.44411; 0.55605 | typical samples |
 | rf_kohm, rf_mismatch (qr_rf.toml): each Rf; their mismatch in 30 samples | 170 to 190 kOhm; <= 4 % | 179.4 kOhm; 2.60 % | typical |
+| macro_gain0, macro_gain1, macro_gain_match (quarail_macro.toml): each channel's gain on the assembled macro's extraction; their match | 9 to 11 V/V at typical; <= 0.5 % | 10.571 V/V; < 1e-5 % | typical; every corner |
 
 The production trim reads 30 readings a channel, or 20 where the best code is 8 or 12 (codes 8 and 12 on ten
 VICM steps, then the predicted best code), where the earlier search read 205 to 246; in the same run it picked
@@ -122,15 +126,17 @@ PATH; the Python packages it imports are pinned in requirements.txt and installe
 matplotlib for `make plots` only in doc/requirements-plots.txt):
 
     make channel     # netlist and draw the leaves, simulate the whole channel at the typical corner
-    make test        # what CI runs (.ci/run): unit tests, the layout rule script, `signoff run` on each
-                     # configuration in signoff/, then the pending list
-    make layout      # draw every leaf (build/layout/CELL.gds)
-    make extracted   # Magic's extraction of every leaf, parallel units merged (the netlists sign-off simulates)
+    make test        # what CI runs (.ci/run): unit tests, the layout rule script, the wire loads, `signoff
+                     # run` on each configuration in signoff/, then the pending list
+    make layout      # draw every leaf and the assembled macro (build/layout/CELL.gds, quarail.lef)
+    make extracted   # Magic's extraction of every leaf and of the macro, parallel units merged (the netlists
+                     # sign-off simulates)
+    make wire-loads  # the levels' wire loads against the assembled macro's extraction; fails where one is low
     make merge-spread  # mismatch spread of the input stage on the merged and on Magic's extraction, outside CI
-    make rules       # LU.b and the wide-metal spacing rules on every drawn leaf
+    make rules       # LU.b and the wide-metal spacing rules on every drawn leaf and the macro
     make crossings   # each block's shortest bench at the corner crossings (doc/crossings.md), outside CI
     make recovery    # overload recovery at the three corners, outside CI (datasheet section 9)
-    make layout-png  # doc/CELL_layout.png of every leaf from the built GDS
+    make layout-png  # doc/CELL_layout.png of every leaf and the macro from the built GDS
     make model       # compile the channel's Verilog-A model (build/model/quarail.osdi)
     make logic       # compile the trim register for Icarus (build/logic/), used by d_cosim in the channel bench
     make flow        # the trim register through the kit's stock OpenROAD flow (build/flow/)
@@ -151,19 +157,24 @@ off. SIGNOFF OPEN means that everything that failed is on signoff/pending; it is
 ## Layout of the repository
 
 - xschem/: the leaf schematics, with each device's sizing reason beside it; build/xschem/ has their netlists.
-- layout/: one Magic Tcl script a leaf on a shared row engine (rows.tcl), the script that adds the resistor
+- layout/: one Magic Tcl script a leaf on a shared row engine (rows.tcl), the macro's assembly (quarail.tcl),
+  the script that adds the resistor
   layers Magic leaves out, the script that draws the pictures, and the configuration that `make extracted` hands
   to `signoff extract`.
 - spice/: the hand-written SPICE levels above the leaves.
 - benches/: one ngspice deck per figure family; the trim bench is a command (benches/trim_bench.py).
 - quarail/: product code: the production trim procedure (trim.py), the benches' measurements (measure.py), the
   noise table grouped by role (noise.py), the layout rule script (layout_rules.py), the model fit
-  (model_fit.py), the flow report reader (flow_report.py) and the merge of the extracted units (merge_units.py).
+  (model_fit.py), the flow report reader (flow_report.py), the merge of the extracted units (merge_units.py),
+  the macro's LVS netlist (lvs_netlist.py) and the wire-load comparison (wire_loads.py).
 - rtl/: the trim register; flow/: its OpenROAD flow script, configuration and constraints.
 - model/: the channel's Verilog-A model and the trim-yield study; runs/: recorded results of long runs.
 - tests/: unit tests; tests/cases/ holds their inputs, tests/faults/ the planted faults (patches).
-- signoff/: the sign-off configurations (quarail.toml, kind models; one of kind analog for each drawn leaf), the
+- lef/: the macro's abstract, written by layout/quarail.tcl and checked against each new build.
+- signoff/: the sign-off configurations (quarail.toml, kind models; one of kind analog for each drawn leaf and
+  one for the assembled macro, quarail_macro.toml), the
   locked limits (a copy, never edited) and the pending list.
 - closing/: configurations run outside CI: the corner crossings, the mismatch spread of the merged extraction
   and the overload recovery.
-- doc/: the datasheet, design notes, failures, review table, crossings, the plot script and the pictures.
+- doc/: the datasheet, design notes, failures, review table, crossings, the plot scripts (plots.py for the
+  curves, block_diagram.py for the block diagram) and the pictures.

@@ -875,6 +875,98 @@ following table.
 
 ## 15. Layout
 
+### 15.1 Assembled macro
+
+The macro is one cell, quarail, 906.2 um x 778.4 um (0.705 mm2), placed by one Magic Tcl script from the drawn
+leaves (layout/quarail.tcl, `make layout`). The bias block runs across the middle; channel 0 lies above it and
+channel 1 below it as its mirror image, so that every strap of channel 1 is the mirror of channel 0's and both
+channels see equal strap lengths to VREF and to the bias nets. In each channel the input stage stands at the
+west, and a column at the east holds, from the bias outwards, the folded cascode, the feedback resistors and the
+two op-amps. Every net between leaves is a hand-placed strap: Metal5 from each leaf's port trunk to a vertical
+Metal4 bus in the gap beside the leaf, one bus west of the input stages and one between each input stage and its
+column; the fold's and op-amps' bias nets, VREF and the supplies cross the input stage on Metal5, which the
+leaves leave free (the op-amps' capacitors, the only Metal5 and TopMetal1 in a leaf, are never crossed). VDD and
+VSS run 3 um wide at this level.
+
+![Assembled macro](quarail_layout.png)
+
+The macro passes the kit's DRC deck with no error, matches in LVS the leaves' netlists joined by the
+hand-written levels (build/lvs/quarail.spice, made by quarail/lvs_netlist.py with the levels' wire-load
+capacitors left out), and its abstract (lef/quarail.lef, written by Magic with every other metal hidden under
+obstructions, and compared with each new build) passes signoff's LEF check. The configuration
+signoff/quarail_macro.toml simulates the macro's own extraction with both channels together (benches/macro_gain.sp,
+AC at 37 Hz, mid-rail, reset code, each output loaded with 5 pF). Its results are given in the following table
+(`signoff run signoff/quarail_macro.toml`, commit e35ec16, extracted netlist).
+
+| figure | typical | slow_cold | fast_hot | limit |
+|---|---|---|---|---|
+| gain, channel 0 | 10.571 V/V | 15.29 V/V | 6.065 V/V | 9 to 11 at typical |
+| gain, channel 1 | 10.571 V/V | 15.29 V/V | 6.065 V/V | 9 to 11 at typical |
+| gain of channel 1 against channel 0 | < 1e-5 % | < 1e-5 % | < 1e-5 % | 0.5 % |
+
+The match holds without mismatch, so it shows what the drawing alone leaves between the channels; the gain at
+slow_cold and fast_hot follows the kit's rhigh corners and the pairs' gm/Id (section 6). A trim pin strapped to
+the wrong bit (tests/faults/macro_trim_pins_swapped.patch) fails LVS.
+
+The macro's pins are given in the following table (lef/quarail.lef; positions are the centres of the pin
+shapes from the lower left corner, in um). Inputs, trim pins, bias current, reference and supplies enter at the
+west edge on Metal5; each channel's outputs leave at its far edge on Metal4. VREF enters on the bias block's
+centre line.
+
+| pin | side | metal | x | y | shape |
+|---|---|---|---|---|---|
+| VDD | west | Metal5 | 0 | 363.86 | 3.0 um wide |
+| VSS | west | Metal5 | 0 | 367.36 | 3.0 um wide |
+| IBIAS | west | Metal5 | 0 | 390.99 | 0.3 um wide |
+| VREF | west | Metal5 | 0 | 389.20 | 0.3 um wide |
+| INP0, INN0 | west | Metal5 | 0 | 618.80, 619.50 | 0.3 um wide |
+| T00, T01, T02, T03 | west | Metal5 | 0 | 592.82, 593.52, 594.22, 594.92 | 0.3 um wide |
+| INP1, INN1 | west | Metal5 | 0 | 159.60, 158.90 | 0.3 um wide |
+| T10, T11, T12, T13 | west | Metal5 | 0 | 185.58, 184.88, 184.18, 183.48 | 0.3 um wide |
+| VOUTP0, VOUTN0 | north | Metal4 | 604.11, 604.91 | 778.40 | 0.3 um wide |
+| VOUTP1, VOUTN1 | south | Metal4 | 604.11, 604.91 | 0 | 0.3 um wide |
+
+The supply rails are not extracted for resistance. By hand, with the kit's 0.103 Ohm per square on Metal4 and
+Metal5, the 3 um rails put about 10 Ohm between the supply pins and the far end of each input stage's taps, and
+about 20 Ohm across each input stage to its column; at the channel's 17 uA the VSS seen by a leaf stays within
+about 0.5 mV of the bias block's. Inside the leaves the supplies run on 0.3 um trunks, as drawn and extracted.
+The bias nets join their buses where qr_bias has its port trunks: within 5 um of the block's centre line, so that
+the two channels' paths differ by less than 10 um, except VSWN and VSWP, whose trunks lie about 30 um below it;
+these two carry no current (switch gates).
+
+The layout rule script finds no violation on the assembled GDS (`make rules`: worst LU.b distance 8.9 um, least
+space beside a wide line 0.600 um against M5.f's 0.6 um, inside an op-amp's capacitor column).
+
+### 15.2 Wire loads
+
+The hand-written levels carry the wiring between leaves as plain capacitors, which the simulated netlists
+(every leaf's extraction joined by the levels) need. Each is compared with the assembled macro's extraction:
+the capacitance on the net there, less what the leaves' own extractions already put on their ports
+(quarail/wire_loads.py, `make wire-loads`, run by `make test`, which fails where an estimate lies below the
+wiring). The estimates made before the assembly were all low, some by ten times, and were replaced by the
+extraction's figures rounded up to 5 fF. Both are given in the following table (fF; the two channels agree
+within 0.1 fF on every net).
+
+| net | first estimate | wiring extracted | now |
+|---|---|---|---|
+| summing node P (fold OUTP to TIA INMP) | 15 | 31.6 | 35 |
+| summing node N (fold OUTN to TIA INMN) | 15 | 44.9 | 45 |
+| VOUTPc | 5 | 55.0 | 60 |
+| VOUTNc | 5 | 39.7 | 40 |
+| FTP, FTN | 15 | 52.6, 60.9 | 55, 65 |
+| FBP, FBN | 15 | 62.9, 57.5 | 65, 60 |
+| INPc, INNc | 10 | 10.1, 13.9 | 15, 15 |
+| NB, PB, VSWN, VSWP | 40 | 103.0, 106.8, 113.5, 108.6 | 105, 110, 115, 110 |
+| PFOLD, PCAS, NCAS, NFOLD | 40 | 375.3, 432.0, 433.1, 419.6 | 380, 435, 435, 420 |
+| NOA | 40 | 266.4 | 270 |
+| VREF | 40 | 302.7 | 305 |
+
+The summing nodes' wiring adds about 4 % to the 0.9 pF that each op-amp input and the fold put there; the tia_pm
+row at slow_cold moved from 62.9 deg to 62.6 deg (`signoff sim signoff/quarail.toml tia_loop --corner
+slow_cold`, commit aa8dfdd, leaves extracted). The bias nets are DC; their wiring only filters them.
+
+### 15.3 Leaves
+
 Every leaf is drawn by one Magic Tcl script on the kit's device generators, on a small row engine that the
 scripts share (layout/rows.tcl): every transistor is drawn finger by finger in rows, each row segment in a guard
 ring, with Metal2 stubs, Metal3 tracks and Metal4 trunks west of the rows. Resistors and MIM capacitors are drawn
@@ -891,12 +983,9 @@ leaves are given in the following table, with their size as drawn and the matchi
 | qr_rf | 22.7 um x 23.4 um | 533 um2 | both feedback resistors as ABBAABBA segments, a dummy at each end | 2 |
 | qr_bias | 884.0 um x 70.7 um | 62478 um2 | the nine divider diodes interleaved by segment in one row, dummies at both ends | 1 |
 
-The leaves of the macro add up to 0.555 mm2 (two channels of 0.246 mm2 and the bias block). The straps, rails
-and spacing of an assembly are not drawn yet; with a quarter of the area for them the macro would take about
-0.7 mm2, and its width is set by qr_bias's divider row, 884 um.
-
-The layout rule script (quarail/layout_rules.py, `make rules`) measures LU.b and the wide-metal spacing rules
-on every drawn GDS and finds no violation; qr_rf holds no N+ active, so LU.b has nothing to measure there.
+The leaves add up to 0.555 mm2 (two channels of 0.246 mm2 and the bias block), 79 % of the macro. The layout
+rule script (quarail/layout_rules.py, `make rules`) measures LU.b and the wide-metal spacing rules on every
+drawn GDS and finds no violation; qr_rf holds no N+ active, so LU.b has nothing to measure there.
 
 ![qr_input layout](qr_input_layout.png)
 

@@ -26,7 +26,7 @@ far up as it needs.
 qr_tia holds both op-amps of a channel and the drawn pair of feedback resistors qr_rf, whose two resistances
 must match (their ratio turns output common-mode current into a differential error). VFBP and VFBN are the far
 ends of the two feedback resistors (the qr_tia ports FBP and FBN). quarail_open holds the bias block,
-both channels and every estimated wire load, with the loops open at these ports; quarail instantiates it once
+both channels and the wire loads of the bias nets and VREF, with the loops open at these ports; quarail instantiates it once
 and joins each VFB port to its output. Trim pin Tcb is bit b of channel c (Tc0 the LSB), driven by trimc[b] of
 the register. The stability bench (benches/tia_loop.sp) instantiates quarail_open
 and places its loop-gain probe between each output and its FB port, so that it simulates exactly the wiring of
@@ -348,3 +348,9 @@ The merged netlists are given in the following table (`make extracted`).
 | qr_fold | 60 | 12 | 8 | 0 | 54 |
 | qr_opamp | 50 | 20 | 21 | 13 | 155 |
 | qr_rf | 0 | 0 | 0 | 10 (2 dummies) | 70 |
+| quarail (assembled) | 1577 | 168 | 268 | 72 | 2981 |
+
+The assembled macro is extracted and merged the same way (build/extracted/quarail_merged.spice), and only
+signoff/quarail_macro.toml simulates it: its loops are closed, so the benches that open them or read Gm through
+ammeters on quarail_open keep the leaves' netlists joined by the hand-written levels, whose wire loads are taken
+from this extraction (`make wire-loads`, datasheet section 15.2).

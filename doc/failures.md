@@ -545,3 +545,27 @@ currents (a scratch fixture used only while sizing, never in a bench).
 - Fix: circuit faults in drawn leaves are planted in the schematic and the drawing alike (build
   "make netlist extracted"): the second Miller column left out (tia_pm) and the fold sink of 4 units (model_gm).
   miller_cap_on_x.patch stays in signoff/qr_opamp.toml, where LVS catches it.
+
+## Assembly: trim pins named by string surgery
+- Seen: Magic reported "Port index 0 is already used by port T20" while the macro was drawn, and the pins
+  T02 and T12 were missing.
+- Cause: the trim pins were named by appending the channel to the input stage's port name (T2 and channel 0
+  gave T20), while the macro's pins are Tcb, channel first.
+- Fix: the script lists each channel's pin names beside the ports they strap (INPc, INNc, Tc0 to Tc3).
+
+## Assembly: wire loads estimated too low
+- Seen: the first extraction of the assembled macro put 32 to 63 fF of wiring on the summing nodes, outputs
+  and fold nodes, and 100 to 430 fF on the bias nets and VREF, against estimates of 5 to 40 fF.
+- Cause: the estimates counted 50 to 400 um of Metal2 at one net's own length; the bias nets and VREF run the
+  macro's height and cross both input stages to the fold and the op-amps, and every strap crosses the leaves'
+  trunks.
+- Fix: each estimate is now the extracted wiring rounded up to 5 fF, and `make wire-loads` fails where one lies
+  below the extraction.
+
+## Assembly: supply straps as narrow as the signal straps
+- Seen: with VDD and VSS drawn 0.3 um wide like the signals, a hand count gave about 100 Ohm of Metal4 from the
+  pins to a channel's far taps and 200 Ohm across each input stage.
+- Cause: at 17 uA a channel that leaves a leaf's VSS a few mV above the bias block's, which moves every
+  current that qr_bias sets by several per cent in weak inversion; the capacitance-only extraction does not
+  show it.
+- Fix: VDD and VSS at 3 um on the buses, the crossings and the pins, landing through via arrays.
