@@ -89,7 +89,7 @@ set ybase(1) [expr {$edge + $height}]
 set ybias    [expr {$ybase(1) + $gap}]
 set ybase(0) [expr {$ybias + [lindex $size(qr_bias) 1] + $gap}]
 set ytop     [expr {$ybase(0) + $height + $edge}]
-set width    [expr {max($xright + [lindex $size(qr_fold) 0], $xleft + [lindex $size(qr_bias) 0]) + $edge}]
+set xmax     [expr {max($xright + [lindex $size(qr_fold) 0], $xleft + [lindex $size(qr_bias) 0]) + $edge}]
 set ycentre  [expr {$ybias + [lindex $size(qr_bias) 1] / 2.0}]
 
 proc gy {channel y} {
@@ -324,7 +324,7 @@ foreach key [array names bus] {
 }
 
 # abstract: pins on their own metal, everything else hidden under obstructions
-puts "quarail: $width x $ytop um"
+puts "quarail: $xmax x $ytop um"
 lef write quarail -hide
 set f [open quarail.lef r]
 set text [read $f]
