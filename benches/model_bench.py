@@ -2,11 +2,13 @@
 # ----------------------------------------------------------------------------------------------------------------
 # model_bench.py  Verilog-A channel model fitted and checked against transistors
 # ----------------------------------------------------------------------------------------------------------------
-"""Model bench: fits model/quarail.va to the transistors of the run's corner and compares the two on Gm(VICM)."""
+"""Model bench: fits model/quarail.va to the transistors of the run's corner and compares the two on Gm(VICM),
+on the overload transfer and on the integrated input-referred noise."""
 
 from __future__ import annotations
 
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -25,6 +27,13 @@ from quarail.session import (OP_FAILED, OP_METHODS, BenchError, number, op_faile
 CHANNELS = (0, 1)
 CM_CODES = (4, 8, 12)
 VID_HALF = 0.0005  # each input moves +-0.5 mV: VID = +-1 mV, a central difference
+OVERLOAD_STEP = 0.012  # each input a step: VID in 24 mV steps, out to the first step at or beyond +-VDD/2
+OVERLOAD_MARGIN = 0.3  # the overload sweeps and the noise run at VICM 0.3 V, VDD/2 and VDD - 0.3 V
+# .noise from 0.5 Hz to 1 MHz at 10 points a decade: the noise fit takes it to 5 kHz, and the TIA fit takes the
+# gain that .noise reports (output over input noise) at mid-rail, so no AC run is needed
+NOISE_SPAN = (0.5, 1e6, 10)
+NOISE_FIT_TOP = 5e3
+NOISE_BAND = (0.5, 150.0)  # the band of the noise row, integrated for the figure
 OPENVAF = os.environ.get("OPENVAF", "openvaf")
 MODEL_SOURCE = os.path.join(ROOT, "model", "quarail.va")
 OUT_LOAD = "xcl{name} {node} VSS cap_cmim w=57.7u l=57.7u m=1"  # 5.0 pF, the next stage
@@ -48,10 +57,11 @@ def sources(vdd: float, ibias: float) -> list[str]:
         f"vrefs VREFS VSS dc {vdd / 2}",
         "rref VREFS VREF 10k",
         "cref VREF VSS 100n",
-        "* input common mode and differential sources; each input through 51 kOhm || 47 nF",
+        "* input common mode and differential input; each input through 51 kOhm || 47 nF",
+        "* edn repeats vdp with the opposite sign, so VID = 2 vdp: each of vdp's steps moves both inputs",
         f"vcm CMS VSS dc {vdd / 2}",
-        f"vdp INPS CMS dc {VID_HALF}",
-        f"vdn CMS INNS dc {VID_HALF}",
+        f"vdp INPS CMS dc {VID_HALF} ac 1",
+        "edn CMS INNS INPS CMS 1",
     ]
     for ch in CHANNELS:
         lines += [f"rep{ch} INPS INP{ch} 51k", f"cep{ch} INPS INP{ch} 47n",
@@ -86,19 +96,55 @@ def sweep(vdd: float, name: str) -> list[str]:
     return [line, f"wrdata {name}.txt {OUTPUTS} v(vref)", "destroy all"]
 
 
+def overload_vicm(vdd: float) -> list[float]:
+    return [OVERLOAD_MARGIN, vdd / 2, vdd - OVERLOAD_MARGIN]
+
+
+def overload_steps(vdd: float) -> int:
+    """Steps of vdp on each side: to the first whole step at or beyond VDD/4 (VID = VDD/2)."""
+    return math.ceil(vdd / 4 / OVERLOAD_STEP - 1e-6)
+
+
+def overload(vdd: float, prefix: str) -> list[str]:
+    """VID swept from 0 outwards on each side at each VICM of the plan, at VID = 0 to start."""
+    end = overload_steps(vdd) * OVERLOAD_STEP
+    vods = " ".join(f"vod{ch}" for ch in CHANNELS)
+    lines = ["alter vdp dc = 0"]
+    for k, vicm in enumerate(overload_vicm(vdd)):
+        lines.append(f"alter vcm dc = {vicm:.6f}")
+        for side, sign in (("pos", 1), ("neg", -1)):
+            lines += [f"dc vdp 0 {sign * end:.6f} {sign * OVERLOAD_STEP:.6f}",
+                      *(f"let vod{ch} = v(voutp{ch}) - v(voutn{ch})" for ch in CHANNELS),
+                      f"wrdata {prefix}overload_{k}_{side}.txt {vods}", "destroy all"]
+    return lines + [f"alter vcm dc = {vdd / 2}"]
+
+
+def noise(vdd: float, prefix: str) -> list[str]:
+    """.noise of each channel's VOUTP - VOUTN at each VICM of the plan, referred to vdp, VID = 0."""
+    lo, hi, points = NOISE_SPAN
+    lines = ["alter vdp dc = 0"]
+    for k, vicm in enumerate(overload_vicm(vdd)):
+        lines.append(f"alter vcm dc = {vicm:.6f}")
+        for ch in CHANNELS:
+            lines += [f"noise v(voutp{ch}, voutn{ch}) vdp dec {points} {lo:g} {hi:g}", "setplot previous",
+                      f"wrdata {prefix}noise_{k}_{ch}.txt inoise_spectrum onoise_spectrum", "destroy all"]
+    return lines + [f"alter vcm dc = {vdd / 2}"]
+
+
 def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_method: str) -> str:
     spice = os.path.join(ROOT, "spice")
     ammeters = [f"vf{side}{ch} VOUT{side.upper()}{ch} FB{side.upper()}{ch} 0" for ch in CHANNELS for side in "pn"]
     steps = []
     for sign, name in ((1, "pos"), (-1, "neg")):
-        steps += [f"alter vdp dc = {sign * VID_HALF}", f"alter vdn dc = {sign * VID_HALF}", "op"]
+        steps += [f"alter vdp dc = {sign * VID_HALF}", "op"]
         steps += [f"let vod{name}{ch} = v(voutp{ch}) - v(voutn{ch})" for ch in CHANNELS]
         steps += [f"let iod{name}{ch} = i(vfp{ch}) - i(vfn{ch})" for ch in CHANNELS]
         steps += [f"set vod{name}{ch} = $&vod{name}{ch}" for ch in CHANNELS]
         steps += [f"set iod{name}{ch} = $&iod{name}{ch}" for ch in CHANNELS]
     steps += [f"let rf{ch} = ($vodpos{ch} - $vodneg{ch}) / ($iodpos{ch} - $iodneg{ch})" for ch in CHANNELS]
+    steps += [f"let vodp{ch} = $vodpos{ch}" for ch in CHANNELS] + [f"let vodn{ch} = $vodneg{ch}" for ch in CHANNELS]
     lines = [
-        "* Quarail model bench: the transistors' Gm and output common mode over VICM (benches/model_bench.py)",
+        "* Quarail model bench: the transistors' Gm, overload, noise, response and output CM (benches/model_bench.py)",
         f".include {header}",
         f".include {netlist}",
         ".option rshunt=1e11",
@@ -122,20 +168,21 @@ def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_meth
         *steps,
         "let isup = -i(vsup)",
         "let vddv = v(vdd)",
-        "wrdata op.txt " + " ".join(f"rf{ch}" for ch in CHANNELS) + " isup vddv",
+        "wrdata op.txt " + " ".join(f"rf{ch} vodp{ch} vodn{ch}" for ch in CHANNELS) + " isup vddv",
         "destroy all",
-        f"alter vdp dc = {VID_HALF}",
-        f"alter vdn dc = {VID_HALF}",
         "",
-        "* Gm sweeps at VID = +1 mV and -1 mV, reset code",
+        "* Gm sweeps at VID = +1 mV and -1 mV",
+        f"alter vdp dc = {VID_HALF}",
         *sweep(vdd, "gm_pos"),
         f"alter vdp dc = {-VID_HALF}",
-        f"alter vdn dc = {-VID_HALF}",
         *sweep(vdd, "gm_neg"),
+        "",
+        "* overload transfer and noise at three VICM",
+        *overload(vdd, ""),
+        *noise(vdd, ""),
         "",
         "* output common mode at VID = 0, three codes",
         "alter vdp dc = 0",
-        "alter vdn dc = 0",
     ]
     for code in CM_CODES:
         lines += [f"let c = {code}", *pins(vdd), *sweep(vdd, f"cm_c{code}")]
@@ -156,7 +203,7 @@ def model_deck(header: str, osdi: str, vdd: float, ibias: float, fits: dict) -> 
         models += [f".model qrm{ch} quarail_channel {params}",
                    f"nch{ch} VDD VSS INP{ch} INN{ch} VOUTP{ch} VOUTN{ch} VREF T{ch}0 T{ch}1 T{ch}2 T{ch}3 qrm{ch}"]
     lines = [
-        "* Quarail model bench: the Verilog-A model's Gm over VICM, same sources and loads (benches/model_bench.py)",
+        "* Quarail model bench: the Verilog-A model on the transistors' runs, same sources and loads (benches/model_bench.py)",
         f".include {header}",
         "",
         *sources(vdd, ibias),
@@ -170,10 +217,12 @@ def model_deck(header: str, osdi: str, vdd: float, ibias: float, fits: dict) -> 
         "option reltol=1e-7 vntol=1e-10",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"alter vdp dc = {VID_HALF}",
         *sweep(vdd, "model_gm_pos"),
         f"alter vdp dc = {-VID_HALF}",
-        f"alter vdn dc = {-VID_HALF}",
         *sweep(vdd, "model_gm_neg"),
+        *overload(vdd, "model_"),
+        *noise(vdd, "model_"),
         "echo model_bench: session complete",
         "quit",
         ".endc",
@@ -248,6 +297,48 @@ def gm_curves(run_dir: str, prefix: str, vdd: float, rf: dict) -> tuple[np.ndarr
     return vicm, gm
 
 
+def read_overload(run_dir: str, prefix: str, vdd: float) -> dict:
+    """{channel: [(VICM, VID, VOUTP - VOUTN)]} of the overload sweeps, each from the most negative VID up."""
+    n = overload_steps(vdd) + 1
+    out = {ch: [] for ch in CHANNELS}
+    for k, vicm in enumerate(overload_vicm(vdd)):
+        sides = [read_columns(os.path.join(run_dir, f"{prefix}overload_{k}_{side}.txt"), 1 + len(CHANNELS), n)
+                 for side in ("neg", "pos")]
+        neg, pos = sides[0][::-1], sides[1][1:]  # VID = 0 once, from the positive side
+        d = np.vstack([neg, pos])
+        vid = 2 * d[:, 0]
+        if np.any(np.diff(vid) <= 0) or abs(vid[-1] - 2 * (n - 1) * OVERLOAD_STEP) > 1e-6:
+            raise BenchError(f"{prefix}overload at VICM {vicm:.3f} V: the VID steps differ from the plan's")
+        for i, ch in enumerate(CHANNELS):
+            out[ch].append((vicm, vid, d[:, 1 + i]))
+    return out
+
+
+def read_noise(run_dir: str, prefix: str, vdd: float) -> tuple[np.ndarray, dict, dict]:
+    """(frequencies, {channel: {VICM: input-referred PSD of VID, V^2/Hz}}, {channel: {VICM: |VOD / VID|}});
+    vdp is half of VID."""
+    lo, hi, points = NOISE_SPAN
+    count = round(points * math.log10(hi / lo)) + 1
+    freq, psd, gain = None, {ch: {} for ch in CHANNELS}, {ch: {} for ch in CHANNELS}
+    for k, vicm in enumerate(overload_vicm(vdd)):
+        for ch in CHANNELS:
+            d = read_columns(os.path.join(run_dir, f"{prefix}noise_{k}_{ch}.txt"), 3, count)
+            if freq is None:
+                freq = d[:, 0]
+            elif np.max(np.abs(d[:, 0] / freq - 1)) > 1e-9:
+                raise BenchError(f"{prefix}noise: the frequencies differ between runs")
+            if np.any(d[:, 1:] <= 0):
+                raise BenchError(f"{prefix}noise_{k}_{ch}: a noise density that is not positive")
+            psd[ch][vicm] = (2 * d[:, 1]) ** 2
+            gain[ch][vicm] = d[:, 2] / d[:, 1] / 2
+    return freq, psd, gain
+
+
+def band_noise(freq, spectra: dict) -> dict:
+    """{VICM: integrated input-referred noise over the noise row's band, V}."""
+    return {v: model_fit.integrated_noise(freq, psd, *NOISE_BAND) for v, psd in spectra.items()}
+
+
 def compile_model(run_dir: str) -> str:
     if shutil.which(OPENVAF) is None:
         raise BenchError(f"{OPENVAF} is not on the PATH: the model cannot be compiled")
@@ -272,7 +363,7 @@ def main() -> int:
     # transistors
     for op_method in op_order(process):
         for name in os.listdir(run_dir):
-            if name.endswith(".txt") and name.startswith(("op", "gm_", "cm_", "model_gm_")):
+            if name.endswith(".txt") and name.startswith(("op", "gm_", "cm_", "ac", "overload_", "noise_", "model_")):
                 os.remove(os.path.join(run_dir, name))
         log = run_ngspice(run_dir, "transistors", transistor_deck(header, netlist, vdd, ibias, op_method))
         if not op_failed(log):
@@ -281,11 +372,13 @@ def main() -> int:
     check_log(log, "transistors")
     t_tr = time.monotonic() - t0
 
-    op = read_columns(os.path.join(run_dir, "op.txt"), 1 + len(CHANNELS) + 2, 1)[0]
-    rf = {ch: op[1 + i] for i, ch in enumerate(CHANNELS)}
+    op = read_columns(os.path.join(run_dir, "op.txt"), 1 + 3 * len(CHANNELS) + 2, 1)[0]
+    rf = {ch: op[1 + 3 * i] for i, ch in enumerate(CHANNELS)}
     for ch, r in rf.items():
         if not 1e4 < r < 1e7:
             raise BenchError(f"channel {ch}: Rf reads {r:.4g} Ohm")
+    vos = {ch: model_fit.input_offset(op[2 + 3 * i], op[3 + 3 * i], 2 * VID_HALF, -2 * VID_HALF)
+           for i, ch in enumerate(CHANNELS)}
     isup = op[-2]
     vdd_pin = op[-1]  # the macro's own supply pin, behind the 10 Ohm: the model reads the same
     if abs(vdd_pin - vdd) > 0.01:
@@ -297,50 +390,102 @@ def main() -> int:
         for ch in CHANNELS:
             p, n = outs[ch]
             cm.setdefault(ch, {})[code] = (p + n) / 2 - vref
+    over_tr = read_overload(run_dir, "", vdd)
+    freq, noise_tr, gain_tr = read_noise(run_dir, "", vdd)
+    fit_band = freq <= NOISE_FIT_TOP * (1 + 1e-9)
+    mid = overload_vicm(vdd)[1]
 
     # fits
     fits = {}
     for ch in CHANNELS:
         gm_fit = model_fit.fit_gm(vicm, gm_tr[ch], vdd_pin)
         res_fit = model_fit.fit_residual(vicm, cm[ch], rf[ch], vdd_pin, gm_fit)
-        fits[ch] = model_fit.ChannelFit(vdd=vdd_pin, rf=rf[ch], idd=isup / len(CHANNELS), gm=gm_fit, residual=res_fit)
+        tia_fit = model_fit.fit_tia(freq, gain_tr[ch][mid])
+        start = model_fit.ChannelFit(vdd=vdd_pin, rf=rf[ch], idd=isup / len(CHANNELS), gm=gm_fit, residual=res_fit,
+                                     overload=model_fit.OverloadFit(0.07, 0.07, 3e-6, 3e-6, 1e-7, 1.0),
+                                     noise=model_fit.NoiseFit(0, 0, 0, 0, 0, 0), tia=tia_fit, vos=vos[ch])
+        start.overload = model_fit.fit_overload(over_tr[ch], start, vdd / 2)
+        start.noise = model_fit.fit_noise(freq[fit_band], {v: psd[fit_band] for v, psd in noise_tr[ch].items()},
+                                          start)
+        fits[ch] = start
     with open(os.path.join(run_dir, "model_fit.json"), "w", encoding="utf-8") as f:
         json.dump({"corner": corner, "process": process, "vdd": vdd, "temp": temp,
                    "channels": {str(ch): fits[ch].as_dict() for ch in CHANNELS}}, f, indent=1)
 
-    # the model, same sweep
+    # the model, same runs
     osdi = compile_model(run_dir)
     log = run_ngspice(run_dir, "model", model_deck(header, osdi, vdd, ibias, fits))
     check_log(log, "model")
     vicm_m, gm_model = gm_curves(run_dir, "model_", vdd, rf)
     if np.max(np.abs(vicm_m - vicm)) > 1e-6:
         raise BenchError("the model's VICM steps differ from the transistors'")
+    over_model = read_overload(run_dir, "model_", vdd)
+    freq_m, noise_model, gain_model = read_noise(run_dir, "model_", vdd)
+    if np.max(np.abs(freq_m / freq - 1)) > 1e-9:
+        raise BenchError("the model's noise frequencies differ from the transistors'")
 
-    errors = {ch: model_fit.gm_error_pct(gm_model[ch], gm_tr[ch]) for ch in CHANNELS}
+    # figures
+    errors, over_err, noise_err, lines = {}, {}, {}, []
+    for ch in CHANNELS:
+        errors[ch] = model_fit.gm_error_pct(gm_model[ch], gm_tr[ch])
+        tr = np.concatenate([y for _, _, y in over_tr[ch]])
+        mo = np.concatenate([y for _, _, y in over_model[ch]])
+        if max(abs(a[1] - b[1]).max() for a, b in zip(over_tr[ch], over_model[ch])) > 1e-9:
+            raise BenchError(f"channel {ch}: the model's VID steps differ from the transistors'")
+        over_err[ch] = model_fit.overload_error_pct(mo, tr)
+        k = int(np.argmax(np.abs(mo - tr)))
+        at = [(v, x) for v, vid, _ in over_tr[ch] for x in vid][k]
+        n_tr, n_mo = band_noise(freq, noise_tr[ch]), band_noise(freq, noise_model[ch])
+        per_vicm = {v: model_fit.noise_error_pct(n_mo[v], n_tr[v]) for v in n_tr}
+        worst_v, noise_err[ch] = model_fit.worst(per_vicm)
+        f = fits[ch]
+        g = f.gm
+        mean_us = float(np.mean(gm_tr[ch])) * 1e6
+        spread = model_fit.gm_spread_pct(gm_tr[ch])
+        at_gm = float(vicm[int(np.argmax(np.abs(gm_model[ch] - gm_tr[ch])))])
+        bw_tr = model_fit.corner_3db(freq, gain_tr[ch][mid])
+        bw_mo = model_fit.corner_3db(freq, gain_model[ch][mid])
+        o, r = f.overload, f.residual
+        lines += [
+            f"model: channel {ch}: transimpedance {f.rf / 1e3:.2f} kOhm; transistors' Gm mean {mean_us:.2f} uS, spread"
+            f" {spread:.2f} %; fit {g.describe()}",
+            f"model: channel {ch}: Gm error {errors[ch]:.3f} % of the mean at worst (VICM {at_gm:.3f} V);"
+            f" fit alone {model_fit.gm_error_pct(model_fit.gm_curve(g, vicm, vdd_pin), gm_tr[ch]):.3f} %",
+            f"model: channel {ch}: residual fit, codes {' '.join(map(str, CM_CODES))}: rms {r.rms_mv:.3f} mV,"
+            f" worst {r.worst_mv:.3f} mV; output CM slope {r.code_slope_mv():+.2f} mV a code (top quarter"
+            f" minus bottom quarter of the sweep)",
+            f"model: channel {ch}: input offset {f.vos * 1e6:+.3f} uV (mid-rail, VID = +-1 mV)",
+            f"model: channel {ch}: overload fit: tanh widths {o.vsn * 1e3:.1f} mV (N), {o.vsp * 1e3:.1f} mV (P),"
+            f" fold clips {o.ilimn * 1e6:.3f} uA (N), {o.ilimp * 1e6:.3f} uA (P), knee {o.iknee * 1e9:.1f} nA,"
+            f" source shift {o.kshift:.3f}; fit alone {o.worst_mv:.2f} mV at worst",
+            f"model: channel {ch}: overload error {over_err[ch]:.3f} % of the transistors' swing"
+            f" {(tr.max() - tr.min()) * 1e3:.1f} mV, {np.max(np.abs(mo - tr)) * 1e3:.2f} mV at VICM {at[0]:.3f} V,"
+            f" VID {at[1] * 1e3:+.0f} mV",
+            f"model: channel {ch}: noise fit {f.noise.describe()}; fit alone {f.noise.rms_pct:.2f} % rms",
+            f"model: channel {ch}: noise {NOISE_BAND[0]:g} to {NOISE_BAND[1]:g} Hz, input-referred, transistors /"
+            f" model: " + ", ".join(f"{n_tr[v] * 1e6:.3f} / {n_mo[v] * 1e6:.3f} uV at VICM {v:.3f} V" for v in n_tr)
+            + f"; worst error {noise_err[ch]:.3f} % (VICM {worst_v:.3f} V)",
+            f"model: channel {ch}: TIA loop f0 {f.tia.f0 / 1e3:.1f} kHz, q {f.tia.q:.3f} (fit {f.tia.rms_pct:.2f} %"
+            f" rms); -3 dB at {bw_tr / 1e3:.1f} kHz (transistors), {bw_mo / 1e3:.1f} kHz (model); gain"
+            f" {gain_tr[ch][mid][0]:.3f} V/V at {freq[0]:g} Hz (.noise, mid-rail)",
+        ]
     worst_ch, worst = model_fit.worst(errors)
+    worst_over_ch, worst_over = model_fit.worst(over_err)
+    worst_noise_ch, worst_noise = model_fit.worst(noise_err)
     cpu1 = os.times()
     cpu = (cpu1.children_user + cpu1.children_system + cpu1.user + cpu1.system
            - cpu0.children_user - cpu0.children_system - cpu0.user - cpu0.system)
 
     print(f"model: corner {corner} (process {process}, {vdd:g} V, {temp:g} C), two-channel macro, both channels"
           f" swept in each run; transistors {t_tr:.1f} s, all {time.monotonic() - t0:.1f} s, {cpu:.1f} s of CPU")
-    for ch in CHANNELS:
-        f = fits[ch]
-        g = f.gm
-        mean_us = float(np.mean(gm_tr[ch])) * 1e6
-        spread = model_fit.gm_spread_pct(gm_tr[ch])
-        at = float(vicm[int(np.argmax(np.abs(gm_model[ch] - gm_tr[ch])))])
-        print(f"model: channel {ch}: transimpedance {f.rf / 1e3:.2f} kOhm; transistors' Gm mean {mean_us:.2f} uS, spread"
-              f" {spread:.2f} %; fit {g.describe()}")
-        print(f"model: channel {ch}: Gm error {errors[ch]:.3f} % of the mean at worst (VICM {at:.3f} V);"
-              f" fit alone {model_fit.gm_error_pct(model_fit.gm_curve(g, vicm, vdd_pin), gm_tr[ch]):.3f} %")
-        r = f.residual
-        print(f"model: channel {ch}: residual fit, codes {' '.join(map(str, CM_CODES))}: rms {r.rms_mv:.3f} mV,"
-              f" worst {r.worst_mv:.3f} mV; output CM slope {r.code_slope_mv():+.2f} mV a code (top quarter"
-              f" minus bottom quarter of the sweep)")
+    for line in lines:
+        print(line)
     print(f"model: supply current {isup * 1e6:.2f} uA for the macro at mid-rail, {isup / 2 * 1e6:.2f} uA a"
-          f" channel in the model; the worse Gm error is channel {worst_ch}'s")
+          f" channel in the model; the worse channel is {worst_ch} on Gm, {worst_over_ch} on overload,"
+          f" {worst_noise_ch} on noise")
     print(f"gm_err_pct = {worst:.4f}")
+    print(f"overload_err_pct = {worst_over:.4f}")
+    print(f"noise_err_pct = {worst_noise:.4f}")
     return 0
 
 

@@ -1,14 +1,17 @@
 // ----------------------------------------------------------------------------------------------------------------
-// quarail.va  Quarail channel: Gm(VICM), residual output CM, TIAs
+// quarail.va  Quarail channel: Gm, overload, noise, offset, CM residual, TIAs
 // ----------------------------------------------------------------------------------------------------------------
 // Default parameters are the fit at the typical corner (tt, 1.2 V, 27 C, qr_input extracted), channel 0, from
 // benches/model_bench.py. Every bench run fits its own corner and passes its parameters on the .model line.
 
+`include "constants.vams"
 `include "disciplines.vams"
 
 module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
     inout vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3;
     electrical vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3;
+    electrical inoise;                                          // noise current, read across 1 Ohm
+    electrical yp, dp, yn, dn;                                  // TIA loop states, V and V
 
     // hand-overs of the pair currents
     parameter real vcn        = 0.5194 from (-1.0:3.0);         // N pair half on, V above VSS
@@ -24,6 +27,25 @@ module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
     parameter real wlo        = 0.05624 from (0:inf);
     parameter real fhi        = 9.536e-07;                      // Gm fall at VICM = VDD - 0.1 V, S
     parameter real whi        = 0.5 from (0:inf);
+
+    // large-signal transfer
+    parameter real vsn        = 0.07 from (0:inf);              // N pair tanh width at the base tail, V
+    parameter real vsp        = 0.07 from (0:inf);
+    parameter real ilimn      = 3e-06 from (0:inf);             // fold clip of the N pair current, A
+    parameter real ilimp      = 3e-06 from (0:inf);
+    parameter real iknee      = 1e-07 from (0:inf);             // width of the clips' knee, A
+    parameter real kshift     = 1.0 from [0:2];                 // pair source shift a volt of |VID| / 2
+
+    // input offset, V: a mismatch draw goes here
+    parameter real vos        = 0.0;
+
+    // noise: white levels and flicker corners
+    parameter real enn        = 1e-08 from [0:inf);             // N pair, V/sqrt(Hz) at its gate
+    parameter real fcn        = 1000 from [0:inf);              // Hz
+    parameter real enp        = 1e-08 from [0:inf);
+    parameter real fcp        = 1000 from [0:inf);
+    parameter real inr        = 1e-12 from [0:inf);             // fold, op-amps and Rf, A/sqrt(Hz)
+    parameter real fcr        = 1000 from [0:inf);
 
     // residual output CM current: offset at the reset code and change a code, A
     parameter real rcn        = 0.5381 from (-1.0:3.0);
@@ -45,12 +67,15 @@ module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
 
     // TIAs, output stage, supply
     parameter real rf         = 1.784e+05 from (0:inf);         // feedback rhigh, Ohm
+    parameter real f0         = 1e5 from (0:inf);               // TIA loop natural frequency, Hz
+    parameter real q          = 1.0 from (0:inf);               // and quality factor
     parameter real vhead      = 0.1 from [0:inf);               // output swing ends this far from each rail
     parameter real vsoft      = 0.01 from (0:inf);              // width of the swing clamp's knee
     parameter real vbit       = 0.02 from (0:inf);              // trim pin threshold width
     parameter real idd        = 1.765e-05 from [0:inf);         // supply current of the channel, A
 
-    real vsup, vicm, vid, an, ap, in, ip, gpn, gpp, gm, rn, rp, code, icm, vp, vn, lo, hi;
+    real vsup, vicm, vid, an, ap, in, ip, gpn, gpp, gm0, gm, scale, gmn, gmp, rn, rp, code, icm, lo, hi;
+    real x, shift, vtn, vtp, idn, idp, id, w0;
 
     analog function real logistic;
         input x;
@@ -64,6 +89,18 @@ module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
         soft = (x > 0) ? x + w * ln(1.0 + exp(-x / w)) : w * ln(1.0 + exp(x / w));
     endfunction
 
+    analog function real soft_abs;
+        input x, w;
+        real x, w;
+        soft_abs = abs(x) + 2 * w * (ln(1.0 + exp(-abs(x) / w)) - ln(2.0));
+    endfunction
+
+    analog function real clamp;
+        input x, lo, hi, w;
+        real x, lo, hi, w;
+        clamp = x - soft(x - hi, w) + soft(lo - x, w);
+    endfunction
+
     analog begin
         vsup = V(vdd, vss);
         vicm = (V(inp, vss) + V(inn, vss)) / 2;
@@ -75,10 +112,37 @@ module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
         in = an * (2.0 - ap);
         ip = ap * (2.0 - an);
 
-        // Gm
-        gpn = in * (1.0 + comp) / (1.0 + comp * in);
-        gpp = ip * (1.0 + comp) / (1.0 + comp * ip);
-        gm  = gn * gpn + gp * gpp - flo * exp((0.1 - vicm) / wlo) - fhi * exp((vicm - vsup + 0.1) / whi);
+        // Gm, and the end falls as a share of the pairs' own
+        gpn   = in * (1.0 + comp) / (1.0 + comp * in);
+        gpp   = ip * (1.0 + comp) / (1.0 + comp * ip);
+        gm0   = gn * gpn + gp * gpp;
+        gm    = gm0 - flo * exp((0.1 - vicm) / wlo) - fhi * exp((vicm - vsup + 0.1) / whi);
+        scale = gm / gm0;
+        gmn   = scale * gn * gpn;
+        gmp   = scale * gp * gpp;
+
+        // large signal: each pair's source follows its higher (N) or lower (P) input, so a large VID turns the
+        // idle pair on; each pair saturates at its tail current and the fold side clips it
+        x     = vid + vos;
+        shift = kshift * soft_abs(x, vsoft) / 2;
+        an    = logistic((vicm + shift - vcn) / wn);
+        ap    = logistic((vcp - vicm + shift) / wp);
+        in    = an * (2.0 - ap);
+        ip    = ap * (2.0 - an);
+        vtn   = vsn * (1.0 + comp * in) / (1.0 + comp);
+        vtp   = vsp * (1.0 + comp * ip) / (1.0 + comp);
+        idn   = clamp(gn * in * (1.0 + comp) / (1.0 + comp * in) * vtn * tanh(x / vtn), -ilimn, ilimn, iknee);
+        idp   = clamp(gp * ip * (1.0 + comp) / (1.0 + comp * ip) * vtp * tanh(x / vtp), -ilimp, ilimp, iknee);
+        id    = scale * (idn + idp) + V(inoise);
+
+        // noise current of the pairs (through their own gm) and of the rest; input-referred it is over Gm^2
+        I(inoise) <+ V(inoise);
+        I(inoise) <+ white_noise(gmn * gmn * enn * enn, "pair_n");
+        I(inoise) <+ flicker_noise(gmn * gmn * enn * enn * fcn, 1.0, "pair_n");
+        I(inoise) <+ white_noise(gmp * gmp * enp * enp, "pair_p");
+        I(inoise) <+ flicker_noise(gmp * gmp * enp * enp * fcp, 1.0, "pair_p");
+        I(inoise) <+ white_noise(inr * inr, "rest");
+        I(inoise) <+ flicker_noise(inr * inr * fcr, 1.0, "rest");
 
         // trim code from the pins, T0 the LSB
         code = logistic((V(t0, vss) - vsup / 2) / vbit) + 2 * logistic((V(t1, vss) - vsup / 2) / vbit)
@@ -91,13 +155,18 @@ module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
             + (icmn + icmn_code * (code - 8)) * rn + (icmp + icmp_code * (code - 8)) * rp
             + (icmbn + icmbn_code * (code - 8)) * rn * (1 - rn) + (icmbp + icmbp_code * (code - 8)) * rp * (1 - rp);
 
-        // TIA outputs, clamped smoothly to the output swing
-        vp = V(vref, vss) + rf * (gm * vid / 2 + icm);
-        vn = V(vref, vss) + rf * (-gm * vid / 2 + icm);
+        // TIA loops, Y'' / w0^2 + Y' / (q w0) + Y = Rf (+-Id / 2 + I_cm), each state on a node of 1 S
+        w0 = 2 * `M_PI * f0;
+        I(yp) <+ ddt(V(yp)) / w0 - V(dp);
+        I(dp) <+ ddt(V(dp)) / w0 + V(dp) / q + V(yp) - rf * (id / 2 + icm);
+        I(yn) <+ ddt(V(yn)) / w0 - V(dn);
+        I(dn) <+ ddt(V(dn)) / w0 + V(dn) / q + V(yn) - rf * (-id / 2 + icm);
+
+        // outputs, clamped smoothly to the output swing
         lo = vhead;
         hi = vsup - vhead;
-        V(voutp, vss) <+ vp - soft(vp - hi, vsoft) + soft(lo - vp, vsoft);
-        V(voutn, vss) <+ vn - soft(vn - hi, vsoft) + soft(lo - vn, vsoft);
+        V(voutp, vss) <+ clamp(V(vref, vss) + V(yp), lo, hi, vsoft);
+        V(voutn, vss) <+ clamp(V(vref, vss) + V(yn), lo, hi, vsoft);
 
         I(vdd, vss) <+ idd;
     end
