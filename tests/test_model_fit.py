@@ -337,18 +337,21 @@ def test_python_equations_equal_the_compiled_model(tmp_path):
         assert shutil.which(tool), f"{tool} is not on the PATH"
     fit = mf.ChannelFit.from_dict(json.load(open(os.path.join(CASES, "model_typical_fit.json"), encoding="utf-8")))
     fit.vos = 150e-6
+    clamped = mf.ChannelFit.from_dict(fit.as_dict())
+    clamped.rf = 1e6  # the pairs' full current then asks for more than the output swing
     osdi = tmp_path / "quarail.osdi"
     subprocess.run(["openvaf", os.path.join(ROOT, "model", "quarail.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
     points = [(0.15, 0.001, 3), (0.6, -0.001, 12), (1.05, 0.02, 3), (0.45, -0.02, 12), (0.6, 0.2, 8),
               (0.3, 0.45, 8), (0.9, -0.08, 8), (0.6, 0.0, 8)]
-    params = " ".join(f"{k}={v:.12g}" for k, v in mf.va_params(fit).items())
+    models = {name: " ".join(f"{k}={v:.12g}" for k, v in mf.va_params(f).items())
+              for name, f in (("qrm", fit), ("qrc", clamped))}
     lines = ["* model against its Python equations", "vdd VDD 0 dc 1.2", "vref VREF 0 dc 0.6",
-             f".model qrm quarail_channel {params}"]
+             *(f".model {name} quarail_channel {params}" for name, params in models.items())]
     for k, (vicm, vid, code) in enumerate(points):
         lines += [f"vp{k} INP{k} 0 dc {vicm + vid / 2}", f"vn{k} INN{k} 0 dc {vicm - vid / 2}"]
         lines += [f"vt{k}{b} T{k}{b} 0 dc {1.2 if code >> b & 1 else 0}" for b in range(4)]
-        lines.append(f"n{k} VDD 0 INP{k} INN{k} OP{k} ON{k} VREF T{k}0 T{k}1 T{k}2 T{k}3 qrm")
+        lines.append(f"n{k} VDD 0 INP{k} INN{k} OP{k} ON{k} VREF T{k}0 T{k}1 T{k}2 T{k}3 {'qrc' if k == 4 else 'qrm'}")
     outs = " ".join(f"v(op{k}) v(on{k})" for k in range(len(points)))
     lines += [".control", f"pre_osdi {osdi}", "option reltol=1e-9 vntol=1e-12", "set numdgt=12", "op",
               f"print {outs}", ".endc", ".end"]
@@ -362,10 +365,10 @@ def test_python_equations_equal_the_compiled_model(tmp_path):
             got[parts[0]] = float(parts[1])
     assert len(got) == 2 * len(points), run.stdout + run.stderr
     for k, (vicm, vid, code) in enumerate(points):
-        p, n = mf.outputs(fit, [vicm], vid, code, 1.2, 0.6)
+        p, n = mf.outputs(clamped if k == 4 else fit, [vicm], vid, code, 1.2, 0.6)
         assert got[f"v(op{k})"] == pytest.approx(p[0], abs=1e-7)
         assert got[f"v(on{k})"] == pytest.approx(n[0], abs=1e-7)
-    assert got["v(op4)"] == pytest.approx(1.1, abs=1e-2)  # in the clamp: held 0.1 V from VDD
+    assert got["v(op4)"] == pytest.approx(1.1, abs=1e-3)  # in the clamp: held 0.1 V from VDD
     assert got["v(op7)"] - got["v(on7)"] == pytest.approx(fit.rf * 150e-6 * mf.gm_curve(fit.gm, [0.6], 1.2)[0],
                                                           rel=0.01)
 
