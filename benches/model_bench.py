@@ -45,17 +45,19 @@ LOG_FAILED = ("error", "timestep too small", "aborted", "no such vector", "itera
 
 def sources(vdd: float, ibias: float) -> list[str]:
     lines = [
+        "* The bench's resistors are noiseless (noisy=0), so .noise reads the channel's own noise, as the noise"
+        " bench does.",
         "* supply through 10 Ohm",
         f"vsup VDDS 0 dc {vdd}",
-        "rsup VDDS VDD 10",
+        "rsup VDDS VDD 10 noisy=0",
         "vss VSS 0 0",
         "* bias current into the pin, 100 MOhm || 1 pF across the source",
         f"iib VDD IBIAS dc {ibias:.6g}",
-        "rib VDD IBIAS 100meg",
+        "rib VDD IBIAS 100meg noisy=0",
         "cib VDD IBIAS 1p",
         "* mid-rail reference through 10 kOhm with 100 nF",
         f"vrefs VREFS VSS dc {vdd / 2}",
-        "rref VREFS VREF 10k",
+        "rref VREFS VREF 10k noisy=0",
         "cref VREF VSS 100n",
         "* input common mode and differential input; each input through 51 kOhm || 47 nF",
         "* edn repeats vdp with the opposite sign, so VID = 2 vdp: each of vdp's steps moves both inputs",
@@ -64,12 +66,12 @@ def sources(vdd: float, ibias: float) -> list[str]:
         "edn CMS INNS INPS CMS 1",
     ]
     for ch in CHANNELS:
-        lines += [f"rep{ch} INPS INP{ch} 51k", f"cep{ch} INPS INP{ch} 47n",
-                  f"ren{ch} INNS INN{ch} 51k", f"cen{ch} INNS INN{ch} 47n"]
+        lines += [f"rep{ch} INPS INP{ch} 51k noisy=0", f"cep{ch} INPS INP{ch} 47n",
+                  f"ren{ch} INNS INN{ch} 51k noisy=0", f"cen{ch} INNS INN{ch} 47n"]
     lines.append("* trim pins through 10 kOhm from one source a bit; both channels get the same code")
     for b in range(4):
         level = vdd if trim.RESET_CODE >> b & 1 else 0.0
-        lines += [f"vt{b} T{b}S VSS dc {level}"] + [f"rt{ch}{b} T{b}S T{ch}{b} 10k" for ch in CHANNELS]
+        lines += [f"vt{b} T{b}S VSS dc {level}"] + [f"rt{ch}{b} T{b}S T{ch}{b} 10k noisy=0" for ch in CHANNELS]
     lines.append("* next stage on each output: 5 pF of cap_cmim")
     for ch in CHANNELS:
         for side in ("P", "N"):

@@ -41,12 +41,12 @@ module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
     parameter real vos        = -9.46e-09;
 
     // noise: white levels and flicker corners
-    parameter real enn        = 9.086e-10 from [0:inf);         // N pair, V/sqrt(Hz) at its gate
+    parameter real enn        = 9.116e-10 from [0:inf);         // N pair, V/sqrt(Hz) at its gate
     parameter real fcn        = 1e+06 from [0:inf);             // Hz
     parameter real enp        = 1.762e-08 from [0:inf);
-    parameter real fcp        = 3820 from [0:inf);
-    parameter real inr        = 2.343e-12 from [0:inf);         // fold, op-amps and Rf, A/sqrt(Hz)
-    parameter real fcr        = 626.7 from [0:inf);
+    parameter real fcp        = 3839 from [0:inf);
+    parameter real inr        = 2.345e-12 from [0:inf);         // fold, op-amps and Rf, A/sqrt(Hz)
+    parameter real fcr        = 610 from [0:inf);
 
     // residual output CM current: offset at the reset code and change a code, A
     parameter real rcn        = 0.5323 from (-1.0:3.0);
