@@ -3,7 +3,8 @@
 # plots.py  Datasheet curves from sign-off run folders
 # ------------------------------------------------------------------------------------------------------------
 """doc/plots.py RUN_SPEC_DIR OUT_DIR: reads gm_sweep, trim and overload runs under RUN_SPEC_DIR (a `signoff run` or
-`signoff sim` spec folder) and writes gm_vs_vicm.png, cm_vs_vicm.png and overload_transfer.png into OUT_DIR."""
+`signoff sim` spec folder) and writes gm_vs_vicm.png, cm_vs_vicm.png and overload_transfer.png into OUT_DIR, and
+from the model bench's run model_overload.png."""
 
 from __future__ import annotations
 
@@ -138,6 +139,38 @@ def plot_transfer(spec: str, out: str, caption: str) -> None:
            out)
 
 
+def model_transfer(folder: str, prefix: str, k: int) -> list[tuple[float, float]]:
+    """[(VID, VOUTP - VOUTN of channel 0)] of the model bench's overload sweeps at its k-th VICM, VID rising."""
+    rows = []
+    for side in ("neg", "pos"):
+        path = os.path.join(folder, f"{prefix}overload_{k}_{side}.txt")
+        with open(path, encoding="utf-8") as f:
+            for n, line in enumerate(f):
+                cols = line.split()
+                if n == 0:
+                    continue
+                if len(cols) != 3:
+                    raise PlotError(f"{path}:{n + 1}: {len(cols)} columns, expected 3")
+                rows.append((2 * float(cols[0]), float(cols[1])))
+    rows = sorted(set(rows))
+    if len(rows) < 20:
+        raise PlotError(f"{folder}: too few steps")
+    return rows
+
+
+def plot_model(spec: str, out: str, caption: str) -> None:
+    fig, ax = plt.subplots(figsize=(6.0, 3.6), dpi=110)
+    folder = os.path.join(spec, "model", "typical")
+    for k, label in enumerate(("VICM 0.3 V", "VICM VDD/2", "VICM VDD - 0.3 V")):
+        rows = model_transfer(folder, "", k)
+        ax.plot([r[0] * 1e3 for r in rows], [r[1] for r in rows], label=f"transistors, {label}")
+        rows = model_transfer(folder, "model_", k)
+        ax.plot([r[0] * 1e3 for r in rows], [r[1] for r in rows], "--", color=ax.lines[-1].get_color(),
+                label=f"model, {label}")
+    finish(fig, ax, "differential input VID (mV)", "VOUTP - VOUTN (V)",
+           "Overload transfer of channel 0, model against transistors, typical corner", caption, out, ncol=2)
+
+
 def main(argv: list[str]) -> int:
     if len(argv) != 4:
         print("usage: doc/plots.py RUN_SPEC_DIR OUT_DIR 'run description'")
@@ -150,6 +183,8 @@ def main(argv: list[str]) -> int:
                 f"{run}; trim bench, typical corner; every leaf extracted")
         plot_transfer(spec, os.path.join(out_dir, "overload_transfer.png"),
                       f"{run}; overload bench; every leaf extracted")
+        plot_model(spec, os.path.join(out_dir, "model_overload.png"),
+                   f"{run}; model bench, typical corner; every leaf extracted")
     except (OSError, ValueError, PlotError) as err:
         print(f"ERROR: plots: {err}")
         return 1

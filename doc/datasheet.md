@@ -309,28 +309,52 @@ pins.
 ### 13.1 Model
 
 quarail_channel is a continuous-time Verilog-A model of one Quarail channel for OpenVAF and ngspice (OSDI). It
-describes the channel by its differential transconductance against the input common mode, the residual output
-common-mode current left after compensation as a function of the trim code, and the two transimpedance stages.
-Its parameters are fitted at each corner from transistor sweeps by benches/model_bench.py (quarail/model_fit.py),
-and its defaults are the fit of channel 0 at the typical corner. The model is checked against the transistors by
-the model_gm row: its Gm must lie within 5 % of the transistors' at every point of the common-mode sweep.
+describes the channel by its differential transconductance against the input common mode, the large-signal transfer
+of its input pairs and fold, its input offset, its input-referred noise, the residual output common-mode current
+left after compensation as a function of the trim code, and the closed-loop response of the two transimpedance
+stages. Its parameters are fitted at each corner from transistor runs by benches/model_bench.py
+(quarail/model_fit.py), and its defaults are the fit of channel 0 at the typical corner. Three rows check it
+against the transistors: its Gm must lie within 5 % of theirs at every point of the common-mode sweep (model_gm),
+its VOUTP - VOUTN within 2.5 % of their output swing at every point of the overload sweeps (model_overload), and
+its integrated input-referred noise within 0.5 % of theirs at each of three common modes (model_noise).
 
-With VICM = (V(inp) + V(inn)) / 2 and VID = V(inp) - V(inn), all voltages taken from vss:
+With VICM = (V(inp) + V(inn)) / 2 and VID = V(inp) - V(inn), all voltages taken from vss, the model's equations are
+given in the following table.
 
 | quantity | equation |
 |---|---|
-| pairs conducting | aN = L((VICM - vcn) / wn), aP = L((vcp - VICM) / wp), L the logistic |
+| pairs conducting | aN = L((VN - vcn) / wn), aP = L((vcp - VP) / wp), L the logistic |
 | pair currents, in base tails | iN = aN (2 - aP), iP = aP (2 - aN): the active pair doubled |
 | a pair's Gm against its current | g(i) = i (1 + comp) / (1 + comp i) |
-| Gm | gn g(iN) + gp g(iP) - flo exp((0.1 - VICM) / wlo) - fhi exp((VICM - VDD + 0.1) / whi) |
+| Gm | gn g(iN) + gp g(iP) - flo exp((0.1 - VICM) / wlo) - fhi exp((VICM - VDD + 0.1) / whi), at VN = VP = VICM |
+| input with offset | x = VID + vos |
+| pair sources | VN = VICM + kshift abs(x) / 2, VP = VICM - kshift abs(x) / 2 (abs rounded over vsoft) |
+| tanh width | vt(i) = vs (1 + comp i) / (1 + comp), with vs = vsn for the N pair and vsp for the P pair |
+| pair currents in overload | IN = clamp(gn g(iN) vtN tanh(x / vtN), -ilimn, ilimn), IP likewise with gp, vsp and ilimp, knee iknee |
+| differential current | Id = (Gm / Gm0) (IN + IP) + i_n, Gm0 = gn g(iN) + gp g(iP) at VICM |
+| noise current i_n | S(f) = gN^2 enn^2 (1 + fcn / f) + gP^2 enp^2 (1 + fcp / f) + inr^2 (1 + fcr / f), gN = (Gm / Gm0) gn g(iN) and gP likewise, at VICM |
 | trim code | sum of 2^k L((V(tk) - VDD / 2) / vbit), t0 the LSB |
 | residual CM current | sum over B = 1, VICM - VDD/2, rN, rP, rN (1 - rN), rP (1 - rP) of (c + d (code - 8)) B |
-| outputs | VOUTP, VOUTN = VREF + Rf (+-Gm VID / 2 + I_cm), clamped smoothly to vhead from each rail |
+| TIA loops | Y'' / w0^2 + Y' / (q w0) + Y = Rf (+-Id / 2 + I_cm), w0 = 2 pi f0, one for each output |
+| outputs | VOUTP, VOUTN = VREF + Y, clamped smoothly to vhead from each rail |
 | supply | idd from vdd to vss; the inputs, trim pins and vref draw no current |
 
-rN and rP are logistic hand-overs of the residual's own (rcn, rwn, rcp, rwp). The compression comp is held
-between weak inversion (0) and the square law (0.71), and the end falls flo and fhi are never negative, so that
-the model describes a working channel and cannot bend round a broken one.
+For a small input Id = Gm x, so the small-signal model is that of the Gm row. A large input compresses each pair's
+current as a weak-inversion pair does, towards its tail current (gn vsn iN for the N pair), and the fold side that
+takes the current clips it at ilimn or ilimp. Near a rail one pair carries the doubled tail and meets its clip, at
+about 0.5 V of VOUTP - VOUTN (typical). Each pair's common source follows its higher (N) or lower (P) input, so a
+large VID turns the idle pair on, and the transfer rises again to the sum of both tails. The curve below shows
+channel 0 at the typical corner.
+
+![Overload transfer, model against transistors](model_overload.png)
+
+The noise current is injected beside the pairs' current, so the output noise over the channel's gain is the
+input-referred noise S(f) / Gm^2. Its three sources are the N pair and the P pair, each referred to its gates
+through its own gm, and the rest of the channel (fold, op-amps, Rf) as a current. The VICM dependence of the
+input-referred noise follows from the pairs' currents, which is why it is highest near the rails. The trim and
+residual terms are those of the earlier model. rN and rP are logistic hand-overs of the residual's own (rcn, rwn,
+rcp, rwp). The compression comp is held between weak inversion (0) and the square law (0.71), and the end falls flo
+and fhi are never negative, so that the model describes a working channel and cannot bend round a broken one.
 
 The ports are given in the following table.
 
@@ -342,56 +366,101 @@ The ports are given in the following table.
 | vref | input | mid-rail reference, no current |
 | t0, t1, t2, t3 | input | trim code, t0 the LSB; a pin above VDD/2 is a 1 |
 
-The parameters and their defaults (typical corner, channel 0, qr_input extracted; fitted on the circuit with the
-3 uA fold and not fitted again since: the bench fits every run afresh) are given in the following
-table.
+The parameters and their defaults are given in the following table. The defaults are channel 0's fit from `signoff
+sim signoff/quarail.toml model --corner typical` on commit 45ab2c0 (every leaf extracted); vhead, vsoft and vbit
+are set, not fitted.
 
 | parameter | default | unit | meaning |
 |---|---|---|---|
-| vcn, wn | 0.5194, 0.0334 | V | N pair hand-over: centre and width |
-| vcp, wp | 0.6703, 0.0312 | V | P pair hand-over: centre and width |
-| gn, gp | 30.00, 29.72 | uS | Gm of the N and of the P pair alone at the base tail |
-| comp | 0.085 | | fall of gm/Id with pair current |
-| flo, wlo | 0.41, 56 | uS, mV | Gm fall at VICM = 0.1 V and its decay length |
-| fhi, whi | 0.95, 500 | uS, mV | Gm fall at VICM = VDD - 0.1 V and its decay length |
-| rcn, rwn, rcp, rwp | 0.538, 0.031, 0.695, 0.058 | V | hand-overs of the residual |
+| vcn, wn | 0.5183, 0.0323 | V | N pair hand-over: centre and width |
+| vcp, wp | 0.6718, 0.0275 | V | P pair hand-over: centre and width |
+| gn, gp | 29.94, 29.59 | uS | Gm of the N and of the P pair alone at the base tail |
+| comp | 0.074 | | fall of gm/Id with pair current |
+| flo, wlo | 0.28, 38 | uS, mV | Gm fall at VICM = 0.1 V and its decay length |
+| fhi, whi | 0, 27 | uS, mV | Gm fall at VICM = VDD - 0.1 V and its decay length |
+| vsn, vsp | 68.7, 63.9 | mV | tanh width of the N and of the P pair at the base tail |
+| ilimn, ilimp | 2.603, 2.882 | uA | fold clip of the N and of the P pair's differential current |
+| iknee | 105 | nA | knee of the clips |
+| kshift | 0.965 | | share of abs(VID) / 2 by which each pair's source follows its outer input |
+| vos | -0.009 | uV | input offset (the systematic offset; a mismatch draw is set here) |
+| enn, fcn | 0.91, 1000000 | nV/sqrt(Hz), Hz | N pair noise at its gates: white level and flicker corner |
+| enp, fcp | 17.6, 3839 | nV/sqrt(Hz), Hz | P pair noise at its gates |
+| inr, fcr | 2.345, 610 | pA/sqrt(Hz), Hz | noise current of the fold, the op-amps and Rf |
+| rcn, rwn, rcp, rwp | 0.532, 0.027, 0.698, 0.064 | V | hand-overs of the residual |
 | icm0 .. icmbp_code | | A | residual coefficients c and d for each shape |
-| rf | 178.4 | kOhm | TIA feedback resistance |
+| rf | 178.3 | kOhm | TIA feedback resistance |
+| f0 | 155.7 | kHz | TIA loop: natural frequency |
+| q | 0.874 | | TIA loop: quality factor |
 | vhead, vsoft | 0.1, 0.01 | V | output swing from each rail, and the clamp's knee |
 | vbit | 0.02 | V | trim pin threshold width |
-| idd | 17.65 | uA | supply current of one channel (half the macro's at mid-rail) |
+| idd | 18.60 | uA | supply current of one channel (half the macro's at mid-rail) |
+
+The fit leaves the N pair without white noise of its own at every corner: the rest's white current takes it, and
+the N pair's white level is then set where its flicker corner falls at 1 MHz, far above the band. Taken together,
+the sources give the input-referred noise that is given in the following table (model equations with each corner's
+fit of channel 0).
+
+| corner | white level, VICM 0.3 V / VDD/2 / VDD - 0.3 V | flicker corner, same VICM |
+|---|---|---|
+| typical | 45.9 / 40.6 / 41.9 nV/sqrt(Hz) | 1085 / 888 / 1082 Hz |
+| slow_cold | 40.9 / 35.7 / 36.8 nV/sqrt(Hz) | 1302 / 1063 / 1289 Hz |
+| fast_hot | 58.4 / 52.2 / 53.8 nV/sqrt(Hz) | 777 / 641 / 774 Hz |
 
 ### 13.2 Fit and agreement with the transistors
 
-The model bench simulates the two-channel macro on transistors (every leaf extracted) through the Gm sweep of
-the gm_sweep bench: VICM from 0.1 V to VDD - 0.1 V in steps of at most 25 mV at VID of +1 and -1 mV, read from
-VOUTP - VOUTN over the channel's transimpedance (the output step over the Rf current step at mid-rail, read
-through an ammeter in each loop). It also sweeps the output common mode at codes 4,
-8 and 12. Each channel gets its own fit, the model is compiled with OpenVAF into the run's folder, and the same
-Gm sweep runs on it through the same sources and loads. The bench prints the worse channel's error as
-gm_err_pct. The results of the sign-off run's model bench at the three corners are given in the following
-table.
+The model bench simulates the two-channel macro on transistors (every leaf extracted). It reads each channel's
+transimpedance and input offset at mid-rail, takes the Gm sweep of the gm_sweep bench (VICM from 0.1 V to VDD - 0.1
+V in steps of at most 25 mV at VID of +1 and -1 mV), sweeps VID out to +-VDD/2 at VICM = 0.3 V, VDD/2 and VDD - 0.3
+V, runs .noise on each channel at the same three common modes, and sweeps the output common mode at codes 4, 8 and
+12 (section 14.11). Each channel gets its own fit, the model is compiled with OpenVAF into the run's folder, and
+the same Gm sweeps, overload sweeps and .noise runs are made on it through the same sources and loads. The TIA
+loop's f0 and q are fitted to the transistors' gain from .noise at mid-rail. The results of the model bench at the
+three corners (`signoff sim signoff/quarail.toml model -j 2` on commit 45ab2c0, every leaf extracted) are given in
+the following table.
 
-| corner | gm_err_pct | residual fit, rms / worst | output CM a code | CPU |
-|---|---|---|---|---|
-| typical | 0.120 % | 0.39 / 1.10 mV | -13.63 mV | 7.9 s |
-| slow_cold | 0.175 % | 0.57 / 1.61 mV | -17.90 mV | 14.2 s |
-| fast_hot | 0.085 % | 0.32 / 0.82 mV | -8.68 mV | 6.7 s |
+| corner | gm_err_pct | overload_err_pct | noise_err_pct | TIA f0, q | -3 dB, transistors / model | CPU |
+|---|---|---|---|---|---|---|
+| typical | 0.127 % | 0.675 % | 0.208 % | 155.7 kHz, 0.874 | 188.2 / 184.0 kHz | 20.2 s |
+| slow_cold | 0.169 % | 1.005 % | 0.215 % | 154.4 kHz, 0.853 | 181.8 / 179.5 kHz | 34.9 s |
+| fast_hot | 0.091 % | 1.328 % | 0.176 % | 170.0 kHz, 0.892 | 203.3 / 204.2 kHz | 17.3 s |
 
-The two channels are nominally identical and gave the same figures to the third digit. The model's outputs equal
-its Python equations (quarail.model_fit.outputs): within 0.1 uV at five points in tests/test_model_fit.py, and
-2e-11 V over the typical bench's sweeps.
+The limits of the two new rows are about twice the worst error of the three corners: 2.5 % against 1.33 %
+(fast_hot) for the overload transfer, and 0.5 % against 0.215 % (slow_cold) for the noise. The overload error is
+9.7 mV of a 1.43 V swing at typical, 19.1 mV of 1.90 V at slow_cold and 12.3 mV of 0.92 V at fast_hot. The
+integrated noise of the model and of the transistors, 0.5 Hz to 150 Hz, is given in the following table (same run,
+channel 0).
 
-A planted fault (tests/faults/fold_sink_units.patch: the bottom fold sink of side P with 4 units instead of 7,
-in the schematic and the drawing alike) bends Gm down below the P hand-over. The fitted model then misses by 6.9
-to 18.5 % over the three corners (18.5 % at typical; `signoff run signoff/quarail.toml --only faults`, every
-leaf extracted), and the model_gm row fails.
+| corner | VICM 0.3 V | VICM VDD/2 | VICM VDD - 0.3 V |
+|---|---|---|---|
+| typical | 3.654 / 3.656 uVrms | 2.930 / 2.924 uVrms | 3.332 / 3.337 uVrms |
+| slow_cold | 3.561 / 3.564 uVrms | 2.812 / 2.806 uVrms | 3.185 / 3.190 uVrms |
+| fast_hot | 3.956 / 3.958 uVrms | 3.220 / 3.214 uVrms | 3.634 / 3.639 uVrms |
 
-With its default parameters the model also serves the trim register's logic bench (benches/logic_bench.py),
-which runs the production trim through the register on two model instances: both channels chose code 9 and
-kept 13.31 mV of shift (16.86 mV at code 8), where the trim bench on the transistors chose code 9 with 13.5 mV
-at typical. The defaults are still the typical fit of the circuit with the 3 uA fold; the model bench fits every
-run afresh, and the logic bench's figures above come from those defaults.
+Each cell gives the model first. The transistors' figures lie within 0.8 % of the noise bench's (section 7). As in
+the noise bench, the bench's own resistors are noiseless. The residual fits are unchanged: 0.39 / 1.10 mV rms and
+worst at typical (-13.63 mV a code), 0.57 / 1.61 mV at slow_cold (-17.90 mV) and 0.32 / 0.82 mV at fast_hot (-8.68
+mV). The fitted systematic offset is below 0.01 uV at every corner. The two channels are nominally identical and
+gave the same figures to the third digit. The model's outputs equal its Python equations (quarail.model_fit) within
+0.1 uV at eight DC points, and its .noise spectrum and AC response within 0.1 % and 0.01 %, in
+tests/test_model_fit.py.
+
+Two planted faults move figures of the model. The bottom fold sink of side P with 4 units instead of 7
+(tests/faults/fold_sink_units.patch, in the schematic and the drawing alike) bends Gm down below the P hand-over,
+and the fitted model then misses by 6.9 to 18.5 % over the three corners (18.5 % at typical; `signoff run
+signoff/quarail.toml --only faults`, every leaf extracted), so the model_gm row fails. The top fold source of side
+P left at 6 units instead of 7 (tests/faults/fold_source_six_units.patch, schematic and drawing alike, LVS clean)
+sends 0.5 uA less into side P's top node, and the channel carries a 7.8 mV input-referred offset that the fold adds
+beside the pairs' current. The model can only place an offset at its input, where the pairs' compression bends it,
+so its overload transfer misses by 6.38 % of the swing (90.6 mV at VICM 0.3 V) at typical and the model_overload
+row fails, while model_gm holds at 1.41 %. The offset at the model's input also lowers its small-signal gain (by up
+to 1.41 %, the model_gm figure), so its input-referred noise reads high and model_noise misses too (1.51 %). These
+figures come from `signoff sim signoff/quarail.toml model --corner typical` on a clone of commit 45ab2c0 with the
+patch applied and `make netlist extracted` run (qr_fold LVS clean); the fault was not run at the other two corners.
+
+With its default parameters the model also serves the trim register's logic bench (benches/logic_bench.py), which
+runs the production trim through the register on two model instances. With the defaults of the earlier circuit (3
+uA fold) both channels chose code 9 and kept 13.31 mV of shift (16.86 mV at code 8), where the trim bench on the
+transistors chose code 9 with 13.5 mV at typical. The logic bench was not run again with the new defaults.
 
 ### 13.3 Trim yield
 
@@ -416,12 +485,26 @@ units are drawn matched, so the model's spread of the trimmed shift is narrower 
 agreement between the searches is an upper bound for parts whose units mismatch (tests/test_trim.py lists such
 misses).
 
+The trim reads the output common mode at VID = 0, which the overload, offset, noise and loop terms of the model
+do not move. The run above was made on the circuit of commit 179e3de and has not been repeated with this design's
+fits.
+
 ### 13.4 Limits of the model and of its bench
 
-- The model is static in its signal path: it has no noise, no bandwidth and no input offset, and its output
-  clamp is not fitted (vhead is the op-amp's output range, about 0.1 V from either rail).
-- Gm is linear in VID. A weak-inversion pair loses 10 % of gain at about +-22 mV of differential input, so the
-  model holds for small signals only.
+- The TIA loops are a second-order response fitted to the magnitude of the transistors' gain down to -3 dB. The
+  loop's higher poles are left out, so the model's -3 dB frequency lies within 2.3 % of the transistors' and its
+  response above it is not fitted.
+- The output clamp is not fitted (vhead is the op-amp's output range, about 0.1 V from either rail, with a 10 mV
+  knee). At slow_cold the transistors' outputs reach about 1.045 V in overload, inside the knee at VDD - 0.1 V,
+  and the knee takes 19 mV of VOUTP - VOUTN there, the largest overload error at that corner.
+- The overload transfer is fitted at the reset code, at three VICM; between them it follows the hand-overs of the
+  Gm fit. At fast_hot its largest error (12 mV) lies at the end of the sweep, where the idle pair turns on.
+- Each noise source is a white level and a 1/f term, fitted to 5 kHz at three VICM with VID = 0. The N pair's
+  white noise cannot be told apart from the rest's and is carried by the rest's term. Noise in overload is not
+  fitted.
+- The input offset sits at the model's input. An offset that arises after the pairs (in the fold or the TIAs)
+  is described only as the equivalent input offset, which the pairs' compression then bends (the planted fault
+  of section 13.2).
 - The residual's fit error (about 0.5 mV rms) is the shape that a sum of six smooth terms leaves; the code's
   effect on the residual is linear by construction.
 - At slow devices the bench's DC sweeps need rshunt on every node to converge (doc/failures.md).
@@ -667,19 +750,39 @@ whole session run again with the next operating-point method.
 
 ### 14.11 Channel model (model_bench.py)
 
-The model bench fits model/quarail.va to the transistors of the run's corner and compares the two on Gm(VICM).
-One ngspice session on the transistors, with both channels of the macro driven alike, reads each channel's
-transimpedance at mid-rail (output step over Rf current step for VID = +1 and -1 mV, an ammeter in each loop),
-then takes the Gm sweeps of section 14.2 and VICM sweeps of the output common mode at codes 4, 8 and 12. quarail.model_fit fits each channel's
-Gm curve and residual. The model is compiled with OpenVAF, and a second session runs the same Gm sweeps on it,
-one model instance a channel with that channel's parameters, through the same sources and loads.
+The model bench fits model/quarail.va to the transistors of the run's corner and compares the two. One ngspice
+session on the transistors, with both channels of the macro driven alike (VID split as +VID / 2 and -VID / 2
+about the common mode, one source and a controlled source that repeats it with the opposite sign), makes the runs
+given in the following table, in this order.
+
+| run | what it gives |
+|---|---|
+| two operating points at mid-rail, VID = +1 and -1 mV | each channel's transimpedance (output step over the Rf current step, an ammeter in each loop) and input offset; the supply current |
+| Gm sweeps of section 14.2 | Gm(VICM) |
+| DC sweeps of VID from 0 outwards, each side, in 24 mV steps to the first step at or beyond +-VDD/2, at VICM = 0.3 V, VDD/2 and VDD - 0.3 V | the overload transfer |
+| .noise of each channel's VOUTP - VOUTN at the same three VICM, VID = 0, 0.5 Hz to 1 MHz at 10 points a decade | the input-referred spectrum, and the gain (output over input noise) for the TIA loop's fit |
+| VICM sweeps of the output common mode at codes 4, 8 and 12 | the residual |
+
+quarail.model_fit fits each channel: Gm, then the residual, the TIA loop (f0 and q, to the magnitude of the
+mid-rail gain down to -3 dB), the overload terms (Gm held, to VOUTP - VOUTN of all six sweeps) and the noise
+terms (a non-negative least-squares fit to the spectra up to 5 kHz at the three VICM, each point weighted by its
+own level). The model is compiled with OpenVAF, and a second session makes the same Gm sweeps, overload sweeps
+and .noise runs on it, one model instance a channel with that channel's parameters, through the same sources and
+loads. The bench's resistors are noiseless (noisy=0), so both sessions read the channel's own noise.
 
 | figure | definition |
 |---|---|
 | gm_err_pct | larger of the two channels' largest deviation of the model's Gm from the transistors', in % of the transistors' mean Gm |
+| overload_err_pct | larger of the two channels' largest abs(VOD_model - VOD_transistors) over every point of the six overload sweeps, in % of the transistors' output swing (their largest VOUTP - VOUTN less their smallest) |
+| noise_err_pct | larger of the two channels' largest abs(model - transistors) / transistors of the integrated input-referred noise, 0.5 Hz to 150 Hz, over the three VICM, in % |
 
-Each sweep starts where the last one ended, after a walk from mid-rail down to the first point, because a DC
-sweep starts from the last solution. The fits are written to model_fit.json in the run folder.
+The integrated noise is taken from each spectrum as a power law between neighbouring points, as ngspice
+integrates .noise, and the band's top end is interpolated the same way. The bench also prints each fit, the
+input offset, where each error lies, and the -3 dB frequency of the transistors and of the model. A sweep or a
+spectrum of the wrong length, a noise density that is not positive or a fit that finds no parameters stops the
+run with an error. Each overload sweep starts at VID = 0, the balanced operating point. The fits are written to
+model_fit.json in the run folder. The bench takes 17 to 35 s of CPU a corner (section 13.2), slow_cold the most,
+since every analysis there starts with an operating point that takes about 1.3 s.
 
 ### 14.12 Trim register (logic_bench.py)
 
