@@ -458,9 +458,9 @@ figures come from `signoff sim signoff/quarail.toml model --corner typical` on a
 patch applied and `make netlist extracted` run (qr_fold LVS clean); the fault was not run at the other two corners.
 
 With its default parameters the model also serves the trim register's logic bench (benches/logic_bench.py), which
-runs the production trim through the register on two model instances. With the defaults of the earlier circuit (3
-uA fold) both channels chose code 9 and kept 13.31 mV of shift (16.86 mV at code 8), where the trim bench on the
-transistors chose code 9 with 13.5 mV at typical. The logic bench was not run again with the new defaults.
+runs the production trim through the register on two model instances. With the defaults above both channels chose
+code 9 and kept 12.64 mV of shift (17.27 mV at code 8; `signoff sim signoff/quarail.toml logic` on commit b44ea3a),
+where the trim bench on the transistors chose code 9 with 13.5 mV at typical.
 
 ### 13.3 Trim yield
 
