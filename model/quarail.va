@@ -12,7 +12,7 @@ module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
     inout vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3;
     electrical vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3;
     electrical inoise;                                          // noise current, read across 1 Ohm
-    electrical yp, dp, yn, dn;                                  // TIA loop states, V and V
+    electrical yp, dp, yn, dn;                                  // TIA loop states: output and its rate
 
     // hand-overs of the pair currents
     parameter real vcn        = 0.5183 from (-1.0:3.0);         // N pair half on, V above VSS
@@ -35,7 +35,7 @@ module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
     parameter real ilimn      = 2.603e-06 from (0:inf);         // fold clip of the N pair current, A
     parameter real ilimp      = 2.882e-06 from (0:inf);
     parameter real iknee      = 1.055e-07 from (0:inf);         // width of the clips' knee, A
-    parameter real kshift     = 0.9649 from [0:2];              // pair source shift a volt of |VID| / 2
+    parameter real kshift     = 0.9649 from [0:2];              // share of |VID| / 2 that a pair source follows
 
     // input offset, V: a mismatch draw goes here
     parameter real vos        = -9.46e-09;

@@ -309,6 +309,41 @@ def test_residual_fit_refuses_bad_input():
         mf.fit_residual(VICM, good, -200e3, VDD, KNOWN)
 
 
+def test_overload_fit_refuses_bad_input():
+    good = overload_sweeps(known_channel())
+    vicm, vid, vod = good[0]
+    bad_cases = [
+        [],
+        None,
+        [(vicm, vid)],  # no outputs
+        [(vicm, vid, vod[:-1])],
+        [(vicm, vid, list(vod[:-1]) + [float("nan")])],
+        [("0.3", vid, vod)],
+        [(vicm, vid, np.zeros_like(vod))],  # an output that never moves
+        [(vicm, vid, list(vod[:-1]) + ["x"])],
+    ]
+    for sweeps in bad_cases:
+        with pytest.raises(mf.FitError):
+            mf.fit_overload(sweeps, known_channel(), VDD / 2)
+
+
+def test_noise_fit_refuses_bad_input():
+    good = noise_spectra(known_channel())
+    first = next(iter(good))
+    bad_cases = [
+        (NOISE_FREQ, {v: good[v] for v in list(good)[:2]}),  # two VICM cannot tell three sources apart
+        (NOISE_FREQ, {**good, first: -good[first]}),
+        (NOISE_FREQ, {**good, first: good[first][:-1]}),
+        (NOISE_FREQ, {**good, first: None}),
+        (NOISE_FREQ[::-1], good),
+        (NOISE_FREQ, [good[v] for v in good]),
+        (NOISE_FREQ, {**good, "0.6": good[first]}),
+    ]
+    for freq, spectra in bad_cases:
+        with pytest.raises(mf.FitError):
+            mf.fit_noise(freq, spectra, known_channel())
+
+
 @pytest.mark.parametrize("values", [{}, None, {0: float("nan")}, {0: "1.0"}, {0: None}])
 def test_worst_refuses_bad_values(values):
     with pytest.raises(mf.FitError):

@@ -439,8 +439,8 @@ channel 0).
 Each cell gives the model first. The transistors' figures lie within 0.8 % of the noise bench's (section 7). As in
 the noise bench, the bench's own resistors are noiseless. The residual fits are unchanged: 0.39 / 1.10 mV rms and
 worst at typical (-13.63 mV a code), 0.57 / 1.61 mV at slow_cold (-17.90 mV) and 0.32 / 0.82 mV at fast_hot (-8.68
-mV). The fitted systematic offset is below 0.01 uV at every corner. The two channels are nominally identical and
-gave the same figures to the third digit. The model's outputs equal its Python equations (quarail.model_fit) within
+mV). The systematic offset reads below 0.01 uV at every corner, which the operating points at reltol 1e-4
+cannot tell from zero. The two channels are nominally identical and gave the same figures to the third digit. The model's outputs equal its Python equations (quarail.model_fit) within
 0.1 uV at eight DC points, and its .noise spectrum and AC response within 0.1 % and 0.01 %, in
 tests/test_model_fit.py.
 
@@ -495,8 +495,9 @@ fits.
   loop's higher poles are left out, so the model's -3 dB frequency lies within 2.3 % of the transistors' and its
   response above it is not fitted.
 - The output clamp is not fitted (vhead is the op-amp's output range, about 0.1 V from either rail, with a 10 mV
-  knee). At slow_cold the transistors' outputs reach about 1.045 V in overload, inside the knee at VDD - 0.1 V,
-  and the knee takes 19 mV of VOUTP - VOUTN there, the largest overload error at that corner.
+  knee). At slow_cold the saturated VOUTP - VOUTN of about 0.95 V puts each output about 0.47 V from VREF
+  (0.57 V), inside the knee below VDD - 0.1 V = 1.04 V, and the knee takes 19 mV of VOUTP - VOUTN there, the
+  largest overload error at that corner.
 - The overload transfer is fitted at the reset code, at three VICM; between them it follows the hand-overs of the
   Gm fit. At fast_hot its largest error (12 mV) lies at the end of the sweep, where the idle pair turns on.
 - Each noise source is a white level and a 1/f term, fitted to 5 kHz at three VICM with VID = 0. The N pair's
