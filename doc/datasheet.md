@@ -448,14 +448,20 @@ Two planted faults move figures of the model. The bottom fold sink of side P wit
 (tests/faults/fold_sink_units.patch, in the schematic and the drawing alike) bends Gm down below the P hand-over,
 and the fitted model then misses by 6.9 to 18.5 % over the three corners (18.5 % at typical; `signoff run
 signoff/quarail.toml --only faults`, every leaf extracted), so the model_gm row fails. The top fold source of side
-P left at 6 units instead of 7 (tests/faults/fold_source_six_units.patch, schematic and drawing alike, LVS clean)
-sends 0.5 uA less into side P's top node, and the channel carries a 7.8 mV input-referred offset that the fold adds
-beside the pairs' current. The model can only place an offset at its input, where the pairs' compression bends it,
-so its overload transfer misses by 6.38 % of the swing (90.6 mV at VICM 0.3 V) at typical and the model_overload
-row fails, while model_gm holds at 1.41 %. The offset at the model's input also lowers its small-signal gain (by up
-to 1.41 %, the model_gm figure), so its input-referred noise reads high and model_noise misses too (1.51 %). These
-figures come from `signoff sim signoff/quarail.toml model --corner typical` on a clone of commit 45ab2c0 with the
-patch applied and `make netlist extracted` run (qr_fold LVS clean); the fault was not run at the other two corners.
+P left at 6 units instead of 7 (tests/faults/fold_source_six_units.patch, schematic and drawing alike) sends about
+0.5 uA less into side P's top node, and the channel carries a 7.8 mV input-referred offset (typical) that the fold
+adds beside the pairs' current. The model can only place an offset at its input, where the pairs' compression bends
+it, so its overload transfer misses and the model_overload row fails at every corner, while model_gm holds. The
+offset at the model's input also lowers its small-signal gain, so its input-referred noise reads high and
+model_noise misses too. The figures under the fault are given in the following table (`signoff sim
+signoff/quarail.toml model` at each corner on a clone of commit 45ab2c0 with the patch applied and `make netlist
+extracted` run, qr_fold LVS clean).
+
+| corner | overload_err_pct (limit 2.5 %) | largest miss | gm_err_pct (limit 5 %) | noise_err_pct (limit 0.5 %) |
+|---|---|---|---|---|
+| typical | 6.38 % | 90.6 mV at VICM 0.3 V, VID -576 mV | 1.41 % | 1.51 % |
+| slow_cold | 6.51 % | 120.6 mV at VICM 0.3 V, VID +72 mV | 1.59 % | 1.53 % |
+| fast_hot | 6.19 % | 57.1 mV at VICM 0.3 V, VID -672 mV | 1.89 % | 3.18 % |
 
 With its default parameters the model also serves the trim register's logic bench (benches/logic_bench.py), which
 runs the production trim through the register on two model instances. With the defaults above both channels chose
@@ -782,7 +788,7 @@ integrates .noise, and the band's top end is interpolated the same way. The benc
 input offset, where each error lies, and the -3 dB frequency of the transistors and of the model. A sweep or a
 spectrum of the wrong length, a noise density that is not positive or a fit that finds no parameters stops the
 run with an error. Each overload sweep starts at VID = 0, the balanced operating point. The fits are written to
-model_fit.json in the run folder. The bench takes 17 to 35 s of CPU a corner (section 13.2), slow_cold the most,
+model_fit.json in the run folder. The bench takes 15 to 35 s of CPU a corner (section 13.2), slow_cold the most,
 since every analysis there starts with an operating point that takes about 1.3 s.
 
 ### 14.12 Trim register (logic_bench.py)
