@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------------------------
-# model_fit.py  Fits of the channel model's Gm and residual
+# model_fit.py  Fits and equations of the channel model
 # ----------------------------------------------------------------------------------------------------------------
 """Parameters of model/quarail.va from transistor sweeps, and the model's equations evaluated in Python.
 
@@ -15,15 +15,15 @@ The equations are those of the Verilog-A module, term for term:
     B = 1, VICM - VDD/2, rN, rP, rN (1 - rN), rP (1 - rP)
     with rN, rP hand-overs of the residual's own (rcn, rwn, rcp, rwp)
 
-    x = VID + vos                          the input offset is added to the input
+    x = VID + vos                        the input offset is added to the input
     VN = VICM + kshift |x| / 2,  VP = VICM - kshift |x| / 2
                                          each pair's common source follows its higher (N) or lower (P) input,
                                          so a large VID turns the idle pair on; aN, aP, iN, iP as above at VN, VP
     vt(i) = vs (1 + comp i) / (1 + comp)  width of a pair's tanh at pair current i
-    IN = clip(gn g(iN) vtN tanh(x / vtN), ilimn),  IP likewise with gp, vsp, ilimp
+    IN = clamp(gn g(iN) vtN tanh(x / vtN), -ilimn, ilimn),  IP likewise with gp, vsp, ilimp
                                          each pair's differential current saturates at its tail current, and
                                          the fold side that takes it clips it at ilim (a knee iknee wide)
-    Id = (Gm / Gm0) (IN + IP) + i_noise    Gm0 = gn g(iN) + gp g(iP) at VICM: the end falls scale the current
+    Id = (Gm / Gm0) (IN + IP) + i_noise  Gm0 = gn g(iN) + gp g(iP) at VICM: the end falls scale the current
     S_i(f) = gN^2 enn^2 (1 + fcn / f) + gP^2 enp^2 (1 + fcp / f) + inr^2 (1 + fcr / f)
                                          noise current of the pairs (gN = (Gm / Gm0) gn g(iN)) and of the rest
                                          (fold, op-amps, Rf); input-referred S_i / Gm^2
