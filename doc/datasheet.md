@@ -439,25 +439,25 @@ channel 0).
 Each cell gives the model first. The transistors' figures lie within 0.8 % of the noise bench's (section 7). As in
 the noise bench, the bench's own resistors are noiseless. The residual fits are unchanged: 0.39 / 1.10 mV rms and
 worst at typical (-13.63 mV a code), 0.57 / 1.61 mV at slow_cold (-17.90 mV) and 0.32 / 0.82 mV at fast_hot (-8.68
-mV). The systematic offset reads below 0.01 uV at every corner, which the operating points at reltol 1e-4
-cannot tell from zero. The two channels are nominally identical and gave the same figures to the third digit. The model's outputs equal its Python equations (quarail.model_fit) within
-0.1 uV at eight DC points, and its .noise spectrum and AC response within 0.1 % and 0.01 %, in
-tests/test_model_fit.py.
+mV). The systematic offset reads below 0.01 uV at every corner, which the operating points at reltol 1e-4 cannot
+tell from zero. The two channels are nominally identical and gave the same figures to the third digit. The model's
+outputs equal its Python equations (quarail.model_fit) within 0.1 uV at eight DC points, and its .noise spectrum
+and AC response within 0.1 % and 0.01 %, in tests/test_model_fit.py.
 
 Two planted faults move figures of the model. The bottom fold sink of side P with 4 units instead of 7
 (tests/faults/fold_sink_units.patch, in the schematic and the drawing alike) bends Gm down below the P hand-over,
 and the fitted model then misses by 6.9 to 18.5 % over the three corners with the earlier bench (18.5 % at typical;
 `signoff run signoff/quarail.toml --only faults`, every leaf extracted), so the model_gm row fails. With the
 present bench it misses by 23.6 % at typical (`signoff sim signoff/quarail.toml model --corner typical` on a clone
-of commit 5140781 with the patch applied and `make netlist extracted` run), since the fault's 30 mV offset now
-also enters the model's input, and the bench runs to its end under the fault. The top fold source of side P left at 6 units instead of 7
-(tests/faults/fold_source_six_units.patch, schematic and drawing alike) sends about 0.5 uA less into side P's top
-node, and the channel carries a 7.8 mV input-referred offset (typical) that the fold adds beside the pairs'
-current. The model can only place an offset at its input, where the pairs' compression bends it, so its overload
-transfer misses and the model_overload row fails at every corner, while model_gm holds. The offset at the model's
-input also lowers its small-signal gain, so its input-referred noise reads high and model_noise misses too. The
-figures under the fault are given in the following table (`signoff sim signoff/quarail.toml model` at each corner
-on a clone of commit 45ab2c0 with the patch applied and `make netlist extracted` run, qr_fold LVS clean).
+of commit 5140781 with the patch applied and `make netlist extracted` run), since the fault's 30 mV offset now also
+enters the model's input, and the bench runs to its end under the fault. The top fold source of side P left at 6
+units instead of 7 (tests/faults/fold_source_six_units.patch, schematic and drawing alike) sends about 0.5 uA less
+into side P's top node, and the channel carries a 7.8 mV input-referred offset (typical) that the fold adds beside
+the pairs' current. The model can only place an offset at its input, where the pairs' compression bends it, so its
+overload transfer misses and the model_overload row fails at every corner, while model_gm holds. The offset at the
+model's input also lowers its small-signal gain, so its input-referred noise reads high and model_noise misses too.
+The figures under the fault are given in the following table (`signoff sim signoff/quarail.toml model` at each
+corner on a clone of commit 45ab2c0 with the patch applied and `make netlist extracted` run, qr_fold LVS clean).
 
 | corner | overload_err_pct (limit 2.5 %) | largest miss | gm_err_pct (limit 5 %) | noise_err_pct (limit 0.5 %) |
 |---|---|---|---|---|
