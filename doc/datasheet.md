@@ -790,7 +790,8 @@ integrates .noise, and the band's top end is interpolated the same way. The benc
 input offset, where each error lies, and the -3 dB frequency of the transistors and of the model. A sweep or a
 spectrum of the wrong length, a noise density that is not positive or a fit that finds no parameters stops the
 run with an error. Each overload sweep starts at VID = 0, the balanced operating point. The fits are written to
-model_fit.json in the run folder. The bench takes 15 to 35 s of CPU a corner (section 13.2), slow_cold the most,
+model_fit.json in the run folder. The bench takes 15 to 40 s of CPU a corner, which varies by a few seconds from
+run to run. slow_cold takes the most (34.9 s in section 13.2, 38.7 s in a later run of the same commit's bench),
 since every analysis there starts with an operating point that takes about 1.3 s.
 
 ### 14.12 Trim register (logic_bench.py)
