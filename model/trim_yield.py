@@ -206,7 +206,7 @@ def main() -> int:
         f"Made by `{args.command}`; {args.parts} parts a process, seed {args.seed}.",
         "The model's equations were evaluated in Python (quarail.model_fit.outputs, equal to the compiled",
         "model/quarail.va in tests/test_model_fit.py) with the fits that the model bench made at each corner of",
-        "model/trim_yield.toml (qr_input extracted, the other leaves schematic). Each part has two channels with",
+        "model/trim_yield.toml (every leaf extracted). Each part has two channels with",
         f"their own draws: residual offset sigma {SIGMA_OFFSET_MV:g} mV, residual slope a code sigma"
         f" {100 * SIGMA_SLOPE:g} %, from the trim bench's 60 mismatch samples in the sign-off run of the time the"
         " study was written (commit f168885). Each channel is"
