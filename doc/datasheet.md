@@ -954,7 +954,8 @@ layout/resistor_layers.py adds them to the GDS over the same areas as SalBlock a
 ### 14.19 Leaf benches
 
 Each drawn leaf has a configuration of kind analog (signoff/CELL.toml) with its DRC, LVS and extraction and one
-bench on the leaf alone, simulated on its merged extraction. The leaves' own rows are given in the following table
+bench on the leaf alone, simulated on its merged extraction; the assembled macro has one of its own
+(signoff/quarail_macro.toml, section 15.1). The leaves' own rows are given in the following table
 (`signoff run signoff/CELL.toml` on each, the worst corner or sample).
 
 | leaf | bench | row | limit | worst | at |
@@ -968,6 +969,8 @@ bench on the leaf alone, simulated on its merged extraction. The leaves' own row
 | qr_bias | bias_ratio.sp | VSWP / VDD, the same | 0.5351 to 0.5702 | 0.55605 | typical, sample 18 |
 | qr_rf | rf_match.sp | each feedback resistance, typical | 170 to 190 kOhm | 179.4 kOhm | typical |
 | qr_rf | rf_match.sp | \|Rp - Rn\| over their mean, 30 samples | <= 4 % | 2.60 % | typical, sample 1 |
+| quarail (assembled) | macro_gain.sp | each channel's gain, 37 Hz, mid-rail, AC | 9 to 11 V/V at typical | 10.571 V/V | typical |
+| quarail (assembled) | macro_gain.sp | channel 1's gain against channel 0's, no mismatch | <= 0.5 % | < 1e-5 % | every corner |
 
 The fold's balance leaves out the input stage's own mismatch: it is the output difference plus the currents that
 ammeters read at the four fold nodes. The op-amp's gain is read from INM with INP held at VDD/2, the loop closed
@@ -985,6 +988,10 @@ following table.
 | tests/test_measure.py | known answers of each figure, the worst value picked in both orders, and bad input |
 | tests/test_noise.py | netlist flattening, roles by nets, the table's closure and the raw-file reader |
 | tests/test_layout_rules.py | LU.b and wide-metal spacing on drawn shapes, the kit's layer numbers and rule values, and layouts that must fail |
+| tests/test_model_fit.py | the model's fits and error measures on known curves, the compiled model against its Python equations, and bad input |
+| tests/test_merge_units.py | the merge of parallel extracted units, the devices kept as drawn, and lines it must refuse |
+| tests/test_wire_loads.py | the wiring on a net (the macro's capacitance less the leaves' own) in both orders of the worse instance, a low estimate, the LVS netlist without wire loads, and bad input |
+| tests/test_session.py, tests/test_channel_bench_cases.py, tests/test_logic_*.py | the benches' session helpers, the channel bench's cases, the trim load and the flow report reader |
 
 ## 15. Layout
 
