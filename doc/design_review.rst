@@ -206,8 +206,10 @@ qr_input extracted and the other blocks as schematics, as they say. Crossings ar
      - medium
      - VDD and VSS at 3 um on the buses, the crossings and the pins (through via arrays): about 10 and 20 Ohm,
        within about 0.5 mV at 17 uA a channel. The leaves' own 0.3 um supply trunks are unchanged
-     - hand calculation with the kit's 0.103 Ohm per square (datasheet section 15.1); resistance is not
-       extracted, so no run shows the drop. Open as a check: no rc extraction of the macro was run
+     - hand calculation with the kit's 0.103 Ohm per square (datasheet section 15.1); one run on an rc
+       extraction of the macro (`make macro-rc`, typical) put VSS within 0.51 mV and VDD within 0.53 mV, at an
+       operating point that ngspice reached only by its transient op, with VREF unsettled (0.19 V), so its gain
+       is not used. Open: an rc run with a converged operating point
    * - M1
      - Gain-tracking bias (qr_ref, planned): a beta multiplier of plain sg13_lv NMOS with bodies on the substrate
        gives UT ln(K) / R (53.8 mV with K = 8), not n UT ln(K) / R: 0.73 uA and a gain of about 7.6 V/V, drifting

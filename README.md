@@ -69,10 +69,10 @@ The wire loads that the hand-written levels carry between leaves are the assembl
 ## Results
 
 The figures below come from the CI run of `signoff run signoff/quarail.toml` (`.ci/run` on a clean clone with an
-empty HOME, commit 1d57b9a), with every leaf (qr_input, qr_fold, qr_opamp, qr_rf and qr_bias) simulated from its
+empty HOME, commit ab4dd03), with every leaf (qr_input, qr_fold, qr_opamp, qr_rf and qr_bias) simulated from its
 extracted layout (capacitance; Magic's extraction with each group of parallel drawn units merged into one
-device, doc/design.md) and estimated wire loads only on the nets between leaves; each figure is the worse of the
-two channels. The corners are typical (tt, 1.2 V, 27 C),
+device, doc/design.md) and, on the nets between leaves, the wire loads that the assembled macro's extraction
+shows (datasheet section 15.2); each figure is the worse of the two channels. The corners are typical (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.14 V, 0 C, worst-case passives) and fast_hot (ff, 1.32 V, 70 C, best-case passives); rows after
 trim use the code that the production procedure picked for each channel in the same run. The rows of the
 specification are given in the following table.
@@ -86,9 +86,9 @@ specification are given in the following table.
 | cmrr_72 (stretch) | >= 72 dB | 75.6 dB | | |
 | noise: 0.5-150 Hz, input-referred, worst of three VICM | <= 6 uV | 3.93 uV | fast_hot, VICM 0.3 V | 3.63 uV |
 | noise_4 (stretch) | <= 4 uV | 3.93 uV | fast_hot | 3.63 uV |
-| tia_pm: phase margin of each of the four TIA loops, three VICM | >= 55 deg | 62.9 deg | slow_cold | 64.1 deg (unity gain 123 kHz) |
+| tia_pm: phase margin of each of the four TIA loops, three VICM | >= 55 deg | 62.6 deg | slow_cold | 64.1 deg (unity gain 123 kHz) |
 | idd: supply current, both channels and the bias | <= 50 uA | 37.2 uA | typical | 37.2 uA |
-| model_gm: model Gm against the transistors | <= 5 % | 0.17 % | slow_cold | 0.12 % |
+| model_gm: model Gm against the transistors | <= 5 % | 0.17 % | slow_cold | 0.13 % |
 | main_gain: whole channel, 37 Hz, mid-rail | 9 to 11 V/V | 10.57 V/V | typical | 10.57 V/V in both channels |
 | main_track: gain along a rail-to-rail CM ramp, from its mean | <= 20 % | 5.31 % | slow_cold | 4.98 % |
 | logic_bench, logic_reset: trim register bench and reset test | 0 | 0 | | |
@@ -98,8 +98,10 @@ The project's own rows are given in the following table.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| tia_pm_overdrive: phase margin with a DC input of -40, -20, +20 and +40 mV | >= 55 deg | 64.1 deg | fast_hot |
+| tia_pm_overdrive: phase margin with a DC input of -40, -20, +20 and +40 mV | >= 55 deg | 63.9 deg | fast_hot |
 | foldback: largest fall of VOUTP - VOUTN as VID rises over +-VDD/2 | <= 1 mV | 0.11 mV | slow_cold |
+| model_overload: the model's VOUTP - VOUTN against the transistors over VID to +-VDD/2, three VICM, in % of the output swing | <= 2.5 % | 1.33 % | fast_hot |
+| model_noise: the model's integrated input-referred noise against the transistors', three VICM | <= 0.5 % | 0.21 % | slow_cold |
 | input_gm_flat (qr_input.toml): the input stage's Gm spread | <= 20 % | 6.13 % | fast_hot |
 | fold_balance (qr_fold.toml): side P less side N of the fold's own current, equal inputs, 30 samples | <= 60 nA | 31.5 nA | typical |
 | open_loop_gain, unity_gain_frequency (qr_opamp.toml): into Rf and 5 pF | >= 34 dB; 50 to 200 kHz | 39.9 dB; 101.9 kHz | fast_hot |
@@ -112,8 +114,9 @@ VICM steps, then the predicted best code), where the earlier search read 205 to 
 the exhaustive search's code at the three corners, and 20 or 30 readings sufficed in every one of the 120
 mismatched channels. The channels match within 0.04 % in gain at mid-rail (0.32 % worst along the common-mode
 ramp), and every crosstalk reading of the channel bench lies below its fit's floor (-77 dB at typical, -69 dB
-at fast_hot). Each leaf's own configuration passes DRC, LVS, extraction and its planted faults, and ends in
-SIGNOFF OPEN on its two 'tool:' rows alone (the layout rule script, which `make rules` runs instead). The trim-yield run on
+at fast_hot). Each leaf's own configuration and the assembled macro's pass DRC, LVS, extraction and their planted
+faults, and end in SIGNOFF OPEN on their two 'tool:' rows alone (the layout rule script, which `make rules` runs
+instead); signoff/quarail.toml ends in SIGNOFF PASS with 19 of 19 rows met and 4 of 4 faults caught. The trim-yield run on
 the model (`make trim-yield`, runs/trim_yield.md) kept 3000 of 3000 parts within 60 mV at the tt, ss and ff
 processes, with the production search picking the exhaustive search's code on 98.7 % of the channels and losing
 no part. Every figure still missed, and every part not yet built, stands on signoff/pending, which CI prints.
@@ -144,10 +147,11 @@ matplotlib for `make plots` only in doc/requirements-plots.txt):
                      # (SIGNOFF_JOBS=2 cores by default)
     make plots       # the datasheet's curves (doc/*.png) from a sign-off run's folder
 
-The whole CI run on commit 1d57b9a (`.ci/run` on a clean clone with an empty HOME, 8 cores: build, unit tests,
-the rule script and `signoff run` on the six configurations, every leaf extracted) took 8 min 14 s of wall time
-and 37.5 CPU-minutes (user + sys), against 33.4 CPU-minutes on commit e50374f with qr_input alone extracted. A
-machine of 2 cores would need about 19 minutes of wall time for it; this was not run.
+The whole CI run on commit ab4dd03 (`.ci/run` on a clean clone with an empty HOME, 8 cores: build, 533 unit
+tests, the rule script on the five leaves and the assembled macro, the wire loads, and `signoff run` on the seven
+configurations) took 14 min 29 s of wall time and 50.2 CPU-minutes (user + sys), against 37.5 CPU-minutes on
+commit 1d57b9a before the macro was assembled; one core of the machine ran another simulation during it. A
+machine of 2 cores would need about 26 minutes of wall time for it; this was not run.
 
 `signoff` is the project's sign-off tool and a tool the project needs: it judges every row of the
 specification on the transistors at the typical, slow and fast corners and on a fixed-seed mismatch run, and

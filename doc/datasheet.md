@@ -1016,7 +1016,8 @@ capacitors left out), and its abstract (lef/quarail.lef, written by Magic with e
 obstructions, and compared with each new build) passes signoff's LEF check. The configuration
 signoff/quarail_macro.toml simulates the macro's own extraction with both channels together (benches/macro_gain.sp,
 AC at 37 Hz, mid-rail, reset code, each output loaded with 5 pF). Its results are given in the following table
-(`signoff run signoff/quarail_macro.toml`, commit e35ec16, extracted netlist).
+(`signoff run signoff/quarail_macro.toml` in the CI run on commit ab4dd03, extracted netlist; the same to five
+digits as the run on commit e35ec16).
 
 | figure | typical | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
@@ -1046,10 +1047,16 @@ centre line.
 | VOUTP0, VOUTN0 | north | Metal4 | 604.11, 604.91 | 778.40 | 0.3 um wide |
 | VOUTP1, VOUTN1 | south | Metal4 | 604.11, 604.91 | 0 | 0.3 um wide |
 
-The supply rails are not extracted for resistance. By hand, with the kit's 0.103 Ohm per square on Metal4 and
+The sign-off extraction holds no wire resistance. By hand, with the kit's 0.103 Ohm per square on Metal4 and
 Metal5, the 3 um rails put about 10 Ohm between the supply pins and the far end of each input stage's taps, and
 about 20 Ohm across each input stage to its column; at the channel's 17 uA the VSS seen by a leaf stays within
-about 0.5 mV of the bias block's. Inside the leaves the supplies run on 0.3 um trunks, as drawn and extracted.
+about 0.5 mV of the bias block's. Inside the leaves the supplies run on 0.3 um trunks, as drawn. One run on
+Magic's resistance and capacitance extraction of the macro (`make macro-rc`, closing/macro_rc.toml, typical,
+commit e35ec16, 20,600 wire resistors, 38 CPU-minutes) put every VSS node within 0.51 mV and every VDD node
+within 0.53 mV of the pins, in line with that count. ngspice reached that operating point only through its
+transient operating point, after Newton, gmin and source stepping had failed, and it left VREF at 0.19 V behind
+the bench's 100 nF; the gain that run read (9.98 V/V, channels within 0.007 %) is therefore not the circuit's and
+is not used.
 The bias nets join their buses where qr_bias has its port trunks: within 5 um of the block's centre line, so that
 the two channels' paths differ by less than 10 um, except VSWN and VSWP, whose trunks lie about 30 um below it;
 these two carry no current (switch gates).
