@@ -45,18 +45,23 @@ def gm_table(run_log: str) -> list[tuple[float, float, float]]:
     return rows
 
 
-def cm_table(path: str) -> list[tuple[float, float, float]]:
-    """(VICM, output CM channel 0, output CM channel 1) in V, from a trim run's corner sweep."""
+def columns(path: str, count: int) -> list[list[float]]:
+    """The rows of a wrdata file after its header line, each exactly `count` numbers."""
     rows = []
     with open(path, encoding="utf-8") as f:
         for n, line in enumerate(f):
             cols = line.split()
             if n == 0:
                 continue
-            if len(cols) != 5:
-                raise PlotError(f"{path}:{n + 1}: {len(cols)} columns, expected 5")
-            v, p0, n0, p1, n1 = map(float, cols)
-            rows.append((v, (p0 + n0) / 2, (p1 + n1) / 2))
+            if len(cols) != count:
+                raise PlotError(f"{path}:{n + 1}: {len(cols)} columns, expected {count}")
+            rows.append([float(c) for c in cols])
+    return rows
+
+
+def cm_table(path: str) -> list[tuple[float, float, float]]:
+    """(VICM, output CM channel 0, output CM channel 1) in V, from a trim run's corner sweep."""
+    rows = [(v, (p0 + n0) / 2, (p1 + n1) / 2) for v, p0, n0, p1, n1 in columns(path, 5)]
     if len(rows) < 10:
         raise PlotError(f"{path}: too few steps")
     return rows
@@ -116,14 +121,7 @@ def transfer_table(folder: str, ch: int) -> tuple[float, list[tuple[float, float
     vicm = sorted(found)[1]
     rows = []
     for side in ("side1", "side0"):
-        with open(found[vicm][side], encoding="utf-8") as f:
-            for n, line in enumerate(f):
-                cols = line.split()
-                if n == 0:
-                    continue
-                if len(cols) != 3:
-                    raise PlotError(f"{found[vicm][side]}:{n + 1}: {len(cols)} columns, expected 3")
-                rows.append((float(cols[1]), float(cols[2])))
+        rows += [(vid, vod) for _, vid, vod in columns(found[vicm][side], 3)]
     rows.sort()
     if len(rows) < 20:
         raise PlotError(f"{folder}: too few steps")
@@ -144,14 +142,7 @@ def model_transfer(folder: str, prefix: str, k: int) -> list[tuple[float, float]
     rows = []
     for side in ("neg", "pos"):
         path = os.path.join(folder, f"{prefix}overload_{k}_{side}.txt")
-        with open(path, encoding="utf-8") as f:
-            for n, line in enumerate(f):
-                cols = line.split()
-                if n == 0:
-                    continue
-                if len(cols) != 3:
-                    raise PlotError(f"{path}:{n + 1}: {len(cols)} columns, expected 3")
-                rows.append((2 * float(cols[0]), float(cols[1])))
+        rows += [(2 * half, vod) for half, vod, _ in columns(path, 3)]
     rows = sorted(set(rows))
     if len(rows) < 20:
         raise PlotError(f"{folder}: too few steps")

@@ -23,6 +23,8 @@ import re
 import sys
 from dataclasses import dataclass, field
 
+from quarail.lvs_netlist import logical_lines
+
 TOP = "quarail"
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)([fpnum]?)$", re.IGNORECASE)
@@ -47,16 +49,6 @@ def read(path: str) -> str:
         raise WireLoadError(f"{path}: {e.strerror}") from None
 
 
-def logical_lines(text: str) -> list[str]:
-    out: list[str] = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line.strip())
-    return out
-
-
 # ============================================================================================================
 # Netlists
 # ============================================================================================================
@@ -73,6 +65,7 @@ def subcircuits(text: str, name: str) -> dict[str, Subckt]:
     cells: dict[str, Subckt] = {}
     current = None
     for n, line in enumerate(logical_lines(text), 1):
+        line = line.strip()
         fields = line.split()
         if not fields or line.startswith("*"):
             continue

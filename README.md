@@ -86,7 +86,7 @@ specification are given in the following table.
 | cmrr_72 (stretch) | >= 72 dB | 75.6 dB | | |
 | noise: 0.5-150 Hz, input-referred, worst of three VICM | <= 6 uV | 3.93 uV | fast_hot, VICM 0.3 V | 3.63 uV |
 | noise_4 (stretch) | <= 4 uV | 3.93 uV | fast_hot | 3.63 uV |
-| tia_pm: phase margin of each of the four TIA loops, three VICM | >= 55 deg | 62.6 deg | slow_cold | 64.1 deg (unity gain 123 kHz) |
+| tia_pm: phase margin of each of the four TIA loops, three VICM | >= 55 deg | 62.6 deg | slow_cold | 63.8 deg (unity gain 123 kHz) |
 | idd: supply current, both channels and the bias | <= 50 uA | 37.2 uA | typical | 37.2 uA |
 | model_gm: model Gm against the transistors | <= 5 % | 0.17 % | slow_cold | 0.13 % |
 | main_gain: whole channel, 37 Hz, mid-rail | 9 to 11 V/V | 10.57 V/V | typical | 10.57 V/V in both channels |

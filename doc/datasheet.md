@@ -63,9 +63,9 @@ The trim register's ports are given in the following table (rtl/quarail_trim_reg
 
 Every figure in this datasheet was simulated in ngspice on the kit's models. Unless a table says otherwise, it
 comes from the sign-off run that CI makes (`.ci/run`, which runs `signoff run signoff/quarail.toml`; commit
-1d57b9a), with every leaf (qr_input, qr_fold, qr_opamp, qr_rf and qr_bias) simulated from its extracted layout
+ab4dd03), with every leaf (qr_input, qr_fold, qr_opamp, qr_rf and qr_bias) simulated from its extracted layout
 (capacitance; Magic's extraction with each group of parallel drawn units merged into one device, doc/design.md)
-and estimated wire loads only on the nets between leaves. The tables name the run as "sign-off run"; figures from
+and, on the nets between leaves, the wire loads that the assembled macro's extraction shows (section 15.2). The tables name the run as "sign-off run"; figures from
 the channel model say "model", figures from a single bench say the command, and a figure from an earlier circuit
 names its commit. The corners are given in the following table.
 
@@ -77,8 +77,8 @@ names its commit. The corners are given in the following table.
 
 Mismatch runs use 30 fixed seeds at typical and at slow_cold. Every bench measures both channels and prints each
 channel's figure; the tables give the worse of the two unless they say otherwise. The CI run that made them
-(`.ci/run` on a clean clone, 8 cores: build, unit tests, the layout rule script and `signoff run` on the six
-configurations) took 8 min 14 s of wall time and 37.5 CPU-minutes (user + sys).
+(`.ci/run` on a clean clone, 8 cores: build, unit tests, the layout rule script, the wire loads and `signoff run`
+on the seven configurations) took 14 min 29 s of wall time and 50.2 CPU-minutes (user + sys).
 
 ## 4. Summary of characteristics
 
@@ -91,9 +91,9 @@ The rows of the specification are given in the following table, with the worst c
 | output CM shift after trim, mismatch | 30 samples, typical | <= 60 mV | 17.5 mV | worst sample | 12.4 to 17.5 mV |
 | CMRR at 50 Hz after trim | VICM 0.3 V and VDD - 0.3 V, 30 samples, slow_cold, 0 C and 70 C | >= 60 dB (72 dB stretch) | 75.6 dB | worst sample | 150 dB and more (nominal, no mismatch) |
 | input-referred noise, 0.5 Hz to 150 Hz | worst of 0.3 V, VDD/2, VDD - 0.3 V | <= 6 uVrms (4 uVrms stretch) | 3.93 uVrms | fast_hot, 0.3 V | 3.63 uVrms |
-| TIA phase margin | each of four loops, three VICM | >= 55 deg | 62.9 deg | slow_cold | 64.1 deg |
+| TIA phase margin | each of four loops, three VICM | >= 55 deg | 62.6 deg | slow_cold | 63.8 deg |
 | supply current | both channels and the bias, 1.2 V | <= 50 uA | 37.2 uA | typical | 37.2 uA |
-| model Gm against the transistors | every point of the sweep | <= 5 % | 0.17 % | slow_cold | 0.12 % |
+| model Gm against the transistors | every point of the sweep | <= 5 % | 0.17 % | slow_cold | 0.13 % |
 | differential gain | 37 Hz, mid-rail, whole channel in transient | 9 to 11 V/V | 10.57 V/V | typical | 10.57 V/V in both channels |
 | gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.31 % | slow_cold | 4.98 % |
 
@@ -178,9 +178,9 @@ run, tia_loop bench, worst of the twelve loops and common modes).
 
 | corner | phase margin, VID = 0 | phase margin, VID = +-20 and +-40 mV | unity-gain frequency, VICM 0.3 V |
 |---|---|---|---|
-| typical | 64.1 deg | 64.6 deg | 123 kHz |
-| slow_cold | 62.9 deg | 64.4 deg | 118 kHz |
-| fast_hot | 64.0 deg | 64.1 deg | 122 kHz |
+| typical | 63.8 deg | 64.4 deg | 123 kHz |
+| slow_cold | 62.6 deg | 64.1 deg | 118 kHz |
+| fast_hot | 63.9 deg | 63.9 deg | 122 kHz |
 
 The extracted op-amp's own wiring (73 fF on INM, 162 fF on X) takes 1 to 2 deg from every loop against its
 schematic.
