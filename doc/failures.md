@@ -569,3 +569,33 @@ currents (a scratch fixture used only while sizing, never in a bench).
   current that qr_bias sets by several per cent in weak inversion; the capacitance-only extraction does not
   show it.
 - Fix: VDD and VSS at 3 um on the buses, the crossings and the pins, landing through via arrays.
+
+## Model bench: the bench's own resistor noise counted twice
+- Seen: the model's integrated noise read 0.89 % above the transistors'.
+- Cause: the bench's 51 kOhm electrode models and other resistors made thermal noise, which the fit took into
+  the channel's noise and the model run then added again.
+- Fix: every bench resistor noiseless (noisy=0), as in the noise bench; the error fell to 0.21 %.
+
+## Model: the idle pair turned on too slowly in overload
+- Seen: the overload transfer missed the transistors' by 15.4 mV (1.1 % of the swing) at typical.
+- Cause: the idle pair's turn-on followed the tanh width, while in the transistors each pair's common source
+  follows its outer input and turns the idle pair on as VID grows.
+- Fix: each pair's source follows the outer input by a fitted share (kshift); 9.7 mV.
+
+## Model: TIA response and AC spans
+- Seen: fitted down to half the low-frequency gain, the model's -3 dB point lay 5.6 % off; an AC span that was not
+  a whole number of decades gave 55 points where the bench read 56, and the bench stopped.
+- Fix: the loop is fitted down to -3 dB (within 2.3 %), and every span is whole decades.
+
+## Model: the N pair's white noise cannot be told apart
+- Seen: the fit put the N pair's white level at zero at every corner.
+- Cause: the N pair's white noise and the rest's white current have the same shape over VICM within the fit's
+  reach.
+- Fix: the rest's white current carries it; the N pair's white level is set so that its flicker corner lies at
+  1 MHz, far above the band.
+
+## Macro with wire resistance: no DC operating point
+- Seen: on Magic's rc extraction of the macro (20,600 wire resistors) ngspice's Newton, gmin and source stepping
+  all failed, and its transient operating point left VREF at 0.19 V behind the bench's 100 nF.
+- Cause: not found; the rhigh segments reported voltages past their vmax during the iterations.
+- Fix: none yet. The run's gain is not used; its supply spread is quoted with the caveat (design review R20).
