@@ -365,7 +365,7 @@ def main() -> int:
     # transistors
     for op_method in op_order(process):
         for name in os.listdir(run_dir):
-            if name.endswith(".txt") and name.startswith(("op", "gm_", "cm_", "ac", "overload_", "noise_", "model_")):
+            if name.endswith(".txt") and name.startswith(("op", "gm_", "cm_", "overload_", "noise_", "model_")):
                 os.remove(os.path.join(run_dir, name))
         log = run_ngspice(run_dir, "transistors", transistor_deck(header, netlist, vdd, ibias, op_method))
         if not op_failed(log):
