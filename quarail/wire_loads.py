@@ -22,6 +22,7 @@ import os
 import re
 import sys
 from dataclasses import dataclass, field
+from typing import Callable
 
 from quarail.lvs_netlist import logical_lines
 
@@ -174,9 +175,10 @@ def estimates(levels: dict[str, str]) -> list[tuple[str, str, str, float]]:
     return out
 
 
-def compare(macro_text: str, lvs_text: str, leaf_texts: dict[str, str], levels: dict[str, str]) -> list[Load]:
+def compare(macro_text: str, lvs_text: str, leaf_text: Callable[[str], str | None],
+            levels: dict[str, str]) -> list[Load]:
     """One load a net: the estimates that land on it (in every level) summed, against the wiring of each of
-    its instances."""
+    its instances. leaf_text gives each leaf's own extraction by name (None where there is none)."""
     hierarchy = subcircuits(lvs_text, "LVS netlist")
     names, leaf_ports = flat_nets(hierarchy)
     macro = subcircuits(macro_text, "macro extraction")
@@ -184,7 +186,10 @@ def compare(macro_text: str, lvs_text: str, leaf_texts: dict[str, str], levels: 
         raise WireLoadError(f"the macro extraction holds no .subckt {TOP}")
     total = net_capacitance(macro, TOP)
     own: dict[str, dict[str, float]] = {}
-    for leaf, text in leaf_texts.items():
+    for leaf in sorted({leaf for ports in leaf_ports.values() for leaf, _ in ports}):
+        text = leaf_text(leaf)
+        if text is None:
+            raise WireLoadError(f"no extraction of leaf {leaf}")
         own[leaf] = net_capacitance(subcircuits(text, f"{leaf} extraction"), leaf)
 
     groups: dict[tuple[str, ...], Load] = {}
@@ -200,8 +205,6 @@ def compare(macro_text: str, lvs_text: str, leaf_texts: dict[str, str], levels: 
                     raise WireLoadError(f"{cell}.{element}: the macro extraction has no net {flat}")
                 leaves = 0.0
                 for leaf, port in leaf_ports.get(key, []):
-                    if leaf not in own:
-                        raise WireLoadError(f"{flat}: no extraction of leaf {leaf}")
                     leaves += own[leaf].get(port.lower(), 0.0)
                 wiring[flat] = total[key] - leaves
             groups[flats] = Load([], 0.0, wiring)
@@ -227,12 +230,8 @@ def main(argv: list[str]) -> int:
         return 2
     macro, lvs, leaf_dir, *level_paths = argv
     try:
-        hierarchy = subcircuits(read(lvs), lvs)
-        _, leaf_ports = flat_nets(hierarchy)
-        leaves = sorted({leaf for ports in leaf_ports.values() for leaf, _ in ports})
-        leaf_texts = {leaf: read(os.path.join(leaf_dir, f"{leaf}.spice")) for leaf in leaves}
         levels = {path: read(path) for path in level_paths}
-        loads = compare(read(macro), read(lvs), leaf_texts, levels)
+        loads = compare(read(macro), read(lvs), lambda leaf: read(os.path.join(leaf_dir, f"{leaf}.spice")), levels)
     except WireLoadError as e:
         print(f"wire_loads: {e}", file=sys.stderr)
         return 1

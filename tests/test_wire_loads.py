@@ -17,7 +17,7 @@ def case(name):
 
 
 def compare(macro, level="level.spice"):
-    return wire_loads.compare(case(macro), case("lvs.spice"), {"leafa": case("leafa.spice")}, {level: case(level)})
+    return wire_loads.compare(case(macro), case("lvs.spice"), {"leafa": case("leafa.spice")}.get, {level: case(level)})
 
 
 # ---- wiring ----
@@ -36,7 +36,7 @@ def test_wiring_is_total_less_leaves(macro, worse):
 
 def test_estimate_above_wiring_is_not_low():
     text = case("level.spice").replace("cwn N VSS 5f", "cwn N VSS 6.5f")
-    (load,) = wire_loads.compare(case("macro_x0_worse.spice"), case("lvs.spice"), {"leafa": case("leafa.spice")},
+    (load,) = wire_loads.compare(case("macro_x0_worse.spice"), case("lvs.spice"), {"leafa": case("leafa.spice")}.get,
                                  {"level": text})
     assert not load.low
 
@@ -69,12 +69,12 @@ def test_wire_load_that_is_not_a_capacitor_raises():
 def test_net_missing_from_extraction_raises():
     text = case("macro_x0_worse.spice").replace("x1_n", "x9_n")
     with pytest.raises(wire_loads.WireLoadError, match="no net x1_n"):
-        wire_loads.compare(text, case("lvs.spice"), {"leafa": case("leafa.spice")}, {"l": case("level.spice")})
+        wire_loads.compare(text, case("lvs.spice"), {"leafa": case("leafa.spice")}.get, {"l": case("level.spice")})
 
 
 def test_missing_leaf_extraction_raises():
     with pytest.raises(wire_loads.WireLoadError, match="no extraction of leaf leafa"):
-        wire_loads.compare(case("macro_x0_worse.spice"), case("lvs.spice"), {}, {"l": case("level.spice")})
+        wire_loads.compare(case("macro_x0_worse.spice"), case("lvs.spice"), {}.get, {"l": case("level.spice")})
 
 
 def test_missing_file_fails(tmp_path):
