@@ -8,17 +8,17 @@ rows_start qr_rf
 # ============================================================================================================
 # Segments
 # ============================================================================================================
-# A and B are the segments of the P-side and N-side Rf, d a dummy. The two chains share one centroid (ABBAABBA)
-# so that a gradient along the row moves both resistances alike.
+# A and B are the segments of the P-side and N-side Rf, d a dummy. The two chains share one centroid (ABBA
+# repeated) so that a gradient along the row moves both resistances alike.
 
-set pattern    dABBAABBAd
-set length     13.75
-set pitch      1.8
+set pattern    dABBAABBAABBAABBAd
+set length     27.5
 set trackpitch 0.7
 
-lassign [generate rhigh w 0.5 l $length m 1 nx 1 bar 0 guard 0 doports 1] segment sx1 sy1 sx2 sy2
+lassign [generate rhigh w 2 l $length m 1 nx 1 bar 0 guard 0 doports 1] segment sx1 sy1 sx2 sy2
 set swidth  [expr {$sx2 - $sx1}]
 set sheight [expr {$sy2 - $sy1}]
+set pitch   [expr {$swidth + 0.9}]
 load qr_rf
 
 # The contact heads are 0.33 um inside each end of the segment, on Metal2.
@@ -31,7 +31,7 @@ set headhigh [expr {$sheight - 0.33}]
 # Each chain runs from its input end at the bottom of its first segment, alternating top and bottom, to its
 # feedback end at the bottom of its last. A net on the top or bottom side is {SIDE TRACK NET}.
 
-array set chain {A {INMP A1 A2 A3 FBP} B {INMN B1 B2 B3 FBN}}
+array set chain {A {INMP A1 A2 A3 A4 A5 A6 A7 FBP} B {INMN B1 B2 B3 B4 B5 B6 B7 FBN}}
 array set count {A 0 B 0}
 set ends {}
 set xs {}
@@ -52,7 +52,8 @@ foreach letter [split $pattern ""] {
 }
 
 # track of each strapped net, counted outwards from the heads: segment chains first, then the dummies' VSS
-array set track {top,A1 1 top,A3 1 top,B1 2 top,B3 2 top,VSS 3 bottom,A2 1 bottom,B2 2 bottom,VSS 3}
+array set track {top,A1 1 top,A3 1 top,A5 1 top,A7 1 top,B1 2 top,B3 2 top,B5 2 top,B7 2 top,VSS 3
+                 bottom,A2 1 bottom,A4 1 bottom,A6 1 bottom,B2 2 bottom,B4 2 bottom,B6 2 bottom,VSS 3}
 set ports {VSS INMP FBP INMN FBN}
 
 # ============================================================================================================
