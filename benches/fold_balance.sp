@@ -35,7 +35,7 @@ rt1  VSS T1 10k
 rt0  VSS T0 10k
 
 xbias VDD VSS IBIAS NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA qr_bias
-xin   VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTPI FTNI FBPI FBNI qr_input
+xin   VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTPI FTNI FBPI FBNI RN qr_input
 
 * ammeters: fold nodes to the input stage, outputs to the TIAs, fold supply
 vatp  FTP FTPI 0

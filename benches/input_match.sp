@@ -33,7 +33,7 @@ rt1  VSS T1 10k
 rt0  VSS T0 10k
 
 xbias VDD VSS IBIAS NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA qr_bias
-xin   VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTPI FTNI FBPI FBNI qr_input
+xin   VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTPI FTNI FBPI FBNI RN qr_input
 
 * ammeters, fold node to input stage
 vatp  FTP FTPI 0

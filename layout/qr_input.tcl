@@ -106,5 +106,5 @@ foreach text {
 # Drawing
 # ============================================================================================================
 
-rows_draw $rows {VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTP FTN FBP FBN} {SN SP DSN DSP RP RN}
+rows_draw $rows {VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTP FTN FBP FBN RN} {SN SP DSN DSP RP}
 rows_finish

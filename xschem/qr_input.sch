@@ -27,6 +27,7 @@ C {iopin.sym} -600 380 0 0 {name=p13 lab=FTP}
 C {iopin.sym} -600 420 0 0 {name=p14 lab=FTN}
 C {iopin.sym} -600 460 0 0 {name=p15 lab=FBP}
 C {iopin.sym} -600 500 0 0 {name=p16 lab=FBN}
+C {iopin.sym} -600 540 0 0 {name=p17 lab=RN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=FTP}
 C {lab_pin.sym} -20 0 2 0 {name=l2 sig_type=std_logic lab=INP}
