@@ -12,7 +12,7 @@ rows_start qr_rf
 # repeated) so that a gradient along the row moves both resistances alike.
 
 set pattern    dABBAABBAABBAABBAd
-set length     27.5
+set length     31.25
 set trackpitch 0.7
 
 lassign [generate rhigh w 2 l $length m 1 nx 1 bar 0 guard 0 doports 1] segment sx1 sy1 sx2 sy2
