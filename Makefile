@@ -9,7 +9,7 @@
 #                  extraction, `signoff run` on each configuration in signoff/, then the pending list
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := qr_bias qr_input qr_fold qr_opamp qr_rf
+CELLS := qr_bias qr_input qr_step qr_fold qr_opamp qr_rf
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/lvs/quarail.spice
 VENV := build/venv
 PY := $(VENV)/bin/python

@@ -40,15 +40,23 @@ rt2  VSS T2 10k
 rt1  VSS T1 10k
 rt0  VSS T0 10k
 
+* step pins at the reset code 32
+rs5  VDD S5 10k
+rs4  VSS S4 10k
+rs3  VSS S3 10k
+rs2  VSS S2 10k
+rs1  VSS S1 10k
+rs0  VSS S0 10k
+
 * bias block, its own supply current on an ammeter
 vab   VDD VDDB 0
 xbias VDDB VSS IBIAS NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA qr_bias
 
 * both channels, loops closed, 5 pF loads
 xch0  VDD VSS INP0 INN0 VOUTP0 VOUTN0 VOUTP0 VOUTN0 VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA
-+ T0 T1 T2 T3 qr_channel
++ T0 T1 T2 T3 S0 S1 S2 S3 S4 S5 qr_channel
 xch1  VDD VSS INP1 INN1 VOUTP1 VOUTN1 VOUTP1 VOUTN1 VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA
-+ T0 T1 T2 T3 qr_channel
++ T0 T1 T2 T3 S0 S1 S2 S3 S4 S5 qr_channel
 xcp0  VOUTP0 VSS cap_cmim w=57.7u l=57.7u m=1
 xcn0  VOUTN0 VSS cap_cmim w=57.7u l=57.7u m=1
 xcp1  VOUTP1 VSS cap_cmim w=57.7u l=57.7u m=1

@@ -31,7 +31,7 @@ cvr  VREF VSS 100n
 .param t0=30m tw={4/37} nw=21 ts=30m
 .param t1={t0+nw*tw} t2={t1+ts+tw} t3={t2+ts+tw}
 .param t27={ceil(t2*27.75)/27.75} t37={ceil(t2*37)/37}
-.param code0=9 code1=8
+.param code0=9 code1=8 step0=32 step1=32
 
 * Pass the timing to .control as constant vectors, never through an op: d_cosim runs the register's VVP once,
 * so an op before tran exhausts it and the transient must be the only analysis.
@@ -46,6 +46,8 @@ cvr  VREF VSS 100n
 .csparam vddv={vdd}
 .csparam code0={code0}
 .csparam code1={code1}
+.csparam step0={step0}
+.csparam step1={step1}
 
 * ---- inputs ---------------------------------------------------------------------------------------------------
 
@@ -80,9 +82,11 @@ cen1 INNS1 INN1 47n
 
 * ---- macro, trim register and loads ---------------------------------------------------------------------------
 
-xq VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 quarail
+xq VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13
++ S00 S01 S02 S03 S04 S05 S10 S11 S12 S13 S14 S15 quarail
 
-xtrim VDD VSS T00 T01 T02 T03 T10 T11 T12 T13 trim_load code0={code0} code1={code1} tstart={tramp+20u}
+xtrim VDD VSS T00 T01 T02 T03 T10 T11 T12 T13 S00 S01 S02 S03 S04 S05 S10 S11 S12 S13 S14 S15 trim_load
++ code0={code0} code1={code1} step0={step0} step1={step1} tstart={tramp+20u}
 
 * next stage, 5 pF each
 xclp0 VOUTP0 VSS cap_cmim w=57.7u l=57.7u m=1
@@ -115,7 +119,7 @@ let cal50 = sin(2*pi*50*time)
 let cal18 = sin(2*pi*18.5*time)
 
 * resampling
-linearize cal37 cal27 cal50 cal18 v(VOUTP0) v(VOUTN0) v(VOUTP1) v(VOUTN1) v(VREF) v(CMR) v(T00) v(T01) v(T02) v(T03) v(T10) v(T11) v(T12) v(T13) v(xq.xo.nb) v(xq.xo.pb) v(xq.xo.pfold) v(xq.xo.nfold) v(xq.xo.noa) v(xq.xo.pcas) v(xq.xo.ncas)
+linearize cal37 cal27 cal50 cal18 v(VOUTP0) v(VOUTN0) v(VOUTP1) v(VOUTN1) v(VREF) v(CMR) v(T00) v(T01) v(T02) v(T03) v(T10) v(T11) v(T12) v(T13) v(S00) v(S01) v(S02) v(S03) v(S04) v(S05) v(S10) v(S11) v(S12) v(S13) v(S14) v(S15) v(xq.xo.nb) v(xq.xo.pb) v(xq.xo.pfold) v(xq.xo.nfold) v(xq.xo.noa) v(xq.xo.pcas) v(xq.xo.ncas)
 let dt = time[1] - time[0]
 if abs(dt - 0.25m) > 1u
   echo "ERROR: resampling step $&dt s, not 0.25 ms"
@@ -124,35 +128,48 @@ end
 let it0 = floor($t0/dt + 0.5) - 4
 let iend = length(time) - 1
 
-* trim read-back, start and end
-let pins = vector(16)
-let pins[0] = v(T00)[it0]
-let pins[1] = v(T01)[it0]
-let pins[2] = v(T02)[it0]
-let pins[3] = v(T03)[it0]
-let pins[4] = v(T10)[it0]
-let pins[5] = v(T11)[it0]
-let pins[6] = v(T12)[it0]
-let pins[7] = v(T13)[it0]
-let pins[8] = v(T00)[iend]
-let pins[9] = v(T01)[iend]
-let pins[10] = v(T02)[iend]
-let pins[11] = v(T03)[iend]
-let pins[12] = v(T10)[iend]
-let pins[13] = v(T11)[iend]
-let pins[14] = v(T12)[iend]
-let pins[15] = v(T13)[iend]
+* trim read-back, start and end: CM code bits 0-3, then step code bits 0-5, channel 0 then 1
+let pins = vector(40)
+let k = 0
+let at = it0
+foreach read start end
+  foreach pin T00 T01 T02 T03 S00 S01 S02 S03 S04 S05 T10 T11 T12 T13 S10 S11 S12 S13 S14 S15
+    let pins[k] = v($pin)[at]
+    let k = k + 1
+  end
+  let at = iend
+end
 let bits = pins gt $vddv/2
 let margin = vecmax(abs(pins - $vddv*bits))/$vddv
-let read0 = bits[0] + 2*bits[1] + 4*bits[2] + 8*bits[3]
-let read1 = bits[4] + 2*bits[5] + 4*bits[6] + 8*bits[7]
-let read0e = bits[8] + 2*bits[9] + 4*bits[10] + 8*bits[11]
-let read1e = bits[12] + 2*bits[13] + 4*bits[14] + 8*bits[15]
+let w = vector(10)
+let w[0] = 1
+let w[1] = 2
+let w[2] = 4
+let w[3] = 8
+let w[4] = 1
+let w[5] = 2
+let w[6] = 4
+let w[7] = 8
+let w[8] = 16
+let w[9] = 32
+let read0 = floor(4 * mean(bits[0,3] * w[0,3]) + 0.5)
+let step0r = floor(6 * mean(bits[4,9] * w[4,9]) + 0.5)
+let read1 = floor(4 * mean(bits[10,13] * w[0,3]) + 0.5)
+let step1r = floor(6 * mean(bits[14,19] * w[4,9]) + 0.5)
+let read0e = floor(4 * mean(bits[20,23] * w[0,3]) + 0.5)
+let step0e = floor(6 * mean(bits[24,29] * w[4,9]) + 0.5)
+let read1e = floor(4 * mean(bits[30,33] * w[0,3]) + 0.5)
+let step1e = floor(6 * mean(bits[34,39] * w[4,9]) + 0.5)
 let tt0 = time[it0]
 let ttend = time[iend]
 echo "trim read-back: channel 0 code $&read0 at $&tt0 s and $&read0e at $&ttend s (written $&code0), channel 1 code $&read1 and $&read1e (written $&code1); every pin within $&margin x VDD of its rail"
+echo "step read-back: channel 0 code $&step0r and $&step0e (written $&step0), channel 1 code $&step1r and $&step1e (written $&step1)"
 if read0 ne code0 or read0e ne code0 or read1 ne code1 or read1e ne code1
   echo "ERROR: the trim pins do not carry the codes written"
+  quit 1
+end
+if step0r ne step0 or step0e ne step0 or step1r ne step1 or step1e ne step1
+  echo "ERROR: the step pins do not carry the codes written"
   quit 1
 end
 if margin > 0.1

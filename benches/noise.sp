@@ -48,7 +48,22 @@ rt11 VSS T11 10k noisy=0
 rt00 VSS T00 10k noisy=0
 rt10 VSS T10 10k noisy=0
 
-xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 quarail
+* step pins at the reset code 32
+rs05 VDD S05 10k noisy=0
+rs15 VDD S15 10k noisy=0
+rs04 VSS S04 10k noisy=0
+rs14 VSS S14 10k noisy=0
+rs03 VSS S03 10k noisy=0
+rs13 VSS S13 10k noisy=0
+rs02 VSS S02 10k noisy=0
+rs12 VSS S12 10k noisy=0
+rs01 VSS S01 10k noisy=0
+rs11 VSS S11 10k noisy=0
+rs00 VSS S00 10k noisy=0
+rs10 VSS S10 10k noisy=0
+
+xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13
++ S00 S01 S02 S03 S04 S05 S10 S11 S12 S13 S14 S15 quarail
 
 * next stage, 5 pF each
 xclp VOUTP VSS cap_cmim w=57.7u l=57.7u m=1

@@ -44,7 +44,22 @@ rt11 VSS T11 10k
 rt00 VSS T00 10k
 rt10 VSS T10 10k
 
-xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 quarail
+* step pins at the reset code 32
+rs05 VDD S05 10k
+rs15 VDD S15 10k
+rs04 VSS S04 10k
+rs14 VSS S14 10k
+rs03 VSS S03 10k
+rs13 VSS S13 10k
+rs02 VSS S02 10k
+rs12 VSS S12 10k
+rs01 VSS S01 10k
+rs11 VSS S11 10k
+rs00 VSS S00 10k
+rs10 VSS S10 10k
+
+xq VDD VSS IBIAS VREF INP INN VOUTP VOUTN INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13
++ S00 S01 S02 S03 S04 S05 S10 S11 S12 S13 S14 S15 quarail
 
 * next stage, 5 pF each
 xclp VOUTP VSS cap_cmim w=57.7u l=57.7u m=1

@@ -27,11 +27,12 @@ OPAMPS         = "op-amps (transistors)"
 RESISTORS      = "resistors (Rf rhigh, Rz rppd)"
 BIAS           = "qr_bias"
 TRIM_INVERTERS = "trim inverters"
+STEP_DAC       = "offset-step DAC"
 DUMMIES        = "dummy devices"
 OTHER          = "other (capacitor series resistance)"
 UNRESOLVED     = "qr_input, role not resolved"
 GROUPS = (INPUT_PAIRS, FOLD_SOURCES, FOLD_SINKS, FOLD_CASCODES, COMP_OUTPUTS, COMP_REPLICAS, TAILS, OPAMPS,
-          RESISTORS, BIAS, TRIM_INVERTERS, DUMMIES, OTHER, UNRESOLVED)
+          RESISTORS, BIAS, TRIM_INVERTERS, STEP_DAC, DUMMIES, OTHER, UNRESOLVED)
 
 # models and nets that tell the roles
 MOS_MODELS      = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -224,6 +225,8 @@ def role(leaf: Leaf) -> str:
         return OPAMPS
     if leaf.cell == "qr_bias":
         return BIAS
+    if leaf.cell == "qr_step":
+        return STEP_DAC
     if leaf.cell == "qr_fold":
         return {"pfold": FOLD_SOURCES, "nfold": FOLD_SINKS, "pcas": FOLD_CASCODES,
                 "ncas": FOLD_CASCODES}.get(gate, OTHER)

@@ -17,4 +17,4 @@ def test_channel_bench_reads_known_gains_leaks_and_trim_codes():
     run = subprocess.run([sys.executable, str(ROOT / "tests" / "cases" / "chan_fit_case.py")], cwd=ROOT,
                          capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
-    assert run.stdout.count("ok ") >= 3, run.stdout
+    assert run.stdout.count("ok ") >= 4, run.stdout

@@ -111,6 +111,7 @@ def test_role_in_the_input_stage_follows_the_nets_not_the_name(nets, group):
     ("qr_fold", ("outp", "pcas", "ftp", "vdd"), noise.FOLD_CASCODES),
     ("qr_opamp", ("x", "d1", "vdd", "vdd"), noise.OPAMPS),
     ("qr_bias", ("nb", "nb", "vss", "vss"), noise.BIAS),
+    ("qr_step", ("x5", "rn", "vdd", "vdd"), noise.STEP_DAC),
 ])
 def test_role_in_schematic_blocks(cell, nets, group):
     assert noise.role(noise.Leaf("x.m", "sg13_lv_pmos", cell, nets)) == group

@@ -47,15 +47,23 @@ xq VDD VSS INP0 INN0 VOUTP0 VOUTN0 INP1 INN1 VOUTP1 VOUTN1 CMR stand_in
 HALF_SPAN = 0.4762
 
 
-def deck(gain0, gain1, slope0, slope1, leak01, leak10, codes=(9, 8)):
+def deck(gain0, gain1, slope0, slope1, leak01, leak10, codes=(9, 8), steps=(32, 32)):
     """channel.sp with the macro, the trim register and the loads replaced by the stand-in and fixed pins."""
-    kept = [line for line in DECK.read_text().splitlines()
-            if not re.match(r"(?i)^(\.include|xq |xtrim |xcl)", line)]
+    kept, dropping = [], False
+    for line in DECK.read_text().splitlines():
+        if line.startswith("+") and dropping:
+            continue
+        dropping = bool(re.match(r"(?i)^(\.include|xq |xtrim |xcl)", line))
+        if not dropping:
+            kept.append(line)
     pins = []
-    for channel, code in enumerate(codes):
+    for channel, (code, step) in enumerate(zip(codes, steps)):
         for bit in range(4):
             level = "{vdd}" if (code >> bit) & 1 else "0"
             pins.append(f"vt{channel}{bit} T{channel}{bit} VSS {level}")
+        for bit in range(6):
+            level = "{vdd}" if (step >> bit) & 1 else "0"
+            pins.append(f"vs{channel}{bit} S{channel}{bit} VSS {level}")
     circuit = (STAND_IN.replace("{GAIN0}", str(gain0)).replace("{GAIN1}", str(gain1))
                .replace("{SLOPE0}", str(slope0)).replace("{SLOPE1}", str(slope1))
                .replace("{LEAK01}", str(leak01)).replace("{LEAK10}", str(leak10))
@@ -121,11 +129,22 @@ def wrong_code():
     return misses
 
 
+def wrong_step():
+    code, log = run(deck(10, 10, 0, 0, 1e-4, 1e-4, steps=(32, 33)))
+    misses = []
+    if code == 0:
+        misses.append("a wrong step code on channel 1 passed")
+    if "gain_vv =" in log:
+        misses.append("figures printed although channel 1 carries the wrong step code")
+    return misses
+
+
 def main():
     cases = {
         "gains 10 and 11, channel 1 flatter, more leak into channel 1": lambda: known_answer(10, 11, 0.10, -0.05, 5e-3, 2e-3),
         "gains 11 and 10, channel 0 flatter, more leak into channel 0": lambda: known_answer(11, 10, -0.05, 0.10, 2e-3, 5e-3),
         "channel 1 trim pins carry 9, not 8": wrong_code,
+        "channel 1 step pins carry 33, not 32": wrong_step,
     }
     failed = 0
     for name, case in cases.items():
