@@ -72,7 +72,7 @@ C {lab_pin.sym} 1020 120 0 0 {name=l37 sig_type=std_logic lab=NQ}
 C {lab_pin.sym} 1020 180 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 150 0 0 {name=l39 sig_type=std_logic lab=NQ}
 C {lab_pin.sym} 1020 150 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {MQN quiet NMOS reference, W/L 0.4, 640 um2: Vds,sat 0.144 V fits under Y (0.144 to 0.227 V); at W/L 0.1 (0.187 V) MNY fell out of saturation at fast_hot and sank 17 nA short (R12)} 1060 130 0 0 0.25 0.25 {}
+T {MQN quiet NMOS reference, W/L 0.4, 640 um2: Vds,sat 0.144 V fits under Y; at W/L 0.1 (0.187 V) MNY fell out of saturation at fast_hot and sank 17 nA short (R12)} 1060 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MPX l=40u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 -270 0 0 {name=l42 sig_type=std_logic lab=X}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 2020 120 0 0 {name=l53 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2020 180 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 150 0 0 {name=l55 sig_type=std_logic lab=NQ}
 C {lab_pin.sym} 2020 150 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {MNY floating-pair sink from Y, MQN unit (0.25 uA); wider still does not help: Y falls as MNY sinks more, and at 24 um it sank 17 nA more than MQN} 2060 130 0 0 0.25 0.25 {}
+T {MNY floating-pair sink from Y, MQN unit (0.25 uA); wider does not help: at 20 um Y fell as MNY sank 13 nA more than MPX gave, and the margin rose 3 mV only} 2060 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MRP l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 330 0 0 {name=l58 sig_type=std_logic lab=PR}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 3020 30 0 0 {name=l82 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 2980 0 0 0 {name=l83 sig_type=std_logic lab=ABN}
 C {lab_pin.sym} 3020 0 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {MRFN2 MFN replica 2 of 2} 3060 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 150 0 0 {name=MRN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 150 0 0 {name=MRN l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 120 0 0 {name=l85 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 3020 180 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2980 150 0 0 {name=l87 sig_type=std_logic lab=NR}
@@ -157,13 +157,13 @@ C {lab_pin.sym} 4020 -120 0 0 {name=l94 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 3980 -150 0 0 {name=l95 sig_type=std_logic lab=X}
 C {lab_pin.sym} 4020 -150 0 0 {name=l96 sig_type=std_logic lab=VDD}
 T {M6B output source unit 2 of 2} 4060 -170 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MN1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MN1 l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 -30 0 0 {name=l97 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 4020 30 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3980 0 0 0 {name=l99 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 4020 0 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {MN1 output sink unit 1 of 2, weak inversion at rest; W/L 2: the pair sinks 2 uA at Vds 0.1 V with Y at 0.35 V (slow_cold)} 4060 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 150 0 0 {name=MN2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN1 output sink unit 1 of 2, weak inversion at rest; W/L 0.67, so that its idle Vgs, which is Y and MNY's Vds, keeps MNY 25 mV over its Vds,sat at fast_hot (R12; 0.1 mV at W/L 2, 13 mV at W/L 1)} 4060 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 150 0 0 {name=MN2 l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 120 0 0 {name=l101 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 4020 180 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3980 150 0 0 {name=l103 sig_type=std_logic lab=Y}
