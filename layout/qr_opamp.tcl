@@ -17,7 +17,7 @@ make_unit source pmos 10  4
 make_unit pfloat pmos 2   2
 make_unit noa    nmos 2   4
 make_unit nfloat nmos 1   2
-make_unit nout   nmos 2   3
+make_unit nout   nmos 1   1
 
 # ============================================================================================================
 # Rows, bottom to top

@@ -139,7 +139,7 @@ C {lab_pin.sym} 3020 30 0 0 {name=l82 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 2980 0 0 0 {name=l83 sig_type=std_logic lab=ABN}
 C {lab_pin.sym} 3020 0 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {MRFN2 MFN replica 2 of 2} 3060 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 150 0 0 {name=MRN l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 150 0 0 {name=MRN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 120 0 0 {name=l85 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 3020 180 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2980 150 0 0 {name=l87 sig_type=std_logic lab=NR}
@@ -157,13 +157,13 @@ C {lab_pin.sym} 4020 -120 0 0 {name=l94 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 3980 -150 0 0 {name=l95 sig_type=std_logic lab=X}
 C {lab_pin.sym} 4020 -150 0 0 {name=l96 sig_type=std_logic lab=VDD}
 T {M6B output source unit 2 of 2} 4060 -170 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MN1 l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MN1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 -30 0 0 {name=l97 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 4020 30 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3980 0 0 0 {name=l99 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 4020 0 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {MN1 output sink unit 1 of 2, weak inversion at rest; W/L 0.67, so that its idle Vgs, which is Y and MNY's Vds, keeps MNY 25 mV over its Vds,sat at fast_hot (R12; 0.1 mV at W/L 2, 13 mV at W/L 1)} 4060 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 150 0 0 {name=MN2 l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN1 output sink unit 1 of 2, weak inversion at rest; W/L 1 at 1 um wide, so that its idle Vgs, which is Y and MNY's Vds, keeps MNY 26 mV or more over its Vds,sat at fast_hot and the fast crossings (R12: 0.1 mV at 2u/1u); 0.7u/1u gave 40 mV but cost the loop 3 deg of phase margin} 4060 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 150 0 0 {name=MN2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 120 0 0 {name=l101 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 4020 180 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3980 150 0 0 {name=l103 sig_type=std_logic lab=Y}
