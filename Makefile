@@ -9,7 +9,7 @@
 #                  extraction, `signoff run` on each configuration in signoff/, then the pending list
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := qr_bias qr_input qr_fold qr_opamp qr_rf
+CELLS := qr_bias qr_input qr_step qr_fold qr_opamp qr_rf
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/lvs/quarail.spice
 VENV := build/venv
 PY := $(VENV)/bin/python
@@ -43,7 +43,7 @@ build/lvs/quarail.spice: $(CELLS:%=build/xschem/%.spice) $(LEVELS) quarail/lvs_n
 
 # The drawn leaves: one Magic script each (layout/CELL.tcl), run in batch on the kit's technology. The .mag and
 # GDS files are build output.
-DRAWN := qr_input qr_bias qr_fold qr_opamp qr_rf
+DRAWN := qr_input qr_step qr_bias qr_fold qr_opamp qr_rf
 # The assembled macro: layout/quarail.tcl places the leaves just drawn, and writes the abstract beside the GDS.
 MACRO := quarail
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {qr_step} -400 -700 0 0 0.5 0.5 {}
-T {Quarail offset-step DAC of one channel: a PMOS M-2M ladder on the N replica's gate (RN, I_N / 10 in qr_input)} -400 -640 0 0 0.25 0.25 {}
-T {splits a copy of I_N into binary legs of 32, 16, 8, 4, 2 and 1 units and a fixed terminating unit. Each leg is} -400 -618 0 0 0.25 0.25 {}
-T {steered by its bit to FBP (bit high) or FBN (bit low) and never switched off, so the DAC's common-mode current} -400 -596 0 0 0.25 0.25 {}
-T {is the same at every code. The terminating unit always goes to FBN: at code 32 both sides carry 32 units.} -400 -574 0 0 0.25 0.25 {}
-T {I(FBP) - I(FBN) = 2 (code - 32) Iu, with Iu = I_N / 640 (1.25 nA at I_N = 4 uA, 45 uV at the input).} -400 -552 0 0 0.25 0.25 {}
+T {Quarail offset-step DAC of one channel: a PMOS M-2M ladder on the N replica's gate (RN, I_N / 10 in qr_input) splits} -400 -640 0 0 0.25 0.25 {}
+T {0.2125 of the replica current into binary legs of 32, 16, 8, 4, 2 and 1 units and a terminating unit. Each leg is} -400 -618 0 0 0.25 0.25 {}
+T {steered by its bit to FBP (bit high) or FBN (bit low) and never switched off, so the common-mode current is the} -400 -596 0 0 0.25 0.25 {}
+T {same at every code. The terminating unit always goes to FBN, so at code 32 both sides carry 32 units.} -400 -574 0 0 0.25 0.25 {}
+T {I(FBP) - I(FBN) = 2 (code - 32) Iu with Iu = I_N / 3012: 1.33 nA and about 46 uV at the input at I_N = 4 uA.} -400 -552 0 0 0.25 0.25 {}
+T {The ladder divides exactly for any inversion level while the legs' lower halves are saturated and every bulk is VDD.} -400 -530 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -260 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -220 0 0 {name=p3 lab=RN}
@@ -21,103 +22,106 @@ C {ipin.sym} -600 -20 0 0 {name=p8 lab=S4}
 C {ipin.sym} -600 20 0 0 {name=p9 lab=S5}
 C {iopin.sym} -600 60 0 0 {name=p10 lab=FBP}
 C {iopin.sym} -600 100 0 0 {name=p11 lab=FBN}
-T {Ladder unit 1.6u/100u, W/L 0.016 (a fifth of RN's 0.08): 80 nA in all at I_N = 4 uA, the density of RN, Vov ~0.25 V. 160 um2 for sigma(dVT) 0.17 mV, so that |INL| stays under 0.5 LSB over codes 16 to 48.} -400 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MA5 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Ladder units 0.85u/50u: the ladder acts as one unit, W/L 0.017 against RN's 0.08, at nearly RN's density. That puts the LSB at 46 uV,} -400 -480 0 0 0.2 0.2 {}
+T {mid-way between the 42 uV that a 1.3 mV range needs over 31 codes and the 50 uV ceiling; RN's own cell (0.8u) gave 43.5 uV.} -400 -458 0 0 0.2 0.2 {}
+T {42.5 um2 a unit, sigma(VT) 0.34 mV (2.2 mV um): the MSB split errs by about 0.45 sigma of a unit's current, and the INL at the carry is 32 times that split,} -400 -436 0 0 0.2 0.2 {}
+T {about 0.07 LSB sigma. Units of 300 um2 would not fit the 60 um strip above qr_input, and are not needed for 0.5 LSB.} -400 -414 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MA5 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=X5}
 C {lab_pin.sym} -20 0 2 0 {name=l2 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {Bit 5 leg (32 units), upper half} 130 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MB5 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Bit 5 leg (32 units), upper half, source on its ladder node} 130 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MB5 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 30 0 0 {name=l5 sig_type=std_logic lab=D5}
 C {lab_pin.sym} 1080 0 2 0 {name=l6 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 1120 -30 0 0 {name=l7 sig_type=std_logic lab=X5}
 C {lab_pin.sym} 1120 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {Lower half: saturated, its drain at the bottom fold node} 1230 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MR1 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Lower half: saturated, its drain one switch above the fold node} 1230 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MR1 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 30 0 0 {name=l9 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 2180 0 2 0 {name=l10 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 2220 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {Series unit to the next ladder node} 2330 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MA4 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MA4 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l13 sig_type=std_logic lab=X4}
 C {lab_pin.sym} -20 260 2 0 {name=l14 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 20 230 0 0 {name=l15 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 20 260 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 260 0 0 {name=MB4 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 260 0 0 {name=MB4 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 290 0 0 {name=l17 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 1080 260 2 0 {name=l18 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 1120 230 0 0 {name=l19 sig_type=std_logic lab=X4}
 C {lab_pin.sym} 1120 260 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 260 0 0 {name=MR2 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 260 0 0 {name=MR2 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 290 0 0 {name=l21 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 2180 260 2 0 {name=l22 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 2220 230 0 0 {name=l23 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 2220 260 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MA3 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MA3 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l25 sig_type=std_logic lab=X3}
 C {lab_pin.sym} -20 520 2 0 {name=l26 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 20 490 0 0 {name=l27 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 20 520 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 520 0 0 {name=MB3 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 520 0 0 {name=MB3 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 550 0 0 {name=l29 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 1080 520 2 0 {name=l30 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 1120 490 0 0 {name=l31 sig_type=std_logic lab=X3}
 C {lab_pin.sym} 1120 520 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 520 0 0 {name=MR3 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 520 0 0 {name=MR3 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 550 0 0 {name=l33 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 2180 520 2 0 {name=l34 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 2220 490 0 0 {name=l35 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 2220 520 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MA2 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MA2 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l37 sig_type=std_logic lab=X2}
 C {lab_pin.sym} -20 780 2 0 {name=l38 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 20 750 0 0 {name=l39 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 20 780 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 780 0 0 {name=MB2 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 780 0 0 {name=MB2 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 810 0 0 {name=l41 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1080 780 2 0 {name=l42 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 1120 750 0 0 {name=l43 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1120 780 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 780 0 0 {name=MR4 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 780 0 0 {name=MR4 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 810 0 0 {name=l45 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 2180 780 2 0 {name=l46 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 2220 750 0 0 {name=l47 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 2220 780 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MA1 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MA1 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l49 sig_type=std_logic lab=X1}
 C {lab_pin.sym} -20 1040 2 0 {name=l50 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 20 1010 0 0 {name=l51 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 20 1040 0 0 {name=l52 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1040 0 0 {name=MB1 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1040 0 0 {name=MB1 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1070 0 0 {name=l53 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1080 1040 2 0 {name=l54 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 1120 1010 0 0 {name=l55 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1120 1040 0 0 {name=l56 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1040 0 0 {name=MR5 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1040 0 0 {name=MR5 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1070 0 0 {name=l57 sig_type=std_logic lab=N5}
 C {lab_pin.sym} 2180 1040 2 0 {name=l58 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 2220 1010 0 0 {name=l59 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 2220 1040 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MA0 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MA0 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 0 {name=l61 sig_type=std_logic lab=X0}
 C {lab_pin.sym} -20 1300 2 0 {name=l62 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 20 1270 0 0 {name=l63 sig_type=std_logic lab=N5}
 C {lab_pin.sym} 20 1300 0 0 {name=l64 sig_type=std_logic lab=VDD}
 T {Bit 0 leg (1 unit), upper half} 130 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1300 0 0 {name=MB0 l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1300 0 0 {name=MB0 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1330 0 0 {name=l65 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 1080 1300 2 0 {name=l66 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 1120 1270 0 0 {name=l67 sig_type=std_logic lab=X0}
 C {lab_pin.sym} 1120 1300 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MTA l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MTA l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 0 {name=l69 sig_type=std_logic lab=XT}
 C {lab_pin.sym} -20 1560 2 0 {name=l70 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 20 1530 0 0 {name=l71 sig_type=std_logic lab=N5}
 C {lab_pin.sym} 20 1560 0 0 {name=l72 sig_type=std_logic lab=VDD}
 T {Terminating unit (1 unit), upper half} 130 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1560 0 0 {name=MTB l=100u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1560 0 0 {name=MTB l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1590 0 0 {name=l73 sig_type=std_logic lab=DT}
 C {lab_pin.sym} 1080 1560 2 0 {name=l74 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 1120 1530 0 0 {name=l75 sig_type=std_logic lab=XT}
@@ -127,25 +131,25 @@ C {lab_pin.sym} 2220 1590 0 0 {name=l77 sig_type=std_logic lab=FBN}
 C {lab_pin.sym} 2180 1560 2 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 1530 0 0 {name=l79 sig_type=std_logic lab=DT}
 C {lab_pin.sym} 2220 1560 0 0 {name=l80 sig_type=std_logic lab=VDD}
-T {Always-on switch: the terminating unit sees the legs' drain drop} 2330 1520 0 0 0.2 0.2 {}
+T {Always-on switch, as the legs' own: the terminating unit sees the same drain drop} 2330 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MSP0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 0 {name=l81 sig_type=std_logic lab=FBP}
 C {lab_pin.sym} -20 1920 2 0 {name=l82 sig_type=std_logic lab=S0B}
 C {lab_pin.sym} 20 1890 0 0 {name=l83 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 20 1920 0 0 {name=l84 sig_type=std_logic lab=VDD}
-T {Bit 0 to FBP when S0 is high} 130 1880 0 0 0.2 0.2 {}
+T {Bit switch to FBP when the bit is high; 40 nA at most, weak inversion, off-leakage fA at 70 C} 130 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1920 0 0 {name=MSN0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1950 0 0 {name=l85 sig_type=std_logic lab=FBN}
 C {lab_pin.sym} 1080 1920 2 0 {name=l86 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 1120 1890 0 0 {name=l87 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 1120 1920 0 0 {name=l88 sig_type=std_logic lab=VDD}
-T {to FBN when low; one of the two is always on} 1230 1880 0 0 0.2 0.2 {}
+T {To FBN when low: one of the two is always on} 1230 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1920 0 0 {name=MI0N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1890 0 0 {name=l89 sig_type=std_logic lab=S0B}
 C {lab_pin.sym} 2180 1920 2 0 {name=l90 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 2220 1950 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 1920 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {Bit inverter, static} 2330 1880 0 0 0.2 0.2 {}
+T {Bit inverter, static: no supply current} 2330 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1920 0 0 {name=MI0P l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 1950 0 0 {name=l93 sig_type=std_logic lab=S0B}
 C {lab_pin.sym} 3280 1920 2 0 {name=l94 sig_type=std_logic lab=S0}
