@@ -89,10 +89,9 @@ let side = -1
 let half = 0
 let v = 0
 
-* A code step is 2.5 nA on currents near 1 uA in the fold: after a first operating point at the configured
-* tolerances, every later one is solved to 1e-6 from the one before.
-op
-option reltol=1e-6
+* The operating points stay at the configured reltol (1e-4): each starts from nothing, and at 1e-6 some fall
+* back to a transient operating point that is not settled (0.7 nA off at code 32). At 1e-4 the DAC's currents
+* agree with the 1e-6 points to 1e-5 of their value, 0.001 LSB.
 
 * ---- every code, an operating point each ----
 * S0 is the LSB. Each line holds the code, I(FBP) and I(FBN) from the DAC and the fold's differential output.

@@ -119,6 +119,8 @@ def read_codes(path: str) -> tuple[list[float], list[float], list[float]]:
 
 
 def figures(folder: str) -> list[tuple[str, float]]:
+    """The bench's figures. The direction of the codes shows in step_lsb_na (a higher code puts more current
+    into FBP); the input-referred LSB is its size, whichever way the fold turns it."""
     ifbp, ifbn, iout = read_codes(os.path.join(folder, "step_codes.txt"))
     gm_rows = read_table(os.path.join(folder, "step_gm.txt"), ("vid", "iout"))
     gm = transconductance([r[0] for r in gm_rows], [r[1] for r in gm_rows])
@@ -134,7 +136,7 @@ def figures(folder: str) -> list[tuple[str, float]]:
         ("step_dnl_all_lsb",  worst(dac.dnl, 1, CODES - 1)),
         ("step_cm_change_na", dac.cm_change * 1e9),
         ("step_gm_us",        gm * 1e6),
-        ("step_lsb_uv",       lsb_in * 1e6),
+        ("step_lsb_uv",       abs(lsb_in) * 1e6),
         ("step_range_mv",     range_in * 1e3),
     ]
 

@@ -173,7 +173,7 @@ def test_figures_of_a_bench_folder(tmp_path):
     assert values["step_dnl_lsb"] == pytest.approx(2 * msb_inl(0.01), rel=1e-6)
     assert values["step_inl_all_lsb"] == pytest.approx(msb_inl(0.01), rel=1e-6)
     assert values["step_gm_us"] == pytest.approx(GM * 1e6, rel=1e-6)
-    assert values["step_lsb_uv"] < 0
+    assert values["step_lsb_uv"] == pytest.approx(2 * IU * (1 + 32 * 0.01 / 63) / abs(GM) * 1e6, rel=1e-6)
     # code 63 is 62 units above the reset code whatever the MSB's error, code 0 64 units and more below
     assert values["step_range_mv"] == pytest.approx(62 * IU / abs(GM) * 1e3, rel=1e-6)
 
