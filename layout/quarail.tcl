@@ -34,7 +34,8 @@ proc read_leaf {leaf nets} {
 }
 
 read_leaf qr_bias  {VDD VSS IBIAS NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA}
-read_leaf qr_input {VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTP FTN FBP FBN}
+read_leaf qr_input {VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTP FTN FBP FBN RN}
+read_leaf qr_step  {VDD VSS RN S0 S1 S2 S3 S4 S5 FBP FBN}
 read_leaf qr_fold  {VDD VSS FTP FTN FBP FBN PFOLD PCAS NCAS NFOLD OUTP OUTN}
 read_leaf qr_opamp {VDD VSS INP INM OUT NOA}
 read_leaf qr_rf    {VSS INMP FBP INMN FBN}
@@ -81,7 +82,9 @@ set yfold  0.0
 set yrf    [expr {$yfold + [lindex $size(qr_fold) 1] + 8.0}]
 set yoap   [expr {$yrf + [lindex $size(qr_rf) 1] + 6.0}]
 set yoan   [expr {$yoap + [lindex $size(qr_opamp) 1] + 4.0}]
-set height [expr {max($yoan + [lindex $size(qr_opamp) 1], [lindex $size(qr_input) 1])}]
+# the offset-step DAC just outside the input stage, so that RN runs a few microns
+set ystep  [expr {[lindex $size(qr_input) 1] + 6.0}]
+set height [expr {max($yoan + [lindex $size(qr_opamp) 1], $ystep + [lindex $size(qr_step) 1])}]
 
 set gap    4.0
 set edge   2.0
@@ -128,6 +131,7 @@ proc at {name net} {
 place bias qr_bias b $xleft 0.0
 foreach c {0 1} {
     place in$c   qr_input $c $xleft  0.0
+    place step$c qr_step  $c $xleft  $ystep
     place fold$c qr_fold  $c $xright $yfold
     place rf$c   qr_rf    $c $xright $yrf
     place oap$c  qr_opamp $c $xright $yoap
@@ -204,6 +208,22 @@ foreach c {0 1} {
     foreach net {VDD VSS NB PB VSWN VSWP} {
         to_bus west,$net $westx($net) in$c $net $net
     }
+    foreach net {VDD VSS} {
+        to_bus west,$net $westx($net) step$c $net $net
+    }
+}
+
+# RN from the input stage to the DAC: on Metal4 in the gap west of both leaves, away from the fold nodes
+set xrn [expr {$xleft - 2.0}]
+foreach c {0 1} {
+    lassign [at in$c RN] xa ya
+    lassign [at step$c RN] xb yb
+    foreach xt [list $xa $xb] yt [list $ya $yb] {
+        paint_via via4 $xt $yt
+        strap5 RN$c $yt $xt $xrn
+        paint_via via4 $xrn $yt
+    }
+    paint_box metal4 [expr {$xrn - 0.15}] [expr {min($ya, $yb) - 0.3}] [expr {$xrn + 0.15}] [expr {max($ya, $yb) + 0.3}]
 }
 
 # each channel's right bus
@@ -215,6 +235,9 @@ foreach c {0 1} {
     to_bus $c,INMN $rightx(INMN) fold$c OUTN INMN
     foreach port {FTP FTN FBP FBN} {
         to_bus $c,$port $rightx($port) in$c $port $port
+    }
+    foreach port {FBP FBN} {
+        to_bus $c,$port $rightx($port) step$c $port $port
     }
     foreach side {P N} {
         set name oa[string tolower $side]$c
@@ -261,11 +284,12 @@ foreach c {0 1} {
 # ============================================================================================================
 # Pins
 # ============================================================================================================
-# Inputs, trim pins, bias current, reference and supplies enter at the west edge on Metal5; each output leaves
+# Inputs, trim and step pins, bias current, reference and supplies enter at the west edge on Metal5; each output leaves
 # on its bus line at the far edge of its channel, on Metal4. VREF enters on the bias block's centre line, so
 # that its straps to the two channels are of equal length.
 
-set pins {VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13}
+set pins {VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13
+          S00 S01 S02 S03 S04 S05 S10 S11 S12 S13 S14 S15}
 
 proc pin_label {net layer x1 y1 x2 y2} {
     global pins
@@ -284,6 +308,11 @@ foreach c {0 1} {
         lassign [at in$c $port] xt yt
         paint_via via4 $xt $yt
         west_pin $pin $yt $xt
+    }
+    foreach b {0 1 2 3 4 5} {
+        lassign [at step$c S$b] xt yt
+        paint_via via4 $xt $yt
+        west_pin S$c$b $yt $xt
     }
 }
 

@@ -15,8 +15,10 @@ xtia  VDD VSS OUTP OUTN VOUTP VOUTN VFBP VFBN VREF NOA qr_tia
 * wire loads: fold nodes (input stage to fold), inputs
 cwftp FTP VSS 55f
 cwftn FTN VSS 65f
-cwfbp FBP VSS 65f
-cwfbn FBN VSS 60f
+cwfbp FBP VSS 180f
+cwfbn FBN VSS 180f
 cwinp INP VSS 15f
 cwinn INN VSS 15f
+* wire load: the N replica's run to the step DAC
+cwrn  RN  VSS 35f
 .ends qr_channel

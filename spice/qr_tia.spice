@@ -15,8 +15,8 @@ xrf  VSS INMP FBP INMN FBN qr_rf
 * wire loads of the assembled macro's straps (plain capacitors for routing, not devices): each is the wiring
 * that its extraction puts on the net beyond the leaves' own, rounded up (make wire-loads); the summing nodes
 * include the straps from the fold
-cwinmp INMP VSS 35f
-cwinmn INMN VSS 45f
-cwoutp OUTP VSS 60f
-cwoutn OUTN VSS 40f
+cwinmp INMP VSS 40f
+cwinmn INMN VSS 55f
+cwoutp OUTP VSS 65f
+cwoutn OUTN VSS 45f
 .ends qr_tia

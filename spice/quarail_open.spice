@@ -23,10 +23,10 @@ cwnb    NB    VSS 105f
 cwpb    PB    VSS 110f
 cwvswn  VSWN  VSS 115f
 cwvswp  VSWP  VSS 110f
-cwpfold PFOLD VSS 380f
+cwpfold PFOLD VSS 410f
 cwpcas  PCAS  VSS 435f
 cwncas  NCAS  VSS 435f
 cwnfold NFOLD VSS 420f
-cwnoa   NOA   VSS 270f
-cwvref  VREF  VSS 305f
+cwnoa   NOA   VSS 275f
+cwvref  VREF  VSS 375f
 .ends quarail_open
