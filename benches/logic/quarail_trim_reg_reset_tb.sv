@@ -15,6 +15,8 @@ module quarail_trim_reg_reset_tb;
     logic       sdo;
     logic [3:0] trim0;
     logic [3:0] trim1;
+    logic [5:0] step0;
+    logic [5:0] step1;
 
     int unknowns = 0;
     int samples = 0;
@@ -23,9 +25,10 @@ module quarail_trim_reg_reset_tb;
 
     task automatic sample_outputs(input string when);
         samples++;
-        if ((^{sdo, trim0, trim1}) === 1'bx) begin
+        if ((^{sdo, trim0, trim1, step0, step1}) === 1'bx) begin
             unknowns++;
-            $display("UNKNOWN %s: sdo %b, trim0 %b, trim1 %b", when, sdo, trim0, trim1);
+            $display("UNKNOWN %s: sdo %b, trim0 %b, trim1 %b, step0 %b, step1 %b", when, sdo, trim0, trim1, step0,
+                     step1);
         end
     endtask
 
