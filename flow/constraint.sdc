@@ -47,5 +47,5 @@ set_output_delay -clock clk -min -2.0 [get_ports sdo]
 
 # The trim pins drive MOS gates in the analog channel and settle long before
 # a reading; they are held to a tenth of a period after csb rises.
-set_output_delay -clock csb -max [expr {0.9 * $period}] [get_ports {trim0[*] trim1[*]}]
-set_output_delay -clock csb -min 0.0 [get_ports {trim0[*] trim1[*]}]
+set_output_delay -clock csb -max [expr {0.9 * $period}] [get_ports {trim0[*] trim1[*] step0[*] step1[*]}]
+set_output_delay -clock csb -min 0.0 [get_ports {trim0[*] trim1[*] step0[*] step1[*]}]
