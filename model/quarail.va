@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------------------------------------------
-// quarail.va  Quarail channel: Gm, overload, noise, offset, CM residual, TIAs
+// quarail.va  Quarail channel: Gm, overload, noise, offsets, CM residual, TIAs
 // ----------------------------------------------------------------------------------------------------------------
 // Default parameters are channel 0's fit from `signoff sim signoff/quarail.toml model --corner typical` (tt, 1.2 V,
 // 27 C), every leaf extracted (benches/model_bench.py). Every bench run fits its own corner and passes its
@@ -8,9 +8,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
-    inout vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3;
-    electrical vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3;
+module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3, s0, s1, s2, s3, s4, s5);
+    inout vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3, s0, s1, s2, s3, s4, s5;
+    electrical vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3, s0, s1, s2, s3, s4, s5;
     electrical inoise;                                          // noise current, read across 1 Ohm
     electrical yp, dp, yn, dn;                                  // TIA loop states: output and its rate
 
@@ -39,6 +39,18 @@ module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
 
     // input offset, V: a mismatch draw goes here
     parameter real vos        = -9.46e-09;
+
+    // offset step between the pairs, V at wN = 1: a mismatch draw goes here
+    parameter real b          = 0;
+
+    // step trim: input offset a code at wN = 1 (V), and each bit's weight error (codes)
+    parameter real lstep      = 4.3e-05;
+    parameter real serr0      = 0;
+    parameter real serr1      = 0;
+    parameter real serr2      = 0;
+    parameter real serr3      = 0;
+    parameter real serr4      = 0;
+    parameter real serr5      = 0;
 
     // noise: white levels and flicker corners
     parameter real enn        = 9.116e-10 from [0:inf);         // N pair, V/sqrt(Hz) at its gate
@@ -77,6 +89,7 @@ module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
 
     real vsup, vicm, vid, an, ap, in, ip, gpn, gpp, gm0, gm, scale, gmn, gmp, rn, rp, code, icm, lo, hi;
     real x, shift, vtn, vtp, idn, idp, id, w0;
+    real share, l0, l1, l2, l3, l4, l5, steps, vstep;
 
     analog function real logistic;
         input x;
@@ -107,11 +120,27 @@ module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
         vicm = (V(inp, vss) + V(inn, vss)) / 2;
         vid  = V(inp, inn);
 
-        // pair currents, in units of the base tail
-        an = logistic((vicm - vcn) / wn);
-        ap = logistic((vcp - vicm) / wp);
-        in = an * (2.0 - ap);
-        ip = ap * (2.0 - an);
+        // pair currents, in units of the base tail; the N pair's share of the tail current
+        an    = logistic((vicm - vcn) / wn);
+        ap    = logistic((vcp - vicm) / wp);
+        in    = an * (2.0 - ap);
+        ip    = ap * (2.0 - an);
+        share = in / 2.0;
+
+        // step code from the pins, S0 the LSB. Each DAC unit is steered to one side or the other, so a bit's
+        // weight error moves the output by half its size either way; code 32 is the zero.
+        l0    = logistic((V(s0, vss) - vsup / 2) / vbit);
+        l1    = logistic((V(s1, vss) - vsup / 2) / vbit);
+        l2    = logistic((V(s2, vss) - vsup / 2) / vbit);
+        l3    = logistic((V(s3, vss) - vsup / 2) / vbit);
+        l4    = logistic((V(s4, vss) - vsup / 2) / vbit);
+        l5    = logistic((V(s5, vss) - vsup / 2) / vbit);
+        steps = l0 + 2 * l1 + 4 * l2 + 8 * l3 + 16 * l4 + 32 * l5 - 32
+              + serr0 * (l0 - 0.5) + serr1 * (l1 - 0.5) + serr2 * (l2 - 0.5)
+              + serr3 * (l3 - 0.5) + serr4 * (l4 - 0.5) + serr5 * (l5 - 0.5);
+
+        // offset step and its trim, both carried by the N pair's share
+        vstep = share * (b + lstep * steps);
 
         // Gm, and the end falls as a share of the pairs' own
         gpn   = in * (1.0 + comp) / (1.0 + comp * in);
@@ -124,7 +153,7 @@ module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3);
 
         // large signal: each pair's source follows its higher (N) or lower (P) input, so a large VID turns the
         // idle pair on; each pair saturates at its tail current and the fold side clips it
-        x     = vid + vos;
+        x     = vid + vos + vstep;
         shift = kshift * soft_abs(x, vsoft) / 2;
         an    = logistic((vicm + shift - vcn) / wn);
         ap    = logistic((vcp - vicm + shift) / wp);

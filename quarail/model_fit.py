@@ -15,7 +15,13 @@ The equations are those of the Verilog-A module, term for term:
     B = 1, VICM - VDD/2, rN, rP, rN (1 - rN), rP (1 - rP)
     with rN, rP hand-overs of the residual's own (rcn, rwn, rcp, rwp)
 
-    x = VID + vos                        the input offset is added to the input
+    wN = iN / 2                          the N pair's share of the tail current, at VICM
+    n = sum over k of (2^k + e_k) (s_k - 1/2) - 1/2 = step - 32 + sum over k of e_k (s_k - 1/2)
+                                         the step DAC's differential current in codes: every unit is steered to
+                                         one side or the other, so a bit's weight error e_k (codes) shows half
+                                         its size at either setting
+    x = VID + vos + wN (b + lstep n)     the input offset, the offset step b between the pairs and the step
+                                         trim are added to the input
     VN = VICM + kshift |x| / 2,  VP = VICM - kshift |x| / 2
                                          each pair's common source follows its higher (N) or lower (P) input,
                                          so a large VID turns the idle pair on; aN, aP, iN, iP as above at VN, VP
@@ -36,7 +42,9 @@ at each step). The residual fit is the same with the hand-overs of the residual,
 overload fit is a Levenberg-Marquardt fit of the widths, the clips and kshift to VOUTP - VOUTN over a VID sweep at
 several VICM, Gm held. The noise fit is a non-negative least-squares fit of the six noise terms to the
 input-referred spectra at several VICM, each point weighted by its own level. The TIA fit is a least-squares fit
-of f0 and q to the magnitude of the closed-loop response down to about -3 dB.
+of f0 and q to the magnitude of the closed-loop response down to about -3 dB. The step fit reads the input
+offset along the VICM sweep at the reset step code and at one other: lstep is the least-squares slope of the
+offset change against wN, and b that of the offset at the reset code.
 Missing, non-finite or garbled inputs raise FitError.
 """
 
@@ -50,6 +58,8 @@ import numpy as np
 
 VEND = 0.1  # the sweep's ends lie 0.1 V inside the rails; the Gm falls are referred to them
 RESET_CODE = 8
+STEP_RESET = 32
+STEP_BITS = 6
 VHEAD = 0.1  # output swing: within 0.1 V of either rail
 VSOFT = 0.01  # width of the clamp's knee
 VBIT = 0.02  # trim pin threshold width
@@ -249,9 +259,17 @@ class ChannelFit:
     tia: TiaFit
     vos: float = 0.0
     vhead: float = VHEAD
+    b: float = 0.0  # offset step between the pairs, V at wN = 1
+    lstep_v: float = 0.0  # input offset a step code, V at wN = 1
+    step_bit_err: tuple = (0.0,) * STEP_BITS  # weight error of each step bit, LSB first, in codes
+
+    def __post_init__(self):
+        self.step_bit_err = bit_errors(self.step_bit_err)
 
     def as_dict(self) -> dict:
-        return asdict(self)
+        d = asdict(self)
+        d["step_bit_err"] = list(self.step_bit_err)
+        return d
 
     @classmethod
     def from_dict(cls, d: dict) -> "ChannelFit":
@@ -259,9 +277,43 @@ class ChannelFit:
             return cls(vdd=d["vdd"], rf=d["rf"], idd=d["idd"], gm=GmFit(**d["gm"]),
                        residual=ResidualFit(**d["residual"]), overload=OverloadFit(**d["overload"]),
                        noise=NoiseFit(**d["noise"]), tia=TiaFit(**d["tia"]), vos=d["vos"],
-                       vhead=d.get("vhead", VHEAD))
+                       vhead=d.get("vhead", VHEAD), b=d.get("b", 0.0), lstep_v=d.get("lstep_v", 0.0),
+                       step_bit_err=d.get("step_bit_err", (0.0,) * STEP_BITS))
         except (KeyError, TypeError) as e:
             raise FitError(f"not a channel fit: {e}") from None
+
+
+def bit_errors(values) -> tuple:
+    """Six finite bit-weight errors (codes), LSB first, as a tuple."""
+    e = curve(values, "step_bit_err", minimum=STEP_BITS)
+    if len(e) != STEP_BITS:
+        raise FitError(f"step_bit_err holds {len(e)} values, {STEP_BITS} needed")
+    return tuple(float(x) for x in e)
+
+
+def step_codes(step, errors=(0.0,) * STEP_BITS):
+    """The step DAC's differential current in codes (zero at code 32) for step codes 0..63, with the bit-weight
+    errors (codes, LSB first)."""
+    e = bit_errors(errors)
+    s = np.asarray(step)
+    if s.dtype.kind not in "iu" or np.any(s < 0) or np.any(s >= 2 ** STEP_BITS):
+        raise FitError(f"{step!r} is not a step code 0..{2 ** STEP_BITS - 1}")
+    out = s - STEP_RESET + 0.0
+    for k in range(STEP_BITS):
+        out = out + e[k] * ((s >> k & 1) - 0.5)
+    return out
+
+
+def n_share(g: "GmFit", vicm):
+    """wN: the N pair's share of the tail current at each VICM, 0 near VSS, 1/2 between the hand-overs, 1 near
+    VDD."""
+    v = np.asarray(vicm, dtype=float)
+    return _pair_currents(g, v, v)[0] / 2
+
+
+def step_offset(fit: "ChannelFit", vicm, step=STEP_RESET):
+    """The offset step and the step trim at each VICM, input-referred (V)."""
+    return n_share(fit.gm, vicm) * (fit.b + fit.lstep_v * step_codes(step, fit.step_bit_err))
 
 
 def _soft(x, width=VSOFT):
@@ -294,11 +346,11 @@ def _fall_scale(fit: "ChannelFit", v, vdd: float):
     return gm / gm0, gm, i_n, i_p
 
 
-def diff_current(fit: "ChannelFit", vicm, vid, vdd: float):
+def diff_current(fit: "ChannelFit", vicm, vid, vdd: float, step=STEP_RESET):
     """The pairs' differential current Id (A) at each (VICM, VID), as model/quarail.va computes it."""
     v = np.asarray(vicm, dtype=float)
     g, o = fit.gm, fit.overload
-    x = np.asarray(vid, dtype=float) + fit.vos
+    x = np.asarray(vid, dtype=float) + fit.vos + step_offset(fit, v, step)
     shift = o.kshift * soft_abs(x) / 2
     i_n, i_p = _pair_currents(g, v + shift, v - shift)
     vt_n = o.vsn * (1 + g.comp * i_n) / (1 + g.comp)
@@ -309,10 +361,11 @@ def diff_current(fit: "ChannelFit", vicm, vid, vdd: float):
     return scale * (cur_n + cur_p)
 
 
-def outputs(fit: ChannelFit, vicm, vid, code: float, vdd: float, vref: float):
-    """VOUTP and VOUTN of the model at DC at each VICM (V), as model/quarail.va computes them."""
+def outputs(fit: ChannelFit, vicm, vid, code: float, vdd: float, vref: float, step=STEP_RESET):
+    """VOUTP and VOUTN of the model at DC at each VICM (V), as model/quarail.va computes them; code is the CM trim
+    code, step the step code."""
     v = curve(vicm, "vicm", minimum=1)
-    i_d = diff_current(fit, v, vid, vdd)
+    i_d = diff_current(fit, v, vid, vdd, step)
     icm = icm_curve(fit.residual, v, code, vdd)
     p = vref + fit.rf * (i_d / 2 + icm)
     n = vref + fit.rf * (-i_d / 2 + icm)
@@ -348,7 +401,10 @@ def va_params(fit: ChannelFit) -> dict:
            "vos": fit.vos,
            "enn": nz.enn, "fcn": nz.fcn, "enp": nz.enp, "fcp": nz.fcp, "inr": nz.inr, "fcr": nz.fcr,
            "rcn": r.rcn, "rwn": r.rwn, "rcp": r.rcp, "rwp": r.rwp,
-           "rf": fit.rf, "f0": fit.tia.f0, "q": fit.tia.q, "idd": fit.idd, "vhead": fit.vhead}
+           "rf": fit.rf, "f0": fit.tia.f0, "q": fit.tia.q, "idd": fit.idd, "vhead": fit.vhead,
+           "b": fit.b, "lstep": fit.lstep_v}
+    for k, e in enumerate(fit.step_bit_err):
+        out[f"serr{k}"] = e
     for name, c, d in zip(NAMES_RESIDUAL, r.offset, r.per_code):
         out[f"icm{name}"] = c
         out[f"icm{name}_code"] = d
@@ -500,6 +556,52 @@ def fit_residual(vicm, cm_by_code: dict, rf: float, vdd: float, start: GmFit) ->
     if not np.all(np.isfinite(beta)):
         raise FitError("the residual fit found no finite parameters")
     return fit
+
+
+@dataclass
+class StepFit:
+    """The offset step and the step trim from the input offset along a VICM sweep at two step codes."""
+
+    b: float  # offset step between the pairs at the reset step code, V at wN = 1
+    offset: float  # offset at wN = 0, V
+    lstep_v: float  # input offset a step code, V at wN = 1
+    code: int  # the step code read beside the reset code
+    linearity_pct: float  # largest departure of the offset a code from lstep wN, in % of lstep
+
+
+def fit_step(vicm, vod_by_step: dict, gm, rf: float, g: GmFit) -> StepFit:
+    """Fit b and lstep from VOUTP - VOUTN (V) along a VICM sweep at VID = 0, {step code: [VOD at each VICM]} at the
+    reset step code and one other, with the transistors' Gm (S) at the same VICM, the transimpedance rf and the
+    Gm fit's hand-overs (for wN)."""
+    v = _sweep(vicm)
+    rf = _positive(rf, "rf")
+    gm = curve(gm, "gm")
+    if len(gm) != len(v):
+        raise FitError(f"gm has {len(gm)} values for {len(v)} VICM steps")
+    if np.any(gm <= 0):
+        raise FitError("gm must be positive at every VICM")
+    if not isinstance(vod_by_step, dict) or len(vod_by_step) != 2 or STEP_RESET not in vod_by_step:
+        raise FitError(f"the step fit needs VOD sweeps at step code {STEP_RESET} and at one other")
+    code = next(c for c in vod_by_step if c != STEP_RESET)
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 2 ** STEP_BITS:
+        raise FitError(f"{code!r} is not a step code 0..{2 ** STEP_BITS - 1}")
+    sweeps = {}
+    for c, vod in vod_by_step.items():
+        y = curve(vod, f"VOD at step code {c}")
+        if len(y) != len(v):
+            raise FitError(f"VOD at step code {c} has {len(y)} values for {len(v)} VICM steps")
+        sweeps[c] = y / (rf * gm)
+    share = n_share(g, v)
+    if share.max() < 0.9 or share.min() > 0.1:
+        raise FitError("the sweep does not reach from the P pair alone to the N pair alone")
+
+    a, b = _solve(np.column_stack([np.ones_like(v), share]), sweeps[STEP_RESET])
+    per_code = (sweeps[code] - sweeps[STEP_RESET]) / (code - STEP_RESET)
+    lstep = float(share @ per_code / (share @ share))
+    if not abs(lstep) > 0:
+        raise FitError(f"step code {code} does not move the input offset")
+    linearity = float(np.max(np.abs(per_code - lstep * share)) / abs(lstep) * 100)
+    return StepFit(b=float(b), offset=float(a), lstep_v=lstep, code=int(code), linearity_pct=linearity)
 
 
 def _nonnegative(x, y):

@@ -2,7 +2,7 @@
 # test_model_fit.py  Tests of the channel model's fit and equations
 # ----------------------------------------------------------------------------------------------------------------
 """Synthetic curves with known parameters, the error figures on known answers, the worst of unequal values, bad
-inputs, and the Python equations against the compiled model/quarail.va (DC, AC and .noise)."""
+inputs, the step terms, and the Python equations against the compiled model/quarail.va (DC, AC and .noise)."""
 
 import json
 import math
@@ -362,6 +362,126 @@ def test_channel_fit_refuses_a_garbled_record():
         mf.ChannelFit.from_dict(record)
 
 
+# ---- offset step and step trim ----
+
+ERRORS = (0.1, -0.2, 0.3, -0.1, 0.4, -0.5)
+
+
+@pytest.mark.parametrize("step, errors, expected", [
+    (32, (0.0,) * 6, 0.0), (0, (0.0,) * 6, -32.0), (63, (0.0,) * 6, 31.0), (33, (0.0,) * 6, 1.0),
+    (50, ERRORS, 17.7),  # bits 1, 4 and 5 set: 18 - 0.05 - 0.1 - 0.15 + 0.05 + 0.2 - 0.25
+    (32, ERRORS, -0.5),
+])
+def test_step_codes_known_answers(step, errors, expected):
+    assert mf.step_codes(step, errors) == pytest.approx(expected, abs=1e-12)
+
+
+def test_a_bit_error_shows_half_its_size_either_way():
+    errors = (0.0, 0.0, 0.0, 0.0, 0.0, 1.0)
+    assert mf.step_codes(32, errors) == pytest.approx(0.5)
+    assert mf.step_codes(31, errors) == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("step, errors", [(64, ERRORS), (-1, ERRORS), (32.5, ERRORS), (32, ERRORS[:5]),
+                                          (32, ERRORS + (0.0,)), (32, None), (32, (0, 0, 0, 0, 0, "x")),
+                                          (32, (0, 0, 0, 0, 0, float("nan")))])
+def test_step_codes_refuse_bad_input(step, errors):
+    with pytest.raises(mf.FitError):
+        mf.step_codes(step, errors)
+
+
+def test_share_of_the_n_pair_runs_from_zero_to_one():
+    share = mf.n_share(KNOWN, [0.1, 0.6, 1.1])
+    assert share[0] < 0.01
+    assert share[1] == pytest.approx(0.5, abs=0.02)
+    assert share[2] > 0.99
+
+
+def test_step_offset_is_carried_by_the_n_pair():
+    fit = known_channel(b=200e-6, lstep_v=45e-6)
+    low, high = mf.step_offset(fit, [0.1, 1.1], 40)
+    assert abs(low) < 0.01 * abs(high)
+    assert high == pytest.approx(200e-6 + 8 * 45e-6, rel=0.01)
+
+
+def step_sweeps(fit, codes=(32, 48)):
+    """VOUTP - VOUTN along the VICM sweep at VID = 0 for each step code, and the Gm the fit divides by."""
+    gm = mf.gm_curve(fit.gm, VICM, VDD)
+    vod = {}
+    for code in codes:
+        p, n = mf.outputs(fit, VICM, 0.0, 8, VDD, VDD / 2, step=code)
+        vod[code] = p - n
+    return vod, gm
+
+
+@pytest.mark.parametrize("b, lstep", [(200e-6, 45e-6), (-300e-6, -38e-6), (0.0, 90e-6)])
+def test_step_fit_recovers_b_and_lstep_with_their_signs(b, lstep):
+    fit = known_channel(b=b, lstep_v=lstep, vos=20e-6)
+    vod, gm = step_sweeps(fit)
+    got = mf.fit_step(VICM, vod, gm, fit.rf, fit.gm)
+    # the model's pairs compress a little even at 1 mV, so the read offsets sit within 1 % of the known ones
+    assert got.lstep_v == pytest.approx(lstep, rel=0.01)
+    assert got.b == pytest.approx(b, abs=0.01 * abs(b) + 1e-6)
+    assert got.offset == pytest.approx(20e-6, abs=1e-6)
+    assert got.code == 48
+    assert got.linearity_pct < 1.0
+
+
+def test_step_fit_reads_a_code_below_the_reset_code():
+    fit = known_channel(lstep_v=45e-6)
+    vod, gm = step_sweeps(fit, codes=(32, 10))
+    assert mf.fit_step(VICM, vod, gm, fit.rf, fit.gm).lstep_v == pytest.approx(45e-6, rel=0.01)
+
+
+def test_step_fit_reports_a_step_that_is_not_linear_in_the_share():
+    fit = known_channel(lstep_v=45e-6)
+    vod, gm = step_sweeps(fit)
+    share = mf.n_share(fit.gm, VICM)
+    bent = {32: vod[32], 48: vod[48] + fit.rf * gm * 16 * 20e-6 * share * (1 - share)}
+    got = mf.fit_step(VICM, bent, gm, fit.rf, fit.gm)
+    assert 5 < got.linearity_pct < 30
+
+
+def test_step_fit_refuses_bad_input():
+    fit = known_channel(lstep_v=45e-6)
+    vod, gm = step_sweeps(fit)
+    bad_cases = [
+        (vod, gm, fit.rf, {48: vod[48]}),  # no reset code
+        (vod, gm, fit.rf, {**vod, 40: vod[48]}),  # three codes
+        (vod, gm, fit.rf, {32: vod[32], 64: vod[48]}),
+        (vod, gm, fit.rf, {32: vod[32], 48: vod[48][:-1]}),
+        (vod, gm, fit.rf, {32: vod[32], 48: list(vod[48][:-1]) + [float("nan")]}),
+        (vod, gm, fit.rf, {32: vod[32], 48: None}),
+        (vod, gm, fit.rf, {32: vod[32], 48: vod[32]}),  # a dead DAC
+        (vod, gm[:-1], fit.rf, vod),
+        (vod, -gm, fit.rf, vod),
+        (vod, gm, -fit.rf, vod),
+        (vod, gm, fit.rf, [vod[32], vod[48]]),
+    ]
+    for _, g, rf, sweeps in bad_cases:
+        with pytest.raises(mf.FitError):
+            mf.fit_step(VICM, sweeps, g, rf, fit.gm)
+    with pytest.raises(mf.FitError):  # a sweep that never leaves the hand-overs
+        mid = np.linspace(0.5, 0.7, 41)
+        mf.fit_step(mid, {32: np.zeros(41), 48: np.ones(41) * 1e-3}, np.full(41, 50e-6), fit.rf, fit.gm)
+
+
+def test_channel_fit_keeps_the_step_terms_through_its_record():
+    fit = known_channel(b=1e-4, lstep_v=4e-5, step_bit_err=ERRORS)
+    again = mf.ChannelFit.from_dict(json.loads(json.dumps(fit.as_dict())))
+    assert again.b == 1e-4 and again.lstep_v == 4e-5 and again.step_bit_err == ERRORS
+    params = mf.va_params(again)
+    assert params["lstep"] == 4e-5 and params["b"] == 1e-4
+    assert [params[f"serr{k}"] for k in range(6)] == list(ERRORS)
+
+
+def test_channel_fit_refuses_bit_errors_of_the_wrong_length():
+    record = known_channel().as_dict()
+    record["step_bit_err"] = [0.0] * 5
+    with pytest.raises(mf.FitError):
+        mf.ChannelFit.from_dict(record)
+
+
 # ---- the Python equations against the compiled model ----
 
 def test_python_equations_equal_the_compiled_model(tmp_path):
@@ -374,19 +494,26 @@ def test_python_equations_equal_the_compiled_model(tmp_path):
     fit.vos = 150e-6
     clamped = mf.ChannelFit.from_dict(fit.as_dict())
     clamped.rf = 1e6  # the pairs' full current then asks for more than the output swing
+    stepped = mf.ChannelFit.from_dict(fit.as_dict())
+    stepped.b, stepped.lstep_v, stepped.step_bit_err = 200e-6, 45e-6, ERRORS
     osdi = tmp_path / "quarail.osdi"
     subprocess.run(["openvaf", os.path.join(ROOT, "model", "quarail.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
-    points = [(0.15, 0.001, 3), (0.6, -0.001, 12), (1.05, 0.02, 3), (0.45, -0.02, 12), (0.6, 0.2, 8),
-              (0.3, 0.45, 8), (0.9, -0.08, 8), (0.6, 0.0, 8)]
-    models = {name: " ".join(f"{k}={v:.12g}" for k, v in mf.va_params(f).items())
-              for name, f in (("qrm", fit), ("qrc", clamped))}
+    fits = {"qrm": fit, "qrc": clamped, "qrs": stepped}
+    # VICM, VID, CM code, step code, model
+    points = [(0.15, 0.001, 3, 32, "qrm"), (0.6, -0.001, 12, 32, "qrm"), (1.05, 0.02, 3, 32, "qrm"),
+              (0.45, -0.02, 12, 32, "qrm"), (0.6, 0.2, 8, 32, "qrc"), (0.3, 0.45, 8, 32, "qrm"),
+              (0.9, -0.08, 8, 32, "qrm"), (0.6, 0.0, 8, 32, "qrm"), (1.05, 0.0, 8, 50, "qrs"),
+              (0.15, 0.0, 8, 0, "qrs"), (0.6, 0.001, 8, 63, "qrs"), (0.9, -0.02, 5, 17, "qrs")]
+    models = {name: " ".join(f"{k}={v:.12g}" for k, v in mf.va_params(f).items()) for name, f in fits.items()}
     lines = ["* model against its Python equations", "vdd VDD 0 dc 1.2", "vref VREF 0 dc 0.6",
              *(f".model {name} quarail_channel {params}" for name, params in models.items())]
-    for k, (vicm, vid, code) in enumerate(points):
+    for k, (vicm, vid, code, step, model) in enumerate(points):
         lines += [f"vp{k} INP{k} 0 dc {vicm + vid / 2}", f"vn{k} INN{k} 0 dc {vicm - vid / 2}"]
         lines += [f"vt{k}{b} T{k}{b} 0 dc {1.2 if code >> b & 1 else 0}" for b in range(4)]
-        lines.append(f"n{k} VDD 0 INP{k} INN{k} OP{k} ON{k} VREF T{k}0 T{k}1 T{k}2 T{k}3 {'qrc' if k == 4 else 'qrm'}")
+        lines += [f"vs{k}{b} S{k}{b} 0 dc {1.2 if step >> b & 1 else 0}" for b in range(6)]
+        pins = " ".join([f"T{k}{b}" for b in range(4)] + [f"S{k}{b}" for b in range(6)])
+        lines.append(f"n{k} VDD 0 INP{k} INN{k} OP{k} ON{k} VREF {pins} {model}")
     outs = " ".join(f"v(op{k}) v(on{k})" for k in range(len(points)))
     lines += [".control", f"pre_osdi {osdi}", "option reltol=1e-9 vntol=1e-12", "set numdgt=12", "op",
               f"print {outs}", ".endc", ".end"]
@@ -399,10 +526,14 @@ def test_python_equations_equal_the_compiled_model(tmp_path):
         if len(parts) == 2 and parts[0].startswith("v(o"):
             got[parts[0]] = float(parts[1])
     assert len(got) == 2 * len(points), run.stdout + run.stderr
-    for k, (vicm, vid, code) in enumerate(points):
-        p, n = mf.outputs(clamped if k == 4 else fit, [vicm], vid, code, 1.2, 0.6)
+    for k, (vicm, vid, code, step, model) in enumerate(points):
+        p, n = mf.outputs(fits[model], [vicm], vid, code, 1.2, 0.6, step=step)
         assert got[f"v(op{k})"] == pytest.approx(p[0], abs=1e-7)
         assert got[f"v(on{k})"] == pytest.approx(n[0], abs=1e-7)
+    # VICM 1.05 V, step 50: the N pair alone carries 200 uV of step and 17.7 codes of trim
+    offset = 150e-6 + 200e-6 + 17.7 * 45e-6
+    gain = fit.rf * mf.gm_curve(fit.gm, [1.05], 1.2)[0]
+    assert got["v(op8)"] - got["v(on8)"] == pytest.approx(gain * offset, rel=0.01)
     assert got["v(op4)"] == pytest.approx(1.1, abs=1e-3)  # in the clamp: held 0.1 V from VDD
     assert got["v(op7)"] - got["v(on7)"] == pytest.approx(fit.rf * 150e-6 * mf.gm_curve(fit.gm, [0.6], 1.2)[0],
                                                           rel=0.01)
@@ -424,7 +555,8 @@ def test_compiled_model_noise_and_response_equal_the_python_equations(tmp_path):
         lines = ["* model noise and response against its Python equations", "vdd VDD 0 dc 1.2",
                  "vref VREF 0 dc 0.6", f".model qrm quarail_channel {params}", f"vdp INP 0 dc {vicm} ac 1",
                  f"vdn INN 0 dc {vicm}", *[f"vt{b} T{b} 0 dc {1.2 if b == 3 else 0}" for b in range(4)],
-                 "n0 VDD 0 INP INN OP ON VREF T0 T1 T2 T3 qrm", ".control", f"pre_osdi {osdi}",
+                 *[f"vs{b} S{b} 0 dc {1.2 if b == 5 else 0}" for b in range(6)],
+                 "n0 VDD 0 INP INN OP ON VREF T0 T1 T2 T3 S0 S1 S2 S3 S4 S5 qrm", ".control", f"pre_osdi {osdi}",
                  "set wr_singlescale", "noise v(OP, ON) vdp dec 10 0.5 5k", "setplot previous",
                  "wrdata noise.txt inoise_spectrum", "destroy all", "ac dec 10 1k 1meg",
                  "let hr = real(v(OP) - v(ON))", "let hi = imag(v(OP) - v(ON))", "wrdata ac.txt hr hi", ".endc",
