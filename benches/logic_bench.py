@@ -37,9 +37,15 @@ PERIOD = 100e-9  # 10 MHz serial clock
 EDGE = 5e-9  # tester edges
 RESET_FALL = 0.2e-6
 RESET_RISE = 1.2e-6
-WRITE_START = 2e-6
-READ_START = 4e-6
-FRAME_BITS = 6
+FRAME_STARTS = (2e-6, 3e-6, 4e-6, 5e-6)  # write the CM code, write the step code, read both back
+HEADER_BITS = 3
+DATA_BITS = 6
+
+# step codes: the reset code, and the one whose move of VOUTP - VOUTN is checked against the model's lstep
+STEP_RESET = 32
+STEP_CHECK = 48
+NOMINAL_GAIN = 10.0  # V/V
+GAIN_BAND = (0.7, 1.4)  # the step's move over the one that lstep and the nominal gain give
 
 # VICM staircase, outputs read at the end of each hold
 STEP_START = 10e-6
@@ -92,7 +98,7 @@ def icarus(work: Path) -> tuple[int, int]:
         raise BenchError("the reset test sampled no output")
     for line in re.findall(r"(?m)^UNKNOWN .*$", text):
         print(f"reset test: {line}")
-    print(f"reset test: {samples} samples of sdo, trim0 and trim1, {unknowns} with an unknown bit")
+    print(f"reset test: {samples} samples of sdo and the four codes, {unknowns} with an unknown bit")
     return failures, unknowns
 
 
@@ -134,18 +140,23 @@ def frame(waves: dict, start: float, bits: list[int]) -> list[float]:
     return rises
 
 
-def code_bits(code: int) -> list[int]:
-    return [(code >> k) & 1 for k in (3, 2, 1, 0)]
+def data_bits(value: int) -> list[int]:
+    return [(value >> k) & 1 for k in reversed(range(DATA_BITS))]
 
 
-def stimulus(channel: int, code: int) -> tuple[dict, list[float]]:
+def stimulus(channel: int, code: int, step: int) -> tuple[dict, dict]:
+    """Reset, then the CM code and the step code written to the channel and both read back. Returns the waves
+    and the rising edges of each field's read-back bits."""
     waves = {"clk": Wave(0), "csb": Wave(1), "sdi": Wave(0), "rst_n": Wave(1)}
     # d_cosim passes Icarus no level that an input holds from t = 0, so reset is asserted by an edge.
     waves["rst_n"].set(RESET_FALL, 0)
     waves["rst_n"].set(RESET_RISE, 1)
-    frame(waves, WRITE_START, [0, channel] + code_bits(code))
-    rises = frame(waves, READ_START, [1, channel, 0, 0, 0, 0])
-    return waves, rises[2:]
+    write_cm, write_step, read_cm, read_step = FRAME_STARTS
+    frame(waves, write_cm, [0, channel, 0] + data_bits(code))
+    frame(waves, write_step, [0, channel, 1] + data_bits(step))
+    rises = {"cm": frame(waves, read_cm, [1, channel, 0] + [0] * DATA_BITS)[HEADER_BITS:],
+             "step": frame(waves, read_step, [1, channel, 1] + [0] * DATA_BITS)[HEADER_BITS:]}
+    return waves, rises
 
 
 def staircase(plan: list[float]) -> tuple[str, list[float]]:
@@ -164,16 +175,24 @@ def staircase(plan: list[float]) -> tuple[str, list[float]]:
 # ngspice reading
 # ---------------------------------------------------------------------------------------------------------------
 
+TRIM_PINS = [f"T{ch}{bit}" for ch in (0, 1) for bit in range(4)]
+STEP_PINS = [f"S{ch}{bit}" for ch in (0, 1) for bit in range(DATA_BITS)]
 SAVED = ["v(inp0)", "v(inn0)", "v(voutp0)", "v(voutn0)", "v(inp1)", "v(inn1)", "v(voutp1)", "v(voutn1)", "v(sdo)",
-         "v(t00)", "v(t01)", "v(t02)", "v(t03)", "v(t10)", "v(t11)", "v(t12)", "v(t13)"]
+         *(f"v({pin.lower()})" for pin in TRIM_PINS + STEP_PINS)]
 
 
-def deck(header: str, osdi: str, channel: int, code: int, plan: list[float]) -> tuple[str, list[float], list[float]]:
-    waves, rises = stimulus(channel, code)
+def deck(header: str, osdi: str, channel: int, code: int, step: int,
+         plan: list[float]) -> tuple[str, list[float], dict]:
+    waves, rises = stimulus(channel, code, step)
     vicm, reads = staircase(plan)
     tstop = reads[-1] + 1e-6
+    # d_cosim's outputs follow the module's ports, each vector MSB first
+    cosim = ["dsdo", *(f"d{ch}{bit}" for ch in (0, 1) for bit in (3, 2, 1, 0)),
+             *(f"e{ch}{bit}" for ch in (0, 1) for bit in reversed(range(DATA_BITS)))]
+    digital = ["dsdo", *(f"d{pin[1:]}" for pin in TRIM_PINS), *(f"e{pin[1:]}" for pin in STEP_PINS)]
     lines = [
-        f"* logic bench: code {code} into channel {channel} through the serial port, then VICM in steps",
+        f"* logic bench: CM code {code} and step code {step} into channel {channel} through the serial port, then"
+        " VICM in steps",
         f".include {header}",
         f".param vdd={VDD}",
         ".temp 27",
@@ -198,20 +217,18 @@ def deck(header: str, osdi: str, channel: int, code: int, plan: list[float]) -> 
     lines += [
         "aport [CLK RST_N CSB SDI] [dclk drst_n dcsb dsdi] port_in",
         ".model port_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.2n fall_delay=0.2n",
-        "areg [dclk drst_n dcsb dsdi] [dsdo d03 d02 d01 d00 d13 d12 d11 d10] trim_reg",
+        f"areg [dclk drst_n dcsb dsdi] [{' '.join(cosim)}] trim_reg",
         '.model trim_reg d_cosim simulation="ivlng" sim_args=["./trim_reg.vvp"]',
-        "aout [dsdo d00 d01 d02 d03 d10 d11 d12 d13] [SDO T00 T01 T02 T03 T10 T11 T12 T13] port_out",
+        f"aout [{' '.join(digital)}] [SDO {' '.join(TRIM_PINS + STEP_PINS)}] port_out",
         ".model port_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n",
         "csdo SDO VSS 2p",
     ]
-    lines += [f"ct{n} T{n} VSS 0.2p" for n in ("00", "01", "02", "03", "10", "11", "12", "13")]
-    lines += [
-        "",
-        "* two channel models and their 5 pF loads",
-        "n0 VDD VSS INP0 INN0 VOUTP0 VOUTN0 VREF T00 T01 T02 T03 channel",
-        "n1 VDD VSS INP1 INN1 VOUTP1 VOUTN1 VREF T10 T11 T12 T13 channel",
-        ".model channel quarail_channel",
-    ]
+    lines += [f"c{pin.lower()} {pin} VSS 0.2p" for pin in TRIM_PINS + STEP_PINS]
+    lines += ["", "* two channel models and their 5 pF loads"]
+    for ch in (0, 1):
+        pins = " ".join(f"T{ch}{bit}" for bit in range(4)) + " " + " ".join(f"S{ch}{bit}" for bit in range(DATA_BITS))
+        lines.append(f"n{ch} VDD VSS INP{ch} INN{ch} VOUTP{ch} VOUTN{ch} VREF {pins} channel")
+    lines += [".model channel quarail_channel"]
     lines += [f"xl{node} {node} VSS cap_cmim w=57.7u l=57.7u m=1" for node in ("VOUTP0", "VOUTN0", "VOUTP1", "VOUTN1")]
     lines += [
         "",
@@ -281,48 +298,93 @@ class Channel:
         self.plan = trim.vicm_steps()
         self.failures = 0
         self.runs = 0
+        self.readings = {}
 
     def fail(self, message: str):
         self.failures += 1
         print(f"FAIL channel {self.channel}: {message}")
 
-    def __call__(self, code: int):
-        folder = self.work / f"ch{self.channel}_code{code:02d}"
+    def pins(self, data: dict, at: float, prefix: str, width: int, values: dict, what: str):
+        for ch, value in values.items():
+            for bit in range(width):
+                level = interpolate(data["time"], data[f"v({prefix}{ch}{bit})"], at)
+                if abs(level - VDD * ((value >> bit) & 1)) > 0.05 * VDD:
+                    self.fail(f"{what}: pin {prefix.upper()}{ch}{bit} at {level:.3f} V, expected bit {bit} of {value}")
+
+    def read_back(self, data: dict, rises: list[float], value: int, what: str):
+        got = 0
+        for t in rises:
+            level = interpolate(data["time"], data["v(sdo)"], t)
+            if 0.3 * VDD < level < 0.7 * VDD:
+                self.fail(f"{what}: sdo at {level:.3f} V at a read-back edge")
+            got = 2 * got + (level > VDD / 2)
+        if got != value:
+            self.fail(f"{what}: read back {got} on sdo, expected {value}")
+
+    def __call__(self, code: int, step: int = STEP_RESET):
+        if (code, step) in self.readings:
+            return self.readings[code, step]
+        folder = self.work / f"ch{self.channel}_code{code:02d}_step{step:02d}"
         folder.mkdir(exist_ok=True)
         (folder / "trim_reg.vvp").unlink(missing_ok=True)
         (folder / "trim_reg.vvp").symlink_to(self.work / "trim_reg.vvp")
-        text, reads, rises = deck(self.header, self.osdi, self.channel, code, self.plan)
+        text, reads, rises = deck(self.header, self.osdi, self.channel, code, step, self.plan)
         (folder / "reading.sp").write_text(text)
         log = run(["ngspice", "-b", "reading.sp"], folder, "ngspice reading")
         errors = re.findall(r"(?mi)^.*\b(error|timestep too small|aborted)\b.*$", log)
         if errors:
-            raise BenchError(f"ngspice, code {code} into channel {self.channel}: {errors[0]}")
+            raise BenchError(f"ngspice, code {code} and step {step} into channel {self.channel}: {errors[0]}")
         self.runs += 1
         data = read_columns(folder / "reading.txt")
         time = data["time"]
 
-        # trim pins of both channels
-        expected = {self.channel: code, 1 - self.channel: trim.RESET_CODE}
-        for ch, value in expected.items():
-            for bit in range(4):
-                level = interpolate(time, data[f"v(t{ch}{bit})"], reads[0])
-                if abs(level - VDD * ((value >> bit) & 1)) > 0.05 * VDD:
-                    self.fail(f"code {code}: pin T{ch}{bit} at {level:.3f} V, expected bit {bit} of {value}")
-
-        # read-back on sdo
-        got = 0
-        for t in rises:
-            level = interpolate(time, data["v(sdo)"], t)
-            if 0.3 * VDD < level < 0.7 * VDD:
-                self.fail(f"code {code}: sdo at {level:.3f} V at a read-back edge")
-            got = 2 * got + (level > VDD / 2)
-        if got != code:
-            self.fail(f"code {code}: read back {got} on sdo")
+        # trim and step pins of both channels; read-back of both fields on sdo
+        what = f"code {code}, step {step}"
+        other = 1 - self.channel
+        self.pins(data, reads[0], "t", 4, {self.channel: code, other: trim.RESET_CODE}, what)
+        self.pins(data, reads[0], "s", DATA_BITS, {self.channel: step, other: STEP_RESET}, what)
+        self.read_back(data, rises["cm"], code, f"{what}, CM code")
+        self.read_back(data, rises["step"], step, f"{what}, step code")
 
         c = self.channel
-        return [((interpolate(time, data[f"v(inp{c})"], t) + interpolate(time, data[f"v(inn{c})"], t)) / 2,
-                 interpolate(time, data[f"v(voutp{c})"], t), interpolate(time, data[f"v(voutn{c})"], t))
-                for t in reads]
+        reading = [((interpolate(time, data[f"v(inp{c})"], t) + interpolate(time, data[f"v(inn{c})"], t)) / 2,
+                    interpolate(time, data[f"v(voutp{c})"], t), interpolate(time, data[f"v(voutn{c})"], t))
+                   for t in reads]
+        self.readings[code, step] = reading
+        return reading
+
+
+def model_lstep(model: Path) -> float:
+    """The default lstep of the channel model, from its Verilog-A source."""
+    found = re.findall(r"(?m)^\s*parameter\s+real\s+lstep\s*=\s*([-+0-9.eE]+)", model.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{model.name}: {len(found)} defaults of lstep, expected one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{model.name}: lstep = {found[0]!r} is not a number") from None
+    if not (math.isfinite(value) and value != 0):
+        raise BenchError(f"{model.name}: lstep = {value!r}, the step code would not move the model")
+    return value
+
+
+def step_check(reader: Channel, code: int, lstep: float):
+    """VOUTP - VOUTN at step code STEP_CHECK less that at the reset step code, both at the CM code picked: at the
+    top VICM step the N pair alone carries lstep a code, at the bottom step neither pair moves."""
+    base = reader(code, STEP_RESET)
+    moved = reader(code, STEP_CHECK)
+    delta = [(p1 - n1) - (p0 - n0) for (_, p0, n0), (_, p1, n1) in zip(base, moved)]
+    expected = (STEP_CHECK - STEP_RESET) * lstep * NOMINAL_GAIN
+    ratio = delta[-1] / expected
+    print(f"channel {reader.channel}: step code {STEP_CHECK} against {STEP_RESET} moves VOUTP - VOUTN by"
+          f" {delta[-1] * 1e3:+.3f} mV at VICM {base[-1][0]:.3f} V ({ratio:.2f} of lstep x 10 V/V) and by"
+          f" {delta[0] * 1e3:+.3f} mV at VICM {base[0][0]:.3f} V")
+    if not GAIN_BAND[0] <= ratio <= GAIN_BAND[1]:
+        reader.fail(f"step code {STEP_CHECK}: VOUTP - VOUTN moves by {delta[-1] * 1e3:+.3f} mV at the top VICM step,"
+                    f" expected {expected * 1e3:+.3f} mV within {GAIN_BAND[0]} to {GAIN_BAND[1]} times")
+    if not abs(delta[0]) < 0.1 * abs(delta[-1]):
+        reader.fail(f"step code {STEP_CHECK}: VOUTP - VOUTN moves by {delta[0] * 1e3:+.3f} mV at the bottom VICM"
+                    " step, where the N pair is off")
 
 
 def model_part(work: Path, model: Path) -> int:
@@ -331,6 +393,7 @@ def model_part(work: Path, model: Path) -> int:
         raise BenchError("SIGNOFF_HEADER is not set: the logic bench runs under signoff (command bench 'logic')")
     if not model.exists():
         raise BenchError(f"no channel model at {model}")
+    lstep = model_lstep(model)
     osdi = work / "quarail_channel.osdi"
     run(["openvaf", str(model), "-o", str(osdi)], work, "openvaf")
     run(["iverilog", "-g2012", "-o", "trim_reg.vvp", str(RTL)], work, "iverilog register")
@@ -352,6 +415,7 @@ def model_part(work: Path, model: Path) -> int:
               f"output CM shift {shift:.2f} mV against {reset_shift:.2f} mV at code {trim.RESET_CODE}")
         if result.code != trim.RESET_CODE and not shift < reset_shift:
             reader.fail(f"code {result.code} leaves {shift:.2f} mV, not below {reset_shift:.2f} mV at code 8")
+        step_check(reader, result.code, lstep)
         failures += reader.failures
     return failures
 
