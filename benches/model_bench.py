@@ -26,6 +26,7 @@ from quarail.session import (OP_FAILED, OP_METHODS, BenchError, number, op_faile
 
 CHANNELS = (0, 1)
 CM_CODES = (4, 8, 12)
+STEP_FIT_CODE = 48  # read beside the reset step code for lstep: 16 codes, about 7 mV of VOUTP - VOUTN at wN = 1
 VID_HALF = 0.0005  # each input moves +-0.5 mV: VID = +-1 mV, a central difference
 OVERLOAD_STEP = 0.012  # each input a step: VID in 24 mV steps, out to the first step at or beyond +-VDD/2
 OVERLOAD_MARGIN = 0.3  # the overload sweeps and the noise run at VICM 0.3 V, VDD/2 and VDD - 0.3 V
@@ -68,10 +69,13 @@ def sources(vdd: float, ibias: float) -> list[str]:
     for ch in CHANNELS:
         lines += [f"rep{ch} INPS INP{ch} 51k noisy=0", f"cep{ch} INPS INP{ch} 47n",
                   f"ren{ch} INNS INN{ch} 51k noisy=0", f"cen{ch} INNS INN{ch} 47n"]
-    lines.append("* trim pins through 10 kOhm from one source a bit; both channels get the same code")
+    lines.append("* trim and step pins through 10 kOhm from one source a bit; both channels get the same codes")
     for b in range(4):
         level = vdd if trim.RESET_CODE >> b & 1 else 0.0
         lines += [f"vt{b} T{b}S VSS dc {level}"] + [f"rt{ch}{b} T{b}S T{ch}{b} 10k noisy=0" for ch in CHANNELS]
+    for b in range(model_fit.STEP_BITS):
+        level = vdd if model_fit.STEP_RESET >> b & 1 else 0.0
+        lines += [f"vs{b} S{b}S VSS dc {level}"] + [f"rs{ch}{b} S{b}S S{ch}{b} 10k noisy=0" for ch in CHANNELS]
     lines.append("* next stage on each output: 5 pF of cap_cmim")
     for ch in CHANNELS:
         for side in ("P", "N"):
@@ -79,13 +83,17 @@ def sources(vdd: float, ibias: float) -> list[str]:
     return lines
 
 
-def pins(vdd: float) -> list[str]:
-    """Trim pin sources from the vector c (the code)."""
+def pins(vdd: float, vector: str = "c", source: str = "vt", bits: int = 4) -> list[str]:
+    """Trim pin sources (vt) from the vector c (the CM code), or step pin sources (vs) from another vector."""
     out = []
-    for b in range(4):
-        out += [f"let tl = {vdd} * (floor(c / {2 ** b}) - 2 * floor(c / {2 ** (b + 1)}))",
-                f"alter vt{b} dc = $&tl"]
+    for b in range(bits):
+        out += [f"let tl = {vdd} * (floor({vector} / {2 ** b}) - 2 * floor({vector} / {2 ** (b + 1)}))",
+                f"alter {source}{b} dc = $&tl"]
     return out
+
+
+def step_pins(vdd: float, step: int) -> list[str]:
+    return [f"let s = {step}", *pins(vdd, "s", "vs", model_fit.STEP_BITS)]
 
 
 OUTPUTS = " ".join(f"v(voutp{ch}) v(voutn{ch})" for ch in CHANNELS)
@@ -156,7 +164,7 @@ def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_meth
         *sources(vdd, ibias),
         "* the macro, both channels, each loop closed through an ammeter that reads its Rf current",
         "xq VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 FBP0 FBN0 INP1 INN1 VOUTP1 VOUTN1 FBP1 FBN1"
-        " T00 T01 T02 T03 T10 T11 T12 T13 quarail_open",
+        " T00 T01 T02 T03 T10 T11 T12 T13 S00 S01 S02 S03 S04 S05 S10 S11 S12 S13 S14 S15 quarail_open",
         *ammeters,
         "",
         ".control",
@@ -189,6 +197,12 @@ def transistor_deck(header: str, netlist: str, vdd: float, ibias: float, op_meth
     for code in CM_CODES:
         lines += [f"let c = {code}", *pins(vdd), *sweep(vdd, f"cm_c{code}")]
     lines += [
+        "",
+        f"* the output at the reset CM code and step code {STEP_FIT_CODE}; the reset step code's is the sweep at code 8",
+        f"let c = {trim.RESET_CODE}",
+        *pins(vdd),
+        *step_pins(vdd, STEP_FIT_CODE),
+        *sweep(vdd, f"step_s{STEP_FIT_CODE}"),
         "echo model_bench: session complete",
         "quit",
         ".endc",
@@ -202,8 +216,9 @@ def model_deck(header: str, osdi: str, vdd: float, ibias: float, fits: dict) -> 
     models = []
     for ch in CHANNELS:
         params = " ".join(f"{k}={v:.9g}" for k, v in model_fit.va_params(fits[ch]).items())
+        step = " ".join(f"S{ch}{b}" for b in range(model_fit.STEP_BITS))
         models += [f".model qrm{ch} quarail_channel {params}",
-                   f"nch{ch} VDD VSS INP{ch} INN{ch} VOUTP{ch} VOUTN{ch} VREF T{ch}0 T{ch}1 T{ch}2 T{ch}3 qrm{ch}"]
+                   f"nch{ch} VDD VSS INP{ch} INN{ch} VOUTP{ch} VOUTN{ch} VREF T{ch}0 T{ch}1 T{ch}2 T{ch}3 {step} qrm{ch}"]
     lines = [
         "* Quarail model bench: the Verilog-A model on the transistors' runs, same sources and loads (benches/model_bench.py)",
         f".include {header}",
@@ -225,6 +240,10 @@ def model_deck(header: str, osdi: str, vdd: float, ibias: float, fits: dict) -> 
         *sweep(vdd, "model_gm_neg"),
         *overload(vdd, "model_"),
         *noise(vdd, "model_"),
+        "alter vdp dc = 0",
+        *sweep(vdd, "model_step_s32"),
+        *step_pins(vdd, STEP_FIT_CODE),
+        *sweep(vdd, f"model_step_s{STEP_FIT_CODE}"),
         "echo model_bench: session complete",
         "quit",
         ".endc",
@@ -365,7 +384,8 @@ def main() -> int:
     # transistors
     for op_method in op_order(process):
         for name in os.listdir(run_dir):
-            if name.endswith(".txt") and name.startswith(("op", "gm_", "cm_", "overload_", "noise_", "model_")):
+            if name.endswith(".txt") and name.startswith(("op", "gm_", "cm_", "step_", "overload_", "noise_",
+                                                           "model_")):
                 os.remove(os.path.join(run_dir, name))
         log = run_ngspice(run_dir, "transistors", transistor_deck(header, netlist, vdd, ibias, op_method))
         if not op_failed(log):
@@ -392,20 +412,36 @@ def main() -> int:
         for ch in CHANNELS:
             p, n = outs[ch]
             cm.setdefault(ch, {})[code] = (p + n) / 2 - vref
+    vod_step = {}
+    _, at_step, _ = read_sweep(run_dir, f"step_s{STEP_FIT_CODE}", vdd)
+    for ch in CHANNELS:
+        p, n = at_step[ch]
+        vod_step[ch] = p - n
+    vod_reset = {}
+    _, at_reset, _ = read_sweep(run_dir, f"cm_c{trim.RESET_CODE}", vdd)
+    for ch in CHANNELS:
+        p, n = at_reset[ch]
+        vod_reset[ch] = p - n
     over_tr = read_overload(run_dir, "", vdd)
     freq, noise_tr, gain_tr = read_noise(run_dir, "", vdd)
     fit_band = freq <= NOISE_FIT_TOP * (1 + 1e-9)
     mid = overload_vicm(vdd)[1]
 
     # fits
-    fits = {}
+    fits, steps = {}, {}
     for ch in CHANNELS:
         gm_fit = model_fit.fit_gm(vicm, gm_tr[ch], vdd_pin)
         res_fit = model_fit.fit_residual(vicm, cm[ch], rf[ch], vdd_pin, gm_fit)
         tia_fit = model_fit.fit_tia(freq, gain_tr[ch][mid])
+        # The model's offset is vos + b wN: vos is what the mid-rail operating points read less b wN there.
+        steps[ch] = model_fit.fit_step(vicm, {model_fit.STEP_RESET: vod_reset[ch], STEP_FIT_CODE: vod_step[ch]},
+                                       gm_tr[ch], rf[ch], gm_fit)
+        b = steps[ch].b
+        vos_model = vos[ch] - b * float(model_fit.n_share(gm_fit, [mid])[0])
         start = model_fit.ChannelFit(vdd=vdd_pin, rf=rf[ch], idd=isup / len(CHANNELS), gm=gm_fit, residual=res_fit,
                                      overload=model_fit.OverloadFit(0.07, 0.07, 3e-6, 3e-6, 1e-7, 1.0),
-                                     noise=model_fit.NoiseFit(0, 0, 0, 0, 0, 0), tia=tia_fit, vos=vos[ch])
+                                     noise=model_fit.NoiseFit(0, 0, 0, 0, 0, 0), tia=tia_fit, vos=vos_model,
+                                     b=b, lstep_v=steps[ch].lstep_v)
         start.overload = model_fit.fit_overload(over_tr[ch], start, vdd / 2)
         start.noise = model_fit.fit_noise(freq[fit_band], {v: psd[fit_band] for v, psd in noise_tr[ch].items()},
                                           start)
@@ -425,6 +461,8 @@ def main() -> int:
     freq_m, noise_model, gain_model = read_noise(run_dir, "model_", vdd)
     if np.max(np.abs(freq_m / freq - 1)) > 1e-9:
         raise BenchError("the model's noise frequencies differ from the transistors'")
+    _, model_s32, _ = read_sweep(run_dir, "model_step_s32", vdd)
+    _, model_s_fit, _ = read_sweep(run_dir, f"model_step_s{STEP_FIT_CODE}", vdd)
 
     # figures
     errors, over_err, noise_err, lines = {}, {}, {}, []
@@ -442,6 +480,8 @@ def main() -> int:
         worst_v, noise_err[ch] = model_fit.worst(per_vicm)
         f = fits[ch]
         g = f.gm
+        d_tr = vod_step[ch] - vod_reset[ch]
+        d_mo = (model_s_fit[ch][0] - model_s_fit[ch][1]) - (model_s32[ch][0] - model_s32[ch][1])
         mean_us = float(np.mean(gm_tr[ch])) * 1e6
         spread = model_fit.gm_spread_pct(gm_tr[ch])
         at_gm = float(vicm[int(np.argmax(np.abs(gm_model[ch] - gm_tr[ch])))])
@@ -456,7 +496,15 @@ def main() -> int:
             f"model: channel {ch}: residual fit, codes {' '.join(map(str, CM_CODES))}: rms {r.rms_mv:.3f} mV,"
             f" worst {r.worst_mv:.3f} mV; output CM slope {r.code_slope_mv():+.2f} mV a code (top quarter"
             f" minus bottom quarter of the sweep)",
-            f"model: channel {ch}: input offset {f.vos * 1e6:+.3f} uV (mid-rail, VID = +-1 mV)",
+            f"model: channel {ch}: input offset {vos[ch] * 1e6:+.3f} uV (mid-rail, VID = +-1 mV); offset step b"
+            f" {f.b * 1e6:+.3f} uV at wN = 1 and {steps[ch].offset * 1e6:+.3f} uV at wN = 0 (step code"
+            f" {model_fit.STEP_RESET}, VICM sweep at VID = 0), so vos {f.vos * 1e6:+.3f} uV",
+            f"model: channel {ch}: step trim lstep {f.lstep_v * 1e6:+.3f} uV a code at wN = 1 (codes"
+            f" {model_fit.STEP_RESET} and {STEP_FIT_CODE}); largest departure from lstep wN"
+            f" {steps[ch].linearity_pct:.2f} % of lstep; VOUTP - VOUTN moves by {d_tr[-1] * 1e3:+.3f} mV"
+            f" (transistors) and {d_mo[-1] * 1e3:+.3f} mV (model) at VICM {vicm[-1]:.3f} V, by"
+            f" {d_tr[0] * 1e3:+.3f} / {d_mo[0] * 1e3:+.3f} mV at {vicm[0]:.3f} V; largest difference"
+            f" {np.max(np.abs(d_mo - d_tr)) * 1e6:.1f} uV",
             f"model: channel {ch}: overload fit: tanh widths {o.vsn * 1e3:.1f} mV (N), {o.vsp * 1e3:.1f} mV (P),"
             f" fold clips {o.ilimn * 1e6:.3f} uA (N), {o.ilimp * 1e6:.3f} uA (P), knee {o.iknee * 1e9:.1f} nA,"
             f" source shift {o.kshift:.3f}; fit alone {o.worst_mv:.2f} mV at worst",
