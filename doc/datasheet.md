@@ -277,32 +277,53 @@ in runs/trim_yield.md, pass or fail; its last run kept 3000 of 3000 parts within
 
 ## 12. Trim register
 
-quarail_trim_reg holds both codes, resets to 8 on both channels, and is written and read through a serial port.
-A frame is framed by csb low and holds exactly 6 bits, given in the following table.
+quarail_trim_reg holds four codes, a CM trim code and a step code for each channel, and is written and read through
+a serial port. The CM trim code sets the compensation ratio of the channel's input stage (pins Tc0 to Tc3), and the
+step code sets the differential current of its offset-step DAC (pins Sc0 to Sc5, Sc0 the LSB). The register map is
+given in the following table.
+
+| field | output | channel bit | field bit | bits | reset | access |
+|---|---|---|---|---|---|---|
+| CM trim code, channel 0 | trim0[3:0] | 0 | 0 | 4 | 8 | read and write |
+| step code, channel 0 | step0[5:0] | 0 | 1 | 6 | 32 | read and write |
+| CM trim code, channel 1 | trim1[3:0] | 1 | 0 | 4 | 8 | read and write |
+| step code, channel 1 | step1[5:0] | 1 | 1 | 6 | 32 | read and write |
+
+rst_n low sets every field to its reset value asynchronously. A frame is framed by csb low and holds exactly 9 bits,
+given in the following table.
 
 | bit | meaning |
 |---|---|
 | 1 | 1 for a read, 0 for a write |
 | 2 | channel (0 or 1) |
-| 3 to 6 | code, MSB first (returned on sdo in a read frame) |
+| 3 | field: 0 for the CM trim code, 1 for the step code |
+| 4 to 9 | data, MSB first: the step code, or 00 followed by the CM trim code |
 
-sdi is sampled on the rising edge of clk and sdo changes on the falling edge. A code changes only when csb rises
-after a complete write frame of exactly 6 bits; a read frame, or a frame of any other length, changes nothing.
-The codes load on the rising edge of csb itself, so clk must stay low while csb moves, with at least half a clock
-period between a csb edge and the nearest rising clk edge. The register was taken through the kit's stock
-OpenROAD flow (flow/run_flow.sh); the results are given in the following table (sign-off run, flow bench).
+sdi is sampled on the rising edge of clk and sdo changes on the falling edge. In a read frame the addressed field
+is returned on sdo at the rising edges of bits 4 to 9, MSB first (a CM trim code as 00 followed by its four bits),
+and the data bits sent on sdi are ignored. A field changes only when csb rises after a complete write frame of
+exactly 9 bits. A read frame, a frame of any other length, and a write to a CM trim field whose first two data bits
+are not 00 change nothing. The last rule keeps a step code sent with the wrong field bit out of the CM trim. The
+codes load on the rising edge of csb itself, so clk must stay low while csb moves, with at least half a clock
+period between a csb edge and the nearest rising clk edge.
+
+The register was taken through the kit's stock OpenROAD flow with `make flow` (flow/run_flow.sh, on commit
+b72d7ce). The results are given in the following table.
 
 | figure | value |
 |---|---|
 | clock | 10 MHz, csb timed as a clock of the same period, 5 % derate |
-| worst slack, slow corner (setup or hold) | 0.63 ns |
-| worst slack, fast corner (setup or hold) | 0.21 ns |
-| routing, DRC and antenna violations, unrouted nets | 0 |
-| cells after synthesis | 67 |
+| worst slack, slow corner (1.08 V, 125 C) | 0.621 ns (hold); setup 8.028 ns |
+| worst slack, fast corner (1.32 V, -40 C) | 0.200 ns (hold); setup 8.596 ns |
+| routing DRC and antenna violations, unrouted nets | 0 |
+| cells after synthesis | 126, of which 41 flip-flops |
+| cell area after synthesis | 3077 um2 |
+| placed and routed | 4235 um2 of cells, 36 % of a 11685 um2 core; die 145.9 um x 145.9 um |
+| routed netlist, zero delay | 2004 checks of the testbench and the reset test, none failed |
 
-During the whole-channel transient the register, under d_cosim in ngspice, loads code 9 into channel 0 and code 8
-into channel 1 through its serial port after the supply ramp, and the bench reads the codes back from the trim
-pins.
+During the whole-channel transient the register, under d_cosim in ngspice (benches/trim_load.spice), loads the CM
+trim code and the step code of each channel through its serial port after the supply ramp, and the bench reads
+the codes back from the trim and step pins.
 
 ## 13. Channel model
 
