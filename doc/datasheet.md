@@ -333,7 +333,8 @@ quarail_channel is a continuous-time Verilog-A model of one Quarail channel for 
 describes the channel by its differential transconductance against the input common mode, the large-signal transfer
 of its input pairs and fold, its input offset, its input-referred noise, the residual output common-mode current
 left after compensation as a function of the trim code, and the closed-loop response of the two transimpedance
-stages. Its parameters are fitted at each corner from transistor runs by benches/model_bench.py
+stages, and the offset step between the input pairs with its trim by the step code. Its parameters are fitted at
+each corner from transistor runs by benches/model_bench.py
 (quarail/model_fit.py), and its defaults are the fit of channel 0 at the typical corner. Three rows check it
 against the transistors: its Gm must lie within 5 % of theirs at every point of the common-mode sweep (model_gm),
 its VOUTP - VOUTN within 2.5 % of their output swing at every point of the overload sweeps (model_overload), and
@@ -348,7 +349,9 @@ given in the following table.
 | pair currents, in base tails | iN = aN (2 - aP), iP = aP (2 - aN): the active pair doubled |
 | a pair's Gm against its current | g(i) = i (1 + comp) / (1 + comp i) |
 | Gm | gn g(iN) + gp g(iP) - flo exp((0.1 - VICM) / wlo) - fhi exp((VICM - VDD + 0.1) / whi), at VN = VP = VICM |
-| input with offset | x = VID + vos |
+| N pair's share of the tail current | wN = iN / 2 at VN = VP = VICM: 0 near VSS, 1/2 between the hand-overs, 1 near VDD |
+| step code | n = sum over k of (2^k + serrk) (Lk - 1/2) - 1/2 = step - 32 + sum over k of serrk (Lk - 1/2), Lk = L((V(sk) - VDD / 2) / vbit), s0 the LSB |
+| input with offsets | x = VID + vos + wN (b + lstep n) |
 | pair sources | VN = VICM + kshift abs(x) / 2, VP = VICM - kshift abs(x) / 2 (abs rounded over vsoft) |
 | tanh width | vt(i) = vs (1 + comp i) / (1 + comp), with vs = vsn for the N pair and vsp for the P pair |
 | pair currents in overload | IN = clamp(gn g(iN) vtN tanh(x / vtN), -ilimn, ilimn), IP likewise with gp, vsp and ilimp, knee iknee |
@@ -377,6 +380,17 @@ residual terms are those of the earlier model. rN and rP are logistic hand-overs
 rcp, rwp). The compression comp is held between weak inversion (0) and the square law (0.71), and the end falls flo
 and fhi are never negative, so that the model describes a working channel and cannot bend round a broken one.
 
+The channel's input offset is the P pair's below the hand-overs and the N pair's above them, so the part of it that
+moves with VICM is weighted by wN, the N pair's share of the tail current (not to be confused with the hand-over
+width wn). The model carries it as b wN, where b is the offset step across both hand-overs. Like vos, b is 0 by
+default and is where a mismatch draw goes. The step DAC (qr_step) injects a differential current proportional to
+the N pair's current into the bottom fold nodes, which at the pairs' constant Gm is an input-referred offset of
+lstep a code times wN. Each DAC unit is steered to one side or the other and never switched off, so the weight
+error serrk of bit k (in codes) shows as +serrk / 2 with the bit set and -serrk / 2 with it clear. The six serrk
+are the DAC's INL and are zero by default. Both terms are added at the input, as vos is. In the circuit the DAC's
+current enters beside the pairs' current, but its largest offset (about 1.4 mV at code 0 or 63) lies far inside
+the pairs' linear range, where the two descriptions agree.
+
 The ports are given in the following table.
 
 | port | direction | function |
@@ -385,7 +399,8 @@ The ports are given in the following table.
 | inp, inn | input | channel inputs, no current |
 | voutp, voutn | output | TIA outputs, ideal voltage outputs (the transistor TIAs' closed-loop output resistance is far below their loads) |
 | vref | input | mid-rail reference, no current |
-| t0, t1, t2, t3 | input | trim code, t0 the LSB; a pin above VDD/2 is a 1 |
+| t0, t1, t2, t3 | input | CM trim code, t0 the LSB; a pin above VDD/2 is a 1 |
+| s0, s1, s2, s3, s4, s5 | input | step code, s0 the LSB; a pin above VDD/2 is a 1 |
 
 The parameters and their defaults are given in the following table. The defaults are channel 0's fit from `signoff
 sim signoff/quarail.toml model --corner typical` on commit 45ab2c0 (every leaf extracted); vhead, vsoft and vbit
@@ -791,13 +806,17 @@ given in the following table, in this order.
 | Gm sweeps of section 14.2 | Gm(VICM) |
 | DC sweeps of VID from 0 outwards, each side, in 24 mV steps to the first step at or beyond +-VDD/2, at VICM = 0.3 V, VDD/2 and VDD - 0.3 V | the overload transfer |
 | .noise of each channel's VOUTP - VOUTN at the same three VICM, VID = 0, 0.5 Hz to 1 MHz at 10 points a decade | the input-referred spectrum, and the gain (output over input noise) for the TIA loop's fit |
-| VICM sweeps of the output common mode at codes 4, 8 and 12 | the residual |
+| VICM sweeps of the output common mode at codes 4, 8 and 12, step code 32 | the residual; VOUTP - VOUTN at code 8 for the step fit |
+| a VICM sweep at code 8 and step code 48, VID = 0 | with the sweep at step code 32, the offset step b and lstep |
 
 quarail.model_fit fits each channel: Gm, then the residual, the TIA loop (f0 and q, to the magnitude of the
-mid-rail gain down to -3 dB), the overload terms (Gm held, to VOUTP - VOUTN of all six sweeps) and the noise
+mid-rail gain down to -3 dB), the step terms, the overload terms (Gm held, to VOUTP - VOUTN of all six sweeps) and the noise
 terms (a non-negative least-squares fit to the spectra up to 5 kHz at the three VICM, each point weighted by its
-own level). The model is compiled with OpenVAF, and a second session makes the same Gm sweeps, overload sweeps
-and .noise runs on it, one model instance a channel with that channel's parameters, through the same sources and
+own level). The step terms come from the input offset along the two step sweeps, VOUTP - VOUTN over Rf and the
+transistors' Gm at each VICM: lstep is the least-squares slope of the offset change a code against wN (from the
+Gm fit's hand-overs), b the slope of the offset at step code 32 against wN, and vos the mid-rail offset less
+b wN there. The model is compiled with OpenVAF, and a second session makes the same Gm sweeps, overload sweeps,
+.noise runs and step sweeps on it, one model instance a channel with that channel's parameters, through the same sources and
 loads. The bench's resistors are noiseless (noisy=0), so both sessions read the channel's own noise.
 
 | figure | definition |
