@@ -403,33 +403,37 @@ The ports are given in the following table.
 | s0, s1, s2, s3, s4, s5 | input | step code, s0 the LSB; a pin above VDD/2 is a 1 |
 
 The parameters and their defaults are given in the following table. The defaults are channel 0's fit from `signoff
-sim signoff/quarail.toml model --corner typical` on commit 45ab2c0 (every leaf extracted); vhead, vsoft and vbit
-are set, not fitted.
+sim signoff/quarail.toml model --corner typical` on commit 19d4dcf (qr_input, qr_fold, qr_opamp, qr_rf and qr_bias
+extracted, qr_step from its schematic). vhead, vsoft and vbit are set, not fitted, and the bit-weight errors are
+zero.
 
 | parameter | default | unit | meaning |
 |---|---|---|---|
 | vcn, wn | 0.5183, 0.0323 | V | N pair hand-over: centre and width |
-| vcp, wp | 0.6718, 0.0275 | V | P pair hand-over: centre and width |
-| gn, gp | 29.94, 29.59 | uS | Gm of the N and of the P pair alone at the base tail |
+| vcp, wp | 0.6717, 0.0275 | V | P pair hand-over: centre and width |
+| gn, gp | 29.93, 29.59 | uS | Gm of the N and of the P pair alone at the base tail |
 | comp | 0.074 | | fall of gm/Id with pair current |
 | flo, wlo | 0.28, 38 | uS, mV | Gm fall at VICM = 0.1 V and its decay length |
 | fhi, whi | 0, 27 | uS, mV | Gm fall at VICM = VDD - 0.1 V and its decay length |
 | vsn, vsp | 68.7, 63.9 | mV | tanh width of the N and of the P pair at the base tail |
-| ilimn, ilimp | 2.603, 2.882 | uA | fold clip of the N and of the P pair's differential current |
-| iknee | 105 | nA | knee of the clips |
+| ilimn, ilimp | 2.603, 2.880 | uA | fold clip of the N and of the P pair's differential current |
+| iknee | 107 | nA | knee of the clips |
 | kshift | 0.965 | | share of abs(VID) / 2 by which each pair's source follows its outer input |
-| vos | -0.009 | uV | input offset (the systematic offset; a mismatch draw is set here) |
+| vos | -2.99 | uV | input offset at wN = 0 (the systematic offset; a mismatch draw is added here) |
+| b | -22.5 | uV | offset step between the pairs at wN = 1 (systematic; a mismatch draw is added here) |
+| lstep | -38.02 | uV | input offset a step code at wN = 1 |
+| serr0 .. serr5 | 0 | codes | weight error of each step bit (the step DAC's INL) |
 | enn, fcn | 0.91, 1000000 | nV/sqrt(Hz), Hz | N pair noise at its gates: white level and flicker corner |
-| enp, fcp | 17.6, 3839 | nV/sqrt(Hz), Hz | P pair noise at its gates |
-| inr, fcr | 2.345, 610 | pA/sqrt(Hz), Hz | noise current of the fold, the op-amps and Rf |
+| enp, fcp | 17.6, 3867 | nV/sqrt(Hz), Hz | P pair noise at its gates |
+| inr, fcr | 2.350, 608 | pA/sqrt(Hz), Hz | noise current of the fold, the op-amps and Rf |
 | rcn, rwn, rcp, rwp | 0.532, 0.027, 0.698, 0.064 | V | hand-overs of the residual |
 | icm0 .. icmbp_code | | A | residual coefficients c and d for each shape |
-| rf | 178.3 | kOhm | TIA feedback resistance |
-| f0 | 155.7 | kHz | TIA loop: natural frequency |
-| q | 0.874 | | TIA loop: quality factor |
+| rf | 176.7 | kOhm | TIA feedback resistance |
+| f0 | 155.5 | kHz | TIA loop: natural frequency |
+| q | 0.882 | | TIA loop: quality factor |
 | vhead, vsoft | 0.1, 0.01 | V | output swing from each rail, and the clamp's knee |
 | vbit | 0.02 | V | trim pin threshold width |
-| idd | 18.60 | uA | supply current of one channel (half the macro's at mid-rail) |
+| idd | 18.61 | uA | supply current of one channel (half the macro's at mid-rail) |
 
 The fit leaves the N pair without white noise of its own at every corner: the rest's white current takes it, and
 the N pair's white level is then set where its flicker corner falls at 1 MHz, far above the band. Taken together,
@@ -438,47 +442,66 @@ fit of channel 0).
 
 | corner | white level, VICM 0.3 V / VDD/2 / VDD - 0.3 V | flicker corner, same VICM |
 |---|---|---|
-| typical | 45.9 / 40.6 / 41.9 nV/sqrt(Hz) | 1085 / 888 / 1082 Hz |
-| slow_cold | 40.9 / 35.7 / 36.8 nV/sqrt(Hz) | 1302 / 1063 / 1289 Hz |
-| fast_hot | 58.4 / 52.2 / 53.8 nV/sqrt(Hz) | 777 / 641 / 774 Hz |
+| typical | 45.9 / 40.6 / 42.0 nV/sqrt(Hz) | 1084 / 886 / 1079 Hz |
+| slow_cold | 40.9 / 35.7 / 36.8 nV/sqrt(Hz) | 1302 / 1062 / 1287 Hz |
+| fast_hot | 58.6 / 52.4 / 53.9 nV/sqrt(Hz) | 774 / 638 / 769 Hz |
 
 ### 13.2 Fit and agreement with the transistors
 
-The model bench simulates the two-channel macro on transistors (every leaf extracted). It reads each channel's
+The model bench simulates the two-channel macro on transistors (every drawn leaf extracted). It reads each channel's
 transimpedance and input offset at mid-rail, takes the Gm sweep of the gm_sweep bench (VICM from 0.1 V to VDD - 0.1
 V in steps of at most 25 mV at VID of +1 and -1 mV), sweeps VID out to +-VDD/2 at VICM = 0.3 V, VDD/2 and VDD - 0.3
-V, runs .noise on each channel at the same three common modes, and sweeps the output common mode at codes 4, 8 and
-12 (section 14.11). Each channel gets its own fit, the model is compiled with OpenVAF into the run's folder, and
-the same Gm sweeps, overload sweeps and .noise runs are made on it through the same sources and loads. The TIA
-loop's f0 and q are fitted to the transistors' gain from .noise at mid-rail. The results of the model bench at the
-three corners (`signoff sim signoff/quarail.toml model -j 2` on commit 45ab2c0, every leaf extracted) are given in
-the following table.
+V, runs .noise on each channel at the same three common modes, sweeps the output common mode at codes 4, 8 and 12,
+and sweeps VOUTP - VOUTN at code 8 and step code 48 (section 14.11). Each channel gets its own fit, the model is
+compiled with OpenVAF into the run's folder, and the same Gm sweeps, overload sweeps, .noise runs and step sweeps
+are made on it through the same sources and loads. The TIA loop's f0 and q are fitted to the transistors' gain
+from .noise at mid-rail. The results of the model bench at the three corners (`signoff sim signoff/quarail.toml
+model -j 2` on commit 1e399f3, qr_step from its schematic and every other leaf extracted) are given in the
+following table.
 
 | corner | gm_err_pct | overload_err_pct | noise_err_pct | TIA f0, q | -3 dB, transistors / model | CPU |
 |---|---|---|---|---|---|---|
-| typical | 0.127 % | 0.675 % | 0.208 % | 155.7 kHz, 0.874 | 188.2 / 184.0 kHz | 20.2 s |
-| slow_cold | 0.169 % | 1.005 % | 0.215 % | 154.4 kHz, 0.853 | 181.8 / 179.5 kHz | 34.9 s |
-| fast_hot | 0.091 % | 1.328 % | 0.176 % | 170.0 kHz, 0.892 | 203.3 / 204.2 kHz | 17.3 s |
+| typical | 0.126 % | 0.691 % | 0.206 % | 155.5 kHz, 0.882 | 189.4 / 184.8 kHz | 32.9 s |
+| slow_cold | 0.168 % | 0.823 % | 0.214 % | 154.0 kHz, 0.860 | 182.7 / 180.2 kHz | 52.4 s |
+| fast_hot | 0.091 % | 1.339 % | 0.176 % | 169.8 kHz, 0.901 | 205.0 / 205.1 kHz | 24.2 s |
 
-The limits of the two new rows are about twice the worst error of the three corners: 2.5 % against 1.33 %
-(fast_hot) for the overload transfer, and 0.5 % against 0.215 % (slow_cold) for the noise. The overload error is
-9.7 mV of a 1.43 V swing at typical, 19.1 mV of 1.90 V at slow_cold and 12.3 mV of 0.92 V at fast_hot. The
+The limits of the overload and noise rows are about twice the worst error of the three corners: 2.5 % against
+1.34 % (fast_hot) for the overload transfer, and 0.5 % against 0.214 % (slow_cold) for the noise. The overload
+error is 9.8 mV of a 1.42 V swing at typical, 15.5 mV of 1.88 V at slow_cold and 12.2 mV of 0.91 V at fast_hot. The
 integrated noise of the model and of the transistors, 0.5 Hz to 150 Hz, is given in the following table (same run,
 channel 0).
 
 | corner | VICM 0.3 V | VICM VDD/2 | VICM VDD - 0.3 V |
 |---|---|---|---|
-| typical | 3.654 / 3.656 uVrms | 2.930 / 2.924 uVrms | 3.332 / 3.337 uVrms |
-| slow_cold | 3.561 / 3.564 uVrms | 2.812 / 2.806 uVrms | 3.185 / 3.190 uVrms |
-| fast_hot | 3.956 / 3.958 uVrms | 3.220 / 3.214 uVrms | 3.634 / 3.639 uVrms |
+| typical | 3.655 / 3.657 uVrms | 2.931 / 2.925 uVrms | 3.332 / 3.337 uVrms |
+| slow_cold | 3.562 / 3.564 uVrms | 2.813 / 2.807 uVrms | 3.185 / 3.190 uVrms |
+| fast_hot | 3.959 / 3.961 uVrms | 3.223 / 3.218 uVrms | 3.634 / 3.639 uVrms |
 
-Each cell gives the model first. The transistors' figures lie within 0.8 % of the noise bench's (section 7). As in
-the noise bench, the bench's own resistors are noiseless. The residual fits are unchanged: 0.39 / 1.10 mV rms and
-worst at typical (-13.63 mV a code), 0.57 / 1.61 mV at slow_cold (-17.90 mV) and 0.32 / 0.82 mV at fast_hot (-8.68
-mV). The systematic offset reads below 0.01 uV at every corner, which the operating points at reltol 1e-4 cannot
-tell from zero. The two channels are nominally identical and gave the same figures to the third digit. The model's
-outputs equal its Python equations (quarail.model_fit) within 0.1 uV at eight DC points, and its .noise spectrum
-and AC response within 0.1 % and 0.01 %, in tests/test_model_fit.py.
+Each cell gives the model first. As in the noise bench, the bench's own resistors are noiseless. The residual
+fits leave 0.38 / 1.07 mV rms and worst at typical (-13.43 mV a code), 0.55 / 1.55 mV at slow_cold (-17.70 mV) and
+0.32 / 0.81 mV at fast_hot (-8.49 mV). The two channels are nominally identical and gave the same figures to the
+third digit.
+
+The step terms of the same run are given in the following table. The offset is VOUTP - VOUTN over Rf and the
+transistors' Gm along the sweep, so its change with the step code carries the DAC, and at the reset step code it
+carries the offset step of the nominal circuit. The sweep's line gives an offset at wN = 0 within 1.7 uV of vos
+(the mid-rail operating points' offset less b wN there) at every corner.
+
+| corner | lstep | departure from lstep wN | b | vos | mid-rail offset | step code 48 at the top VICM step, transistors / model |
+|---|---|---|---|---|---|---|
+| typical | -38.02 uV | 3.15 % | -22.5 uV | -2.99 uV | -14.1 uV | -6.029 / -6.019 mV |
+| slow_cold | -35.63 uV | 4.09 % | -7.6 uV | -2.50 uV | -6.4 uV | -8.216 / -8.187 mV |
+| fast_hot | -38.81 uV | 3.59 % | -56.0 uV | -1.12 uV | -30.4 uV | -3.582 / -3.522 mV |
+
+A higher step code lowers VOUTP - VOUTN. The offset a code departs from a line in wN by at most 4.1 % of lstep,
+inside the hand-overs, which is the pairs' gm/Id curvature; the model's VOUTP - VOUTN at step code 48 then differs
+from the transistors' by at most 196 uV (typical), 338 uV (slow_cold) and 131 uV (fast_hot) along the sweep. At
+VICM 0.1 V the transistors still move by -0.14, -0.22 and -0.08 mV, where the model's wN is 0. The nominal circuit
+carries an offset step b of -7.6 to -56.0 uV at the reset step code, about 0.2 to 1.4 codes. Before qr_step joined
+the channel the mid-rail offset read below 0.01 uV at every corner, so the step most likely comes from the DAC's
+differential current at code 32; a run with the DAC disconnected was not made. The model's outputs equal its Python equations (quarail.model_fit) within 0.1 uV
+at twelve DC points (four of them with b, lstep and bit-weight errors set), and its .noise spectrum and AC response
+within 0.1 % and 0.01 %, in tests/test_model_fit.py.
 
 Two planted faults move figures of the model. The bottom fold sink of side P with 4 units instead of 7
 (tests/faults/fold_sink_units.patch, in the schematic and the drawing alike) bends Gm down below the P hand-over,
@@ -502,9 +525,10 @@ corner on a clone of commit 45ab2c0 with the patch applied and `make netlist ext
 | fast_hot | 6.19 % | 57.1 mV at VICM 0.3 V, VID -672 mV | 1.89 % | 3.18 % |
 
 With its default parameters the model also serves the trim register's logic bench (benches/logic_bench.py), which
-runs the production trim through the register on two model instances. With the defaults above both channels chose
-code 9 and kept 12.64 mV of shift (17.27 mV at code 8; `signoff sim signoff/quarail.toml logic` on commit b44ea3a),
-where the trim bench on the transistors chose code 9 with 13.5 mV at typical.
+runs the production CM trim through the register on two model instances and then loads step code 48. With the
+defaults above both channels chose code 9 and kept 14.15 mV of shift (14.88 mV at code 8), and step code 48 moved
+VOUTP - VOUTN by -6.019 mV at VICM 1.1 V and by less than 1 uV at 0.1 V (`signoff sim signoff/quarail.toml logic` on
+commit 1e399f3).
 
 ### 13.3 Trim yield
 
@@ -552,6 +576,10 @@ fits.
   of section 13.2).
 - The residual's fit error (about 0.5 mV rms) is the shape that a sum of six smooth terms leaves; the code's
   effect on the residual is linear by construction.
+- The offset step and the step trim follow wN from the Gm fit's hand-overs. The transistors' offset a code departs
+  from lstep wN by up to 4.1 % of lstep inside the hand-overs, and still moves a little at VICM 0.1 V, where wN
+  is 0. The bench reads one step code beside the reset code, so the bit-weight errors are not fitted and stay 0:
+  the DAC's transfer over all 64 codes is not measured here.
 - At slow devices the bench's DC sweeps need rshunt on every node to converge (doc/failures.md).
 
 ## 14. Verification
@@ -827,12 +855,14 @@ loads. The bench's resistors are noiseless (noisy=0), so both sessions read the 
 
 The integrated noise is taken from each spectrum as a power law between neighbouring points, as ngspice
 integrates .noise, and the band's top end is interpolated the same way. The bench also prints each fit, the
-input offset, where each error lies, and the -3 dB frequency of the transistors and of the model. A sweep or a
-spectrum of the wrong length, a noise density that is not positive or a fit that finds no parameters stops the
-run with an error. Each overload sweep starts at VID = 0, the balanced operating point. The fits are written to
-model_fit.json in the run folder. The bench takes 15 to 40 s of CPU a corner, which varies by a few seconds from
-run to run. slow_cold takes the most (34.9 s in section 13.2, 38.7 s in a later run of the same commit's bench),
-since every analysis there starts with an operating point that takes about 1.3 s.
+input offset and the step terms, where each error lies, and the -3 dB frequency of the transistors and of the
+model. A sweep or a spectrum of the wrong length, a noise density that is not positive, a step code that does not
+move the offset or a fit that finds no parameters stops the run with an error. Each overload sweep starts at VID = 0, the balanced operating point. The fits are written to
+model_fit.json in the run folder. The bench takes 24 to 53 s of CPU a corner, which varies by a few seconds from
+run to run. slow_cold takes the most (52.4 s in section 13.2 with two corners at once, 48.5 s alone), since every
+analysis there starts with an operating point that takes about 1.5 s. At slow_cold the step sweep takes 3.1 s,
+and the other analyses take about 7 s more with qr_step in the netlist than the 34.9 to 38.7 s of the bench before
+it.
 
 ### 14.12 Trim register (logic_bench.py)
 
