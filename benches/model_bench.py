@@ -2,8 +2,8 @@
 # ----------------------------------------------------------------------------------------------------------------
 # model_bench.py  Verilog-A channel model fitted and checked against transistors
 # ----------------------------------------------------------------------------------------------------------------
-"""Model bench: fits model/quarail.va to the transistors of the run's corner and compares the two on Gm(VICM),
-on the overload transfer and on the integrated input-referred noise."""
+"""Model bench: fits model/quarail.va to the transistors of the run's corner, the offset step and the step trim
+included, and compares the two on Gm(VICM), on the overload transfer and on the integrated input-referred noise."""
 
 from __future__ import annotations
 

@@ -308,7 +308,7 @@ codes load on the rising edge of csb itself, so clk must stay low while csb move
 period between a csb edge and the nearest rising clk edge.
 
 The register was taken through the kit's stock OpenROAD flow with `make flow` (flow/run_flow.sh, on commit
-b72d7ce). The results are given in the following table.
+8c4272b). The results are given in the following table.
 
 | figure | value |
 |---|---|
