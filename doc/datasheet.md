@@ -331,11 +331,11 @@ the codes back from the trim and step pins.
 
 quarail_channel is a continuous-time Verilog-A model of one Quarail channel for OpenVAF and ngspice (OSDI). It
 describes the channel by its differential transconductance against the input common mode, the large-signal transfer
-of its input pairs and fold, its input offset, its input-referred noise, the residual output common-mode current
-left after compensation as a function of the trim code, and the closed-loop response of the two transimpedance
-stages, and the offset step between the input pairs with its trim by the step code. Its parameters are fitted at
-each corner from transistor runs by benches/model_bench.py
-(quarail/model_fit.py), and its defaults are the fit of channel 0 at the typical corner. Three rows check it
+of its input pairs and fold, its input offset with the offset step between the pairs and the step code's trim of
+it, its input-referred noise, the residual output common-mode current left after compensation as a function of the
+CM trim code, and the closed-loop response of the two transimpedance stages. Its parameters are fitted at each
+corner from transistor runs by benches/model_bench.py (quarail/model_fit.py), and its defaults are the fit of
+channel 0 at the typical corner. Three rows check it
 against the transistors: its Gm must lie within 5 % of theirs at every point of the common-mode sweep (model_gm),
 its VOUTP - VOUTN within 2.5 % of their output swing at every point of the overload sweeps (model_overload), and
 its integrated input-referred noise within 0.5 % of theirs at each of three common modes (model_noise).
@@ -361,7 +361,7 @@ given in the following table.
 | residual CM current | sum over B = 1, VICM - VDD/2, rN, rP, rN (1 - rN), rP (1 - rP) of (c + d (code - 8)) B |
 | TIA loops | Y'' / w0^2 + Y' / (q w0) + Y = Rf (+-Id / 2 + I_cm), w0 = 2 pi f0, one for each output |
 | outputs | VOUTP, VOUTN = VREF + Y, clamped smoothly to vhead from each rail |
-| supply | idd from vdd to vss; the inputs, trim pins and vref draw no current |
+| supply | idd from vdd to vss; the inputs, trim and step pins and vref draw no current |
 
 For a small input Id = Gm x, so the small-signal model is that of the Gm row. A large input compresses each pair's
 current as a weak-inversion pair does, towards its tail current (gn vsn iN for the N pair), and the fold side that
@@ -382,13 +382,13 @@ and fhi are never negative, so that the model describes a working channel and ca
 
 The channel's input offset is the P pair's below the hand-overs and the N pair's above them, so the part of it that
 moves with VICM is weighted by wN, the N pair's share of the tail current (not to be confused with the hand-over
-width wn). The model carries it as b wN, where b is the offset step across both hand-overs. Like vos, b is 0 by
-default and is where a mismatch draw goes. The step DAC (qr_step) injects a differential current proportional to
+width wn). The model carries it as b wN, where b is the offset step across both hand-overs. Like vos, b defaults
+to the nominal circuit's fitted value, and a mismatch draw is added to it. The step DAC (qr_step) injects a differential current proportional to
 the N pair's current into the bottom fold nodes, which at the pairs' constant Gm is an input-referred offset of
 lstep a code times wN. Each DAC unit is steered to one side or the other and never switched off, so the weight
 error serrk of bit k (in codes) shows as +serrk / 2 with the bit set and -serrk / 2 with it clear. The six serrk
 are the DAC's INL and are zero by default. Both terms are added at the input, as vos is. In the circuit the DAC's
-current enters beside the pairs' current, but its largest offset (about 1.4 mV at code 0 or 63) lies far inside
+current enters beside the pairs' current, but its largest offset (about 1.2 mV at code 0) lies far inside
 the pairs' linear range, where the two descriptions agree.
 
 The ports are given in the following table.
