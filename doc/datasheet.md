@@ -319,7 +319,7 @@ The register was taken through the kit's stock OpenROAD flow with `make flow` (f
 | cells after synthesis | 126, of which 41 flip-flops |
 | cell area after synthesis | 3077 um2 |
 | placed and routed | 4235 um2 of cells, 36 % of a 11685 um2 core; die 145.9 um x 145.9 um |
-| routed netlist, zero delay | 2004 checks of the testbench and the reset test, none failed |
+| routed netlist, zero delay | 2004 checks of the testbench, none failed; no unknown output after reset |
 
 During the whole-channel transient the register, under d_cosim in ngspice (benches/trim_load.spice), loads the CM
 trim code and the step code of each channel through its serial port after the supply ramp, and the bench reads
