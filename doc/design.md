@@ -9,15 +9,16 @@ the unit devices that each bias net drives. Each leaf argues its own sizes besid
 | block | file | ports, in order |
 |---|---|---|
 | qr_bias (leaf) | xschem/qr_bias.sch | VDD VSS IBIAS NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA |
-| qr_input (leaf) | xschem/qr_input.sch | VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTP FTN FBP FBN |
+| qr_input (leaf) | xschem/qr_input.sch | VDD VSS INP INN NB PB VSWN VSWP T0 T1 T2 T3 FTP FTN FBP FBN RN |
+| qr_step (leaf) | xschem/qr_step.sch | VDD VSS RN S0 S1 S2 S3 S4 S5 FBP FBN |
 | qr_fold (leaf) | xschem/qr_fold.sch | VDD VSS FTP FTN FBP FBN PFOLD PCAS NCAS NFOLD OUTP OUTN |
 | qr_opamp (leaf) | xschem/qr_opamp.sch | VDD VSS INP INM OUT NOA |
 | qr_rf (leaf) | xschem/qr_rf.sch | VSS INMP FBP INMN FBN |
 | qr_tia | spice/qr_tia.spice | VDD VSS INMP INMN OUTP OUTN FBP FBN VREF NOA |
-| qr_channel | spice/qr_channel.spice | VDD VSS INP INN VOUTP VOUTN VFBP VFBN VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA T0 T1 T2 T3 |
-| quarail_open | spice/quarail_open.spice | VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 VFBP0 VFBN0 INP1 INN1 VOUTP1 VOUTN1 VFBP1 VFBN1 T00 T01 T02 T03 T10 T11 T12 T13 |
-| quarail | spice/quarail.spice | VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 |
-| quarail_trim_reg | rtl/quarail_trim_reg.sv | clk rst_n csb sdi sdo trim0[3:0] trim1[3:0] |
+| qr_channel | spice/qr_channel.spice | VDD VSS INP INN VOUTP VOUTN VFBP VFBN VREF NB PB VSWN VSWP PFOLD PCAS NCAS NFOLD NOA T0 T1 T2 T3 S0 S1 S2 S3 S4 S5 |
+| quarail_open | spice/quarail_open.spice | VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 VFBP0 VFBN0 INP1 INN1 VOUTP1 VOUTN1 VFBP1 VFBN1 T00 T01 T02 T03 T10 T11 T12 T13 S00 S01 S02 S03 S04 S05 S10 S11 S12 S13 S14 S15 |
+| quarail | spice/quarail.spice | VDD VSS IBIAS VREF INP0 INN0 VOUTP0 VOUTN0 INP1 INN1 VOUTP1 VOUTN1 T00 T01 T02 T03 T10 T11 T12 T13 S00 S01 S02 S03 S04 S05 S10 S11 S12 S13 S14 S15 |
+| quarail_trim_reg | rtl/quarail_trim_reg.sv | clk rst_n csb sdi sdo trim0[3:0] trim1[3:0] step0[5:0] step1[5:0] |
 
 The leaves are netlisted by `make netlist` into build/xschem/CELL.spice. The SPICE levels include nothing: a
 deck includes spice/qr_tia.spice, spice/qr_channel.spice, spice/quarail_open.spice and spice/quarail.spice, as
@@ -28,7 +29,7 @@ must match (their ratio turns output common-mode current into a differential err
 ends of the two feedback resistors (the qr_tia ports FBP and FBN). quarail_open holds the bias block,
 both channels and the wire loads of the bias nets and VREF, with the loops open at these ports; quarail instantiates it once
 and joins each VFB port to its output. Trim pin Tcb is bit b of channel c (Tc0 the LSB), driven by trimc[b] of
-the register. The stability bench (benches/tia_loop.sp) instantiates quarail_open
+the register, and step pin Scb is bit b of channel c's step code (Sc0 the LSB), driven by stepc[b]. The stability bench (benches/tia_loop.sp) instantiates quarail_open
 and places its loop-gain probe between each output and its FB port, so that it simulates exactly the wiring of
 the closed macro. Every other bench instantiates quarail, and a node inside the channel is reached as
 xq.xo.xch0.NODE or xq.xo.xch1.NODE, except the two that read Gm as the current through Rf (gm_sweep and the model
@@ -169,10 +170,14 @@ op-amp with a class-AB output stage:
 - The floating pair's own current (0.25 uA) enters X through MPX and leaves Y through MNY, copies of two long
   references (MQP 8u/40u, MQN 16u/40u) inside qr_opamp. Their own noise current lands on the first stage's
   output and counts as noise over gm1. The noise that they copy from NOA and MQP enters X and leaves Y alike
-  and cancels. MNY works with only Y, one output-device Vgs, across it (0.14 V at fast_hot). At 4u/40u its
-  Vds,sat was 0.187 V, so it sat in triode at fast_hot and sank 16 to 18 nA less than MPX delivered (R12). At
-  16u/40u its Vds,sat is 0.144 V. A wider MNY gains little more, because Y falls as MNY sinks more: at 24u/40u
-  it sank 17 nA more than MQN (scratch operating point at fast_hot).
+  and cancels. MNY works with only Y, one output-device Vgs, across it. At 4u/40u its Vds,sat was 0.187 V, so
+  it sat in triode at fast_hot and sank 16 to 18 nA less than MPX delivered (R12); at 16u/40u its Vds,sat is
+  0.144 V. A wider MNY gains little more, because Y falls as MNY sinks more (at 20u/40u the margin rose 3 mV
+  and MNY sank 13 nA more than MPX). Y itself was raised instead: the output sinks MN1, MN2 and their replica
+  MRN are 1u/1u (W/L 1, 1 um wide) in place of 2u/1u, so their idle Vgs, which is Y, is higher at the same
+  idle current, and MNY keeps 31 mV or more over Vds,sat at fast_hot and 26 mV at the worst crossing
+  (ff_hot_low). 0.7u/1u gave 40 mV but cost the loop 3 deg of phase margin at ss_res_bcs; 1u/1u costs 1.9 deg
+  there (56.4 deg against 58.3 deg, tia_loop on closing/crossings.toml).
 - Compensation: Cc = 6.1 pF (eight cap_cmim units of 22.5 x 22.5 um) in series with Rz = rppd w=0.5u l=250u (five
   series strips of 50 um) from X to OUT.
 
@@ -180,17 +185,17 @@ The op-amp has no bias of its own beyond NOA: the PMOS references (PR, PQ) and t
 diodes inside qr_opamp fed by NOA units. Both channels and the bias draw 37.2 uA at typical, 35.4 uA at
 slow_cold and 40.9 uA at fast_hot (`signoff sim signoff/quarail.toml supply`).
 
-The table gives the op-amp's figures in the macro, with qr_input extracted and the other blocks as schematics.
-The operating points come from the operating-point bench described under Folded cascode (the four op-amps read
-within 0.1 nA of each other at each VICM); figures in parentheses are those of commit 612eef9, with MNY and MQN
-at 4u/40u. Phase margins and noise come from `signoff sim signoff/quarail.toml tia_loop` and `noise`, one
+The table gives the op-amp's figures in the macro. The operating points come from the operating-point bench
+described under Folded cascode (`signoff sim closing/opamp_point.toml opamp_point`, op-amp and fold as
+schematics, the other leaves extracted, commit b937eb2, output sinks 1u/1u; the four op-amps read within 0.1 nA
+of each other at each VICM); figures in parentheses are those with the output sinks at 2u/1u. Phase margins and noise come from `signoff sim signoff/quarail.toml tia_loop` and `noise`, one
 corner at a time.
 
 | figure | typical | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| MNY Vds - Vds,sat, worst VICM | +87.9 mV (+52.5 mV) | +158.0 mV (+126.1 mV) | +0.2 mV (-39.0 mV) | opamp_point |
-| MNY current less MPX current, three VICM | +4.7 to +4.9 nA (-4.1 to -4.0 nA) | +6.6 to +6.7 nA (-2.1 to -2.0 nA) | +4.6 to +5.6 nA (-18.3 to -16.0 nA) | opamp_point |
-| INM - VREF, idle, three VICM | 3.14 to 3.20 mV (1.84 to 1.90 mV) | 3.34 to 3.39 mV (2.10 to 2.15 mV) | 3.34 to 3.69 mV (-0.25 to 0.30 mV) | opamp_point |
+| MNY Vds - Vds,sat, worst VICM | +118.7 mV (+87.9 mV) | +188.8 mV (+158.0 mV) | +30.9 mV (+0.2 mV) | opamp_point |
+| MNY current less MPX current, three VICM | +7.6 to +7.7 nA (+4.7 to +4.9 nA) | +9.3 to +9.4 nA (+6.6 to +6.7 nA) | +9.0 to +9.7 nA (+4.6 to +5.6 nA) | opamp_point |
+| INM - VREF, idle, three VICM | 3.58 to 3.63 mV (3.14 to 3.20 mV) | 3.73 to 3.79 mV (3.34 to 3.39 mV) | 4.06 to 4.35 mV (3.34 to 3.69 mV) | opamp_point |
 | output source idle current (M6A + M6B) | 0.71 to 0.75 uA (0.73 to 0.77 uA) | 0.49 to 0.52 uA (0.50 to 0.52 uA) | 0.91 to 1.11 uA (0.97 to 1.17 uA) | opamp_point |
 | phase margin, VID = 0, three VICM | 65.3 deg | 64.6 deg | 64.9 deg | tia_loop |
 | phase margin, VID = +-20 and +-40 mV, three VICM | 65.7 deg | 65.7 deg | 64.9 deg | tia_loop |
@@ -208,18 +213,13 @@ OUT by 0.47 V, and the fold's 1.92 uA leaves it 0.12 V from a rail.
 
 ## Trim register
 
-quarail_trim_reg (rtl/quarail_trim_reg.sv: clk rst_n csb sdi sdo trim0[3:0] trim1[3:0]) holds both channels'
-codes, reset to 8. Its serial frame, fixed before it is written so that a read can never overwrite a code:
-- a frame is framed by csb low; bit 1 is read (1) or write (0), bit 2 the channel (0 or 1), bits 3 to 6 the code,
-  MSB first: exactly 6 bits;
-- sdi is sampled on the rising edge of clk; sdo changes on the falling edge and, in a read frame, returns the
-  selected channel's code in bits 3 to 6;
-- a code changes only when csb rises after a complete write frame of exactly 6 bits; a read frame, or any frame of
-  another length (an aborted one), changes nothing.
-Its bench shows trim0 and trim1 unchanged after a read and after aborted frames of every other length (0 to 5, 7
-and 8 bits). The codes load on the rising edge of csb itself, since the serial clock stops with the frame; the
-port keeps clk low while csb moves, with at least half a clock period between a csb edge and the nearest rising
-clk edge, and the flow's SDC times csb as a clock of the same period so that every crossing is checked.
+quarail_trim_reg (rtl/quarail_trim_reg.sv: clk rst_n csb sdi sdo trim0[3:0] trim1[3:0] step0[5:0] step1[5:0])
+holds each channel's CM trim code (reset 8) and step code (reset 32). Its frame of exactly 9 bits (read or write,
+channel, field, six data bits) was fixed before it was written so that a read can never overwrite a code: a
+field changes only when csb rises after a complete write frame, and a read frame, a frame of any other length,
+or a CM write whose two top data bits are not 00 changes nothing. The codes load on the rising edge of csb
+itself, since the serial clock stops with the frame, and the flow's SDC times csb as a clock of the same period
+so that every crossing is checked. The map, the frame and the flow's figures are in datasheet section 12.
 
 ## Drawn op-amp
 
@@ -289,20 +289,43 @@ switch gates as fractions of VDD. In 30 fixed-seed mismatch samples at typical V
 
 ## Feedback resistors (qr_rf)
 
-Each channel's two feedback resistors are one leaf, qr_rf, so that they are drawn together. Each Rf is four
-rhigh segments of 0.5 um by 13.75 um in series, each an instance of its own so that each draws its own mismatch,
-about 44.8 kOhm a segment and 179.4 kOhm in all at typical (`signoff sim signoff/qr_rf.toml rf --corner
-typical`). The heads of the three inner joints add 0.5 % to the single 55 um strip that stood in qr_tia before,
-and the channel's gain rises with it, from 10.51 to 10.57 V/V at typical (channel bench, whole macro). The
-segments stand in one row as ABBAABBA with a dummy at each end (layout/qr_rf.tcl), so both chains share one
-centroid, and their straps run on Metal3 above and below the heads. The cell measures 22.7 um by 23.4 um.
+Each channel's two feedback resistors are one leaf, qr_rf, so that they are drawn together. Each Rf is eight
+rhigh segments of 2 um by 31.25 um in series, each an instance of its own so that each draws its own mismatch,
+177.7 kOhm in all at typical (`signoff sim signoff/qr_rf.toml rf --corner typical`, extracted). The segments stand
+in one row as dABBAABBAABBAABBAd, so both chains share one centroid, and their straps run on Metal3 above and below
+the heads (layout/qr_rf.tcl). The cell measures 57.3 um by 40.9 um.
 
-In 30 fixed-seed mismatch samples at typical the two resistances differ by 0.15 % to 2.6 % of their mean
-(`signoff run signoff/qr_rf.toml`), a sigma of about 1 % for the difference. The mismatch turns output
-common-mode current into a differential error, so with the 60 mV limit on the output common-mode shift a 4 %
-mismatch would leave 2.4 mV at the output (0.24 mV at the input); the row rf_mismatch holds it to 4 % in every
-sample.
+Rf's mismatch turns the output common-mode bump that the CM trim leaves (13 to 20 mV over the VICM sweep, peaked
+near 0.4 V and dipped near 0.75 V) into a differential error that is not linear in the N pair's share of the tail,
+so no step code removes it. With 500 um2 of rhigh an Rf the kit's 5 % um gives 0.22 % sigma a resistor and about
+0.32 % for the difference, against 1.35 % for the 27.5 um2 of the first drawing, so the error is about 7 uV at the
+input at one sigma. In 30 fixed-seed mismatch samples at typical the two resistances differ by 0.03 % to 0.88 % of
+their mean, a sigma of 0.37 % for the signed difference, and the row rf_mismatch holds the difference to 1.05 %
+(three times 0.35 %) in every sample. The larger cell loads the summing nodes with its capacitance to the
+substrate: the loop's phase margin at slow_cold moved from 62.6 to 62.4 deg (tia_loop, schematic op-amps).
 
+## Offset-step DAC (qr_step)
+
+The channel's input offset is the P pair's below the hand-overs and the N pair's above them, weighted by the N
+pair's share of the tail current wN = I_N / 2I. qr_step injects a differential current proportional to I_N into
+the bottom fold nodes, so its input-referred effect is k wN, one term that nulls the step through both
+hand-overs at once. It is a PMOS M-2M ladder on qr_input's N replica RN (a PMOS diode carrying I_N / 10): with
+every gate on RN and every bulk on VDD the ladder behaves as one unit device and divides its current exactly into
+legs of 32, 16, 8, 4, 2 and 1 units and a terminating unit, while the legs' lower halves are saturated. Each leg
+goes to FBP when its bit is high and to FBN when it is low, through a pair of drain-side PMOS switches, and is
+never switched off, so the DAC's common-mode current (about 85 nA at I_N = 4 uA) is the same at every code and
+the CM code does not move with the step code. The terminating unit always goes to FBN, so code 32 gives zero
+differential current:
+
+    I(FBP) - I(FBN) = 2 (code - 32) Iu,   Iu = I_N / 3012 (1.33 nA at I_N = 4 uA)
+
+A higher code lowers VOUTP - VOUTN. The units are 0.85u/50u (42.5 um2, sigma(VT) 0.34 mV), so the MSB split
+errs by about 0.45 sigma of a unit's current and the INL at the 31/32 carry is about 0.07 LSB sigma. The leaf
+rows (signoff/qr_step.toml, benches/step_dac.sp: qr_step fed from a real qr_input and qr_bias, loaded by qr_fold,
+all 64 codes) judge |INL| over codes 16 to 48, the LSB and the range in 30 mismatch samples at each corner. The
+DAC is drawn as three rows of ladder units, interleaved with dummies at the row ends, with the switches and
+inverters beside them, and sits just outside qr_input in the macro so that RN runs a few microns on Metal4 west
+of both leaves, away from the fold nodes.
 ## Extracted netlists
 
 The input stage is drawn as 445 unit transistors a channel (the schematic's 68 devices as fingers, plus 21
@@ -347,8 +370,9 @@ The merged netlists are given in the following table (`make extracted`).
 | qr_bias | 367 | 22 | 32 | 0 | 198 |
 | qr_fold | 60 | 12 | 8 | 0 | 54 |
 | qr_opamp | 50 | 20 | 21 | 13 | 155 |
-| qr_rf | 0 | 0 | 0 | 10 (2 dummies) | 70 |
-| quarail (assembled) | 1577 | 168 | 268 | 72 | 2981 |
+| qr_step | 50 | 6 | 44 | 0 | 414 |
+| qr_rf | 0 | 0 | 0 | 18 (2 dummies) | 133 |
+| quarail (assembled) | 1677 | 180 | 356 | 88 | 3981 |
 
 The assembled macro is extracted and merged the same way (build/extracted/quarail_merged.spice), and only
 signoff/quarail_macro.toml simulates it: its loops are closed, so the benches that open them or read Gm through
