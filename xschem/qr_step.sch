@@ -10,7 +10,9 @@ T {0.2125 of the replica current into binary legs of 32, 16, 8, 4, 2 and 1 units
 T {steered by its bit to FBP (bit high) or FBN (bit low) and never switched off, so the common-mode current is the} -400 -596 0 0 0.25 0.25 {}
 T {same at every code. The terminating unit always goes to FBN, so at code 32 both sides carry 32 units.} -400 -574 0 0 0.25 0.25 {}
 T {I(FBP) - I(FBN) = 2 (code - 32) Iu with Iu = I_N / 3012: 1.33 nA and about 46 uV at the input at I_N = 4 uA.} -400 -552 0 0 0.25 0.25 {}
-T {The ladder divides exactly for any inversion level while the legs' lower halves are saturated and every bulk is VDD.} -400 -530 0 0 0.25 0.25 {}
+T {The ladder divides exactly at any inversion level while the legs' lower halves are saturated and every bulk is VDD.} -400 -530 0 0 0.25 0.25 {}
+T {Gate leakage (about 60 pA a unit at 27 C, 1.2 nA into RN in all) is drawn mostly from the lower rungs, so the MSB} -400 -508 0 0 0.25 0.25 {}
+T {reads 0.2 to 0.6 nA strong at code 32: 0.1 to 0.25 LSB of INL at the carry before mismatch, most at fast_hot.} -400 -486 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -260 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -220 0 0 {name=p3 lab=RN}
@@ -22,10 +24,10 @@ C {ipin.sym} -600 -20 0 0 {name=p8 lab=S4}
 C {ipin.sym} -600 20 0 0 {name=p9 lab=S5}
 C {iopin.sym} -600 60 0 0 {name=p10 lab=FBP}
 C {iopin.sym} -600 100 0 0 {name=p11 lab=FBN}
-T {Ladder units 0.85u/50u: the ladder acts as one unit, W/L 0.017 against RN's 0.08, at nearly RN's density. That puts the LSB at 46 uV,} -400 -480 0 0 0.2 0.2 {}
-T {mid-way between the 42 uV that a 1.3 mV range needs over 31 codes and the 50 uV ceiling; RN's own cell (0.8u) gave 43.5 uV.} -400 -458 0 0 0.2 0.2 {}
-T {42.5 um2 a unit, sigma(VT) 0.34 mV (2.2 mV um): the MSB split errs by about 0.45 sigma of a unit's current, and the INL at the carry is 32 times that split,} -400 -436 0 0 0.2 0.2 {}
-T {about 0.07 LSB sigma. Units of 300 um2 would not fit the 60 um strip above qr_input, and are not needed for 0.5 LSB.} -400 -414 0 0 0.2 0.2 {}
+T {Ladder units 0.85u/50u: the ladder acts as one unit, W/L 0.017 against RN's 0.08, at nearly RN's density. That puts the LSB at 46 uV,} -400 -440 0 0 0.2 0.2 {}
+T {mid-way between the 42 uV that a 1.3 mV range needs over 31 codes and the 50 uV ceiling; RN's own cell (0.8u) gave 43.5 uV.} -400 -418 0 0 0.2 0.2 {}
+T {42.5 um2 a unit, sigma(VT) 0.34 mV (2.2 mV um): the MSB split errs by about 0.45 sigma of a unit's current, and the INL at the carry is 32 times that split,} -400 -396 0 0 0.2 0.2 {}
+T {about 0.07 LSB sigma. Units of 300 um2 would leak seven times as much gate current a unit and not fit the 60 um strip above qr_input.} -400 -374 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MA5 l=50u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=X5}
 C {lab_pin.sym} -20 0 2 0 {name=l2 sig_type=std_logic lab=RN}
