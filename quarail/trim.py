@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------------------------
-# trim.py  Production trim of the output common mode
+# trim.py  Production trim of the output common mode and offset step
 # ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
@@ -137,9 +137,10 @@ class TrimResult:
     residuals_mv:       dict = field(default_factory=dict)     # code -> signed residual
     sweeps:             int = 0                                # codes read
     readings:           int = 0                                # readings taken, the test time
-    search:             str = "linear"
+    search:             str = "sparse"
     predicted_mv:       dict = field(default_factory=dict)     # code -> predicted shift (sparse search)
     bend_mv:            float = 0.0                            # largest miss of a prediction (sparse search)
+    taken:              dict = field(default_factory=dict)     # code -> its readings (vicm, voutp, voutn)
 
 
 # ============================================================================================================
@@ -294,7 +295,7 @@ SEARCHES = ("sparse", "linear", "exhaustive")
 def trim_part(
     reader: Reader,
     *,
-    search: str = "linear",
+    search: str = "sparse",
     vicm: Sequence[float] | None = None,
     vref: float = VREF,
     window: float = WINDOW_V,
@@ -390,6 +391,7 @@ def trim_part(
         search=search,
         predicted_mv=predicted,
         bend_mv=bend,
+        taken={c: tuple(zip(sw.vicm, sw.voutp, sw.voutn)) for c, sw in sorted(session.sweeps.items())},
     )
 
 
@@ -469,3 +471,170 @@ def _sparse(session: _Session, expected: float, band: tuple, tie_mv: float, bend
             session.read(c)
     _check_slope(session, expected, band)
     return first, bend, search
+
+
+# ============================================================================================================
+# Step trim
+# ============================================================================================================
+
+STEP_CODES        = tuple(range(64))
+STEP_RESET_CODE   = 32
+STEP_OTHER_CODE   = 48            # one bit (S4) away from the reset code, so the line skips the 31/32 carry
+STEP_VICM         = (0.30, 0.45, 0.60, 0.75, 0.90)
+STEP_READINGS     = 20            # at most, beyond the CM trim's
+
+# 2 x 1.2 nA a code into 178 kOhm: VOUTP - VOUTN at VICM high (wN = 1) moves this much a step code.
+EXPECTED_STEP_MV  = 0.43
+STEP_SLOPE_BAND   = (0.5, 2.0)    # measured change a code over the expected one
+
+
+class StepDacDead(DeadResponse):
+    """VOUTP - VOUTN does not follow the step code as a live DAC makes it (flat, or far from its slope)."""
+
+
+class StepDacReversed(DeadResponse):
+    """VOUTP - VOUTN moves against the step code: the DAC is steered the wrong way."""
+
+
+class StepCodeAtEnd(PartFailed):
+    """The best step code, or a neighbour that must be read, lies at or past an end of 0..63."""
+
+
+@dataclass
+class StepResult:
+    """The step code picked and what the step trim saw, VOUTP - VOUTN in mV."""
+
+    code:              int
+    pp_mv:             float                                   # peak-to-peak at the picked code
+    untrimmed_pp_mv:   float                                   # at the reset code
+    untrimmed_step_mv: float                                   # VICM-high minus VICM-low, reset code
+    slope_mv_per_code: float                                   # change of that difference a code
+    predicted_code:    int
+    codes_read:        tuple = ()                              # in reading order, the reset code first
+    readings:          int = 0                                 # beyond the CM trim's
+    pp_by_code_mv:     dict = field(default_factory=dict)      # code -> measured peak-to-peak
+    predicted_pp_mv:   dict = field(default_factory=dict)      # code -> predicted peak-to-peak, every code
+    taken:             dict = field(default_factory=dict)      # code -> its readings (vicm, voutp, voutn)
+
+
+def _vod(sweep: Sweep) -> list[float]:
+    return [p - n for p, n in zip(sweep.voutp, sweep.voutn)]
+
+
+def _pp_mv(vod: Sequence[float]) -> float:
+    return (max(vod) - min(vod)) * 1e3
+
+
+def _pick_step(pp: dict) -> int:
+    """Least peak-to-peak; an exact tie goes to the code nearer the reset code."""
+    least = min(pp.values())
+    return min((c for c, x in pp.items() if x == least), key=lambda c: (abs(c - STEP_RESET_CODE), c))
+
+
+def reset_readings(cm_result: TrimResult) -> tuple:
+    """The CM trim's sweep at its picked code, which the step trim reads as its reset-code sweep."""
+    if cm_result.code not in cm_result.taken:
+        raise ReadingError(f"the CM trim kept no readings at its picked code {cm_result.code}")
+    return cm_result.taken[cm_result.code]
+
+
+def trim_step(
+    reader: Reader,
+    reset_sweep: Sequence[Reading],
+    *,
+    vicm: Sequence[float] = STEP_VICM,
+    other_code: int = STEP_OTHER_CODE,
+    vref: float = VREF,
+    window: float = WINDOW_V,
+    expected_mv: float = EXPECTED_STEP_MV,
+    slope_band: tuple = STEP_SLOPE_BAND,
+    stale_run: int = STALE_RUN,
+    max_readings: int = STEP_READINGS,
+) -> StepResult:
+    """Pick the step code of one channel whose CM code is set, or raise PartFailed or ReadingError.
+
+    reader        step code -> one sweep of (vicm, voutp, voutn) on the VICM points `vicm`
+    reset_sweep   readings at the reset step code, on any plan holding every point of `vicm` (the CM trim's
+                  sweep at its picked code); they are not read again and not counted
+
+    The sweep at other_code sets a line through the two codes; the code whose predicted VOUTP - VOUTN has the
+    least peak-to-peak over the points is read with both neighbours, and the least measured one is picked.
+    """
+    # check the arguments
+    plan = list(vicm)
+    if len(plan) < 3 or any(b <= a for a, b in zip(plan, plan[1:])):
+        raise ValueError("the step plan must rise strictly over at least 3 points")
+    if other_code not in STEP_CODES or abs(other_code - STEP_RESET_CODE) < 2:
+        raise ValueError(f"the second code must be a step code at least 2 from {STEP_RESET_CODE}, not {other_code!r}")
+    if len(plan) * 4 > max_readings:
+        raise ValueError(f"four sweeps of {len(plan)} points exceed {max_readings} readings")
+    if not (expected_mv != 0 and 0 < slope_band[0] < 1 < slope_band[1]):
+        raise ValueError("the expected change a code must be non-zero and its band must hold 1")
+
+    # the reset code from the CM trim's readings
+    if reset_sweep is None or isinstance(reset_sweep, (str, bytes)) or not hasattr(reset_sweep, "__iter__"):
+        raise ReadingError(f"the reset-code sweep is missing or not a sequence: {reset_sweep!r}")
+    rows = list(reset_sweep)
+    picked = []
+    for v in plan:
+        near = [r for r in rows if r is not None and hasattr(r, "__len__") and len(r) == 3
+                and isinstance(r[0], (int, float)) and abs(r[0] - v) <= VICM_TOL_V]
+        if len(near) != 1:
+            raise ReadingError(f"the reset-code sweep holds {len(near)} readings at VICM {v:.3f} V, expected one")
+        picked.append(near[0])
+    session = _Session(reader, plan, vref, window, stale_run)
+    reset = session._validate(STEP_RESET_CODE, picked)
+    session._check_part(reset)
+    session.sweeps[STEP_RESET_CODE] = reset
+    order = [STEP_RESET_CODE]
+
+    # the second code and the DAC's response
+    other = session.read(other_code)
+    order.append(other_code)
+    vod_reset, vod_other = _vod(reset), _vod(other)
+    step_reset = (vod_reset[-1] - vod_reset[0]) * 1e3
+    slope = ((vod_other[-1] - vod_other[0]) * 1e3 - step_reset) / (other_code - STEP_RESET_CODE)
+    ratio = slope / expected_mv
+    if abs(ratio) < slope_band[0]:
+        raise StepDacDead(f"VOUTP - VOUTN across the hand-overs moves {slope:+.3f} mV a step code, expected"
+                          f" {expected_mv:+.2f}: flat response to the step code")
+    if ratio < 0:
+        raise StepDacReversed(f"VOUTP - VOUTN across the hand-overs moves {slope:+.3f} mV a step code, expected"
+                              f" {expected_mv:+.2f}: the wrong sign")
+    if ratio > slope_band[1]:
+        raise StepDacDead(f"VOUTP - VOUTN across the hand-overs moves {slope:+.3f} mV a step code, expected"
+                          f" {expected_mv:+.2f} (x{slope_band[0]:g} .. x{slope_band[1]:g}): far from its slope")
+
+    # predict every code on the line, then read the best and its neighbours
+    predicted = {}
+    for c in STEP_CODES:
+        w = (c - STEP_RESET_CODE) / (other_code - STEP_RESET_CODE)
+        predicted[c] = _pp_mv([a + w * (b - a) for a, b in zip(vod_reset, vod_other)])
+    guess = _pick_step(predicted)
+    if guess - 1 < STEP_CODES[0] or guess + 1 > STEP_CODES[-1]:
+        raise StepCodeAtEnd(f"the line through step codes {STEP_RESET_CODE} and {other_code} puts the best code"
+                            f" at {guess} ({predicted[guess]:.3f} mV): a neighbour lies outside 0..63")
+    for c in (guess - 1, guess, guess + 1):
+        if c not in session.sweeps:
+            session.read(c)
+            order.append(c)
+
+    # verdict
+    measured = {c: _pp_mv(_vod(sw)) for c, sw in sorted(session.sweeps.items())}
+    best = _pick_step(measured)
+    if best in (STEP_CODES[0], STEP_CODES[-1]):
+        raise StepCodeAtEnd(f"step code {best} reads the least peak-to-peak ({measured[best]:.3f} mV), at the end"
+                            " of the range")
+    return StepResult(
+        code=best,
+        pp_mv=measured[best],
+        untrimmed_pp_mv=measured[STEP_RESET_CODE],
+        untrimmed_step_mv=step_reset,
+        slope_mv_per_code=slope,
+        predicted_code=guess,
+        codes_read=tuple(order),
+        readings=session.readings,
+        pp_by_code_mv=measured,
+        predicted_pp_mv=predicted,
+        taken={c: tuple(zip(sw.vicm, sw.voutp, sw.voutn)) for c, sw in sorted(session.sweeps.items())},
+    )

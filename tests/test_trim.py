@@ -7,6 +7,7 @@ import os
 
 import pytest
 
+import step_part
 import synthetic
 from quarail import trim
 
@@ -170,7 +171,7 @@ def test_garbled_reading_in_a_table_raises():
 def test_missing_sweep_raises():
     rows = [r for r in trim.load_table(os.path.join(CASES, "part_best5.txt")) if r[0] != 4]
     with pytest.raises(trim.ReadingError, match="code 4: the sweep is missing"):
-        trim.trim_part(trim.table_reader(rows))
+        trim.trim_part(trim.table_reader(rows), search="linear")
 
 
 @pytest.mark.parametrize("bad", [
@@ -188,12 +189,12 @@ def test_missing_sweep_raises():
 def test_garbled_or_missing_reading_raises(bad):
     reader = with_reading(part(8.0), 8, 20, bad)
     with pytest.raises(trim.ReadingError):
-        trim.trim_part(reader)
+        trim.trim_part(reader, search="linear")
 
 
 def test_short_sweep_raises():
     with pytest.raises(trim.ReadingError, match="missing readings"):
-        trim.trim_part(lambda c: part(8.0)(c)[:-1])
+        trim.trim_part(lambda c: part(8.0)(c)[:-1], search="linear")
 
 
 def test_garbled_table_rows_raise():
@@ -210,7 +211,7 @@ def test_garbled_table_rows_raise():
 def test_all_flat_readings_fail_the_part():
     flat = lambda c: [(v, 0.6, 0.6) for v in trim.vicm_steps()]
     with pytest.raises(trim.DeadResponse):
-        trim.trim_part(flat)
+        trim.trim_part(flat, search="linear")
 
 
 def test_channel_that_ignores_the_code_fails_the_part():
@@ -219,21 +220,21 @@ def test_channel_that_ignores_the_code_fails_the_part():
     def reader(c):
         return [(v, p + 1e-6 * ((c * 7 + i) % 5), n) for i, (v, p, n) in enumerate(synthetic.sweep(3, 1.3))]
     with pytest.raises(trim.DeadResponse, match="flat response"):
-        trim.trim_part(reader)
+        trim.trim_part(reader, search="linear")
 
 
 def test_one_flat_sweep_fails_the_part():
     live = part(6.2)
     dead = lambda c: [(v, 0.7, 0.5) for v in trim.vicm_steps()] if c == 12 else live(c)
     with pytest.raises(trim.DeadResponse, match="same at every VICM step"):
-        trim.trim_part(dead)
+        trim.trim_part(dead, search="linear")
 
 
 def test_repeated_stale_sweep_fails_the_part():
     live = part(6.2)
     stale = lambda c: live(8) if c == 12 else live(c)  # the tester hands back the last sweep for code 12
     with pytest.raises(trim.StaleReading, match="same sweep"):
-        trim.trim_part(stale)
+        trim.trim_part(stale, search="linear")
 
 
 def test_repeated_stale_reading_within_a_sweep_fails_the_part():
@@ -244,7 +245,7 @@ def test_repeated_stale_reading_within_a_sweep_fails_the_part():
             s[i] = (s[i][0], s[20][1], s[20][2])
         return s
     with pytest.raises(trim.StaleReading, match="identical readings"):
-        trim.trim_part(stale)
+        trim.trim_part(stale, search="linear")
 
 
 @pytest.mark.parametrize("side, value", [(1, 1.01), (1, 0.19), (2, 1.05), (2, 0.15)])
@@ -254,13 +255,13 @@ def test_clipped_output_fails_the_part(side, value):
         s[-1][side] = value
         return [tuple(r) for r in s]
     with pytest.raises(trim.OutputOutOfRange):
-        trim.trim_part(reader)
+        trim.trim_part(reader, search="linear")
 
 
 def test_untrimmed_swing_of_the_whole_rail_clips():
     # Without compensation the outputs swing +-0.4 V plus the offset, outside the window.
     with pytest.raises(trim.OutputOutOfRange):
-        trim.trim_part(synthetic.part(0.0))
+        trim.trim_part(synthetic.part(0.0), search="linear")
 
 
 @pytest.mark.parametrize("code_opt, end", [(-3.0, 0), (19.0, 15)])
@@ -271,19 +272,19 @@ def test_optimum_outside_the_range_fails_the_part(code_opt, end):
 
 
 def test_optimum_just_inside_the_range_passes():
-    assert trim.trim_part(part(0.2)).code == 0
-    assert trim.trim_part(part(14.8)).code == 15
+    assert trim.trim_part(part(0.2), search="linear").code == 0
+    assert trim.trim_part(part(14.8), search="linear").code == 15
 
 
 def test_shift_above_guard_fails_the_part():
     with pytest.raises(trim.ShiftAboveGuard):
-        trim.trim_part(part(8.0, bump_mv=50.0))
-    assert trim.trim_part(part(8.0, bump_mv=40.0)).code == 8
+        trim.trim_part(part(8.0, bump_mv=50.0), search="linear")
+    assert trim.trim_part(part(8.0, bump_mv=40.0), search="linear").code == 8
 
 
 def test_guard_is_a_parameter():
     with pytest.raises(trim.ShiftAboveGuard):
-        trim.trim_part(part(5.3), guard_mv=4.0)
+        trim.trim_part(part(5.3), search="linear", guard_mv=4.0)
 
 
 @pytest.mark.parametrize("scale", [-1.0, 3.0, 0.3])
@@ -292,7 +293,7 @@ def test_response_far_from_the_expected_slope_fails_the_part(scale):
     def reader(c):
         return synthetic.sweep(8 + scale * (c - 8), synthetic.gain_for_optimum(8.0))
     with pytest.raises(trim.DeadResponse):
-        trim.trim_part(reader)
+        trim.trim_part(reader, search="linear")
 
 
 def test_expected_slope_and_vref_are_parameters():
@@ -300,8 +301,8 @@ def test_expected_slope_and_vref_are_parameters():
     def reader(c):
         return [(v, p * 0.5 + 0.36, n * 0.5 + 0.36) for v, p, n in synthetic.sweep(c, synthetic.gain_for_optimum(6.4))]
     with pytest.raises(trim.DeadResponse):
-        trim.trim_part(reader, vref=0.66, expected_slope_mv=-20.0, slope_band=(0.8, 1.25))
-    r = trim.trim_part(reader, vref=0.66, expected_slope_mv=-8.0)
+        trim.trim_part(reader, search="linear", vref=0.66, expected_slope_mv=-20.0, slope_band=(0.8, 1.25))
+    r = trim.trim_part(reader, search="linear", vref=0.66, expected_slope_mv=-8.0)
     assert r.code == 6 and r.slope_mv_per_code == pytest.approx(-8.0, rel=0.1)
 
 
@@ -642,3 +643,219 @@ def test_sparse_response_far_from_the_expected_slope_fails_the_part(scale, reaso
 def test_unknown_search_raises():
     with pytest.raises(ValueError, match="search must be"):
         trim.trim_part(part(8.0), search="binary")
+
+
+def test_default_search_is_the_production_one():
+    r = trim.trim_part(sparse_part(9.3))
+    assert r.search == "sparse" and r.readings <= 30
+    assert r.code == trim.trim_part(sparse_part(9.3), search="sparse").code
+
+
+def test_the_picked_code_keeps_its_readings_for_the_step_trim():
+    r = trim.trim_part(sparse_part(9.3))
+    rows = trim.reset_readings(r)
+    assert [v for v, _, _ in rows] == pytest.approx(SPARSE)
+    assert rows == tuple(tuple(x) for x in sparse_part(9.3)(r.code))
+
+
+# ============================================================================================================
+# Step trim
+# ============================================================================================================
+
+STEP_PLAN = list(trim.STEP_VICM)
+LSB = step_part.LSB_V
+
+
+def step_trim(step_v, **kw):
+    """The step trim of a synthetic channel, its reset sweep taken on the CM plan as the CM trim leaves it."""
+    options = {k: kw.pop(k) for k in list(kw) if k in ("other_code", "expected_mv", "vicm", "max_readings")}
+    reset = step_part.sweep(trim.STEP_RESET_CODE, step_v, SPARSE, **kw)
+    return trim.trim_step(step_part.part(step_v, STEP_PLAN, **kw), reset, **options)
+
+
+def test_step_plan_lies_on_the_cm_plan_within_the_span():
+    assert set(trim.STEP_VICM) <= set(trim.SPARSE_VICM)
+    assert trim.STEP_VICM[0] == pytest.approx(0.3) and trim.STEP_VICM[-1] == pytest.approx(trim.TRIM_VDD - 0.3)
+
+
+def test_step_known_part_picks_its_code_and_residual():
+    # b = -0.5 mV: 11.63 codes of 43 uV, so code 44 leaves 0.016 mV of step, 0.16 mV at the output
+    r = step_trim(-0.5e-3)
+    assert r.code == 44 and r.predicted_code == 44
+    assert r.codes_read == (32, 48, 43, 44, 45)
+    assert r.readings == 20
+    assert r.pp_mv == pytest.approx(0.16, abs=0.005)
+    assert r.untrimmed_pp_mv == pytest.approx(5.0, abs=0.02)
+    assert r.untrimmed_step_mv == pytest.approx(-5.0, abs=0.02)
+    assert r.slope_mv_per_code == pytest.approx(0.43, rel=0.01)
+    assert sorted(r.pp_by_code_mv) == [32, 43, 44, 45, 48]
+    assert r.pp_by_code_mv[43] > r.pp_mv < r.pp_by_code_mv[45]
+
+
+def test_step_of_the_other_sign_picks_below_the_reset_code():
+    r = step_trim(+0.3e-3)  # 6.98 codes: code 25
+    assert r.code == 25 == step_part.best_code(0.3e-3, STEP_PLAN)
+    assert r.untrimmed_step_mv == pytest.approx(3.0, abs=0.02)
+
+
+def test_step_without_a_step_keeps_the_reset_code_in_fewer_readings():
+    r = step_trim(0.0)
+    assert r.code == 32 and r.codes_read == (32, 48, 31, 33) and r.readings == 15
+    assert r.pp_mv == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_trim_does_not_count_the_reset_sweep():
+    r = step_trim(-0.5e-3)
+    assert r.readings == 4 * len(STEP_PLAN)
+    assert sorted(r.taken) == sorted(r.codes_read)
+
+
+@pytest.mark.parametrize("step_mv", [-1.3, -0.81, -0.27, -0.02, 0.02, 0.11, 0.27, 0.81, 1.3])
+def test_step_pick_equals_every_code_read_on_a_linear_dac(step_mv):
+    r = step_trim(step_mv * 1e-3)
+    assert r.code == step_part.best_code(step_mv * 1e-3, STEP_PLAN)
+    assert r.readings <= trim.STEP_READINGS
+
+
+# The carry at 31/32: bit 5's weight error e5 (codes) moves every code at or above 32 by e5 / 2 and every code
+# below by -e5 / 2, so the step from 31 to 32 is 1 + e5 LSB. The line through 32 and 48 sees none of it; the
+# predicted code and the pick by measurement are recorded for each case.
+CARRY_CASES = [
+    # e5, step (mV), predicted, picked
+    (+0.9, -0.05, 33, 33),
+    (+0.9, +0.00, 32, 32),
+    (+0.9, +0.03, 31, 31),
+    (+0.9, +0.06, 30, 31),
+    (+0.9, +0.10, 29, 30),
+    (-0.9, -0.05, 34, 34),
+    (-0.9, +0.00, 32, 32),
+    (-0.9, +0.03, 32, 31),
+    (-0.9, +0.06, 31, 30),
+    (-0.9, +0.10, 30, 29),
+]
+
+
+@pytest.mark.parametrize("e5, step_mv, predicted, picked", CARRY_CASES)
+def test_step_carry_error_is_picked_by_measurement(e5, step_mv, predicted, picked):
+    errors = (0, 0, 0, 0, 0, e5)
+    r = step_trim(step_mv * 1e-3, errors=errors)
+    assert (r.predicted_code, r.code) == (predicted, picked)
+    assert r.code == step_part.best_code(step_mv * 1e-3, STEP_PLAN, errors=errors)
+    assert r.readings <= trim.STEP_READINGS
+
+
+@pytest.mark.parametrize("e5", [+0.9, -0.9])
+def test_step_carry_error_within_half_an_lsb_of_inl_loses_nothing(e5):
+    # Steps 13.7 uV apart over +-1.2 mV; exact ties between two codes may go either way, so the peak-to-peak
+    # is compared, not the code.
+    errors = (0, 0, 0, 0, 0, e5)
+    for k in range(-87, 88):
+        step = k * 13.7e-6
+        r = step_trim(step, errors=errors)
+        best = step_part.best_code(step, STEP_PLAN, errors=errors)
+        d = [step_part.vod(v, best, step, errors=errors) for v in STEP_PLAN]
+        assert r.pp_mv <= (max(d) - min(d)) * 1e3 + 1e-9, f"step {step * 1e3:.4f} mV"
+
+
+# A carry error of 2.5 LSB (INL 1.25 LSB, beyond the 0.5 LSB that the DAC is held to over codes 16 to 48) puts
+# the least peak-to-peak two or three codes from the predicted one, out of reach of its neighbours.
+@pytest.mark.parametrize("e5, step_mv, picked, best", [
+    pytest.param(+2.5, 0.10, 29, 31, marks=pytest.mark.xfail(
+        strict=True, reason="carry error of 2.5 LSB: predicted 28, read 27 to 29, best 31")),
+    pytest.param(-2.5, 0.07, 32, 29, marks=pytest.mark.xfail(
+        strict=True, reason="carry error of 2.5 LSB: predicted 32, read 31 to 33, best 29")),
+])
+def test_step_carry_error_beyond_the_dac_limit(e5, step_mv, picked, best):
+    errors = (0, 0, 0, 0, 0, e5)
+    r = step_trim(step_mv * 1e-3, errors=errors)
+    assert step_part.best_code(step_mv * 1e-3, STEP_PLAN, errors=errors) == best
+    assert r.code == picked
+    assert r.code == best
+
+
+@pytest.mark.parametrize("scale, error, reason", [
+    (0.0, trim.StaleReading, "read the same sweep"),
+    (0.2, trim.StepDacDead, "flat response"),
+    (3.0, trim.StepDacDead, "far from its slope"),
+    (-1.0, trim.StepDacReversed, "the wrong sign"),
+])
+def test_step_dead_far_or_reversed_dac_fails_the_part(scale, error, reason):
+    with pytest.raises(error, match=reason):
+        step_trim(-0.2e-3, lsb_v=scale * LSB)
+    assert issubclass(error, trim.PartFailed)
+
+
+def test_step_slope_just_inside_its_band_passes():
+    assert step_trim(-0.2e-3, lsb_v=0.55 * LSB).code == step_part.best_code(-0.2e-3, STEP_PLAN, lsb_v=0.55 * LSB)
+    assert step_trim(-0.2e-3, lsb_v=1.9 * LSB).code == step_part.best_code(-0.2e-3, STEP_PLAN, lsb_v=1.9 * LSB)
+
+
+@pytest.mark.parametrize("step_mv, where", [(-1.36, "at 64"), (-1.32, "at 63"), (1.36, "at 0"), (1.4, "at -1")])
+def test_step_code_at_an_end_fails_the_part(step_mv, where):
+    with pytest.raises(trim.StepCodeAtEnd):
+        step_trim(step_mv * 1e-3)
+
+
+def test_step_code_next_to_an_end_passes():
+    assert step_trim(-1.28e-3).code == 62
+    assert step_trim(1.32e-3).code == 1
+
+
+def test_step_trim_stays_within_its_readings():
+    counts = [step_trim(mv * 1e-5).readings for mv in range(-130, 131, 7)]
+    assert max(counts) == trim.STEP_READINGS and min(counts) >= 3 * len(STEP_PLAN)
+    with pytest.raises(ValueError, match="exceed 20 readings"):
+        step_trim(-0.5e-3, vicm=(0.3, 0.42, 0.54, 0.66, 0.78, 0.9))
+
+
+@pytest.mark.parametrize("bad", [
+    None,
+    (0.6, None, 0.6),
+    (0.6, "0.61x", 0.6),
+    (0.6, float("nan"), 0.6),
+    (0.6, 0.6),
+    "0.6 0.6 0.6",
+    (0.9, 0.6, 0.6),  # the VICM of another point
+])
+def test_step_garbled_or_missing_reading_raises(bad):
+    def reader(c):
+        s = step_part.sweep(c, -0.5e-3, STEP_PLAN)
+        if c == 48:
+            s[2] = bad
+        return s
+    with pytest.raises(trim.ReadingError):
+        trim.trim_step(reader, step_part.sweep(32, -0.5e-3, SPARSE))
+
+
+def test_step_short_or_missing_sweep_raises():
+    reset = step_part.sweep(32, -0.5e-3, SPARSE)
+    with pytest.raises(trim.ReadingError, match="missing readings"):
+        trim.trim_step(lambda c: step_part.sweep(c, -0.5e-3, STEP_PLAN)[:-1], reset)
+    with pytest.raises(trim.ReadingError, match="the sweep is missing"):
+        trim.trim_step(lambda c: None, reset)
+
+
+@pytest.mark.parametrize("reset", [
+    None,
+    "0.3 0.6 0.6",
+    [r for r in step_part.sweep(32, -0.5e-3, SPARSE) if abs(r[0] - 0.75) > 1e-9],
+    [(0.75, "0.6", 0.6) if abs(r[0] - 0.75) < 1e-9 else r for r in step_part.sweep(32, -0.5e-3, SPARSE)],
+    [(0.75, float("inf"), 0.6) if abs(r[0] - 0.75) < 1e-9 else r for r in step_part.sweep(32, -0.5e-3, SPARSE)],
+])
+def test_step_missing_or_garbled_reset_sweep_raises(reset):
+    with pytest.raises(trim.ReadingError):
+        trim.trim_step(step_part.part(-0.5e-3, STEP_PLAN), reset)
+
+
+def test_step_reset_sweep_from_a_cm_trim_without_its_code_raises():
+    r = trim.trim_part(sparse_part(9.3))
+    r.taken = {}
+    with pytest.raises(trim.ReadingError, match="no readings at its picked code"):
+        trim.reset_readings(r)
+
+
+def test_step_bad_arguments_raise():
+    with pytest.raises(ValueError, match="second code"):
+        step_trim(-0.5e-3, other_code=33)
+    with pytest.raises(ValueError, match="expected change"):
+        step_trim(-0.5e-3, expected_mv=0.0)
