@@ -163,3 +163,58 @@ def worst(values, limit: str):
     keys = [real(v.db if isinstance(v, Cmrr) else v, f"values[{i}]") for i, v in enumerate(items)]
     pick = max if limit == "max" else min
     return items[keys.index(pick(keys))]
+
+
+# ============================================================================================================
+# Hand-over figures
+# ============================================================================================================
+
+SPAN_TOL_V = 1e-4  # a sweep's point counts as the span's end within this
+
+
+def _span(vicm, vod, lo, hi, max_step):
+    v = reals(vicm, "vicm", minimum=2)
+    d = reals(vod, "vod", minimum=2)
+    if len(v) != len(d):
+        raise MeasureError(f"vicm has {len(v)} values and vod {len(d)}")
+    if any(b <= a for a, b in zip(v, v[1:])):
+        raise MeasureError("vicm must rise at every step")
+    a, b = real(lo, "lo"), real(hi, "hi")
+    if not b > a:
+        raise MeasureError(f"the span {a} to {b} V is empty")
+    if v[0] > a + SPAN_TOL_V or v[-1] < b - SPAN_TOL_V:
+        raise MeasureError(f"the sweep ({v[0]} to {v[-1]} V) does not cover {a} to {b} V")
+    inside = [(x, y) for x, y in zip(v, d) if a - SPAN_TOL_V <= x <= b + SPAN_TOL_V]
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two steps between {a} and {b} V")
+    if max_step is not None:
+        widest = max(q[0] - p[0] for p, q in zip(inside, inside[1:]))
+        if widest > real(max_step, "max_step"):
+            raise MeasureError(f"a step of {widest * 1e3:.2f} mV, wider than {max_step * 1e3:.2f} mV")
+    return inside
+
+
+def _gain_magnitude(g) -> float:
+    x = abs(gain(g, "differential gain"))
+    if x == 0.0:
+        raise MeasureError("differential gain is zero: nothing to refer to the input")
+    return x
+
+
+def handover_pp(vicm, vod, a_dm, lo: float, hi: float, max_step: float | None = None) -> float:
+    """Input-referred peak-to-peak of VOUTP - VOUTN over VICM lo to hi: (max - min) / |a_dm|, in the unit of
+    vod."""
+    inside = _span(vicm, vod, lo, hi, max_step)
+    d = [y for _, y in inside]
+    return (max(d) - min(d)) / _gain_magnitude(a_dm)
+
+
+def handover_cmrr(vicm, vod, a_dm, lo: float, hi: float, max_step: float | None = None) -> Cmrr:
+    """Hand-over CMRR, 20 log10(|a_dm| / max |dVOD/dVICM|) over VICM lo to hi, the slope taken between
+    neighbouring steps. A flat VOD reads as the cap."""
+    inside = _span(vicm, vod, lo, hi, max_step)
+    g = _gain_magnitude(a_dm)
+    slope = max(abs((q[1] - p[1]) / (q[0] - p[0])) for p, q in zip(inside, inside[1:]))
+    if slope == 0.0 or g / slope >= 10.0 ** (CMRR_CAP_DB / 20.0):
+        return Cmrr(CMRR_CAP_DB, True)
+    return Cmrr(20.0 * math.log10(g / slope), False)

@@ -168,3 +168,84 @@ def test_match_known_answer_and_both_orders():
 def test_match_bad_input_raises(a, b):
     with pytest.raises(measure.MeasureError):
         measure.match_pct(a, b)
+
+
+# ============================================================================================================
+# Hand-over figures
+# ============================================================================================================
+
+SPAN = [0.3 + 0.01 * k for k in range(61)]  # 0.3 to 0.9 V in 10 mV steps
+
+
+def ramp_vod(slope, start=0.5, width=0.1, offset=1e-3):
+    """VOUTP - VOUTN flat, then rising at `slope` V/V from `start` over `width`, then flat."""
+    return [offset + slope * min(max(v - start, 0.0), width) for v in SPAN]
+
+
+def test_handover_known_answer():
+    # 5 mV/V of output a volt of VICM over G = 10: 66.02 dB, and 0.5 mV of output step is 50 uV at the input
+    vod = ramp_vod(5e-3)
+    c = measure.handover_cmrr(SPAN, vod, 10.0, 0.3, 0.9)
+    assert c.db == pytest.approx(20 * math.log10(10.0 / 5e-3), abs=0.1) and not c.capped
+    assert c.db == pytest.approx(66.02, abs=0.01)
+    assert measure.handover_pp(SPAN, vod, 10.0, 0.3, 0.9) == pytest.approx(50e-6, rel=1e-6)
+
+
+def test_handover_catches_a_factor_of_two():
+    assert measure.handover_cmrr(SPAN, ramp_vod(10e-3), 10.0, 0.3, 0.9).db == pytest.approx(60.00, abs=0.01)
+    assert measure.handover_cmrr(SPAN, ramp_vod(5e-3), 20.0, 0.3, 0.9).db == pytest.approx(72.04, abs=0.01)
+    assert measure.handover_pp(SPAN, ramp_vod(10e-3), 10.0, 0.3, 0.9) == pytest.approx(100e-6, rel=1e-6)
+    assert measure.handover_pp(SPAN, ramp_vod(5e-3), 20.0, 0.3, 0.9) == pytest.approx(25e-6, rel=1e-6)
+
+
+def test_handover_sign_of_the_step_and_of_the_gain_do_not_matter():
+    # A swapped ratio would read -66 dB; a falling step or an inverting gain reads as the rising one.
+    for vod, g in ((ramp_vod(-5e-3), 10.0), (ramp_vod(5e-3), -10.0), (ramp_vod(5e-3), complex(0, 10.0))):
+        assert measure.handover_cmrr(SPAN, vod, g, 0.3, 0.9).db == pytest.approx(66.02, abs=0.01)
+        assert measure.handover_pp(SPAN, vod, g, 0.3, 0.9) == pytest.approx(50e-6, rel=1e-6)
+
+
+def test_handover_logistic_step_reads_its_peak_slope():
+    # A 0.8 mV output step through a logistic 30 mV wide peaks at 0.8e-3 / (4 x 0.03) = 6.67 mV/V; the
+    # 10 mV steps read within 0.1 dB of it.
+    vod = [0.8e-3 / (1 + math.exp(-(v - 0.55) / 0.03)) for v in SPAN]
+    want = 20 * math.log10(10.0 / (0.8e-3 / 0.12))
+    assert measure.handover_cmrr(SPAN, vod, 10.0, 0.3, 0.9).db == pytest.approx(want, abs=0.1)
+    assert measure.handover_pp(SPAN, vod, 10.0, 0.3, 0.9) == pytest.approx(0.8e-3 / 10, rel=0.01)
+
+
+def test_handover_reads_only_the_span():
+    # a step outside 0.4 to 0.8 V is not seen
+    vod = ramp_vod(5e-3, start=0.82, width=0.05)
+    assert measure.handover_pp(SPAN, vod, 10.0, 0.4, 0.8) == 0.0
+    assert measure.handover_cmrr(SPAN, vod, 10.0, 0.4, 0.8).capped
+    assert measure.handover_cmrr(SPAN, vod, 10.0, 0.3, 0.9).db == pytest.approx(66.02, abs=0.01)
+
+
+def test_handover_worst_of_two_temperatures_in_both_orders():
+    low = measure.handover_cmrr(SPAN, ramp_vod(10e-3), 10.0, 0.3, 0.9)
+    high = measure.handover_cmrr(SPAN, ramp_vod(5e-3), 10.0, 0.3, 0.9)
+    assert measure.worst([low, high], "min") is low and measure.worst([high, low], "min") is low
+    assert measure.worst([50e-6, 100e-6], "max") == 100e-6 == measure.worst([100e-6, 50e-6], "max")
+
+
+@pytest.mark.parametrize("vicm, vod, g, lo, hi, step", [
+    (None, ramp_vod(5e-3), 10.0, 0.3, 0.9, None),
+    (SPAN, None, 10.0, 0.3, 0.9, None),
+    (SPAN, ramp_vod(5e-3)[:-1], 10.0, 0.3, 0.9, None),
+    (SPAN, ramp_vod(5e-3)[:30] + ["x"] + ramp_vod(5e-3)[31:], 10.0, 0.3, 0.9, None),
+    (SPAN, ramp_vod(5e-3)[:30] + [float("nan")] + ramp_vod(5e-3)[31:], 10.0, 0.3, 0.9, None),
+    (SPAN[::-1], ramp_vod(5e-3), 10.0, 0.3, 0.9, None),
+    (SPAN, ramp_vod(5e-3), 0.0, 0.3, 0.9, None),
+    (SPAN, ramp_vod(5e-3), None, 0.3, 0.9, None),
+    (SPAN, ramp_vod(5e-3), "10", 0.3, 0.9, None),
+    (SPAN, ramp_vod(5e-3), 10.0, 0.25, 0.9, None),     # the sweep starts above the span
+    (SPAN, ramp_vod(5e-3), 10.0, 0.3, 0.95, None),     # and ends below it
+    (SPAN, ramp_vod(5e-3), 10.0, 0.9, 0.3, None),
+    (SPAN[::3], ramp_vod(5e-3)[::3], 10.0, 0.3, 0.9, 0.0101),  # 30 mV steps where 10 mV are asked for
+])
+def test_handover_bad_input_raises(vicm, vod, g, lo, hi, step):
+    with pytest.raises(measure.MeasureError):
+        measure.handover_cmrr(vicm, vod, g, lo, hi, max_step=step)
+    with pytest.raises(measure.MeasureError):
+        measure.handover_pp(vicm, vod, g, lo, hi, max_step=step)
