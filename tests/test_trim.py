@@ -10,6 +10,7 @@ import pytest
 import step_part
 import synthetic
 from quarail import trim
+from quarail import trim_procedure as procedure
 
 # ============================================================================================================
 # Synthetic parts and tables
@@ -859,3 +860,137 @@ def test_step_bad_arguments_raise():
         step_trim(-0.5e-3, other_code=33)
     with pytest.raises(ValueError, match="expected change"):
         step_trim(-0.5e-3, expected_mv=0.0)
+
+
+# ============================================================================================================
+# The trim bench's procedure
+# ============================================================================================================
+
+DECK = os.path.join(os.path.dirname(CASES), os.pardir, "benches", "trim.sp")
+
+
+def test_plan_index_matches_the_deck():
+    # the deck's pwl from the plan's index to VICM, against the procedure's points
+    with open(DECK, encoding="utf-8") as f:
+        text = f.read().replace("\n+", " ")
+    line = next(l for l in text.splitlines() if l.startswith("bplan"))
+    values = [float(x) for x in line[line.index("v(plan),") + 8:line.rindex(")")].replace(",", " ").split()]
+    pairs = list(zip(values[::2], values[1::2]))
+    assert pairs[0] == (-1.0, 0.0)
+    assert [v for _, v in pairs[1:]] == pytest.approx([v for v, _ in procedure.plan_points()])
+    assert [i for i, _ in pairs[1:]] == list(range(len(procedure.plan_points())))
+
+
+def write_plan_sweep(path, rows, index=None):
+    """A wrdata file of a sweep of the plan's index: header, then index, VICM, VOUTP, VOUTN."""
+    with open(path, "w", encoding="utf-8") as f:
+        f.write(" v-sweep  v(cms)  v(voutp)  v(voutn)\n")
+        for i, (v, p, n) in enumerate(rows):
+            f.write(f" {i if index is None else index[i]:.10e} {v:.10e} {p:.10e} {n:.10e}\n")
+
+
+def plan_rows(reader, code):
+    """A reader's readings placed on every point of the plan's index; the points not read take the nearest."""
+    read = {round(v, 6): r for v, *r in ((r[0], r[1], r[2]) for r in reader(code))}
+    out = []
+    for v, _ in procedure.plan_points():
+        near = min(read, key=lambda x: abs(x - v))
+        out.append((v, *read[near]))
+    return out
+
+
+def test_read_plan_picks_the_plan_points(tmp_path):
+    reader = sparse_part(9.3)
+    path = tmp_path / "sweep.txt"
+    write_plan_sweep(path, plan_rows(reader, 8))
+    got = procedure.read_plan(str(path), trim.SPARSE_VICM)
+    assert [x for r in got for x in r] == pytest.approx([x for r in reader(8) for x in r])
+    assert [r[0] for r in procedure.read_plan(str(path), trim.STEP_VICM)] == pytest.approx(trim.STEP_VICM)
+
+
+def test_read_plan_refuses_a_bad_file(tmp_path):
+    rows = plan_rows(sparse_part(9.3), 8)
+    path = tmp_path / "sweep.txt"
+    with pytest.raises(procedure.BenchError, match="missing"):
+        procedure.read_plan(str(path), trim.SPARSE_VICM)
+    write_plan_sweep(path, rows[:-1])
+    with pytest.raises(procedure.BenchError, match="points, expected"):
+        procedure.read_plan(str(path), trim.SPARSE_VICM)
+    write_plan_sweep(path, rows, index=[0, 1, 2, 4, 3] + list(range(5, len(rows))))
+    with pytest.raises(procedure.BenchError, match="index"):
+        procedure.read_plan(str(path), trim.SPARSE_VICM)
+    write_plan_sweep(path, rows)
+    path.write_text(path.read_text().replace("6.", "x.", 1))
+    with pytest.raises(procedure.BenchError, match="not a number"):
+        procedure.read_plan(str(path), trim.SPARSE_VICM)
+
+
+def fake_session(run_dir, cm_codes, step_v, hot, nominal):
+    """Run the procedure's jobs as the deck would, the outputs from synthetic channels (channel c with its CM
+    optimum cm_codes[c] and step step_v[c]); corner phases only leave their last file."""
+    jobs = []
+    while True:
+        job = procedure.next_job(str(run_dir), 1.2, 27.0, hot, nominal)
+        jobs.append(job)
+        if job.kind == 0:
+            return jobs
+        for ch in job.read:
+            cm, step = job.codes[ch]
+            if job.kind == procedure.SPARSE:
+                cm_rows = sparse_part(cm_codes[ch], offset_mv=(0.0, 0.0))(cm)
+                steps = step_part.sweep(step, step_v[ch], SPARSE, cm_mv=0.0)
+                rows = [(v, p + sp - 0.6, n + sn - 0.6) for (v, p, n), (_, sp, sn) in zip(cm_rows, steps)]
+                write_plan_sweep(run_dir / f"trimsp_{ch}_c{cm}_s{step}.txt",
+                                 plan_rows(lambda c: rows, cm))
+            else:
+                with open(run_dir / f"trim27_{ch}_c{cm}.txt", "w", encoding="utf-8") as f:
+                    f.write(" v-sweep v(voutp) v(voutn)\n")
+                    for v, p, n in part(cm_codes[ch])(cm):
+                        f.write(f" {v:.10e} {p:.10e} {n:.10e}\n")
+        if job.kind == procedure.CORNER:
+            phase = "hot" if job.phase else "corner"
+            last = f"handover_{phase}.txt" if job.hand else f"ac_{phase}_1_b_s{job.codeset}.txt"
+            (run_dir / last).write_text("")
+
+
+def test_procedure_jobs_of_a_nominal_slow_run(tmp_path):
+    jobs = fake_session(tmp_path, (9.3, 7.6), (-0.5e-3, 0.3e-3), hot=True, nominal=True)
+    kinds = [j.kind for j in jobs]
+    sparse = [j for j in jobs if j.kind == procedure.SPARSE]
+    assert kinds == [procedure.SPARSE] * len(sparse) + [procedure.FINE] * 16 + [procedure.CORNER] * 3 + [0]
+    assert len(sparse) <= 7  # three CM codes and four step codes a channel, both channels together
+    corner, reset, hot = jobs[-4:-1]
+    picks = procedure.picks(str(tmp_path), nominal=True)
+    assert corner.codes == {ch: (picks[ch].cm.code, picks[ch].step.code) for ch in (0, 1)}
+    assert (corner.codeset, corner.cmsweep, corner.hand, corner.temp) == (0, True, True, 27.0)
+    assert (reset.codeset, reset.hand, reset.codes) == (1, False, {})
+    assert (hot.phase, hot.temp, hot.cmsweep, hot.hand) == (1, procedure.HOT_TEMP, False, True)
+    assert picks[0].step.code == 44 and picks[1].step.code == 25
+    assert all(j.codes[ch][1] == trim.STEP_RESET_CODE for j in jobs if j.kind == procedure.FINE for ch in j.read)
+    assert picks[0].cm.code == picks[0].reference.code
+
+
+def test_procedure_jobs_of_a_sample(tmp_path):
+    jobs = fake_session(tmp_path, (9.3, 7.6), (-0.5e-3, 0.3e-3), hot=False, nominal=False)
+    assert [j.kind for j in jobs if j.kind != procedure.SPARSE] == [procedure.CORNER, 0]
+    vectors = jobs[-2].vectors()
+    assert vectors["achi"] == pytest.approx(0.9) and vectors["hstop"] == pytest.approx(0.90001)
+    assert vectors["read0"] == vectors["read1"] == 0
+
+
+def test_procedure_failed_part_leaves_no_job(tmp_path):
+    with pytest.raises(trim.StepCodeAtEnd):
+        fake_session(tmp_path, (9.3, 7.6), (-2.0e-3, 0.3e-3), hot=False, nominal=False)
+    path = tmp_path / procedure.JOB_FILE
+    path.write_text("stale")
+    with pytest.raises(trim.StepCodeAtEnd):
+        procedure.next_step(str(tmp_path), 1.2, 27.0, False, False)
+    assert not path.exists()
+
+
+def test_job_file_names_every_vector(tmp_path):
+    path = tmp_path / "job.raw"
+    procedure.write_job(str(path), {"kind": 1, "vdd": 1.14})
+    text = path.read_text()
+    assert "No. Variables: 2" in text and "\t0\tj_kind\tnotype" in text and "\t1\tj_vdd\tnotype" in text
+    assert text.endswith(" 0\t1\n\t1.14\n")
