@@ -35,9 +35,10 @@ TRANSISTOR_RUN = "the CI sign-off run on commit e50374f"
 
 # Offset step between the pairs and its trim. Until quarail.model_fit carries the step DAC (ChannelFit.lstep_v
 # and step_bit_err), its numbers are taken from the DAC's design: 2 x 1.2 nA a code at I_N = 4 uA over Gm of
-# 55.6 uS, input-referred at wN = 1 and 27 C, and PTAT as n UT is.
+# 55.6 uS, input-referred at wN = 1 and 27 C, and PTAT as n UT is. Its sign is the circuit's: current steered
+# into FBP at a higher code lowers VOUTP - VOUTN.
 SIGMA_STEP_V  = 0.27e-3   # the kit's threshold mismatch: N pair 0.25 mV, P pair 0.10 mV, in quadrature
-LSTEP_V       = 43e-6
+LSTEP_V       = -43e-6
 T_TRIM_K      = 300.15
 SIGMA_UNIT    = 0.03      # a DAC unit's current, relative; bit k (2^k units) draws sqrt(2^k) of it, in codes
 SIGMA_RF      = 0.0035    # dRf/Rf of a channel's two feedback resistors (qr_rf)
@@ -110,7 +111,7 @@ def dac_codes(step: int, errors) -> float:
 
 def lstep(fit: model_fit.ChannelFit, temp: float) -> float:
     fitted = getattr(fit, "lstep_v", 0.0)
-    return fitted if fitted > 0 else LSTEP_V * (temp + 273.15) / T_TRIM_K
+    return fitted if fitted != 0 else LSTEP_V * (temp + 273.15) / T_TRIM_K
 
 
 def step_outputs(fit, draw: StepDraw, vicm, code: int, step: int, vdd: float, temp: float, vid=0.0):

@@ -680,23 +680,23 @@ def test_step_plan_lies_on_the_cm_plan_within_the_span():
 
 
 def test_step_known_part_picks_its_code_and_residual():
-    # b = -0.5 mV: 11.63 codes of 43 uV, so code 44 leaves 0.016 mV of step, 0.16 mV at the output
-    r = step_trim(-0.5e-3)
+    # b = +0.5 mV: 11.63 codes of -43 uV, so code 44 leaves 0.016 mV of step, 0.16 mV at the output
+    r = step_trim(0.5e-3)
     assert r.code == 44 and r.predicted_code == 44
     assert r.codes_read == (32, 48, 43, 44, 45)
     assert r.readings == 20
     assert r.pp_mv == pytest.approx(0.16, abs=0.005)
     assert r.untrimmed_pp_mv == pytest.approx(5.0, abs=0.02)
-    assert r.untrimmed_step_mv == pytest.approx(-5.0, abs=0.02)
-    assert r.slope_mv_per_code == pytest.approx(0.43, rel=0.01)
+    assert r.untrimmed_step_mv == pytest.approx(5.0, abs=0.02)
+    assert r.slope_mv_per_code == pytest.approx(-0.43, rel=0.01)
     assert sorted(r.pp_by_code_mv) == [32, 43, 44, 45, 48]
     assert r.pp_by_code_mv[43] > r.pp_mv < r.pp_by_code_mv[45]
 
 
 def test_step_of_the_other_sign_picks_below_the_reset_code():
-    r = step_trim(+0.3e-3)  # 6.98 codes: code 25
-    assert r.code == 25 == step_part.best_code(0.3e-3, STEP_PLAN)
-    assert r.untrimmed_step_mv == pytest.approx(3.0, abs=0.02)
+    r = step_trim(-0.3e-3)  # 6.98 codes: code 25
+    assert r.code == 25 == step_part.best_code(-0.3e-3, STEP_PLAN)
+    assert r.untrimmed_step_mv == pytest.approx(-3.0, abs=0.02)
 
 
 def test_step_without_a_step_keeps_the_reset_code_in_fewer_readings():
@@ -706,7 +706,7 @@ def test_step_without_a_step_keeps_the_reset_code_in_fewer_readings():
 
 
 def test_step_trim_does_not_count_the_reset_sweep():
-    r = step_trim(-0.5e-3)
+    r = step_trim(0.5e-3)
     assert r.readings == 4 * len(STEP_PLAN)
     assert sorted(r.taken) == sorted(r.codes_read)
 
@@ -723,16 +723,16 @@ def test_step_pick_equals_every_code_read_on_a_linear_dac(step_mv):
 # predicted code and the pick by measurement are recorded for each case.
 CARRY_CASES = [
     # e5, step (mV), predicted, picked
-    (+0.9, -0.05, 33, 33),
+    (+0.9, +0.05, 33, 33),
     (+0.9, +0.00, 32, 32),
-    (+0.9, +0.03, 31, 31),
-    (+0.9, +0.06, 30, 31),
-    (+0.9, +0.10, 29, 30),
-    (-0.9, -0.05, 34, 34),
+    (+0.9, -0.03, 31, 31),
+    (+0.9, -0.06, 30, 31),
+    (+0.9, -0.10, 29, 30),
+    (-0.9, +0.05, 34, 34),
     (-0.9, +0.00, 32, 32),
-    (-0.9, +0.03, 32, 31),
-    (-0.9, +0.06, 31, 30),
-    (-0.9, +0.10, 30, 29),
+    (-0.9, -0.03, 32, 31),
+    (-0.9, -0.06, 31, 30),
+    (-0.9, -0.10, 30, 29),
 ]
 
 
@@ -761,9 +761,9 @@ def test_step_carry_error_within_half_an_lsb_of_inl_loses_nothing(e5):
 # A carry error of 2.5 LSB (INL 1.25 LSB, beyond the 0.5 LSB that the DAC is held to over codes 16 to 48) puts
 # the least peak-to-peak two or three codes from the predicted one, out of reach of its neighbours.
 @pytest.mark.parametrize("e5, step_mv, picked, best", [
-    pytest.param(+2.5, 0.10, 29, 31, marks=pytest.mark.xfail(
+    pytest.param(+2.5, -0.10, 29, 31, marks=pytest.mark.xfail(
         strict=True, reason="carry error of 2.5 LSB: predicted 28, read 27 to 29, best 31")),
-    pytest.param(-2.5, 0.07, 32, 29, marks=pytest.mark.xfail(
+    pytest.param(-2.5, -0.07, 32, 29, marks=pytest.mark.xfail(
         strict=True, reason="carry error of 2.5 LSB: predicted 32, read 31 to 33, best 29")),
 ])
 def test_step_carry_error_beyond_the_dac_limit(e5, step_mv, picked, best):
@@ -782,31 +782,31 @@ def test_step_carry_error_beyond_the_dac_limit(e5, step_mv, picked, best):
 ])
 def test_step_dead_far_or_reversed_dac_fails_the_part(scale, error, reason):
     with pytest.raises(error, match=reason):
-        step_trim(-0.2e-3, lsb_v=scale * LSB)
+        step_trim(0.2e-3, lsb_v=scale * LSB)
     assert issubclass(error, trim.PartFailed)
 
 
 def test_step_slope_just_inside_its_band_passes():
-    assert step_trim(-0.2e-3, lsb_v=0.55 * LSB).code == step_part.best_code(-0.2e-3, STEP_PLAN, lsb_v=0.55 * LSB)
-    assert step_trim(-0.2e-3, lsb_v=1.9 * LSB).code == step_part.best_code(-0.2e-3, STEP_PLAN, lsb_v=1.9 * LSB)
+    assert step_trim(0.2e-3, lsb_v=0.55 * LSB).code == step_part.best_code(0.2e-3, STEP_PLAN, lsb_v=0.55 * LSB)
+    assert step_trim(0.2e-3, lsb_v=1.9 * LSB).code == step_part.best_code(0.2e-3, STEP_PLAN, lsb_v=1.9 * LSB)
 
 
-@pytest.mark.parametrize("step_mv, where", [(-1.36, "at 64"), (-1.32, "at 63"), (1.36, "at 0"), (1.4, "at -1")])
+@pytest.mark.parametrize("step_mv, where", [(1.36, "at 64"), (1.32, "at 63"), (-1.36, "at 0"), (-1.4, "at -1")])
 def test_step_code_at_an_end_fails_the_part(step_mv, where):
     with pytest.raises(trim.StepCodeAtEnd):
         step_trim(step_mv * 1e-3)
 
 
 def test_step_code_next_to_an_end_passes():
-    assert step_trim(-1.28e-3).code == 62
-    assert step_trim(1.32e-3).code == 1
+    assert step_trim(1.28e-3).code == 62
+    assert step_trim(-1.32e-3).code == 1
 
 
 def test_step_trim_stays_within_its_readings():
     counts = [step_trim(mv * 1e-5).readings for mv in range(-130, 131, 7)]
     assert max(counts) == trim.STEP_READINGS and min(counts) >= 3 * len(STEP_PLAN)
     with pytest.raises(ValueError, match="exceed 20 readings"):
-        step_trim(-0.5e-3, vicm=(0.3, 0.42, 0.54, 0.66, 0.78, 0.9))
+        step_trim(0.5e-3, vicm=(0.3, 0.42, 0.54, 0.66, 0.78, 0.9))
 
 
 @pytest.mark.parametrize("bad", [
@@ -820,18 +820,18 @@ def test_step_trim_stays_within_its_readings():
 ])
 def test_step_garbled_or_missing_reading_raises(bad):
     def reader(c):
-        s = step_part.sweep(c, -0.5e-3, STEP_PLAN)
+        s = step_part.sweep(c, 0.5e-3, STEP_PLAN)
         if c == 48:
             s[2] = bad
         return s
     with pytest.raises(trim.ReadingError):
-        trim.trim_step(reader, step_part.sweep(32, -0.5e-3, SPARSE))
+        trim.trim_step(reader, step_part.sweep(32, 0.5e-3, SPARSE))
 
 
 def test_step_short_or_missing_sweep_raises():
-    reset = step_part.sweep(32, -0.5e-3, SPARSE)
+    reset = step_part.sweep(32, 0.5e-3, SPARSE)
     with pytest.raises(trim.ReadingError, match="missing readings"):
-        trim.trim_step(lambda c: step_part.sweep(c, -0.5e-3, STEP_PLAN)[:-1], reset)
+        trim.trim_step(lambda c: step_part.sweep(c, 0.5e-3, STEP_PLAN)[:-1], reset)
     with pytest.raises(trim.ReadingError, match="the sweep is missing"):
         trim.trim_step(lambda c: None, reset)
 
@@ -839,13 +839,13 @@ def test_step_short_or_missing_sweep_raises():
 @pytest.mark.parametrize("reset", [
     None,
     "0.3 0.6 0.6",
-    [r for r in step_part.sweep(32, -0.5e-3, SPARSE) if abs(r[0] - 0.75) > 1e-9],
-    [(0.75, "0.6", 0.6) if abs(r[0] - 0.75) < 1e-9 else r for r in step_part.sweep(32, -0.5e-3, SPARSE)],
-    [(0.75, float("inf"), 0.6) if abs(r[0] - 0.75) < 1e-9 else r for r in step_part.sweep(32, -0.5e-3, SPARSE)],
+    [r for r in step_part.sweep(32, 0.5e-3, SPARSE) if abs(r[0] - 0.75) > 1e-9],
+    [(0.75, "0.6", 0.6) if abs(r[0] - 0.75) < 1e-9 else r for r in step_part.sweep(32, 0.5e-3, SPARSE)],
+    [(0.75, float("inf"), 0.6) if abs(r[0] - 0.75) < 1e-9 else r for r in step_part.sweep(32, 0.5e-3, SPARSE)],
 ])
 def test_step_missing_or_garbled_reset_sweep_raises(reset):
     with pytest.raises(trim.ReadingError):
-        trim.trim_step(step_part.part(-0.5e-3, STEP_PLAN), reset)
+        trim.trim_step(step_part.part(0.5e-3, STEP_PLAN), reset)
 
 
 def test_step_reset_sweep_from_a_cm_trim_without_its_code_raises():
@@ -857,9 +857,9 @@ def test_step_reset_sweep_from_a_cm_trim_without_its_code_raises():
 
 def test_step_bad_arguments_raise():
     with pytest.raises(ValueError, match="second code"):
-        step_trim(-0.5e-3, other_code=33)
+        step_trim(0.5e-3, other_code=33)
     with pytest.raises(ValueError, match="expected change"):
-        step_trim(-0.5e-3, expected_mv=0.0)
+        step_trim(0.5e-3, expected_mv=0.0)
 
 
 # ============================================================================================================
@@ -954,7 +954,7 @@ def fake_session(run_dir, cm_codes, step_v, hot, nominal):
 
 
 def test_procedure_jobs_of_a_nominal_slow_run(tmp_path):
-    jobs = fake_session(tmp_path, (9.3, 7.6), (-0.5e-3, 0.3e-3), hot=True, nominal=True)
+    jobs = fake_session(tmp_path, (9.3, 7.6), (0.5e-3, -0.3e-3), hot=True, nominal=True)
     kinds = [j.kind for j in jobs]
     sparse = [j for j in jobs if j.kind == procedure.SPARSE]
     assert kinds == [procedure.SPARSE] * len(sparse) + [procedure.FINE] * 16 + [procedure.CORNER] * 3 + [0]
@@ -971,7 +971,7 @@ def test_procedure_jobs_of_a_nominal_slow_run(tmp_path):
 
 
 def test_procedure_jobs_of_a_sample(tmp_path):
-    jobs = fake_session(tmp_path, (9.3, 7.6), (-0.5e-3, 0.3e-3), hot=False, nominal=False)
+    jobs = fake_session(tmp_path, (9.3, 7.6), (0.5e-3, -0.3e-3), hot=False, nominal=False)
     assert [j.kind for j in jobs if j.kind != procedure.SPARSE] == [procedure.CORNER, 0]
     vectors = jobs[-2].vectors()
     assert vectors["achi"] == pytest.approx(0.9) and vectors["hstop"] == pytest.approx(0.90001)
@@ -980,7 +980,7 @@ def test_procedure_jobs_of_a_sample(tmp_path):
 
 def test_procedure_failed_part_leaves_no_job(tmp_path):
     with pytest.raises(trim.StepCodeAtEnd):
-        fake_session(tmp_path, (9.3, 7.6), (-2.0e-3, 0.3e-3), hot=False, nominal=False)
+        fake_session(tmp_path, (9.3, 7.6), (2.0e-3, -0.3e-3), hot=False, nominal=False)
     path = tmp_path / procedure.JOB_FILE
     path.write_text("stale")
     with pytest.raises(trim.StepCodeAtEnd):

@@ -9,7 +9,7 @@ import math
 
 VREF = 0.6
 GAIN = 10.0
-LSB_V = 43e-6
+LSB_V = -43e-6  # the circuit's sign: current steered into FBP lowers VOUTP - VOUTN
 
 
 def handover(v, centre, width=0.03):
