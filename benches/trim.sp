@@ -258,12 +258,13 @@ while $kind > 0
       end
 
       * The hand-over slope is a difference of neighbouring points 10 mV apart, so the sweep runs at reltol
-      * 1e-7: at 1e-4 the solver's point errors reach tens of uV, the size of the slope being measured.
+      * 1e-5: at 1e-4 the solver's point errors reach tens of uV, the size of the slope being measured, and at
+      * 1e-6 or 1e-7 some points fail to converge on these models and fall back to a transient operating point.
       if $hand = 1
-        option reltol=1e-7 vntol=1e-10
+        option reltol=1e-5
         dc vcm $aclo $hstop 0.01
         wrdata handover_{$phase}.txt v(voutp) v(voutn) v(voutp1) v(voutn1)
-        option reltol=1e-4 vntol=1e-6
+        option reltol=1e-4
       end
     end
   end
