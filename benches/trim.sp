@@ -129,7 +129,8 @@ set wr_vecnames
 * names, and runs it. A part that fails trim writes no job, so j_kind keeps 0 and the loop ends.
 *   kind 1  trim readings: a sweep of the plan's index, at the job's codes
 *   kind 2  reference readings: VICM from 0.1 V to VDD - 0.1 V in 25 mV steps (the exhaustive search)
-*   kind 3  a corner phase: witness, then the CM sweep, 50 Hz AC and hand-over sweep that the job asks for
+*   kind 3  a corner phase: the CM sweep, 50 Hz AC and hand-over sweep that the job asks for; the hand-over
+*           sweep is also the phase's witness
 set kind = 1
 while $kind > 0
   shell $next_step
@@ -208,14 +209,6 @@ while $kind > 0
       if $phase_id = 1
         set phase = hot
       end
-      let level = $vdd / 2
-      alter vcm dc = $&level
-      op
-      let w_rthermo = 0.1 / abs(i(vthermo))
-      let w_vdd = v(vdd)
-      let w_ibias = v(ibias)
-      wrdata witness_{$phase}.txt w_rthermo w_vdd w_ibias
-      destroy all
 
       if $cmsweep = 1
         dc vcm $fstart $fstop $fstep
@@ -264,6 +257,10 @@ while $kind > 0
         option reltol=1e-5
         dc vcm $aclo $hstop 0.01
         wrdata handover_{$phase}.txt v(voutp) v(voutn) v(voutp1) v(voutn1)
+        let w_rthermo = 0.1 / abs(i(vthermo))
+        let w_vdd = v(vdd)
+        let w_ibias = v(ibias)
+        wrdata witness_{$phase}.txt w_rthermo w_vdd w_ibias
         option reltol=1e-4
       end
     end

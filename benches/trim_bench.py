@@ -94,11 +94,12 @@ def main() -> int:
 
     # what each phase ran at
     w_trim = procedure.read_witness(os.path.join(run_dir, "witness_trim.txt"), procedure.witness_row())
-    w_corner = procedure.read_witness(os.path.join(run_dir, "witness_corner.txt"))
+    row = procedure.hand_row(vdd)
+    w_corner = procedure.read_witness(os.path.join(run_dir, "witness_corner.txt"), row)
     checks = [("trim", trim.TRIM_TEMP_C, trim.TRIM_VDD, w_trim), ("corner", temp, vdd, w_corner)]
     if hot:
         checks.append(("hot", procedure.HOT_TEMP, vdd,
-                       procedure.read_witness(os.path.join(run_dir, "witness_hot.txt"))))
+                       procedure.read_witness(os.path.join(run_dir, "witness_hot.txt"), row)))
     for name, _, v_set, w in checks:
         if abs(w[1] - v_set) > 0.005:
             raise BenchError(f"{name} phase: VDD reads {w[1]:.4f} V, set to {v_set:g} V")

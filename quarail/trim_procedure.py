@@ -91,6 +91,11 @@ def read_witness(path: str, row: int = 0) -> tuple[float, float, float]:
     return rows[row][1], rows[row][2], rows[row][3]
 
 
+def hand_row(vdd: float) -> int:
+    """The hand-over sweep's point at mid-rail, where a corner phase's witness is read."""
+    return round((vdd / 2 - AC_MARGIN) / HAND_STEP)
+
+
 def witness_row() -> int:
     """The plan sweep's point at mid-rail."""
     for i, (v, _) in enumerate(plan_points()):
