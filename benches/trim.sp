@@ -252,16 +252,17 @@ while $kind > 0
 
       * The hand-over slope is a difference of neighbouring points 10 mV apart, so the sweep runs at reltol
       * 1e-5: at 1e-4 the solver's point errors reach tens of uV, the size of the slope being measured, and at
-      * 1e-6 or 1e-7 some points fail to converge on these models and fall back to a transient operating point.
+      * 1e-6 or 1e-7 points fail to converge on these models and fall back to a transient operating point. At
+      * 1e-5 a point can still need more than the default 50 Newton iterations, so itl2 is raised for the sweep.
       if $hand = 1
-        option reltol=1e-5
+        option reltol=1e-5 itl2=400
         dc vcm $aclo $hstop 0.01
         wrdata handover_{$phase}.txt v(voutp) v(voutn) v(voutp1) v(voutn1)
         let w_rthermo = 0.1 / abs(i(vthermo))
         let w_vdd = v(vdd)
         let w_ibias = v(ibias)
         wrdata witness_{$phase}.txt w_rthermo w_vdd w_ibias
-        option reltol=1e-4
+        option reltol=1e-4 itl2=50
       end
     end
   end
