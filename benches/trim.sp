@@ -252,8 +252,9 @@ while $kind > 0
 
       * The hand-over slope is a difference of neighbouring points 10 mV apart, so the sweep runs at reltol
       * 1e-5: at 1e-4 the solver's point errors reach tens of uV, the size of the slope being measured, and at
-      * 1e-6 or 1e-7 points fail to converge on these models and fall back to a transient operating point. At
-      * 1e-5 a point can still need more than the default 50 Newton iterations, so itl2 is raised for the sweep.
+      * 1e-7 most points fail to converge on these models (itl2 up to 500 tried) and fall back to a transient
+      * operating point. At 1e-5 a point can still need more than the default 50 Newton iterations, so itl2 is
+      * raised for the sweep.
       if $hand = 1
         option reltol=1e-5 itl2=400
         dc vcm $aclo $hstop 0.01
