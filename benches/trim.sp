@@ -251,12 +251,11 @@ while $kind > 0
       end
 
       * The hand-over slope is a difference of neighbouring points 10 mV apart, so the sweep runs at reltol
-      * 1e-5: at 1e-4 the solver's point errors reach tens of uV, the size of the slope being measured, and at
-      * 1e-7 most points fail to converge on these models (itl2 up to 500 tried) and fall back to a transient
-      * operating point. At 1e-5 a point can still need more than the default 50 Newton iterations, so itl2 is
-      * raised for the sweep.
+      * 3e-5: at 1e-4 the solver's point errors reach tens of uV, the size of the slope being measured. Tighter
+      * fails on these models: at 1e-7 most points fall back to a transient operating point (itl2 up to 500
+      * tried), and at 1e-5 a point of some mismatch samples does so even with itl2 at 400.
       if $hand = 1
-        option reltol=1e-5 itl2=400
+        option reltol=3e-5 itl2=400
         dc vcm $aclo $hstop 0.01
         wrdata handover_{$phase}.txt v(voutp) v(voutn) v(voutp1) v(voutn1)
         let w_rthermo = 0.1 / abs(i(vthermo))
