@@ -994,3 +994,9 @@ def test_job_file_names_every_vector(tmp_path):
     text = path.read_text()
     assert "No. Variables: 2" in text and "\t0\tj_kind\tnotype" in text and "\t1\tj_vdd\tnotype" in text
     assert text.endswith(" 0\t1\n\t1.14\n")
+
+
+@pytest.mark.parametrize("vdd, row", [(1.2, 30), (1.14, 27), (1.32, 36)])
+def test_witness_row_of_the_hand_over_sweep_is_mid_rail(vdd, row):
+    assert procedure.hand_row(vdd) == row
+    assert procedure.AC_MARGIN + row * procedure.HAND_STEP == pytest.approx(vdd / 2)
