@@ -3,6 +3,7 @@
 #   make model     compile the channel's Verilog-A model (build/model/quarail.osdi)
 #   make trim-yield  the long trim-yield run on the model, outside CI (runs/trim_yield.md)
 #   make recovery  overload recovery at the three corners, outside CI (figures for the datasheet)
+#   make pickup    mains pickup before and after the step trim, 5 samples, outside CI (figures for the datasheet)
 #   make logic     compile the trim register for Icarus (build/logic)
 #   make flow      the trim register through the stock OpenROAD flow (build/flow)
 #   make test      what CI runs: unit tests, the layout rule script, the wire loads against the assembled
@@ -118,6 +119,14 @@ macro-rc: setup netlist layout
 RECOVERY_CORNERS ?= typical slow_cold fast_hot
 recovery: setup netlist extracted
 	@set -e; for c in $(RECOVERY_CORNERS); do PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/recovery.toml recovery --corner $$c -j 2 --out build/recovery/$$c; done
+
+# Mains pickup through both hand-overs, before and after the step trim, outside CI: the production trim, then
+# 50 Hz of common mode, in each of 5 mismatch samples at the typical corner (build/pickup/CORNER).
+PICKUP_CORNER ?= typical
+PICKUP_JOBS ?= 2
+pickup: setup netlist extracted
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/pickup.toml pickup --corner $(PICKUP_CORNER) --samples 5 \
+	  -j $(PICKUP_JOBS) --out build/pickup/$(PICKUP_CORNER)
 
 # The channel model, compiled for ngspice's OSDI. The model bench compiles its own copy into each run folder.
 OPENVAF ?= openvaf
