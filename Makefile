@@ -121,7 +121,7 @@ recovery: setup netlist extracted
 	@set -e; for c in $(RECOVERY_CORNERS); do PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim closing/recovery.toml recovery --corner $$c -j 2 --out build/recovery/$$c; done
 
 # Mains pickup through both hand-overs, before and after the step trim, outside CI: the production trim, then
-# 50 Hz of common mode, in each of 5 mismatch samples at the typical corner (build/pickup/CORNER).
+# 50 Hz of common mode, in each of 5 mismatch samples at PICKUP_CORNER (build/pickup/CORNER).
 PICKUP_CORNER ?= typical
 PICKUP_JOBS ?= 2
 pickup: setup netlist extracted
