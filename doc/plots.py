@@ -2,12 +2,17 @@
 # ------------------------------------------------------------------------------------------------------------
 # plots.py  Datasheet curves from sign-off run folders
 # ------------------------------------------------------------------------------------------------------------
-"""doc/plots.py RUN_SPEC_DIR OUT_DIR: reads gm_sweep, trim and overload runs under RUN_SPEC_DIR (a `signoff run` or
-`signoff sim` spec folder) and writes gm_vs_vicm.png, cm_vs_vicm.png and overload_transfer.png into OUT_DIR, and
-from the model bench's run model_overload.png."""
+"""doc/plots.py RUN_SPEC_DIR OUT_DIR 'run': reads gm_sweep, trim and overload runs under RUN_SPEC_DIR (a `signoff
+run` or `signoff sim` spec folder) and writes gm_vs_vicm.png, cm_vs_vicm.png and overload_transfer.png into OUT_DIR,
+and from the model bench's run model_overload.png.
+
+doc/plots.py pickup RUN_SPEC_DIR OUT_DIR 'run': pickup.png from the pickup bench's runs (closing/pickup.toml).
+doc/plots.py handover RUN_SPEC_DIR OUT_DIR 'run' CORNER: handover_CORNER.png from the trim bench's runs at that
+corner, nominal and samples."""
 
 from __future__ import annotations
 
+import math
 import os
 import sys
 
@@ -17,6 +22,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
+MAINS_HZ = 50.0
+STEP_RESET_CODE = 32
 
 
 class PlotError(Exception):
@@ -162,7 +169,163 @@ def plot_model(spec: str, out: str, caption: str) -> None:
            "Overload transfer of channel 0, model against transistors, typical corner", caption, out, ncol=2)
 
 
+# ============================================================================================================
+# Mains pickup and the hand-overs
+# ============================================================================================================
+
+def runs_of(folder: str, corner: str) -> list[tuple[str, str]]:
+    """(label, path) of a bench's run folders at one corner: the nominal run, then the samples in order."""
+    if not os.path.isdir(folder):
+        raise PlotError(f"{folder}: no such run folder")
+    found = []
+    for name in os.listdir(folder):
+        if name == corner:
+            found.append((0, "nominal", os.path.join(folder, name)))
+        elif name.startswith(f"{corner}_sample_") and name[len(corner) + 8:].isdigit():
+            k = int(name[len(corner) + 8:])
+            found.append((k, f"sample {k}", os.path.join(folder, name)))
+    if not found:
+        raise PlotError(f"{folder}: no run at corner {corner}")
+    return [(label, path) for _, label, path in sorted(found)]
+
+
+def printed(log: str, prefix: str) -> list[str]:
+    """The lines of a command bench's log that start with `prefix`."""
+    with open(log, encoding="utf-8", errors="replace") as f:
+        return [line.strip() for line in f if line.startswith(prefix)]
+
+
+def pickup_run(folder: str) -> tuple[float, list[float], dict]:
+    """(gain of each channel, time over the last whole period from its start, {channel: (VOUTP - VOUTN) / G in
+    uV, mean removed}) of one pickup session."""
+    ac = columns(os.path.join(folder, "pickup_ac.txt"), 5)
+    if len(ac) != 1 or abs(ac[0][0] - MAINS_HZ) > 1e-6:
+        raise PlotError(f"{folder}: expected one AC point at {MAINS_HZ:g} Hz")
+    gains = (abs(complex(ac[0][1], ac[0][2])), abs(complex(ac[0][3], ac[0][4])))
+    rows = columns(os.path.join(folder, "pickup_wave.txt"), 4)
+    start = rows[-1][0] - 1 / MAINS_HZ
+    rows = [r for r in rows if r[0] >= start - 1e-9]
+    if len(rows) < 100:
+        raise PlotError(f"{folder}: too few points in the last period")
+    out = {}
+    for ch in (0, 1):
+        vod = [r[2 + ch] / gains[ch] * 1e6 for r in rows]
+        mean = sum(vod) / len(vod)
+        out[ch] = [v - mean for v in vod]
+    return gains, [(r[0] - start) * 1e3 for r in rows], out
+
+
+def plot_pickup(spec: str, out: str, caption: str, corner: str = "typical") -> None:
+    runs = runs_of(os.path.join(spec, "pickup"), corner)
+    fig, axes = plt.subplots(2, 1, figsize=(7.2, 5.2), dpi=100, sharex=True)
+    titles = (f"Step code at reset ({STEP_RESET_CODE})", "Step code picked by the production trim")
+    for ax, name, title in zip(axes, ("step_reset", "step_trimmed"), titles):
+        for label, path in runs:
+            _, t, vod = pickup_run(os.path.join(path, name))
+            line, = ax.plot(t, vod[0], lw=1.0, label=f"{label}, channel 0")
+            ax.plot(t, vod[1], "--", lw=1.0, color=line.get_color(), label=f"{label}, channel 1")
+        ax.set_title(title, fontsize=9)
+        ax.set_ylabel("(VOUTP - VOUTN) / G (uV)")
+        ax.grid(True, alpha=0.3)
+    axes[0].legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    axes[1].set_xlabel("time over the last mains period (ms); VICM = 0.6 V + 0.3 V sin(2 pi 50 Hz t)")
+    fig.suptitle(f"Mains pickup, 600 mVpp of 50 Hz common mode, {corner} corner, mean removed", fontsize=10)
+    fig.text(0.01, 0.01, caption, fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def corner_vdd(folder: str) -> float:
+    """VDD of a run, from the .param line of its header."""
+    with open(os.path.join(folder, "header.spice"), encoding="utf-8") as f:
+        for line in f:
+            if line.startswith(".param vdd="):
+                return float(line.split("=", 1)[1])
+    raise PlotError(f"{folder}: no VDD in header.spice")
+
+
+def trim_gains(folder: str) -> tuple[float, float]:
+    """Each channel's lower 50 Hz gain of the two test points, at the codes picked: run a drives channel 0
+    differentially, run b channel 1."""
+    gains = ([], [])
+    for point in (0, 1):
+        a = columns(os.path.join(folder, f"ac_corner_{point}_a_s0.txt"), 5)[0]
+        b = columns(os.path.join(folder, f"ac_corner_{point}_b_s0.txt"), 5)[0]
+        gains[0].append(abs(complex(a[1], a[2])))
+        gains[1].append(abs(complex(b[3], b[4])))
+    return min(gains[0]), min(gains[1])
+
+
+def step_readings(folder: str, ch: int) -> tuple[int, int, list[tuple[float, float]]]:
+    """(CM code, step code, [(VICM, VOUTP - VOUTN)]) of the production readings at the picked CM code and the
+    step reset code, at 27 C and 1.2 V, from the trim bench's table."""
+    picked = [line for line in printed(os.path.join(folder, "command.log"), f"trim: channel {ch}: step code ")]
+    if len(picked) != 1:
+        raise PlotError(f"{folder}: no step code of channel {ch} in command.log")
+    words = picked[0].split()
+    step, cm = int(words[5]), int(words[words.index("at") + 2].rstrip(","))
+    rows = []
+    with open(os.path.join(folder, "trim_readings_sparse.txt"), encoding="utf-8") as f:
+        for line in f:
+            cols = line.split()
+            if line.startswith("#") or len(cols) != 6:
+                continue
+            if int(cols[0]) == ch and int(cols[1]) == cm and int(cols[2]) == STEP_RESET_CODE:
+                rows.append((float(cols[3]), float(cols[4]) - float(cols[5])))
+    if len(rows) < 5:
+        raise PlotError(f"{folder}: no readings of channel {ch} at code {cm}, step code {STEP_RESET_CODE}")
+    return cm, step, sorted(rows)
+
+
+def plot_handover(spec: str, out: str, caption: str, corner: str) -> None:
+    runs = runs_of(os.path.join(spec, "trim"), corner)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(7.6, 5.6), dpi=100, sharex=True)
+    phases = [("handover_corner.txt", "-", "")]
+    for label, path in runs:
+        vdd = corner_vdd(path)
+        lo, hi = 0.3, vdd - 0.3
+        gains = trim_gains(path)
+        if os.path.exists(os.path.join(path, "handover_hot.txt")):
+            phases = [("handover_corner.txt", "-", ""), ("handover_hot.txt", ":", ", 70 C")]
+        for ch in (0, 1):
+            cm, step, before = step_readings(path, ch)
+            g = gains[ch]
+            ref = [d for v, d in before if abs(v - 0.6) < 1e-6]
+            before = [(v, (d - ref[0]) / g * 1e6) for v, d in before if lo - 1e-6 <= v <= hi + 1e-6]
+            line, = top.plot([r[0] for r in before], [r[1] for r in before], "o--", ms=3, lw=0.8,
+                             label=f"{label} ch {ch}, codes {cm}/{STEP_RESET_CODE}, 27 C")
+            colour = line.get_color()
+            for name, style, note in phases:
+                rows = columns(os.path.join(path, name), 5)
+                v = [r[0] for r in rows]
+                d = [(r[1 + 2 * ch] - r[2 + 2 * ch]) / g * 1e6 for r in rows]
+                mid = min(range(len(v)), key=lambda i: abs(v[i] - 0.6))
+                top.plot(v, [x - d[mid] for x in d], style, lw=1.0, color=colour,
+                         label=f"{label} ch {ch}, codes {cm}/{step}{note}")
+                slope_v = [(a + b) / 2 for a, b in zip(v, v[1:])]
+                cmrr = [200.0 if y == x else 20 * math.log10(1e6 / abs((y - x) / (b - a)))
+                        for a, b, x, y in zip(v, v[1:], d, d[1:])]
+                bottom.plot(slope_v, cmrr, style, lw=1.0, color=colour)
+    top.set_ylabel("(VOUTP - VOUTN) / G (uV),\nfrom its value at VICM 0.6 V")
+    top.set_title(f"Hand-over error and CMRR against VICM, {corner} corner", fontsize=10)
+    top.legend(fontsize=5, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    top.grid(True, alpha=0.3)
+    bottom.axhline(66.0, color="k", lw=0.8, alpha=0.6)
+    bottom.text(0.005, 67.0, "66 dB", fontsize=7, transform=bottom.get_yaxis_transform())
+    bottom.set_ylabel("hand-over CMRR (dB)")
+    bottom.set_xlabel("input common mode VICM (V)")
+    bottom.set_ylim(40, 140)
+    bottom.grid(True, alpha=0.3)
+    fig.text(0.01, 0.01, caption, fontsize=6)
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main(argv: list[str]) -> int:
+    if len(argv) >= 2 and argv[1] in ("pickup", "handover"):
+        return main_extra(argv)
     if len(argv) != 4:
         print("usage: doc/plots.py RUN_SPEC_DIR OUT_DIR 'run description'")
         return 2
@@ -177,6 +340,29 @@ def main(argv: list[str]) -> int:
         plot_model(spec, os.path.join(out_dir, "model_overload.png"),
                    f"{run}; model bench, typical corner; every leaf extracted")
     except (OSError, ValueError, PlotError) as err:
+        print(f"ERROR: plots: {err}")
+        return 1
+    return 0
+
+
+def main_extra(argv: list[str]) -> int:
+    if not (argv[1] == "pickup" and len(argv) in (5, 6) or argv[1] == "handover" and len(argv) == 6):
+        print("usage: doc/plots.py pickup RUN_SPEC_DIR OUT_DIR 'run description' [CORNER]\n"
+              "       doc/plots.py handover RUN_SPEC_DIR OUT_DIR 'run description' CORNER")
+        return 2
+    spec, out_dir, run = argv[2], argv[3], argv[4]
+    try:
+        if argv[1] == "pickup":
+            corner = argv[5] if len(argv) == 6 else "typical"
+            plot_pickup(spec, os.path.join(out_dir, "pickup.png" if corner == "typical" else f"pickup_{corner}.png"),
+                        f"{run}; pickup bench; every leaf extracted", corner)
+        else:
+            corner = argv[5]
+            plot_handover(spec, os.path.join(out_dir, f"handover_{corner}.png"),
+                          f"{run}; trim bench; every leaf extracted\ndashed with points: the production"
+                          " readings at step code 32 (27 C, 1.2 V); lines: the fine sweep at the codes picked, at"
+                          " the corner", corner)
+    except (OSError, ValueError, IndexError, PlotError) as err:
         print(f"ERROR: plots: {err}")
         return 1
     return 0
