@@ -129,7 +129,8 @@ set wr_vecnames
 * names, and runs it. A part that fails trim writes no job, so j_kind keeps 0 and the loop ends.
 *   kind 1  trim readings: a sweep of the plan's index, at the job's codes
 *   kind 2  reference readings: VICM from 0.1 V to VDD - 0.1 V in 25 mV steps (the exhaustive search)
-*   kind 3  a corner phase: witness, then the CM sweep, 50 Hz AC and hand-over sweep that the job asks for
+*   kind 3  a corner phase: the CM sweep, 50 Hz AC and hand-over sweep that the job asks for; the hand-over
+*           sweep is also the phase's witness
 set kind = 1
 while $kind > 0
   shell $next_step
@@ -208,14 +209,6 @@ while $kind > 0
       if $phase_id = 1
         set phase = hot
       end
-      let level = $vdd / 2
-      alter vcm dc = $&level
-      op
-      let w_rthermo = 0.1 / abs(i(vthermo))
-      let w_vdd = v(vdd)
-      let w_ibias = v(ibias)
-      wrdata witness_{$phase}.txt w_rthermo w_vdd w_ibias
-      destroy all
 
       if $cmsweep = 1
         dc vcm $fstart $fstop $fstep
@@ -258,12 +251,19 @@ while $kind > 0
       end
 
       * The hand-over slope is a difference of neighbouring points 10 mV apart, so the sweep runs at reltol
-      * 1e-7: at 1e-4 the solver's point errors reach tens of uV, the size of the slope being measured.
+      * 1e-5: at 1e-4 the solver's point errors reach tens of uV, the size of the slope being measured, and at
+      * 1e-7 most points fail to converge on these models (itl2 up to 500 tried) and fall back to a transient
+      * operating point. At 1e-5 a point can still need more than the default 50 Newton iterations, so itl2 is
+      * raised for the sweep.
       if $hand = 1
-        option reltol=1e-7 vntol=1e-10
+        option reltol=1e-5 itl2=400
         dc vcm $aclo $hstop 0.01
         wrdata handover_{$phase}.txt v(voutp) v(voutn) v(voutp1) v(voutn1)
-        option reltol=1e-4 vntol=1e-6
+        let w_rthermo = 0.1 / abs(i(vthermo))
+        let w_vdd = v(vdd)
+        let w_ibias = v(ibias)
+        wrdata witness_{$phase}.txt w_rthermo w_vdd w_ibias
+        option reltol=1e-4 itl2=50
       end
     end
   end
