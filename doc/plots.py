@@ -24,6 +24,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ("typical", "slow_cold", "fast_hot")
 MAINS_HZ = 50.0
 STEP_RESET_CODE = 32
+TRIM_VDD = 1.2
 
 
 class PlotError(Exception):
@@ -236,13 +237,18 @@ def plot_pickup(spec: str, out: str, caption: str, corner: str = "typical") -> N
     plt.close(fig)
 
 
-def corner_vdd(folder: str) -> float:
-    """VDD of a run, from the .param line of its header."""
+def corner_conditions(folder: str) -> tuple[float, float]:
+    """(VDD, temperature) of a run, from its header."""
+    vdd = temp = None
     with open(os.path.join(folder, "header.spice"), encoding="utf-8") as f:
         for line in f:
             if line.startswith(".param vdd="):
-                return float(line.split("=", 1)[1])
-    raise PlotError(f"{folder}: no VDD in header.spice")
+                vdd = float(line.split("=", 1)[1])
+            elif line.startswith(".temp "):
+                temp = float(line.split()[1])
+    if vdd is None or temp is None:
+        raise PlotError(f"{folder}: no VDD or temperature in header.spice")
+    return vdd, temp
 
 
 def trim_gains(folder: str) -> tuple[float, float]:
@@ -281,18 +287,17 @@ def step_readings(folder: str, ch: int) -> tuple[int, int, list[tuple[float, flo
 def plot_handover(spec: str, out: str, caption: str, corner: str) -> None:
     runs = runs_of(os.path.join(spec, "trim"), corner)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7.6, 5.6), dpi=100, sharex=True)
-    phases = [("handover_corner.txt", "-", "")]
     for label, path in runs:
-        vdd = corner_vdd(path)
-        lo, hi = 0.3, vdd - 0.3
+        vdd, temp = corner_conditions(path)
         gains = trim_gains(path)
+        phases = [("handover_corner.txt", "-", f", {temp:g} C")]
         if os.path.exists(os.path.join(path, "handover_hot.txt")):
-            phases = [("handover_corner.txt", "-", ""), ("handover_hot.txt", ":", ", 70 C")]
+            phases.append(("handover_hot.txt", ":", ", 70 C"))
         for ch in (0, 1):
             cm, step, before = step_readings(path, ch)
             g = gains[ch]
             ref = [d for v, d in before if abs(v - 0.6) < 1e-6]
-            before = [(v, (d - ref[0]) / g * 1e6) for v, d in before if lo - 1e-6 <= v <= hi + 1e-6]
+            before = [(v, (d - ref[0]) / g * 1e6) for v, d in before if 0.3 - 1e-6 <= v <= TRIM_VDD - 0.3 + 1e-6]
             line, = top.plot([r[0] for r in before], [r[1] for r in before], "o--", ms=3, lw=0.8,
                              label=f"{label} ch {ch}, codes {cm}/{STEP_RESET_CODE}, 27 C")
             colour = line.get_color()
