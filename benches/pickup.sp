@@ -23,7 +23,6 @@
 .csparam step0={step0}
 .csparam step1={step1}
 .csparam tend={tend}
-.csparam vcmv={vcm}
 
 * ================================================================================================================
 * Supply, bias and reference
@@ -153,7 +152,7 @@ destroy all
 * ================================================================================================================
 * Mains pickup
 * ================================================================================================================
-* Steps of at most 50 us: VICM moves by at most 5 mV between points, a tenth of a hand-over's width.
+* Steps of at most 50 us, so that VICM moves by at most 4.7 mV between points.
 tran 50u $&tend 0 50u
 let vod0 = v(voutp0) - v(voutn0)
 let vod1 = v(voutp1) - v(voutn1)
