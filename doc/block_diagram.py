@@ -42,7 +42,7 @@ def main(path: str) -> None:
     ax.text(16.3, 11.8, "quarail (hard macro)", ha="right", va="top", fontsize=9, style="italic")
     ax.add_patch(Rectangle((2.0, 3.0), 14.0, 5.7, facecolor="none", edgecolor="#909090", linewidth=0.8))
     ax.add_patch(Rectangle((2.15, 2.85), 14.0, 5.7, facecolor="none", edgecolor="#b0b0b0", linewidth=0.8))
-    ax.text(2.2, 3.15, "channel c = 0, 1 (channel 1 mirrored about the bias)", fontsize=8, style="italic")
+    ax.text(11.1, 3.15, "channel c = 0, 1 (channel 1 mirrored)", fontsize=8, style="italic")
 
     # shared bias
     box(ax, 2.4, 9.4, 4.6, 2.0, "qr_bias", ["references from IBIAS", "switch gates at 4/9 and 5/9 VDD"])
@@ -61,11 +61,14 @@ def main(path: str) -> None:
     box(ax, 11.9, 6.05, 3.4, 1.25, "qr_opamp P", ["two-stage Miller, class AB"], size=8.5)
     box(ax, 11.9, 4.65, 3.4, 1.25, "qr_opamp N", ["two-stage Miller, class AB"], size=8.5)
     box(ax, 12.6, 3.75, 2.0, 0.75, "qr_rf", [], size=8)
+    box(ax, 7.3, 3.15, 3.6, 1.2, "qr_step", ["6-bit offset-step DAC"], size=8.5)
 
     arrow(ax, (0.3, 6.8), (2.6, 6.8), "INPc")
     arrow(ax, (0.3, 5.0), (2.6, 5.0), "INNc")
     arrow(ax, (6.8, 6.9), (8.0, 6.9), "FTP FTN")
     arrow(ax, (6.8, 5.3), (8.0, 5.3), "FBP FBN")
+    arrow(ax, (6.8, 3.75), (7.3, 3.75), "RN", above=True)
+    arrow(ax, (9.1, 4.35), (9.1, 4.6))
     arrow(ax, (10.6, 6.6), (11.9, 6.6), "OUTP")
     arrow(ax, (10.6, 5.2), (11.9, 5.2), "OUTN")
     arrow(ax, (15.6, 6.6), (17.8, 6.6), "VOUTPc")
@@ -73,9 +76,10 @@ def main(path: str) -> None:
     arrow(ax, (17.8, 9.0), (13.6, 8.0), "VREF (VDD/2)")
 
     # trim register, outside the macro
-    box(ax, 2.4, 0.2, 7.6, 1.5, "quarail_trim_reg (separate digital block)", ["clk rst_n csb sdi -> sdo;  reset code 8"],
+    box(ax, 2.4, 0.2, 7.6, 1.5, "quarail_trim_reg (separate digital block)", ["clk rst_n csb sdi -> sdo;  reset codes 8 and 32"],
         colour=DIGITAL)
     arrow(ax, (4.7, 1.7), (4.7, 3.6), "Tc3..Tc0", above=True, dx=0.7)
+    arrow(ax, (8.6, 1.7), (8.6, 3.15), "Sc5..Sc0", above=True, dx=0.7)
 
     fig.tight_layout()
     fig.savefig(path, dpi=110)

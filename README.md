@@ -13,7 +13,13 @@ half of each pair's current is mirrored to the opposite side of the folded casco
 production for each channel, trims that ratio so that the output common mode moves by at most 60 mV over the
 whole input common-mode range. Two transimpedance stages per channel (two-stage Miller op-amps with rhigh
 feedback to mid-rail) turn the currents into voltages, G = 10 V/V. The two channels share the bias block and the
-chip's mid-rail reference; a serial trim register (SystemVerilog) holds both codes.
+chip's mid-rail reference; a serial trim register (SystemVerilog) holds the codes.
+
+The channel's input offset is the P pair's below the hand-overs and the N pair's above them, so a common mode
+that swings through them (mains pickup on a dry electrode) writes the step between the two offsets onto the
+output. A 6-bit current-steering DAC on the N pair's replica current (qr_step) injects a differential current
+proportional to the N pair's share of the tail into the fold, and a second production code, picked from the same
+VICM readings as the CM code, trims the step out.
 
 The technique follows "A compensation structure for the output common-mode current of a rail-to-rail constant-gm
 transconductance stage" (section II: constant gm by doubling the active tail; compensation that mirrors half of
@@ -32,27 +38,29 @@ differential pairs" (Eq. (4), Eq. (5) and Fig. 2.4).
   INNc -+ N pair + P pair (WI)   | FBP FBN | folded  | OUTN  +--------+ |
         | switches MSN, MSP      |-------->| cascode |------>| qr_tia |-+--> VOUTNc  (5 pF)
         | 3 steering mirrors     |         +---------+       +--------+
-        | CM compensation + trim |                          channel c = 0 and 1
-        +------------------------+
-             ^ Tc3..Tc0
-             |
-   +----------------------------------------------------------+
-   | quarail_trim_reg: clk rst_n csb sdi sdo -> trim0, trim1  |  (reset code 8 on both)
-   +----------------------------------------------------------+
+        | CM compensation + trim |   RN  +---------+ FBP FBN (into the fold)
+        |                        |------>| qr_step |-------->   channel c = 0 and 1
+        +------------------------+       +---------+
+             ^ Tc3..Tc0                       ^ Sc5..Sc0
+             |                                |
+   +-----------------------------------------------------------------------------+
+   | quarail_trim_reg: clk rst_n csb sdi sdo -> trim0, trim1, step0, step1        |  (reset 8 and 32)
+   +-----------------------------------------------------------------------------+
 ```
 
 | block | file | what it is |
 |---|---|---|
 | qr_bias | xschem/qr_bias.sch, layout/qr_bias.tcl | references from IBIAS; switch gates at 4/9 and 5/9 of VDD; cascode bias |
 | qr_input | xschem/qr_input.sch, layout/qr_input.tcl | both pairs, the switches, the three mirrors, the compensation with its trim units |
+| qr_step | xschem/qr_step.sch, layout/qr_step.tcl | offset-step DAC: a 6-bit M-2M PMOS ladder on RN, each leg steered to FBP or FBN |
 | qr_fold | xschem/qr_fold.sch, layout/qr_fold.tcl | folded cascode, current outputs |
 | qr_opamp | xschem/qr_opamp.sch, layout/qr_opamp.tcl | two-stage Miller op-amp with a class-AB output, cap_cmim and rppd compensation |
-| qr_rf | xschem/qr_rf.sch, layout/qr_rf.tcl | a channel's two feedback resistors, rhigh, interdigitated |
+| qr_rf | xschem/qr_rf.sch, layout/qr_rf.tcl | a channel's two feedback resistors, eight rhigh segments each, interdigitated |
 | qr_tia | spice/qr_tia.spice | a channel's two TIAs: two qr_opamp and qr_rf, Rf from each INM to its FB |
 | qr_channel | spice/qr_channel.spice | input stage, fold, the two TIAs, with the feedback ends as ports |
 | quarail_open | spice/quarail_open.spice | the bias block and both channels with the TIA loops open (the stability bench breaks them here) |
-| quarail | spice/quarail.spice | quarail_open with each loop closed; trim pins T00..T03 and T10..T13 |
-| quarail_trim_reg | rtl/quarail_trim_reg.sv | serial register of both codes; taken through the kit's stock OpenROAD flow (flow/) |
+| quarail | spice/quarail.spice | quarail_open with each loop closed; trim pins T00..T03, T10..T13 and step pins S00..S05, S10..S15 |
+| quarail_trim_reg | rtl/quarail_trim_reg.sv | serial register of each channel's CM code and step code; taken through the kit's stock OpenROAD flow (flow/) |
 | quarail_channel | model/quarail.va | Verilog-A model of one channel for OpenVAF, fitted at each corner by the model bench |
 
 The datasheet is doc/datasheet.md (ports, characteristics over corners and mismatch, trim, register, model,
