@@ -295,7 +295,7 @@ class Channel:
 
     def __init__(self, work: Path, header: str, osdi: str, channel: int):
         self.work, self.header, self.osdi, self.channel = work, header, osdi, channel
-        self.plan = trim.vicm_steps()
+        self.plan = list(trim.SPARSE_VICM)
         self.failures = 0
         self.runs = 0
         self.readings = {}
