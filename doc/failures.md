@@ -599,3 +599,50 @@ currents (a scratch fixture used only while sizing, never in a bench).
   all failed, and its transient operating point left VREF at 0.19 V behind the bench's 100 nF.
 - Cause: not found; the rhigh segments reported voltages past their vmax during the iterations.
 - Fix: none yet. The run's gain is not used; its supply spread is quoted with the caveat (design review R20).
+
+## qr_rf at 2 um: EXTBlock spacing, then a low Rf
+- Seen: the first wide drawing (2u segments at the narrow pitch's 0.6 um gap) failed EXTB.b 17 times (EXTBlock
+  space 0.31 um); with the gap at 0.9 um it passed, but Rf read 156.5 kOhm at typical against 170 to 190.
+- Cause: the gap was taken from the 0.5 um drawing; at 2 um the heads' resistance a segment falls four times
+  and the width's loss (delta W) counts for less, so the same squares give less resistance.
+- Fix: 0.9 um between segments and a segment length of 31.25 um: 177.7 kOhm.
+
+## Op-amp output sinks at 2u/3u: phase margin
+- Seen: with MN1, MN2 and MRN at 2u/3u MNY kept 25 mV over Vds,sat at fast_hot (R12), but the loop's phase
+  margin fell from 62.4 to 60.2 deg at slow_cold and to 55.4 deg at the crossing ss_res_bcs.
+- Cause: at W/L 0.67 the output sink's gm at its idle current is lower (closer to moderate inversion), which
+  lowers the output pole; 0.7u/1u, with less gate area, lost as much.
+- Fix: 1u/1u (W/L 1): MNY 26 mV or more over Vds,sat at every corner and crossing, 56.4 deg at ss_res_bcs.
+
+## Step trim: the step code's sign
+- Seen: every part failed the step trim as a reversed DAC.
+- Cause: the procedure assumed that VOUTP - VOUTN rises with the step code; current steered into FBP reaches the
+  P-side TIA's summing node and lowers VOUTP, so the circuit gives -0.37 mV a code at typical and -0.48 mV at
+  slow_cold.
+- Fix: the expected change is -0.43 mV a code; the synthetic parts and the yield model follow.
+
+## Hand-over sweep: reltol 1e-7 does not converge
+- Seen: at reltol 1e-7 most points of the 10 mV hand-over sweep fell back to source stepping and a transient
+  operating point (itl2 up to 500 and vntol to 1e-10 tried); at 1e-6 two points failed, at 1e-5 a point of two
+  mismatch samples, each session then running again slower.
+- Fix: reltol 3e-5 with itl2 400, where every point of the samples tried converges. On the nominal run 3e-5
+  agrees with 1e-5 within 0.04 dB and 0.01 uV, and two identical channels' slopes agree within 0.015 mV/V, against
+  the 5 mV/V of output slope that 66 dB allows.
+
+## First-cut step DAC: the carry at 31/32
+- Seen: with the first-cut ladder (units 1.6u/100u) VOUTP - VOUTN at 0.9 V moved 0.84 mV from code 31 to 32,
+  about 1.2 LSB of DNL, so the pick by measurement landed a code above the prediction in 22 of 52 channels.
+- Cause: not found; the first cut was not simulated again.
+- Fix: the ladder as drawn (units 0.85u/50u, sized for a 46 uV LSB) reads |INL| 0.06 LSB and DNL 0.12 LSB at
+  typical (`signoff sim signoff/qr_step.toml step --corner typical`), and on the trim bench codes 31 and 33 read
+  alike (0.463 mV each, nominal typical).
+
+## Trim bench cost with the step code
+- Seen: a mismatch sample's session took 20 to 27 s of CPU at typical and 66 to 80 s at slow_cold, against 8
+  and 24 s before; the sign-off's trim share rose from about 17 to about 50 CPU-minutes.
+- Cause: each analysis's operating point (about 1.4 s at typical and 2.5 s at slow_cold, gmin stepping in every
+  one) dominates; the step adds two to four readings at 27 C and a hand-over sweep in each phase, and qr_step
+  and the larger qr_rf add devices and capacitors. Skipping ngspice's direct Newton attempt at the slow corner
+  saved nothing (104.6 s against 105.5 s for the nominal session).
+- Fix: one operating point fewer a phase (the witness read from the hand-over sweep); the rest is open (see
+  README).
