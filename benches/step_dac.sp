@@ -75,6 +75,10 @@ xcln  VOUTN VSS cap_cmim w=57.7u l=57.7u m=1
 
 .control
 set num_threads=1
+* More Newton and source-stepping iterations than the defaults. With the defaults about one code in 600 fell
+* back to ngspice's transient operating point, 10 us long, which leaves the electrode and VREF filters (2.4 ms,
+* 1 ms) unsettled and read near zero current. A code that still falls back now fails its run.
+option itl1=1000 srcsteps=100
 let vddv = @vdds[dc]
 let vid = 1e-3
 * loop variables made before the first analysis, so that they stay in view from every later plot
