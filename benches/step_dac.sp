@@ -97,11 +97,14 @@ let v = 0
 * back to a transient operating point that is not settled (0.7 nA off at code 32). At 1e-4 the DAC's currents
 * agree with the 1e-6 points to 1e-5 of their value, 0.001 LSB.
 
-* ---- every code, an operating point each ----
-* S0 is the LSB. Each line holds the code, I(FBP) and I(FBN) from the DAC and the fold's differential output.
+* ---- the legs one at a time, and the carry codes ----
+* The legs are never switched off and each divides the ladder's current whatever its neighbours' state, so the
+* transfer is the sum of the legs: code 0, each bit alone, then codes 31 and 63 to check that sum (quarail
+* step_dac builds the 64 codes from the legs). Each line holds the code, I(FBP) and I(FBN) from the DAC and
+* the fold's differential output.
 echo "code ifbp ifbn iout" > step_codes.txt
-let code = 0
-while code < 64
+foreach c 0 1 2 4 8 16 32 31 63
+  let code = $c
   let rest = code
   let bit = 0
   while bit < 6
@@ -132,7 +135,6 @@ while code < 64
   let ifbn = i(vsn)
   let iout = i(vop) - i(von)
   echo "$&code $&ifbp $&ifbn $&iout" >> step_codes.txt
-  let code = code + 1
 end
 
 * ---- transconductance at the reset code ----

@@ -17,6 +17,12 @@ RESET = 32
 # The trim's search window round the reset code (review O3): INL and DNL are judged over it.
 WINDOW = (16, 48)
 
+# Codes the bench simulates: code 0, each bit alone, then the major carry's codes and the top code, which check
+# that the legs add up.
+LEGS = (0, 1, 2, 4, 8, 16, 32)
+CHECKS = (31, 63)
+MEASURED = LEGS + CHECKS
+
 
 @dataclass(frozen=True)
 class Transfer:
@@ -109,19 +115,48 @@ def read_table(path: str, columns: Sequence[str]) -> list[list[float]]:
     return rows
 
 
-def read_codes(path: str) -> tuple[list[float], list[float], list[float]]:
-    """I(FBP), I(FBN) and the fold's output current at codes 0 to 63, each code exactly once, in order."""
+def read_codes(path: str) -> dict:
+    """(I(FBP), I(FBN), fold output current) of each code in MEASURED, each exactly once, in that order."""
     rows = read_table(path, ("code", "ifbp", "ifbn", "iout"))
     codes = [row[0] for row in rows]
-    if codes != [float(c) for c in range(CODES)]:
-        raise MeasureError(f"{path}: codes are not 0 to {CODES - 1} in order")
-    return [r[1] for r in rows], [r[2] for r in rows], [r[3] for r in rows]
+    if codes != [float(c) for c in MEASURED]:
+        raise MeasureError(f"{path}: codes are not {' '.join(map(str, MEASURED))} in that order")
+    return {int(row[0]): tuple(row[1:]) for row in rows}
+
+
+def superpose(measured: dict) -> tuple[list[float], list[float], list[float]]:
+    """I(FBP), I(FBN) and the output current at codes 0 to 63 from code 0 and each bit alone: every leg is
+    always on, so a code's currents are code 0's plus the change that each of its bits makes alone."""
+    missing = [c for c in LEGS if c not in measured]
+    if missing:
+        raise MeasureError(f"codes {' '.join(map(str, missing))} missing: the transfer needs code 0 and each bit")
+    base = measured[0]
+    out = ([], [], [])
+    for code in range(CODES):
+        for k in range(3):
+            out[k].append(base[k] + sum(measured[1 << b][k] - base[k] for b in range(6) if code >> b & 1))
+    return out
+
+
+def superposition_error(measured: dict, ifbp: Sequence[float], ifbn: Sequence[float], lsb: float) -> float:
+    """Largest difference, in LSB, between the differential current measured at the check codes and the sum of
+    the legs there."""
+    if lsb == 0:
+        raise MeasureError("a zero LSB")
+    worst_error = 0.0
+    for code in CHECKS:
+        if code not in measured:
+            raise MeasureError(f"check code {code} missing")
+        p, n, _ = measured[code]
+        worst_error = max(worst_error, abs(((p - n) - (ifbp[code] - ifbn[code])) / lsb))
+    return worst_error
 
 
 def figures(folder: str) -> list[tuple[str, float]]:
     """The bench's figures. The direction of the codes shows in step_lsb_na (a higher code puts more current
     into FBP); the input-referred LSB is its size, whichever way the fold turns it."""
-    ifbp, ifbn, iout = read_codes(os.path.join(folder, "step_codes.txt"))
+    measured = read_codes(os.path.join(folder, "step_codes.txt"))
+    ifbp, ifbn, iout = superpose(measured)
     gm_rows = read_table(os.path.join(folder, "step_gm.txt"), ("vid", "iout"))
     gm = transconductance([r[0] for r in gm_rows], [r[1] for r in gm_rows])
     dac = transfer(ifbp, ifbn)
@@ -135,6 +170,7 @@ def figures(folder: str) -> list[tuple[str, float]]:
         ("step_inl_all_lsb",  worst(dac.inl, 0, CODES - 1)),
         ("step_dnl_all_lsb",  worst(dac.dnl, 1, CODES - 1)),
         ("step_cm_change_na", dac.cm_change * 1e9),
+        ("step_sum_err_lsb",  superposition_error(measured, ifbp, ifbn, dac.lsb)),
         ("step_gm_us",        gm * 1e6),
         ("step_lsb_uv",       abs(lsb_in) * 1e6),
         ("step_range_mv",     range_in * 1e3),

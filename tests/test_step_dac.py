@@ -33,8 +33,8 @@ def currents(unit=IU, errors=None, swapped=False):
 
 
 def write_bench(folder, ifbp, ifbn, iout, gm_rows):
-    lines = ["code ifbp ifbn iout"] + [f"{c} {p:.9e} {n:.9e} {o:.9e}" for c, (p, n, o) in
-                                       enumerate(zip(ifbp, ifbn, iout))]
+    """The bench's tables: the codes it simulates, in its order."""
+    lines = ["code ifbp ifbn iout"] + [f"{c} {ifbp[c]:.9e} {ifbn[c]:.9e} {iout[c]:.9e}" for c in step_dac.MEASURED]
     (folder / "step_codes.txt").write_text("\n".join(lines) + "\n")
     (folder / "step_gm.txt").write_text("vid iout\n" + "".join(f"{v} {i}\n" for v, i in gm_rows))
 
@@ -182,7 +182,7 @@ def test_main_prints_named_figures(tmp_path, capsys):
     assert step_dac.main(["step_dac", str(bench_folder(tmp_path))]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[0].startswith("step_lsb_na = 2.5")
-    assert all(" = " in line for line in out) and len(out) == 10
+    assert all(" = " in line for line in out) and len(out) == 11
 
 
 def mangle_codes(folder, edit):
@@ -192,20 +192,47 @@ def mangle_codes(folder, edit):
 
 
 @pytest.mark.parametrize("edit", [
-    lambda lines: lines[:-1],                                # code 63 missing
-    lambda lines: lines[:10] + lines[11:] + [lines[10]],     # codes out of order
-    lambda lines: lines[:6] + ["4 1e-9 1e-9 1e-9"] + lines[7:],  # a code twice
-    lambda lines: lines[:6] + ["5 1e-9 garbled 1e-9"] + lines[7:],
-    lambda lines: lines[:6] + ["5 1e-9 nan 1e-9"] + lines[7:],
-    lambda lines: lines[:6] + ["5 1e-9 1e-9"] + lines[7:],   # a column short
-    lambda lines: ["code ifbp ifbn"] + lines[1:],            # header garbled
-    lambda lines: [],                                        # empty
+    lambda lines: lines[:-1],                                    # code 63 missing
+    lambda lines: lines[:2] + [lines[3], lines[2]] + lines[4:],  # codes 1 and 2 swapped
+    lambda lines: lines[:3] + ["1 1e-9 1e-9 1e-9"] + lines[4:],  # code 1 twice, code 2 missing
+    lambda lines: lines[:3] + ["2 1e-9 garbled 1e-9"] + lines[4:],
+    lambda lines: lines[:3] + ["2 1e-9 nan 1e-9"] + lines[4:],
+    lambda lines: lines[:3] + ["2 1e-9 1e-9"] + lines[4:],       # a column short
+    lambda lines: ["code ifbp ifbn"] + lines[1:],                # header garbled
+    lambda lines: [],                                            # empty
 ])
 def test_garbled_code_tables_fail(tmp_path, edit, capsys):
     bench_folder(tmp_path)
     mangle_codes(tmp_path, edit)
     assert step_dac.main(["step_dac", str(tmp_path)]) == 1
     assert capsys.readouterr().out.startswith("ERROR")
+
+
+def test_the_legs_build_every_code():
+    ifbp, ifbn = currents(errors={5: 0.02, 2: -0.03})
+    iout = [p - n for p, n in zip(ifbp, ifbn)]
+    measured = {c: (ifbp[c], ifbn[c], iout[c]) for c in step_dac.MEASURED}
+    p, n, o = step_dac.superpose(measured)
+    assert p == pytest.approx(ifbp, rel=1e-12) and n == pytest.approx(ifbn, rel=1e-12)
+    assert o == pytest.approx(iout, rel=1e-12)
+    assert step_dac.superposition_error(measured, p, n, 2 * IU) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("code, shift", [(31, 0.3), (63, -0.7)])
+def test_a_code_off_the_sum_of_its_legs_is_seen(code, shift):
+    ifbp, ifbn = currents()
+    measured = {c: (ifbp[c], ifbn[c], ifbp[c] - ifbn[c]) for c in step_dac.MEASURED}
+    p, n, o = measured[code]
+    measured[code] = (p + shift * 2 * IU, n, o)
+    legs_p, legs_n, _ = step_dac.superpose(measured)
+    assert step_dac.superposition_error(measured, legs_p, legs_n, 2 * IU) == pytest.approx(abs(shift), rel=1e-9)
+
+
+def test_a_missing_leg_fails():
+    ifbp, ifbn = currents()
+    measured = {c: (ifbp[c], ifbn[c], 0.0) for c in step_dac.MEASURED if c != 8}
+    with pytest.raises(MeasureError):
+        step_dac.superpose(measured)
 
 
 @pytest.mark.parametrize("name", ["step_codes.txt", "step_gm.txt"])
