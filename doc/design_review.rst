@@ -44,8 +44,15 @@ qr_input extracted and the other blocks as schematics, as they say. Crossings ar
        because the row it protects holds with margin
      - gm_sweep R3 lines at every corner and crossing. With the 3.5 uA fold (R16) the end devices kept 0.124 V or
        more at the crossings; with the larger bottom fold cascode (R11) the P inputs at VICM 0.1 V keep 0.1187 V
-       at ff_res_wcs, 0.5 mV over 4 UT, and gm_flat is 6.0 % worst there (doc/crossings.md). Closed by
-       measurement
+       at ff_res_wcs, 0.4 mV over 4 UT, and the N inputs at VDD - 0.1 V 0.1213 V at ff_hot_low, 3.0 mV over
+       (doc/crossings.md). Widening both to 20 mV was tried three times (gm_sweep on closing/crossings.toml and
+       opamp_point with qr_bias as a schematic, commit 9067089): (1) the fold's bottom node lowered (NCAS replica
+       80 to 280 um wide): P inputs 22.3 mV over 4 UT, the N side unchanged; (2) that and the top node raised
+       (PCAS replica 0.15 to 0.3 um): both sides 22 mV or more, but the fold sources 24 to 44 mV into triode at
+       every corner (+5.6 mV at typical before) and the sinks at +25 mV at typical (+57 mV before); (3) both
+       halfway (200 um, 0.22 um): 17.2 to 29.0 mV, short of 20 on each side, with the sources already 15 mV into
+       triode at typical. Kept as drawn: the fold's own headroom is worth more than 4 UT at the ends of the
+       range, where gm_flat holds with 14 % to spare. Open, on signoff/pending (r3_input_headroom)
    * - R4
      - Fold sources' noise and current backwards: 1.5-3 times the pairs' flicker, two channels at 44-46 uA
      - high
@@ -125,11 +132,15 @@ qr_input extracted and the other blocks as schematics, as they say. Crossings ar
        at X, about 2.6 mV of systematic input offset (computed)
      - low
      - MNY and its reference MQN at 16u/40u (Vdsat 0.144 V): Vds - Vdsat +0.2 mV at fast_hot (was -39.0 mV),
-       +87.9 mV at typical, and MNY now sinks 4.6 to 6.7 nA more than MPX delivers (was 18 nA less). The margin
-       at fast_hot stays slim because Y sits one output-device Vgs above VSS and falls as MNY sinks more (24u/40u
-       gave no more); the TIA's systematic INM - VREF, 3.1 to 3.7 mV, is common to both TIAs of a channel
-     - opamp_point bench (closing/opamp_point.toml) at the three corners, tia_loop at every corner and crossing.
-       Met, with a slim margin at fast_hot
+       and MNY sinks a few nA more than MPX delivers (was 18 nA less). The margin was then widened by raising Y
+       itself: the output sinks MN1, MN2 and their replica MRN at 1u/1u (W/L 1) in place of 2u/1u, so their idle
+       Vgs is higher at the same idle current. 2u/3u gave 25 mV but cost 2.9 deg of phase margin at ss_res_bcs,
+       0.7u/1u 40 mV at the same cost; 1u/1u gives 31 mV at fast_hot and 26 mV at ff_hot_low for 1.9 deg
+       (56.4 deg at ss_res_bcs). A wider MNY (20u/40u) gained 3 mV only. The TIA's systematic INM - VREF, 3.6 to
+       4.3 mV, is common to both TIAs of a channel
+     - opamp_point bench (closing/opamp_point.toml and the crossings, commit 9067089): Vds - Vds,sat +118.7 mV
+       typical, +188.8 mV slow_cold, +30.9 mV fast_hot, +25.97 to +190 mV at the five crossings; tia_loop at
+       slow_cold 61.0 deg, at ss_res_bcs 56.4 deg. Met
    * - R13
      - Second channel, slow_cold: DC sweeps of the two-channel macro fall back to transient operating points at
        some VICM steps (5 of 39 in a scratch sweep at 0 C and 1.14 V); the trim bench timed out after 30 min and
