@@ -2,9 +2,9 @@
 // quarail.va  Quarail channel: Gm, overload, noise, offsets, CM residual, TIAs
 // ----------------------------------------------------------------------------------------------------------------
 // Default parameters are channel 0's fit from `signoff sim signoff/quarail.toml model --corner typical` (tt, 1.2 V,
-// 27 C) on commit 19d4dcf: qr_input, qr_fold, qr_opamp, qr_rf and qr_bias from their merged extractions, qr_step
-// from its schematic (benches/model_bench.py). Every bench run fits its own corner and passes its parameters on the
-// .model line. vhead, vsoft and vbit are set, not fitted, and the step bits' weight errors are zero.
+// 27 C) on commit 71053ad: every leaf, qr_step included, from its merged extraction (benches/model_bench.py).
+// Every bench run fits its own corner and passes its parameters on the .model line. vhead, vsoft and vbit are
+// set, not fitted, and the step bits' weight errors are zero.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -18,34 +18,34 @@ module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3, s
     // hand-overs of the pair currents
     parameter real vcn        = 0.5183 from (-1.0:3.0);         // N pair half on, V above VSS
     parameter real wn         = 0.03229 from (0:inf);           // N hand-over width, V
-    parameter real vcp        = 0.6717 from (-1.0:3.0);         // P pair half on
-    parameter real wp         = 0.02752 from (0:inf);
+    parameter real vcp        = 0.6718 from (-1.0:3.0);         // P pair half on
+    parameter real wp         = 0.02749 from (0:inf);
 
     // transconductance
     parameter real gn         = 2.993e-05;                      // N pair alone at the base tail, S
     parameter real gp         = 2.959e-05;                      // P pair alone at the base tail, S
-    parameter real comp       = 0.07402 from [0:0.71];          // fall of gm/Id with pair current
-    parameter real flo        = 2.814e-07;                      // Gm fall at VICM = VSS + 0.1 V, S
-    parameter real wlo        = 0.0384 from (0:inf);
+    parameter real comp       = 0.07392 from [0:0.71];          // fall of gm/Id with pair current
+    parameter real flo        = 2.819e-07;                      // Gm fall at VICM = VSS + 0.1 V, S
+    parameter real wlo        = 0.03843 from (0:inf);
     parameter real fhi        = 0;                              // Gm fall at VICM = VDD - 0.1 V, S
-    parameter real whi        = 0.02728 from (0:inf);
+    parameter real whi        = 0.02735 from (0:inf);
 
     // large-signal transfer
-    parameter real vsn        = 0.06872 from (0:inf);           // N pair tanh width at the base tail, V
-    parameter real vsp        = 0.06392 from (0:inf);
-    parameter real ilimn      = 2.603e-06 from (0:inf);         // fold clip of the N pair current, A
-    parameter real ilimp      = 2.88e-06 from (0:inf);
-    parameter real iknee      = 1.068e-07 from (0:inf);         // width of the clips' knee, A
-    parameter real kshift     = 0.9646 from [0:2];              // share of |VID| / 2 that a pair source follows
+    parameter real vsn        = 0.06869 from (0:inf);           // N pair tanh width at the base tail, V
+    parameter real vsp        = 0.06396 from (0:inf);
+    parameter real ilimn      = 2.604e-06 from (0:inf);         // fold clip of the N pair current, A
+    parameter real ilimp      = 2.878e-06 from (0:inf);
+    parameter real iknee      = 1.095e-07 from (0:inf);         // width of the clips' knee, A
+    parameter real kshift     = 0.9639 from [0:2];              // share of |VID| / 2 that a pair source follows
 
     // input offset, V: a mismatch draw goes here
-    parameter real vos        = -2.987e-06;
+    parameter real vos        = -2.221e-06;
 
     // offset step between the pairs, V at wN = 1: a mismatch draw goes here
-    parameter real b          = -2.25e-05;
+    parameter real b          = -2.51e-06;
 
     // step trim: input offset a code at wN = 1 (V), and each bit's weight error (codes)
-    parameter real lstep      = -3.802e-05;
+    parameter real lstep      = -4.576e-05;
     parameter real serr0      = 0;
     parameter real serr1      = 0;
     parameter real serr2      = 0;
@@ -54,39 +54,39 @@ module quarail_channel(vdd, vss, inp, inn, voutp, voutn, vref, t0, t1, t2, t3, s
     parameter real serr5      = 0;
 
     // noise: white levels and flicker corners
-    parameter real enn        = 9.11e-10 from [0:inf);          // N pair, V/sqrt(Hz) at its gate
+    parameter real enn        = 9.115e-10 from [0:inf);         // N pair, V/sqrt(Hz) at its gate
     parameter real fcn        = 1e+06 from [0:inf);             // Hz
-    parameter real enp        = 1.756e-08 from [0:inf);
-    parameter real fcp        = 3867 from [0:inf);
-    parameter real inr        = 2.35e-12 from [0:inf);          // fold, op-amps and Rf, A/sqrt(Hz)
-    parameter real fcr        = 608 from [0:inf);
+    parameter real enp        = 1.754e-08 from [0:inf);
+    parameter real fcp        = 3875 from [0:inf);
+    parameter real inr        = 2.352e-12 from [0:inf);         // fold, op-amps and Rf, A/sqrt(Hz)
+    parameter real fcr        = 607.6 from [0:inf);
 
     // residual output CM current: offset at the reset code and change a code, A
-    parameter real rcn        = 0.5316 from (-1.0:3.0);
-    parameter real rwn        = 0.02728 from (0:inf);
-    parameter real rcp        = 0.6983 from (-1.0:3.0);
-    parameter real rwp        = 0.06401 from (0:inf);
-    parameter real icm0       = 8.155e-08;
-    parameter real icm0_code  = -1.84e-08;
-    parameter real icmv       = 7.241e-08;                      // A/V of VICM - VDD/2
-    parameter real icmv_code  = 2.261e-10;
-    parameter real icmn       = -1.863e-08;                     // N hand-over step
-    parameter real icmn_code  = -1.917e-08;
-    parameter real icmp       = -3.072e-08;                     // P hand-over step
-    parameter real icmp_code  = 5.692e-08;
-    parameter real icmbn      = 1.607e-08;                      // bell at the N hand-over
-    parameter real icmbn_code = -3.19e-08;
-    parameter real icmbp      = -1.428e-07;                     // bell at the P hand-over
-    parameter real icmbp_code = -7.06e-08;
+    parameter real rcn        = 0.5328 from (-1.0:3.0);
+    parameter real rwn        = 0.02727 from (0:inf);
+    parameter real rcp        = 0.6978 from (-1.0:3.0);
+    parameter real rwp        = 0.06403 from (0:inf);
+    parameter real icm0       = 6.697e-08;
+    parameter real icm0_code  = -1.906e-08;
+    parameter real icmv       = 7.259e-08;                      // A/V of VICM - VDD/2
+    parameter real icmv_code  = 1.542e-10;
+    parameter real icmn       = -2.374e-08;                     // N hand-over step
+    parameter real icmn_code  = -1.879e-08;
+    parameter real icmp       = -1.41e-08;                      // P hand-over step
+    parameter real icmp_code  = 5.754e-08;
+    parameter real icmbn      = 5.016e-09;                      // bell at the N hand-over
+    parameter real icmbn_code = -3.326e-08;
+    parameter real icmbp      = -1.635e-07;                     // bell at the P hand-over
+    parameter real icmbp_code = -7.139e-08;
 
     // TIAs, output stage, supply
-    parameter real rf         = 1.767e+05 from (0:inf);         // feedback rhigh, Ohm
-    parameter real f0         = 1.555e+05 from (0:inf);         // TIA loop natural frequency, Hz
-    parameter real q          = 0.8824 from (0:inf);            // and quality factor
+    parameter real rf         = 1.766e+05 from (0:inf);         // feedback rhigh, Ohm
+    parameter real f0         = 1.553e+05 from (0:inf);         // TIA loop natural frequency, Hz
+    parameter real q          = 0.9099 from (0:inf);            // and quality factor
     parameter real vhead      = 0.1 from [0:inf);               // output swing ends this far from each rail
     parameter real vsoft      = 0.01 from (0:inf);              // width of the swing clamp's knee
     parameter real vbit       = 0.02 from (0:inf);              // trim pin threshold width
-    parameter real idd        = 1.861e-05 from [0:inf);         // supply current of the channel, A
+    parameter real idd        = 1.855e-05 from [0:inf);         // supply current of the channel, A
 
     real vsup, vicm, vid, an, ap, in, ip, gpn, gpp, gm0, gm, scale, gmn, gmp, rn, rp, code, icm, lo, hi;
     real x, shift, vtn, vtp, idn, idp, id, w0;
