@@ -71,3 +71,23 @@ against 0.1183 V) and 2.9 mV at ff_hot_low; Gm falls little there (gm_dev_pct 6.
 ss_res_bcs the P tail keeps 37 mV over its knee at VDD - 0.3 V, and the N tail 77 mV at 0.3 V; the shift after
 trim is 10.9 mV there, and CMRR in 30 mismatch samples at slow_cold is given in the README. Both items are closed
 by these measurements (doc/design_review.rst).
+
+## 4. Offset-step DAC at the crossings
+
+qr_step's leaf bench (benches/step_dac.sp: qr_step extracted, fed from qr_input and qr_bias and loaded by qr_fold
+and the TIAs, the transfer built from code 0 and each leg and checked at codes 31 and 63) was run once at each
+crossing without mismatch, `signoff sim closing/step_crossings.toml step` on commit 71053ad. The results are given
+in the following table.
+
+| crossing   | LSB (nA) | LSB at the input (uV) | range (mV) | worst INL, codes 16-48 (LSB) | worst DNL (LSB) | code 32 (nA) |
+|------------|------|-------|-------|-------|-------|--------|
+| ss_hot     | 2.61 | 52.3  | 1.62  | 0.033 | 0.066 | -0.093 |
+| ff_cold    | 2.64 | 43.5  | 1.34  | 0.158 | 0.311 | 0.447  |
+| ff_hot_low | 2.53 | 49.5  | 1.52  | 0.227 | 0.453 | 0.616  |
+| ff_res_wcs | 2.58 | 49.7  | 1.53  | 0.229 | 0.457 | 0.634  |
+| ss_res_bcs | 2.60 | 41.9  | 1.30  | 0.027 | 0.055 | -0.073 |
+
+The DAC works at every crossing, with |INL| at most 0.23 LSB against 0.5. The INL grows with the fast devices'
+gate leakage, which the ladder's lower rungs draw from RN (about 1 nA), and shows as the current left at code 32.
+The LSB and range at the input follow the pairs' Gm, as the correction must; the rows on them are judged at 27 C,
+where the trim runs. No crossing is added as a row.
