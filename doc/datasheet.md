@@ -7,8 +7,10 @@ inversion; near either rail two current switches steer the inactive pair's tail 
 transconductance stays flat from rail to rail. Half of each pair's current is mirrored at 2:1 to the opposite
 side of the folded cascode, so the differential current output carries no common-mode current as the input
 common mode (VICM) crosses between the pairs. A 4-bit code, found in production, trims that ratio for each
-channel; the output common mode then moves by at most 60 mV while VICM sweeps 0.1 V to VDD - 0.1 V. The two
-channels share one bias block and the chip's mid-rail reference. A serial trim register holds both codes.
+channel; the output common mode then moves by at most 60 mV while VICM sweeps 0.1 V to VDD - 0.1 V. A second
+code for each channel, the step code, sets a small DAC that trims out the step between the two pairs' offsets, so
+a common mode swinging through the hand-overs leaves the differential output alone. The two channels share one
+bias block and the chip's mid-rail reference. A serial trim register holds the four codes.
 
 The technique follows "A compensation structure for the output common-mode current of a rail-to-rail
 constant-gm transconductance stage" (section II: constant gm by doubling the active tail, and the compensation
@@ -27,13 +29,20 @@ limited by the compensation mirrors' mismatch).
   INP0 --+--------------+ FT FB +---------+   +--------+   INP1 --+--------------+ ... --> VOUTP1
   INN0 --+ qr_input     |------>| qr_fold |-->| 2 x    |-->       | qr_input     |     --> VOUTN1
          | (drawn)      |       +---------+   | qr_tia |   VOUTP0 | (drawn)      |
-         +--------------+                     +--------+   VOUTN0 +--------------+
-              ^ T03..T00                                               ^ T13..T10
-              |                                                        |
-         +------------------------------------------------------------------+
-         | quarail_trim_reg: clk rst_n csb sdi sdo -> trim0[3:0] trim1[3:0] |
-         +------------------------------------------------------------------+
+         +--------------+           ^ FB      +--------+   VOUTN0 +--------------+
+           ^ T03..T00 | RN     +---------+                          (and its qr_step)
+           |          +------->| qr_step |                              ^ T13..T10, S15..S10
+           |                   +---------+                              |
+           |                        ^ S05..S00                          |
+         +----------------------------------------------------------------------------------------+
+         | quarail_trim_reg: clk rst_n csb sdi sdo -> trim0[3:0] step0[5:0] trim1[3:0] step1[5:0]   |
+         +----------------------------------------------------------------------------------------+
 ```
+
+Each channel's input offset is the P pair's below the hand-overs and the N pair's above them. qr_step, a 6-bit
+current-steering DAC on the input stage's N replica (RN), injects into the fold a differential current
+proportional to the N pair's share of the tail, so a second production code, the step code, trims the step
+between the two offsets out (section 5.4).
 
 ## 2. Ports and supply
 
@@ -46,18 +55,20 @@ The macro's analog ports are given in the following table (spice/quarail.spice).
 | VREF | input | mid-rail reference VDD/2 from the chip; drives MOS gates only |
 | INP0, INN0, INP1, INN1 | input | channel inputs, DC-coupled; VICM 0.1 V to VDD - 0.1 V |
 | VOUTP0, VOUTN0, VOUTP1, VOUTN1 | output | TIA outputs around VREF; each drives up to 5 pF |
-| T00 to T03, T10 to T13 | input | trim code of channel 0 and of channel 1 (Tc0 the LSB), from the trim register |
+| T00 to T03, T10 to T13 | input | CM trim code of channel 0 and of channel 1 (Tc0 the LSB), from the trim register |
+| S00 to S05, S10 to S15 | input | step code of channel 0 and of channel 1 (Sc0 the LSB; reset 32), from the trim register |
 
 The trim register's ports are given in the following table (rtl/quarail_trim_reg.sv).
 
 | port | direction | function |
 |---|---|---|
 | clk | input | serial clock, 10 MHz at most; low while csb moves |
-| rst_n | input | asynchronous reset, active low; both codes return to 8 |
+| rst_n | input | asynchronous reset, active low; the CM trim codes return to 8, the step codes to 32 |
 | csb | input | frame select, active low |
 | sdi | input | serial data, sampled on the rising edge of clk |
 | sdo | output | read-back data, changes on the falling edge of clk |
-| trim0[3:0], trim1[3:0] | output | codes of channel 0 and channel 1, to T03..T00 and T13..T10 |
+| trim0[3:0], trim1[3:0] | output | CM trim codes of channel 0 and channel 1, to T03..T00 and T13..T10 |
+| step0[5:0], step1[5:0] | output | step codes of channel 0 and channel 1, to S05..S00 and S15..S10 |
 
 ## 3. Operating conditions and sources of the figures
 
@@ -271,6 +282,16 @@ corners, as given in the following table (sign-off run, trim bench, nominal runs
 
 In the 120 channels of the mismatch samples the production search read 20 or 30 readings a channel (section 5);
 no sample's prediction bent enough to make it read every code.
+
+The step code is trimmed in the same insertion, right after the CM code, from VOUTP - VOUTN at five of the same
+VICM steps (0.30, 0.45, 0.60, 0.75 and 0.90 V). The CM search's last sweep at the picked code, taken at the reset
+step code 32, is the first reading and costs nothing. The procedure reads step code 48 (one bit from 32, so the
+line between them does not cross the 31/32 carry), predicts every code's VOUTP - VOUTN on the line through the
+two, reads the code whose predicted peak-to-peak over the five steps is least and both its neighbours, and keeps
+the least peak-to-peak measured among every code read. That is 15 or 20 readings a channel beyond the CM trim,
+never more than 20. The part fails when the response to the step code is flat, reversed, or more than twice the
+expected -0.43 mV a code across the hand-overs, and when the best code or a neighbour it needs lies at either end
+(0 or 63). A higher step code lowers VOUTP - VOUTN.
 
 `make trim-yield` runs a long Monte Carlo on the channel model through the same procedure and records its result
 in runs/trim_yield.md, pass or fail; its last run kept 3000 of 3000 parts within 60 mV (section 13.3).
@@ -772,54 +793,62 @@ given at mid-rail (both at 37 Hz) and as the worst ramp window (channel 1 at 27.
 ### 14.9 Trim load fixture (trim_load.spice)
 
 The fixture is a bench part, not part of the macro. It runs the trim register (rtl/quarail_trim_reg.sv, compiled
-by `make logic`) in Icarus under d_cosim and loads code0 into channel 0 and code1 into channel 1. It is generated
-by benches/make_trim_load.py, and its timing is given in the following table.
+by `make logic`) in Icarus under d_cosim and loads code0 and step0 into channel 0 and code1 and step1 into
+channel 1. It is generated by benches/make_trim_load.py, and its timing is given in the following table.
 
 | event | time |
 |---|---|
 | reset pulse (so that Icarus sees a reset edge) | tstart - 3 us to tstart - 2 us |
 | rst_n released | tstart |
-| write frame to channel 0 | from tstart + 2 us |
-| write frame to channel 1 | from tstart + 4 us |
-| both codes held | from tstart + 4.7 us |
+| write frame, CM trim code of channel 0 | from tstart + 2 us |
+| write frame, step code of channel 0 | from tstart + 3 us |
+| write frame, CM trim code of channel 1 | from tstart + 4 us |
+| write frame, step code of channel 1 | from tstart + 5 us |
+| every code held | from tstart + 6 us |
 
 The serial pins have 5 ns edges from 0 to VDD through 50 Ohm, with 1 pF to each rail at the pin, at a 10 MHz
 clock. The register's inputs are specified at VIL = 0.3 VDD and VIH = 0.7 VDD, and the source levels are the
 rails. The port is read at VDD / 2. The trim outputs switch from 0 to VDD with 0.5 ns edges, as an sg13g2_buf_2
-into 0.2 pF of trim line does (0.45 ns at the typical corner), and T00 to T13 drive MOS gates in the channel. sdo
+into 0.2 pF of trim line does (0.45 ns at the typical corner), and T00 to T13 and S00 to S15 drive MOS gates in
+the channel. sdo
 is loaded with 2 pF. The register runs once a simulation, so a deck that includes the fixture must have the
 transient as its only analysis.
 
-### 14.10 Production trim and CMRR (trim_bench.py)
+### 14.10 Production trim, CMRR and the hand-over (trim_bench.py)
 
 The trim bench runs one ngspice session on the macro, with the sources and loads of section 14.1 and one AC
-common-mode and one differential source per channel. The session has the phases given in the following table.
+common-mode and one differential source per channel. The session is the plain deck benches/trim.sp. Between its
+jobs it calls the bench itself (`trim_bench.py --next`), and quarail/trim_procedure.py runs the production
+procedure on the readings written so far and names the next job in a one-point raw file that the deck loads. The
+jobs are given in the following table.
 
-| phase | conditions | content |
+| job | conditions | content |
 |---|---|---|
-| 1 | 27 C, 1.2 V | DC sweeps of VICM over the ten production steps at the codes that the production procedure (quarail.trim, sparse search) asks for, both channels in parallel; on a nominal run also every code on 41 steps |
-| 2 | | the codes picked are loaded back into the session |
-| 3 | the corner | a DC sweep of VICM at the codes picked (and at the reset code on a nominal run), and 50 Hz AC runs at VICM = 0.3 V and VDD - 0.3 V |
-| 4 | the slow corner's supply at 70 C | the AC runs again, CMRR only |
+| readings | 27 C, 1.2 V | DC sweeps of VICM over the ten production steps at the CM codes that the production procedure (quarail.trim) asks for, step code 32, then at the picked CM code the step codes it asks for, both channels in parallel; on a nominal run also every CM code on 41 steps |
+| corner | the corner | a DC sweep of VICM over 41 steps at the codes picked (and at the reset codes on a nominal run), 50 Hz AC runs at VICM = 0.3 V and VDD - 0.3 V, and the hand-over sweep at the codes picked |
+| hot | the slow corner's supply at 70 C | the AC runs and the hand-over sweep again |
 
-Between the sweeps of phase 1 the session calls the bench itself (`trim_bench.py --next`), which names the next
-code of each channel. Each sweep of the production steps is one DC sweep of an index that sets VICM through a
-table (three steps that are not read, at 0.2, 0.525 and 1.0 V, keep every step at 0.1 V or less), so that each
-point starts from the one before it. A part that the procedure fails gets no code and the session ends without a
-pick. A nominal run also runs the exhaustive search and prints both picks with their shifts; the corner phase
-uses the production pick. Each AC run drives one channel
-differentially and the other in common mode, and a second run the reverse, so two runs give both channels' gains.
-Each phase reads a thermometer (a kit rhigh on its own source), the VDD pin and the IBIAS pin at an operating
-point, and the run fails if the supply is off or the temperature did not change between phases.
+Each sweep of the production steps is one DC sweep of an index that sets VICM through a table (steps that are not
+read keep every step at 0.1 V or less), so that each point starts from the one before it. A part that the
+procedure fails gets no code and the session ends without a pick. A nominal run also runs the exhaustive CM search
+and prints both picks with their shifts; the corner phase uses the production picks. Each AC run drives one
+channel differentially and the other in common mode, and a second run the reverse, so two runs give both
+channels' gains. The hand-over sweep steps VICM from 0.3 V to VDD - 0.3 V in 10 mV at reltol 3e-5 with itl2 400
+(doc/failures.md: tighter tolerances did not converge in every sample), and reads the witness at mid-rail. Each
+phase reads a thermometer (a kit rhigh on its own source), the VDD pin and the IBIAS pin, and the run fails if the
+supply is off or the temperature did not change between phases.
 
 | figure | definition |
 |---|---|
 | cm_shift_mv | shift of the output common mode over the VICM sweep at the corner, at the code picked, in mV |
 | cmrr_db | differential over common-mode gain of VOUTP - VOUTN at 50 Hz, at VICM = 0.3 V and VDD - 0.3 V (at the slow corner, the worse of the corner and 70 C) |
+| handover_pp_uv | peak-to-peak of VOUTP - VOUTN over the hand-over sweep divided by the lower of the channel's two 50 Hz gains, in uV at the input (at the slow corner, the worse of 0 C and 70 C) |
+| handover_cmrr_db | 20 log10 of that gain over the largest slope of VOUTP - VOUTN between neighbouring points of the sweep (the same worse of two) |
 
-The input offset at both test points, the gain match of the channels at 50 Hz and the readings of every sweep
-(trim_readings.txt, in the form of a tester's file) are also written. An operating point that fails makes the
-whole session run again with the next operating-point method.
+The input offset at both test points, the step before the step trim (VOUTP - VOUTN across the five step-trim
+steps at step code 32), the step codes read, the gain match of the channels at 50 Hz and the readings of every
+sweep (trim_readings_sparse.txt and trim_readings.txt, in the form of a tester's file) are also written. An
+operating point that fails makes the whole session run again with the next operating-point method.
 
 ### 14.11 Channel model (model_bench.py)
 
@@ -868,16 +897,20 @@ it.
 
 The logic bench runs the trim register twice. First, the self-checking testbench
 (benches/logic/quarail_trim_reg_tb.sv) and the reset test (benches/logic/quarail_trim_reg_reset_tb.sv) run in
-Icarus on rtl/quarail_trim_reg.sv. The testbench writes and reads back every code on both channels, sends read
-frames with code bits set, aborted frames of every other length and longer frames ending in a write frame, and
-resets the register asynchronously. The reset test samples the outputs during and after reset, with the clock
+Icarus on rtl/quarail_trim_reg.sv. The testbench writes and reads back every field (CM trim code and step code)
+on both channels, sends read frames with data bits set, aborted frames of every other length, longer frames
+ending in a write frame and CM writes whose two top data bits are not 00, and resets the register
+asynchronously (2004 checks). The reset test samples the outputs during and after reset, with the clock
 running and after an empty frame.
 
-Second, the register runs in ngspice under d_cosim and drives the trim pins of two quarail_channel models
-(model/quarail.va) through dac_bridges. Each reading of the production trim is one transient. It contains a reset, a
-write frame that loads the code into the channel under trim, a read frame that returns it on sdo, and then VICM in
-steps from 0.1 V to 1.1 V at 27 C and 1.2 V, with both outputs read at the end of each step. Each channel is
-trimmed in turn. The sources and loads of this part are given in the following table.
+Second, the register runs in ngspice under d_cosim and drives the trim and step pins of two quarail_channel
+models (model/quarail.va) through dac_bridges. Each reading of the production trim (the sparse search of section
+11) is one transient. It contains a reset, write frames that load the CM trim code and the step code into the
+channel under trim, read frames that return both on sdo, and then VICM in the production procedure's ten steps
+at 27 C and 1.2 V, with both outputs read at the end of each step. Each channel is trimmed in turn, and at its
+picked CM code step code 48 is then loaded and checked against 32: VOUTP - VOUTN must move by 0.7 to 1.4 times
+16 times the model's lstep times 10 V/V at the top VICM step, and by less than a tenth of that at the bottom
+step, where the N pair is off. The sources and loads of this part are given in the following table.
 
 | signal | source and load |
 |---|---|
@@ -885,13 +918,13 @@ trimmed in turn. The sources and loads of this part are given in the following t
 | VREF | VDD / 2 through 10 kOhm, 100 nF to VSS |
 | VICM | from the tester through 1 kOhm to each input, 100 pF at the pin, 2 us steps held 48 us |
 | clk, csb, sdi, rst_n | 5 ns edges through 50 Ohm, 2 pF at the pin, read at VDD / 2 |
-| T00 to T13 | 0 to VDD with 0.5 ns edges, 0.2 pF each |
+| T00 to T13, S00 to S15 | 0 to VDD with 0.5 ns edges, 0.2 pF each |
 | sdo | 2 pF |
 | outputs | 5 pF of cap_cmim each |
 
 | figure | definition |
 |---|---|
-| failures | failed checks of the testbench, trim pins that differ from the codes written (channel under trim) or reset (the other channel), read-back bits on sdo that differ, a part that the trim fails, and a picked code other than 8 whose shift is not below that of code 8 |
+| failures | failed checks of the testbench, trim or step pins that differ from the codes written (channel under trim) or reset (the other channel), read-back bits on sdo that differ, a part that the trim fails, a picked code other than 8 whose shift is not below that of code 8, and a step check outside its band |
 | reset_unknowns | output samples of the reset test with an unknown bit |
 
 The logic is judged once, without corners, and its ngspice part runs at the trim conditions from the typical
@@ -902,7 +935,8 @@ corner's models.
 The flow takes the trim register through the stock OpenROAD flow on the kit's standard cells, from synthesis to
 the routed layout with fill and extraction. OpenSTA then times the routed netlist with its parasitics at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one corner a session, against flow/constraint.sdc (a
-10 MHz serial clock, with csb given the clock's waveform). Antenna violations and unrouted signal nets are
+10 MHz serial clock, with csb given the clock's waveform, and every trim and step output held after csb).
+Antenna violations and unrouted signal nets are
 counted. The routed netlist also runs the testbench and the reset test of section 14.12 on the kit's cell models
 (zero delay), and the flow stops if either fails. The worst setup and hold slacks, the violations and the counts
 are printed by python3 -m quarail.flow_report.
@@ -984,6 +1018,22 @@ why.
 | ShiftAboveGuard | the best shift exceeds the production guard |
 
 StaleReading is a kind of DeadResponse, and all five are kinds of PartFailed.
+
+The step trim (quarail.trim.trim_step, section 11) takes its readings through a reader of the step code at the
+CM code picked, on the five step-trim steps, with the CM search's last sweep as its reset-code reading. Its limits
+and failures are listed in the following table.
+
+| limit or exception | value | use |
+|---|---|---|
+| step readings | 20 at most | beyond the CM trim's; a plan that could need more is refused |
+| expected change | -0.43 mV a code | of VOUTP - VOUTN at 0.90 V less that at 0.30 V; the measured one must lie within 0.5 to 2 times it |
+| StepDacDead | | the change a code is flat or more than twice the expected one |
+| StepDacReversed | | the change a code has the wrong sign |
+| StepCodeAtEnd | | the best code, or a neighbour the procedure must read, lies outside 0 to 63 |
+
+A carry error at 31/32 of up to 0.9 LSB either way leaves the pick on the every-code best in the tests; a carry
+error of 2.5 LSB, five times the DAC's INL limit, can leave it one to three codes off (two listed misses in
+tests/test_trim.py).
 
 ### 14.16 Measurements
 
@@ -1177,10 +1227,11 @@ leaves are given in the following table, with their size as drawn and the matchi
 | qr_input | 563.3 um x 294.9 um | 166100 um2 | pairs in two-dimensional common centroid, mirrors interleaved, replicas among the compensation cells | 2 |
 | qr_fold | 297.3 um x 72.2 um | 21473 um2 | sides interdigitated in every row, sources ABBA/BAAB, dummies at row ends | 2 |
 | qr_opamp | 248.6 um x 117.1 um | 29110 um2 | input pair and mirror each AB over BA, dummies at row ends | 4 |
-| qr_rf | 22.7 um x 23.4 um | 533 um2 | both feedback resistors as ABBAABBA segments, a dummy at each end | 2 |
+| qr_step | 547.7 um x 60.8 um | 33319 um2 | ladder units interleaved over two rows, the MSB leg's halves at their centres, dummies at row ends | 2 |
+| qr_rf | 57.3 um x 40.9 um | 2347 um2 | both feedback resistors as dABBA...ABBAd, eight 2u/31.25u segments each | 2 |
 | qr_bias | 884.0 um x 70.7 um | 62478 um2 | the nine divider diodes interleaved by segment in one row, dummies at both ends | 1 |
 
-The leaves add up to 0.555 mm2 (two channels of 0.246 mm2 and the bias block), 79 % of the macro. The layout
+The leaves add up to 0.625 mm2 (two channels of 0.281 mm2 and the bias block), 85 % of the macro. The layout
 rule script (quarail/layout_rules.py, `make rules`) measures LU.b and the wide-metal spacing rules on every
 drawn GDS and finds no violation; qr_rf holds no N+ active, so LU.b has nothing to measure there.
 
@@ -1189,6 +1240,8 @@ drawn GDS and finds no violation; qr_rf holds no N+ active, so LU.b has nothing 
 ![qr_fold layout](qr_fold_layout.png)
 
 ![qr_opamp layout](qr_opamp_layout.png)
+
+![qr_step layout](qr_step_layout.png)
 
 ![qr_rf layout](qr_rf_layout.png)
 
