@@ -33,10 +33,10 @@ TRANSISTOR_TRIM = {"tt": "code 9, 13.4 mV at typical", "ss": "code 8, 18.0 mV at
                    "ff": "code 10, 20.0 mV at fast_hot"}
 TRANSISTOR_RUN = "the CI sign-off run on commit e50374f"
 
-# Offset step between the pairs and its trim. Until quarail.model_fit carries the step DAC (ChannelFit.lstep_v
-# and step_bit_err), its numbers are taken from the DAC's design: 2 x 1.2 nA a code at I_N = 4 uA over Gm of
-# 55.6 uS, input-referred at wN = 1 and 27 C, and PTAT as n UT is. Its sign is the circuit's: current steered
-# into FBP at a higher code lowers VOUTP - VOUTN.
+# Offset step between the pairs and its trim. lstep is each fit's own (ChannelFit.lstep_v, from the model
+# bench at that corner); a fit without it falls back on the DAC's design: 2 x 1.2 nA a code at I_N = 4 uA over
+# Gm of 55.6 uS, input-referred at wN = 1 and 27 C, and PTAT as n UT is. Its sign is the circuit's: current
+# steered into FBP at a higher code lowers VOUTP - VOUTN.
 SIGMA_STEP_V  = 0.27e-3   # the kit's threshold mismatch: N pair 0.25 mV, P pair 0.10 mV, in quadrature
 LSTEP_V       = -43e-6
 T_TRIM_K      = 300.15
@@ -370,8 +370,8 @@ def main() -> int:
         " share of the tail from the fit's hand-overs (vcn, wn, vcp, wp), b a draw of sigma"
         f" {SIGMA_STEP_V * 1e3:.2f} mV (the kit's threshold mismatch on the N and P pairs), n the DAC's"
         " differential current in codes with a draw of each bit's weight error (a unit's sigma"
-        f" {100 * SIGMA_UNIT:g} %, bit k holding 2^k units) and lstep {LSTEP_V * 1e6:g} uV a code at 27 C, PTAT"
-        " (from the DAC's design: the fits do not carry it yet). The feedback resistors' mismatch (sigma"
+        f" {100 * SIGMA_UNIT:g} %, bit k holding 2^k units) and lstep each fit's own (the model bench's lstep_v"
+        " at that point, about -46 uV a code at typical). The feedback resistors' mismatch (sigma"
         f" {100 * SIGMA_RF:g} %) turns the trimmed output CM into a differential error that no step code removes."
         f" After the CM code, the production step trim ({len(trim.STEP_VICM)} VICM steps, step codes"
         f" {trim.STEP_RESET_CODE} and {trim.STEP_OTHER_CODE}, the predicted best and both neighbours) picks the"

@@ -1191,26 +1191,29 @@ The hand-written levels carry the wiring between leaves as plain capacitors, whi
 the capacitance on the net there, less what the leaves' own extractions already put on their ports
 (quarail/wire_loads.py, `make wire-loads`, run by `make test`, which fails where an estimate lies below the
 wiring). The estimates made before the assembly were all low, some by ten times, and were replaced by the
-extraction's figures rounded up to 5 fF. Both are given in the following table (fF; the two channels agree
-within 0.1 fF on every net).
+extraction's figures rounded up to 5 fF; with qr_step placed and qr_rf redrawn (commit c7b5c05) the macro was
+extracted again and every estimate that had fallen low was raised the same way. The figures are given in the
+following table (fF; the two channels agree within 0.2 fF on every net).
 
 | net | first estimate | wiring extracted | now |
 |---|---|---|---|
-| summing node P (fold OUTP to TIA INMP) | 15 | 31.6 | 35 |
-| summing node N (fold OUTN to TIA INMN) | 15 | 44.9 | 45 |
-| VOUTPc | 5 | 55.0 | 60 |
-| VOUTNc | 5 | 39.7 | 40 |
-| FTP, FTN | 15 | 52.6, 60.9 | 55, 65 |
-| FBP, FBN | 15 | 62.9, 57.5 | 65, 60 |
-| INPc, INNc | 10 | 10.1, 13.9 | 15, 15 |
-| NB, PB, VSWN, VSWP | 40 | 103.0, 106.8, 113.5, 108.6 | 105, 110, 115, 110 |
-| PFOLD, PCAS, NCAS, NFOLD | 40 | 375.3, 432.0, 433.1, 419.6 | 380, 435, 435, 420 |
-| NOA | 40 | 266.4 | 270 |
-| VREF | 40 | 302.7 | 305 |
+| summing node P (fold OUTP to TIA INMP) | 15 | 36.6 | 40 |
+| summing node N (fold OUTN to TIA INMN) | 15 | 51.0 | 55 |
+| VOUTPc | 5 | 61.5 | 65 |
+| VOUTNc | 5 | 45.0 | 45 |
+| FTP, FTN | 15 | 52.6, 62.0 | 55, 65 |
+| FBP, FBN (now also to qr_step) | 15 | 177.0, 176.0 | 180, 180 |
+| RN (qr_input to qr_step) | | 31.0 | 35 |
+| INPc, INNc | 10 | 10.1, 14.0 | 15, 15 |
+| NB, PB, VSWN, VSWP | 40 | 103.1, 106.9, 113.6, 108.7 | 105, 110, 115, 110 |
+| PFOLD, PCAS, NCAS, NFOLD | 40 | 405.3, 431.5, 434.1, 417.6 | 410, 435, 435, 420 |
+| NOA | 40 | 270.5 | 275 |
+| VREF | 40 | 371.2 | 375 |
 
-The summing nodes' wiring adds about 4 % to the 0.9 pF that each op-amp input and the fold put there; the tia_pm
-row at slow_cold moved from 62.9 deg to 62.6 deg (`signoff sim signoff/quarail.toml tia_loop --corner
-slow_cold`, commit aa8dfdd, leaves extracted). The bias nets are DC; their wiring only filters them.
+The summing nodes' wiring adds about 5 % to the 0.9 pF that each op-amp input and the fold put there. The fold's
+bottom nodes now carry the straps from qr_step across the input stage (about 120 fF more); they are the bottom
+cascodes' sources, about 25 kOhm, so the added pole lies above 30 MHz. The bias nets are DC; their wiring only
+filters them.
 
 ### 15.3 Leaves
 
