@@ -468,8 +468,8 @@ def main() -> int:
               " matched. The model's spread of the trimmed shift is therefore narrower than the transistors'"
               f" (section {n_nominal}), and its agreement between the procedures is an upper bound for parts whose"
               " units mismatch (tests/test_trim.py lists such misses). The step follows wN exactly: the pairs'"
-              " gm/Id curvature, about 4 % of the step and not linear in wN, is left out, as is the step's own"
-              " drift apart from the DAC's PTAT term."]
+              " gm/Id curvature, about 4 % of the step and not linear in wN, is left out, as is the drift of b"
+              " itself (the DAC's own change with temperature and supply is in each point's fitted lstep)."]
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
     with open(args.out, "w", encoding="utf-8") as f:
         f.write("\n".join(lines) + "\n")
