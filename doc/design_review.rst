@@ -260,3 +260,42 @@ qr_input extracted and the other blocks as schematics, as they say. Crossings ar
      - In the plan: the trim bench's corner phase also reads the shift with BINT high at the picked code, held
        to 60 mV at every corner and sample as the mode's own row
      - trim bench with BINT high at fast_hot over the mismatch samples. Open: qr_ref is not built
+   * - O1
+     - The offset-step trim had two targets that disagreed, and its residuals were not budgeted at the ends of
+       0 to 70 C: 150 uV of step gives 64.3 dB at the measured peak dwN/dVICM (about 4.1 /V), and a step
+       trimmed at 27 C returns by about 14 % of its size at 70 C and 9 % at 0 C
+     - high
+     - One budget against 66 dB at 0 C and 70 C: rows handover_pp (<= 120 uV) and handover_cmrr (>= 66 dB) in
+       signoff/quarail.toml, judged in the 30 mismatch samples of the slow corner, each read at 0 C and again at
+       70 C (the trim bench's hot phase), the worse printed; the step itself was not shrunk
+     - trim bench in the samples at slow_cold (CI run, README); `make trim-yield` (runs/trim_yield.md, both
+       codes, five points of supply and temperature a process)
+   * - O2
+     - A residual that no step code removes: the feedback resistors' mismatch times the trimmed output CM bump,
+       55 to 84 uV at the input at 3 sigma with rhigh of 0.5 x 55 um (1.4 % sigma)
+     - medium
+     - qr_rf redrawn as eight 2u/31.25u segments an Rf (500 um2, about 0.32 % sigma for the difference); its
+       row rf_mismatch tightened from 4 % to 1.05 % (three times 0.35 %); the summing nodes' extra capacitance
+       moved the loop's phase margin at slow_cold from 62.6 to 62.4 deg; the term is in the trim-yield model
+     - `signoff run signoff/qr_rf.toml`: 177.7 kOhm at typical, 0.03 to 0.88 % in 30 samples (0.37 % sigma);
+       tia_pm at every corner. Met
+   * - O3
+     - The step DAC was to be only monotonic, but the trim predicts from a line through two codes and the
+       optimum sits near the reset code, the DAC's major carry: a DNL of up to 1 LSB adds about 1 LSB of residual
+     - high
+     - qr_step is an M-2M ladder of 0.85u/50u units with |INL| <= 0.5 LSB over codes 16 to 48 as its row; the
+       step trim reads code 48 (one bit from 32, so its line never crosses the carry), then the predicted code
+       and both neighbours, and keeps the least peak-to-peak measured
+     - signoff/qr_step.toml (INL over 16 to 48 in 30 samples at typical and at the three corners without
+       mismatch, the legs' sum checked at codes 31 and 63); closing/step_crossings.toml (at most 0.23 LSB);
+       tests/test_trim.py (carry errors of +-0.9 LSB pick the best code; +-2.5 LSB listed misses). Met
+   * - O4
+     - A hand-over CMRR from finite differences of the trim's coarse sweep measures the solver: at reltol 1e-4
+       point errors reach tens of uV, and at G = 10 66 dB is 125 uV of output per 25 mV of VICM
+     - medium
+     - The slope from a dedicated DC sweep at 10 mV steps. reltol 1e-7 did not converge on these models (most
+       points fell back to a transient operating point), nor did 1e-5 in every sample; the sweep runs at 3e-5
+       with itl2 400, which agrees with 1e-5 within 0.04 dB and 0.01 uV on the nominal run, and two identical
+       channels' slopes agree within 0.015 mV/V against the 5 mV/V that 66 dB allows (doc/failures.md)
+     - tests/test_measure.py: known-answer cases of the figure (a 5 mV/V ramp at G = 10 reads 66.02 dB and 50 uV;
+       a factor of 2 moves it 6.02 dB; bad inputs and 30 mV steps raise). Met, at reltol 3e-5 rather than 1e-7
