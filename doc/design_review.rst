@@ -2,13 +2,13 @@ Quarail design review table
 ===========================
 
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked concrete cases
-through it (R1 to R8, and the second review's cases S1 and S2). The first landing was reviewed on its
-schematics (R9), and the class-AB op-amp that answers R9 was reviewed again, given only the specification and
-the new op-amp with its bench results (R10 to R12). The plan beyond the specification (every leaf drawn, the
-production trim in fewer readings, the gain-tracking bias mode, the macro assembled) was reviewed by reading,
-with the measured state of the built design (M1 to M5). The offset-step trim (qr_step and the
-second production code) was reviewed by reading, with the measured hand-over CMRR beside it (O1 to O4). The table below keeps each serious finding, its failing
-case, its severity, the fix or the reason for none, and the test or run that covers it.
+through it (R1 to R8, and the second review's cases S1 and S2). The first landing was reviewed on its schematics
+(R9), and the class-AB op-amp that answers R9 was reviewed again, given only the specification and the new op-amp
+with its bench results (R10 to R12). The plan beyond the specification (every leaf drawn, the production trim in
+fewer readings, the gain-tracking bias mode, the macro assembled) was reviewed by reading, with the measured state
+of the built design (M1 to M5). The offset-step trim (qr_step and the second production code) was reviewed by
+reading, with the measured hand-over CMRR beside it (O1 to O4). The table below keeps each serious finding, its
+failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Runs are `signoff run signoff/quarail.toml` (CI: three corners, 30 fixed-seed mismatch samples where a row asks
 for them) or `signoff sim signoff/quarail.toml BENCH --corner C`. Rows R17 to R20, and the state of the others
