@@ -147,6 +147,8 @@ matplotlib for `make plots` only in doc/requirements-plots.txt):
     make rules       # LU.b and the wide-metal spacing rules on every drawn leaf and the macro
     make crossings   # each block's shortest bench at the corner crossings (doc/crossings.md), outside CI
     make recovery    # overload recovery at the three corners, outside CI (datasheet section 9)
+    make pickup      # 600 mVpp of 50 Hz common mode through the hand-overs, before and after the step trim,
+                     # in 5 mismatch samples, outside CI (PICKUP_CORNER=typical by default)
     make layout-png  # doc/CELL_layout.png of every leaf and the macro from the built GDS
     make model       # compile the channel's Verilog-A model (build/model/quarail.osdi)
     make logic       # compile the trim register for Icarus (build/logic/), used by d_cosim in the channel bench
@@ -174,11 +176,13 @@ off. SIGNOFF OPEN means that everything that failed is on signoff/pending; it is
   layers Magic leaves out, the script that draws the pictures, and the configuration that `make extracted` hands
   to `signoff extract`.
 - spice/: the hand-written SPICE levels above the leaves.
-- benches/: one ngspice deck per figure family; the trim bench is a command (benches/trim_bench.py).
-- quarail/: product code: the production trim procedure (trim.py), the benches' measurements (measure.py), the
-  noise table grouped by role (noise.py), the layout rule script (layout_rules.py), the model fit
-  (model_fit.py), the flow report reader (flow_report.py), the merge of the extracted units (merge_units.py),
-  the macro's LVS netlist (lvs_netlist.py) and the wire-load comparison (wire_loads.py).
+- benches/: one ngspice deck per figure family; the trim bench is the deck benches/trim.sp driven job by job by
+  its command (benches/trim_bench.py), and the pickup bench runs the same trim before its transient.
+- quarail/: product code: the production trim procedure, both codes (trim.py), the trim bench's jobs and corner
+  figures (trim_procedure.py), the step DAC's transfer (step_dac.py), the pickup figures (pickup.py), the benches'
+  measurements (measure.py), the noise table grouped by role (noise.py), the layout rule script (layout_rules.py),
+  the model fit (model_fit.py), the flow report reader (flow_report.py), the merge of the extracted units
+  (merge_units.py), the macro's LVS netlist (lvs_netlist.py) and the wire-load comparison (wire_loads.py).
 - rtl/: the trim register; flow/: its OpenROAD flow script, configuration and constraints.
 - model/: the channel's Verilog-A model and the trim-yield study; runs/: recorded results of long runs.
 - tests/: unit tests; tests/cases/ holds their inputs, tests/faults/ the planted faults (patches).
