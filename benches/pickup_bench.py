@@ -17,7 +17,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from quarail import measure, pickup, trim  # noqa: E402
+from quarail import pickup, trim  # noqa: E402
 from quarail import trim_procedure as procedure  # noqa: E402
 from quarail.session import OP_FAILED, OP_METHODS, BenchError, op_failed, op_order, run_env  # noqa: E402
 
@@ -168,15 +168,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        if len(sys.argv) == 3 and sys.argv[1] == "--next":
-            sys.exit(next_step(sys.argv[2]))
-        sys.exit(main())
-    except trim.PartFailed as e:
-        print(f"pickup: the part fails trim ({type(e).__name__}): {e}", file=sys.stderr)
-        print(f"pickup: the part fails trim ({type(e).__name__}): {e}")
-        sys.exit(3)
-    except (trim.ReadingError, measure.MeasureError, BenchError) as e:
-        print(f"pickup bench: {type(e).__name__}: {e}", file=sys.stderr)
-        print(f"pickup bench: {type(e).__name__}: {e}")
-        sys.exit(2)
+    sys.exit(procedure.command("pickup", "pickup bench", main, next_step))

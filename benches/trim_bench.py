@@ -199,15 +199,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        if len(sys.argv) == 3 and sys.argv[1] == "--next":
-            sys.exit(next_step(sys.argv[2]))
-        sys.exit(main())
-    except trim.PartFailed as e:
-        print(f"trim: the part fails trim ({type(e).__name__}): {e}", file=sys.stderr)
-        print(f"trim: the part fails trim ({type(e).__name__}): {e}")
-        sys.exit(3)
-    except (trim.ReadingError, measure.MeasureError, BenchError) as e:
-        print(f"trim bench: {type(e).__name__}: {e}", file=sys.stderr)
-        print(f"trim bench: {type(e).__name__}: {e}")
-        sys.exit(2)
+    sys.exit(procedure.command("trim", "trim bench", main, next_step))

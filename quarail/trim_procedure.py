@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import math
 import os
+import sys
 from dataclasses import dataclass
 
 from quarail import measure, trim
@@ -336,3 +337,26 @@ def _ac_gains(run_dir: str, phase: str, point: int, codeset: int, ch: int) -> tu
     run_a = read_ac(os.path.join(run_dir, f"ac_{phase}_{point}_a_s{codeset}.txt"))
     run_b = read_ac(os.path.join(run_dir, f"ac_{phase}_{point}_b_s{codeset}.txt"))
     return (run_a[0], run_b[0]) if ch == 0 else (run_b[1], run_a[1])
+
+
+# ============================================================================================================
+# Command line of a trim-driven bench
+# ============================================================================================================
+
+def command(label: str, bench: str, main, next_step) -> int:
+    """A bench whose session runs the trim: the session's call `--next RUN_DIR`, or the whole bench. A part that
+    fails trim exits 3; bad readings or a failed simulation exit 2."""
+    try:
+        if len(sys.argv) == 3 and sys.argv[1] == "--next":
+            return next_step(sys.argv[2])
+        return main()
+    except trim.PartFailed as e:
+        message = f"{label}: the part fails trim ({type(e).__name__}): {e}"
+        code = 3
+    except (trim.ReadingError, measure.MeasureError, BenchError) as e:
+        message = f"{bench}: {type(e).__name__}: {e}"
+        code = 2
+    print(message, file=sys.stderr)
+    print(message)
+    return code
+

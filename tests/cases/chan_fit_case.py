@@ -119,23 +119,14 @@ def known_answer(gain0, gain1, slope0, slope1, leak01, leak10):
     return misses
 
 
-def wrong_code():
-    code, log = run(deck(10, 10, 0, 0, 1e-4, 1e-4, codes=(9, 9)))
+def wrong_pins(what, **pins):
+    """A stand-in whose channel 1 carries other pins than the deck wrote: the run must fail and print nothing."""
+    code, log = run(deck(10, 10, 0, 0, 1e-4, 1e-4, **pins))
     misses = []
     if code == 0:
-        misses.append("a wrong code on channel 1 passed")
+        misses.append(f"a wrong {what} on channel 1 passed")
     if "gain_vv =" in log:
-        misses.append("figures printed although channel 1 carries the wrong code")
-    return misses
-
-
-def wrong_step():
-    code, log = run(deck(10, 10, 0, 0, 1e-4, 1e-4, steps=(32, 33)))
-    misses = []
-    if code == 0:
-        misses.append("a wrong step code on channel 1 passed")
-    if "gain_vv =" in log:
-        misses.append("figures printed although channel 1 carries the wrong step code")
+        misses.append(f"figures printed although channel 1 carries the wrong {what}")
     return misses
 
 
@@ -143,8 +134,8 @@ def main():
     cases = {
         "gains 10 and 11, channel 1 flatter, more leak into channel 1": lambda: known_answer(10, 11, 0.10, -0.05, 5e-3, 2e-3),
         "gains 11 and 10, channel 0 flatter, more leak into channel 0": lambda: known_answer(11, 10, -0.05, 0.10, 2e-3, 5e-3),
-        "channel 1 trim pins carry 9, not 8": wrong_code,
-        "channel 1 step pins carry 33, not 32": wrong_step,
+        "channel 1 trim pins carry 9, not 8": lambda: wrong_pins("code", codes=(9, 9)),
+        "channel 1 step pins carry 33, not 32": lambda: wrong_pins("step code", steps=(32, 33)),
     }
     failed = 0
     for name, case in cases.items():
