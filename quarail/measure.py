@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import math
+import os
 import numbers
 from dataclasses import dataclass
 from typing import Iterable, Sequence
@@ -218,3 +219,13 @@ def handover_cmrr(vicm, vod, a_dm, lo: float, hi: float, max_step: float | None 
     if slope == 0.0 or g / slope >= 10.0 ** (CMRR_CAP_DB / 20.0):
         return Cmrr(CMRR_CAP_DB, True)
     return Cmrr(20.0 * math.log10(g / slope), False)
+
+
+def post_folder(argv: list) -> str:
+    """A post-processor's run folder: its argument, or signoff's SIGNOFF_DIR. Empty (with the error printed)
+    when neither is given."""
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("ERROR: no run folder (SIGNOFF_DIR unset)")
+    return folder
+

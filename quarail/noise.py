@@ -10,7 +10,7 @@ import re
 import sys
 from dataclasses import dataclass
 
-from quarail.measure import MeasureError, real
+from quarail.measure import MeasureError, post_folder, real
 
 # ============================================================================================================
 # Groups, in print order
@@ -314,9 +314,8 @@ def report(result: Table, label: str) -> list[str]:
 # ============================================================================================================
 
 def main(argv: list[str]) -> int:
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    folder = post_folder(argv)
     if not folder:
-        print("ERROR: no run folder (SIGNOFF_DIR unset)")
         return 1
     try:
         text = ""

@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from typing import Sequence
 
-from quarail.measure import MeasureError, real, reals
+from quarail.measure import MeasureError, post_folder, real, reals
 
 CODES = 64
 RESET = 32
@@ -178,9 +178,8 @@ def figures(folder: str) -> list[tuple[str, float]]:
 
 
 def main(argv: list[str]) -> int:
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    folder = post_folder(argv)
     if not folder:
-        print("ERROR: no run folder (SIGNOFF_DIR unset)")
         return 1
     try:
         values = figures(folder)
