@@ -129,8 +129,8 @@ set wr_vecnames
 * names, and runs it. A part that fails trim writes no job, so j_kind keeps 0 and the loop ends.
 *   kind 1  trim readings: a sweep of the plan's index, at the job's codes
 *   kind 2  reference readings: VICM from 0.1 V to VDD - 0.1 V in 25 mV steps (the exhaustive search)
-*   kind 3  a corner phase: the CM sweep, 50 Hz AC and hand-over sweep that the job asks for; the hand-over
-*           sweep is also the phase's witness
+*   kind 3  a corner phase: the CM sweep, 50 Hz AC and hand-over sweep that the job asks for; each sweep also
+*           writes the phase's witness
 set kind = 1
 while $kind > 0
   shell $next_step
@@ -148,6 +148,7 @@ while $kind > 0
     set codeset = "$&j_set"
     set phase_id = "$&j_phase"
     set cmsweep = "$&j_cmsweep"
+    set acruns = "$&j_ac"
     set hand = "$&j_hand"
     set fstart = "$&j_fstart"
     set fstop = "$&j_fstop"
@@ -213,41 +214,47 @@ while $kind > 0
       if $cmsweep = 1
         dc vcm $fstart $fstop $fstep
         wrdata corner_s{$codeset}.txt v(voutp) v(voutn) v(voutp1) v(voutn1)
+        let w_rthermo = 0.1 / abs(i(vthermo))
+        let w_vdd = v(vdd)
+        let w_ibias = v(ibias)
+        wrdata witness_cm_s{$codeset}.txt w_rthermo w_vdd w_ibias
         destroy all
       end
 
       * 50 Hz AC at VICM 0.3 V (point 0) and VDD - 0.3 V (point 1). Run a drives channel 0 differentially and
       * channel 1 in common mode, run b the reverse, so two runs give both channels' gains.
-      foreach point 0 1
-        if $point = 0
-          alter vcm dc = $aclo
-        else
-          alter vcm dc = $achi
+      if $acruns = 1
+        foreach point 0 1
+          if $point = 0
+            alter vcm dc = $aclo
+          else
+            alter vcm dc = $achi
+          end
+          alter @vdp0[acmag] = 0.5
+          alter @vdn0[acmag] = 0.5
+          alter @vcc0[acmag] = 0
+          alter @vdp1[acmag] = 0
+          alter @vdn1[acmag] = 0
+          alter @vcc1[acmag] = 1
+          ac lin 1 50 50
+          let a_out0 = v(voutp) - v(voutn)
+          let a_out1 = v(voutp1) - v(voutn1)
+          wrdata ac_{$phase}_{$point}_a_s{$codeset}.txt a_out0 a_out1
+          alter @vdp0[acmag] = 0
+          alter @vdn0[acmag] = 0
+          alter @vcc0[acmag] = 1
+          alter @vdp1[acmag] = 0.5
+          alter @vdn1[acmag] = 0.5
+          alter @vcc1[acmag] = 0
+          ac lin 1 50 50
+          let a_out0 = v(voutp) - v(voutn)
+          let a_out1 = v(voutp1) - v(voutn1)
+          wrdata ac_{$phase}_{$point}_b_s{$codeset}.txt a_out0 a_out1
+          alter @vcc0[acmag] = 0
+          alter @vdp1[acmag] = 0
+          alter @vdn1[acmag] = 0
+          destroy all
         end
-        alter @vdp0[acmag] = 0.5
-        alter @vdn0[acmag] = 0.5
-        alter @vcc0[acmag] = 0
-        alter @vdp1[acmag] = 0
-        alter @vdn1[acmag] = 0
-        alter @vcc1[acmag] = 1
-        ac lin 1 50 50
-        let a_out0 = v(voutp) - v(voutn)
-        let a_out1 = v(voutp1) - v(voutn1)
-        wrdata ac_{$phase}_{$point}_a_s{$codeset}.txt a_out0 a_out1
-        alter @vdp0[acmag] = 0
-        alter @vdn0[acmag] = 0
-        alter @vcc0[acmag] = 1
-        alter @vdp1[acmag] = 0.5
-        alter @vdn1[acmag] = 0.5
-        alter @vcc1[acmag] = 0
-        ac lin 1 50 50
-        let a_out0 = v(voutp) - v(voutn)
-        let a_out1 = v(voutp1) - v(voutn1)
-        wrdata ac_{$phase}_{$point}_b_s{$codeset}.txt a_out0 a_out1
-        alter @vcc0[acmag] = 0
-        alter @vdp1[acmag] = 0
-        alter @vdn1[acmag] = 0
-        destroy all
       end
 
       * The hand-over slope is a difference of neighbouring points 10 mV apart, so the sweep runs at reltol

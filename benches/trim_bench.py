@@ -64,6 +64,7 @@ def main() -> int:
     seed = os.environ.get("SIGNOFF_SEED") or "none (nominal run)"
     hot = process == "ss"
     nominal = not os.environ.get("SIGNOFF_SEED")
+    full = procedure.full_corner(hot, nominal)
 
     # session, again with the next operating-point order if one failed
     for op_method in op_order(process):
@@ -89,17 +90,16 @@ def main() -> int:
 
     # corner figures at the codes picked, and at the reset codes on a nominal run
     phases = ["corner"] + (["hot"] if hot else [])
-    picked = procedure.corner_figures(run_dir, 0, vdd, phases)
+    picked = procedure.corner_figures(run_dir, 0, vdd, phases, full)
     reset = procedure.corner_figures(run_dir, 1, vdd, ["corner"]) if nominal else None
 
     # what each phase ran at
     w_trim = procedure.read_witness(os.path.join(run_dir, "witness_trim.txt"), procedure.witness_row())
-    row = procedure.hand_row(vdd)
-    w_corner = procedure.read_witness(os.path.join(run_dir, "witness_corner.txt"), row)
+    w_corner = procedure.corner_witness(run_dir, vdd, full)
     checks = [("trim", trim.TRIM_TEMP_C, trim.TRIM_VDD, w_trim), ("corner", temp, vdd, w_corner)]
     if hot:
         checks.append(("hot", procedure.HOT_TEMP, vdd,
-                       procedure.read_witness(os.path.join(run_dir, "witness_hot.txt"), row)))
+                       procedure.read_witness(os.path.join(run_dir, "witness_hot.txt"), procedure.hand_row(vdd))))
     for name, _, v_set, w in checks:
         if abs(w[1] - v_set) > 0.005:
             raise BenchError(f"{name} phase: VDD reads {w[1]:.4f} V, set to {v_set:g} V")
@@ -117,6 +117,9 @@ def main() -> int:
     for name, t_set, v_set, w in checks:
         print(f"trim: {name} phase ran at {t_set:g} C, VDD {w[1]:.4f} V (set {v_set:g} V);"
               f" thermometer rhigh {w[0] / 1e3:.2f} kOhm, IBIAS pin {w[2]:.4f} V")
+    if not full:
+        print(f"trim: a mismatch sample at corner {corner} runs the corner's CM sweep alone: no 50 Hz AC runs and"
+              " no hand-over sweep, so no gain, offset, CMRR or hand-over figure is printed")
     temps = [temp] + ([procedure.HOT_TEMP] if hot else [])
     points = ((0, AC_MARGIN), (1, vdd - AC_MARGIN))
     for ch in CHANNELS:
@@ -149,7 +152,7 @@ def main() -> int:
             print(f"{label} untrimmed (code 8) at the corner, {temp:g} C: shift {r['shift_mv']:.2f} mV; "
                   + "; ".join(f"VICM {at:.2f} V: CMRR {r['cmrr'][p][1].db:.2f} dB, input offset"
                               f" {r['offset_uv'][p]:+.1f} uV" for p, at in points))
-        else:
+        elif full:
             c8 = chosen.taken[trim.RESET_CODE]
             offsets = [measure.input_offset([r[0] for r in c8], [r[1] for r in c8], [r[2] for r in c8],
                                             f["gain"]["corner"][p], at) * 1e6
@@ -157,11 +160,12 @@ def main() -> int:
             print(f"{label} untrimmed (code 8) at {trim.TRIM_TEMP_C:g} C, {trim.TRIM_VDD:g} V (trim readings, over"
                   f" the corner's gain): input offset {offsets[0]:+.1f} uV at VICM {AC_MARGIN:.2f} V,"
                   f" {offsets[1]:+.1f} uV at VICM {trim.TRIM_VDD - AC_MARGIN:.2f} V")
-        print(f"{label} at code {code}, {temp:g} C: "
-              + "; ".join(f"VICM {at:.2f} V: gain {f['gain']['corner'][p]:.3f} V/V at 50 Hz, input offset"
-                          f" {f['offset_uv'][p]:+.1f} uV" for p, at in points))
+        if full:
+            print(f"{label} at code {code}, {temp:g} C: "
+                  + "; ".join(f"VICM {at:.2f} V: gain {f['gain']['corner'][p]:.3f} V/V at 50 Hz, input offset"
+                              f" {f['offset_uv'][p]:+.1f} uV" for p, at in points))
         print(f"cm_shift_mv = {f['shift_mv']:.4f}")
-        for p, at in points:
+        for p, at in (points if full else ()):
             found, worst = f["cmrr"][p]
             each = ", ".join(f"{c.db:.2f} dB at {t:g} C" for c, t in zip(found, temps))
             print(f"{label} CMRR at VICM {at:.2f} V: {each}" + (" (the worse is printed)" if hot else ""))
@@ -170,17 +174,22 @@ def main() -> int:
             print(f"cmrr_db = {worst.db:.4f}")
 
         # step code and hand-over figures
-        g_trim = min(f["gain"]["corner"].values())
         print(f"{label} step code {step.code} picked (predicted {step.predicted_code}) at code {code},"
               f" {trim.TRIM_TEMP_C:g} C, {trim.TRIM_VDD:g} V: step codes {', '.join(map(str, step.codes_read))} read,"
               f" {step.readings} readings on {len(trim.STEP_VICM)} VICM steps beyond the CM trim; VOUTP - VOUTN"
               f" across the hand-overs moves {step.slope_mv_per_code:+.3f} mV a step code")
+        untrimmed, trimmed = "", ""
+        if full:
+            g_trim = min(f["gain"]["corner"].values())
+            untrimmed = f" ({step.untrimmed_pp_mv / g_trim * 1e3:.1f} uV over the corner's gain)"
+            trimmed = f" ({step.pp_mv / g_trim * 1e3:.1f} uV)"
         print(f"{label} untrimmed step (step code {trim.STEP_RESET_CODE}): VOUTP - VOUTN {step.untrimmed_step_mv:+.3f} mV"
               f" from VICM {trim.STEP_VICM[0]:.2f} to {trim.STEP_VICM[-1]:.2f} V, peak-to-peak"
-              f" {step.untrimmed_pp_mv:.3f} mV ({step.untrimmed_pp_mv / g_trim * 1e3:.1f} uV over the corner's gain);"
-              f" {step.pp_mv:.3f} mV ({step.pp_mv / g_trim * 1e3:.1f} uV) at step code {step.code}")
+              f" {step.untrimmed_pp_mv:.3f} mV{untrimmed}; {step.pp_mv:.3f} mV{trimmed} at step code {step.code}")
         print(f"{label} peak-to-peak of VOUTP - VOUTN by step code (mV), read: "
               + " ".join(f"{c}:{x:.3f}" for c, x in step.pp_by_code_mv.items()))
+        if not full:
+            continue
         pp_each = ", ".join(f"{x:.1f} uV at {t:g} C" for x, t in zip(f["hand_pp_uv"], temps))
         cmrr_each = ", ".join(f"{c.db:.2f} dB at {t:g} C" for c, t in zip(f["hand_cmrr"], temps))
         print(f"{label} hand-over at codes {code} and {step.code}, VICM {AC_MARGIN:.2f} to {vdd - AC_MARGIN:.2f} V"
@@ -192,9 +201,10 @@ def main() -> int:
                   f" at {measure.CMRR_CAP_DB:g} dB")
         print(f"handover_pp_uv = {measure.worst(f['hand_pp_uv'], 'max'):.4f}")
         print(f"handover_cmrr_db = {worst_cmrr.db:.4f}")
-    gains = [picked[ch]["gain"]["corner"][0] for ch in CHANNELS]
-    print(f"trim: channel gain match at 50 Hz, VICM {AC_MARGIN:.2f} V: {measure.match_pct(*gains):+.3f} %"
-          " (channel 1 against channel 0, in % of their mean)")
+    if full:
+        gains = [picked[ch]["gain"]["corner"][0] for ch in CHANNELS]
+        print(f"trim: channel gain match at 50 Hz, VICM {AC_MARGIN:.2f} V: {measure.match_pct(*gains):+.3f} %"
+              " (channel 1 against channel 0, in % of their mean)")
     return 0
 
 

@@ -96,6 +96,13 @@ def hand_row(vdd: float) -> int:
     return round((vdd / 2 - AC_MARGIN) / HAND_STEP)
 
 
+def cm_row(vdd: float) -> int:
+    """The corner CM sweep's point at mid-rail (the lower of the two nearest where none lies there), the corner
+    phase's witness where no hand-over sweep runs."""
+    _, _, _, n = sweep_spec(vdd)
+    return (n - 1) // 2
+
+
 def witness_row() -> int:
     """The plan sweep's point at mid-rail."""
     for i, (v, _) in enumerate(plan_points()):
@@ -197,13 +204,14 @@ class Job:
     codeset: int = 0                               # 0 the codes picked, 1 the reset codes
     phase:   int = 0                               # 0 the corner's own temperature, 1 the hot phase
     cmsweep: bool = False
+    ac:      bool = False
     hand:    bool = False
 
     def vectors(self) -> dict:
         start, stop, step, _ = sweep_spec(self.vdd)
         out = {"kind": self.kind, "temp": self.temp, "vdd": self.vdd, "set": self.codeset, "phase": self.phase,
-               "cmsweep": int(self.cmsweep), "hand": int(self.hand), "fstart": start, "fstop": stop,
-               "fstep": step, "aclo": AC_MARGIN, "achi": self.vdd - AC_MARGIN,
+               "cmsweep": int(self.cmsweep), "ac": int(self.ac), "hand": int(self.hand), "fstart": start,
+               "fstop": stop, "fstep": step, "aclo": AC_MARGIN, "achi": self.vdd - AC_MARGIN,
                "hstop": self.vdd - AC_MARGIN + HAND_STEP / 1000}
         for ch in CHANNELS:
             cm, st = self.codes.get(ch, (trim.RESET_CODE, trim.STEP_RESET_CODE))
@@ -242,13 +250,22 @@ def next_job(run_dir: str, vdd: float, temp: float, hot: bool, nominal: bool) ->
         if want:
             return Job(FINE, *trim_at, codes=want, read=tuple(want))
     done = lambda name: os.path.exists(os.path.join(run_dir, name))  # noqa: E731
-    if not done("handover_corner.txt"):
-        return Job(CORNER, temp, vdd, codes=picked, codeset=0, cmsweep=True, hand=True)
-    if nominal and not done("ac_corner_1_b_s1.txt"):
-        return Job(CORNER, temp, vdd, codes={}, codeset=1, cmsweep=True)
+    full = full_corner(hot, nominal)
+    if not done("corner_s0.txt"):
+        return Job(CORNER, temp, vdd, codes=picked, codeset=0, cmsweep=True, ac=full, hand=full)
+    if nominal and not done("corner_s1.txt"):
+        return Job(CORNER, temp, vdd, codes={}, codeset=1, cmsweep=True, ac=True)
     if hot and not done("handover_hot.txt"):
-        return Job(CORNER, HOT_TEMP, vdd, codes=picked, codeset=0, phase=1, hand=True)
+        return Job(CORNER, HOT_TEMP, vdd, codes=picked, codeset=0, phase=1, ac=True, hand=True)
     return Job(0, temp, vdd, codes={})
+
+
+def full_corner(hot: bool, nominal: bool) -> bool:
+    """Whether the corner phase runs the 50 Hz AC runs and the hand-over sweep besides the CM sweep.
+
+    A mismatch sample at a corner without the hot phase (typical) is judged on its CM shift alone, so it skips
+    both and saves five operating points."""
+    return nominal or hot
 
 
 def next_step(run_dir: str, vdd: float, temp: float, hot: bool, nominal: bool) -> None:
@@ -295,9 +312,9 @@ def write_table(run_dir: str, corner: str, seed: str) -> None:
 # Corner figures
 # ============================================================================================================
 
-def corner_figures(run_dir: str, codeset: int, vdd: float, phases: list[str]) -> dict:
-    """Each channel's output CM shift (mV), CMRR, gain and input offset at both test points, and at the codes
-    picked the hand-over figures, for each phase."""
+def corner_figures(run_dir: str, codeset: int, vdd: float, phases: list[str], full: bool = True) -> dict:
+    """Each channel's output CM shift (mV), and where the phases ran in full its CMRR, gain and input offset at
+    both test points, and at the codes picked the hand-over figures, for each phase."""
     _, _, _, n_corner = sweep_spec(vdd)
     sweep = read_sweep(os.path.join(run_dir, f"corner_s{codeset}.txt"), n_corner, 5)
     vicm = [row[0] for row in sweep]
@@ -308,6 +325,9 @@ def corner_figures(run_dir: str, codeset: int, vdd: float, phases: list[str]) ->
         voutn = [row[2 + 2 * ch] for row in sweep]
         out = {"shift_mv": measure.cm_shift(voutp, voutn) * 1e3, "cmrr": {}, "offset_uv": {}, "gain": {},
                "hand_pp_uv": [], "hand_cmrr": []}
+        figures[ch] = out
+        if not full:
+            continue
         for point, at in points:
             found = []
             for phase in phases:
@@ -327,8 +347,15 @@ def corner_figures(run_dir: str, codeset: int, vdd: float, phases: list[str]) ->
                 span = (AC_MARGIN, vdd - AC_MARGIN)
                 out["hand_pp_uv"].append(measure.handover_pp(v, vod, g, *span, max_step=1.01 * HAND_STEP) * 1e6)
                 out["hand_cmrr"].append(measure.handover_cmrr(v, vod, g, *span, max_step=1.01 * HAND_STEP))
-        figures[ch] = out
     return figures
+
+
+def corner_witness(run_dir: str, vdd: float, full: bool) -> tuple[float, float, float]:
+    """The corner phase's witness: from the hand-over sweep where it ran, else from the CM sweep at the picked
+    codes."""
+    if full:
+        return read_witness(os.path.join(run_dir, "witness_corner.txt"), hand_row(vdd))
+    return read_witness(os.path.join(run_dir, "witness_cm_s0.txt"), cm_row(vdd))
 
 
 def _ac_gains(run_dir: str, phase: str, point: int, codeset: int, ch: int) -> tuple[complex, complex]:

@@ -927,7 +927,7 @@ def test_read_plan_refuses_a_bad_file(tmp_path):
 
 def fake_session(run_dir, cm_codes, step_v, hot, nominal):
     """Run the procedure's jobs as the deck would, the outputs from synthetic channels (channel c with its CM
-    optimum cm_codes[c] and step step_v[c]); corner phases only leave their last file."""
+    optimum cm_codes[c] and step step_v[c]); corner phases leave empty files of the names the deck writes."""
     jobs = []
     while True:
         job = procedure.next_job(str(run_dir), 1.2, 27.0, hot, nominal)
@@ -948,9 +948,19 @@ def fake_session(run_dir, cm_codes, step_v, hot, nominal):
                     for v, p, n in part(cm_codes[ch])(cm):
                         f.write(f" {v:.10e} {p:.10e} {n:.10e}\n")
         if job.kind == procedure.CORNER:
-            phase = "hot" if job.phase else "corner"
-            last = f"handover_{phase}.txt" if job.hand else f"ac_{phase}_1_b_s{job.codeset}.txt"
-            (run_dir / last).write_text("")
+            for name in corner_files(job):
+                (run_dir / name).write_text("")
+
+
+def corner_files(job):
+    """The files that the deck writes for a corner job."""
+    phase = "hot" if job.phase else "corner"
+    names = [f"corner_s{job.codeset}.txt", f"witness_cm_s{job.codeset}.txt"] if job.cmsweep else []
+    if job.ac:
+        names += [f"ac_{phase}_{p}_{r}_s{job.codeset}.txt" for p in (0, 1) for r in "ab"]
+    if job.hand:
+        names += [f"handover_{phase}.txt", f"witness_{phase}.txt"]
+    return names
 
 
 def test_procedure_jobs_of_a_nominal_slow_run(tmp_path):
@@ -962,20 +972,51 @@ def test_procedure_jobs_of_a_nominal_slow_run(tmp_path):
     corner, reset, hot = jobs[-4:-1]
     picks = procedure.picks(str(tmp_path), nominal=True)
     assert corner.codes == {ch: (picks[ch].cm.code, picks[ch].step.code) for ch in (0, 1)}
-    assert (corner.codeset, corner.cmsweep, corner.hand, corner.temp) == (0, True, True, 27.0)
-    assert (reset.codeset, reset.hand, reset.codes) == (1, False, {})
-    assert (hot.phase, hot.temp, hot.cmsweep, hot.hand) == (1, procedure.HOT_TEMP, False, True)
+    assert (corner.codeset, corner.cmsweep, corner.ac, corner.hand, corner.temp) == (0, True, True, True, 27.0)
+    assert (reset.codeset, reset.cmsweep, reset.ac, reset.hand, reset.codes) == (1, True, True, False, {})
+    assert (hot.phase, hot.temp, hot.cmsweep, hot.ac, hot.hand) == (1, procedure.HOT_TEMP, False, True, True)
     assert picks[0].step.code == 44 and picks[1].step.code == 25
     assert all(j.codes[ch][1] == trim.STEP_RESET_CODE for j in jobs if j.kind == procedure.FINE for ch in j.read)
     assert picks[0].cm.code == picks[0].reference.code
 
 
 def test_procedure_jobs_of_a_sample(tmp_path):
+    # a typical sample: the CM sweep alone, no AC runs, no hand-over sweep
     jobs = fake_session(tmp_path, (9.3, 7.6), (0.5e-3, -0.3e-3), hot=False, nominal=False)
     assert [j.kind for j in jobs if j.kind != procedure.SPARSE] == [procedure.CORNER, 0]
-    vectors = jobs[-2].vectors()
+    corner = jobs[-2]
+    assert (corner.codeset, corner.phase, corner.cmsweep, corner.ac, corner.hand) == (0, 0, True, False, False)
+    picks = procedure.picks(str(tmp_path), nominal=False)
+    assert corner.codes == {ch: (picks[ch].cm.code, picks[ch].step.code) for ch in (0, 1)}
+    vectors = corner.vectors()
+    assert (vectors["cmsweep"], vectors["ac"], vectors["hand"]) == (1, 0, 0)
     assert vectors["achi"] == pytest.approx(0.9) and vectors["hstop"] == pytest.approx(0.90001)
     assert vectors["read0"] == vectors["read1"] == 0
+    assert not any(tmp_path.glob("ac_*")) and not any(tmp_path.glob("handover_*"))
+
+
+def test_procedure_jobs_of_a_slow_sample(tmp_path):
+    # a slow_cold sample: the corner phase in full, then the hot phase
+    jobs = fake_session(tmp_path, (9.3, 7.6), (0.5e-3, -0.3e-3), hot=True, nominal=False)
+    assert [j.kind for j in jobs if j.kind != procedure.SPARSE] == [procedure.CORNER] * 2 + [0]
+    corner, hot = jobs[-3:-1]
+    assert (corner.codeset, corner.phase, corner.cmsweep, corner.ac, corner.hand) == (0, 0, True, True, True)
+    assert (hot.codeset, hot.phase, hot.cmsweep, hot.ac, hot.hand) == (0, 1, False, True, True)
+    assert hot.temp == procedure.HOT_TEMP and hot.codes == corner.codes
+    assert (hot.vectors()["ac"], hot.vectors()["hand"]) == (1, 1)
+
+
+def test_procedure_jobs_of_a_nominal_typical_run(tmp_path):
+    jobs = fake_session(tmp_path, (9.3, 7.6), (0.5e-3, -0.3e-3), hot=False, nominal=True)
+    corner, reset = [j for j in jobs if j.kind == procedure.CORNER]
+    assert (corner.cmsweep, corner.ac, corner.hand) == (True, True, True)
+    assert (reset.codeset, reset.cmsweep, reset.ac, reset.hand) == (1, True, True, False)
+
+
+@pytest.mark.parametrize("hot, nominal, full", [(False, False, False), (True, False, True), (False, True, True),
+                                                (True, True, True)])
+def test_full_corner_phase(hot, nominal, full):
+    assert procedure.full_corner(hot, nominal) is full
 
 
 def test_procedure_failed_part_leaves_no_job(tmp_path):
@@ -994,6 +1035,82 @@ def test_job_file_names_every_vector(tmp_path):
     text = path.read_text()
     assert "No. Variables: 2" in text and "\t0\tj_kind\tnotype" in text and "\t1\tj_vdd\tnotype" in text
     assert text.endswith(" 0\t1\n\t1.14\n")
+
+
+@pytest.mark.parametrize("vdd, row", [(1.2, 20), (1.14, 19), (1.32, 22)])
+def test_witness_row_of_the_corner_sweep_is_nearest_mid_rail(vdd, row):
+    steps = trim.vicm_steps(vdd)
+    assert procedure.cm_row(vdd) == row
+    assert vdd / 2 - (steps[1] - steps[0]) / 2 - 1e-12 <= steps[row] <= vdd / 2 + 1e-12
+
+
+def write_witness(path, rows):
+    with open(path, "w", encoding="utf-8") as f:
+        f.write(" v-sweep w_rthermo w_vdd w_ibias\n")
+        for i, (r, v, b) in enumerate(rows):
+            f.write(f" {i:.10e} {r:.10e} {v:.10e} {b:.10e}\n")
+
+
+@pytest.mark.parametrize("full", [True, False])
+def test_corner_witness_read_from_the_sweep_that_ran(tmp_path, full):
+    # distinct rows in both files, so a wrong file or row shows
+    hand = [(100e3 + i, 1.2, 0.3 + i * 1e-3) for i in range(61)]
+    cm = [(200e3 + i, 1.2, 0.5 + i * 1e-3) for i in range(41)]
+    write_witness(tmp_path / ("witness_corner.txt" if full else "witness_cm_s0.txt"), hand if full else cm)
+    got = procedure.corner_witness(str(tmp_path), 1.2, full)
+    assert got == pytest.approx(hand[30] if full else cm[20])
+
+
+@pytest.mark.parametrize("full", [True, False])
+def test_corner_witness_missing_or_garbled_fails(tmp_path, full):
+    with pytest.raises(procedure.BenchError, match="missing"):
+        procedure.corner_witness(str(tmp_path), 1.2, full)
+    # the other sweep's witness does not stand in for the one expected
+    write_witness(tmp_path / ("witness_cm_s0.txt" if full else "witness_corner.txt"), [(1e5, 1.2, 0.4)] * 61)
+    with pytest.raises(procedure.BenchError, match="missing"):
+        procedure.corner_witness(str(tmp_path), 1.2, full)
+    path = tmp_path / ("witness_corner.txt" if full else "witness_cm_s0.txt")
+    write_witness(path, [(1e5, 1.2, 0.4)] * 10)
+    with pytest.raises(procedure.BenchError, match="no row"):
+        procedure.corner_witness(str(tmp_path), 1.2, full)
+    write_witness(path, [(1e5, 1.2, 0.4)] * 61)
+    path.write_text(path.read_text().replace("1.2000000000e+00", "nan", 1))
+    with pytest.raises(procedure.BenchError, match="not finite"):
+        procedure.corner_witness(str(tmp_path), 1.2, full)
+
+
+def write_corner_sweep(path, bump_mv):
+    """A corner CM sweep at 1.2 V: channel 0's output CM bumps by bump_mv[0] at mid-rail, channel 1's by
+    bump_mv[1]; the differential output is flat."""
+    with open(path, "w", encoding="utf-8") as f:
+        f.write(" v-sweep v(voutp) v(voutn) v(voutp1) v(voutn1)\n")
+        for i, v in enumerate(trim.vicm_steps(1.2)):
+            cm = [0.6 + (b * 1e-3 if i == 20 else 0.0) for b in bump_mv]
+            f.write(f" {v:.10e} {cm[0]:.10e} {cm[0]:.10e} {cm[1]:.10e} {cm[1]:.10e}\n")
+
+
+@pytest.mark.parametrize("bump_mv", [(12.0, 5.0), (5.0, 12.0)])
+def test_corner_figures_of_a_cm_sweep_alone(tmp_path, bump_mv):
+    write_corner_sweep(tmp_path / "corner_s0.txt", bump_mv)
+    figures = procedure.corner_figures(str(tmp_path), 0, 1.2, ["corner"], full=False)
+    assert [figures[ch]["shift_mv"] for ch in (0, 1)] == pytest.approx(list(bump_mv))
+    assert all(figures[ch]["cmrr"] == {} and figures[ch]["hand_pp_uv"] == [] for ch in (0, 1))
+
+
+def test_corner_figures_in_full_need_the_ac_runs(tmp_path):
+    write_corner_sweep(tmp_path / "corner_s0.txt", (12.0, 5.0))
+    with pytest.raises(procedure.BenchError, match="ac_corner_0_a_s0.txt is missing"):
+        procedure.corner_figures(str(tmp_path), 0, 1.2, ["corner"], full=True)
+
+
+def test_corner_figures_refuse_a_short_or_missing_cm_sweep(tmp_path):
+    with pytest.raises(procedure.BenchError, match="missing"):
+        procedure.corner_figures(str(tmp_path), 0, 1.2, ["corner"], full=False)
+    write_corner_sweep(tmp_path / "corner_s0.txt", (12.0, 5.0))
+    text = (tmp_path / "corner_s0.txt").read_text().splitlines(True)
+    (tmp_path / "corner_s0.txt").write_text("".join(text[:-1]))
+    with pytest.raises(procedure.BenchError, match="VICM steps, expected 41"):
+        procedure.corner_figures(str(tmp_path), 0, 1.2, ["corner"], full=False)
 
 
 @pytest.mark.parametrize("vdd, row", [(1.2, 30), (1.14, 27), (1.32, 36)])
