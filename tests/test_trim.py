@@ -1117,3 +1117,15 @@ def test_corner_figures_refuse_a_short_or_missing_cm_sweep(tmp_path):
 def test_witness_row_of_the_hand_over_sweep_is_mid_rail(vdd, row):
     assert procedure.hand_row(vdd) == row
     assert procedure.AC_MARGIN + row * procedure.HAND_STEP == pytest.approx(vdd / 2)
+
+
+def test_deck_reads_every_job_vector_and_runs_the_ac_only_when_asked():
+    with open(DECK, encoding="utf-8") as f:
+        lines = f.read().splitlines()
+    text = "\n".join(lines)
+    job = procedure.Job(procedure.CORNER, 27.0, 1.2, codes={}, cmsweep=True)
+    assert [k for k in job.vectors() if f"$&j_{k}" not in text] == []
+    gate = next(i for i, l in enumerate(lines) if l.strip() == "if $acruns = 1")
+    hand = next(i for i, l in enumerate(lines) if l.strip() == "if $hand = 1")
+    runs = [i for i, l in enumerate(lines) if l.strip().startswith("ac ")]
+    assert len(runs) == 2 and all(gate < i < hand for i in runs)
