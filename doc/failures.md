@@ -644,5 +644,13 @@ currents (a scratch fixture used only while sizing, never in a bench).
   one) dominates; the step adds two to four readings at 27 C and a hand-over sweep in each phase, and qr_step
   and the larger qr_rf add devices and capacitors. Skipping ngspice's direct Newton attempt at the slow corner
   saved nothing (104.6 s against 105.5 s for the nominal session).
-- Fix: one operating point fewer a phase (the witness read from the hand-over sweep); the rest is open (see
-  README).
+- Fix: one operating point fewer a phase (the witness read from the hand-over sweep), and a typical-corner
+  mismatch sample, where only cm_shift is judged, runs the corner's CM sweep alone (no AC, no hand-over sweep):
+  9.5 to 10.2 s against 16.8 to 18.8 s, every judged figure the same to its last digit. ngspice solves an
+  operating point before every AC run (its noopac option serves linear circuits only), and the slow corner's 17
+  operating points a session are most of its cost; that is open (README).
+
+## Trim bench: a corner witness row that is not at mid-rail
+- Seen: reading the corner phase's witness from the CM sweep's mid-rail point failed at 1.14 V and 1.32 V.
+- Cause: the 41-step plan of 0.1 V to VDD - 0.1 V holds 39 and 46 points there, none at exactly VDD / 2.
+- Fix: the mid-rail point, or the lower of the two nearest it; a test at the three supplies.
