@@ -7,6 +7,7 @@
 .include spice/qr_channel.spice
 .include build/xschem/qr_bias.spice
 .include build/xschem/qr_input.spice
+.include build/xschem/qr_step.spice
 .include build/xschem/qr_fold.spice
 .include build/xschem/qr_opamp.spice
 .include build/xschem/qr_rf.spice

@@ -483,8 +483,9 @@ STEP_OTHER_CODE   = 48            # one bit (S4) away from the reset code, so th
 STEP_VICM         = (0.30, 0.45, 0.60, 0.75, 0.90)
 STEP_READINGS     = 20            # at most, beyond the CM trim's
 
-# 2 x 1.2 nA a code into 178 kOhm: VOUTP - VOUTN at VICM high (wN = 1) moves this much a step code. It falls
-# as the code rises, because the current steered into FBP reaches the P-side TIA's summing node.
+# About 2 x 1.2 nA a code into 178 kOhm: VOUTP - VOUTN at VICM high (wN = 1) moves this much a step code (the
+# drawn DAC gives -0.44 mV at typical). It falls as the code rises, because the current steered into FBP
+# reaches the P-side TIA's summing node.
 EXPECTED_STEP_MV  = -0.43
 STEP_SLOPE_BAND   = (0.5, 2.0)    # measured change a code over the expected one
 
