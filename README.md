@@ -1,6 +1,6 @@
 # Quarail
 
-| Block diagram | Assembled macro, 906 um x 778 um (layout/quarail.tcl) |
+| Block diagram | Assembled macro, 906 um x 813 um (layout/quarail.tcl) |
 |---|---|
 | <img src="doc/block_diagram.png" width="440" alt="block diagram"> | <img src="doc/quarail_layout.png" width="400" alt="assembled macro"> |
 
@@ -77,57 +77,64 @@ The wire loads that the hand-written levels carry between leaves are the assembl
 ## Results
 
 The figures below come from the CI run of `signoff run signoff/quarail.toml` (`.ci/run` on a clean clone with an
-empty HOME, commit ab4dd03), with every leaf (qr_input, qr_fold, qr_opamp, qr_rf and qr_bias) simulated from its
-extracted layout (capacitance; Magic's extraction with each group of parallel drawn units merged into one
+empty HOME, commit b658523), with every leaf (qr_input, qr_step, qr_fold, qr_opamp, qr_rf and qr_bias) simulated
+from its extracted layout (capacitance; Magic's extraction with each group of parallel drawn units merged into one
 device, doc/design.md) and, on the nets between leaves, the wire loads that the assembled macro's extraction
-shows (datasheet section 15.2); each figure is the worse of the two channels. The corners are typical (tt, 1.2 V, 27 C),
-slow_cold (ss, 1.14 V, 0 C, worst-case passives) and fast_hot (ff, 1.32 V, 70 C, best-case passives); rows after
-trim use the code that the production procedure picked for each channel in the same run. The rows of the
-specification are given in the following table.
+shows (datasheet section 15.2); each figure is the worse of the two channels. The corners are typical (tt, 1.2 V,
+27 C), slow_cold (ss, 1.14 V, 0 C, worst-case passives) and fast_hot (ff, 1.32 V, 70 C, best-case passives); rows
+after trim use the codes that the production procedure picked for each channel in the same run. The rows of the
+specification are given in the following table; every one is met.
 
 | row | limit | worst | where | typical |
 |---|---|---|---|---|
-| gm_flat: Gm from its mean, VICM 0.1 V to VDD - 0.1 V | <= 20 % | 6.01 % | fast_hot | 5.05 % (mean 56.4 uS) |
-| cm_shift: output CM shift after trim | <= 60 mV | 20.2 mV | fast_hot (code 10) | 13.5 mV (code 9; 17.6 mV at code 8) |
-| cm_shift_mismatch: the same, 30 samples at typical | <= 60 mV | 17.5 mV | | 12.4 to 17.5 mV |
-| cmrr: CMRR at 50 Hz, 0.3 V and VDD - 0.3 V, 30 samples at slow_cold (worse of 0 C and 70 C) | >= 60 dB | 75.6 dB | | |
-| cmrr_72 (stretch) | >= 72 dB | 75.6 dB | | |
-| noise: 0.5-150 Hz, input-referred, worst of three VICM | <= 6 uV | 3.93 uV | fast_hot, VICM 0.3 V | 3.63 uV |
-| noise_4 (stretch) | <= 4 uV | 3.93 uV | fast_hot | 3.63 uV |
-| tia_pm: phase margin of each of the four TIA loops, three VICM | >= 55 deg | 62.6 deg | slow_cold | 63.8 deg (unity gain 123 kHz) |
-| idd: supply current, both channels and the bias | <= 50 uA | 37.2 uA | typical | 37.2 uA |
+| gm_flat: Gm from its mean, VICM 0.1 V to VDD - 0.1 V | <= 20 % | 6.02 % | fast_hot | 5.04 % |
+| cm_shift: output CM shift after trim | <= 60 mV | 16.9 mV | fast_hot (code 10) | 14.7 mV (code 8) |
+| cm_shift_mismatch: the same, 30 samples at typical | <= 60 mV | 17.3 mV | | 12.4 to 17.3 mV |
+| cmrr: CMRR at 50 Hz, 0.3 V and VDD - 0.3 V, 30 samples at slow_cold (worse of 0 C and 70 C) | >= 60 dB | 86.1 dB | | |
+| cmrr_72 (stretch) | >= 72 dB | 86.1 dB | | |
+| noise: 0.5-150 Hz, input-referred, worst of three VICM | <= 6 uV | 3.94 uV | fast_hot, VICM 0.3 V | 3.64 uV |
+| noise_4 (stretch) | <= 4 uV | 3.94 uV | fast_hot | 3.64 uV |
+| tia_pm: phase margin of each of the four TIA loops, three VICM | >= 55 deg | 60.8 deg | slow_cold | 62.3 deg (unity gain 122 kHz) |
+| idd: supply current, both channels and the bias | <= 50 uA | 37.1 uA | typical | 37.1 uA |
 | model_gm: model Gm against the transistors | <= 5 % | 0.17 % | slow_cold | 0.13 % |
-| main_gain: whole channel, 37 Hz, mid-rail | 9 to 11 V/V | 10.57 V/V | typical | 10.57 V/V in both channels |
-| main_track: gain along a rail-to-rail CM ramp, from its mean | <= 20 % | 5.31 % | slow_cold | 4.98 % |
+| main_gain: whole channel, 37 Hz, mid-rail | 9 to 11 V/V | 10.47 V/V | typical | 10.46 and 10.47 V/V |
+| main_track: gain along a rail-to-rail CM ramp, from its mean | <= 20 % | 5.31 % | slow_cold | 4.97 % |
 | logic_bench, logic_reset: trim register bench and reset test | 0 | 0 | | |
-| flow_slack_slow, flow_slack_fast, flow_violations | >= 0 ns, >= 0 ns, 0 | 0.63 ns, 0.21 ns, 0 | | |
+| flow_slack_slow, flow_slack_fast, flow_violations | >= 0 ns, >= 0 ns, 0 | 0.62 ns, 0.20 ns, 0 | | |
 
-The project's own rows are given in the following table.
+The project's own rows are given in the following table. The two hand-over rows are missed in the slow corner's
+samples and stand on signoff/pending.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| tia_pm_overdrive: phase margin with a DC input of -40, -20, +20 and +40 mV | >= 55 deg | 63.9 deg | fast_hot |
+| tia_pm_overdrive: phase margin with a DC input of -40, -20, +20 and +40 mV | >= 55 deg | 62.7 deg | fast_hot |
 | foldback: largest fall of VOUTP - VOUTN as VID rises over +-VDD/2 | <= 1 mV | 0.11 mV | slow_cold |
-| model_overload: the model's VOUTP - VOUTN against the transistors over VID to +-VDD/2, three VICM, in % of the output swing | <= 2.5 % | 1.33 % | fast_hot |
+| model_overload: the model's VOUTP - VOUTN against the transistors over VID to +-VDD/2, three VICM, in % of the output swing | <= 2.5 % | 1.35 % | fast_hot |
 | model_noise: the model's integrated input-referred noise against the transistors', three VICM | <= 0.5 % | 0.21 % | slow_cold |
+| handover_pp: peak-to-peak of (VOUTP - VOUTN) / G over VICM 0.3 V to VDD - 0.3 V after both trims, 30 samples at slow_cold, 0 C and 70 C | <= 120 uV | 123.0 uV (missed, 1 of 60 channels; next 65.5 uV) | sample 29, 70 C |
+| handover_cmrr: 20 log10(G / largest slope of VOUTP - VOUTN) over the same span | >= 66 dB | 63.55 dB (missed, 2 of 60 channels; next 66.9 dB) | sample 29, 70 C |
 | input_gm_flat (qr_input.toml): the input stage's Gm spread | <= 20 % | 6.13 % | fast_hot |
 | fold_balance (qr_fold.toml): side P less side N of the fold's own current, equal inputs, 30 samples | <= 60 nA | 31.5 nA | typical |
-| open_loop_gain, unity_gain_frequency (qr_opamp.toml): into Rf and 5 pF | >= 34 dB; 50 to 200 kHz | 39.9 dB; 101.9 kHz | fast_hot |
+| open_loop_gain, unity_gain_frequency (qr_opamp.toml): into Rf and 5 pF | >= 34 dB; 50 to 200 kHz | 40.9 dB; 101 kHz | fast_hot |
 | VSWN and VSWP over VDD (qr_bias.toml): three corners and 30 samples | 0.4298 to 0.4649; 0.5351 to 0.5702 | 0.44411; 0.55605 | typical samples |
-| rf_kohm, rf_mismatch (qr_rf.toml): each Rf; their mismatch in 30 samples | 170 to 190 kOhm; <= 4 % | 179.4 kOhm; 2.60 % | typical |
-| macro_gain0, macro_gain1, macro_gain_match (quarail_macro.toml): each channel's gain on the assembled macro's extraction; their match | 9 to 11 V/V at typical; <= 0.5 % | 10.571 V/V; < 1e-5 % | typical; every corner |
+| rf_kohm, rf_mismatch (qr_rf.toml): each Rf; their mismatch in 30 samples | 170 to 190 kOhm; <= 1.05 % | 177.7 kOhm; 0.88 % | typical |
+| step_inl, step_lsb, step_range (qr_step.toml): the step DAC's INL over codes 16 to 48, its LSB and range at the input, 30 samples | <= 0.5 LSB; <= 50 uV; >= 1.3 mV | 0.23 LSB; 47.2 uV; 1.381 mV | typical samples |
+| step_inl_corners, step_sum (qr_step.toml): INL without mismatch; the legs' sum against codes 31 and 63 | <= 0.5 LSB; <= 0.1 LSB | 0.23 LSB (fast_hot); 0.0004 LSB | |
+| macro_gain0, macro_gain1, macro_gain_match (quarail_macro.toml): each channel's gain on the assembled macro's extraction; their match | 9 to 11 V/V at typical; <= 0.5 % | 10.468 V/V; < 1e-5 % | typical (`signoff sim`, commit 9d3c1c5) |
 
-The production trim reads 30 readings a channel, or 20 where the best code is 8 or 12 (codes 8 and 12 on ten
-VICM steps, then the predicted best code), where the earlier search read 205 to 246; in the same run it picked
-the exhaustive search's code at the three corners, and 20 or 30 readings sufficed in every one of the 120
-mismatched channels. The channels match within 0.04 % in gain at mid-rail (0.32 % worst along the common-mode
-ramp), and every crosstalk reading of the channel bench lies below its fit's floor (-77 dB at typical, -69 dB
-at fast_hot). Each leaf's own configuration and the assembled macro's pass DRC, LVS, extraction and their planted
-faults, and end in SIGNOFF OPEN on their two 'tool:' rows alone (the layout rule script, which `make rules` runs
-instead); signoff/quarail.toml ends in SIGNOFF PASS with 19 of 19 rows met and 4 of 4 faults caught. The trim-yield run on
-the model (`make trim-yield`, runs/trim_yield.md) kept 3000 of 3000 parts within 60 mV at the tt, ss and ff
-processes, with the production search picking the exhaustive search's code on 98.7 % of the channels and losing
-no part. Every figure still missed, and every part not yet built, stands on signoff/pending, which CI prints.
+Without mismatch the channel has no step: the hand-over figures read 2.6 uV and 99.7 dB at typical, 1.7 uV and
+102.0 dB at slow_cold and 12.6 uV and 87.0 dB at fast_hot. In the slow corner's samples the step before the step
+trim reached 654 uV at the input; the step trim, 15 or 20 readings a channel at 27 C, brought every channel to
+65.5 uV or less at 0 C, and 59 of the 60 channels to 79.7 uV or less at 70 C. The one that missed carries the
+654 uV step, which returns by about 14 % at 70 C because the DAC's correction goes as n UT and the threshold step
+does not (review O1 in doc/design_review.rst; datasheet section 5.4). With 600 mVpp of 50 Hz common mode through
+both hand-overs, 5 samples read 47 to 527 uVpp at the input before the step trim and 6 to 39 uVpp after it at
+typical (`make pickup`). The production CM trim reads 20 or 30 readings a channel and picked the exhaustive
+search's code at the three corners. Each leaf's own configuration and the assembled macro's pass DRC, LVS,
+extraction and their planted faults, and end in SIGNOFF OPEN on their two 'tool:' rows alone (the layout rule
+script, which `make rules` runs instead). The trim-yield run on the model (`make trim-yield`, runs/trim_yield.md)
+kept 3000 of 3000 parts within 60 mV and 2979 of 3000 within both hand-over limits at five points of supply and
+temperature. Every figure still missed, and every part not yet built, stands on signoff/pending, which CI prints.
 
 ## Commands
 
@@ -157,11 +164,13 @@ matplotlib for `make plots` only in doc/requirements-plots.txt):
                      # (SIGNOFF_JOBS=2 cores by default)
     make plots       # the datasheet's curves (doc/*.png) from a sign-off run's folder
 
-The whole CI run on commit ab4dd03 (`.ci/run` on a clean clone with an empty HOME, 8 cores: build, 533 unit
-tests, the rule script on the five leaves and the assembled macro, the wire loads, and `signoff run` on the seven
-configurations) took 14 min 29 s of wall time and 50.2 CPU-minutes (user + sys), against 37.5 CPU-minutes on
-commit 1d57b9a before the macro was assembled; one core of the machine ran another simulation during it. A
-machine of 2 cores would need about 26 minutes of wall time for it; this was not run.
+The CI run on commit b658523 (`.ci/run` on a clean clone with an empty HOME, 8 cores: build, 760 unit tests, the
+rule script on the six leaves and the assembled macro, the wire loads, and `signoff run` on the configurations in
+turn) took 20 min 56 s of wall time and 104 CPU-minutes (user + sys), against 50.4 CPU-minutes before the step
+code; it ended at quarail.toml, whose two hand-over rows were then not yet on signoff/pending, so
+quarail_macro.toml did not run in it. The trim bench alone took 49 CPU-minutes (the slow corner's 30 samples 38)
+and qr_step's leaf rows 12. This is far above the aim of about 60 CPU-minutes and stands on signoff/pending; a
+machine of 2 cores would need about 55 minutes of wall time, which was not run.
 
 `signoff` is the project's sign-off tool and a tool the project needs: it judges every row of the
 specification on the transistors at the typical, slow and fast corners and on a fixed-seed mismatch run, and
