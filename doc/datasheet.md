@@ -1076,20 +1076,26 @@ layout/resistor_layers.py adds them to the GDS over the same areas as SalBlock a
 Each drawn leaf has a configuration of kind analog (signoff/CELL.toml) with its DRC, LVS and extraction and one
 bench on the leaf alone, simulated on its merged extraction; the assembled macro has one of its own
 (signoff/quarail_macro.toml, section 15.1). The leaves' own rows are given in the following table
-(`signoff run signoff/CELL.toml` on each, the worst corner or sample).
+(`signoff run signoff/CELL.toml` on each in the CI run on commit b658523, the macro's from `signoff sim` on commit
+9d3c1c5; the worst corner or sample).
 
 | leaf | bench | row | limit | worst | at |
 |---|---|---|---|---|---|
 | qr_input | input_gm.sp | Gm from its mean, VICM 0.1 V to VDD - 0.1 V | <= 20 % | 6.13 % | fast_hot |
 | qr_fold | fold_balance.sp | side P less side N of the fold's own current, equal inputs, 30 samples | <= 60 nA | 31.5 nA | typical, sample 14 |
 | qr_fold | fold_balance.sp | the same without mismatch, three corners | <= 60 nA | 3.1e-5 nA | fast_hot |
-| qr_opamp | opamp_open.sp | open-loop gain into Rf and 5 pF | >= 34 dB | 39.9 dB | fast_hot |
-| qr_opamp | opamp_open.sp | unity-gain frequency into Rf and 5 pF | 50 to 200 kHz | 101.9 kHz | fast_hot |
+| qr_opamp | opamp_open.sp | open-loop gain into Rf and 5 pF | >= 34 dB | 40.9 dB | fast_hot |
+| qr_opamp | opamp_open.sp | unity-gain frequency into Rf and 5 pF | 50 to 200 kHz | 101 kHz | fast_hot |
 | qr_bias | bias_ratio.sp | VSWN / VDD, both channels as load, three corners and 30 samples | 0.4298 to 0.4649 | 0.44411 | typical, sample 12 |
 | qr_bias | bias_ratio.sp | VSWP / VDD, the same | 0.5351 to 0.5702 | 0.55605 | typical, sample 18 |
-| qr_rf | rf_match.sp | each feedback resistance, typical | 170 to 190 kOhm | 179.4 kOhm | typical |
-| qr_rf | rf_match.sp | \|Rp - Rn\| over their mean, 30 samples | <= 4 % | 2.60 % | typical, sample 1 |
-| quarail (assembled) | macro_gain.sp | each channel's gain, 37 Hz, mid-rail, AC | 9 to 11 V/V at typical | 10.571 V/V | typical |
+| qr_rf | rf_match.sp | each feedback resistance, typical | 170 to 190 kOhm | 177.7 kOhm | typical |
+| qr_step | step_dac.sp | \|INL\| over codes 16 to 48, 30 samples | <= 0.5 LSB | 0.23 LSB | typical sample |
+| qr_step | step_dac.sp | \|INL\| over codes 16 to 48, three corners, no mismatch | <= 0.5 LSB | 0.23 LSB | fast_hot |
+| qr_step | step_dac.sp | the legs' sum against codes 31 and 63, 30 samples | <= 0.1 LSB | 0.0004 LSB | typical sample 1 |
+| qr_step | step_dac.sp | LSB at the input, wN = 1, 30 samples | <= 50 uV | 47.2 uV | typical sample 28 |
+| qr_step | step_dac.sp | reach from code 32 to the nearer end, 30 samples | >= 1.3 mV | 1.381 mV | typical sample 5 |
+| qr_rf | rf_match.sp | \|Rp - Rn\| over their mean, 30 samples | <= 1.05 % | 0.88 % | typical sample |
+| quarail (assembled) | macro_gain.sp | each channel's gain, 37 Hz, mid-rail, AC | 9 to 11 V/V at typical | 10.468 V/V | typical |
 | quarail (assembled) | macro_gain.sp | channel 1's gain against channel 0's, no mismatch | <= 0.5 % | < 1e-5 % | every corner |
 
 The fold's balance leaves out the input stage's own mismatch: it is the output difference plus the currents that
@@ -1099,12 +1105,14 @@ from the voltages at the cell's own pins.
 
 ### 14.20 Unit tests
 
-The product code is covered by the unit tests in tests/, which run in CI (`make pytest`). They are listed in the
-following table.
+The product code is covered by the unit tests in tests/, which run in CI (`make pytest`: 760 passed and 9 listed
+misses, strict xfail, in the CI run on commit b658523). They are listed in the following table.
 
 | test file | covers |
 |---|---|
-| tests/test_trim.py | the trim on synthetic parts (tests/cases/synthetic.py) and on tables of readings, both searches, ties, and every failure |
+| tests/test_trim.py | the CM trim on synthetic parts (tests/cases/synthetic.py) and on tables of readings, every search, ties and every failure; the step trim on synthetic DACs (tests/cases/step_part.py) with known steps, carry errors of both signs, dead and reversed DACs, codes at the ends and bad readings; the trim bench's job sequence, plan and witness readers |
+| tests/test_step_dac.py | the step DAC's transfer from its legs, INL and DNL with a known bit error, the input-referred LSB and range, and bad tables |
+| tests/test_pickup.py | the pickup bench's whole-period peak-to-peak and gain on known waveforms, both signs and channel orders, and bad files |
 | tests/test_measure.py | known answers of each figure, the worst value picked in both orders, and bad input |
 | tests/test_noise.py | netlist flattening, roles by nets, the table's closure and the raw-file reader |
 | tests/test_layout_rules.py | LU.b and wide-metal spacing on drawn shapes, the kit's layer numbers and rule values, and layouts that must fail |
@@ -1117,12 +1125,13 @@ following table.
 
 ### 15.1 Assembled macro
 
-The macro is one cell, quarail, 906.2 um x 778.4 um (0.705 mm2), placed by one Magic Tcl script from the drawn
+The macro is one cell, quarail, 906.2 um x 813.4 um (0.737 mm2), placed by one Magic Tcl script from the drawn
 leaves (layout/quarail.tcl, `make layout`). The bias block runs across the middle; channel 0 lies above it and
 channel 1 below it as its mirror image, so that every strap of channel 1 is the mirror of channel 0's and both
 channels see equal strap lengths to VREF and to the bias nets. In each channel the input stage stands at the
-west, and a column at the east holds, from the bias outwards, the folded cascode, the feedback resistors and the
-two op-amps. Every net between leaves is a hand-placed strap: Metal5 from each leaf's port trunk to a vertical
+west, with its offset-step DAC (qr_step) just outside it, and a column at the east holds, from the bias outwards,
+the folded cascode, the feedback resistors and the two op-amps. RN runs from the input stage to the DAC on a short
+Metal4 line west of both, away from the fold nodes. Every net between leaves is a hand-placed strap: Metal5 from each leaf's port trunk to a vertical
 Metal4 bus in the gap beside the leaf, one bus west of the input stages and one between each input stage and its
 column; the fold's and op-amps' bias nets, VREF and the supplies cross the input stage on Metal5, which the
 leaves leave free (the op-amps' capacitors, the only Metal5 and TopMetal1 in a leaf, are never crossed). VDD and
@@ -1136,13 +1145,12 @@ capacitors left out), and its abstract (lef/quarail.lef, written by Magic with e
 obstructions, and compared with each new build) passes signoff's LEF check. The configuration
 signoff/quarail_macro.toml simulates the macro's own extraction with both channels together (benches/macro_gain.sp,
 AC at 37 Hz, mid-rail, reset code, each output loaded with 5 pF). Its results are given in the following table
-(`signoff run signoff/quarail_macro.toml` in the CI run on commit ab4dd03, extracted netlist; the same to five
-digits as the run on commit e35ec16).
+(`signoff sim signoff/quarail_macro.toml macro` on commit 9d3c1c5, extracted netlist).
 
 | figure | typical | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| gain, channel 0 | 10.571 V/V | 15.29 V/V | 6.065 V/V | 9 to 11 at typical |
-| gain, channel 1 | 10.571 V/V | 15.29 V/V | 6.065 V/V | 9 to 11 at typical |
+| gain, channel 0 | 10.468 V/V | 15.16 V/V | 6.009 V/V | 9 to 11 at typical |
+| gain, channel 1 | 10.468 V/V | 15.16 V/V | 6.009 V/V | 9 to 11 at typical |
 | gain of channel 1 against channel 0 | < 1e-5 % | < 1e-5 % | < 1e-5 % | 0.5 % |
 
 The match holds without mismatch, so it shows what the drawing alone leaves between the channels; the gain at
@@ -1150,21 +1158,23 @@ slow_cold and fast_hot follows the kit's rhigh corners and the pairs' gm/Id (sec
 the wrong bit (tests/faults/macro_trim_pins_swapped.patch) fails LVS.
 
 The macro's pins are given in the following table (lef/quarail.lef; positions are the centres of the pin
-shapes from the lower left corner, in um). Inputs, trim pins, bias current, reference and supplies enter at the
+shapes from the lower left corner, in um). Inputs, trim and step pins, bias current, reference and supplies enter at the
 west edge on Metal5; each channel's outputs leave at its far edge on Metal4. VREF enters on the bias block's
 centre line.
 
 | pin | side | metal | x | y | shape |
 |---|---|---|---|---|---|
-| VDD | west | Metal5 | 0 | 363.86 | 3.0 um wide |
-| VSS | west | Metal5 | 0 | 367.36 | 3.0 um wide |
-| IBIAS | west | Metal5 | 0 | 390.99 | 0.3 um wide |
-| VREF | west | Metal5 | 0 | 389.20 | 0.3 um wide |
-| INP0, INN0 | west | Metal5 | 0 | 618.80, 619.50 | 0.3 um wide |
-| T00, T01, T02, T03 | west | Metal5 | 0 | 592.82, 593.52, 594.22, 594.92 | 0.3 um wide |
-| INP1, INN1 | west | Metal5 | 0 | 159.60, 158.90 | 0.3 um wide |
-| T10, T11, T12, T13 | west | Metal5 | 0 | 185.58, 184.88, 184.18, 183.48 | 0.3 um wide |
-| VOUTP0, VOUTN0 | north | Metal4 | 604.11, 604.91 | 778.40 | 0.3 um wide |
+| VDD | west | Metal5 | 0 | 381.36 | 3.0 um wide |
+| VSS | west | Metal5 | 0 | 384.86 | 3.0 um wide |
+| IBIAS | west | Metal5 | 0 | 408.49 | 0.3 um wide |
+| VREF | west | Metal5 | 0 | 406.70 | 0.3 um wide |
+| INP0, INN0 | west | Metal5 | 0 | 636.30, 637.00 | 0.3 um wide |
+| T00, T01, T02, T03 | west | Metal5 | 0 | 610.32, 611.02, 611.72, 612.42 | 0.3 um wide |
+| S00 to S05 | west | Metal5 | 0 | 768.12 to 775.12, 1.4 um apart | 0.3 um wide |
+| INP1, INN1 | west | Metal5 | 0 | 177.10, 176.40 | 0.3 um wide |
+| T10, T11, T12, T13 | west | Metal5 | 0 | 203.08, 202.38, 201.68, 200.98 | 0.3 um wide |
+| S10 to S15 | west | Metal5 | 0 | 45.28 down to 38.28, 1.4 um apart | 0.3 um wide |
+| VOUTP0, VOUTN0 | north | Metal4 | 604.11, 604.91 | 813.40 | 0.3 um wide |
 | VOUTP1, VOUTN1 | south | Metal4 | 604.11, 604.91 | 0 | 0.3 um wide |
 
 The sign-off extraction holds no wire resistance. By hand, with the kit's 0.103 Ohm per square on Metal4 and
