@@ -42,7 +42,7 @@ limited by the compensation mirrors' mismatch).
 Each channel's input offset is the P pair's below the hand-overs and the N pair's above them. qr_step, a 6-bit
 current-steering DAC on the input stage's N replica (RN), injects into the fold a differential current
 proportional to the N pair's share of the tail, so a second production code, the step code, trims the step
-between the two offsets out (section 5.4).
+between the two offsets out (section 5.1).
 
 ## 2. Ports and supply
 
@@ -93,60 +93,110 @@ on the seven configurations) took 14 min 29 s of wall time and 50.2 CPU-minutes 
 
 ## 4. Summary of characteristics
 
-The rows of the specification are given in the following table, with the worst corner or sample.
+The rows of the specification are given in the following table, with the worst corner or sample (CI run on
+commit b658523, every leaf extracted).
 
 | characteristic | condition | limit | worst | at | typical |
 |---|---|---|---|---|---|
-| Gm from its mean | VICM 0.1 V to VDD - 0.1 V | <= 20 % | 6.01 % | fast_hot | 5.05 % (mean 56.4 uS) |
-| output CM shift after trim | VICM 0.1 V to VDD - 0.1 V, extracted | <= 60 mV | 20.2 mV | fast_hot (code 10) | 13.5 mV (code 9) |
-| output CM shift after trim, mismatch | 30 samples, typical | <= 60 mV | 17.5 mV | worst sample | 12.4 to 17.5 mV |
-| CMRR at 50 Hz after trim | VICM 0.3 V and VDD - 0.3 V, 30 samples, slow_cold, 0 C and 70 C | >= 60 dB (72 dB stretch) | 75.6 dB | worst sample | 150 dB and more (nominal, no mismatch) |
-| input-referred noise, 0.5 Hz to 150 Hz | worst of 0.3 V, VDD/2, VDD - 0.3 V | <= 6 uVrms (4 uVrms stretch) | 3.93 uVrms | fast_hot, 0.3 V | 3.63 uVrms |
-| TIA phase margin | each of four loops, three VICM | >= 55 deg | 62.6 deg | slow_cold | 63.8 deg |
-| supply current | both channels and the bias, 1.2 V | <= 50 uA | 37.2 uA | typical | 37.2 uA |
+| Gm from its mean | VICM 0.1 V to VDD - 0.1 V | <= 20 % | 6.02 % | fast_hot | 5.04 % |
+| output CM shift after trim | VICM 0.1 V to VDD - 0.1 V, extracted | <= 60 mV | 16.9 mV | fast_hot (code 10) | 14.7 mV (code 8) |
+| output CM shift after trim, mismatch | 30 samples, typical | <= 60 mV | 17.3 mV | worst sample | 12.4 to 17.3 mV |
+| CMRR at 50 Hz after trim | VICM 0.3 V and VDD - 0.3 V, 30 samples, slow_cold, 0 C and 70 C | >= 60 dB (72 dB stretch) | 86.1 dB | worst sample | 136 dB and more (nominal, no mismatch) |
+| input-referred noise, 0.5 Hz to 150 Hz | worst of 0.3 V, VDD/2, VDD - 0.3 V | <= 6 uVrms (4 uVrms stretch) | 3.94 uVrms | fast_hot, 0.3 V | 3.64 uVrms |
+| TIA phase margin | each of four loops, three VICM | >= 55 deg | 60.8 deg | slow_cold | 62.3 deg |
+| supply current | both channels and the bias, 1.2 V | <= 50 uA | 37.1 uA | typical | 37.1 uA |
 | model Gm against the transistors | every point of the sweep | <= 5 % | 0.17 % | slow_cold | 0.13 % |
-| differential gain | 37 Hz, mid-rail, whole channel in transient | 9 to 11 V/V | 10.57 V/V | typical | 10.57 V/V in both channels |
-| gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.31 % | slow_cold | 4.98 % |
+| differential gain | 37 Hz, mid-rail, whole channel in transient | 9 to 11 V/V | 10.47 V/V | typical | 10.46 and 10.47 V/V |
+| gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.31 % | slow_cold | 4.97 % |
 
-Every figure in this table comes from the extracted netlists of all five leaves. Both stretch rows are met: noise
-3.93 uVrms at fast_hot, VICM 0.3 V (4 uVrms), since the fold cascodes were given more gate area (R11 in
-doc/design_review.rst), and CMRR 75.6 dB in the worst sample (72 dB).
+Every figure in this table comes from the extracted netlists of all six leaves. Both stretch rows are met: noise
+3.94 uVrms at fast_hot, VICM 0.3 V (4 uVrms), and CMRR 86.1 dB in the worst sample (72 dB). The project's own
+hand-over rows (section 5.1) are missed in one and two of the 60 channels of the slow corner's samples.
 
 ## 5. Output common mode, CMRR and input offset
 
 Without compensation each output would carry half the difference of the two pairs' currents, about +-2 uA across
 the rail, or +-0.4 V at the TIA outputs. The compensation leaves a residual that the trim code scales by about
 -14 mV a code at typical (-17 mV at slow_cold, -9 mV at fast_hot). The output common-mode shift before trim
-(code 8) and after trim at each corner is given in the following table (sign-off run, nominal devices).
+(code 8) and after trim at each corner is given in the following table (CI run on commit b658523, nominal devices).
 
 | corner | code picked | shift at code 8, 27 C and 1.2 V | shift at code 8, corner | shift after trim, corner | CMRR after trim, 0.3 V / VDD - 0.3 V |
 |---|---|---|---|---|---|
-| typical | 9 | 17.6 mV | 17.6 mV | 13.5 mV | 151.2 / 155.6 dB |
-| slow_cold | 8 | 16.4 mV | 18.1 mV | 18.1 mV | 150.7 / 155.8 dB (worse of 0 C and 70 C) |
-| fast_hot | 10 | 28.4 mV | 37.6 mV | 20.2 mV | 152.3 / 153.8 dB |
+| typical | 8 | 14.4 mV | 14.7 mV | 14.7 mV | 136.3 / 145.4 dB |
+| slow_cold | 8 | 15.7 mV | 16.2 mV | 16.2 mV | 127.2 / 139.1 dB (worse of 0 C and 70 C) |
+| fast_hot | 10 | 24.3 mV | 34.2 mV | 16.9 mV | 137.5 / 140.0 dB |
 
 The shift at code 8, 27 C and 1.2 V is read on the production trim's ten VICM steps; the shifts at the corner
-are read on the corner's own 41-step sweep.
+are read on the corner's own 41-step sweep. qr_step's common-mode current, the same at every step code, moves
+the CM optimum by about half a code, so the typical corner now picks code 8 where it picked 9 before.
 
 Without mismatch the common-mode gain is numerically zero, so CMRR only reads the simulator's floor. With
 mismatch it is set by the compensation mirrors' and the pairs' matching. The spread over the fixed-seed mismatch
-samples is given in the following table (sign-off run, both channels of each sample, each trimmed by the
-production procedure in the same session).
+samples is given in the following table (CI run, both channels of each sample, each trimmed by the production
+procedure in the same session). A typical-corner sample runs the corner's CM sweep alone, since only the CM
+shift is judged there; CMRR and the offsets are read at slow_cold.
 
 | figure | typical, 30 samples | slow_cold, 30 samples |
 |---|---|---|
-| codes picked | 8 and 9 | 7, 8 and 9 |
-| readings a channel (production search) | 30 (50 channels), 20 (10) | 20 (47 channels), 30 (13) |
-| shift at code 8, 27 C and 1.2 V (ten production steps) | 14.3 to 25.1 mV | 14.9 to 23.2 mV |
-| shift after trim, at the corner | 12.4 to 17.5 mV | 16.2 to 21.8 mV |
-| CMRR after trim, worse of 0.3 V and VDD - 0.3 V | 78.8 to 137.2 dB | 75.6 to 118.3 dB (worse of 0 C and 70 C) |
-| input offset at code 8, 27 C and 1.2 V, 0.3 V and 0.9 V | -0.73 to +0.63 mV | -0.64 to +0.56 mV |
-| input offset after trim, at the corner, 0.3 V and VDD - 0.3 V | -0.74 to +0.66 mV | -0.73 to +0.64 mV |
+| codes picked | 7, 8 and 9 | 7 and 8 |
+| readings a channel (production CM search) | 20 (46 channels), 30 (14) | 20 (47 channels), 30 (13) |
+| shift at code 8, 27 C and 1.2 V (ten production steps) | 12.4 to 18.6 mV | 14.5 to 29.9 mV |
+| shift after trim, at the corner | 12.4 to 17.3 mV | 14.9 to 21.7 mV |
+| CMRR after trim, worse of 0.3 V and VDD - 0.3 V | not read | 86.1 to 126.7 dB (worse of 0 C and 70 C) |
+| input offset after both trims, at the corner, 0.3 V and VDD - 0.3 V | not read | -0.63 to +0.10 mV |
 
-The trim acts on the output common mode and hardly on the differential offset. The trim bench prints both for
-every sample, the untrimmed one from the 27 C, 1.2 V readings over the corner's gain.
+The CM trim acts on the output common mode and hardly on the differential offset; the step code moves the offset
+above the hand-overs and not below them (section 5.1).
 
 ![Output common mode against VICM](cm_vs_vicm.png)
+
+### 5.1 Offset step between the pairs and mains pickup
+
+Below the hand-overs the channel's input offset is the P pair's, above them the N pair's, weighted by the N pair's
+share of the tail wN. A common mode that swings through the hand-overs (mains pickup on a dry electrode) writes
+the step between the two offsets onto VOUTP - VOUTN. qr_step injects k wN of correction, and the step code,
+picked in production at 27 C and 1.2 V right after the CM code (section 11), trims the step out. The step is set
+by mismatch, so the rows that judge it run in the slow corner's 30 mismatch samples, each read at 0 C and again at
+70 C, where a step trimmed at 27 C returns most. The hand-over figures over VICM 0.3 V to VDD - 0.3 V (a 10 mV DC
+sweep at the codes picked, input-referred over the lower of the channel's 50 Hz gains) are given in the following
+table (CI run on commit b658523).
+
+| figure | limit | nominal, typical / slow_cold / fast_hot | slow_cold, 30 samples (60 channels) |
+|---|---|---|---|
+| step before the step trim (27 C, 1.2 V, step code 32) | | 2.6 / 1.3 / 11.4 uV | 4.9 to 654.1 uV |
+| step codes picked | | 32 / 32 / 32 | 15 to 44; the predicted code kept in 56 of 60 channels |
+| readings a channel beyond the CM trim | 20 at most | 15 | 15 or 20 |
+| peak-to-peak of (VOUTP - VOUTN) / G after both trims, 0 C | <= 120 uV | - / 1.4 uV / - | 2.4 to 65.5 uV |
+| the same, 70 C | <= 120 uV | - / 1.7 uV / 12.6 uV (70 C) | 5.6 to 79.7 uV, and 123.0 uV in one channel |
+| hand-over CMRR, 0 C | >= 66 dB | - / 102.2 dB / - | 65.79 to 95.78 dB (two channels under 66 dB) |
+| the same, 70 C | >= 66 dB | - / 102.0 dB / 87.0 dB (70 C) | 63.55 to 87.64 dB (one channel under 66 dB) |
+
+At typical without mismatch the figures read 2.6 uV and 99.7 dB at 27 C. The one channel that misses both rows
+(sample 29, channel 0) carries a step of 654 uV, about 2.5 sigma: trimmed to 31 uV at 27 C, it returns to 123 uV
+at 70 C, because the correction goes as n UT (the pairs' Gm) while a threshold step does not, about 14 % of the
+step between 27 C and 70 C. A second channel reads 65.79 dB at 0 C. Both rows stand on signoff/pending. Trimming
+for the middle of the temperature range leaves that channel on the same code; a smaller step (N pair of larger
+area) or a DAC current whose temperature law follows the step's are the remedies (doc/design_review.rst, O1).
+
+The figure below shows the nominal run and the three samples with the worst figures; the dashed lines are the
+production readings at step code 32 (27 C, 1.2 V), the full lines the fine sweep after both trims.
+
+![Hand-over error and CMRR against VICM, slow_cold](handover_slow_cold.png)
+
+The same trim in the time domain: `make pickup` runs the production trim of both codes and then a transient with
+600 mVpp of 50 Hz common mode about 0.6 V (VICM 0.3 V to 0.9 V) through each electrode model, once with the step
+code at reset and once at the code picked, and reads the peak-to-peak of VOUTP - VOUTN over the last whole period
+over the channel's 50 Hz gain. The results in 5 mismatch samples are given in the following table (typical:
+`make pickup` on commit 9d3c1c5; slow_cold and fast_hot: `make pickup PICKUP_CORNER=...` on the same circuit, at
+commit 79f4529 and 60e9120 of the bench's own branch).
+
+| corner | step code 32 | step code picked | step codes picked |
+|---|---|---|---|
+| typical, 5 samples | 47 to 527 uVpp | 6.4 to 39.5 uVpp | 24 to 45 |
+| slow_cold (0 C), 5 samples | 62 to 515 uVpp | 2.4 to 55.5 uVpp | 24 to 44 |
+| fast_hot (70 C), 5 samples | 47 to 556 uVpp | 11.6 to 49.5 uVpp | 25 to 44 |
+
+![Mains pickup before and after the step trim, typical](pickup.png)
 
 ## 6. Transconductance and gain against VICM
 
