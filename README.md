@@ -127,7 +127,7 @@ Without mismatch the channel has no step: the hand-over figures read 2.6 uV and 
 trim reached 654 uV at the input; the step trim, 15 or 20 readings a channel at 27 C, brought every channel to
 65.5 uV or less at 0 C, and 59 of the 60 channels to 79.7 uV or less at 70 C. The one that missed carries the
 654 uV step, which returns by about 14 % at 70 C because the DAC's correction goes as n UT and the threshold step
-does not (review O1 in doc/design_review.rst; datasheet section 5.4). With 600 mVpp of 50 Hz common mode through
+does not (review O1 in doc/design_review.rst; datasheet section 5.1). With 600 mVpp of 50 Hz common mode through
 both hand-overs, 5 samples read 47 to 527 uVpp at the input before the step trim and 6 to 39 uVpp after it at
 typical (`make pickup`). The production CM trim reads 20 or 30 readings a channel and picked the exhaustive
 search's code at the three corners. Each leaf's own configuration and the assembled macro's pass DRC, LVS,

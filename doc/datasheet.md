@@ -322,13 +322,13 @@ exceeds the production guard of 45 mV. The code then holds over supply and tempe
 procedure's limits.
 
 The production search and the exhaustive one (every code on 41 steps) pick the same code at the three sign-off
-corners, as given in the following table (sign-off run, trim bench, nominal runs, both channels alike).
+corners, as given in the following table (CI run on commit b658523, trim bench, nominal runs, both channels alike).
 
 | corner | readings a channel | production pick | exhaustive pick | shift at 27 C, 1.2 V (ten steps / 41 steps) |
 |---|---|---|---|---|
-| typical | 30 | 9 | 9 | 13.45 / 13.45 mV |
-| slow_cold | 20 | 8 | 8 | 16.39 / 16.83 mV |
-| fast_hot | 30 | 10 | 10 | 12.34 / 12.34 mV |
+| typical | 20 | 8 | 8 | 14.40 / 14.72 mV |
+| slow_cold | 20 | 8 | 8 | 15.65 / 15.80 mV |
+| fast_hot | 30 | 10 | 10 | 11.69 / 11.69 mV |
 
 In the 120 channels of the mismatch samples the production search read 20 or 30 readings a channel (section 5);
 no sample's prediction bent enough to make it read every code.
@@ -343,8 +343,9 @@ never more than 20. The part fails when the response to the step code is flat, r
 expected -0.43 mV a code across the hand-overs, and when the best code or a neighbour it needs lies at either end
 (0 or 63). A higher step code lowers VOUTP - VOUTN.
 
-`make trim-yield` runs a long Monte Carlo on the channel model through the same procedure and records its result
-in runs/trim_yield.md, pass or fail; its last run kept 3000 of 3000 parts within 60 mV (section 13.3).
+`make trim-yield` runs a long Monte Carlo on the channel model through the same procedure, both codes, and
+records its result in runs/trim_yield.md, pass or fail; its last run kept 3000 of 3000 parts within 60 mV and
+2979 of 3000 within both hand-over limits at every point of supply and temperature (section 13.3).
 
 ## 12. Trim register
 
@@ -604,29 +605,26 @@ commit 1e399f3).
 ### 13.3 Trim yield
 
 `make trim-yield` fits the model at each process's trim point (27 C, 1.2 V) and at the four ends of 1.14 to
-1.32 V and 0 to 70 C (model/trim_yield.toml), then trims a seeded Monte Carlo of two-channel parts twice with
-quarail.trim, unchanged: with the production (sparse) search and with the exhaustive search. The result, with
-the command that made it, is runs/trim_yield.md, which is quoted in the following table (circuit of commit
-179e3de, qr_input extracted with its units merged).
+1.32 V and 0 to 70 C (model/trim_yield.toml, every leaf extracted), then trims a seeded Monte Carlo of two-channel
+parts with quarail.trim, unchanged: the CM code with the production (sparse) search and with the exhaustive
+search, then the step code with the production step trim. Each channel draws the residual's offset and slope, the
+step between the pairs (sigma 0.27 mV), each DAC bit's weight error and the feedback resistors' mismatch (sigma
+0.35 %). The result, with the command that made it, is runs/trim_yield.md (`make trim-yield
+TRIM_YIELD_PARTS=1000 TRIM_YIELD_SEED=2026 SIGNOFF_JOBS=3` on commit 71053ad), which is quoted in the following
+table.
 
-| process | parts | within 60 mV | median worst shift | largest | trim failures | same code as the exhaustive search | parts lost against it |
-|---|---|---|---|---|---|---|---|
-| tt | 1000 | 1000 | 20.8 mV | 23.5 mV | none | 1969 of 2000 channels | 0 |
-| ss | 1000 | 1000 | 20.4 mV | 25.8 mV | none | 2000 of 2000 channels | 0 |
-| ff | 1000 | 1000 | 21.3 mV | 25.0 mV | none | 1954 of 2000 channels | 0 |
+| process | parts | within 60 mV | median worst shift | largest | same CM code as the exhaustive search | within both hand-over limits | worst peak-to-peak, largest | lowest hand-over CMRR |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1000 | 1000 | 21.1 mV | 23.4 mV | 1974 of 2000 channels | 993 | 137.0 uV | 65.6 dB |
+| ss | 1000 | 1000 | 21.7 mV | 24.8 mV | 2000 of 2000 channels | 986 | 178.6 uV | 63.9 dB |
+| ff | 1000 | 1000 | 21.6 mV | 24.5 mV | 1941 of 2000 channels | 1000 | 86.1 uV | 66.8 dB |
 
-The worst shift of a part is the larger of its two channels' over the trim point and the four ends of supply and
-temperature (`make trim-yield TRIM_YIELD_PARTS=1000 TRIM_YIELD_SEED=2026 SIGNOFF_JOBS=2`, model equations with the
-model bench's fits). Where the two searches differ they differ by one code, and the production pick keeps at most
-0.5 mV more shift at the trim point. The production search read 30 readings a channel (median) at tt and ff and
-20 at ss. The draws move the residual's offset and its slope a code; its shape is the nominal fit's and the trim
-units are drawn matched, so the model's spread of the trimmed shift is narrower than the transistors', and its
-agreement between the searches is an upper bound for parts whose units mismatch (tests/test_trim.py lists such
-misses).
-
-The trim reads the output common mode at VID = 0, which the overload, offset, noise and loop terms of the model
-do not move. The run above was made on the circuit of commit 179e3de and has not been repeated with this design's
-fits.
+The worst figures of a part are the worse of its two channels' over the trim point and the four ends of supply and
+temperature. Where the two CM searches differ they differ by one code, and the production pick keeps at most
+0.4 mV more shift at the trim point. The hand-over limits are missed most often at 1.14 V and 0 C or 70 C, where
+the step that was trimmed at 27 C returns; the step trim never failed a part, and read at most 20 readings a
+channel. The model's step follows wN exactly (the pairs' gm/Id curvature, about 4 % of the step, is left out),
+and its residual's shape is the nominal fit's in every part, so its spreads are narrower than the transistors'.
 
 ### 13.4 Limits of the model and of its bench
 
