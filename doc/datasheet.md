@@ -475,37 +475,36 @@ The ports are given in the following table.
 | s0, s1, s2, s3, s4, s5 | input | step code, s0 the LSB; a pin above VDD/2 is a 1 |
 
 The parameters and their defaults are given in the following table. The defaults are channel 0's fit from `signoff
-sim signoff/quarail.toml model --corner typical` on commit 19d4dcf (qr_input, qr_fold, qr_opamp, qr_rf and qr_bias
-extracted, qr_step from its schematic). vhead, vsoft and vbit are set, not fitted, and the bit-weight errors are
+sim signoff/quarail.toml model --corner typical` on commit 71053ad (every leaf extracted, qr_step included). vhead, vsoft and vbit are set, not fitted, and the bit-weight errors are
 zero.
 
 | parameter | default | unit | meaning |
 |---|---|---|---|
 | vcn, wn | 0.5183, 0.0323 | V | N pair hand-over: centre and width |
-| vcp, wp | 0.6717, 0.0275 | V | P pair hand-over: centre and width |
+| vcp, wp | 0.6718, 0.0275 | V | P pair hand-over: centre and width |
 | gn, gp | 29.93, 29.59 | uS | Gm of the N and of the P pair alone at the base tail |
-| comp | 0.074 | | fall of gm/Id with pair current |
+| comp | 0.0739 | | fall of gm/Id with pair current |
 | flo, wlo | 0.28, 38 | uS, mV | Gm fall at VICM = 0.1 V and its decay length |
 | fhi, whi | 0, 27 | uS, mV | Gm fall at VICM = VDD - 0.1 V and its decay length |
-| vsn, vsp | 68.7, 63.9 | mV | tanh width of the N and of the P pair at the base tail |
-| ilimn, ilimp | 2.603, 2.880 | uA | fold clip of the N and of the P pair's differential current |
-| iknee | 107 | nA | knee of the clips |
-| kshift | 0.965 | | share of abs(VID) / 2 by which each pair's source follows its outer input |
-| vos | -2.99 | uV | input offset at wN = 0 (the systematic offset; a mismatch draw is added here) |
-| b | -22.5 | uV | offset step between the pairs at wN = 1 (systematic; a mismatch draw is added here) |
-| lstep | -38.02 | uV | input offset a step code at wN = 1 |
+| vsn, vsp | 68.7, 64.0 | mV | tanh width of the N and of the P pair at the base tail |
+| ilimn, ilimp | 2.604, 2.878 | uA | fold clip of the N and of the P pair's differential current |
+| iknee | 110 | nA | knee of the clips |
+| kshift | 0.964 | | share of abs(VID) / 2 by which each pair's source follows its outer input |
+| vos | -2.22 | uV | input offset at wN = 0 (the systematic offset; a mismatch draw is added here) |
+| b | -2.51 | uV | offset step between the pairs at wN = 1 (systematic; a mismatch draw is added here) |
+| lstep | -45.76 | uV | input offset a step code at wN = 1 |
 | serr0 .. serr5 | 0 | codes | weight error of each step bit (the step DAC's INL) |
 | enn, fcn | 0.91, 1000000 | nV/sqrt(Hz), Hz | N pair noise at its gates: white level and flicker corner |
-| enp, fcp | 17.6, 3867 | nV/sqrt(Hz), Hz | P pair noise at its gates |
-| inr, fcr | 2.350, 608 | pA/sqrt(Hz), Hz | noise current of the fold, the op-amps and Rf |
-| rcn, rwn, rcp, rwp | 0.532, 0.027, 0.698, 0.064 | V | hand-overs of the residual |
+| enp, fcp | 17.5, 3875 | nV/sqrt(Hz), Hz | P pair noise at its gates |
+| inr, fcr | 2.352, 608 | pA/sqrt(Hz), Hz | noise current of the fold, the op-amps and Rf |
+| rcn, rwn, rcp, rwp | 0.533, 0.027, 0.698, 0.064 | V | hand-overs of the residual |
 | icm0 .. icmbp_code | | A | residual coefficients c and d for each shape |
 | rf | 176.7 | kOhm | TIA feedback resistance |
-| f0 | 155.5 | kHz | TIA loop: natural frequency |
-| q | 0.882 | | TIA loop: quality factor |
+| f0 | 155.3 | kHz | TIA loop: natural frequency |
+| q | 0.910 | | TIA loop: quality factor |
 | vhead, vsoft | 0.1, 0.01 | V | output swing from each rail, and the clamp's knee |
 | vbit | 0.02 | V | trim pin threshold width |
-| idd | 18.61 | uA | supply current of one channel (half the macro's at mid-rail) |
+| idd | 18.55 | uA | supply current of one channel (half the macro's at mid-rail) |
 
 The fit leaves the N pair without white noise of its own at every corner: the rest's white current takes it, and
 the N pair's white level is then set where its flicker corner falls at 1 MHz, far above the band. Taken together,
@@ -528,50 +527,46 @@ and sweeps VOUTP - VOUTN at code 8 and step code 48 (section 14.11). Each channe
 compiled with OpenVAF into the run's folder, and the same Gm sweeps, overload sweeps, .noise runs and step sweeps
 are made on it through the same sources and loads. The TIA loop's f0 and q are fitted to the transistors' gain
 from .noise at mid-rail. The results of the model bench at the three corners (`signoff sim signoff/quarail.toml
-model -j 2` on commit 1e399f3, qr_step from its schematic and every other leaf extracted) are given in the
-following table.
+model`, in the CI run on commit b658523, every leaf extracted) are given in the following table.
 
 | corner | gm_err_pct | overload_err_pct | noise_err_pct | TIA f0, q | -3 dB, transistors / model | CPU |
 |---|---|---|---|---|---|---|
-| typical | 0.126 % | 0.691 % | 0.206 % | 155.5 kHz, 0.882 | 189.4 / 184.8 kHz | 32.9 s |
-| slow_cold | 0.168 % | 0.823 % | 0.214 % | 154.0 kHz, 0.860 | 182.7 / 180.2 kHz | 52.4 s |
-| fast_hot | 0.091 % | 1.339 % | 0.176 % | 169.8 kHz, 0.901 | 205.0 / 205.1 kHz | 24.2 s |
+| typical | 0.126 % | 0.694 % | 0.206 % | 155.3 kHz, 0.910 | 193.9 / 188.0 kHz | 30.1 s |
+| slow_cold | 0.168 % | 0.784 % | 0.214 % | 152.9 kHz, 0.888 | 186.0 / 182.6 kHz | 68.8 s |
+| fast_hot | 0.091 % | 1.352 % | 0.173 % | 170.3 kHz, 0.931 | 212.6 / 209.6 kHz | 26.7 s |
 
 The limits of the overload and noise rows are about twice the worst error of the three corners: 2.5 % against
-1.34 % (fast_hot) for the overload transfer, and 0.5 % against 0.214 % (slow_cold) for the noise. The overload
-error is 9.8 mV of a 1.42 V swing at typical, 15.5 mV of 1.88 V at slow_cold and 12.2 mV of 0.91 V at fast_hot. The
+1.35 % (fast_hot) for the overload transfer, and 0.5 % against 0.214 % (slow_cold) for the noise. The
 integrated noise of the model and of the transistors, 0.5 Hz to 150 Hz, is given in the following table (same run,
 channel 0).
 
 | corner | VICM 0.3 V | VICM VDD/2 | VICM VDD - 0.3 V |
 |---|---|---|---|
-| typical | 3.655 / 3.657 uVrms | 2.931 / 2.925 uVrms | 3.332 / 3.337 uVrms |
-| slow_cold | 3.562 / 3.564 uVrms | 2.813 / 2.807 uVrms | 3.185 / 3.190 uVrms |
-| fast_hot | 3.959 / 3.961 uVrms | 3.223 / 3.218 uVrms | 3.634 / 3.639 uVrms |
+| typical | 3.655 / 3.658 uVrms | 2.932 / 2.925 uVrms | 3.333 / 3.339 uVrms |
+| slow_cold | 3.562 / 3.564 uVrms | 2.813 / 2.807 uVrms | 3.185 / 3.191 uVrms |
+| fast_hot | 3.961 / 3.963 uVrms | 3.226 / 3.220 uVrms | 3.638 / 3.643 uVrms |
 
 Each cell gives the model first. As in the noise bench, the bench's own resistors are noiseless. The residual
-fits leave 0.38 / 1.07 mV rms and worst at typical (-13.43 mV a code), 0.55 / 1.55 mV at slow_cold (-17.70 mV) and
-0.32 / 0.81 mV at fast_hot (-8.49 mV). The two channels are nominally identical and gave the same figures to the
+fits leave 0.38 / 1.05 mV rms and worst at typical (-13.47 mV a code), 0.55 / 1.54 mV at slow_cold (-17.72 mV) and
+0.32 / 0.82 mV at fast_hot (-8.58 mV). The two channels are nominally identical and gave the same figures to the
 third digit.
 
 The step terms of the same run are given in the following table. The offset is VOUTP - VOUTN over Rf and the
 transistors' Gm along the sweep, so its change with the step code carries the DAC, and at the reset step code it
-carries the offset step of the nominal circuit. The sweep's line gives an offset at wN = 0 within 1.7 uV of vos
-(the mid-rail operating points' offset less b wN there) at every corner.
+carries the offset step of the nominal circuit.
 
 | corner | lstep | departure from lstep wN | b | vos | mid-rail offset | step code 48 at the top VICM step, transistors / model |
 |---|---|---|---|---|---|---|
-| typical | -38.02 uV | 3.15 % | -22.5 uV | -2.99 uV | -14.1 uV | -6.029 / -6.019 mV |
-| slow_cold | -35.63 uV | 4.09 % | -7.6 uV | -2.50 uV | -6.4 uV | -8.216 / -8.187 mV |
-| fast_hot | -38.81 uV | 3.59 % | -56.0 uV | -1.12 uV | -30.4 uV | -3.582 / -3.522 mV |
+| typical | -45.76 uV | 3.34 % | -2.51 uV | -2.22 uV | -3.46 uV | -7.251 / -7.242 mV |
+| slow_cold | -41.72 uV | 4.13 % | +1.41 uV | -1.95 uV | -1.23 uV | -9.617 / -9.584 mV |
+| fast_hot | -49.31 uV | 3.44 % | -12.01 uV | -1.76 uV | -8.03 uV | -4.555 / -4.480 mV |
 
 A higher step code lowers VOUTP - VOUTN. The offset a code departs from a line in wN by at most 4.1 % of lstep,
 inside the hand-overs, which is the pairs' gm/Id curvature; the model's VOUTP - VOUTN at step code 48 then differs
-from the transistors' by at most 196 uV (typical), 338 uV (slow_cold) and 131 uV (fast_hot) along the sweep. At
-VICM 0.1 V the transistors still move by -0.14, -0.22 and -0.08 mV, where the model's wN is 0. The nominal circuit
-carries an offset step b of -7.6 to -56.0 uV at the reset step code, about 0.2 to 1.4 codes. Before qr_step joined
-the channel the mid-rail offset read below 0.01 uV at every corner, so the step most likely comes from the DAC's
-differential current at code 32; a run with the DAC disconnected was not made. The model's outputs equal its Python equations (quarail.model_fit) within 0.1 uV
+from the transistors' by at most 250 uV (typical), 399 uV (slow_cold) and 160 uV (fast_hot) along the sweep. At
+VICM 0.1 V the transistors still move by -0.18, -0.26 and -0.10 mV, where the model's wN is 0. The nominal circuit
+carries an offset step b of -12 to +1.4 uV at the reset step code, under a third of a code; with the first-cut DAC,
+whose units were four times longer, it read -7.6 to -56 uV. The model's outputs equal its Python equations (quarail.model_fit) within 0.1 uV
 at twelve DC points (four of them with b, lstep and bit-weight errors set), and its .noise spectrum and AC response
 within 0.1 % and 0.01 %, in tests/test_model_fit.py.
 
@@ -598,9 +593,9 @@ corner on a clone of commit 45ab2c0 with the patch applied and `make netlist ext
 
 With its default parameters the model also serves the trim register's logic bench (benches/logic_bench.py), which
 runs the production CM trim through the register on two model instances and then loads step code 48. With the
-defaults above both channels chose code 9 and kept 14.15 mV of shift (14.88 mV at code 8), and step code 48 moved
-VOUTP - VOUTN by -6.019 mV at VICM 1.1 V and by less than 1 uV at 0.1 V (`signoff sim signoff/quarail.toml logic` on
-commit 1e399f3).
+defaults above both channels chose code 9 and kept 14.12 mV of shift (14.88 mV at code 8), and step code 48 moved
+VOUTP - VOUTN by about 16 times lstep times the gain at VICM 1.1 V and by less than 1 uV at 0.1 V (`signoff sim
+signoff/quarail.toml logic` on commit 71053ad).
 
 ### 13.3 Trim yield
 
