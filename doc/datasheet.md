@@ -593,9 +593,9 @@ corner on a clone of commit 45ab2c0 with the patch applied and `make netlist ext
 
 With its default parameters the model also serves the trim register's logic bench (benches/logic_bench.py), which
 runs the production CM trim through the register on two model instances and then loads step code 48. With the
-defaults above both channels chose code 9 and kept 14.12 mV of shift (14.88 mV at code 8), and step code 48 moved
-VOUTP - VOUTN by about 16 times lstep times the gain at VICM 1.1 V and by less than 1 uV at 0.1 V (`signoff sim
-signoff/quarail.toml logic` on commit 71053ad).
+defaults above both channels chose code 8 and kept 13.50 mV of shift, and step code 48 moved VOUTP - VOUTN by
+-7.241 mV at VICM 1.1 V (0.99 of 16 lstep times 10 V/V) and by less than 1 uV at 0.1 V (logic bench in the CI run
+on commit b658523).
 
 ### 13.3 Trim yield
 
