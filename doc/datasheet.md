@@ -74,7 +74,7 @@ The trim register's ports are given in the following table (rtl/quarail_trim_reg
 
 Every figure in this datasheet was simulated in ngspice on the kit's models. Unless a table says otherwise, it
 comes from the sign-off run that CI makes (`.ci/run`, which runs `signoff run signoff/quarail.toml`; commit
-ab4dd03), with every leaf (qr_input, qr_fold, qr_opamp, qr_rf and qr_bias) simulated from its extracted layout
+b658523), with every leaf (qr_input, qr_step, qr_fold, qr_opamp, qr_rf and qr_bias) simulated from its extracted layout
 (capacitance; Magic's extraction with each group of parallel drawn units merged into one device, doc/design.md)
 and, on the nets between leaves, the wire loads that the assembled macro's extraction shows (section 15.2). The tables name the run as "sign-off run"; figures from
 the channel model say "model", figures from a single bench say the command, and a figure from an earlier circuit
@@ -207,11 +207,11 @@ are given in the following table (sign-off run, gm_sweep bench, worse channel).
 
 | corner | Gm spread from its mean | channel gain at 37 Hz, mid-rail | gain spread along the CM ramp |
 |---|---|---|---|
-| typical | 5.05 % | 10.57 V/V | 4.98 % |
-| slow_cold | 5.37 % | 15.29 V/V | 5.31 % |
-| fast_hot | 6.01 % | 6.06 V/V | 4.65 % |
+| typical | 5.04 % | 10.47 V/V | 4.97 % |
+| slow_cold | 5.37 % | 15.15 V/V | 5.31 % |
+| fast_hot | 6.02 % | 6.01 V/V | 4.67 % |
 
-The gain follows rhigh (Rf is 179.4 kOhm at typical, the drawn qr_rf's four segments), so it moves with the
+The gain follows rhigh (Rf is 177.7 kOhm at typical, the drawn qr_rf's eight segments), so it moves with the
 resistor corner; the gain of a channel is Gm x Rf. Gm is read as the current through Rf, so it needs no value
 of Rf (gm_sweep bench).
 
@@ -239,12 +239,13 @@ run, tia_loop bench, worst of the twelve loops and common modes).
 
 | corner | phase margin, VID = 0 | phase margin, VID = +-20 and +-40 mV | unity-gain frequency, VICM 0.3 V |
 |---|---|---|---|
-| typical | 63.8 deg | 64.4 deg | 123 kHz |
-| slow_cold | 62.6 deg | 64.1 deg | 118 kHz |
-| fast_hot | 63.9 deg | 63.9 deg | 122 kHz |
+| typical | 62.2 deg | 63.2 deg | 122 kHz |
+| slow_cold | 60.8 deg | 63.0 deg | 117 kHz |
+| fast_hot | 62.5 deg | 62.7 deg | 122 kHz |
 
 The extracted op-amp's own wiring (73 fF on INM, 162 fF on X) takes 1 to 2 deg from every loop against its
-schematic.
+schematic. The output sinks at 1u/1u, which keep MNY saturated at fast_hot (R12), took about 1.5 deg at every
+corner.
 
 ## 9. Differential input range and overload
 
@@ -289,7 +290,7 @@ The output saturates on the side of the pulled electrode (positive for INP0 at V
 
 ## 10. Supply current and channel matching
 
-The supply current of the macro, both channels and the shared bias at mid-rail, is 37.2 uA at 1.2 V and the
+The supply current of the macro, both channels and the shared bias at mid-rail, is 37.1 uA at 1.2 V and the
 typical corner (sign-off run, supply bench, a transient from a supply ramp). The match and isolation of the two
 channels are given in the following table (sign-off run, channel bench; crosstalk is read where VICM stands still).
 Every crosstalk reading lies below the fit's floor in the same window, so the floor is the bound that the bench
