@@ -19,30 +19,11 @@ sys.path.insert(0, ROOT)
 
 from quarail import pickup, trim  # noqa: E402
 from quarail import trim_procedure as procedure  # noqa: E402
-from quarail.session import OP_FAILED, OP_METHODS, BenchError, op_failed, op_order, run_env  # noqa: E402
+from quarail.session import OP_METHODS, BenchError, op_failed, op_order, run_env  # noqa: E402
 
-TRIM_DECK   = os.path.join(ROOT, "benches", "trim.sp")
 PICKUP_DECK = os.path.join(ROOT, "benches", "pickup.sp")
 CHANNELS    = procedure.CHANNELS
 RUNS        = ("step_reset", "step_trimmed")
-
-
-def trim_session(header: str, netlist: str, corner: str, ibias: float, op_method: str) -> str:
-    """The trim bench's session, with this bench's call for the next job."""
-    return "\n".join([
-        f"* Quarail pickup bench, production trim, corner {corner} (benches/trim.sp, written by"
-        " benches/pickup_bench.py)",
-        f".include {header}",
-        f".include {netlist}",
-        f".param ibias_set = {ibias:.6g}",
-        ".control",
-        f'set next_step = "{sys.executable} {os.path.abspath(__file__)} --next ."',
-        *OP_METHODS[op_method],
-        ".endc",
-        f".include {TRIM_DECK}",
-        ".end",
-        "",
-    ])
 
 
 def pickup_session(header: str, netlist: str, corner: str, codes: dict, op_method: str) -> str:
@@ -61,12 +42,6 @@ def pickup_session(header: str, netlist: str, corner: str, codes: dict, op_metho
     ])
 
 
-def bad_lines(log: str) -> list[str]:
-    return [line for line in log.splitlines()
-            if any(k in line.lower() for k in ("error", "timestep too small", "aborted", "no such vector",
-                                                  "iteration limit") + OP_FAILED)]
-
-
 def run_session(folder: str, name: str, write, process: str, done: str) -> tuple[str, str]:
     """One ngspice session, again with the next operating-point order if one failed: (log, op method)."""
     for op_method in op_order(process):
@@ -83,7 +58,7 @@ def run_session(folder: str, name: str, write, process: str, done: str) -> tuple
             break
         print(f"pickup: an operating point failed in the {name} session with op method '{op_method}'; it runs"
               " again, whole, with the next")
-    bad = bad_lines(log)
+    bad = procedure.bad_lines(log)
     if proc.returncode != 0 or bad or done not in log:
         detail = "; ".join(bad[:5]) or "no completion line"
         raise BenchError(f"the {name} session failed (exit {proc.returncode}): {detail}")
@@ -115,7 +90,9 @@ def main() -> int:
     seed = os.environ.get("SIGNOFF_SEED") or "none (nominal run)"
 
     # production trim at 27 C, 1.2 V
-    _, trim_op = run_session(run_dir, "trim", lambda m: trim_session(run.header, run.netlist, corner, run.ibias, m),
+    _, trim_op = run_session(run_dir, "trim", lambda m: procedure.session_deck(
+        f"Quarail pickup bench, production trim, corner {corner} (benches/trim.sp, written by benches/pickup_bench.py)",
+        run.header, run.netlist, run.ibias, m, __file__),
                              run.process, "trim_bench: session complete")
     try:
         picks = {ch: procedure.production(run_dir, ch) for ch in CHANNELS}

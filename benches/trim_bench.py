@@ -18,34 +18,14 @@ sys.path.insert(0, ROOT)
 
 from quarail import measure, trim  # noqa: E402
 from quarail import trim_procedure as procedure  # noqa: E402
-from quarail.session import OP_FAILED, OP_METHODS, BenchError, op_failed, op_order, run_env  # noqa: E402
+from quarail.session import BenchError, op_failed, op_order, run_env  # noqa: E402
 
-DECK = os.path.join(ROOT, "benches", "trim.sp")
 CHANNELS = procedure.CHANNELS
 AC_MARGIN = procedure.AC_MARGIN
 
 
-def session_deck(header: str, netlist: str, corner: str, ibias: float, op_method: str) -> str:
-    """The session: the run's models and cells, its bias current and operating-point order, then the deck."""
-    return "\n".join([
-        f"* Quarail trim bench, corner {corner} (benches/trim.sp, written by benches/trim_bench.py)",
-        f".include {header}",
-        f".include {netlist}",
-        f".param ibias_set = {ibias:.6g}",
-        ".control",
-        f'set next_step = "{sys.executable} {os.path.abspath(__file__)} --next ."',
-        *OP_METHODS[op_method],
-        ".endc",
-        f".include {DECK}",
-        ".end",
-        "",
-    ])
-
-
 def check_log(log: str, rc: int) -> None:
-    bad = [line for line in log.splitlines()
-           if any(k in line.lower() for k in ("error", "timestep too small", "aborted", "no such vector",
-                                                 "iteration limit") + OP_FAILED)]
+    bad = procedure.bad_lines(log)
     if rc != 0 or bad or "trim_bench: session complete" not in log:
         detail = "; ".join(bad[:5]) or "no completion line"
         raise BenchError(f"ngspice failed (exit {rc}): {detail}")
@@ -71,7 +51,9 @@ def main() -> int:
         procedure.clear_outputs(run_dir)
         path = os.path.join(run_dir, "trim.sp")
         with open(path, "w", encoding="utf-8") as f:
-            f.write(session_deck(run.header, run.netlist, corner, run.ibias, op_method))
+            f.write(procedure.session_deck(f"Quarail trim bench, corner {corner} (benches/trim.sp, written by"
+                                           " benches/trim_bench.py)", run.header, run.netlist, run.ibias,
+                                           op_method, __file__))
         proc = subprocess.run(["ngspice", "-b", path], cwd=run_dir, capture_output=True, text=True)
         log = proc.stdout + proc.stderr
         with open(os.path.join(run_dir, f"trim_{op_method}.log"), "w", encoding="utf-8") as f:

@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 
 from quarail import measure, trim
-from quarail.session import BenchError, number, sweep_spec
+from quarail.session import OP_FAILED, OP_METHODS, BenchError, number, sweep_spec
 
 CHANNELS   = (0, 1)
 HOT_TEMP   = 70.0         # the top of the rows' temperature range, added at the slow corner
@@ -364,6 +364,38 @@ def _ac_gains(run_dir: str, phase: str, point: int, codeset: int, ch: int) -> tu
     run_a = read_ac(os.path.join(run_dir, f"ac_{phase}_{point}_a_s{codeset}.txt"))
     run_b = read_ac(os.path.join(run_dir, f"ac_{phase}_{point}_b_s{codeset}.txt"))
     return (run_a[0], run_b[0]) if ch == 0 else (run_b[1], run_a[1])
+
+
+# ============================================================================================================
+# The session a trim-driven bench runs
+# ============================================================================================================
+
+TRIM_DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "trim.sp")
+
+
+def session_deck(title: str, header: str, netlist: str, ibias: float, op_method: str, bench: str) -> str:
+    """benches/trim.sp on the run's models and cells, its bias current and operating-point order; the session
+    calls `bench --next .` for each next job."""
+    return "\n".join([
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".param ibias_set = {ibias:.6g}",
+        ".control",
+        f'set next_step = "{sys.executable} {os.path.abspath(bench)} --next ."',
+        *OP_METHODS[op_method],
+        ".endc",
+        f".include {TRIM_DECK}",
+        ".end",
+        "",
+    ])
+
+
+def bad_lines(log: str) -> list[str]:
+    """The lines of an ngspice log that make a session fail."""
+    return [line for line in log.splitlines()
+            if any(k in line.lower() for k in ("error", "timestep too small", "aborted", "no such vector",
+                                                  "iteration limit") + OP_FAILED)]
 
 
 # ============================================================================================================
