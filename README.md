@@ -164,13 +164,17 @@ matplotlib for `make plots` only in doc/requirements-plots.txt):
                      # (SIGNOFF_JOBS=2 cores by default)
     make plots       # the datasheet's curves (doc/*.png) from a sign-off run's folder
 
-The CI run on commit b658523 (`.ci/run` on a clean clone with an empty HOME, 8 cores: build, 760 unit tests, the
-rule script on the six leaves and the assembled macro, the wire loads, and `signoff run` on the configurations in
-turn) took 20 min 56 s of wall time and 104 CPU-minutes (user + sys), against 50.4 CPU-minutes before the step
-code; it ended at quarail.toml, whose two hand-over rows were then not yet on signoff/pending, so
-quarail_macro.toml did not run in it. The trim bench alone took 49 CPU-minutes (the slow corner's 30 samples 38)
-and qr_step's leaf rows 12. This is far above the aim of about 60 CPU-minutes and stands on signoff/pending; a
-machine of 2 cores would need about 55 minutes of wall time, which was not run.
+The CI run on commit 5c23272 (`.ci/run` on a clean clone with an empty HOME, 8 cores: build, 760 unit tests, the
+rule script on the six leaves and the assembled macro, the wire loads, and `signoff run` on the eight
+configurations) took 24 min 1 s of wall time and 105.3 CPU-minutes (user + sys), against 50.4 CPU-minutes before
+the step code, and ended with exit 0: quarail.toml SIGNOFF OPEN on its two hand-over rows, every other
+configuration SIGNOFF OPEN on its two 'tool:' rows alone. The figures above come from the run before it, on
+commit b658523, which ran the same circuits and benches (it stopped after quarail.toml, whose hand-over rows were
+not yet on signoff/pending); the later commits changed the documents, the pending list and the benches' shared
+Python code, and the run on 5c23272 read the same hand-over and row figures. The trim bench takes 49
+CPU-minutes (the slow corner's 30 samples 38) and qr_step's leaf rows 12. This is far above the aim of about 60
+CPU-minutes and stands on signoff/pending; a machine of 2 cores would need about 55 minutes of wall time, which
+was not run.
 
 `signoff` is the project's sign-off tool and a tool the project needs: it judges every row of the
 specification on the transistors at the typical, slow and fast corners and on a fixed-seed mismatch run, and
