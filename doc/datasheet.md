@@ -226,7 +226,7 @@ The input-referred noise from 0.5 Hz to 150 Hz, from .noise on the transistors, 
 |---|---|---|---|
 | typical | 3.63 uVrms | 2.91 uVrms | 3.32 uVrms |
 | slow_cold | 3.54 uVrms | 2.79 uVrms | 3.17 uVrms |
-| fast_hot | 3.93 uVrms | 3.19 uVrms | 3.62 uVrms |
+| fast_hot | 3.94 uVrms | 3.20 uVrms | 3.62 uVrms |
 
 Flicker noise of the input pairs and the fold sources dominates; the noise bench prints each device group's
 share (quarail.noise). Noise is highest near the rails, where one pair carries the whole doubled tail.
