@@ -126,8 +126,8 @@ qr_input extracted and the other blocks as schematics, as they say. Crossings ar
        area (top 20u/2u ng=2, bottom 7u/3u), since at fast_hot the fold sources and sinks run into triode and the
        cascodes' flicker noise passed (1.79 uVrms for the four, now 0.78): 3.93 uVrms at fast_hot on Magic's
        extraction (`signoff sim ... noise --corner fast_hot`), the overload transfer still monotonic (foldback
-       at most 0.011 mV at the corners, 0.29 mV at the crossings); noise_4 missed only at the crossing ss_hot
-       (4.11 uVrms). Sign-off figures in the README
+       at most 0.011 mV at the corners, 0.29 mV at the crossings); noise_4 missed at 70 C with slow devices
+       (4.11 uVrms at ss_hot) and with typical devices. Sign-off figures in the README
    * - R12
      - MNY out of saturation when fast and hot: Vds 0.150 V against Vdsat 0.187 V (fast_hot); 17 nA of imbalance
        at X, about 2.6 mV of systematic input offset (computed)

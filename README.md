@@ -83,7 +83,7 @@ device, doc/design.md) and, on the nets between leaves, the wire loads that the 
 shows (datasheet section 15.2); each figure is the worse of the two channels. The corners are typical (tt, 1.2 V,
 27 C), slow_cold (ss, 1.14 V, 0 C, worst-case passives) and fast_hot (ff, 1.32 V, 70 C, best-case passives); rows
 after trim use the codes that the production procedure picked for each channel in the same run. The rows of the
-specification are given in the following table; every one is met.
+specification are given in the following table; every binding row is met.
 
 | row | limit | worst | where | typical |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ specification are given in the following table; every one is met.
 | cmrr: CMRR at 50 Hz, 0.3 V and VDD - 0.3 V, 30 samples at slow_cold (worse of 0 C and 70 C) | >= 60 dB | 86.1 dB | | |
 | cmrr_72 (stretch) | >= 72 dB | 86.1 dB | | |
 | noise: 0.5-150 Hz, input-referred, worst of three VICM | <= 6 uV | 3.94 uV | fast_hot, VICM 0.3 V | 3.64 uV |
-| noise_4 (stretch) | <= 4 uV | 3.94 uV | fast_hot | 3.64 uV |
+| noise_4 (stretch) | <= 4 uV | 3.94 uV | fast_hot; missed at 70 C with slow devices (4.11 uV at the crossing ss_hot) and with typical devices | 3.64 uV |
 | tia_pm: phase margin of each of the four TIA loops, three VICM | >= 55 deg | 60.8 deg | slow_cold | 62.3 deg (unity gain 122 kHz) |
 | idd: supply current, both channels and the bias | <= 50 uA | 37.1 uA | typical | 37.1 uA |
 | model_gm: model Gm against the transistors | <= 5 % | 0.17 % | slow_cold | 0.13 % |

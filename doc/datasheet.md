@@ -109,9 +109,11 @@ commit b658523, every leaf extracted).
 | differential gain | 37 Hz, mid-rail, whole channel in transient | 9 to 11 V/V | 10.47 V/V | typical | 10.46 and 10.47 V/V |
 | gain along a rail-to-rail CM ramp | from its mean | <= 20 % | 5.31 % | slow_cold | 4.97 % |
 
-Every figure in this table comes from the extracted netlists of all six leaves. Both stretch rows are met: noise
-3.94 uVrms at fast_hot, VICM 0.3 V (4 uVrms), and CMRR 86.1 dB in the worst sample (72 dB). The project's own
-hand-over rows (section 5.1) are missed in one and two of the 60 channels of the slow corner's samples.
+Every figure in this table comes from the extracted netlists of all six leaves. The CMRR stretch row is met
+(86.1 dB in the worst sample against 72 dB). The noise stretch row (4 uVrms) is met at the three sign-off corners
+only. At 70 C it is missed with slow devices (4.11 uVrms at the crossing ss_hot, corner crossings section 2) and
+with typical devices. The project's own hand-over rows (section 5.1) are missed in one and two of the 60 channels
+of the slow corner's samples.
 
 ## 5. Output common mode, CMRR and input offset
 
